@@ -1,0 +1,92 @@
+tb_preamp_tran: receiver front end eye at 8 Gb/s from a POD pad with slow rising edges
+
+.include $ROOT/spice/rx_front.sp
+
+* SAMPLER STAND-IN
+* Input side of one StrongARM held in reset (clock low): nmos_lvt nfin=4 input pair,
+* tail off, drains precharged. To be replaced by rx_sampler once it exists.
+.subckt sampler_standin inp inn vdd vss
+Ninp xp inp tail vss nmos_lvt l=20n nfin=4
+Ninn xn inn tail vss nmos_lvt l=20n nfin=4
+Ntail tail vss vss vss nmos_lvt l=20n nfin=4
+Nresetp xp vss vdd vdd pmos_lvt l=20n nfin=2
+Nresetn xn vss vdd vdd pmos_lvt l=20n nfin=2
+Cwire_xp xp vss {0.15f*wirescale}
+Cwire_xn xn vss {0.15f*wirescale}
+Cwire_tail tail vss {0.15f*wirescale}
+.ends sampler_standin
+
+* SUPPLIES AND BIAS
+Vdd vdd 0 {vdd}
+Vref vref 0 {0.722*vdd}
+Vcal cal 0 0
+Ven en 0 {vdd}
+Iref vdd iref 20u
+
+* POD PAD
+* The 48 Ohm pull-down is a conductance that ramps in 20 ps. Line and both pads are
+* lumped into 0.88 pF at the pad, so a rising edge relaxes through the 60 Ohm termination
+* alone (53 ps) and a falling edge through 48 parallel 60 Ohm.
+Rterm vdd pad 60
+Cline pad 0 0.88p
+Bdriver pad 0 I = v(pad)*v(pulldown)/48
+* pulldown is high for a 0 bit. First 40 bits of PRBS7 (all-ones seed), 125 ps each:
+* 1111111 000000 1 00000 11 0000 1 0 1 000 1111 00 1 00
+Vpulldown pulldown 0 pwl(0 0 865p 0 885p 1 1615p 1 1635p 0 1740p 0 1760p 1
++ 2365p 1 2385p 0 2615p 0 2635p 1 3115p 1 3135p 0 3240p 0 3260p 1 3365p 1 3385p 0
++ 3490p 0 3510p 1 3865p 1 3885p 0 4365p 0 4385p 1 4615p 1 4635p 0 4740p 0 4760p 1)
+
+* FRONT END AND SAMPLER LOAD
+Xfront pad vref cal en iref outp outn vdd 0 rx_front
+Xsampler1 outp outn vdd 0 sampler_standin
+Xsampler2 outp outn vdd 0 sampler_standin
+
+.control
+tran 1p 5.2n
+linearize v(outp) v(outn)
+let vdiff = v(outp) - v(outn)
+compose bits values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0
+
+* EYE OVER SAMPLING PHASE
+* Bit k is sampled at k UI plus a phase of 0 to 2 UI, which spans the latency. The first
+* eight bits settle the bias and are not scored. The opening at a phase is the lowest
+* sampled 1 less the highest sampled 0.
+let height = -1
+let width = 0
+let best_phase = 0
+let phase = 0
+while phase < 250
+  let low_one = 1
+  let high_zero = -1
+  let k = 8
+  while k < 40
+    let sample = vdiff[k*125 + phase]
+    if bits[k] > 0.5
+      if sample < low_one
+        let low_one = sample
+      end
+    else
+      if sample > high_zero
+        let high_zero = sample
+      end
+    end
+    let k = k + 1
+  end
+  let opening = low_one - high_zero
+  if opening > height
+    let height = opening
+    let best_phase = phase
+  end
+  if opening > 0
+    let width = width + 1
+  end
+  let phase = phase + 1
+end
+let eye_height_mv = height*1000
+let eye_width_ui = width/125
+let eye_phase_ps = best_phase
+echo "eye_height_mv = $&eye_height_mv"
+echo "eye_width_ui = $&eye_width_ui"
+echo "eye_phase_ps = $&eye_phase_ps"
+.endc
+.end

@@ -1,0 +1,104 @@
+Design notes
+============
+
+Each note is a failure met while bringing up the first-cut lane, with its cause
+and the fix. Figures come from the block benches named in the note, on the
+schematic.
+
+Transmit
+--------
+
+- Serialiser on aligned clocks. A latch that closes on the edge that launches
+  its own input is a race, and retiming every stage directly on the aligned
+  1, 2 and 4 GHz clocks needs 21 latches. Stages 1 and 2 now run on clocks
+  shifted by a quarter period (ck1 retimed on the falling edge of ck2, ck2 on
+  the falling edge of ck4), which needs 13 latches. The smallest setup is
+  70 ps at ss_hot (tb_ser_mux8).
+- Clock buffer skew. A one-fin first inverter in ser_clkbuf left ckp 4.6 ps
+  late, and two fins made it 3.2 ps early at ss because the pass-gate load
+  varies with data. A two-fin first inverter with a two-fin PMOS in the
+  always-on pass gate gives -0.8 to +2.4 ps.
+- Driver gate edge. 252 fins of data switch in one segment gave a 45 ps leg
+  gate rise from its Miller plateau. The data switch is now 3 fins a unit with
+  an 8-fin static code switch and a 24P/12N last stage, for 11.7 and 13.1 ps
+  (tb_drv, tt).
+- Driver pad load. With the code switch next to the leg resistor its drain
+  loaded the pad, and a rising edge through the termination took 20.5 ps. The
+  data switch now sits on top, which hides the code switch when the leg is
+  released (15.3 ps).
+
+Channel
+-------
+
+- Two R-L skin sections fitted from 0.1 to 40 GHz left 8.7 % error in R(f). The
+  fit now spans 0.1 to 20 GHz (1.5 %).
+- An AC sweep that stopped at 50 GHz left 2.5 % truncation ripple in the
+  inverse FFT of S21. The sweep runs to 100 GHz (1 %).
+- The fitted line has 21 Ohm of DC resistance, because a 2 mm line loses its
+  2 dB at 4 GHz mostly in series resistance. The far-end low level is
+  therefore VDD x (48 + 21)/(108 + 21), 374 mV at tt, not 311 mV, and Vref is
+  trained to the measured levels.
+
+Receiver
+--------
+
+- Pi-peaking with no visible effect. The device capacitance alone (0.64 fF on
+  the drain, 0.15 fF of sampler gates) put the load pole near the pad pole.
+  Dummy gates bring Cd to 4.1 fF and Cg to 2.6 Cd.
+- Output common mode. The Q resistors raise the DC load by 12 %, and
+  Rd = 9 kOhm left 0.43 V at ss, too low for the sampler. Rd is 8 kOhm.
+- CTLE against peaking. The degeneration zero widens the shorted-inductor
+  stage more than the peaked one, so bw_ratio falls as the boost grows
+  (2.09 at ss_cold with 800 Ohm and 66 fF). The zero is 600 Ohm with 88 fF
+  (3.0 GHz, about 1.2 dB of boost at tt), for a ratio of 2.22 at ss_cold.
+- Shorted-inductor copy. A bench-local rx_pipeak is replaced by the sign-off
+  tool's copy of the cell of that name, so the ratio read 1.00. The bench now
+  holds its own flat load under another name, which must be kept equal to
+  rx_pipeak by hand.
+- Sampler memory. SR latch inputs on the top of the NAND stacks gave the
+  StrongARM outputs a load that depended on the stored bit, seen as 16 mV of
+  offset carried from the previous decision. They moved to the bottom
+  devices (0.2 mV).
+- Sampler trim. Resistors switched at the tail left the off branches
+  floating, and they still conducted (-4.8 mV at code 16). The trim is now a
+  pair of one-fin devices whose gates are driven in opposite directions by
+  resistor dividers from the code and its complement. Gates near 0.86 VDD
+  hold the largest step between 2.84 and 3.07 mV over the corners.
+- Parameter in place of a node. On an instance line with more than about
+  100 nodes, ngspice put the value of the `.param vdd` in place of a node
+  named `vdd`, which left the Vref ladder unpowered. Instances of vref_ladder
+  and vref_mux connect supply nets with other names (vdd_rx in the lane).
+
+Strobe
+------
+
+- Duty cycle in dqs_rx. A self-biased complementary converter gave -12 to
+  +7 ps of duty error because its output midpoint follows the CML common mode.
+  A five-transistor amplifier with a mirror equal to its pair holds ck within
+  1 ps at every corner (tb_strobe).
+- Spine repeaters with equal fins shortened the high time by 4 ps at tt,
+  because the PMOS is slightly weaker. The output stage is 13 PMOS to 12 NMOS
+  fins.
+
+Lane
+----
+
+- The first lane run stood still: 0.7 ps in 11 minutes. The sparse solver
+  factors the 7000-equation lane slowly. The lane runs with `.options klu`.
+- Kit buffers slow the lane about fourfold. The parasitic views of the bench
+  clock inverters and data buffers make the matrix stiff. Bench drivers and
+  stand-in loads use the kit's plain transistor netlist, made at run time
+  from the kit's CDL, and the flip-flops that load the samplers keep the
+  parasitic views.
+- The DQ termination was missing from the first lane deck, so the driver held
+  the far pad at 0 V and the latency search found no data. The lane's own
+  odt_pu now loads pad_rx.
+- The delay line's span between codes 0 and 127 (276 ps at tt) is longer than
+  a strobe period, so comparing the last edges of the two lines read 24 ps
+  and the centring picked code 0. The span is now taken from the first edge
+  of each line after the gate opens, which both lines take from the same
+  strobe edge.
+- Eight complete delay lines put about 930 devices in the lane, half the
+  lane's simulation time. The seven lines of the other DQ reach the spine
+  only through their input stages, so each is simulated as its first two
+  cells with their loads off.

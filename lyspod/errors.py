@@ -1,0 +1,2 @@
+class MeasureError(Exception):
+    """A waveform, log or setting that a measurement cannot use."""

@@ -1,0 +1,104 @@
+import numpy as np
+import pytest
+
+from lyspod.align import AlignError, bit_index, choose_code, data_latency
+
+UI = 125e-12
+
+
+def prbs7(count, state=0x7F):
+    out = []
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        out.append(bit)
+    return np.array(out)
+
+
+def nrz(bits, t_first, lag, amplitude=0.1, edge=0.3, dt=1e-12):
+    # ideal NRZ with linear edges, delayed by lag, centred on zero
+    time = np.arange(0, t_first + (len(bits) + 4) * UI + lag, dt)
+    level = np.zeros_like(time)
+    for k, b in enumerate(bits):
+        start = t_first + k * UI + lag
+        level[time >= start] = (2 * b - 1) * amplitude
+    # smooth the steps with a moving average one edge long
+    width = max(1, int(edge * UI / dt))
+    kernel = np.ones(width) / width
+    level = np.convolve(level, kernel, mode="same")
+    return time, level
+
+
+def test_latency_known_lag():
+    bits = prbs7(64)
+    time, value = nrz(bits, 1e-9, 237e-12)
+    # the centre of each bit sits half a UI after its start
+    lag = data_latency(time, value, UI, 1e-9, bits, 0.0, 600e-12)
+    assert abs(lag - (237e-12 + UI / 2)) < 3e-12
+
+
+def test_latency_ignores_amplitude():
+    bits = prbs7(64)
+    time, value = nrz(bits, 1e-9, 100e-12)
+    first = data_latency(time, value, UI, 1e-9, bits, 0.0, 600e-12)
+    second = data_latency(time, 2 * value, UI, 1e-9, bits, 0.0, 600e-12)
+    assert abs(first - second) < 1e-12
+
+
+def test_latency_one_bit_later_is_seen():
+    bits = prbs7(64)
+    time, value = nrz(bits, 1e-9, 100e-12)
+    later_time, later_value = nrz(bits, 1e-9, 100e-12 + UI)
+    first = data_latency(time, value, UI, 1e-9, bits, 0.0, 600e-12)
+    second = data_latency(later_time, later_value, UI, 1e-9, bits, 0.0, 600e-12)
+    assert abs(second - first - UI) < 3e-12
+
+
+def test_latency_inverted_node_raises():
+    bits = prbs7(64)
+    time, value = nrz(bits, 1e-9, 100e-12)
+    with pytest.raises(AlignError):
+        data_latency(time, -value, UI, 1e-9, bits, 0.0, 150e-12)
+
+
+def test_latency_garbled_input_raises():
+    bits = prbs7(32)
+    time, value = nrz(bits, 1e-9, 100e-12)
+    with pytest.raises(AlignError):
+        data_latency(time[:-1], value, UI, 1e-9, bits, 0.0, 600e-12)
+    with pytest.raises(AlignError):
+        data_latency(time[::-1], value, UI, 1e-9, bits, 0.0, 600e-12)
+    with pytest.raises(AlignError):
+        data_latency(time, value, UI, 1e-9, [0, 2, 1], 0.0, 600e-12)
+    with pytest.raises(AlignError):
+        data_latency(time, value, UI, 1e-9, [], 0.0, 600e-12)
+
+
+def test_choose_code_hits_centre():
+    # 2 ps a code from 300 ps; centre at 1000 ps plus any multiple of a UI
+    code, error = choose_code(300e-12, 300e-12 + 127 * 2e-12, 1000e-12, UI)
+    edge = 300e-12 + code * 2e-12
+    assert abs(error) <= 1e-12
+    assert abs(((edge - 1000e-12) / UI) - round((edge - 1000e-12) / UI)) < 0.01
+    # two windows fit in 254 ps: the one nearer mid-range is taken
+    assert abs(code - 63.5) < UI / 2e-12 / 2 + 1
+
+
+def test_choose_code_prefers_given_code_in_both_orders():
+    low, _ = choose_code(0.0, 127 * 2e-12, 10e-12, UI, prefer=0)
+    high, _ = choose_code(0.0, 127 * 2e-12, 10e-12, UI, prefer=127)
+    assert low == 5
+    assert high in (67, 68)
+    assert low < high
+
+
+def test_choose_code_rejects_falling_delay():
+    with pytest.raises(AlignError):
+        choose_code(300e-12, 200e-12, 0.0, UI)
+
+
+def test_bit_index_maps_edges():
+    index = bit_index([1e-9 + 0.5 * UI + 200e-12, 1e-9 + 3.5 * UI + 200e-12], 1e-9, 0.5 * UI + 200e-12, UI)
+    assert list(index) == [0, 3]
+    with pytest.raises(AlignError):
+        bit_index([1e-9 + 200e-12 + UI], 1e-9, 0.5 * UI + 200e-12, UI)
