@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from lyspod import align, bits, dlycode, energy, env, eye, kitcells, lane, txstim, txvectors, wave, zqsearch
+from lyspod import align, bits, channel, dlycode, energy, env, eye, kitcells, lane, txstim, txvectors, wave, zqsearch
 
 LIMITS = lane.ROOT / "signoff" / "lyspodslice.limits.toml"
 SEED = 0x5A
@@ -35,12 +35,19 @@ def simulate(corner, folder, name, stim, codes, probe=False):
     tx_lines, _ = txstim.tx_stimulus(stim.cycles, stim.timing.first_edge, "vdd_bench")
     bench_netlist = folder / "bench_cells.sp"
     bench_netlist.write_text(kitcells.bench_cells(lane.BENCH_CELLS))
-    deck, saved, currents = lane.lane_deck(
-        corner.header, corner.netlist, bench_netlist, stim, codes, dlycode.selects, tx_lines,
-        probe_selects=dlycode.selects(LADDER_CODES - 1) if probe else None)
+    probe = dlycode.selects(LADDER_CODES - 1) if probe else None
     run = folder / name
     run.mkdir(exist_ok=True)
     env.write_spiceinit(run)
+
+    op_deck, _, _ = lane.lane_deck(corner.header, corner.netlist, bench_netlist, stim, codes,
+                                   dlycode.selects, tx_lines, probe_selects=probe)
+    (run / "op.sp").write_text(op_deck)
+    lane.run_ngspice(run / "op.sp", run, 0.0, timeout=1800)
+    initial = lane.operating_point(channel.read_raw(run / "op.raw"))
+
+    deck, saved, currents = lane.lane_deck(corner.header, corner.netlist, bench_netlist, stim, codes,
+                                           dlycode.selects, tx_lines, probe_selects=probe, initial=initial)
     path = run / "lane.sp"
     path.write_text(deck)
     log = lane.run_ngspice(path, run, stim.stop, timeout=3600)
@@ -109,27 +116,17 @@ def main():
 
     received = {}
     for name, clock, capture in (("even", "v(clk)", "v(clkb)"), ("odd", "v(clkb)", "v(clk)")):
-        fire = bits.crossings(t, data[clock], vdd / 2, "rise")
-        take = bits.crossings(t, data[capture], vdd / 2, "rise")
-        fire = fire[(fire > first + latency + (compare_from - 1) * ui) & (fire < first + latency + (compare_to + 1) * ui)]
-        index = align.bit_index(fire, first, latency, ui)
-        after = np.searchsorted(take, fire + 0.2 * ui)
-        if np.any(after >= take.size):
-            raise lane.LaneError(f"the {name} flip-flop has no capture edge after its last decision")
-        read_at = take[after] + ui
-        values = 1 - bits.sample(t, data[f"v(qn_{name})"], read_at, vdd / 2)
-        for k, value in zip(index, values):
-            if k in received:
-                raise lane.LaneError(f"bit {k} decided twice")
-            received[int(k)] = int(value)
-
-    wanted = range(compare_from, compare_to)
-    missing = [k for k in wanted if k not in received]
-    stream = [received.get(k, 1 - serial[k]) for k in wanted]
+        found = align.decisions(t, data[clock], data[capture], data[f"v(qn_{name})"], vdd / 2,
+                                first, latency, ui, compare_from, compare_to)
+        twice = set(found) & set(received)
+        if twice:
+            raise lane.LaneError(f"bits {sorted(twice)} decided by both samplers")
+        received.update(found)
+    stream, missing = align.received_stream(received, serial, compare_from, compare_to)
     compared, errors = bits.compare(stream, serial, compare_from, 127)
     say("prbs_bits", compared, "{:d}")
     say("prbs_errors", errors, "{:d}")
-    say("missing_decisions", len(missing), "{:d}")
+    say("missing_decisions", missing, "{:d}")
 
     # EYE AT THE PREAMPLIFIER OUTPUT
     differential = data["v(outp)"] - data["v(outn)"]

@@ -79,6 +79,22 @@ Strobe
 - Spine repeaters with equal fins shortened the high time by 4 ps at tt,
   because the PMOS is slightly weaker. The output stage is 13 PMOS to 12 NMOS
   fins.
+- Delay line load per node. More than about 3 fF on one node at ss_hot lost
+  strobe pulses at 4 GHz, because the node no longer settled in half a strobe
+  period. The load is spread over 26 switched stages (tb_delay).
+- Floating load plates. An off switch leaves its capacitor's bottom plate
+  floating, and the first edge after idle turns the switch on, so the first
+  pulse shrank by 2 to 3 ps a stage and was lost at ss_hot. The load per node
+  is at most 1.9 fF, and the switches sit at the bottom plate (top-plate
+  switches lost the first pulse sooner).
+- MOS-capacitor loads tied to the select lines failed the ss_cold operating
+  point in chains of 16 or more. They were replaced by scaled capacitors with
+  NMOS switches.
+- Uneven steps. A load is 20 to 35 % stronger when its neighbours are loaded,
+  and loads on the first cell (sharp input edge) and on the cell ahead of
+  clk_split were 25 to 40 % stronger. Coarse loads fill in cell order with the
+  fine loads just behind the front, and the first and last cells carry no
+  switched load.
 
 Lane
 ----
@@ -102,3 +118,16 @@ Lane
   lane's simulation time. The seven lines of the other DQ reach the spine
   only through their input stages, so each is simulated as its first two
   cells with their loads off.
+- The ff_cold lane stopped at 4.0 ns with "timestep too small" on the bare
+  net between the two kit inverters of a bench clock driver. Bench nets now
+  carry the same 0.15 fF x wirescale wire load as the IP's nets, and the run
+  passes that point.
+- With every wire load doubled, 110 um spine segments (2.75 kOhm, 33 fF) no
+  longer reached full swing at 4 GHz, and the ss_hot lane at wirescale 2
+  showed no sampler clock. A repeater now drives each 55 um segment, one per
+  tap.
+- At ff_cold the operating point under KLU put the node between the enable
+  and code switches of a termination leg at -6 kV, so the DQ termination was
+  off and the pad sat at 30 mV. The sparse solver finds the true point but is
+  too slow for the lane's transient. The lane sets a nodeset at the rail on
+  those nodes, and KLU then converges to the same point as the sparse solver.

@@ -1,7 +1,11 @@
 import numpy as np
 
+from lyspod import bits as bitwise
+from lyspod.errors import MeasureError
+from lyspod.wave import check_waveform
 
-class AlignError(ValueError):
+
+class AlignError(MeasureError):
     pass
 
 
@@ -13,13 +17,8 @@ def data_latency(time, value, ui, t_first, bits, lag_min, lag_max, step=1e-12):
     A lag whose best correlation is not positive raises, because the node then
     carries no copy of the bits (or an inverted one).
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
+    time, value = check_waveform(time, value)
     bits = np.asarray(bits, dtype=int)
-    if time.ndim != 1 or time.size != value.size or time.size < 2:
-        raise AlignError("time and value must be one-dimensional and of equal length")
-    if np.any(np.diff(time) <= 0):
-        raise AlignError("time is not strictly increasing")
     if bits.size == 0 or np.any((bits != 0) & (bits != 1)):
         raise AlignError("bits must be a non-empty list of 0 and 1")
     if not lag_max > lag_min:
@@ -87,3 +86,36 @@ def bit_index(edge_time, t_first, latency, ui):
     if np.any(np.abs(position - index) > 0.45):
         raise AlignError("a sampling edge lies on a bit boundary, so its bit is undefined")
     return index
+
+
+def decisions(time, fire, capture, qn, level, t_first, latency, ui, first_index, stop_index):
+    """Bits read from one sampler's flip-flop, by the index of the bit sent.
+
+    fire is the sampler's clock, capture the flip-flop's clock (the opposite
+    phase), qn the flip-flop's inverted output. A decision at a rising edge of
+    fire is captured at the next rising edge of capture and read a UI later.
+    Only edges whose bit index lies in [first_index, stop_index) are kept.
+    """
+    fires = bitwise.crossings(time, fire, level, "rise")
+    takes = bitwise.crossings(time, capture, level, "rise")
+    low = t_first + latency + (first_index - 0.5) * ui
+    high = t_first + latency + (stop_index - 0.5) * ui
+    fires = fires[(fires > low) & (fires < high)]
+    index = bit_index(fires, t_first, latency, ui)
+    after = np.searchsorted(takes, fires + 0.2 * ui)
+    if np.any(after >= takes.size):
+        raise AlignError("a decision has no capture edge after it")
+    values = 1 - bitwise.sample(time, qn, takes[after] + ui, level)
+    found = {}
+    for k, value in zip(index, values):
+        if int(k) in found:
+            raise AlignError(f"bit {k} is decided twice")
+        found[int(k)] = int(value)
+    return found
+
+
+def received_stream(found, sent, first_index, stop_index):
+    """Received bits in send order; a missing decision stands as a wrong bit."""
+    missing = [k for k in range(first_index, stop_index) if k not in found]
+    stream = [found.get(k, 1 - sent[k]) for k in range(first_index, stop_index)]
+    return stream, len(missing)

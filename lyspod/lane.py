@@ -142,6 +142,12 @@ def strobe_control(timing, stop):
     return fmt(t_points), fmt(c_points)
 
 
+def operating_point(raw):
+    """Node voltages of an operating-point raw file, by net name."""
+    return {name[2:-1]: float(values[0]) for name, values in raw.items()
+            if name.startswith("v(") and name.endswith(")")}
+
+
 def run_ngspice(deck_path, folder, t_stop, timeout):
     log = folder / (deck_path.stem + ".log")
     with open(log, "w") as handle:
@@ -162,7 +168,8 @@ def bench_lines(lines):
     return out
 
 
-def lane_deck(header, netlist, bench_netlist, stimulus, codes, delay_selects, tx_lines, probe_selects=None):
+def lane_deck(header, netlist, bench_netlist, stimulus, codes, delay_selects, tx_lines, probe_selects=None,
+              initial=None):
     """The transistor lane: TX, channel with aggressors, strobe path and receiver.
 
     delay_selects(code) maps a delay code to the dly_line select ports. With
@@ -191,6 +198,11 @@ def lane_deck(header, netlist, bench_netlist, stimulus, codes, delay_selects, tx
 
     # TRANSMIT
     lines += bench_lines(tx_lines)
+    # Nets between bench cells carry the same wire load as the IP's nets. Without
+    # it the bare node inside a clock driver stopped the ff_cold run (timestep
+    # too small).
+    bench_nets = [f"tx_ck{k}_mid" for k in (1, 2, 4)] + ["ck1", "ck2", "ck4", "gate"] + [f"d{k}" for k in range(8)]
+    lines += [f"Cwire_{net} {net} 0 {{0.15f*wirescale}}" for net in bench_nets]
     lines.append(instance("ser", level["ser_mux8"], "ser_mux8",
                           {**{f"d{k}": f"d{k}" for k in range(8)}, "ck1": "ck1", "ck2": "ck2",
                            "ck4": "ck4", "q": "txq", "vdd": "vdd_tx", "vss": "0"}))
@@ -288,8 +300,17 @@ def lane_deck(header, netlist, bench_netlist, stimulus, codes, delay_selects, tx
     if probe_selects is not None:
         saved += ["dly_out", "probe_out"]
     currents = [f"i(V{name})" for name in SUPPLIES]
+    if initial is None:
+        # Operating point alone, on the sparse solver: under KLU the ff_cold
+        # point put a termination leg's inner node at -6 kV and gmin stepping
+        # failed even from nodesets. The transient starts from this point.
+        lines += [".options klu=0", ".control", "set filetype=ascii", "op", "write op.raw all", ".endc", ".end"]
+        return "\n".join(lines) + "\n", saved, currents
+    driven = {line.split()[1] for line in lines if line[:1] in "Vv" and len(line.split()) > 2}
+    lines += [f".ic v({net})={value:.6g}" for net, value in sorted(initial.items())
+              if net not in driven and net != "0" and "%" not in net]
     lines.append(".options klu")
-    lines.append(f".tran {timing.step:.3e} {stimulus.stop:.4e}")
+    lines.append(f".tran {timing.step:.3e} {stimulus.stop:.4e} uic")
     lines.append(".control")
     lines.append("set wr_singlescale")
     lines.append("set wr_vecnames")

@@ -1,7 +1,7 @@
 .subckt spine_rep a y vdd vss
 N1 mid a vss vss nmos_lvt l=20n nfin=4 ; small input, light load on the wire end
 Np2 mid a vdd vdd pmos_lvt l=20n nfin=4 ; equal to N1
-N3 y mid vss vss nmos_lvt l=20n nfin=12 ; drives 110 um of M7 and two taps
+N3 y mid vss vss nmos_lvt l=20n nfin=12 ; drives 55 um of M7, a tap and the next repeater
 Np4 y mid vdd vdd pmos_lvt l=20n nfin=13 ; one fin more than N3 holds the duty cycle at tt
 
 * WIRE LOADS

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from lyspod.align import AlignError, bit_index, choose_code, data_latency
+from lyspod.align import AlignError, bit_index, choose_code, data_latency, decisions, received_stream
+from lyspod.errors import MeasureError
 
 UI = 125e-12
 
@@ -64,9 +65,9 @@ def test_latency_inverted_node_raises():
 def test_latency_garbled_input_raises():
     bits = prbs7(32)
     time, value = nrz(bits, 1e-9, 100e-12)
-    with pytest.raises(AlignError):
+    with pytest.raises(MeasureError):
         data_latency(time[:-1], value, UI, 1e-9, bits, 0.0, 600e-12)
-    with pytest.raises(AlignError):
+    with pytest.raises(MeasureError):
         data_latency(time[::-1], value, UI, 1e-9, bits, 0.0, 600e-12)
     with pytest.raises(AlignError):
         data_latency(time, value, UI, 1e-9, [0, 2, 1], 0.0, 600e-12)
@@ -102,3 +103,68 @@ def test_bit_index_maps_edges():
     assert list(index) == [0, 3]
     with pytest.raises(AlignError):
         bit_index([1e-9 + 200e-12 + UI], 1e-9, 0.5 * UI + 200e-12, UI)
+
+
+def square(time, first_rise, period, edge=10e-12):
+    # 0 to 1 V square wave with linear edges, rising at first_rise + n*period
+    phase = (time - first_rise) % period
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - period / 2) / edge, 0, 1)
+    return np.where(phase < period / 2, rise, 1 - fall)
+
+
+def flop_output(time, sent, centre, ui, parity):
+    # inverted bit, changing 30 ps after the capture edge one UI after each decision
+    value = np.ones_like(time)
+    for k in range(parity, len(sent), 2):
+        start = centre + (k + 1) * ui + 30e-12
+        value[time >= start] = 1 - sent[k]
+    return value
+
+
+def test_decisions_read_the_even_bits():
+    sent = prbs7(40)
+    t_first, latency, dt = 1e-9, 300e-12, 1e-12
+    time = np.arange(0, 8e-9, dt)
+    centre = t_first + latency
+    clk = square(time, centre, 2 * UI)
+    clkb = square(time, centre + UI, 2 * UI)
+    qn = flop_output(time, sent, centre, UI, 0)
+    found = decisions(time, clk, clkb, qn, 0.5, t_first, latency, UI, 4, 30)
+    assert sorted(found) == list(range(4, 30, 2))
+    assert all(found[k] == sent[k] for k in found)
+
+
+def test_decisions_from_the_wrong_clock_are_wrong():
+    sent = prbs7(40)
+    t_first, latency, dt = 1e-9, 300e-12, 1e-12
+    time = np.arange(0, 8e-9, dt)
+    centre = t_first + latency
+    clk = square(time, centre, 2 * UI)
+    clkb = square(time, centre + UI, 2 * UI)
+    qn = flop_output(time, sent, centre, UI, 0)
+    found = decisions(time, clkb, clk, qn, 0.5, t_first, latency, UI, 4, 30)
+    assert sorted(found) == list(range(5, 30, 2))
+    assert sum(found[k] != sent[k] for k in found) > 2
+
+
+def test_decisions_fail_without_capture_or_on_a_boundary():
+    sent = prbs7(40)
+    t_first, latency, dt = 1e-9, 300e-12, 1e-12
+    time = np.arange(0, 5e-9, dt)
+    centre = t_first + latency
+    clk = square(time, centre, 2 * UI)
+    quiet = np.zeros_like(time)
+    qn = flop_output(time, sent, centre, UI, 0)
+    with pytest.raises(AlignError):
+        decisions(time, clk, quiet, qn, 0.5, t_first, latency, UI, 4, 20)
+    clkb = square(time, centre + UI, 2 * UI)
+    with pytest.raises(AlignError):
+        decisions(time, clk, clkb, qn, 0.5, t_first, latency + UI / 2, UI, 4, 20)
+
+
+def test_received_stream_counts_missing_as_wrong():
+    sent = [0, 1, 1, 0, 1]
+    stream, missing = received_stream({1: 1, 2: 0, 4: 1}, sent, 1, 5)
+    assert missing == 1
+    assert stream == [1, 0, 1, 1]
