@@ -131,3 +131,8 @@ Lane
   off and the pad sat at 30 mV. The sparse solver finds the true point but is
   too slow for the lane's transient. The lane sets a nodeset at the rail on
   those nodes, and KLU then converges to the same point as the sparse solver.
+- At a 2 ps maximum step the ff_cold characterisation run stopped at 7.3 ns
+  with "timestep too small" on a switched-load node of the delay line at
+  code 127. A 1 ps step runs through. Gear integration at 2 ps also ran, but
+  moved the sampler clock edges by up to 6 ps against trapezoidal at 1 ps,
+  so the lane uses trapezoidal integration at 1 ps at every corner.

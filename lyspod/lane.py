@@ -46,7 +46,7 @@ class Timing:
     tail: float = 1.2e-9
     aggressor_lag: float = 100e-12  # near the serialiser and driver latency
     iref: str = "20u"
-    step: float = 2e-12
+    step: float = 1e-12
 
 
 @dataclass
