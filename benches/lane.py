@@ -40,11 +40,22 @@ def simulate(corner, folder, name, stim, codes, probe=False):
     run.mkdir(exist_ok=True)
     env.write_spiceinit(run)
 
-    op_deck, _, _ = lane.lane_deck(corner.header, corner.netlist, bench_netlist, stim, codes,
-                                   dlycode.selects, tx_lines, probe_selects=probe)
-    (run / "op.sp").write_text(op_deck)
-    lane.run_ngspice(run / "op.sp", run, 0.0, timeout=1800)
-    initial = lane.operating_point(channel.read_raw(run / "op.raw"))
+    initial, failures = None, []
+    for attempt, options in enumerate(lane.OPERATING_POINT_OPTIONS):
+        op_deck, _, _ = lane.lane_deck(corner.header, corner.netlist, bench_netlist, stim, codes,
+                                       dlycode.selects, tx_lines, probe_selects=probe, op_options=options)
+        path = run / f"op{attempt}.sp"
+        path.write_text(op_deck)
+        (run / "op.raw").unlink(missing_ok=True)
+        try:
+            lane.run_ngspice(path, run, 0.0, timeout=1800)
+            initial = lane.operating_point(channel.read_raw(run / "op.raw"), corner.vdd)
+            break
+        except (lane.LaneError, channel.NgspiceOutputError) as problem:
+            failures.append(f"{options}: {problem}")
+    if initial is None:
+        raise lane.LaneError(f"{name}: no operating point ({'; '.join(failures)})")
+    print(f"{name}: operating point with .options {options}", file=sys.stderr)
 
     deck, saved, currents = lane.lane_deck(corner.header, corner.netlist, bench_netlist, stim, codes,
                                            dlycode.selects, tx_lines, probe_selects=probe, initial=initial)

@@ -136,3 +136,9 @@ Lane
   code 127. A 1 ps step runs through. Gear integration at 2 ps also ran, but
   moved the sampler clock edges by up to 6 ps against trapezoidal at 1 ps,
   so the lane uses trapezoidal integration at 1 ps at every corner.
+- The sparse solver then failed the ss_cold operating point of the main run
+  (gmin and source stepping both failed), while KLU found it. The floating
+  bottom plates of the delay line's switched loads have no DC path but the
+  off switches' leakage. The operating point now tries the sparse solver with
+  a 1 TOhm shunt on every node, then KLU, then KLU with the shunt, and
+  rejects any point with a node more than 0.1 V outside the rails.

@@ -142,10 +142,22 @@ def strobe_control(timing, stop):
     return fmt(t_points), fmt(c_points)
 
 
-def operating_point(raw):
-    """Node voltages of an operating-point raw file, by net name."""
-    return {name[2:-1]: float(values[0]) for name, values in raw.items()
-            if name.startswith("v(") and name.endswith(")")}
+def operating_point(raw, vdd, slack=0.1):
+    """Node voltages of an operating-point raw file, by net name.
+
+    A node outside the rails by more than `slack` volts marks a false
+    solution of the solver, and raises.
+    """
+    nodes = {name[2:-1]: float(values[0]) for name, values in raw.items()
+             if name.startswith("v(") and name.endswith(")")}
+    if not nodes:
+        raise LaneError("the operating point holds no node voltages")
+    outside = {net: value for net, value in nodes.items() if not -slack <= value <= vdd + slack}
+    if outside:
+        worst = max(outside, key=lambda net: abs(outside[net]))
+        raise LaneError(f"false operating point: {len(outside)} nodes outside the rails, "
+                        f"{worst} at {outside[worst]:.4g} V")
+    return nodes
 
 
 def run_ngspice(deck_path, folder, t_stop, timeout):
@@ -168,8 +180,11 @@ def bench_lines(lines):
     return out
 
 
+OPERATING_POINT_OPTIONS = ("klu=0 rshunt=1e12", "klu", "klu rshunt=1e12")
+
+
 def lane_deck(header, netlist, bench_netlist, stimulus, codes, delay_selects, tx_lines, probe_selects=None,
-              initial=None):
+              initial=None, op_options=OPERATING_POINT_OPTIONS[0]):
     """The transistor lane: TX, channel with aggressors, strobe path and receiver.
 
     delay_selects(code) maps a delay code to the dly_line select ports. With
@@ -301,10 +316,13 @@ def lane_deck(header, netlist, bench_netlist, stimulus, codes, delay_selects, tx
         saved += ["dly_out", "probe_out"]
     currents = [f"i(V{name})" for name in SUPPLIES]
     if initial is None:
-        # Operating point alone, on the sparse solver: under KLU the ff_cold
-        # point put a termination leg's inner node at -6 kV and gmin stepping
-        # failed even from nodesets. The transient starts from this point.
-        lines += [".options klu=0", ".control", "set filetype=ascii", "op", "write op.raw all", ".endc", ".end"]
+        # Operating point alone. Under KLU the ff_cold point put a termination
+        # leg's inner node at -6 kV, and the sparse solver failed the ss_cold
+        # point unless every node had a 1 TOhm shunt, so the caller tries the
+        # option sets in turn and checks the result. The transient starts
+        # from this point.
+        lines += [f".options {op_options}", ".control", "set filetype=ascii", "op", "write op.raw all",
+                  ".endc", ".end"]
         return "\n".join(lines) + "\n", saved, currents
     driven = {line.split()[1] for line in lines if line[:1] in "Vv" and len(line.split()) > 2}
     lines += [f".ic v({net})={value:.6g}" for net, value in sorted(initial.items())

@@ -121,6 +121,28 @@ kit's CDL) and sit on a supply of their own. A short run proves no low error
 rate, and ngspice's devices are silent in transient: the bit count is printed
 beside the error count.
 
+## Open points
+
+These are known weaknesses of the first cut, with the block bench that shows
+each (schematic, `signoff sim` on the bench named):
+
+- The pi-peaking inductors come out at 0.21 to 0.39 uH, far above what a
+  real on-chip inductor can be, because the preamplifier runs at about 40 uA a
+  side with Rd = 8 kOhm and Cd = 4.1 fF (preamp_ac). The ideal-element rule of
+  the specification lets the lane run, but the stage needs more current and
+  capacitance before the inductors are realistic.
+- The CTLE zero is weak (about 1.2 dB of boost at tt), because a stronger zero
+  pulls bw_ratio under 2.0 at ss_cold (preamp_ac).
+- The largest sampler trim step is 3.07 mV at tt against a 3 mV target
+  (tb_sampler).
+- The delay line has 116 devices, a unit step of 2.18 ps at tt and a range of
+  155 ps at ff_cold (tb_delay), so the plan's 2.8 ps step is not met and the
+  range does not cover a UI plus a passing window at ff_cold.
+- The Vref selector settles in 87 to 159 ns after a code step (tb_vref).
+- The strobe path's duty-cycle error was -7.7 ps at ss_hot with 110 um spine
+  segments (tb_strobe); the spine now has a repeater every 55 um and has not
+  been re-measured on its own.
+
 ## Documents
 
 - `doc/design_review.rst`: the plan's review findings and the runs that cover them.
