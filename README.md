@@ -27,11 +27,36 @@ bandwidth with no extra bias current.
 
 ## Results
 
-Every figure below is from the schematic (transistors, no layout), at the corner
-named, from the run named beside it. Nothing comes from the model yet, which is
-not built.
+All figures are from the `.ci/run` sign-off run on a clean clone (`signoff run
+signoff/lyspodslice.toml`, bench `lane` and bench `preamp_ac`), on the schematic
+(transistors, no layout). The lane compares 128 PRBS7 bits per corner, a count far
+too small to show a low error rate; ngspice's devices are silent in transient.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| PRBS7 errors / bits compared (lane) | 0 errors, 127 bits | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 |
+| eye height at the preamplifier output (lane) | at least 80 mV at ss | 549 mV | 487 mV | 563 mV | 550 mV |
+| eye width at the preamplifier output (lane) | at least 0.50 UI at ss | 0.78 UI | 0.73 UI | 0.77 UI | 0.86 UI |
+| energy per bit, E_dq + E_strobe/8 (lane) | at most 1.0 pJ at tt (stretch 0.7) | 0.377 pJ | 0.336 pJ | 0.335 pJ | 0.421 pJ |
+| eye width, every wire load doubled (lane, stretch) | at least 0.50 UI at ss | | 0.71 UI | 0.76 UI | |
+| eye height, every wire load doubled (lane, reported) | at least 80 mV at ss | | 488 mV | 571 mV | |
+| preamplifier -3 dB bandwidth (preamp_ac) | at least 6 GHz at ss | | 7.66 GHz | 7.58 GHz | |
+| bandwidth over the stage with inductors shorted (preamp_ac) | at least 2.0 at ss | | 2.27 | 2.22 | |
+
+At tt the energy splits into 0.301 pJ/bit for the DQ (0.011 serialiser and
+driver pre-drivers, 0.290 termination, preamplifier, Vref, samplers, delay line
+and clock split) and 0.075 pJ/bit for one eighth of the strobe path. The codes
+the lane found at each corner are printed in its log (at tt: zqpd 40, zqpu 40,
+Vref code 79, delay code 84). The preamplifier bench also gives 7.63 GHz and a
+ratio of 2.46 at tt, and 7.40 GHz and 2.72 at ff_cold (`signoff sim` of
+`preamp_ac`, schematic). Sign-off reports the row prbs_errors (codes from the logic) as met at every
+corner, but the codes come from the lane's own transistor runs, so the project
+row `codes_from_logic` stays on the pending list until the logic finds them on
+the model. The other rows of the specification (ZQ impedance, receiver
+offset, delay line, model, logic and flow) are not measured yet and stand in the
+pending list. The eye at tt is in `doc/plots/eye_tt.png`, made by
+`benches/plot_eye.py` from the tt lane run; `channel/plot_loss.py` makes
+`doc/plots/channel_loss.png`.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Rows not met
 yet, and the parts of the specification not built yet, are listed in
