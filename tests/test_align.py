@@ -122,45 +122,36 @@ def flop_output(time, sent, centre, ui, parity):
     return value
 
 
-def test_decisions_read_the_even_bits():
+def sampled_lane(stop=8e-9, t_first=1e-9, latency=300e-12):
+    # even sampler on clk, its flip-flop on clkb, bit k centred at t_first + latency + k*UI
     sent = prbs7(40)
-    t_first, latency, dt = 1e-9, 300e-12, 1e-12
-    time = np.arange(0, 8e-9, dt)
+    time = np.arange(0, stop, 1e-12)
     centre = t_first + latency
     clk = square(time, centre, 2 * UI)
     clkb = square(time, centre + UI, 2 * UI)
-    qn = flop_output(time, sent, centre, UI, 0)
-    found = decisions(time, clk, clkb, qn, 0.5, t_first, latency, UI, 4, 30)
+    return sent, time, clk, clkb, flop_output(time, sent, centre, UI, 0)
+
+
+def test_decisions_read_the_even_bits():
+    sent, time, clk, clkb, qn = sampled_lane()
+    found = decisions(time, clk, clkb, qn, 0.5, 1e-9, 300e-12, UI, 4, 30)
     assert sorted(found) == list(range(4, 30, 2))
     assert all(found[k] == sent[k] for k in found)
 
 
 def test_decisions_from_the_wrong_clock_are_wrong():
-    sent = prbs7(40)
-    t_first, latency, dt = 1e-9, 300e-12, 1e-12
-    time = np.arange(0, 8e-9, dt)
-    centre = t_first + latency
-    clk = square(time, centre, 2 * UI)
-    clkb = square(time, centre + UI, 2 * UI)
-    qn = flop_output(time, sent, centre, UI, 0)
-    found = decisions(time, clkb, clk, qn, 0.5, t_first, latency, UI, 4, 30)
+    sent, time, clk, clkb, qn = sampled_lane()
+    found = decisions(time, clkb, clk, qn, 0.5, 1e-9, 300e-12, UI, 4, 30)
     assert sorted(found) == list(range(5, 30, 2))
     assert sum(found[k] != sent[k] for k in found) > 2
 
 
 def test_decisions_fail_without_capture_or_on_a_boundary():
-    sent = prbs7(40)
-    t_first, latency, dt = 1e-9, 300e-12, 1e-12
-    time = np.arange(0, 5e-9, dt)
-    centre = t_first + latency
-    clk = square(time, centre, 2 * UI)
-    quiet = np.zeros_like(time)
-    qn = flop_output(time, sent, centre, UI, 0)
+    sent, time, clk, clkb, qn = sampled_lane(stop=5e-9)
     with pytest.raises(AlignError):
-        decisions(time, clk, quiet, qn, 0.5, t_first, latency, UI, 4, 20)
-    clkb = square(time, centre + UI, 2 * UI)
+        decisions(time, clk, np.zeros_like(time), qn, 0.5, 1e-9, 300e-12, UI, 4, 20)
     with pytest.raises(AlignError):
-        decisions(time, clk, clkb, qn, 0.5, t_first, latency + UI / 2, UI, 4, 20)
+        decisions(time, clk, clkb, qn, 0.5, 1e-9, 300e-12 + UI / 2, UI, 4, 20)
 
 
 def test_received_stream_counts_missing_as_wrong():
