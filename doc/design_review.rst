@@ -119,7 +119,8 @@ Findings
    * - R13
      - A 3.5 ps unit step becomes 6.6 ps at ss, over the 6 ps row.
      - medium
-     - A 2.8 ps unit step at tt.
+     - A 2.8 ps unit step at tt. The first-cut line has 2.18 ps at tt and
+       5.09 ps at its largest at ss_hot (tb_delay).
      - Rows delay_step and delay_range, bench delay not built yet.
    * - S1
      - Nothing turns each sampler's 4 Gb/s stream into 16 bit words on the
@@ -143,9 +144,11 @@ Findings
      - At ff_cold a 7 b line of 1.4 ps steps spans 178 ps, less than one UI
        plus a passing window, so some strobe phases leave no complete window.
      - high
-     - The line's range at ff_cold is held to 200 ps or more (an 8 b line if
-       the step does not allow it).
-     - Bench delay (row delay_range), not built yet.
+     - Still open. The line's range at ff_cold must reach about 200 ps. The
+       first-cut line gives 155 ps there (block bench tb_delay), so the case
+       holds.
+     - Pending (delay_window), to be carried by bench delay, which is not
+       built yet.
    * - S4
      - A gate driven from the 1 GHz clock cannot be placed inside a 500 ps
        preamble and a 250 ps postamble for every phase.
