@@ -11,8 +11,7 @@ from lyspod import align, bits, channel, dlycode, energy, env, eye, kitcells, la
 LIMITS = lane.ROOT / "signoff" / "lyspodslice.limits.toml"
 SEED = 0x5A
 AGGRESSOR_SEEDS = (0x21, 0x4C)
-LEAD_CYCLES = 3                 # serialiser and channel fill, strobe preamble
-MAIN_WORDS = 10                 # 20 cycles: 3 lead, 16 compared, 1 spare
+MAIN_WORDS = 10                 # 20 cycles: the lead-in, 128 bits compared, a spare
 CHAR_WORDS = 3
 LADDER_LOW, LADDER_HIGH, LADDER_CODES = 0.40, 1.0, 128
 ZQ_LEVELS = ["spice/drv_pod.sp", "spice/odt_pu.sp"]
@@ -123,7 +122,7 @@ def main():
     data = simulate(corner, folder, "lane", stim, codes)
     t = data["time"]
     first = stim.launch(0)
-    compare_from, compare_to = 8 * LEAD_CYCLES, 8 * LEAD_CYCLES + 128
+    compare_from, compare_to = lane.COMPARE_FROM, lane.COMPARE_FROM + lane.COMPARE_BITS
 
     received = {}
     for name, clock, capture in (("even", "v(clk)", "v(clkb)"), ("odd", "v(clkb)", "v(clk)")):

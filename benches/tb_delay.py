@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lyspod import dlycode, delaystats  # noqa: E402
+from lyspod import delaystats, dlycode, env  # noqa: E402
 
 HALF_PERIOD = 125e-12  # 4 GHz strobe
 EDGE = 20e-12
@@ -136,8 +136,7 @@ def probe(vdd):
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     directory = Path(os.environ["SIGNOFF_DIR"])
-    (directory / ".spiceinit").write_text(
-        "set num_threads=1\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+    env.write_spiceinit(directory)
 
     delay = probe(vdd)
 

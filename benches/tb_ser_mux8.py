@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from lyspod.txstim import (TxStimError, crossings, energy_per_bit, latch_margin,  # noqa: E402
                            read_serial, tx_stimulus)
+from lyspod import env  # noqa: E402
 from lyspod.txvectors import make_vectors  # noqa: E402
 
 WORDS = 3          # six cycles: one to start the clocks, five (40 bits) compared
@@ -83,8 +84,7 @@ def fail(message):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+    env.write_spiceinit(folder)
 
     cycles, serial = make_vectors(folder / "vectors", WORDS, SEED)
     if [bit for cycle in cycles for bit in cycle] != serial:

@@ -6,17 +6,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 UI = 125e-12
 WORD = 1e-9
-
-LEVELS = [
-    "spice/ser_mux8.sp",
-    "spice/drv_pod.sp",
-    "spice/odt_pu.sp",
-    "spice/rx_front.sp",
-    "spice/spine.sp",
-    "spice/dly_line.sp",
-    "channel/interposer.sp",
-    "benches/pod_source.sp",
-]
+COMPARE_FROM = 24                 # lead-in: serialiser and channel fill, strobe preamble
+COMPARE_BITS = 128
 
 BENCH_CELLS = ["INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"]
 
@@ -107,10 +98,6 @@ def bits_of(code, width):
     if not 0 <= code < (1 << width):
         raise LaneError(f"code {code} does not fit {width} bits")
     return [(code >> k) & 1 for k in range(width)]
-
-
-def tie(bit, high):
-    return high if bit else "0"
 
 
 def pwl_bits(name, node, bits, start, ui, high, edge):

@@ -1,8 +1,9 @@
 import math
-import os
 import re
 import subprocess
 from pathlib import Path
+
+from lyspod.env import write_spiceinit
 
 CODES = range(64)
 SEGMENT_OHM = 240.0
@@ -75,16 +76,11 @@ def parse_rows(log):
 
 # NGSPICE
 
-def spiceinit():
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return f"set num_threads=1\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
-
-
 def run_ngspice(deck, workdir, name, timeout=600):
     """Write and run one batch deck in workdir; return its log, or raise when the run failed."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(spiceinit())
+    write_spiceinit(workdir)
     deck_path = workdir / f"{name}.sp"
     log_path = workdir / f"{name}.log"
     deck_path.write_text(deck)
