@@ -1,0 +1,77 @@
+// Four-word asynchronous FIFO with gray pointers from a sampler clock into the word clock.
+module lyspod_fifo #(
+    parameter int WIDTH = 17
+) (
+    // WRITE SIDE (sampler clock, stopped between bursts)
+    input  logic             write_clk,
+    input  logic             write_rst_n,
+    input  logic             write,
+    input  logic [WIDTH-1:0] write_data,
+    // READ SIDE (word clock)
+    input  logic             read_clk,
+    input  logic             read_rst_n,
+    input  logic             read_clear,
+    input  logic             read,
+    output logic [WIDTH-1:0] read_data,
+    output logic             read_valid
+);
+
+    localparam int ADDR = 2;
+    localparam int DEPTH = 1 << ADDR;
+
+    logic [WIDTH-1:0] memory [DEPTH];
+    logic [ADDR:0]    write_binary, write_gray, write_gray_synced;
+    logic [ADDR:0]    read_binary, read_gray, read_gray_synced;
+    logic [ADDR:0]    write_binary_next, read_binary_next;
+    logic             full;
+
+    function automatic logic [ADDR:0] to_gray(input logic [ADDR:0] binary);
+        return binary ^ (binary >> 1);
+    endfunction
+
+    // WRITE POINTER
+    assign full = write_gray == {~read_gray_synced[ADDR:ADDR-1], read_gray_synced[ADDR-2:0]};
+    assign write_binary_next = write_binary + 1'b1;
+
+    always_ff @(posedge write_clk or negedge write_rst_n) begin
+        if (!write_rst_n) begin
+            write_binary <= '0;
+            write_gray   <= '0;
+            for (int i = 0; i < DEPTH; i++) memory[i] <= '0;
+        end else if (write && !full) begin
+            memory[write_binary[ADDR-1:0]] <= write_data;
+            write_binary <= write_binary_next;
+            write_gray   <= to_gray(write_binary_next);
+        end
+    end
+
+    lyspod_sync #(.WIDTH(ADDR + 1)) read_pointer_sync (
+        .clk(write_clk), .rst_n(write_rst_n), .clear(1'b0),
+        .d(read_gray), .q(read_gray_synced)
+    );
+
+    // READ POINTER
+    lyspod_sync #(.WIDTH(ADDR + 1)) write_pointer_sync (
+        .clk(read_clk), .rst_n(read_rst_n), .clear(read_clear),
+        .d(write_gray), .q(write_gray_synced)
+    );
+
+    assign read_valid = read_gray != write_gray_synced;
+    assign read_binary_next = read_binary + 1'b1;
+    // The word was written at least two read clocks before its pointer arrived here.
+    assign read_data = memory[read_binary[ADDR-1:0]];
+
+    always_ff @(posedge read_clk or negedge read_rst_n) begin
+        if (!read_rst_n) begin
+            read_binary <= '0;
+            read_gray   <= '0;
+        end else if (read_clear) begin
+            read_binary <= '0;
+            read_gray   <= '0;
+        end else if (read && read_valid) begin
+            read_binary <= read_binary_next;
+            read_gray   <= to_gray(read_binary_next);
+        end
+    end
+
+endmodule

@@ -1,0 +1,242 @@
+// Logic of the slice: registers, PRBS bursts, receive path, calibrations, training and idle.
+module lyspod_logic #(parameter int DQ = 8) (
+    input  logic              clk_word,      // 500 MHz word clock
+    input  logic              rst_n,         // asynchronous reset, active low
+    // REGISTER PORT (word clock)
+    input  logic [7:0]        reg_addr,
+    input  logic              reg_write,
+    input  logic [15:0]       reg_wdata,
+    output logic [15:0]       reg_rdata,     // combinational read of reg_addr
+    // TRANSMIT
+    output logic [DQ*16-1:0]  tx_word,       // DQ k at [16k +: 16], bit 0 first in time
+    output logic              tx_burst,      // 1 while tx_word is burst data (registered with tx_word)
+    output logic              burst_next,    // 1 one word before the first word of a burst
+    output logic [15:0]       gate_word,     // strobe gate, one bit per UI of this word, serialised like data
+    // RECEIVER AND TERMINATION CONTROL
+    output logic              rx_en,         // receiver bias, Vref ladder
+    output logic              odt_en,        // DQ and DQS termination
+    output logic              cal,           // preamplifier inputs tied to Vref
+    output logic [DQ*7-1:0]   vref_code,
+    output logic [DQ*8-1:0]   dly_code,
+    output logic [DQ*7-1:0]   trim_even,     // sampler on rx_clk rising
+    output logic [DQ*7-1:0]   trim_odd,      // sampler on rx_clkb rising
+    output logic [5:0]        zqpd,          // applied driver code
+    output logic [5:0]        zqpu,          // applied termination code
+    // ZQ CALIBRATION
+    output logic              zq_active,     // replica and comparator powered
+    output logic              zq_phase,      // 0: pull-up against RZQ, 1: pull-down against the calibrated pull-up
+    output logic [5:0]        zq_code,       // code on the replica segment under test
+    output logic              zq_swap,       // comparator inputs swapped
+    output logic              zq_clk,        // comparator clock, 250 MHz from the word clock
+    input  logic              zq_q,          // comparator output
+    // SAMPLERS, per DQ on that DQ's own sampler clocks
+    input  logic [DQ-1:0]     rx_clk,        // even sampler fires on its rising edge
+    input  logic [DQ-1:0]     rx_clkb,       // odd sampler fires on its rising edge
+    input  logic [DQ-1:0]     rx_q_even,     // captured on rx_clkb rising
+    input  logic [DQ-1:0]     rx_q_odd       // captured on rx_clk rising
+);
+
+    // REGISTERS
+    logic              request_zq, request_offset, request_gate, request_read, request_all, clear;
+    logic              prbs_on, idle_request, latency_auto;
+    logic [6:0]        burst_length;
+    logic [15:0]       t_wake, zq_timeout, train_timeout, vref_dwell;
+    logic [7:0]        zq_settle, cal_bursts;
+    logic [6:0]        grid_first;
+    logic [4:0]        grid_step;
+    logic [3:0]        grid_count;
+    logic [5:0]        reg_zqpd, reg_zqpu, reg_gate_open, reg_latency;
+    logic [DQ*7-1:0]   reg_vref, reg_trim_even, reg_trim_odd;
+    logic [DQ*8-1:0]   reg_delay;
+
+    // SEQUENCERS
+    logic              start_zq, start_offset, start_gate, start_read, abort, timed_out, busy;
+    logic              zq_done, zq_fail, zq_write, pullup_apply;
+    logic [5:0]        pullup_code, zqpu_new, zqpd_new;
+    logic              offset_active, offset_done, offset_go;
+    logic [DQ*7-1:0]   offset_trim_even, offset_trim_odd, offset_result_even, offset_result_odd;
+    logic [DQ-1:0]     offset_write_even, offset_write_odd;
+    logic [2*DQ-1:0]   trim_rail;
+    logic              gate_active, gate_done, gate_fail, gate_go, gate_write, latency_write;
+    logic [5:0]        gate_trial, gate_new, latency_new;
+    logic [DQ*8-1:0]   gate_delay_trial;
+    logic              read_active, read_done, read_fail, read_go, window_write;
+    logic [DQ*7-1:0]   read_vref_trial, read_vref_new;
+    logic [DQ*8-1:0]   read_delay_trial, read_delay_new;
+    logic [DQ-1:0]     read_write;
+    logic [DQ*16-1:0]  window, vref_range;
+
+    // IDLE
+    logic              awake, asleep, woke;
+
+    // BURSTS
+    logic              burst_ready, burst_started, burst_finished, burst_counted, burst_close;
+    logic              run_go, burst_go, advance, arm_n, read_clear;
+    logic [6:0]        burst_words;
+    logic [5:0]        burst_latency, gate_open_applied, latency_applied;
+    logic [DQ-1:0]     received_all, checked_all, burst_clean;
+
+    // WORD RESULTS
+    logic [DQ-1:0]     event_valid, event_missing, event_even_first;
+    logic [DQ*7-1:0]   event_index;
+    logic [DQ*16-1:0]  event_word, event_expected;
+    logic [DQ*5-1:0]   event_errors;
+
+    // STATISTICS
+    logic [DQ*16-1:0]  errors;
+    logic [31:0]       bits;
+    logic              rx_lost;
+    logic [7:0]        exit_errors;
+
+    lyspod_regs #(.DQ(DQ)) regs (
+        .clk(clk_word), .rst_n,
+        .reg_addr, .reg_write, .reg_wdata, .reg_rdata,
+        .request_zq, .request_offset, .request_gate, .request_read, .request_all, .clear,
+        .prbs_on, .idle_request, .latency_auto,
+        .burst_length, .t_wake, .zq_timeout, .train_timeout, .vref_dwell, .zq_settle, .cal_bursts,
+        .grid_first, .grid_step, .grid_count,
+        .zqpd(reg_zqpd), .zqpu(reg_zqpu), .gate_open(reg_gate_open), .rx_latency(reg_latency),
+        .vref(reg_vref), .delay(reg_delay), .trim_even(reg_trim_even), .trim_odd(reg_trim_odd),
+        .zq_write, .zqpd_new, .zqpu_new,
+        .gate_write, .gate_new, .latency_write, .latency_new,
+        .trim_even_write(offset_write_even), .trim_even_new(offset_result_even),
+        .trim_odd_write(offset_write_odd), .trim_odd_new(offset_result_odd),
+        .train_write(read_write), .vref_new(read_vref_new), .delay_new(read_delay_new),
+        .window_write, .window_new(window), .vref_range_new(vref_range),
+        .busy, .awake, .asleep,
+        .zq_done, .zq_fail, .offset_done, .trim_rail_new(trim_rail),
+        .gate_done, .gate_fail, .read_done, .read_fail, .train_timed_out(timed_out),
+        .rx_lost, .errors, .bits, .exit_errors
+    );
+
+    // CALIBRATION AND TRAINING
+    lyspod_sequence sequence_control (
+        .clk(clk_word), .rst_n, .awake, .train_timeout,
+        .request_zq, .request_offset, .request_gate, .request_read, .request_all,
+        .start_zq, .start_offset, .start_gate, .start_read,
+        .done_zq(zq_done), .done_offset(offset_done), .done_gate(gate_done), .done_read(read_done),
+        .abort, .timed_out, .busy
+    );
+
+    lyspod_zq zq (
+        .clk(clk_word), .rst_n, .start(start_zq), .settle(zq_settle), .timeout(zq_timeout),
+        .zq_q, .zq_active, .zq_phase, .zq_code, .zq_swap, .zq_clk,
+        .pullup_apply, .pullup_code, .done(zq_done), .fail(zq_fail),
+        .write(zq_write), .zqpu_new, .zqpd_new
+    );
+
+    lyspod_offset #(.DQ(DQ)) offset (
+        .clk(clk_word), .rst_n, .start(start_offset), .abort, .bursts(cal_bursts),
+        .burst_go(offset_go), .burst_started, .burst_finished,
+        .event_valid, .event_missing, .event_word, .event_even_first,
+        .active(offset_active), .trim_even(offset_trim_even), .trim_odd(offset_trim_odd),
+        .done(offset_done), .write_even(offset_write_even), .write_odd(offset_write_odd),
+        .result_even(offset_result_even), .result_odd(offset_result_odd), .rail(trim_rail)
+    );
+
+    lyspod_gate_train #(.DQ(DQ)) gate_train (
+        .clk(clk_word), .rst_n, .start(start_gate), .abort, .latency_auto,
+        .burst_go(gate_go), .burst_started, .burst_finished,
+        .event_valid, .event_missing, .event_index, .event_word, .event_expected,
+        .active(gate_active), .gate_trial, .delay_trial(gate_delay_trial),
+        .done(gate_done), .fail(gate_fail), .gate_write, .gate_new, .latency_write, .latency_new
+    );
+
+    lyspod_read_train #(.DQ(DQ)) read_train (
+        .clk(clk_word), .rst_n, .start(start_read), .abort, .dwell(vref_dwell),
+        .grid_first, .grid_step, .grid_count,
+        .burst_go(read_go), .burst_started, .burst_finished, .burst_clean,
+        .active(read_active), .vref_trial(read_vref_trial), .delay_trial(read_delay_trial),
+        .done(read_done), .fail(read_fail), .write(read_write),
+        .vref_new(read_vref_new), .delay_new(read_delay_new),
+        .window_write, .window, .vref_range
+    );
+
+    lyspod_idle idle (
+        .clk(clk_word), .rst_n, .request(idle_request), .burst_ready, .t_wake,
+        .rx_en, .odt_en, .awake, .asleep, .woke
+    );
+
+    // APPLIED CODES
+    assign zqpd      = reg_zqpd;
+    assign zqpu      = pullup_apply ? pullup_code : reg_zqpu;
+    assign cal       = offset_active;
+    assign trim_even = offset_active ? offset_trim_even : reg_trim_even;
+    assign trim_odd  = offset_active ? offset_trim_odd : reg_trim_odd;
+    assign vref_code = read_active ? read_vref_trial : reg_vref;
+    assign dly_code  = gate_active ? gate_delay_trial : read_active ? read_delay_trial : reg_delay;
+    assign gate_open_applied = gate_active ? gate_trial : reg_gate_open;
+    assign latency_applied   = gate_active ? 6'd0 : reg_latency;
+
+    // BURSTS
+    assign run_go = prbs_on && !busy;
+    assign burst_go = awake && (run_go || offset_go || gate_go || read_go);
+
+    lyspod_burst burst (
+        .clk(clk_word), .rst_n, .go(burst_go), .counted(run_go), .burst_length,
+        .at_least_three(gate_active), .gate_open(gate_open_applied), .latency(latency_applied),
+        .received_all(&received_all), .checked_all(&checked_all),
+        .ready(burst_ready), .started(burst_started), .finished(burst_finished),
+        .burst_counted, .burst_words, .burst_latency, .close(burst_close), .arm_n, .read_clear,
+        .advance, .tx_burst, .burst_next, .gate_word
+    );
+
+    // PER DQ
+    for (genvar k = 0; k < DQ; k++) begin : g_dq
+        // Every DQ starts at its own place in the sequence, so neighbours differ.
+        localparam logic [6:0] SEED = 7'(7'h7f - 7'(23 * k));
+
+        logic [15:0] sent;
+        logic        word_valid, even_first, fifo_valid, fifo_read;
+        logic [15:0] word;
+        logic [16:0] fifo_data;
+        logic [10:0] burst_errors;
+        logic        burst_missing;
+
+        prbs7 generator (
+            .clk(clk_word), .rst_n, .en(1'b1), .freeze(!advance), .seed(SEED), .word(sent)
+        );
+        // The driver stays released (all ones) outside bursts.
+        assign tx_word[16*k +: 16] = tx_burst ? sent : 16'hffff;
+
+        lyspod_deser deser (
+            .rx_clk(rx_clk[k]), .rx_clkb(rx_clkb[k]), .rx_q_even(rx_q_even[k]), .rx_q_odd(rx_q_odd[k]),
+            .arm_n, .latency(burst_latency), .words(burst_words),
+            .word_valid, .word, .even_first
+        );
+
+        lyspod_fifo #(.WIDTH(17)) fifo (
+            .write_clk(rx_clk[k]), .write_rst_n(arm_n), .write(word_valid), .write_data({even_first, word}),
+            .read_clk(clk_word), .read_rst_n(rst_n), .read_clear, .read(fifo_read),
+            .read_data(fifo_data), .read_valid(fifo_valid)
+        );
+
+        lyspod_checker #(.SEED(SEED)) compare (
+            .clk(clk_word), .rst_n, .burst_start(burst_started), .burst_words, .close(burst_close),
+            .received_all(received_all[k]), .done(checked_all[k]),
+            .rx_valid(fifo_valid), .rx_word(fifo_data[15:0]), .rx_even_first(fifo_data[16]),
+            .rx_read(fifo_read),
+            .event_valid(event_valid[k]), .event_missing(event_missing[k]),
+            .event_index(event_index[7*k +: 7]), .event_word(event_word[16*k +: 16]),
+            .event_expected(event_expected[16*k +: 16]), .event_errors(event_errors[5*k +: 5]),
+            .event_even_first(event_even_first[k]),
+            .burst_errors, .burst_missing
+        );
+
+        assign burst_clean[k] = burst_errors == '0 && !burst_missing;
+    end
+
+    lyspod_stats #(.DQ(DQ)) stats (
+        .clk(clk_word), .rst_n, .clear, .burst_start(burst_started), .burst_counted, .woke,
+        .event_valid, .event_missing, .event_index, .event_word, .event_errors,
+        .errors, .bits, .rx_lost, .exit_errors
+    );
+
+`ifndef SYNTHESIS
+    lyspod_idle_checks #(.WIDTH(24 + DQ * 29)) idle_checks (
+        .clk(clk_word), .rst_n, .asleep, .awake,
+        .codes({reg_zqpd, reg_zqpu, reg_gate_open, reg_latency, reg_vref, reg_delay, reg_trim_even, reg_trim_odd})
+    );
+`endif
+
+endmodule

@@ -1,0 +1,65 @@
+// Counts the output bits of lyspod_logic that are unknown after reset.
+`timescale 1ps / 1ps
+module tb_reset;
+
+    localparam int DQ = 8;
+
+    logic              clk_word = 1'b0;
+    logic              rst_n = 1'b0;
+    logic [7:0]        reg_addr = '0;
+    logic              reg_write = 1'b0;
+    logic [15:0]       reg_wdata = '0;
+    logic              zq_q = 1'b0;
+    logic [DQ-1:0]     rx_clk = '0;
+    logic [DQ-1:0]     rx_clkb = '1;
+    logic [DQ-1:0]     rx_q_even = '0;
+    logic [DQ-1:0]     rx_q_odd = '0;
+
+    logic [15:0]       reg_rdata;
+    logic [DQ*16-1:0]  tx_word;
+    logic              tx_burst, burst_next;
+    logic [15:0]       gate_word;
+    logic              rx_en, odt_en, cal;
+    logic [DQ*7-1:0]   vref_code, trim_even, trim_odd;
+    logic [DQ*8-1:0]   dly_code;
+    logic [5:0]        zqpd, zqpu, zq_code;
+    logic              zq_active, zq_phase, zq_swap, zq_clk;
+
+    // every output port, reg_rdata last
+    localparam int WIDTH = DQ * 16 + 2 + 16 + 3 + DQ * 29 + 18 + 4 + 16;
+    logic [WIDTH-1:0]  outputs;
+    logic [WIDTH-1:0]  unknown = '0;
+    int                count;
+
+    lyspod_logic #(.DQ(DQ)) dut (.*);
+
+    assign outputs = {tx_word, tx_burst, burst_next, gate_word, rx_en, odt_en, cal, vref_code, dly_code,
+                      trim_even, trim_odd, zqpd, zqpu, zq_code, zq_active, zq_phase, zq_swap, zq_clk,
+                      reg_rdata};
+
+    always #1000 clk_word = ~clk_word;
+
+    function automatic logic [WIDTH-1:0] unknown_bits(input logic [WIDTH-1:0] value);
+        logic [WIDTH-1:0] flags;
+        for (int i = 0; i < WIDTH; i++) flags[i] = (value[i] === 1'bx) || (value[i] === 1'bz);
+        return flags;
+    endfunction
+
+    // RESET, THEN EVERY REGISTER ADDRESS
+    initial begin
+        repeat (4) @(posedge clk_word);
+        #100 rst_n = 1'b1;
+        repeat (4) @(posedge clk_word);
+        for (int address = 0; address < 256; address++) begin
+            @(negedge clk_word);
+            reg_addr = 8'(address);
+            #10 unknown = unknown | unknown_bits(outputs);
+        end
+        count = 0;
+        for (int i = 0; i < WIDTH; i++) count += int'(unknown[i]);
+        $display("output_bits = %0d", WIDTH);
+        $display("unknown_outputs = %0d", count);
+        $finish;
+    end
+
+endmodule
