@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lyspodslice.toml
 
-.PHONY: setup test lane preamp signoff plots clean
+.PHONY: setup test lane preamp signoff plots clean lint rtl-test reset
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -21,6 +21,33 @@ signoff: setup
 plots: setup
 	$(PYTHON) channel/plot_loss.py
 	$(PYTHON) benches/plot_eye.py
+
+# LOGIC
+RTL := $(sort $(wildcard rtl/*.sv))
+SIM := build/rtl
+LOGIC_CASES := nominal stuck clipped rzq_open late_strobe
+export TMPDIR := /tmp
+
+lint:
+	verilator --lint-only -Wall --top-module lyspod_logic $(RTL)
+
+$(SIM):
+	mkdir -p $@
+
+$(SIM)/%.vvp: tb/%.sv $(RTL) tb/lyspod_standin.sv | $(SIM)
+	iverilog -g2012 -o $@ $< tb/lyspod_standin.sv $(RTL)
+
+rtl-test: $(SIM)/tb_lyspod_deser.vvp $(SIM)/tb_lyspod_zq.vvp $(SIM)/tb_lyspod_logic.vvp
+	vvp -n $(SIM)/tb_lyspod_deser.vvp > $(SIM)/deser.log; grep -q '^result = pass' $(SIM)/deser.log
+	vvp -n $(SIM)/tb_lyspod_zq.vvp > $(SIM)/zq.log; grep -q '^result = pass' $(SIM)/zq.log
+	for name in $(LOGIC_CASES); do \
+		vvp -n $(SIM)/tb_lyspod_logic.vvp +case=$$name > $(SIM)/logic_$$name.log; \
+		grep -q '^result = pass' $(SIM)/logic_$$name.log || { echo "logic case $$name failed"; exit 1; }; \
+	done
+	grep -h '^result\|^case\|^runs\|^bursts' $(SIM)/*.log
+
+reset:
+	signoff sim $(CONFIG) reset --corner tt
 
 clean:
 	rm -rf build

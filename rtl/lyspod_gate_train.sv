@@ -78,7 +78,7 @@ module lyspod_gate_train #(
             if (found[k]) begin
                 if (!matched[k]) all_matched = 1'b0;
                 if (lambda[k] != above[k] || above[k] != above2[k]) flat = 1'b0;
-                first_latency = above[k];
+                first_latency = lambda[k];
             end
         end
         flat = flat && all_matched;
@@ -197,7 +197,7 @@ module lyspod_gate_train #(
                         done          <= 1'b1;
                         fail          <= 1'b0;
                         gate_write    <= 1'b1;
-                        gate_new      <= gate_trial + 1'b1;
+                        gate_new      <= gate_trial;
                         latency_write <= latency_auto;
                         latency_new   <= first_latency;
                     end else if (gate_trial == '0) begin

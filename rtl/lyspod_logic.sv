@@ -63,7 +63,7 @@ module lyspod_logic #(parameter int DQ = 8) (
     logic              read_active, read_done, read_fail, read_go, window_write;
     logic [DQ*7-1:0]   read_vref_trial, read_vref_new;
     logic [DQ*8-1:0]   read_delay_trial, read_delay_new;
-    logic [DQ-1:0]     read_write;
+    logic [DQ-1:0]     read_vref_write, read_delay_write;
     logic [DQ*16-1:0]  window, vref_range;
 
     // IDLE
@@ -101,7 +101,7 @@ module lyspod_logic #(parameter int DQ = 8) (
         .gate_write, .gate_new, .latency_write, .latency_new,
         .trim_even_write(offset_write_even), .trim_even_new(offset_result_even),
         .trim_odd_write(offset_write_odd), .trim_odd_new(offset_result_odd),
-        .train_write(read_write), .vref_new(read_vref_new), .delay_new(read_delay_new),
+        .vref_write(read_vref_write), .delay_write(read_delay_write), .vref_new(read_vref_new), .delay_new(read_delay_new),
         .window_write, .window_new(window), .vref_range_new(vref_range),
         .busy, .awake, .asleep,
         .zq_done, .zq_fail, .offset_done, .trim_rail_new(trim_rail),
@@ -147,7 +147,7 @@ module lyspod_logic #(parameter int DQ = 8) (
         .grid_first, .grid_step, .grid_count,
         .burst_go(read_go), .burst_started, .burst_finished, .burst_clean,
         .active(read_active), .vref_trial(read_vref_trial), .delay_trial(read_delay_trial),
-        .done(read_done), .fail(read_fail), .write(read_write),
+        .done(read_done), .fail(read_fail), .vref_write(read_vref_write), .delay_write(read_delay_write),
         .vref_new(read_vref_new), .delay_new(read_delay_new),
         .window_write, .window, .vref_range
     );

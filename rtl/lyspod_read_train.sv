@@ -22,7 +22,8 @@ module lyspod_read_train #(
     // RESULT
     output logic              done,
     output logic              fail,
-    output logic [DQ-1:0]     write,          // vref_new and delay_new of DQ k are valid
+    output logic [DQ-1:0]     vref_write,     // a passing Vref range was found, even one at a ladder end
+    output logic [DQ-1:0]     delay_write,    // a complete delay window was found
     output logic [DQ*7-1:0]   vref_new,
     output logic [DQ*8-1:0]   delay_new,
     output logic              window_write,
@@ -51,7 +52,7 @@ module lyspod_read_train #(
     logic [6:0]  vref_low   [DQ];
     logic [6:0]  vref_high  [DQ];
     logic [7:0]  vref_width [DQ];
-    logic [DQ-1:0] usable;
+    logic [DQ-1:0] window_found, range_found, usable;
 
     assign grid_last = (grid_count == '0) ? 4'd0 : grid_count - 1'b1;
     assign burst_go = state == REQUEST;
@@ -65,8 +66,9 @@ module lyspod_read_train #(
         assign delay_new[8*k +: 8]   = centre[k];
         assign window[16*k +: 16]     = {best_end[k], best_start[k]};
         assign vref_range[16*k +: 16] = {1'b0, vref_high[k], 1'b0, vref_low[k]};
-        assign usable[k] = best_width[k] != '0 && vref_width[k] != '0
-                        && vref_low[k] != 7'd0 && vref_high[k] != 7'd127;
+        assign window_found[k] = best_width[k] != '0;
+        assign range_found[k] = window_found[k] && vref_width[k] != '0;
+        assign usable[k] = range_found[k] && vref_low[k] != 7'd0 && vref_high[k] != 7'd127;
     end
 
     // SEQUENCE
@@ -83,7 +85,8 @@ module lyspod_read_train #(
             active       <= 1'b0;
             done         <= 1'b0;
             fail         <= 1'b0;
-            write        <= '0;
+            vref_write   <= '0;
+            delay_write  <= '0;
             window_write <= 1'b0;
             in_run       <= '0;
             for (int k = 0; k < DQ; k++) begin
@@ -99,7 +102,8 @@ module lyspod_read_train #(
             end
         end else begin
             done         <= 1'b0;
-            write        <= '0;
+            vref_write   <= '0;
+            delay_write  <= '0;
             window_write <= 1'b0;
             case (state)
                 IDLE: if (start) begin
@@ -199,7 +203,8 @@ module lyspod_read_train #(
                     active       <= 1'b0;
                     done         <= 1'b1;
                     fail         <= usable != '1;
-                    write        <= usable;
+                    vref_write   <= range_found;
+                    delay_write  <= window_found;
                     window_write <= 1'b1;
                 end
 

@@ -51,7 +51,8 @@ module lyspod_regs #(
     input  logic [DQ*7-1:0]   trim_even_new,
     input  logic [DQ-1:0]     trim_odd_write,
     input  logic [DQ*7-1:0]   trim_odd_new,
-    input  logic [DQ-1:0]     train_write,
+    input  logic [DQ-1:0]     vref_write,
+    input  logic [DQ-1:0]     delay_write,
     input  logic [DQ*7-1:0]   vref_new,
     input  logic [DQ*8-1:0]   delay_new,
     input  logic              window_write,
@@ -198,14 +199,15 @@ module lyspod_regs #(
                 window[k]           <= '0;
                 vref_range[k]       <= '0;
             end else begin
-                if (train_write[k]) begin
-                    vref[7*k +: 7]  <= vref_new[7*k +: 7];
-                    delay[8*k +: 8] <= delay_new[8*k +: 8];
-                end else if (reg_write && reg_addr == CODES + 8'(4*k)) begin
+                if (vref_write[k])
+                    vref[7*k +: 7] <= vref_new[7*k +: 7];
+                else if (reg_write && reg_addr == CODES + 8'(4*k))
                     vref[7*k +: 7] <= reg_wdata[6:0];
-                end else if (reg_write && reg_addr == CODES + 8'(4*k + 1)) begin
+
+                if (delay_write[k])
+                    delay[8*k +: 8] <= delay_new[8*k +: 8];
+                else if (reg_write && reg_addr == CODES + 8'(4*k + 1))
                     delay[8*k +: 8] <= reg_wdata[7:0];
-                end
 
                 if (trim_even_write[k])
                     trim_even[7*k +: 7] <= trim_even_new[7*k +: 7];

@@ -78,6 +78,7 @@ module lyspod_stats #(
         logic [15:0] count;
         logic [16:0] sum;
         logic [6:0]  previous;    // last seven bits of the burst so far, newest at the top
+        logic        fresh;       // no word of this burst seen yet
         logic [22:0] recent;
         logic        zeros, ones;
 
@@ -91,19 +92,24 @@ module lyspod_stats #(
             zeros = 1'b0;
             ones = 1'b0;
             for (int i = 7; i < 23; i++) begin
-                if (recent[i -: 7] == 7'd0) zeros = 1'b1;
-                if (recent[i -: 8] == 8'hff) ones = 1'b1;
+                if (recent[i -: 7] == 7'd0 && (!fresh || i >= 13)) zeros = 1'b1;
+                if (recent[i -: 8] == 8'hff && (!fresh || i >= 14)) ones = 1'b1;
             end
         end
 
         always_ff @(posedge clk or negedge rst_n) begin
             if (!rst_n) begin
                 count    <= '0;
-                previous <= 7'b1010101;
+                previous <= '0;
+                fresh    <= 1'b1;
                 lost[k]  <= 1'b0;
             end else begin
-                if (burst_start) previous <= 7'b1010101;
-                else if (event_valid[k]) previous <= event_word[16*k + 9 +: 7];
+                if (burst_start) begin
+                    fresh <= 1'b1;
+                end else if (event_valid[k]) begin
+                    fresh    <= 1'b0;
+                    previous <= event_word[16*k + 9 +: 7];
+                end
 
                 if (clear) begin
                     count   <= '0;

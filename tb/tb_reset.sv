@@ -5,7 +5,7 @@ module tb_reset;
     localparam int DQ = 8;
 
     logic              clk_word = 1'b0;
-    logic              rst_n = 1'b0;
+    logic              rst_n;
     logic [7:0]        reg_addr = '0;
     logic              reg_write = 1'b0;
     logic [15:0]       reg_wdata = '0;
@@ -46,7 +46,9 @@ module tb_reset;
     endfunction
 
     // RESET, THEN EVERY REGISTER ADDRESS
+    // Reset starts unknown and falls, so every asynchronous reset sees an edge.
     initial begin
+        #1 rst_n = 1'b0;
         repeat (4) @(posedge clk_word);
         #100 rst_n = 1'b1;
         repeat (4) @(posedge clk_word);
