@@ -25,7 +25,7 @@ plots: setup
 # LOGIC
 RTL := $(sort $(wildcard rtl/*.sv))
 SIM := build/rtl
-LOGIC_CASES := nominal stuck clipped rzq_open late_strobe
+LOGIC_CASES := nominal stuck clipped rzq_open late_strobe idle_write
 export TMPDIR := /tmp
 
 lint:
@@ -35,7 +35,7 @@ $(SIM):
 	mkdir -p $@
 
 $(SIM)/%.vvp: tb/%.sv $(RTL) tb/lyspod_standin.sv | $(SIM)
-	iverilog -g2012 -o $@ $< tb/lyspod_standin.sv $(RTL)
+	iverilog -g2012 -s $* -o $@ $< tb/lyspod_standin.sv $(RTL)
 
 rtl-test: $(SIM)/tb_lyspod_deser.vvp $(SIM)/tb_lyspod_zq.vvp $(SIM)/tb_lyspod_logic.vvp
 	vvp -n $(SIM)/tb_lyspod_deser.vvp > $(SIM)/deser.log; grep -q '^result = pass' $(SIM)/deser.log

@@ -142,3 +142,30 @@ Lane
   off switches' leakage. The operating point now tries the sparse solver with
   a 1 TOhm shunt on every node, then KLU, then KLU with the shunt, and
   rejects any point with a node more than 0.1 V outside the rails.
+
+Logic
+-----
+
+- Gate placement. The first gate training placed the opening at the middle
+  of the first three equal bit latencies seen from the top, which assumed one
+  decision lost per UI step in the toggling preamble. A gate that opens while
+  the strobe is high still passes a late rising edge, so the latency falls by
+  two every two UI and stays flat one UI into the toggling preamble. On the
+  stand-in slice the gate opened 75 ps before the first toggling edge. The
+  opening is now the lowest of the three, two to three UI before that edge
+  for either resting level of the strobe (tb_lyspod_logic, cases nominal and
+  late_strobe).
+- Lost receiver on a clean link. The run detector seeded each burst with a
+  filler whose newest bit was 1, so a first word that began with PRBS7's
+  seven ones gave eight ones in a row and set rx_lost. Windows that reach
+  into the previous word are now masked on the first word of a burst.
+- Clipped Vref range. Read training first kept the old codes of a DQ whose
+  Vref range reached code 127, and the old delay sat outside the eye, so the
+  PRBS run failed on that DQ. The centred codes are now written wherever they
+  exist and read_fail still stands (case clipped).
+- Yosys's own Verilog reader rejected functions with a logic return type in
+  the FIFO and the offset search. They are inline expressions now, so the
+  logic reads with either the native reader or slang.
+- Reset in Icarus. A reset net initialised to 0 at time 0 gives no falling
+  edge, and the FIFO's write side, reset by the re-arm, stayed unknown in the
+  first burst. The benches start reset unknown and assert it at 1 ps.

@@ -25,10 +25,6 @@ module lyspod_fifo #(
     logic [ADDR:0]    write_binary_next, read_binary_next;
     logic             full;
 
-    function automatic logic [ADDR:0] to_gray(input logic [ADDR:0] binary);
-        return binary ^ (binary >> 1);
-    endfunction
-
     // WRITE POINTER
     assign full = write_gray == {~read_gray_synced[ADDR:ADDR-1], read_gray_synced[ADDR-2:0]};
     assign write_binary_next = write_binary + 1'b1;
@@ -41,7 +37,7 @@ module lyspod_fifo #(
         end else if (write && !full) begin
             memory[write_binary[ADDR-1:0]] <= write_data;
             write_binary <= write_binary_next;
-            write_gray   <= to_gray(write_binary_next);
+            write_gray   <= write_binary_next ^ (write_binary_next >> 1);
         end
     end
 
@@ -70,7 +66,7 @@ module lyspod_fifo #(
             read_gray   <= '0;
         end else if (read && read_valid) begin
             read_binary <= read_binary_next;
-            read_gray   <= to_gray(read_binary_next);
+            read_gray   <= read_binary_next ^ (read_binary_next >> 1);
         end
     end
 

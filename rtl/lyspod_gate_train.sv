@@ -41,8 +41,7 @@ module lyspod_gate_train #(
     logic [5:0] shift;
     logic [7:0] candidate_delay;
 
-    logic [47:0] raw       [DQ];
-    logic [47:0] window    [DQ];
+    logic [47:0] raw       [DQ];       // shifted down one decision a cycle while correlating
     logic [15:0] first_sent [DQ];
     logic [DQ-1:0] raw_ok;
     logic [DQ-1:0] matched;
@@ -89,7 +88,6 @@ module lyspod_gate_train #(
         always_ff @(posedge clk or negedge rst_n) begin
             if (!rst_n) begin
                 raw[k]        <= '0;
-                window[k]     <= '0;
                 first_sent[k] <= '0;
                 raw_ok[k]     <= 1'b0;
                 matched[k]    <= 1'b0;
@@ -102,11 +100,9 @@ module lyspod_gate_train #(
                 raw[k][16*event_index[7*k +: 2] +: 16] <= event_word[16*k +: 16];
                 if (event_missing[k]) raw_ok[k] <= 1'b0;
                 if (event_index[7*k +: 7] == 7'd0) first_sent[k] <= event_expected[16*k +: 16];
-            end else if (state == RECEIVE && burst_finished) begin
-                window[k] <= raw[k];
             end else if (state == CORRELATE) begin
-                window[k] <= window[k] >> 1;
-                if (raw_ok[k] && !matched[k] && window[k][15:0] == first_sent[k]) begin
+                raw[k] <= raw[k] >> 1;
+                if (raw_ok[k] && !matched[k] && raw[k][15:0] == first_sent[k]) begin
                     matched[k] <= 1'b1;
                     lambda[k]  <= shift;
                 end

@@ -12,6 +12,7 @@ module lyspod_idle_checks #(
 `ifndef SYNTHESIS
     logic [WIDTH-1:0] entry_codes;
     logic         watching;
+    int           violations = 0;   // read by the benches
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -22,7 +23,10 @@ module lyspod_idle_checks #(
                 entry_codes <= codes;
             end else if (watching) begin
                 assert (codes == entry_codes)
-                    else $error("trained code changed over idle: %h, was %h", codes, entry_codes);
+                    else begin
+                        violations <= violations + 1;
+                        $error("trained code changed over idle: %h, was %h", codes, entry_codes);
+                    end
                 if (awake) watching <= 1'b0;
             end
         end

@@ -46,19 +46,17 @@ module lyspod_offset #(
     logic        more_ones [SAMPLERS];
     logic [6:0]  chosen    [SAMPLERS];
 
-    function automatic logic [3:0] count_ones(input logic [7:0] bits);
-        logic [3:0] sum;
-        sum = '0;
-        for (int i = 0; i < 8; i++) sum = sum + 4'(bits[i]);
-        return sum;
-    endfunction
-
     // SAMPLER VIEW
     for (genvar k = 0; k < DQ; k++) begin : g_dq
-        logic [7:0] even_positions, odd_positions;
-        for (genvar i = 0; i < 8; i++) begin : g_bit
-            assign even_positions[i] = event_word[16*k + 2*i];
-            assign odd_positions[i]  = event_word[16*k + 2*i + 1];
+        logic [3:0] even_ones, odd_ones;     // ones at even and odd bit positions of the word
+
+        always_comb begin
+            even_ones = '0;
+            odd_ones = '0;
+            for (int i = 0; i < 8; i++) begin
+                even_ones = even_ones + 4'(event_word[16*k + 2*i]);
+                odd_ones = odd_ones + 4'(event_word[16*k + 2*i + 1]);
+            end
         end
 
         always_ff @(posedge clk or negedge rst_n) begin
@@ -71,10 +69,8 @@ module lyspod_offset #(
                 ones[2*k + 1] <= '0;
                 total[k]      <= '0;
             end else if (event_valid[k] && !event_missing[k] && state == WAIT_FINISH) begin
-                ones[2*k]     <= ones[2*k]
-                               + 18'(count_ones(event_even_first[k] ? even_positions : odd_positions));
-                ones[2*k + 1] <= ones[2*k + 1]
-                               + 18'(count_ones(event_even_first[k] ? odd_positions : even_positions));
+                ones[2*k]     <= ones[2*k] + 18'(event_even_first[k] ? even_ones : odd_ones);
+                ones[2*k + 1] <= ones[2*k + 1] + 18'(event_even_first[k] ? odd_ones : even_ones);
                 total[k]      <= total[k] + 18'd8;
             end
         end

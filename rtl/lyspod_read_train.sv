@@ -116,7 +116,11 @@ module lyspod_read_train #(
                     settle_count <= dwell;
                     in_run       <= '0;
                     for (int k = 0; k < DQ; k++) begin
+                        best_start[k] <= '0;
+                        best_end[k]   <= '0;
                         best_width[k] <= '0;
+                        vref_low[k]   <= '0;
+                        vref_high[k]  <= '0;
                         vref_width[k] <= '0;
                     end
                 end

@@ -61,7 +61,7 @@ module lyspod_standin #(
     logic [DQ-1:0]    dq_line = '1;
     logic             gate_line = 1'b0;
     logic             strobe_source;
-    logic             strobe_line;
+    logic             strobe_line = 1'b1;
     logic             ckg;
     int               strobe_ui = -1;  // UI of the strobe burst, -1 when released
     int               strobe_edges;
@@ -91,9 +91,9 @@ module lyspod_standin #(
             else                                   strobe_source = released_level[0];
             strobe_ui = (strobe_ui < 8 + strobe_edges) ? strobe_ui + 1 : -1;
         end
+        strobe_line <= #(strobe_delay) strobe_source;
     end
 
-    always @(strobe_source) strobe_line <= #(strobe_delay) strobe_source;
     assign ckg = gate_line && (rx_en ? strobe_line : 1'b0);
 
     // SAMPLER CLOCKS AND SAMPLERS

@@ -115,7 +115,7 @@ module tb_lyspod_logic;
             slice.strobe_delay = 650.0;
             slice.spine = 0.0;
             gate_expected = 6;
-        end else if (name != "nominal") begin
+        end else if (name != "nominal" && name != "idle_write") begin
             $display("FAIL: unknown case %s", name);
             $display("result = fail");
             $finish;
@@ -214,6 +214,11 @@ module tb_lyspod_logic;
         expect_equal("rx_en in idle", rx_en, 0);
         expect_equal("odt_en in idle", odt_en, 0);
         repeat (300) @(posedge clk_word);
+        // a port write to a trained code in idle must trip the idle assertion
+        if (name == "idle_write") write(CODES, 16'd90);
+        repeat (10) @(posedge clk_word);
+        $display("idle_assertion_failures = %0d", dut.idle_checks.violations);
+        expect_equal("idle assertion tripped", dut.idle_checks.violations > 0, name == "idle_write");
         write(CONTROL, 16'h0020 | RUN);
         wait_status(AWAKE, 1'b1, 2);
         repeat (100) @(posedge clk_word);
