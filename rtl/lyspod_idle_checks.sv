@@ -12,11 +12,12 @@ module lyspod_idle_checks #(
 `ifndef SYNTHESIS
     logic [WIDTH-1:0] entry_codes;
     logic         watching;
-    int           violations = 0;   // read by the benches
+    int           violations;       // read by the benches
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            watching <= 1'b0;
+            watching   <= 1'b0;
+            violations <= 0;
         end else begin
             if (asleep && !watching) begin
                 watching    <= 1'b1;
