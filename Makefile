@@ -25,7 +25,7 @@ plots: setup
 # LOGIC
 RTL := $(sort $(wildcard rtl/*.sv))
 SIM := build/rtl
-LOGIC_CASES := nominal stuck clipped rzq_open late_strobe idle_write
+LOGIC_CASES := nominal defaults stuck clipped rzq_open late_strobe idle_write
 export TMPDIR := /tmp
 
 lint:

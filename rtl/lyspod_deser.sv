@@ -19,7 +19,8 @@ module lyspod_deser (
     logic [5:0]  countdown;
     logic [6:0]  words_built;
     logic [16:0] stream;
-    logic [6:0]  start;
+    logic [6:0]  start_clk, start_clkb;       // place of decision T in stream, by first clock
+    logic [5:0]  load_clk, load_clkb;
 
     // CLKB SIDE
     // The even decision of the last rx_clk edge is taken here and read on the next rx_clk edge, half a
@@ -36,8 +37,12 @@ module lyspod_deser (
 
     // WORD BOUNDARY
     // stream holds pairs (even, odd) in time order, two per rx_clk edge. Decision 0 sits two places
-    // after the first pair's start when rx_clk came first and one place when rx_clkb did.
-    assign start = {1'b0, latency} + (clkb_seen ? 7'd1 : 7'd2);
+    // after the first pair's start when rx_clk came first and one place when rx_clkb did. Both
+    // countdowns come from the quasi-static latency, so the half-cycle path from clkb_seen is one mux.
+    assign start_clk  = {1'b0, latency} + 7'd2;
+    assign start_clkb = {1'b0, latency} + 7'd1;
+    assign load_clk   = 6'((start_clk + 7'd1) >> 1) + 6'd6;
+    assign load_clkb  = 6'((start_clkb + 7'd1) >> 1) + 6'd6;
 
     always_ff @(posedge rx_clk or negedge arm_n) begin
         if (!arm_n) begin
@@ -52,8 +57,8 @@ module lyspod_deser (
             word_valid <= 1'b0;
             if (!started) begin
                 started   <= 1'b1;
-                odd_start <= start[0];
-                countdown <= 6'((start + 7'd1) >> 1) + 6'd6;
+                odd_start <= clkb_seen ? start_clkb[0] : start_clk[0];
+                countdown <= clkb_seen ? load_clkb : load_clk;
             end else if (words_built != words) begin
                 if (countdown == '0) begin
                     word_valid  <= 1'b1;

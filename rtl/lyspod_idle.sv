@@ -4,6 +4,7 @@ module lyspod_idle (
     input  logic        rst_n,
     input  logic        request,       // idle wanted
     input  logic        burst_ready,   // no burst in flight
+    input  logic        calibrating,   // entry waits for the running calibration to end
     input  logic [15:0] t_wake,        // word clocks from the enables to the first burst
     output logic        rx_en,
     output logic        odt_en,
@@ -53,7 +54,7 @@ module lyspod_idle (
                 end
 
                 DRAIN: begin
-                    if (!burst_ready)                  count <= '0;
+                    if (!burst_ready || calibrating)  count <= '0;
                     else if (count != 16'(OFF_DELAY)) count <= count + 1'b1;
                     else begin
                         state  <= SLEEP;

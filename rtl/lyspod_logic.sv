@@ -153,7 +153,7 @@ module lyspod_logic #(parameter int DQ = 8) (
     );
 
     lyspod_idle idle (
-        .clk(clk_word), .rst_n, .request(idle_request), .burst_ready, .t_wake,
+        .clk(clk_word), .rst_n, .request(idle_request), .burst_ready, .calibrating(busy), .t_wake,
         .rx_en, .odt_en, .awake, .asleep, .woke
     );
 

@@ -115,7 +115,7 @@ module tb_lyspod_logic;
             slice.strobe_delay = 650.0;
             slice.spine = 0.0;
             gate_expected = 6;
-        end else if (name != "nominal" && name != "idle_write") begin
+        end else if (name != "nominal" && name != "idle_write" && name != "defaults") begin
             $display("FAIL: unknown case %s", name);
             $display("result = fail");
             $finish;
@@ -127,10 +127,12 @@ module tb_lyspod_logic;
         rst_n = 1'b1;
         wait_status(AWAKE, 1'b1, 2);
 
-        // shorter training for the bench
-        write(BURST, 16'd4);
-        write(DWELL, 16'd20);
-        write(VREF_GRID, 16'h0200 | 16'd40);
+        // shorter training for the bench, except with the reset settings
+        if (name != "defaults") begin
+            write(BURST, 16'd4);
+            write(DWELL, 16'd20);
+            write(VREF_GRID, 16'h0200 | 16'd40);
+        end
         write(CONTROL, 16'h0410);
         wait_status(BUSY, 1'b0, 400);
         $display("trained_at_us = %0.1f", $realtime / 1e6);

@@ -91,6 +91,8 @@ The flow must treat these paths as timing exceptions:
 - The burst's latency and word count reach the deserialisers from word clock flops that only change while the
   deserialisers are held in re-arm (quasi-static).
 - `even_capture` and `clkb_seen` on `rx_clkb` are read on the next `rx_clk` rising edge, a half-cycle path at 4 GHz.
+- The FIFO memory, written on the sampler clock, is read on the word clock only after its write pointer has passed
+  the two-flop synchroniser, so the path from the memory to the checker is asynchronous.
 
 ## Calibration and training
 
@@ -133,8 +135,8 @@ look like a bad eye.
 
 ## Idle
 
-Idle entry stops new bursts, lets the last burst finish (its gate closes in the postamble), and clears `odt_en` and
-`rx_en` two word clocks after that burst is checked. Generators and checkers stand on the same word and every trained
+Idle entry waits for a running calibration to end, stops new bursts, lets the last burst finish (its gate closes in
+the postamble), and clears `odt_en` and `rx_en` two word clocks after that burst is checked. Generators and checkers stand on the same word and every trained
 code stays in its register. Exit sets the enables, waits t_wake and lets the bursts run again with the gate at its
 trained time. The first word of the first PRBS burst after exit is compared bit by bit with the word sent, and the sum
 over all DQ goes to exit_errors. The same wake-up wait follows reset. Assertions in simulation check that every
