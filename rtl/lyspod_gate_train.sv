@@ -112,9 +112,10 @@ module lyspod_gate_train #(
 
     // SEQUENCE
     // First a delay code that receives cleanly is found for every DQ with the gate open early. Then the
-    // gate steps down from 63: inside the toggling preamble every step adds one decision, and three
-    // equal latencies in a row mean the two upper steps are inside the static preamble. The upper of
-    // the three ends two UI before the first toggling edge, which is the middle of the preamble.
+    // gate steps down from 63 and the latency grows while the opening moves up the toggling preamble.
+    // A gate opened in a high phase still passes a late rising edge, so the latency can stay flat for
+    // two steps there, but three equal latencies in a row only happen at the static preamble. The lowest
+    // of the three is taken, two to three UI before the first toggling edge for either resting level.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state         <= IDLE;
