@@ -142,3 +142,139 @@ Lane
   off switches' leakage. The operating point now tries the sparse solver with
   a 1 TOhm shunt on every node, then KLU, then KLU with the shunt, and
   rejects any point with a node more than 0.1 V outside the rails.
+
+ZQ
+--
+
+The logic calibrates zqpu and then zqpd on the model, whose ZQ parameters come
+from two leaf cells at the corner. zq_replica holds one odt_segment on the rzq
+pin (phase 0, against the 240 Ohm bench resistor), and an odt_segment copy at
+the calibrated pull-up code above a drv_segment on pd_node (phase 1). A pass
+gate pair puts the node of the active phase on sense, and a 2 x 100 kOhm
+divider with 200 fF gives vref_zq (3.5 uA while en is high). zq_cmp is a
+StrongARM latch with a NAND SR latch, transmission gates that exchange its
+inputs when swap is high, and a pass-gate output mux that then takes the
+complement. The ideal decision is the same for both values of swap, and the
+pair's offset changes sign.
+
+.. list-table:: zq_replica ports
+   :header-rows: 1
+
+   * - Port
+     - Meaning
+   * - zqpu0..zqpu5, zqpd0..zqpd5
+     - codes, true polarity; both pull-up segments take zqpu
+   * - en
+     - zq_active, enables the segments of the phase and the divider
+   * - phase
+     - zq_phase, 0 for the pull-up on rzq, 1 for the pull-down against the copy
+   * - rzq
+     - pin of the bench resistor and node of the pull-up replica (pu_node)
+   * - pd_node
+     - node between the pull-up copy and the pull-down replica
+   * - sense
+     - rzq in phase 0, pd_node in phase 1, to zq_cmp inp
+   * - vref_zq
+     - VDD/2 reference, to zq_cmp inn
+   * - vdd, vss
+     - supply
+
+.. list-table:: zq_cmp ports
+   :header-rows: 1
+
+   * - Port
+     - Meaning
+   * - inp, inn
+     - sense and vref_zq
+   * - swap
+     - zq_swap, exchanges the inputs and inverts the output
+   * - clk
+     - zq_clk, at most 250 MHz; the decision is taken while clk is high
+   * - q
+     - with swap low, 1 when inp is above inn; holds through the low phase
+   * - dvt (parameter)
+     - delvtrand of the side-a input device, default 0
+
+The tables are measured on the segments that zq_replica instantiates, swept
+over code at VDD/2, and zq_replica itself is solved at codes 20, 40 and 56 in
+both phases. It must match the tables within 0.5 %, and the worst mismatch is
+0.17 % (ss_hot). zq_vmid is the divider's output in that run. The comparator's
+trip point is bisected with 10 one-cycle runs a swap over +-32 mV, which
+resolves 0.25 mV.
+
+We characterise zq_cmp with the specification's 15 mV on the side-a input
+device, dvt = +15 mV. In this BSIM-CMG model a positive delvtrand lowers the
+NMOS threshold, so the swap 0 trip moves to about -15 mV. The swap cancels the
+offset to first order, and what is left comes from the node voltage against
+code being curved. The +15 mV and -15 mV searches move the code by unequal
+amounts, so their average can land half a code off. With dvt = +15 mV and
+ties rounded down, the ss_cold pull-down lands on code 44 (49.98 Ohm), and
+with -15 mV on code 45 (48.87 Ohm). Both signs give the same codes at the
+other corners and with ties rounded up. So the positive sign is the one that
+hurts.
+
+Results below are from a Python reference of the sequencer (six-bit SAR, two
+searches with swap, average rounded half up) on the tables, with drv_pod and
+odt_pu then measured on the schematic at those codes. They are not from the
+logic.
+
+.. list-table:: ZQ with the Python reference sequencer, schematic
+   :header-rows: 1
+
+   * - Corner
+     - zq_vmid (V)
+     - Offset swap 0 / 1 (mV)
+     - zqpu, zqpd
+     - Driver (Ohm), 0.2 to 0.8 VDD
+     - Termination (Ohm), 0.2 to 0.8 VDD
+   * - tt
+     - 0.3496
+     - -15.13 / +15.38
+     - 40, 40
+     - 48.05 (47.50 to 49.01)
+     - 60.00 (59.31 to 61.00)
+   * - ss_hot
+     - 0.3319
+     - -15.13 / +15.63
+     - 50, 49
+     - 47.73 (46.88 to 49.23)
+     - 60.24 (59.04 to 62.01)
+   * - ss_cold
+     - 0.3321
+     - -15.63 / +15.88
+     - 46, 46
+     - 47.80 (47.15 to 49.00)
+     - 59.82 (59.05 to 61.00)
+   * - ff_cold
+     - 0.3672
+     - -14.88 / +15.38
+     - 32, 33
+     - 47.87 (47.51 to 48.48)
+     - 60.50 (60.12 to 61.05)
+
+With ties rounded down the worst case is 50.58 Ohm and 61.54 Ohm at tt, still
+inside the rows. The SAR keeps the last code on the weak side, so a single
+search truncates, and the rounding of the average recovers part of it.
+
+- Comparator transients with a maximum step of 10 ps stopped with "timestep
+  too small" on clk at the first clock edge, whether the clock came through
+  200 Ohm, a kit inverter or 1 kOhm with 2 fF, and with Gear integration.
+  At ff_cold 5 ps also stopped. The bisection runs at 2 ps.
+- A staircase of 0.5 mV a clock over +-32 mV needs 128 cycles, several CPU
+  minutes at a 2 ps step. The trip point is bisected instead, every decision
+  one cycle from the precharged operating point. A six-cycle run at tt that
+  alternates 1 mV either side of the trip decided correctly every cycle, so a
+  decision keeps nothing from the last one, and kickback moved the reference
+  node by -0.29 to +0.12 mV.
+- Sweeping codes through zq_replica took 3 minutes at tt. The replica's own
+  code inverters pass through their high-gain region on every ramp, which
+  cost about 30 Newton iterations a point. The tables now sweep the bare
+  segments, and the replica is checked at three codes by one operating point.
+- In that check the idle pd_node of the phase 0 replica had nothing but off
+  devices on it and sent every point into gmin stepping. Held at VDD/2, the
+  off sense switch sat at exactly zero Vds, which tripled the iterations. It
+  is held at VDD/4.
+- At ss_cold a quarter-code sweep with the bits ramped over two points fell
+  back to gmin stepping at every code (50 s). The sweep now runs in eighth
+  codes with the bits ramped over six points (3.6 s). The single-segment
+  sweep behind the lane's codes had the same cost (40 s, now 3.4 s).

@@ -7,6 +7,8 @@ from lyspod.env import write_spiceinit
 
 CODES = range(64)
 SEGMENT_OHM = 240.0
+SWEEP_STEP = 0.125  # code
+SWEEP_POINTS = 8     # points a code
 ROW = re.compile(r"^zq_row\s+(.*)$")
 
 
@@ -115,6 +117,25 @@ def code_bit(code, k):
     return f"(floor(({code}) / {1 << k}) - 2 * floor(({code}) / {2 << k}))"
 
 
+def swept_code_sources():
+    """Bit sources zq0..zq5 and complements zqn0..zqn5 that follow v(code) in a DC sweep.
+
+    The sweep runs in eighth codes, and each bit ramps over six of the eight points, so every
+    point starts near the last one. Whole-code jumps fail Newton and fall back to gmin stepping
+    at every code, and a ramp over two points of a quarter-code sweep took 40 s at ss_cold
+    against 3.4 s.
+    """
+    base = "floor(v(code) + 1e-6)"
+    ramp = f"min(1, max(0, (v(code) - {base} - 0.125) * 4 / 3))"
+    lines = []
+    for k in range(6):
+        now, following = code_bit(base, k), code_bit(f"{base} + 1", k)
+        bit = f"({now} + ({following} - {now}) * {ramp})"
+        lines.append(f"bzq{k} zq{k} 0 v = {{vdd}} * {bit}")
+        lines.append(f"bzqn{k} zqn{k} 0 v = {{vdd}} * (1 - {bit})")
+    return lines
+
+
 def sweep_deck(header, netlist, levels):
     lines = ["zq code sweep of one segment and of the whole driver and termination",
              f".include {header}", f".include {netlist}"]
@@ -128,16 +149,7 @@ def sweep_deck(header, netlist, levels):
         "vcode code 0 0",
     ]
 
-    # One DC sweep in quarter codes, with the bits ramped over the middle half of each step, so
-    # every point starts near the last one. Whole-code jumps fail Newton and fall back to gmin
-    # stepping at every code, which takes ten times longer.
-    base = "floor(v(code) + 1e-6)"
-    ramp = f"min(1, max(0, 2 * (v(code) - {base}) - 0.5))"
-    for k in range(6):
-        now, following = code_bit(base, k), code_bit(f"{base} + 1", k)
-        bit = f"({now} + ({following} - {now}) * {ramp})"
-        lines.append(f"bzq{k} zq{k} 0 v = {{vdd}} * {bit}")
-        lines.append(f"bzqn{k} zqn{k} 0 v = {{vdd}} * (1 - {bit})")
+    lines += swept_code_sources()
 
     lines += [
         "vpad_ds pad_ds 0 {vdd/2}",
@@ -149,7 +161,7 @@ def sweep_deck(header, netlist, levels):
         "xos en_n zqn0 zqn1 zqn2 zqn3 zqn4 zqn5 pad_os vdd 0 odt_segment",
         "xop en_n zqn0 zqn1 zqn2 zqn3 zqn4 zqn5 pad_op vdd 0 odt_pu",
         ".control",
-        "dc vcode 0 63 0.25",
+        f"dc vcode 0 63 {SWEEP_STEP}",
         "let r_ds = v(pad_ds) / abs(i(vpad_ds))",
         "let r_dp = v(pad_dp) / abs(i(vpad_dp))",
         "let r_os = (vsup - v(pad_os)) / abs(i(vpad_os))",
@@ -162,7 +174,7 @@ def sweep_deck(header, netlist, levels):
         "  let c = r_os[n]",
         "  let e = r_op[n]",
         "  echo zq_row $&row $&a $&b $&c $&e",
-        "  let n = n + 4",
+        f"  let n = n + {SWEEP_POINTS}",
         "end",
         ".endc",
         ".end",

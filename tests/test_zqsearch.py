@@ -166,10 +166,10 @@ def test_swept_bits_hold_the_code(code):
 
 def test_swept_bits_ramp_between_codes():
     deck = zqsearch.sweep_deck("h.sp", "n.sp", [])
-    assert evaluate_bit(deck, "bzq5", 31.25) == 0
+    assert evaluate_bit(deck, "bzq5", 31.125) == 0
     assert evaluate_bit(deck, "bzq5", 31.5) == pytest.approx(0.5)
-    assert evaluate_bit(deck, "bzq5", 31.75) == 1
-    assert evaluate_bit(deck, "bzq0", 31.75) == 0
+    assert evaluate_bit(deck, "bzq5", 31.875) == pytest.approx(1)
+    assert evaluate_bit(deck, "bzq0", 31.875) == pytest.approx(0)
 
 
 def test_fixed_code_sources():
