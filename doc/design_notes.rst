@@ -185,7 +185,7 @@ pair's offset changes sign.
    * - Port
      - Meaning
    * - inp, inn
-     - sense and vref_zq
+     - sense and vref_zq, each loaded by 100 fF inside the cell
    * - swap
      - zq_swap, exchanges the inputs and inverts the output
    * - clk
@@ -203,15 +203,15 @@ trip point is bisected with 10 one-cycle runs a swap over +-32 mV, which
 resolves 0.25 mV.
 
 We characterise zq_cmp with the specification's 15 mV on the side-a input
-device, dvt = +15 mV. In this BSIM-CMG model a positive delvtrand lowers the
-NMOS threshold, so the swap 0 trip moves to about -15 mV. The swap cancels the
-offset to first order, and what is left comes from the node voltage against
-code being curved. The +15 mV and -15 mV searches move the code by unequal
-amounts, so their average can land half a code off. With dvt = +15 mV and
-ties rounded down, the ss_cold pull-down lands on code 44 (49.98 Ohm), and
-with -15 mV on code 45 (48.87 Ohm). Both signs give the same codes at the
-other corners and with ties rounded up. So the positive sign is the one that
-hurts.
+device, dvt = -15 mV. In this BSIM-CMG model a negative delvtrand raises the
+NMOS threshold, so the swap 0 trip moves to about +15 mV. The swap cancels
+the offset to first order, and what is left comes from the node voltage
+against code being curved. The two searches move the code by unequal amounts,
+so their average can land half a code off. With dvt = -15 mV and ties rounded
+down, ff_cold lands on zqpu 31 and zqpd 31 (50.95 Ohm and 62.46 Ohm), and with
++15 mV on 32 and 32 (49.36 Ohm and 60.50 Ohm). Both signs give the same codes
+at the other corners and with ties rounded up, so the negative sign is the one
+that hurts.
 
 Results below are from a Python reference of the sequencer (six-bit SAR, two
 searches with swap, average rounded half up) on the tables, with drv_pod and
@@ -229,31 +229,31 @@ logic.
      - Termination (Ohm), 0.2 to 0.8 VDD
    * - tt
      - 0.3496
-     - -15.13 / +15.38
+     - +15.13 / -15.13
      - 40, 40
      - 48.05 (47.50 to 49.01)
      - 60.00 (59.31 to 61.00)
    * - ss_hot
      - 0.3319
-     - -15.13 / +15.63
+     - +15.38 / -15.13
      - 50, 49
      - 47.73 (46.88 to 49.23)
      - 60.24 (59.04 to 62.01)
    * - ss_cold
      - 0.3321
-     - -15.63 / +15.88
+     - +15.63 / -14.38
      - 46, 46
      - 47.80 (47.15 to 49.00)
      - 59.82 (59.05 to 61.00)
    * - ff_cold
      - 0.3672
-     - -14.88 / +15.38
+     - +15.13 / -15.13
      - 32, 33
      - 47.87 (47.51 to 48.48)
      - 60.50 (60.12 to 61.05)
 
-With ties rounded down the worst case is 50.58 Ohm and 61.54 Ohm at tt, still
-inside the rows. The SAR keeps the last code on the weak side, so a single
+With ties rounded down the worst case is 50.95 Ohm and 62.46 Ohm at ff_cold
+(51.61 Ohm and 63.02 Ohm at the ends of the sweep), still inside the rows. The SAR keeps the last code on the weak side, so a single
 search truncates, and the rounding of the average recovers part of it.
 
 - Comparator transients with a maximum step of 10 ps stopped with "timestep
@@ -266,6 +266,16 @@ search truncates, and the rounding of the average recovers part of it.
   alternates 1 mV either side of the trip decided correctly every cycle, so a
   decision keeps nothing from the last one, and kickback moved the reference
   node by -0.29 to +0.12 mV.
+- The pair's kickback reaches both inputs. With a 2-fin pass gate in front of
+  inp and 200 fF on the reference, both trip points moved by +7.5 mV at tt,
+  and the swap cannot cancel a shift that follows the input rather than the
+  device. A run of zq_replica with zq_cmp (dvt = +15 mV, tt) decided 0 with
+  the node 13.2 mV below the reference, where the bare comparator's trip
+  was at -15.1 mV. zq_cmp now carries 50 fF to each rail on both inputs,
+  which brings the shift under 0.25 mV whatever drives the inputs, and the
+  replica's sense switches grew to 4 fins to settle that load within a clock
+  phase. The same pair over eight cycles at tt then
+  decided correctly 0.5 mV either side of both bisected trips.
 - Sweeping codes through zq_replica took 3 minutes at tt. The replica's own
   code inverters pass through their high-gain region on every ramp, which
   cost about 30 Newton iterations a point. The tables now sweep the bare

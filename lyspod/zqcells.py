@@ -12,9 +12,9 @@ CELLS = ("drv_segment", "odt_segment", "zq_cmp", "zq_replica")
 CODES = range(64)
 
 # The specification's 15 mV pair offset, as delvtrand on the comparator's side-a input device.
-# The sign is the one that moves the calibrated impedances furthest at the worst corner
-# (Design notes, ZQ).
-PAIR_DVT = 15e-3
+# The negative sign raises that device's threshold and is the one that moves the calibrated
+# impedances furthest (Design notes, ZQ).
+PAIR_DVT = -15e-3
 
 # The tables sweep bare segments, because the replica's own code inverters cost the sweep
 # thirty Newton iterations a point. The replica is then solved at these codes and must

@@ -16,6 +16,16 @@ Ntc_p inb swap inn vdd pmos_lvt l=20n nfin=2                ; as Ntc_n
 Ntd_n inb swap inp vss nmos_lvt l=20n nfin=2                ; inp to side b
 Ntd_p inb swapb inp vdd pmos_lvt l=20n nfin=2               ; as Ntd_n
 
+* KICKBACK
+* The pair's kickback reaches both inputs through the swap gates. Without these capacitors
+* a 2-fin pass gate in front of inp, against 200 fF on the reference, moved both trip points
+* by +7.5 mV at tt, and the swap cannot cancel a shift that follows the input rather than
+* the device. Equal capacitors on both inputs make the decision independent of the source.
+Cinp_t inp vdd {50f*cscale}
+Cinp_b inp vss {50f*cscale}
+Cinn_t inn vdd {50f*cscale}
+Cinn_b inn vss {50f*cscale}
+
 * LATCH CORE
 * The pair sits near VDD/2, so it integrates in weak inversion at the slow corner. The 2 ns
 * evaluation phase of a 250 MHz clock leaves ample time to regenerate.

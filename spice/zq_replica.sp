@@ -41,10 +41,10 @@ xcopy en_copy_n zqn0 zqn1 zqn2 zqn3 zqn4 zqn5 pd_node vdd vss odt_segment
 xpd vss oe_pd zqpd0 zqpd1 zqpd2 zqpd3 zqpd4 zqpd5 pd_node vdd vss drv_segment
 
 * SENSE SELECT
-Nsu_n sense phaseb rzq vss nmos_lvt l=20n nfin=2            ; rzq to the comparator in phase 0, gate load only
-Nsu_p sense phase rzq vdd pmos_lvt l=20n nfin=2             ; as Nsu_n
-Nsd_n sense phase pd_node vss nmos_lvt l=20n nfin=2         ; pd_node to the comparator in phase 1
-Nsd_p sense phaseb pd_node vdd pmos_lvt l=20n nfin=2        ; as Nsd_n
+Nsu_n sense phaseb rzq vss nmos_lvt l=20n nfin=4            ; rzq to the comparator in phase 0, settles its 100 fF input within a clock phase
+Nsu_p sense phase rzq vdd pmos_lvt l=20n nfin=4             ; as Nsu_n
+Nsd_n sense phase pd_node vss nmos_lvt l=20n nfin=4         ; pd_node to the comparator in phase 1
+Nsd_p sense phaseb pd_node vdd pmos_lvt l=20n nfin=4        ; as Nsd_n
 
 * REFERENCE DIVIDER
 * 3.5 uA while en is high. Both switches carry 8 fins, so their few hundred ohms stay under
