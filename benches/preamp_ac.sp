@@ -3,25 +3,43 @@ preamp_ac: pi-peaked receiver preamplifier against the same stage with its induc
 .include $ROOT/spice/rx_front.sp
 
 * SHORTED-INDUCTOR COPY
-* Same bias, pair, dummy gates and wire loads as rx_front. Each inductor is shorted together
-* with its Q resistor, so the load is Rd1 parallel to Rd2 with all six pipeak wire loads on it.
-* Rd and the dummy sizes must follow rx_pipeak and rx_front.
+* rx_pipeak with each inductor replaced by a 0 V source, so the Q resistors' DC resistance,
+* both halves of every coil capacitance and the wire loads stay on the nodes they load in
+* the real cell. It must be kept equal to rx_pipeak by hand: a bench-local cell named
+* rx_pipeak would be replaced by the sign-off tool's copy of the real one.
 .subckt flat_load drain out vdd
-Rd1 vdd drain {8k*rscale}
-Rd2 out vdd {8k*rscale}
-Vshort drain out 0
-Cwire drain vdd {0.9f*wirescale}
+Rd1 vdd shunt1 {195*rscale}
+Rq1 shunt1 coil1 {2.681*rscale}
+VLd1short coil1 drain 0
+Ccoil1_far coil1 vdd {5.333f*cscale}
+Ccoil1_near drain vdd {5.333f*cscale}
+VLs1short drain series 0
+Rqs series out {2.882*rscale}
+Ccoils_near drain vdd {5.733f*cscale}
+Ccoils_far series vdd {5.733f*cscale}
+VLd2short out coil2 0
+Rq2 coil2 shunt2 {5.027*rscale}
+Rd2 shunt2 vdd {195*rscale}
+Ccoil2_near out vdd {10f*cscale}
+Ccoil2_far coil2 vdd {10f*cscale}
+Cwire_shunt1 shunt1 vdd {0.15f*wirescale}
+Cwire_coil1 coil1 vdd {0.15f*wirescale}
+Cwire_series series vdd {0.15f*wirescale}
+Cwire_coil2 coil2 vdd {0.15f*wirescale}
+Cwire_shunt2 shunt2 vdd {0.15f*wirescale}
+Cwire_out out vdd {0.15f*wirescale}
 .ends flat_load
 
+* Same bias, pair, common-mode resistor and dummy gates as rx_front, which it must follow.
 .subckt front_flat pad vref cal en iref outp outn vdd vss
 Xbias iref en ibias vdd vss rx_bias
 Xpreamp pad vref cal en ibias drainp drainn vdd vss rx_preamp
-Xloadp drainp outp vdd flat_load
-Xloadn drainn outn vdd flat_load
-Ndummy_drainp vss drainp vss vss nmos_lvt l=20n nfin=56
-Ndummy_drainn vss drainn vss vss nmos_lvt l=20n nfin=56
-Ndummy_outp vss outp vss vss nmos_lvt l=20n nfin=167
-Ndummy_outn vss outn vss vss nmos_lvt l=20n nfin=167
+Xloadp drainp outp vload flat_load
+Xloadn drainn outn vload flat_load
+Rcm vdd vload {21.6*rscale}
+Cwire_vload vload vss {0.15f*wirescale}
+Ndummy_outp vss outp vss vss nmos_lvt l=20n nfin=1196
+Ndummy_outn vss outn vss vss nmos_lvt l=20n nfin=1196
 .ends front_flat
 
 * SAMPLER STAND-IN
@@ -39,16 +57,19 @@ Cwire_tail tail vss {0.15f*wirescale}
 .ends sampler_standin
 
 * SUPPLIES AND BIAS
+* The lane's operating point: pad high at VDD and low near 374 mV at tt, so Vref is trained
+* to about 0.77 VDD. The peaked copy has its own supply so its current can be read.
 Vdd vdd 0 {vdd}
-Vref vref 0 {0.722*vdd}
+Vddpeak vddpeak 0 {vdd}
+Vref vref 0 {0.77*vdd}
 Vcal cal 0 0
 Ven en 0 {vdd}
-Irefpeak vdd irefpeak 20u
-Irefflat vdd irefflat 20u
-Irefgm vdd irefgm 20u
+Irefpeak vddpeak irefpeak 50u
+Irefflat vdd irefflat 50u
+Irefgm vdd irefgm 50u
 
 * INPUT
-Vin source 0 dc {0.722*vdd} ac 1
+Vin source 0 dc {0.77*vdd} ac 1
 
 * PADS
 * Each copy has its own pad with 150 fF, driven through the 60 Ohm termination.
@@ -60,7 +81,7 @@ Rpadgm source padgm 60
 Cpadgm padgm 0 {150f*cscale}
 
 * PEAKED STAGE
-Xpeak padpeak vref cal en irefpeak outp outn vdd 0 rx_front
+Xpeak padpeak vref cal en irefpeak outp outn vddpeak 0 rx_front
 Xsamplerpeak1 outp outn vdd 0 sampler_standin
 Xsamplerpeak2 outp outn vdd 0 sampler_standin
 
@@ -82,11 +103,15 @@ op
 let out_cm = v(outp)
 let tail_vds = v(xpeak.xpreamp.srcp)
 let pair_vgs = v(xpeak.xpreamp.inp) - v(xpeak.xpreamp.srcp)
+let pair_vds = v(xpeak.drainn) - v(xpeak.xpreamp.srcp)
 let itail = -i(vgmp)*1e6
+let current_ma = -i(vddpeak)*1e3
 echo "out_cm_v = $&out_cm"
 echo "tail_vds_v = $&tail_vds"
 echo "pair_vgs_v = $&pair_vgs"
+echo "pair_vds_v = $&pair_vds"
 echo "itail_ua = $&itail"
+echo "current_ma = $&current_ma"
 
 ac dec 200 10meg 100g
 let peak_db = db(v(outp) - v(outn))
@@ -114,5 +139,19 @@ echo "bw_ratio = $&bw_ratio"
 echo "dc_gain = $&dc_gain"
 echo "peaking_db = $&peaking_db"
 echo "ctle_peaking_db = $&ctle_peaking_db"
+
+* GAIN IN CALIBRATION
+* With cal high both gates sit at vref, and a pair offset reaches the samplers times this
+* gain. A +-7.5 mV threshold shift on the pad-side device stands for a 15 mV pair offset.
+alter vcal dc = {vdd}
+alter @n.xpeak.xpreamp.ninp[delvtrand] = 0.0075
+op
+let cal_hi = v(outp) - v(outn)
+set cal_hi = "$&cal_hi"
+alter @n.xpeak.xpreamp.ninp[delvtrand] = -0.0075
+op
+let cal_lo = v(outp) - v(outn)
+let cal_gain = abs($cal_hi - cal_lo)/0.015
+echo "cal_gain = $&cal_gain"
 .endc
 .end

@@ -17,11 +17,14 @@ Cwire_tail tail vss {0.15f*wirescale}
 .ends sampler_standin
 
 * SUPPLIES AND BIAS
+* Vref at the lane's trained level, the midpoint of a VDD high and a 374 mV low at tt.
+* This pad swings deeper (389 mV, low at 48/108 VDD), which is the harder case for the
+* output low level and the dummy gates on it.
 Vdd vdd 0 {vdd}
-Vref vref 0 {0.722*vdd}
+Vref vref 0 {0.77*vdd}
 Vcal cal 0 0
 Ven en 0 {vdd}
-Iref vdd iref 20u
+Iref vdd iref 50u
 
 * POD PAD
 * The 48 Ohm pull-down is a conductance that ramps in 20 ps. Line and both pads are
@@ -43,7 +46,7 @@ Xsampler2 outp outn vdd 0 sampler_standin
 
 .control
 tran 1p 5.2n
-linearize v(outp) v(outn)
+linearize v(outp) v(outn) v(xfront.drainp) v(xfront.drainn)
 let vdiff = v(outp) - v(outn)
 compose bits values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0
 
@@ -88,5 +91,30 @@ let eye_phase_ps = best_phase
 echo "eye_height_mv = $&eye_height_mv"
 echo "eye_width_ui = $&eye_width_ui"
 echo "eye_phase_ps = $&eye_phase_ps"
+
+* OUTPUT AND DRAIN LEVELS AFTER THE FIRST EIGHT BITS
+* The dummy gates sit on the outputs and must stay above threshold. The drains carry no
+* dummy; their low level shows the pair's drain-source headroom.
+let out_min = vecmin(v(outp)[1000,5200])
+let out_max = vecmax(v(outp)[1000,5200])
+let drain_min = vecmin(v(xfront.drainp)[1000,5200])
+let other = vecmin(v(outn)[1000,5200])
+if other < out_min
+  let out_min = other
+end
+let other = vecmax(v(outn)[1000,5200])
+if other > out_max
+  let out_max = other
+end
+let other = vecmin(v(xfront.drainn)[1000,5200])
+if other < drain_min
+  let drain_min = other
+end
+let out_min_mv = out_min*1000
+let out_max_mv = out_max*1000
+let drain_min_mv = drain_min*1000
+echo "out_min_mv = $&out_min_mv"
+echo "out_max_mv = $&out_max_mv"
+echo "drain_min_mv = $&drain_min_mv"
 .endc
 .end

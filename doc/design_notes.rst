@@ -42,19 +42,64 @@ Channel
 Receiver
 --------
 
-- Pi-peaking with no visible effect. The device capacitance alone (0.64 fF on
-  the drain, 0.15 fF of sampler gates) put the load pole near the pad pole.
-  Dummy gates bring Cd to 4.1 fF and Cg to 2.6 Cd.
-- Output common mode. The Q resistors raise the DC load by 12 %, and
-  Rd = 9 kOhm left 0.43 V at ss, too low for the sampler. Rd is 8 kOhm.
-- CTLE against peaking. The degeneration zero widens the shorted-inductor
-  stage more than the peaked one, so bw_ratio falls as the boost grows
-  (2.09 at ss_cold with 800 Ohm and 66 fF). The zero is 600 Ohm with 88 fF
-  (3.0 GHz, about 1.2 dB of boost at tt), for a ratio of 2.22 at ss_cold.
+- Coils no chip holds (review L1). At 40 uA a side into Rd = 8 kOhm with
+  Cd = 4.1 fF, Rd^2 Cd was 262 nH and the coils 210 to 394 nH. The load is
+  now Rd = 195 Ohm with Cd = 35.1 fF (Rd^2 Cd = 1.333 nH), so Ld1, Ls1 and
+  Ld2 are 1.07, 1.15 and 2.00 nH with Q resistors of 2.7, 2.9 and 5.0 Ohm
+  (Q = 10 at 4 GHz). Each coil carries 10 fF per nH, half to AC ground at
+  each end; 2 nH with all 20 fF across it resonates at 25 GHz (36 GHz with
+  one end grounded). The ratios to Rd^2 Cd and Rd1 = Rd2 = Rd are unchanged.
+- Gain against bandwidth ratio at a fixed current. With the coils held to
+  2 nH, Rd and Cd are tied (Cd = 1.333 nH / Rd^2), the shorted-inductor stage
+  sits near 9 GHz, and the pad pole (60 Ohm into 150 fF and the pair's gate,
+  13 GHz) narrows both stages. The ratio grows only as Rd falls or the
+  degeneration grows, and both cost gain. At 2.0 mA the best points were a
+  gain of 1.86 with a ratio of 2.11 at ss_hot, or 1.95 with 2.05 (Rdeg
+  20 Ohm). The tails run 1.25 mA a side (2.52 mA with the reference at tt),
+  for 2.08 and 2.19 at ss_hot (preamp_ac).
+- Pair size and Cd. The pair is 1750 fins a side at 0.7 uA a fin (gm/Id near
+  28). Its drain (23.4 fF at 5 GHz with the gates at AC ground) with the
+  near-end coil capacitance and wire makes Cd = 34.6 fF, so no drain dummy is
+  left. A larger pair gained gain but overfilled Cd. Seen from the drains in
+  the bench, the pad-side gate behind the pad switch and the 60 Ohm pad feeds
+  the pair's Cgd back as about 9 fF more; Cd and Cg/Cd = 2.63 at tt are the
+  capacitances with the gates at AC ground, as before, and the benches hold
+  the rest.
+- Cg/Cd over process. The dummy gates' capacitance moves from -15 % (ss) to
+  +29 % (ff) while the pair's drain barely moves, so Cg/Cd spans 2.21
+  (ss_hot) to 3.27 (ff_cold). The R1 dip needs a high Cg/Cd with R and L
+  high; at ff_cold R and L are low, and preamp_ac shows 0.21 dB of peaking
+  and no dip there.
+- Output common mode. The load alone left 0.58 V at tt and 0.63 V at
+  ff_cold. A shared
+  Rcm = 21.6 Ohm from VDD to the load supply carries no differential current
+  and sets 0.525 V at tt, 0.466 to 0.585 V over the corners.
+- CTLE zero. Without degeneration the ratio was 1.66 at ss_hot, because the
+  high-frequency boost is what offsets the pad pole. Rdeg = 25 Ohm with
+  Cdeg = 1.06 pF puts the zero at 6.0 GHz and the pole near 8.5 GHz (0.4 to
+  1.0 dB of transconductance boost). A 4 GHz zero gave 2.12 at ss_hot and an
+  8 GHz zero 2.26 with almost no boost left at 4 GHz.
+- Pad switch. The pair's gate is about 60 fF. A 270-fin PMOS pad switch
+  (about 35 Ohm at 0.54 V) with a 10-fin NMOS is best at ss_hot: 150, 200
+  and 400 fins gave 2.10, 2.17 and 2.16 there.
+- Calibration tie. With one-fin tie switches, the leakage of the open
+  270-fin pad switch pulled inp 7.8 mV off vref at ss_hot with the pad at
+  VDD. 16-fin ties hold it to 0.5 mV. The pair's gain in calibration equals
+  the normal-mode gain (preamp_ac cal_gain).
+- Tail headroom. At the lane's Vref (0.77 VDD) the tails see 0.231 V at
+  ss_cold. 300-fin tails (4.2 uA a fin) give 95 % of the current they carry
+  at the mirror's own 0.356 V there, and lose only 6 % more at 0.15 V.
+- Dummy gates over the swing. In tb_preamp_tran (389 mV pad swing) the
+  outputs span 304 to 626 mV at ss_cold, above the 0.27 V threshold of
+  nmos_lvt there (350 nA a fin at 50 mV), where the gate capacitance is 72 %
+  of its value at the common mode. Stiffer 600-fin tails steered a cleaner
+  2 Id and reached 294 mV, so the tails stay at 300 fins.
 - Shorted-inductor copy. A bench-local rx_pipeak is replaced by the sign-off
-  tool's copy of the cell of that name, so the ratio read 1.00. The bench now
-  holds its own flat load under another name, which must be kept equal to
-  rx_pipeak by hand.
+  tool's copy of the cell of that name, so the ratio read 1.00. The bench
+  holds its own flat load under another name: rx_pipeak with each inductor
+  replaced by a 0 V source, so the Q resistors and both halves of every coil
+  capacitance stay where they are. It must be kept equal to rx_pipeak by
+  hand.
 - Sampler memory. SR latch inputs on the top of the NAND stacks gave the
   StrongARM outputs a load that depended on the stored bit, seen as 16 mV of
   offset carried from the previous decision. They moved to the bottom

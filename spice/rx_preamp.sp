@@ -3,30 +3,29 @@
 * CALIBRATION SELECT
 Ncalbn calb cal vss vss nmos_lvt l=20n nfin=1 ; static control
 Ncalbp calb cal vdd vdd pmos_lvt l=20n nfin=1 ; static control
-Npadn pad calb inp vss nmos_lvt l=20n nfin=4 ; signal path, low resistance into the pair gate
-Npadp pad cal inp vdd pmos_lvt l=20n nfin=4 ; passes the upper half of the 0.31 V to VDD swing
-Ntien vref cal inp vss nmos_lvt l=20n nfin=1 ; only closed during calibration
-Ntiep vref calb inp vdd pmos_lvt l=20n nfin=1 ; only closed during calibration
+Npadn pad calb inp vss nmos_lvt l=20n nfin=10 ; helps only near the pad low level
+Npadp pad cal inp vdd pmos_lvt l=20n nfin=270 ; signal path, about 35 Ohm at 0.54 V into the 60 fF pair gate
+Ntien vref cal inp vss nmos_lvt l=20n nfin=16 ; only closed during calibration
+Ntiep vref calb inp vdd pmos_lvt l=20n nfin=16 ; holds inp within 0.5 mV of vref against the open pad switch's leakage at 105 C
 
 * BIAS ENABLE
 Nenbn enb en vss vss nmos_lvt l=20n nfin=1 ; static control
 Nenbp enb en vdd vdd pmos_lvt l=20n nfin=1 ; static control
-Nbiaspass ibias en tailgate vss nmos_lvt l=20n nfin=1 ; gate line only, no DC current
-Nbiaspull tailgate enb vss vss nmos_lvt l=20n nfin=1 ; holds the tails off in idle
+Nbiaspass ibias en tailgate vss nmos_lvt l=20n nfin=4 ; gate line only, no DC current
+Nbiaspull tailgate enb vss vss nmos_lvt l=20n nfin=4 ; holds the tails off in idle
 
 * INPUT PAIR
 * The pad side drives outn, so outp - outn is positive when pad is above vref.
-Ninp outn inp srcp vss nmos_lvt l=20n nfin=32 ; about 1.2 uA per fin, gm/Id near 22 and a low Vgs for tail headroom
-Ninn outp vref srcn vss nmos_lvt l=20n nfin=32 ; matches the pad side
-Ntailp srcp tailgate vss vss nmos_lvt l=20n nfin=8 ; twice the rx_bias reference device, 40 uA
-Ntailn srcn tailgate vss vss nmos_lvt l=20n nfin=8 ; twice the rx_bias reference device, 40 uA
+Ninp outn inp srcp vss nmos_lvt l=20n nfin=1750 ; 0.7 uA per fin, gm/Id near 28; its drain is most of Cd
+Ninn outp vref srcn vss nmos_lvt l=20n nfin=1750 ; matches the pad side
+Ntailp srcp tailgate vss vss nmos_lvt l=20n nfin=300 ; 25 times the rx_bias reference device, 1.25 mA
+Ntailn srcn tailgate vss vss nmos_lvt l=20n nfin=300 ; 25 times the rx_bias reference device, 1.25 mA
 
 * SOURCE DEGENERATION
-* The zero sits at 1/(2 pi Rdeg Cdeg) = 3.0 GHz. Rdeg is kept low (about 1.2 dB of boost at tt)
-* because a stronger zero widens the shorted-inductor reference more than the peaked stage,
-* which pulls the bandwidth ratio under 2 at ss_cold.
-Rdeg srcp srcn {600*rscale}
-Cdeg srcp srcn {88f*cscale}
+* The zero sits at 1/(2 pi Rdeg Cdeg) = 6.0 GHz and the degeneration factor 1 + gm Rdeg/2 is
+* about 1.4, so the pole is near 8.5 GHz. It lifts the high end against the pad pole.
+Rdeg srcp srcn {25*rscale}
+Cdeg srcp srcn {1061f*cscale}
 
 * WIRE LOADS
 Cwire_calb calb vss {0.15f*wirescale}
