@@ -20,8 +20,12 @@ Cwire_tail tail vss {0.15f*wirescale}
 * Vref at the lane's trained level, the midpoint of a VDD high and a 374 mV low at tt.
 * This pad swings deeper (389 mV, low at 48/108 VDD), which is the harder case for the
 * output low level and the dummy gates on it.
+* vref_mux holds its output through about 700 kOhm (its settling of 120 to 160 ns with
+* 200 fF), so vref comes from a source of that impedance here and its wander is reported.
 Vdd vdd 0 {vdd}
-Vref vref 0 {0.77*vdd}
+Vrefsrc vrefsrc 0 {0.77*vdd}
+Rvrefsrc vrefsrc vref 700k
+Cvrefmux vref 0 {200f*cscale}
 Vcal cal 0 0
 Ven en 0 {vdd}
 Iref vdd iref 50u
@@ -46,7 +50,7 @@ Xsampler2 outp outn vdd 0 sampler_standin
 
 .control
 tran 1p 5.2n
-linearize v(outp) v(outn) v(xfront.drainp) v(xfront.drainn)
+linearize v(outp) v(outn) v(xfront.drainp) v(xfront.drainn) v(vref) v(vrefsrc)
 let vdiff = v(outp) - v(outn)
 compose bits values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0
 
@@ -116,5 +120,9 @@ let drain_min_mv = drain_min*1000
 echo "out_min_mv = $&out_min_mv"
 echo "out_max_mv = $&out_max_mv"
 echo "drain_min_mv = $&drain_min_mv"
+let vref_wander_mv = (vecmax(v(vref)[1000,5200]) - vecmin(v(vref)[1000,5200]))*1000
+echo "vref_wander_mv = $&vref_wander_mv"
+let vref_shift_mv = (mean(v(vref)[1000,5200]) - mean(v(vrefsrc)[1000,5200]))*1000
+echo "vref_shift_mv = $&vref_shift_mv"
 .endc
 .end

@@ -84,8 +84,23 @@ Receiver
   and 400 fins gave 2.10, 2.17 and 2.16 there.
 - Calibration tie. With one-fin tie switches, the leakage of the open
   270-fin pad switch pulled inp 7.8 mV off vref at ss_hot with the pad at
-  VDD. 16-fin ties hold it to 0.5 mV. The pair's gain in calibration equals
-  the normal-mode gain (preamp_ac cal_gain).
+  VDD. The ties then leak into vref in normal mode whenever the pad is high
+  (the PMOS tie sits at Vsg = 0), and vref_mux holds its output through
+  about 700 kOhm: 16-fin ties moved vref by 21 mV at ss_hot
+  (tb_preamp_tran, which now feeds vref through that impedance). 8-fin ties
+  hold inp within 1.0 mV in calibration and move vref by 10 mV at ss_hot
+  with the pad high, a shift Vref training takes up. The pair's gain in
+  calibration equals the normal-mode gain (preamp_ac cal_gain).
+- Vref against the pair's gate. The vref-side gate is about 60 fF, and the
+  sources' common-mode swing reaches vref through it. In a first lane run
+  at tt with every wire load doubled (200 fF on vref, at vref_mux only) the
+  output crossed zero with the pad at 0.575 V rather than at vref, and the
+  eye at the samplers' threshold was 0.23 UI wide. 2 pF on vref inside
+  rx_preamp holds the wander to 2 to 4 mV in tb_preamp_tran, and the tt
+  lane then crosses at 0.54 V: 379 mV and 0.81 UI, no errors in 128 bits,
+  0.592 pJ/bit (lane.py run by hand with a 50 uA reference). Vref settles
+  about ten times slower after a code change (vref_mux quotes 120 to 160 ns
+  with 200 fF).
 - Tail headroom. At the lane's Vref (0.77 VDD) the tails see 0.231 V at
   ss_cold. 300-fin tails (4.2 uA a fin) give 95 % of the current they carry
   at the mirror's own 0.356 V there, and lose only 6 % more at 0.15 V.

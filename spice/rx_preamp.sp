@@ -5,8 +5,8 @@ Ncalbn calb cal vss vss nmos_lvt l=20n nfin=1 ; static control
 Ncalbp calb cal vdd vdd pmos_lvt l=20n nfin=1 ; static control
 Npadn pad calb inp vss nmos_lvt l=20n nfin=10 ; helps only near the pad low level
 Npadp pad cal inp vdd pmos_lvt l=20n nfin=270 ; signal path, about 35 Ohm at 0.54 V into the 60 fF pair gate
-Ntien vref cal inp vss nmos_lvt l=20n nfin=16 ; only closed during calibration
-Ntiep vref calb inp vdd pmos_lvt l=20n nfin=16 ; holds inp within 0.5 mV of vref against the open pad switch's leakage at 105 C
+Ntien vref cal inp vss nmos_lvt l=20n nfin=8 ; only closed during calibration
+Ntiep vref calb inp vdd pmos_lvt l=20n nfin=8 ; holds inp within 1 mV of vref against the open pad switch's leakage at 105 C
 
 * BIAS ENABLE
 Nenbn enb en vss vss nmos_lvt l=20n nfin=1 ; static control
@@ -20,6 +20,13 @@ Ninp outn inp srcp vss nmos_lvt l=20n nfin=1750 ; 0.7 uA per fin, gm/Id near 28;
 Ninn outp vref srcn vss nmos_lvt l=20n nfin=1750 ; matches the pad side
 Ntailp srcp tailgate vss vss nmos_lvt l=20n nfin=300 ; 25 times the rx_bias reference device, 1.25 mA
 Ntailn srcn tailgate vss vss nmos_lvt l=20n nfin=300 ; 25 times the rx_bias reference device, 1.25 mA
+
+* VREF DECOUPLING
+* The vref-side gate (about 60 fF) couples the sources' common-mode swing into vref, whose
+* source (vref_mux) holds it through about 700 kOhm with 200 fF. Without this capacitor the
+* lane's vref wandered with the data and the eye closed at the threshold. 2 pF holds the
+* wander to about 2 mV; vref then settles about ten times slower after a code change.
+Cvref vref vss {2p*cscale}
 
 * SOURCE DEGENERATION
 * The zero sits at 1/(2 pi Rdeg Cdeg) = 6.0 GHz and the degeneration factor 1 + gm Rdeg/2 is
