@@ -15,7 +15,8 @@ EDGE = 20e-12
 SETTLE = 100e-12  # selects move, then the line settles before the burst
 BURST_EDGES = 3  # the first edge warms the floating plates, the next two are measured
 MARGIN = 80e-12
-INVERTING = True  # 29 inverting stages from a to y
+INVERTING = True  # 55 inverting stages from a to y
+LAST = dlycode.CODES - 1
 
 
 def fail(message):
@@ -115,9 +116,9 @@ def edges(wave, vdd):
 
 
 def probe(vdd):
-    # PROBE CODES 0 AND 127 TO SIZE THE SLOTS
+    # PROBE THE END CODES TO SIZE THE SLOTS
     bounds = {}
-    for code in (0, 127):
+    for code in (0, LAST):
         name = f"probe{code}"
         tstop = 3.2e-9
         body = "\n".join(select_sources([code], [0.0])) + "\n" + burst_source([SETTLE])
@@ -144,7 +145,7 @@ def main():
     burst = (BURST_EDGES - 1) * HALF_PERIOD + EDGE
     lengths = []
     for code in range(dlycode.CODES):
-        expected = delay[0] + (delay[127] - delay[0]) * code / 127
+        expected = delay[0] + (delay[LAST] - delay[0]) * code / LAST
         lengths.append(SETTLE + burst + 1.15 * expected + MARGIN)
     split = int(np.searchsorted(np.cumsum(lengths), sum(lengths) / 2))
     chunks = [list(range(0, split)), list(range(split, dlycode.CODES))]

@@ -96,6 +96,34 @@ Strobe
   fine loads just behind the front, and the first and last cells carry no
   switched load.
 
+- Spine duty with doubled wire loads. Each repeater was a small inverter
+  driving a large one, and the large one drove 55 um of M7. The two stages
+  had different loads, so their rise and fall skews did not cancel, and t7
+  was high for 112 ps at ss_hot with wire loads doubled (tb_strobe). Each
+  55 um segment is now a pair of equal inverters (8N/9P fins), each driving
+  half of it, and t7 stays within 0.2 ps of the gate output's high time.
+- First pulse after idle on the 8 b line. With NMOS switches in all 52 cells,
+  every off plate on a node that idles high was pulled below vss by the first
+  falling edge, and the first clkb pulse after idle was 44 ps short at tt
+  (delay bench). Cells whose output idles high (odd cells and the input and
+  output drivers) now switch their plates to vdd through PMOS devices
+  (dly_cellp, selects active low), so leakage parks every off plate at its
+  node's idle level. The first pulse is now within 0.1 ps of the rest.
+- Rise and fall skew of mixed switches. An NMOS switch conducts better while
+  its plate is pushed below vss (a falling node), a PMOS switch while its
+  plate is pushed above vdd (a rising node). With N cells on the even nodes
+  and P cells on the odd ones, one strobe edge met the weaker switch in every
+  loaded cell, and at ss_hot clk was high for only 77 ps at code 208 with
+  one-fin and two-fin switches. The skew falls roughly with the square of
+  the switch RC, so the switches are now 3 fins (fine) and 8 fins (coarse).
+- Coarse step after the switch change. The 8-fin coarse switch made a coarse
+  load worth five fine loads, and the coarse steps reached 6.8 ps at ss_hot
+  against 3.2 ps for the fine ones. The coarse capacitor is 1.25 fF.
+- The delay bench's operating point failed at ss_cold under every solver
+  option (singular matrix in the kit flip-flops). The bench starts with uic
+  from the idle state of the strobe path, in which leakage has taken every
+  off plate to the rail of its switch.
+
 Lane
 ----
 

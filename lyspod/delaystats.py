@@ -4,6 +4,9 @@ import math
 
 import numpy as np
 
+from lyspod import dlycode
+from lyspod.errors import MeasureError
+
 
 def crossings(time, volts, level):
     """Interpolated times where volts crosses level, with +1 for rising and -1 for falling."""
@@ -49,7 +52,7 @@ def format_table(rows):
     return "\n".join(lines) + "\n"
 
 
-def parse_table(text, codes=128):
+def parse_table(text, codes=dlycode.CODES):
     """Rows (code, rise_ps, fall_ps) for codes 0..codes-1, in code order."""
     found = {}
     for number, line in enumerate(text.splitlines(), 1):
@@ -92,3 +95,218 @@ def statistics(rows):
         "mean_step_ps": float((delay[-1] - delay[0]) / (len(delay) - 1)),
         "edge_diff_ps": float(edge.max()),
     }
+
+
+# COMPOSITION FROM CELL DELAYS
+# Every stage of the line is an inverter whose delay depends on its own load and
+# on the loads of its two neighbours (input edge and Miller load). A short
+# window at a code therefore measures every stage's delay in that code's
+# surroundings, and a handful of codes covers every surroundings that any code
+# builds. Stage -1 is the input stage, stage CELLS is the output part from the
+# last switched cell to the sampler clocks.
+
+
+def states(code):
+    fines, coarses = dlycode.loads(code)
+    return [(int(k in fines), int(k in coarses)) for k in range(dlycode.CELLS)]
+
+
+def context(cells, stage):
+    around = [cells[j] if 0 <= j < len(cells) else None for j in (stage - 1, stage, stage + 1)]
+    return tuple(around)
+
+
+def is_bulk(stage):
+    return 1 <= stage <= dlycode.CELLS - 2
+
+
+def stage_keys(code):
+    cells = states(code)
+    return [(stage, context(cells, stage)) for stage in range(-1, dlycode.CELLS + 1)]
+
+
+def _cover_key(stage, around):
+    return ("bulk" if is_bulk(stage) else stage, around)
+
+
+def context_codes():
+    """Codes whose windows hold every stage surroundings of every code, code 0 first."""
+    cover = {code: {_cover_key(*key) for key in stage_keys(code)} for code in range(dlycode.CODES)}
+    missing = set().union(*cover.values()) - cover[0]
+    chosen = [0]
+    while missing:
+        best = max(range(dlycode.CODES), key=lambda code: (len(cover[code] & missing), code))
+        chosen.append(best)
+        missing -= cover[best]
+    return chosen
+
+
+def _before(edges, t, sense):
+    times = [time for time, found in edges if found == sense and time < t]
+    return times[-1] if times else None
+
+
+def _after(edges, t, sense):
+    for time, found in edges:
+        if time > t and found == sense:
+            return time
+    return None
+
+
+def cell_delays(edges, nodes, windows):
+    """Stage delays measured inside code windows.
+
+    edges maps node names to crossings (time, sense). nodes lists the strobe
+    path from the line input to the line output (tap, internal nodes, output),
+    and edges must also hold "clk" and "clkb". windows are (code, start, stop)
+    with start after the selects settled. Returns a dict keyed by
+    (stage, surroundings, input sense, output) with lists of delays (s), output
+    being None for a line stage and the clock name for the output part.
+    """
+    cells = dlycode.CELLS
+    if len(nodes) != cells + 4:
+        raise MeasureError(f"expected {cells + 4} line nodes, got {len(nodes)}")
+    for node in list(nodes) + ["clk", "clkb"]:
+        if node not in edges:
+            raise MeasureError(f"no crossings for node {node}")
+    found = {}
+    for code, start, stop in windows:
+        keys = dict(stage_keys(code))
+        # The last edge in the window stands for it. An earlier one may still
+        # carry the charge that a switch left on its plate.
+        latest = {}
+        for stage in range(-1, cells + 1):
+            node_in = nodes[stage + 1]
+            upstream = nodes[stage - 1] if stage >= 1 else None
+            targets = [(nodes[stage + 2], -1, None)] if stage < cells else [("clk", 1, "clk"), ("clkb", -1, "clkb")]
+            for t_in, sense in edges[node_in]:
+                if not start <= t_in < stop:
+                    continue
+                if upstream is not None:
+                    earlier = _before(edges[upstream], t_in, sense)
+                    if earlier is None or earlier < start:
+                        continue
+                for node_out, polarity, output in targets:
+                    t_out = _after(edges[node_out], t_in, sense * polarity)
+                    if t_out is None or t_out >= stop:
+                        continue
+                    latest[(stage, keys[stage], sense, output)] = t_out - t_in
+        for key, value in latest.items():
+            found.setdefault(key, []).append(value)
+    if not found:
+        raise MeasureError("no stage delay inside any code window")
+    return found
+
+
+def _lookup(found, stage, around, sense, output):
+    exact = found.get((stage, around, sense, output))
+    if exact:
+        return float(np.mean(exact))
+    if is_bulk(stage):
+        pool = [value for (other, key, edge, target), values in found.items()
+                if key == around and edge == sense and target == output and is_bulk(other) for value in values]
+        if pool:
+            return float(np.mean(pool))
+    raise MeasureError(f"stage {stage} surroundings {around} ({'rise' if sense > 0 else 'fall'} in) not measured")
+
+
+def path_change(found, code, tap_sense, output):
+    """Delay change (s) from code 0 to code at a clock output for a tap edge of tap_sense."""
+    total = 0.0
+    now, zero = stage_keys(code), stage_keys(0)
+    for (stage, around), (_, around_zero) in zip(now, zero):
+        sense = tap_sense * (-1) ** (stage + 1)
+        target = output if stage == dlycode.CELLS else None
+        if around != around_zero:
+            total += (_lookup(found, stage, around, sense, target)
+                      - _lookup(found, stage, around_zero, sense, target))
+    return total
+
+
+def _pulses(rises, falls, start):
+    rises = [t for t in rises if t >= start]
+    falls = [t for t in falls if t >= start]
+    return rises, falls
+
+
+def trace_first_edge(edges, nodes, start, limit=125e-12):
+    """Follow the first rising tap edge after start stage by stage to both clocks.
+
+    Each stage is faster than half a strobe period, so a stage that seems to
+    take longer has lost the pulse and the next one was found in its place.
+    """
+    rising = [t for t, sense in edges[nodes[0]] if sense == 1 and t >= start]
+    if not rising:
+        raise MeasureError(f"no rising edge at {nodes[0]} after {start:.4g} s")
+    t, sense = rising[0], 1
+    path = list(nodes[:dlycode.CELLS + 2])
+    for before, after in zip(path, path[1:] + [None]):
+        targets = [(after, -1)] if after is not None else [("clk", 1), ("clkb", -1)]
+        for node, polarity in targets:
+            found = _after(edges[node], t, sense * polarity)
+            if found is None or found - t > limit * (2 if after is None else 1):
+                raise MeasureError(f"the first strobe pulse after idle is lost between {before} and {node}")
+        if after is None:
+            break
+        t, sense = _after(edges[after], t, -sense), -sense
+    return t
+
+
+def direct_code_zero(edges, start, stop, steady, nodes=None):
+    """Code-0 delays from the spine input, high times and first-pulse loss, from the lead-in.
+
+    The line is held at code 0 from idle. Strobe pulse i makes clkb high pulse
+    i and ends clk high pulse i, which starts with the falling strobe edge
+    before it. Pulse `steady` stands for the steady state.
+    """
+    def times(node, sense):
+        return [t for t, found in edges[node] if found == sense and start <= t < stop]
+
+    if nodes is not None:
+        trace_first_edge(edges, nodes, start)
+    strobe_rise, strobe_fall = times("dqs_ckg", 1), times("dqs_ckg", -1)
+    clk_rise, clk_fall = times("clk", 1), times("clk", -1)
+    clkb_rise, clkb_fall = times("clkb", 1), times("clkb", -1)
+    need = steady + 2
+    for name, found in (("strobe rising", strobe_rise), ("strobe falling", strobe_fall),
+                        ("clk rising", clk_rise), ("clk falling", clk_fall),
+                        ("clkb rising", clkb_rise), ("clkb falling", clkb_fall)):
+        if len(found) < need:
+            raise MeasureError(f"{len(found)} {name} edges in the code-0 lead-in, need {need}")
+    if strobe_rise[0] > strobe_fall[0]:
+        raise MeasureError("the strobe does not start with a rising edge")
+
+    p = steady
+    delay = {("clk", 1): clk_rise[p] - strobe_fall[p], ("clk", -1): clk_fall[p] - strobe_rise[p],
+             ("clkb", 1): clkb_rise[p] - strobe_rise[p], ("clkb", -1): clkb_fall[p] - strobe_fall[p]}
+    again = {("clk", 1): clk_rise[p + 1] - strobe_fall[p + 1], ("clk", -1): clk_fall[p + 1] - strobe_rise[p + 1],
+             ("clkb", 1): clkb_rise[p + 1] - strobe_rise[p + 1], ("clkb", -1): clkb_fall[p + 1] - strobe_fall[p + 1]}
+    for key, value in delay.items():
+        if value <= 0 or abs(again[key] - value) > 1e-12:
+            raise MeasureError(f"{key[0]} is not settled at code 0: {value * 1e12:.2f} then "
+                               f"{again[key] * 1e12:.2f} ps")
+
+    high = {"clk": clk_fall[p + 1] - clk_rise[p], "clkb": clkb_fall[p] - clkb_rise[p]}
+    first = {"clk": clk_fall[1] - clk_rise[0], "clkb": clkb_fall[0] - clkb_rise[0]}
+    return {"delay": delay, "high": high, "first": first}
+
+
+
+
+def compose(found, direct, codes=dlycode.CODES, half=125e-12):
+    """Clock edge delays, high times and their worst errors against code."""
+    result = {}
+    for clock in ("clk", "clkb"):
+        for sense, name in ((1, "rise"), (-1, "fall")):
+            # the line inverts once a stage, clk follows the line output and clkb inverts it
+            tap_sense = sense * (-1) ** (dlycode.CELLS + 1) * (1 if clock == "clk" else -1)
+            base = direct["delay"][(clock, sense)]
+            result[f"{clock}_{name}"] = np.array([base + path_change(found, code, tap_sense, clock)
+                                                  for code in range(codes)])
+        result[f"{clock}_high"] = (direct["high"][clock] + result[f"{clock}_fall"] - result[f"{clock}_rise"]
+                                   - (result[f"{clock}_fall"][0] - result[f"{clock}_rise"][0]))
+    result["rise"], result["fall"] = result["clk_rise"], result["clk_fall"]
+    result["duty_error"] = float(max(np.max(np.abs(result[f"{clock}_high"] - half)) for clock in ("clk", "clkb")))
+    loss = {clock: direct["high"][clock] - direct["first"][clock] for clock in ("clk", "clkb")}
+    result["first_pulse_loss"] = float(max(loss.values()))
+    return result

@@ -1,12 +1,21 @@
 """Select decode for the strobe delay line (dly_line)."""
 
-CELLS = 26
+CELLS = 52
 COARSE_UNITS = 4
-CODES = 128
+CODES = 256
+
+
+def active_low(cell):
+    # odd cells idle high and switch their plates to vdd through PMOS devices
+    return cell % 2 == 1
+
+
+def port(kind, cell):
+    return f"{kind}_n{cell}" if active_low(cell) else f"{kind}{cell}"
 
 
 def ports():
-    return [f"fine{i}" for i in range(CELLS)] + [f"coarse{i}" for i in range(CELLS)]
+    return [port("fine", i) for i in range(CELLS)] + [port("coarse", i) for i in range(CELLS)]
 
 
 def fine_cells(front, count):
@@ -18,7 +27,8 @@ def fine_cells(front, count):
     return [front - 2 - k for k in range(count)]
 
 
-def selects(code):
+def loads(code):
+    """Cells with their fine and coarse loads switched in, as two sets."""
     if isinstance(code, bool) or not isinstance(code, int):
         raise TypeError(f"delay code must be an integer, got {code!r}")
     if not 0 <= code < CODES:
@@ -30,19 +40,24 @@ def selects(code):
         fines = fine_cells(coarse, fine)
     else:
         coarse = CELLS
-        # Past full coarse the fines start at cell 1. Cells 0, 24 and 25 see
-        # the line's own input and output stages and are left out.
+        # Past full coarse the fines start at cell 1. The first and last
+        # cells see the line's own input and output stages and are left out.
         fines = list(range(1, CELLS - 1))[:code - coarse_full]
+    return set(fines), set(range(coarse))
 
-    levels = dict.fromkeys(ports(), 0)
-    for cell in range(coarse):
-        levels[f"coarse{cell}"] = 1
-    for cell in fines:
-        levels[f"fine{cell}"] = 1
-    return levels
+
+def selects(code):
+    fines, coarses = loads(code)
+    levels = {}
+    for kind, chosen in (("fine", fines), ("coarse", coarses)):
+        for cell in range(CELLS):
+            on = cell in chosen
+            levels[port(kind, cell)] = int(not on) if active_low(cell) else int(on)
+    return {name: levels[name] for name in ports()}
 
 
 def units(levels):
-    fine = sum(levels[f"fine{i}"] for i in range(CELLS))
-    coarse = sum(levels[f"coarse{i}"] for i in range(CELLS))
-    return fine + COARSE_UNITS * coarse
+    def on(kind, cell):
+        level = levels[port(kind, cell)]
+        return 1 - level if active_low(cell) else level
+    return sum(on("fine", i) + COARSE_UNITS * on("coarse", i) for i in range(CELLS))

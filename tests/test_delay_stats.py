@@ -13,14 +13,14 @@ def text(rows):
 
 
 def ramp(step=2.8, base=200.0):
-    return [base + step * code for code in range(128)]
+    return [base + step * code for code in range(256)]
 
 
 def test_uniform_ramp():
     figures = delaystats.statistics(delaystats.parse_table(text(table(ramp()))))
     assert figures["step_ps"] == pytest.approx(2.8, abs=1e-3)
     assert figures["min_step_ps"] == pytest.approx(2.8, abs=1e-3)
-    assert figures["range_ps"] == pytest.approx(127 * 2.8, abs=1e-2)
+    assert figures["range_ps"] == pytest.approx(255 * 2.8, abs=1e-2)
     assert figures["base_ps"] == pytest.approx(200.0, abs=1e-3)
 
 
@@ -31,11 +31,11 @@ def test_non_monotonic_step_is_negative():
     assert figures["min_step_ps"] == pytest.approx(-1.5, abs=1e-3)
 
 
-@pytest.mark.parametrize("where", [10, 100])
+@pytest.mark.parametrize("where", [10, 200])
 def test_largest_step_found_in_either_half(where):
     delays = ramp()
     delays[where:] = [d + 2.2 for d in delays[where:]]
-    other = 110 if where == 10 else 20
+    other = 220 if where == 10 else 20
     delays[other:] = [d + 1.0 for d in delays[other:]]
     figures = delaystats.statistics(delaystats.parse_table(text(table(delays))))
     assert figures["step_ps"] == pytest.approx(5.0, abs=1e-3)
@@ -51,7 +51,7 @@ def test_edges_are_averaged_and_their_difference_reported():
 
 
 def test_short_table_fails():
-    with pytest.raises(ValueError, match="misses 28 codes"):
+    with pytest.raises(ValueError, match="misses 156 codes"):
         delaystats.parse_table(text(table(ramp()[:100])))
 
 
