@@ -100,8 +100,10 @@ Strobe
   driving a large one, and the large one drove 55 um of M7. The two stages
   had different loads, so their rise and fall skews did not cancel, and t7
   was high for 112 ps at ss_hot with wire loads doubled (tb_strobe). Each
-  55 um segment is now a pair of equal inverters (8N/9P fins), each driving
-  half of it, and t7 stays within 0.2 ps of the gate output's high time.
+  55 um segment is now a pair of equal inverters, each driving half of it,
+  and t7 stays within 1 ps of the gate output's high time. With 16N/18P fins
+  the gate output reaches t7 in 119 ps at tt, against 176 ps with 8N/9P,
+  which cuts strobe delay that the data does not see.
 - First pulse after idle on the 8 b line. With NMOS switches in all 52 cells,
   every off plate on a node that idles high was pulled below vss by the first
   falling edge, and the first clkb pulse after idle was 44 ps short at tt
@@ -119,10 +121,23 @@ Strobe
 - Coarse step after the switch change. The 8-fin coarse switch made a coarse
   load worth five fine loads, and the coarse steps reached 6.8 ps at ss_hot
   against 3.2 ps for the fine ones. The coarse capacitor is 1.25 fF.
+- Sampler clock duty. With every wire load doubled, clk was high for 121.4 ps
+  at code 0 at ss_hot. The line's loaded cells then shorten it further, by
+  up to 4 ps over the code. The output stages of clk_split are now skewed
+  (8P/5N on clk, 5P/8N on clkb), and clk and clkb stay within 125 +- 4 ps
+  over code and corner (delay bench).
 - The delay bench's operating point failed at ss_cold under every solver
   option (singular matrix in the kit flip-flops). The bench starts with uic
   from the idle state of the strobe path, in which leakage has taken every
   off plate to the rail of its switch.
+- Delay bench cost. Stepping the code once a strobe cycle through the whole
+  strobe path needs at least 64 ns of transient, about 14 CPU-minutes a
+  corner. The bench holds code 0 from idle, which gives the absolute delays,
+  the high times and the first pulse, and then visits the eleven codes whose
+  windows hold every neighbourhood of a stage that any code builds. The
+  delay of a code is the code-0 delay plus the change of every stage whose
+  neighbourhood differs from code 0. This takes 2.5 to 3 CPU-minutes a
+  corner.
 
 Lane
 ----

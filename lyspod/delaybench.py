@@ -3,8 +3,6 @@
 import subprocess
 from pathlib import Path
 
-import numpy as np
-
 from lyspod import delaystats, dlycode, env, kitcells, lane, wave
 from lyspod.errors import MeasureError
 
@@ -18,7 +16,7 @@ DWELL = 0.45e-9                 # a rising and a falling edge through every stag
 SETTLE = 0.1e-9                 # selects switched, plates settled
 TAIL = 0.1e-9
 LEAD = {"ff": 1.65e-9, "tt": 1.8e-9, "ss": 2.15e-9}   # code 0 from idle to steady edges at clk
-UNIT = {"ff": 1.3e-12, "tt": 2.2e-12, "ss": 4.5e-12}  # generous step, sizes the gap after a code jump
+UNIT = {"ff": 1.6e-12, "tt": 2.4e-12, "ss": 4.5e-12}  # above the mean step, sizes the gap after a code jump
 STEADY_PULSE = 3                # pulses after idle that stand for the steady state
 BENCH_CELLS = ["INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"]
 CLOCKS = ("clk", "clkb")
@@ -54,9 +52,9 @@ def select_sources(codes, starts):
     return lines
 
 
-def trim_ties():
+def trim_ties(path=ROOT / "spice" / "rx_sampler.sp"):
     # Port names decide: trim bits from the sampler's own file, mid code (top bit set).
-    ports = lane.subckt_ports(ROOT / "spice" / "rx_sampler.sp", "rx_sampler")
+    ports = lane.subckt_ports(path, "rx_sampler")
     trims = sorted((port for port in ports if port.startswith("trim")), key=lambda name: int(name[4:]))
     if not trims:
         raise MeasureError("rx_sampler has no trim ports")
@@ -174,16 +172,16 @@ def idle_state(vdd):
     the gate opens.
     """
     level = {0: "0", 1: f"{vdd:.6g}"}
-    found = {}
+    levels = {}
     for k in range(8):
         for net, high in ((f"h{k}0", 1), (f"h{k}1", 1), (f"m{k}", 1), (f"s{k}0", 0), (f"s{k}1", 0)):
-            found[f"xspine.{net}"] = high
-        found[f"t{k}"] = 0
+            levels[f"xspine.{net}"] = high
+        levels[f"t{k}"] = 0
 
     def cell(prefix, output, high):
-        found[output] = high
-        found[f"{prefix}.xf"] = high
-        found[f"{prefix}.xc"] = high
+        levels[output] = high
+        levels[f"{prefix}.xf"] = high
+        levels[f"{prefix}.xc"] = high
 
     cells = dlycode.CELLS
     cell("xline.xin", "xline.n0", 1)
@@ -194,8 +192,8 @@ def idle_state(vdd):
     for k in range(7):
         cell(f"xdummy{k}_0", f"dummy_mid{k}", 1)
         cell(f"xdummy{k}_1", f"dummy_out{k}", 0)
-    found.update({"dqs_ckg": 0, "clk": 1, "clkb": 0})
-    return [f".ic v({net})={level[high]}" for net, high in found.items()]
+    levels.update({"dqs_ckg": 0, "clk": 1, "clkb": 0})
+    return [f".ic v({net})={level[high]}" for net, high in levels.items()]
 
 
 _MEASURED = {}

@@ -1,0 +1,2 @@
+.subckt rx_sampler inp inn clk q qb vdd vss
+.ends
