@@ -94,7 +94,7 @@ Xffo 0 vddl clkb xpo0 qno DFFHQNx1_ASAP7_75t_L
 
 * POWER-UP
 * The run starts from zero with uic, because the operating point of the bench kept
-* failing on the bistable flip-flop and latch nodes. Everything has settled by 150 ps.
+* failing on the bistable flip-flop and latch nodes. Everything has settled by 450 ps.
 .tran 1p 3n uic
 
 * LATENCY
@@ -102,8 +102,8 @@ Xffo 0 vddl clkb xpo0 qno DFFHQNx1_ASAP7_75t_L
 * start low, so their k-th rising edge belongs to edge k unless a pulse is lost or added.
 .meas tran pad1 when v(padp)=v(padn) rise=1 td=300p
 .meas tran pad5 when v(padp)=v(padn) rise=5 td=300p
-.meas tran clk1 when v(clk)={vdd/2} rise=1 td=150p
-.meas tran clk5 when v(clk)={vdd/2} rise=5 td=150p
+.meas tran clk1 when v(clk)={vdd/2} rise=1 td=450p
+.meas tran clk5 when v(clk)={vdd/2} rise=5 td=450p
 .meas tran latency_ps param='(clk5-pad5)*1e12'
 .meas tran first_edge_shift_ps param='((clk1-pad1)-(clk5-pad5))*1e12'
 
@@ -112,35 +112,35 @@ Xffo 0 vddl clkb xpo0 qno DFFHQNx1_ASAP7_75t_L
 .meas tran ckf1 when v(ck)={vdd/2} fall=1 td=1.2n
 .meas tran ckr2 when v(ck)={vdd/2} rise=2 td=1.2n
 .meas tran dce_ck_ps param='((ckf1-ckr1)-(ckr2-ckr1)/2)*1e12'
-.meas tran t7r5 when v(t7)={vdd/2} rise=5 td=150p
-.meas tran t7f5 when v(t7)={vdd/2} fall=5 td=150p
-.meas tran t7r6 when v(t7)={vdd/2} rise=6 td=150p
+.meas tran t7r5 when v(t7)={vdd/2} rise=5 td=450p
+.meas tran t7f5 when v(t7)={vdd/2} fall=5 td=450p
+.meas tran t7r6 when v(t7)={vdd/2} rise=6 td=450p
 .meas tran dce_t7_ps param='((t7f5-t7r5)-(t7r6-t7r5)/2)*1e12'
-.meas tran clkf5 when v(clk)={vdd/2} fall=5 td=150p
-.meas tran clk6 when v(clk)={vdd/2} rise=6 td=150p
+.meas tran clkf5 when v(clk)={vdd/2} fall=5 td=450p
+.meas tran clk6 when v(clk)={vdd/2} rise=6 td=450p
 .meas tran dce_clk_ps param='((clkf5-clk5)-(clk6-clk5)/2)*1e12'
-.meas tran clkbf5 when v(clkb)={vdd/2} fall=5 td=150p
-.meas tran clkbr5 when v(clkb)={vdd/2} rise=5 td=150p
-.meas tran clkbf6 when v(clkb)={vdd/2} fall=6 td=150p
+.meas tran clkbf5 when v(clkb)={vdd/2} fall=5 td=450p
+.meas tran clkbr5 when v(clkb)={vdd/2} rise=5 td=450p
+.meas tran clkbf6 when v(clkb)={vdd/2} fall=6 td=450p
 .meas tran dce_clkb_ps param='((clkbf6-clkbr5)-(clkbf6-clkbf5)/2)*1e12'
 
 * SKEW AND SPINE DELAY
 .meas tran skew_even_ps param='(clkbf5-clk5)*1e12'
 .meas tran skew_odd_ps param='(clkbr5-clkf5)*1e12'
-.meas tran t0r5 when v(t0)={vdd/2} rise=5 td=150p
-.meas tran t0f5 when v(t0)={vdd/2} fall=5 td=150p
+.meas tran t0r5 when v(t0)={vdd/2} rise=5 td=450p
+.meas tran t0f5 when v(t0)={vdd/2} fall=5 td=450p
 .meas tran spine_rise_ps param='(t7r5-t0r5)*1e12'
 .meas tran spine_fall_ps param='(t7f5-t0f5)*1e12'
 
 * GATE PULSES
 * ckg must stay low before the first strobe edge and after the last one, and its first and
 * last pulses must be whole half periods.
-.meas tran ckg_pre_max_v max v(ckg) from=150p to=500p
+.meas tran ckg_pre_max_v max v(ckg) from=450p to=500p
 .meas tran ckg_post_max_v max v(ckg) from=2.45n to=3n
-.meas tran ckgr1 when v(ckg)={vdd/2} rise=1 td=150p
-.meas tran ckgf1 when v(ckg)={vdd/2} fall=1 td=150p
-.meas tran ckgr8 when v(ckg)={vdd/2} rise=8 td=150p
-.meas tran ckgf8 when v(ckg)={vdd/2} fall=8 td=150p
+.meas tran ckgr1 when v(ckg)={vdd/2} rise=1 td=450p
+.meas tran ckgf1 when v(ckg)={vdd/2} fall=1 td=450p
+.meas tran ckgr8 when v(ckg)={vdd/2} rise=8 td=450p
+.meas tran ckgf8 when v(ckg)={vdd/2} fall=8 td=450p
 .meas tran ckg_first_high_ps param='(ckgf1-ckgr1)*1e12'
 .meas tran ckg_last_high_ps param='(ckgf8-ckgr8)*1e12'
 

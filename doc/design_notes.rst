@@ -95,7 +95,6 @@ Strobe
   clk_split were 25 to 40 % stronger. Coarse loads fill in cell order with the
   fine loads just behind the front, and the first and last cells carry no
   switched load.
-
 - Spine duty with doubled wire loads. Each repeater was a small inverter
   driving a large one, and the large one drove 55 um of M7. The two stages
   had different loads, so their rise and fall skews did not cancel, and t7
@@ -133,11 +132,17 @@ Strobe
 - Delay bench cost. Stepping the code once a strobe cycle through the whole
   strobe path needs at least 64 ns of transient, about 14 CPU-minutes a
   corner. The bench holds code 0 from idle, which gives the absolute delays,
-  the high times and the first pulse, and then visits the eleven codes whose
+  the high times and the first pulse, and then visits the ten codes whose
   windows hold every neighbourhood of a stage that any code builds. The
   delay of a code is the code-0 delay plus the change of every stage whose
   neighbourhood differs from code 0. This takes 2.5 to 3 CPU-minutes a
-  corner.
+  corner. Against runs held at one code from idle, the sum reads 0.3 to
+  1.1 ps low at tt (codes 4 to 222) and at ss_hot (codes 254 and 255). Part
+  of the difference is real: a plate switched off while the strobe toggles
+  keeps another charge than one that leaked down over a long idle. The
+  largest step at ss_hot (254 to 255) is 3.5 ps held at one code against
+  4.3 ps summed, and the smallest at ff_cold (3 to 4) 0.90 ps against
+  0.77 ps, so the rows read on the safe side.
 
 Lane
 ----

@@ -213,20 +213,13 @@ def _lookup(found, stage, around, sense, output):
 def path_change(found, code, tap_sense, output):
     """Delay change (s) from code 0 to code at a clock output for a tap edge of tap_sense."""
     total = 0.0
-    now, zero = stage_keys(code), stage_keys(0)
-    for (stage, around), (_, around_zero) in zip(now, zero):
+    for (stage, around), (_, around_zero) in zip(stage_keys(code), stage_keys(0)):
         sense = tap_sense * (-1) ** (stage + 1)
         target = output if stage == dlycode.CELLS else None
         if around != around_zero:
             total += (_lookup(found, stage, around, sense, target)
                       - _lookup(found, stage, around_zero, sense, target))
     return total
-
-
-def _pulses(rises, falls, start):
-    rises = [t for t in rises if t >= start]
-    falls = [t for t in falls if t >= start]
-    return rises, falls
 
 
 def trace_first_edge(edges, nodes, start, limit=125e-12):
