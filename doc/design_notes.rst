@@ -142,3 +142,25 @@ Lane
   off switches' leakage. The operating point now tries the sparse solver with
   a 1 TOhm shunt on every node, then KLU, then KLU with the shunt, and
   rejects any point with a node more than 0.1 V outside the rails.
+
+Characterisation
+----------------
+
+- Sampler threshold from the operating point. A single decision taken from
+  the operating point gave thresholds that stepped back and forth by up to
+  2 mV, because the latch starts from an arbitrary state with fully settled
+  integrating nodes. Every sampler copy now makes two decisions a strobe
+  period apart and only the second is read, as in tb_sampler. Code 16 then
+  reads -0.2 mV at tt, against 0.2 mV in tb_sampler at its own common mode.
+- Flip-flop decks without KLU. The kit flip-flop with its parasitics stalled
+  at a 10 fs time step near 10 ps with the default solver. The sampler and
+  flip-flop decks run under KLU.
+- Stop time off the step grid. A transient whose stop time lay half a step
+  off the 1 ps grid ended with "timestep too small" at a 1e-24 s final step.
+  Every transient stop is rounded up to whole steps.
+- Vref selector sweep. A DC sweep of vref_mux over all 128 codes needed gmin
+  stepping at most codes (about 100 iterations a point, over a CPU-minute),
+  and the preamplifier's dummy gates on the vref node made the matrix
+  singular at every point. The DC run now writes every ladder tap and the
+  selector output at twelve codes, without the preamplifier, and the
+  selector's error against its tap (0.44 mV at most at tt) is interpolated.

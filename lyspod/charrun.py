@@ -1,0 +1,69 @@
+import os
+import re
+import signal
+import subprocess
+import threading
+from pathlib import Path
+
+from lyspod import channel, wave
+from lyspod.env import write_spiceinit
+from lyspod.errors import MeasureError
+
+FAILURES = [re.compile(pattern, re.IGNORECASE) for pattern in (
+    r"^\s*error", r"^\s*fatal", r"simulation interrupted", r"no such vector", r"timestep too small",
+    r"simulation\(s\) aborted", r"could not find", r"unknown subckt")]
+
+
+class Runner:
+    """Runs decks in their own folders and keeps the CPU time of every run."""
+
+    def __init__(self, folder, timeout=900):
+        self.folder = Path(folder)
+        self.timeout = timeout
+        self.cpu = {}
+        self.lock = threading.Lock()
+
+    def run(self, name, text, stop=None, data="wave.txt"):
+        """Run one deck; for a transient, check that it reached stop and return its data path."""
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        for old in folder.glob("*.raw"):
+            old.unlink()
+        (folder / data).unlink(missing_ok=True)
+        write_spiceinit(folder)
+        deck = folder / f"{name}.sp"
+        log = folder / f"{name}.log"
+        deck.write_text(text)
+        with open(log, "w") as handle:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                       stderr=subprocess.STDOUT, start_new_session=True)
+            timer = threading.Timer(self.timeout, lambda: os.killpg(process.pid, signal.SIGKILL))
+            timer.start()
+            try:
+                _, status, usage = os.wait4(process.pid, 0)
+            finally:
+                timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        with self.lock:
+            self.cpu[name] = self.cpu.get(name, 0.0) + usage.ru_utime + usage.ru_stime
+        if process.returncode != 0:
+            raise MeasureError(f"{name}: ngspice exited with {process.returncode}, see {log}")
+        for line in log.read_text(errors="replace").splitlines():
+            if any(pattern.search(line) for pattern in FAILURES):
+                raise MeasureError(f"{name}: ngspice reported {line.strip()!r}, see {log}")
+        if stop is not None:
+            wave.check_log(log, stop, folder / data)
+        return folder
+
+    def raw(self, name, file):
+        try:
+            return channel.read_raw(self.folder / name / file)
+        except channel.NgspiceOutputError as error:
+            raise MeasureError(str(error)) from None
+
+    def waves(self, name, names, data="wave.txt"):
+        return wave.read_wrdata(self.folder / name / data, names)
+
+    @property
+    def total_cpu(self):
+        return sum(self.cpu.values())

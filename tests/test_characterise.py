@@ -1,0 +1,59 @@
+from pathlib import Path
+
+import pytest
+
+from lyspod.characterise import delay_columns, shifted_header
+from lyspod.chardecks import Blocks, launch
+from lyspod.errors import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_header_shift_changes_only_temp_and_vdd():
+    text = (CASES / "char_header_tt.spice").read_text()
+    hot = shifted_header(text, temp=45)
+    low = shifted_header(text, vdd=0.69)
+    assert ".temp 45" in hot and ".param vdd=0.7" in hot
+    assert ".param vdd=0.69" in low and ".temp 25" in low
+    assert ".param rscale=1.0" in hot and ".param rscale=1.0" in low
+
+
+def test_header_without_temperature_fails():
+    with pytest.raises(MeasureError, match="temp"):
+        shifted_header((CASES / "char_header_notemp.spice").read_text(), temp=45)
+
+
+def test_delay_columns_from_rows_are_relative_to_code_zero():
+    rise, fall = delay_columns([(1, 402e-12, 398e-12), (0, 400e-12, 397e-12), (2, 405e-12, 401e-12)])
+    assert rise == pytest.approx([0.0, 2e-12, 5e-12])
+    assert fall == pytest.approx([0.0, 1e-12, 4e-12])
+
+
+def test_delay_columns_from_a_mapping():
+    rise, fall = delay_columns({"rise": [0.0, 3e-12], "fall": [0.0, 2e-12]})
+    assert rise == pytest.approx([0.0, 3e-12])
+    assert fall == pytest.approx([0.0, 2e-12])
+
+
+@pytest.mark.parametrize("table", [[(0, 1e-12, 1e-12), (2, 2e-12, 2e-12)],
+                                   {"rise": [0.0, 1e-12], "fall": [0.0]},
+                                   {"rise": [0.0, float("nan")], "fall": [0.0, 1e-12]}])
+def test_garbled_delay_table_fails(table):
+    with pytest.raises(MeasureError):
+        delay_columns(table)
+
+
+def test_launch_is_the_bit_grid_from_the_first_clock_edge():
+    assert launch(8) - launch(0) == pytest.approx(1e-9)
+    assert launch(1) - launch(0) == pytest.approx(125e-12)
+
+
+def test_trim_zero_follows_the_sampler_port_list(tmp_path):
+    five = tmp_path / "five.sp"
+    five.write_text(".subckt rx_sampler inp inn clk trim0 trim1 trim2 trim3 trim4 q qb vdd vss\n.ends\n")
+    seven = tmp_path / "seven.sp"
+    seven.write_text(".subckt rx_sampler inp inn clk trim0 trim1 trim2 trim3\n+ trim4 trim5 trim6 q qb vdd vss\n.ends\n")
+    assert Blocks(five).trim_zero() == 16
+    assert Blocks(seven).trim_zero() == 64
+    assert Blocks(seven).trim_width() == 7
