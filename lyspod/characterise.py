@@ -23,16 +23,16 @@ UI = decks.UI
 
 DT_EDGE = 1e-12
 TABLE = 1.2e-9                   # edge tables run this long from L
-RISE_BIT = 2                     # victim rises at bit 2 and falls SPACING bits later
+RISE_BIT = 8                     # victim rises at bit 8 and falls SPACING bits later
 SPACING = 8
-NEIGHBOUR_FALL = 0.7e-9          # neighbour buffer edges, mid-swing
+NEIGHBOUR_FALL = 0.15e-9         # neighbour buffer edges, mid-swing
 LEVEL_TOLERANCE = 2e-3           # settled transient levels against the DC levels
 DRIFT_TEMP = 20.0                # C
 DRIFT_VDD = -0.010               # V
 STROBE_FIRST = 0.15e-9
-STROBE_EDGES = 9
-STROBE_STEADY = range(4, 7)      # edges past the first-pulse effect
-STROBE_TAIL = 1.45e-9            # time after the last edge for the path to deliver it
+STROBE_EDGES = 7
+STROBE_STEADY = range(2, 5)      # edges past the first-pulse effect
+STROBE_TAIL = 0.75e-9            # time after the last edge for the path to deliver it
 TRIM_SPAN = 0.2                  # V, threshold search bracket
 TRIM_RESOLUTION = 0.4e-3
 TIMING_SPAN = (-30e-12, 50e-12)  # input step against the clock mid-swing
@@ -127,6 +127,8 @@ class Characterisation:
     # TRANSMITTER
 
     def victim_bits(self):
+        # The serialiser's latches hold either level at the operating point, so the zeros
+        # ahead of the rise are long enough for its output and the pad to settle.
         bits = [0] * RISE_BIT + [1] * SPACING
         bits += [0] * (int(np.ceil(TABLE / UI)) + 1)
         return bits + [0] * (-len(bits) % 8)
@@ -157,8 +159,9 @@ class Characterisation:
         self.figure("data_delay_ps", self.data_delay * 1e12)
 
         # EDGE TABLES
-        low_before = measure.mean_level(t, far, rise_at - 100e-12, rise_at)
-        high_before = measure.mean_level(t, far, fall_at - 100e-12, fall_at)
+        # levels are read just before the serialiser output moves
+        low_before = measure.mean_level(t, far, rise_at + ser_rise - 100e-12, rise_at + ser_rise)
+        high_before = measure.mean_level(t, far, fall_at + ser_fall - 100e-12, fall_at + ser_fall)
         low_after = measure.mean_level(t, far, stop - 50e-12, stop)
         for name, value, expected in (("low before the rise", low_before, self.pad_low),
                                       ("high before the fall", high_before, self.pad_high),
@@ -188,7 +191,8 @@ class Characterisation:
             # the neighbour's launch is its driver input crossing less the serialiser latency
             launch = measure.first_crossing(t, drive, half, edge, at - 50e-12) - self.ser_latency
             before = measure.mean_level(t, far, at - 100e-12, at)
-            table = measure.edge_table(t, far, launch, before, DT_EDGE, count)
+            # the victim cannot move before the neighbour's driver input does
+            table = measure.edge_table(t, far, launch, before, DT_EDGE, count, quiet_until=at - 50e-12)
             if abs(table[-1]) > 1e-3:
                 raise MeasureError(f"tx_xtalk: {name} ends at {table[-1] * 1e3:.2f} mV, not settled")
             self.items.table(name, table, "tx_xtalk")
@@ -468,9 +472,10 @@ class Characterisation:
                 tap, _ = found[f"v(tap{k})"]
                 self.items.put(f"strobe_tap_{edge}_{k}", far + float(np.mean((tap - tap7)[chosen])), "strobe")
         self.strobe_delay = float(np.mean((clk - launch)[steady]))
-        high_first = clk[1] - clk[0] if clk_sign[0] > 0 else clk[2] - clk[1]
-        high_steady = np.mean([clk[k + 1] - clk[k] for k in steady if clk_sign[k] > 0])
-        self.first_pulse_estimate = float(high_steady - high_first)
+        # the first pulse after idle is the one that the first transition opens, at clk or clkb
+        first = clk[1] - clk[0]
+        later = np.mean([clk[k + 1] - clk[k] for k in steady if clk_sign[k] == clk_sign[0]])
+        self.first_pulse_estimate = float(later - first)
         self.figure("strobe_delay_ps", self.strobe_delay * 1e12)
         self.figure("first_pulse_shortfall_ps", self.first_pulse_estimate * 1e12)
 
@@ -621,30 +626,32 @@ def characterise(corner, draft=None):
         work.strobe()
         work.strobe_drift()
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        chains = [pool.submit(transmit_chain), pool.submit(receive_chain)]
-        failures = []
-        for chain in chains:
+    try:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            chains = [pool.submit(transmit_chain), pool.submit(receive_chain)]
+            failures = []
+            for chain in chains:
+                try:
+                    chain.result()
+                except MeasureError as error:
+                    failures.append(str(error))
+        if failures:
+            raise MeasureError("; ".join(failures))
+        work.drift()
+        missing = []
+        for step in (work.delay_items, work.zq_items):
             try:
-                chain.result()
+                step()
             except MeasureError as error:
-                failures.append(str(error))
-    if failures:
-        raise MeasureError("; ".join(failures))
-    work.drift()
-
-    missing = []
-    for step in (work.delay_items, work.zq_items):
-        try:
-            step()
-        except MeasureError as error:
-            missing.append(str(error))
-
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    work.figure("cpu_s", cpu.ru_utime + cpu.ru_stime + own.ru_utime + own.ru_stime)
-    for name, seconds in sorted(work.runner.cpu.items()):
-        work.figure(f"cpu_{name}_s", seconds)
+                missing.append(str(error))
+    finally:
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        work.figure("cpu_s", cpu.ru_utime + cpu.ru_stime + own.ru_utime + own.ru_stime)
+        for name, seconds in sorted(work.runner.cpu.items()):
+            work.figure(f"cpu_{name}_s", seconds)
+        for name, value in work.figures.items():
+            say(name, value)
 
     comments = [f"bench characterise at corner {corner.name}, schematic (transistors), "
                 f"{', '.join(f'{k} {getattr(corner, k):g}' for k in ('vdd', 'temp', 'rscale', 'cscale', 'lscale', 'wirescale'))}",
@@ -661,11 +668,10 @@ def characterise(corner, draft=None):
         gaps = [key for key in stand_ins if key not in merged]
         for key in gaps:
             merged[key] = stand_ins[key]
-        draft_comments = comments + ["DRAFT: items with a bench named stopgap_* are stand-ins, not measurements"]
+        families = sorted({re.sub(r"_\d+$", "_*", key) for key in gaps})
+        draft_comments = comments + [f"DRAFT: {', '.join(families)} are stand-ins (bench stopgap_*), not measurements"]
         paramfile.write(draft, corner.name, order_items(merged), draft_comments)
 
-    for name, value in work.figures.items():
-        say(name, value)
     if missing:
         raise MeasureError("; ".join(missing))
     paramfile.write(folder / "model_params.txt", corner.name, order_items(work.items), comments)

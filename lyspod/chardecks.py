@@ -158,10 +158,12 @@ def serialiser(prefix, serial, supply_bench, supply, blocks):
     return kept
 
 
-def transient_control(step, stop, saved, data="wave.txt", options="klu"):
+def transient_control(step, stop, saved, data="wave.txt", options="klu gminsteps=0"):
     # A stop time half a step off the grid left ngspice a final step of 1e-24 s, which it
     # aborts as "timestep too small", so the stop is rounded up to whole steps.
     stop = math.ceil(stop / step - 1e-6) * step
+    # Gmin stepping fails on the flip-flops and the floating gates of the dummy devices and
+    # takes half of a short run before source stepping finds the point, so it is skipped.
     lines = []
     if options:
         lines.append(f".options {options}")

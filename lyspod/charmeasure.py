@@ -19,19 +19,24 @@ def mean_level(time, value, start, stop):
     return float(np.mean(np.interp(grid, time, value)))
 
 
-def edge_table(time, value, launch, before, dt, count):
+def edge_table(time, value, launch, before, dt, count, quiet_until=None):
     """Response to a transition launched at `launch`, sampled every dt, less the level before.
 
     `before` is the settled level ahead of the transition. The table must lie
-    inside the waveform.
+    inside the waveform, except that points ahead of the waveform are zero
+    when the caller knows that nothing moves before `quiet_until`, which must
+    lie inside the waveform.
     """
     time, value = check_waveform(time, value)
     if not (dt > 0 and count >= 2):
         raise MeasureError("edge table needs a positive step and at least two points")
     at = launch + dt * np.arange(count)
-    if at[0] < time[0] or at[-1] > time[-1]:
+    early = at < time[0]
+    if early.any() and (quiet_until is None or not time[0] <= quiet_until <= time[-1]):
+        raise MeasureError(f"edge table starts at {at[0]:.4g} s, ahead of the waveform")
+    if at[-1] > time[-1]:
         raise MeasureError(f"edge table {at[0]:.4g} to {at[-1]:.4g} s runs past the waveform")
-    return np.interp(at, time, value) - before
+    return np.where(early, 0.0, np.interp(at, time, value) - before)
 
 
 def first_crossing(time, value, level, edge, after):

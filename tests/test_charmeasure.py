@@ -199,3 +199,13 @@ def test_search_outside_its_bracket_without_fallback_fails():
         run_search(Search("test", -0.025, 0.025, 1, 0.4e-3), 0.05)
     with pytest.raises(MeasureError):
         run_search(Search("test", -0.025, 0.025, 1, 0.4e-3, (-0.2, 0.2)), 0.5)
+
+
+def test_edge_table_ahead_of_a_quiet_waveform_is_zero():
+    time, value = rc_step(0.700, 0.690, 1.0e-9, 50e-12)
+    time, value = time[time >= 0.2e-9], value[time >= 0.2e-9]
+    table = edge_table(time, value, 0.1e-9, 0.700, 1e-12, 1500, quiet_until=0.9e-9)
+    assert table[:100] == pytest.approx(0.0)
+    assert table[-1] == pytest.approx(-0.010, rel=1e-4)
+    with pytest.raises(MeasureError):
+        edge_table(time, value, 0.1e-9, 0.700, 1e-12, 1500)
