@@ -162,8 +162,6 @@ def transient_control(step, stop, saved, data="wave.txt", options="klu gminsteps
     # A stop time half a step off the grid left ngspice a final step of 1e-24 s, which it
     # aborts as "timestep too small", so the stop is rounded up to whole steps.
     stop = math.ceil(stop / step - 1e-6) * step
-    # Gmin stepping fails on the flip-flops and the floating gates of the dummy devices and
-    # takes half of a short run before source stepping finds the point, so it is skipped.
     lines = []
     if options:
         lines.append(f".options {options}")
@@ -412,7 +410,7 @@ def wake_deck(header, netlist, zqpu, vref_fraction, pad_level, enable_at, stop):
     lines += blocks.front("padfront", "pad_rx", "vref_pad", "vdd_rx", "pad_outp", "pad_outn")
     lines += [f"Xgates{k} pad_outp pad_outn 0 sampler_gates" for k in range(2)]
     lines += [".ic v(pad_rx)=0 v(pad_tx)=0"]
-    lines += transient_control(5e-12, stop, ["v(outp)", "v(outn)", "v(pad_rx)", "v(en)"])
+    lines += transient_control(2e-12, stop, ["v(outp)", "v(outn)", "v(pad_rx)", "v(en)"])
     return "\n".join(lines) + "\n"
 
 

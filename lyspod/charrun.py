@@ -9,9 +9,20 @@ from lyspod import channel, wave
 from lyspod.env import write_spiceinit
 from lyspod.errors import MeasureError
 
+class OperatingPointError(MeasureError):
+    pass
+
+
 FAILURES = [re.compile(pattern, re.IGNORECASE) for pattern in (
     r"^\s*error", r"^\s*fatal", r"simulation interrupted", r"no such vector", r"timestep too small",
     r"simulation\(s\) aborted", r"could not find", r"unknown subckt")]
+
+
+OP_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.IGNORECASE)
+# Solver settings tried in turn when a run fails. Skipping gmin stepping is fastest where
+# source stepping alone converges, but at ss_cold some operating points need gmin stepping
+# and some transients then stop at their first steps.
+OPTION_SETS = (".options klu gminsteps=0", ".options klu", ".options klu=0 rshunt=1e12")
 
 
 class Runner:
@@ -24,7 +35,24 @@ class Runner:
         self.lock = threading.Lock()
 
     def run(self, name, text, stop=None, data="wave.txt"):
-        """Run one deck; for a transient, check that it reached stop and return its data path."""
+        """Run one deck; for a transient, check that it reached stop and return its data path.
+
+        A deck that carries the first of OPTION_SETS is run again with the next
+        set when it fails.
+        """
+        lines = text.splitlines()
+        if OPTION_SETS[0] not in lines:
+            return self._run(name, text, stop, data)
+        for index, options in enumerate(OPTION_SETS):
+            try:
+                return self._run(name, "\n".join(options if line == OPTION_SETS[0] else line
+                                                  for line in lines) + "\n", stop, data)
+            except MeasureError:
+                if index == len(OPTION_SETS) - 1:
+                    raise
+        raise AssertionError("unreachable")
+
+    def _run(self, name, text, stop, data):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         for old in folder.glob("*.raw"):
@@ -46,9 +74,12 @@ class Runner:
         process.returncode = os.waitstatus_to_exitcode(status)
         with self.lock:
             self.cpu[name] = self.cpu.get(name, 0.0) + usage.ru_utime + usage.ru_stime
+        output = log.read_text(errors="replace")
+        if OP_FAILED.search(output):
+            raise OperatingPointError(f"{name}: no operating point, see {log}")
         if process.returncode != 0:
             raise MeasureError(f"{name}: ngspice exited with {process.returncode}, see {log}")
-        for line in log.read_text(errors="replace").splitlines():
+        for line in output.splitlines():
             if any(pattern.search(line) for pattern in FAILURES):
                 raise MeasureError(f"{name}: ngspice reported {line.strip()!r}, see {log}")
         if stop is not None:
