@@ -30,6 +30,7 @@ LEVEL_TOLERANCE = 2e-3           # settled transient levels against the DC level
 DRIFT_TEMP = 20.0                # C
 DRIFT_VDD = -0.010               # V
 STROBE_FIRST = 0.15e-9
+STROBE_FIRST_COLD = 0.5e-9       # first edge when the run starts from zero volts
 STROBE_EDGES = 7
 STROBE_STEADY = range(2, 5)      # edges past the first-pulse effect
 STROBE_TAIL = 0.75e-9            # time after the last edge for the path to deliver it
@@ -96,6 +97,7 @@ class Characterisation:
         self.n = str(corner.netlist)
         self.blocks = decks.Blocks(corner.netlist)
         self.bench_cells = self.folder / "bench_cells.sp"
+        self.strobe_first = STROBE_FIRST
 
     def figure(self, name, value):
         self.figures[name] = value
@@ -411,7 +413,20 @@ class Characterisation:
     # STROBE PATH
 
     def strobe_run(self, name, header, edges, gate_test):
-        last = STROBE_FIRST + (edges - 1) * UI
+        # Where no solver setting finds the operating point (ss_cold), the run starts from zero
+        # volts as tb_strobe does, with the first edge later, and every later run follows.
+        try:
+            return self.strobe_attempt(name, header, edges, gate_test, self.strobe_first,
+                                       self.strobe_first == STROBE_FIRST_COLD)
+        except MeasureError as error:
+            if self.strobe_first != STROBE_FIRST:
+                raise
+            self.notes.append(f"strobe runs start from zero volts ({error})")
+            self.strobe_first = STROBE_FIRST_COLD
+            return self.strobe_attempt(name, header, edges, gate_test, self.strobe_first, True)
+
+    def strobe_attempt(self, name, header, edges, gate_test, first, cold):
+        last = first + (edges - 1) * UI
         gate_times = (last + 0.15e-9, last + 0.35e-9) if gate_test else ()
         stop = last + STROBE_TAIL
         try:
@@ -419,11 +434,11 @@ class Characterisation:
         except (TypeError, ValueError) as error:
             raise MeasureError(f"dlycode: {error}") from None
         text, saved = decks.strobe_deck(header, self.n, self.bench_cells, self.zqpu, self.pre_cm, selects,
-                                        STROBE_FIRST, edges, gate_times, stop)
+                                        first, edges, gate_times, stop, uic=cold)
         self.runner.run(name, text, stop)
         wave = self.runner.waves(name, saved)
         t = wave["time"]
-        start = STROBE_FIRST - 60e-12
+        start = first - 60e-12
         level = 0.5 * float(np.max(wave["v(clk)"]))
 
         pad, pad_sign = measure.transitions(t, wave["v(dqst_rx)"] - wave["v(dqsc_rx)"], 0.0, start)
@@ -443,7 +458,7 @@ class Characterisation:
     def strobe(self):
         found = self.strobe_run("strobe", self.h, STROBE_EDGES, True)
         pad, _ = found["pad"]
-        launch = STROBE_FIRST + UI * np.arange(STROBE_EDGES)
+        launch = self.strobe_first + UI * np.arange(STROBE_EDGES)
         steady = list(STROBE_STEADY)
         clk, clk_sign = found["v(clk)"]
         ck, _ = found["v(dqs_ck)"]
@@ -499,7 +514,7 @@ class Characterisation:
     def strobe_drift_run(self, name, header):
         found = self.strobe_run(name, header, STROBE_STEADY.stop, False)
         clk, _ = found["v(clk)"]
-        launch = STROBE_FIRST + UI * np.arange(STROBE_STEADY.stop)
+        launch = self.strobe_first + UI * np.arange(STROBE_STEADY.stop)
         return float(np.mean((clk - launch)[list(STROBE_STEADY)]))
 
     def conditions(self):

@@ -158,14 +158,14 @@ def serialiser(prefix, serial, supply_bench, supply, blocks):
     return kept
 
 
-def transient_control(step, stop, saved, data="wave.txt", options="klu gminsteps=0"):
+def transient_control(step, stop, saved, data="wave.txt", options="klu gminsteps=0", uic=False):
     # A stop time half a step off the grid left ngspice a final step of 1e-24 s, which it
     # aborts as "timestep too small", so the stop is rounded up to whole steps.
     stop = math.ceil(stop / step - 1e-6) * step
     lines = []
     if options:
         lines.append(f".options {options}")
-    lines += [f".tran {step:.4e} {stop:.6e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    lines += [f".tran {step:.4e} {stop:.6e}" + (" uic" if uic else ""), ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {data} " + " ".join(saved), ".endc", ".end"]
     return lines
 
@@ -434,7 +434,7 @@ def strobe_events(first_edge, edges):
 
 
 def strobe_deck(header, netlist, bench_cells, zqpu, common_mode, delay_selects, first_edge, edges, gate_times,
-                stop):
+                stop, uic=False):
     """Strobe source, channel copies, terminations, dqs_rx, dqs_gate, spine, the lane's line at tap 7
     with clk_split, samplers and flip-flops, and two cells of a line at each other tap.
     """
@@ -490,5 +490,5 @@ def strobe_deck(header, netlist, bench_cells, zqpu, common_mode, delay_selects, 
 
     saved = ["v(dqst_rx)", "v(dqsc_rx)", "v(dqs_ck)", "v(gate)", "v(dqs_ckg)", "v(clk)", "v(clkb)"]
     saved += [f"v(tap{k})" for k in range(8)]
-    lines += transient_control(1e-12, stop, saved)
+    lines += transient_control(1e-12, stop, saved, uic=uic)
     return "\n".join(lines) + "\n", saved
