@@ -555,14 +555,16 @@ class Characterisation:
             zqcells = importlib.import_module("lyspod.zqcells")
         except ImportError as error:
             raise MeasureError(f"ZQ items: lyspod.zqcells cannot be imported ({error})") from None
-        found = zqcells.model_items(self.corner, self.folder / "zqcells")
-        wanted = ([f"{name}_{code}" for name in ("rpd", "rpu", "rrep_pu", "rrep_pd") for code in range(64)]
+        found, _, _ = zqcells.characterise(self.corner, self.folder / "zqcells")
+        wanted = ([f"n_{name}" for name in ("rpd", "rpu", "rrep_pu", "rrep_pd")]
+                  + [f"{name}_{code}" for name in ("rpd", "rpu", "rrep_pu", "rrep_pd") for code in range(64)]
                   + ["zq_vmid", "zqcmp_offset"])
         missing = [key for key in wanted if key not in found]
         if missing:
-            raise MeasureError(f"zqcells.model_items lacks {len(missing)} items, first {missing[0]}")
+            raise MeasureError(f"zqcells.characterise lacks {len(missing)} items, first {missing[0]}")
         for key in wanted:
-            self.items.put(key, found[key], "zqcells")
+            value, bench = found[key]
+            self.items.put(key, value, bench)
 
     def stop_gaps(self):
         """Stand-ins for the items of other benches, for a draft file only."""
