@@ -37,11 +37,8 @@ def main():
     time = data["time"]
     differential = (data["v(outp)"] - data["v(outn)"]) * 1e3
 
-    timing = lane.Timing()
-    first = timing.first_edge + latency - lane.UI
-    start = first + lane.COMPARE_FROM * lane.UI
-    stop = first + (lane.COMPARE_FROM + lane.COMPARE_BITS) * lane.UI
-    window = (time >= start) & (time < stop)
+    first = lane.Timing().first_edge + lane.BURST_START * lane.UI + latency - lane.UI
+    window = (time >= first + lane.UI) & (time < first + (lane.BURST_BITS + 1) * lane.UI)
     phase = ((time[window] - first) % (2 * lane.UI)) / lane.UI - 0.5
     cut = np.flatnonzero(np.diff(phase) < 0) + 1
 
@@ -50,7 +47,7 @@ def main():
         plt.plot(segment_time, segment_value, color="tab:blue", linewidth=0.6, alpha=0.6)
     plt.xlabel("time (UI, eye centres at 0.5 and 1.5)")
     plt.ylabel("outp - outn (mV)")
-    plt.title(f"Preamplifier output, transistor lane, tt, {lane.COMPARE_BITS} bits")
+    plt.title(f"Preamplifier output, transistor lane, tt, {lane.BURST_BITS} bits")
     plt.grid(alpha=0.3)
     plt.tight_layout()
     plt.savefig(args.out)

@@ -142,3 +142,33 @@ Lane
   off switches' leakage. The operating point now tries the sparse solver with
   a 1 TOhm shunt on every node, then KLU, then KLU with the shunt, and
   rejects any point with a node more than 0.1 V outside the rails.
+- The operating-point check counted the bench controls as circuit nodes. The
+  pod_source controls run from 0 to 1 V whatever the supply, so a stimulus
+  whose first aggressor bit was 0 put a control 0.335 V above a 0.665 V rail
+  and every option set was rejected as a false point. At legal crossings with
+  doubled wire loads (ss_cold at 105 C and 0.735 V, ff_cold at 105 C and
+  0.665 V) every option set failed with a singular matrix at the dummy
+  MOS-capacitor nodes and inside the kit flip-flops. The lane now solves no
+  operating point. Its transient starts with every node at 0 V (`uic`) and
+  ramps the supplies and the reference current from 0 in 100 ps. The rail
+  check leaves out every net that a bench source drives and covers every
+  saved circuit node over the whole run.
+- ngspice's transient operating point (`optran` with a supply ramp) was tried
+  first. Over 20 ns in 50 ps steps it gave a point in 12 s, but Vref was still
+  at 0.265 V against 0.565 V and the reference current had not come up (iref
+  at 0.14 V against 0.35 V). With 1 ns steps it stopped on a singular matrix
+  at a dummy drain of the front end. It is not used.
+- After the supply ramp Vref stood 15 mV low at the ss_cold crossing and
+  recovered with the selector's 20 to 37 ns time constant, well into the
+  burst. Vref now starts from a deck of the ladder and selector alone,
+  powered up the same way and run for 600 ns, and a bench switch holds the
+  lane's Vref at that value until 1 ns.
+- With the strobe source on the L grid, the static preamble reaches dqs_gate
+  57 ps after its own L(n) at tt, while a gate bit reaches the gate input
+  ser_latency (531 ps) after its L(n). A gate centred in the static preamble
+  then needs gate_open = -2, two UI before the announcement word, which the
+  logic's 0..63 field cannot hold. The lane takes -16..63 and prints the
+  value.
+- The sampler clocks move while the supplies ramp (clkb rises at 78 ps at tt).
+  Decisions are numbered from the gate's opening edge, so these edges are
+  never counted.

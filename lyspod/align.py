@@ -1,3 +1,5 @@
+from dataclasses import dataclass
+
 import numpy as np
 
 from lyspod import bits as bitwise
@@ -79,43 +81,171 @@ def choose_code(edge_at_zero, edge_at_top, target, ui, codes=128, prefer=None):
     return int(chosen), float(error[chosen])
 
 
-def bit_index(edge_time, t_first, latency, ui):
-    """Index of the sent bit whose eye centre is nearest a sampling edge."""
-    position = (np.asarray(edge_time, dtype=float) - t_first - latency) / ui
-    index = np.rint(position).astype(int)
-    if np.any(np.abs(position - index) > 0.45):
-        raise AlignError("a sampling edge lies on a bit boundary, so its bit is undefined")
-    return index
+def edge_latency(time, value, level, t_first, ui, bits, first_bit=0, lag_max=1e-9):
+    """Mean delay from each bit boundary t_first + k*ui to the node's crossing there.
 
-
-def decisions(time, fire, capture, qn, level, t_first, latency, ui, first_index, stop_index):
-    """Bits read from one sampler's flip-flop, by the index of the bit sent.
-
-    fire is the sampler's clock, capture the flip-flop's clock (the opposite
-    phase), qn the flip-flop's inverted output. A decision at a rising edge of
-    fire is captured at the next rising edge of capture and read a UI later.
-    Only edges whose bit index lies in [first_index, stop_index) are kept.
+    Every crossing after bit first_bit must sit where the bits change, so a
+    node that carries other bits raises.
     """
-    fires = bitwise.crossings(time, fire, level, "rise")
-    takes = bitwise.crossings(time, capture, level, "rise")
-    low = t_first + latency + (first_index - 0.5) * ui
-    high = t_first + latency + (stop_index - 0.5) * ui
-    fires = fires[(fires > low) & (fires < high)]
-    index = bit_index(fires, t_first, latency, ui)
-    after = np.searchsorted(takes, fires + 0.2 * ui)
-    if np.any(after >= takes.size):
-        raise AlignError("a decision has no capture edge after it")
-    values = 1 - bitwise.sample(time, qn, takes[after] + ui, level)
-    found = {}
-    for k, value in zip(index, values):
-        if int(k) in found:
-            raise AlignError(f"bit {k} is decided twice")
-        found[int(k)] = int(value)
-    return found
+    time, value = check_waveform(time, value)
+    bits = bitwise.check_bits(bits)
+    centre = data_latency(time, value - level, ui, t_first, bits, 0.0, lag_max)
+    boundary = centre - ui / 2
+    at = np.concatenate([bitwise.crossings(time, value, level, edge) for edge in ("rise", "fall")])
+    index = np.rint((at - t_first - boundary) / ui).astype(int)
+    keep = (index > first_bit) & (index < bits.size)
+    at, index = at[keep], index[keep]
+    if at.size < 4:
+        raise AlignError(f"only {at.size} crossings of {level:.4g} V after bit {first_bit}")
+    wrong = index[bits[index] == bits[index - 1]]
+    if wrong.size:
+        raise AlignError(f"{wrong.size} crossings fall where the bits do not change, first at bit {wrong[0]}")
+    return float(np.mean(at - t_first - index * ui))
 
 
-def received_stream(found, sent, first_index, stop_index):
-    """Received bits in send order; a missing decision stands as a wrong bit."""
-    missing = [k for k in range(first_index, stop_index) if k not in found]
-    stream = [found.get(k, 1 - sent[k]) for k in range(first_index, stop_index)]
-    return stream, len(missing)
+@dataclass(frozen=True)
+class Decision:
+    time: float        # sampler clock rising edge, mid-swing
+    sampler: str       # even (clk) or odd (clkb)
+    capture: float     # capturing edge of the other clock
+    value: int         # flip-flop output after the capture; None past the waveform
+
+
+def gated_decisions(time, clk, clkb, qn_even, qn_odd, level, t_open, ui):
+    """Sampler decisions in order, from the first sampler clock rising edge after t_open.
+
+    The even sampler fires on clk rising and its flip-flop captures on the next
+    clkb rising edge; the odd one the other way round. Each flip-flop's
+    inverted output is read one ui after its capture.
+    """
+    time, clk = check_waveform(time, clk)
+    fires = {"even": bitwise.crossings(time, clk, level, "rise"),
+             "odd": bitwise.crossings(time, clkb, level, "rise")}
+    outputs = {"even": qn_even, "odd": qn_odd}
+    other = {"even": "odd", "odd": "even"}
+    found = []
+    for sampler, edges in fires.items():
+        takes = fires[other[sampler]]
+        _, qn = check_waveform(time, outputs[sampler])
+        for edge in edges[edges > t_open]:
+            later = takes[takes > edge + 0.2 * ui]
+            if later.size == 0 or later[0] + ui > time[-1]:
+                found.append(Decision(float(edge), sampler, None, None))
+                continue
+            value = 1 - int(bitwise.sample(time, qn, later[0] + ui, level)[0])
+            found.append(Decision(float(edge), sampler, float(later[0]), value))
+    return sorted(found, key=lambda decision: decision.time)
+
+
+def burst_decisions(decisions, rx_latency, count):
+    """Decisions rx_latency .. rx_latency+count-1, None where the run holds none."""
+    if isinstance(rx_latency, bool) or not isinstance(rx_latency, (int, np.integer)) or rx_latency < 0:
+        raise AlignError(f"rx_latency must be a whole number of decisions, not {rx_latency!r}")
+    picked = list(decisions[rx_latency:rx_latency + count])
+    picked = [decision if decision is not None and decision.value is not None else None for decision in picked]
+    return picked + [None] * (count - len(picked))
+
+
+def burst_stream(taken, sent):
+    """Received bits against sent; a missing decision stands as a wrong bit."""
+    sent = bitwise.check_bits(sent)
+    if len(taken) != sent.size:
+        raise AlignError(f"{len(taken)} decisions for {sent.size} bits")
+    stream = [1 - int(bit) if decision is None else decision.value for decision, bit in zip(taken, sent)]
+    return stream, sum(decision is None for decision in taken)
+
+
+def sampler_offsets(taken, centres):
+    """Mean sampling instant minus eye centre (s) for each sampler, over the bits it took."""
+    centres = np.asarray(centres, dtype=float)
+    if len(taken) != centres.size or not np.all(np.isfinite(centres)):
+        raise AlignError(f"{len(taken)} decisions against {centres.size} eye centres")
+    offsets = {}
+    for sampler in ("even", "odd"):
+        gaps = [decision.time - centre for decision, centre in zip(taken, centres)
+                if decision is not None and decision.sampler == sampler]
+        if not gaps:
+            raise AlignError(f"the {sampler} sampler took no bit of the burst")
+        offsets[sampler] = float(np.mean(gaps))
+    return offsets
+
+
+def pulse_widths(time, clock, level, start, stop):
+    """Shortest high and shortest low time of a clock among pulses wholly inside [start, stop]."""
+    time, clock = check_waveform(time, clock)
+    rises = bitwise.crossings(time, clock, level, "rise")
+    falls = bitwise.crossings(time, clock, level, "fall")
+    high = [fall - rise for rise in rises if start <= rise
+            for fall in falls[(falls > rise)][:1] if fall <= stop]
+    low = [rise - fall for fall in falls if start <= fall
+           for rise in rises[(rises > fall)][:1] if rise <= stop]
+    if not high or not low:
+        raise AlignError(f"no whole high and low pulse between {start:.6g} and {stop:.6g} s")
+    return float(min(high)), float(min(low))
+
+
+def capture_slack(time, q, decisions, level, setup):
+    """Worst time from a sampler output's settling to its capture edge, less the setup time.
+
+    Only decisions that move q count: an output that keeps its level was
+    settled before the sampler fired.
+    """
+    time, q = check_waveform(time, q)
+    if not np.isfinite(setup) or setup < 0:
+        raise AlignError(f"setup must be a time of at least 0 s, not {setup!r}")
+    moves = np.sort(np.concatenate([bitwise.crossings(time, q, level, edge) for edge in ("rise", "fall")]))
+    worst = None
+    for decision in decisions:
+        if decision is None or decision.capture is None:
+            continue
+        after = moves[(moves > decision.time) & (moves < decision.time + 2 * (decision.capture - decision.time))]
+        if after.size == 0:
+            continue
+        slack = decision.capture - after[-1] - setup
+        worst = slack if worst is None else min(worst, slack)
+    if worst is None:
+        raise AlignError("no decision moved the sampler output, so the capture slack is unknown")
+    return float(worst)
+
+
+def setup_from_pushout(time, clock, outputs, offsets, level, after, settle_to, pushout=1.1):
+    """Setup time of a flip-flop from outputs taken with data at several offsets ahead of one clock edge.
+
+    outputs[i] is the output for data changing offsets[i] before the clock edge
+    (the first rising clock edge after `after`); settle_to is the output level
+    (0 or 1) after a good capture. The clock-to-output delay with the earliest
+    data is the reference, and the setup time is the offset at which the delay
+    grows by the pushout factor, interpolated.
+    """
+    time, clock = check_waveform(time, clock)
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size != len(outputs) or offsets.size < 3 or np.any(np.diff(offsets) <= 0):
+        raise AlignError("offsets must rise and match the outputs, three at least")
+    edges = bitwise.crossings(time, clock, level, "rise")
+    edges = edges[edges > after]
+    if edges.size == 0:
+        raise AlignError("no clock edge to measure against")
+    edge = edges[0]
+    delays = []
+    for output in outputs:
+        _, output = check_waveform(time, output)
+        direction = "rise" if settle_to else "fall"
+        moves = bitwise.crossings(time, output, level, direction)
+        moves = moves[moves > edge - 20e-12]
+        good = output[-1] > level if settle_to else output[-1] < level
+        delays.append(moves[0] - edge if moves.size and good else np.inf)
+    delays = np.asarray(delays)
+    reference = delays[-1]
+    if not np.isfinite(reference):
+        raise AlignError("the flip-flop missed the data even at the largest offset")
+    limit = pushout * reference
+    late = np.flatnonzero(delays > limit)
+    if late.size == 0:
+        raise AlignError("the delay never grows by the pushout over the offsets, so start them earlier")
+    last = late[-1]
+    if last == offsets.size - 1:
+        raise AlignError("the delay is pushed out at every offset")
+    low, high = delays[last], delays[last + 1]
+    if not np.isfinite(low):
+        return float(offsets[last + 1])
+    return float(offsets[last] + (offsets[last + 1] - offsets[last]) * (low - limit) / (low - high))

@@ -1,41 +1,120 @@
+import numpy as np
 import pytest
 
-from lyspod import dlycode
-from lyspod.lane import ROOT, Codes, LaneError, Stimulus, lane_deck, operating_point, subckt_ports
+from lyspod.lane import (ROOT, Codes, LaneError, Stimulus, check_rails, driven_nets, gate_times, lane_deck,
+                         strobe_control, subckt_ports, trim_width)
+
+CASES = ROOT / "tests" / "cases"
 
 
-def test_operating_point_keeps_nodes_and_drops_branches():
-    raw = {"v(pad_rx)": [0.36], "v(xodt.xseg0.e5)": [0.63], "i(vvdd_rx)": [-1e-3]}
-    assert operating_point(raw, 0.665) == {"pad_rx": 0.36, "xodt.xseg0.e5": 0.63}
+def burst(first_aggressor_bit=1):
+    serial = [1] * 32 + [0, 1] * 64 + [1] * 16
+    aggressor = [first_aggressor_bit] + [1] * 31 + [1, 0] * 64 + [1] * 16
+    return Stimulus(serial=serial, aggressor_a=aggressor, aggressor_b=list(serial))
 
 
-def test_false_operating_point_fails_either_side():
-    with pytest.raises(LaneError, match="xodt.xseg0.e5"):
-        operating_point({"v(pad_rx)": [0.36], "v(xodt.xseg0.e5)": [-6249.5]}, 0.735)
-    with pytest.raises(LaneError, match="outside the rails"):
-        operating_point({"v(pad_rx)": [0.9]}, 0.7)
+def codes(**changes):
+    values = dict(zqpd=40, zqpu=40, vref=79, delay=36, gate_open=4, rx_latency=9)
+    values.update(changes)
+    return Codes(**values)
+
+
+def deck_of(stimulus, **changes):
+    return lane_deck("h", "n", "b", stimulus, codes(**changes), ["Vsrc src 0 0"], 0.54, 100e-12)
+
+
+def levels(points):
+    numbers = [float(word) for word in points.split()]
+    return list(zip(numbers[::2], numbers[1::2]))
+
+
+def level_at(points, t):
+    times, values = zip(*points)
+    return float(np.interp(t, times, values))
+
+
+def test_bench_controls_are_left_out_of_the_rail_check():
+    # the first aggressor bit is 0, so its pod_source control starts at 1 V, above a 0.665 V supply
+    stimulus = burst(first_aggressor_bit=0)
+    deck, _, _ = deck_of(stimulus)
+    assert "Vagga agga_ctl 0 pwl(0.0000e+00 1.0" in deck
+    waves = {"v(agga_ctl)": np.array([1.0, 1.0, 0.0]), "v(pad_rx)": np.array([0.1, 0.66, 0.4]),
+             "v(vref)": np.array([0.5, 0.5, 0.5]), "i(vvdd_rx)": np.array([-1e-3, 2.0, 0.0])}
+    bench = driven_nets(deck)
+    assert {"agga_ctl", "aggb_ctl", "dqst_ctl", "dqsc_ctl", "vdd_rx", "gate"} <= bench
+    assert "vref" not in bench and "pad_rx" not in bench
+    assert check_rails(waves, 0.665, bench) == 2
+    with pytest.raises(LaneError, match="agga_ctl"):
+        check_rails(waves, 0.665, set())
+
+
+def test_rail_check_fails_on_a_circuit_node_either_side():
+    bench = driven_nets(deck_of(burst())[0])
+    with pytest.raises(LaneError, match="pad_rx"):
+        check_rails({"v(pad_rx)": np.array([0.3, 0.9])}, 0.7, bench)
+    with pytest.raises(LaneError, match="outp"):
+        check_rails({"v(pad_rx)": np.array([0.3]), "v(outp)": np.array([-0.2])}, 0.7, bench)
     with pytest.raises(LaneError):
-        operating_point({"i(vvdd_rx)": [-1e-3]}, 0.7)
+        check_rails({"i(vvdd_rx)": np.array([0.0])}, 0.7, bench)
+    with pytest.raises(LaneError):
+        check_rails({"v(outp)": np.array([np.nan])}, 0.7, bench)
 
 
-def test_deck_connects_every_port_and_starts_from_the_point():
-    stimulus = Stimulus(cycles=[[0, 1] * 4] * 3, aggressor_a=[0, 1] * 12, aggressor_b=[1, 0] * 12)
-    codes = Codes(zqpd=40, zqpu=40, vref=79, delay=36)
-    op_deck, _, _ = lane_deck("h", "n", "b", stimulus, codes, dlycode.selects, ["Vsrc src 0 0"])
-    assert ".options klu=0 rshunt=1e12" in op_deck and "op" in op_deck.splitlines()
-    deck, saved, currents = lane_deck("h", "n", "b", stimulus, codes, dlycode.selects, ["Vsrc src 0 0"],
-                                      initial={"src": 0.0, "pad_rx": 0.4})
+def test_transient_starts_from_zero_with_ramped_supplies():
+    deck, saved, currents = deck_of(burst())
     lines = deck.splitlines()
-    assert ".ic v(pad_rx)=0.4" in lines
-    assert not any(line.startswith(".ic v(src)") for line in lines)
+    assert not any(line.split()[0] in (".ic", ".op", "op") for line in lines if line.split())
     assert any(line.startswith(".tran") and line.endswith("uic") for line in lines)
+    assert "Vvdd_rx vdd_rx 0 pwl(0 0 1.0000e-10 {vdd})" in lines
     assert "i(Vvdd_rx)" in currents and "outp" in saved
-    for line in lines:
+
+
+def test_strobe_follows_the_dram_timing():
+    stimulus = burst()
+    t_points, c_points = (levels(points) for points in strobe_control(stimulus))
+    launch = stimulus.launch
+    # control 1 pulls a leg low
+    assert level_at(t_points, launch(15.5)) == 0 and level_at(c_points, launch(15.5)) == 0
+    assert level_at(t_points, launch(18)) == 1 and level_at(c_points, launch(18)) == 0
+    assert level_at(t_points, launch(20.5)) == 0 and level_at(c_points, launch(20.5)) == 1
+    assert level_at(t_points, launch(32.5)) == 0 and level_at(t_points, launch(33.5)) == 1
+    assert level_at(t_points, launch(170.5)) == 0 and level_at(t_points, launch(171.5)) == 1
+    assert level_at(t_points, launch(174)) == 1 and level_at(c_points, launch(174)) == 0
+    assert level_at(t_points, launch(176.5)) == 0 and level_at(c_points, launch(176.5)) == 0
+    # 76 tCK of toggling, then the release
+    released = [t for (t, a), (_, b) in zip(t_points, t_points[1:]) if a == 1 and b == 0]
+    assert len(released) == 77 and abs(released[0] - launch(20)) < 1e-15
+    assert abs(released[-2] - launch(170)) < 1e-15 and abs(released[-1] - launch(176)) < 1e-15
+
+
+def test_gate_opens_in_the_announcement_word_and_closes_mid_postamble():
+    stimulus = burst()
+    opening, closing = gate_times(stimulus, 5, 90e-12)
+    assert abs(opening - (stimulus.launch(21) + 90e-12)) < 1e-15
+    assert abs(closing - opening - 158 * 125e-12) < 1e-15
+    early, _ = gate_times(stimulus, -2, 90e-12)
+    assert abs(early - (stimulus.launch(14) + 90e-12)) < 1e-15
+    for outside in (64, -17):
+        with pytest.raises(LaneError):
+            gate_times(stimulus, outside, 90e-12)
+
+
+def test_trim_width_comes_from_the_port_list():
+    assert trim_width(CASES / "rx_sampler_7b.sp") == 7
+    width = trim_width()
+    deck, _, _ = deck_of(burst())
+    for line in deck.splitlines():
         if line.startswith("Xsamp_even"):
-            assert len(line.split()) - 2 == len(subckt_ports(ROOT / "spice/rx_sampler.sp", "rx_sampler"))
+            ports = subckt_ports(ROOT / "spice/rx_sampler.sp", "rx_sampler")
+            nets = dict(zip(ports, line.split()[1:]))
+            zero = 1 << (width - 1)
+            assert [nets[f"trim{k}"] == "vdd_rx" for k in range(width)] == [bool(zero >> k & 1) for k in range(width)]
+    with pytest.raises(LaneError):
+        deck_of(burst(), trim_odd=1 << width)
 
 
 def test_wrong_code_width_fails():
-    stimulus = Stimulus(cycles=[[0] * 8], aggressor_a=[0] * 8, aggressor_b=[0] * 8)
     with pytest.raises(LaneError, match="bits"):
-        lane_deck("h", "n", "b", stimulus, Codes(zqpd=64, zqpu=40, vref=79, delay=36), dlycode.selects, [])
+        deck_of(burst(), zqpd=64)
+    with pytest.raises(LaneError, match="bits"):
+        deck_of(burst(), vref=128)
