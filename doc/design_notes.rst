@@ -147,8 +147,8 @@ Lane
   whose first aggressor bit was 0 put a control 0.335 V above a 0.665 V rail
   and every option set was rejected as a false point. At legal crossings with
   doubled wire loads (ss_cold at 105 C and 0.735 V, ff_cold at 105 C and
-  0.665 V) every option set failed with a singular matrix at the dummy
-  MOS-capacitor nodes and inside the kit flip-flops. The lane now solves no
+  0.665 V) every option set was found to fail with a singular matrix at the
+  dummy MOS-capacitor nodes and inside the kit flip-flops. The lane now solves no
   operating point. Its transient starts with every node at 0 V (`uic`) and
   ramps the supplies and the reference current from 0 in 100 ps. The rail
   check leaves out every net that a bench source drives and covers every
@@ -158,11 +158,16 @@ Lane
   at 0.265 V against 0.565 V and the reference current had not come up (iref
   at 0.14 V against 0.35 V). With 1 ns steps it stopped on a singular matrix
   at a dummy drain of the front end. It is not used.
-- After the supply ramp Vref stood 15 mV low at the ss_cold crossing and
-  recovered with the selector's 20 to 37 ns time constant, well into the
-  burst. Vref now starts from a deck of the ladder and selector alone,
-  powered up the same way and run for 600 ns, and a bench switch holds the
-  lane's Vref at that value until 1 ns.
+- After the supply ramp Vref stood 15 mV low (ss process at 105 C and
+  0.735 V, wire loads doubled) and recovered with the selector's 20 to 37 ns
+  time constant, well into the burst. Vref now starts from a deck of the
+  ladder and selector alone, powered up the same way and run for 600 ns, and
+  a bench switch holds the lane's Vref at that value until 1 ns.
+- The Vref deck stopped at 0.2 ns with "timestep too small" on the ladder's
+  top tap at ss_cold with doubled wire loads. The tap hangs on a 1 Ohm strap
+  with a 0.3 fF wire load. Trapezoidal integration lost it even with 100 ps
+  steps at most, and Gear integration with 1 ns steps. The deck runs Gear
+  integration with steps of at most 100 ps.
 - With the strobe source on the L grid, the static preamble reaches dqs_gate
   57 ps after its own L(n) at tt, while a gate bit reaches the gate input
   ser_latency (531 ps) after its L(n). A gate centred in the static preamble
@@ -172,3 +177,27 @@ Lane
 - The sampler clocks move while the supplies ramp (clkb rises at 78 ps at tt).
   Decisions are numbered from the gate's opening edge, so these edges are
   never counted.
+
+Start-up of the burst lane was run at every corner and at the crossings of the
+specification's ranges, all with wire loads doubled. Bench lane_startup powers
+the lane up and runs it to 4.3 ns, past the gate's opening, the static
+preamble and the first strobe edges at the samplers. Each run is
+`signoff sim signoff/lyspodslice.toml lane_startup --corner CORNER OPTIONS --at wirescale=2`
+with the options below. Every run passed the rail check and showed sampler
+clock edges after the strobe began toggling. The Vref error is its mean from
+the static preamble to the end of the run, less its start value.
+
+=======  ======================================================  =========  ===============  =============  =========
+Corner   Options                                                 Vref (mV)  Vref error (mV)  Sampler edges  CPU (min)
+=======  ======================================================  =========  ===============  =============  =========
+tt                                                               537.9      0.40             6              2.9
+ss_hot                                                           511.2      0.24             4              3.1
+ss_cold                                                          511.0      0.28             5              3.8
+ff_cold                                                          564.7      0.57             7              3.1
+ss_cold  ``--at vdd=0.735``                                      564.7      0.29             6              3.7
+ss_hot   ``--at vdd=0.735``                                      564.9      0.25             5              3.0
+ff_cold  ``--at temp=105 --at vdd=0.665``                        511.2      0.53             6              3.0
+ss_cold  ``--at rscale=0.85 --at cscale=0.85 --at lscale=0.85``  511.1      0.57             5              3.9
+ss_hot   ``--at rscale=0.85 --at cscale=0.85 --at lscale=0.85``  511.4      0.53             5              2.8
+ff_cold  ``--at rscale=1.15 --at cscale=1.15 --at lscale=1.15``  564.6      0.21             7              3.1
+=======  ======================================================  =========  ===============  =============  =========

@@ -468,7 +468,10 @@ def vref_deck(header, netlist, code, ramp):
                           {**{f"tap{k}": f"vtap{k}" for k in range(128)},
                            **{f"code{k}": "vdd_rx" if code_bits[k] else "0" for k in range(7)},
                            "vref": "vref", "vdd": "vdd_rx", "vss": "0"}))
-    lines += [".options klu", ".save v(vref)", f".tran 100p {VREF_SETTLE:.4e} 0 1n uic",
+    # Gear integration and 100 ps steps at most, because trapezoidal integration
+    # and 1 ns steps both stopped on the ladder's 1 Ohm top strap at ss_cold with
+    # doubled wire loads (timestep too small).
+    lines += [".options klu method=gear reltol=1e-4", ".save v(vref)", f".tran 1p {VREF_SETTLE:.4e} 0 100p uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", "wrdata vref.txt v(vref)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
