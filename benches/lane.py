@@ -41,10 +41,10 @@ def impedance_codes(corner, folder):
 def characterise(corner, folder):
     """Codes from a short transient of the lane itself, in place of the logic's training.
 
-    Returns the codes and the figures behind them. The run has PRBS from L(0)
-    and the strobe in burst form, an extra delay line at the top code beside
-    the lane's own at code 0, and the gate opened early in the announcement
-    word.
+    Returns the codes, the serialiser latency and the figures behind them. The
+    run has PRBS from L(0), the strobe in burst form, an extra delay line at
+    the top code beside the lane's own at code 0, and the gate opened in the
+    announcement word.
     """
     vdd, ui = corner.vdd, lane.UI
     zq = impedance_codes(corner, folder)
