@@ -60,10 +60,36 @@ Receiver
   offset carried from the previous decision. They moved to the bottom
   devices (0.2 mV).
 - Sampler trim. Resistors switched at the tail left the off branches
-  floating, and they still conducted (-4.8 mV at code 16). The trim is now a
-  pair of one-fin devices whose gates are driven in opposite directions by
-  resistor dividers from the code and its complement. Gates near 0.86 VDD
-  hold the largest step between 2.84 and 3.07 mV over the corners.
+  floating, and they still conducted (-4.8 mV at code 16). The first fix was a
+  pair of one-fin devices whose gates were driven in opposite directions by
+  resistor dividers from the code and its complement.
+- Sampler trim range. With cal set, the preamplifier's 15 mV pair offset
+  reaches the sampler times a DC gain of up to 4.3, plus the sampler's own
+  15 mV, so the trim must cover +-80 mV. The 5 b dividers reached -42.6 and
+  +40.3 mV at ss_cold and were built from 21 MOhm units. The trim is now 7 b
+  (code 64 is zero) from two R-2R ladders with 200 kOhm legs into a three-fin
+  trim pair. It reaches at least -103 and +102 mV with steps of 1.46 to
+  2.31 mV at every corner and at 0.45, 0.52 and 0.60 V of common mode, and
+  the sampler draws at most 14.8 uA of static current (tb_sampler).
+- Trim step against common mode. With the trim gates on fixed levels near
+  0.83 VDD, a two-fin trim pair gave 0.41 to 0.81 mV of threshold per mV of
+  gate difference between 0.60 and 0.45 V of common mode, because the input
+  pair's overdrive moves with the common mode and the trim pair's does not.
+  Each trim gate now takes 0.71 of the input common mode through two
+  200 kOhm resistors from inp and inn, so both pairs see nearly the same
+  overdrive. The resistors are a 400 kOhm differential load on a 195 Ohm
+  preamplifier output and carry no differential current.
+- Ladder switch resistance. Inverters of one fin in every ladder leg left the
+  63 to 64 step at -0.17 of the mean at tt (non-monotonic), because their
+  resistance adds to every 200 kOhm leg. Two-fin buffers with 101.5 kOhm series
+  resistors keep the ladder steps within -16 and +8 % of the mean over the
+  corners.
+- Trim bench runtime. Every operating point of the sampler with its flop falls
+  back to gmin stepping (about 1 s each), and a transient sweep over all 128
+  codes took 24 000 time points because the trim gate node settles with a
+  0.4 ns time constant. The bench bisects the threshold at the codes on both
+  sides of the carries into bits 5 and 6 and at both ends, placing each window
+  from the mirror code (the ladders are symmetric about code 64).
 - Parameter in place of a node. On an instance line with more than about
   100 nodes, ngspice put the value of the `.param vdd` in place of a node
   named `vdd`, which left the Vref ladder unpowered. Instances of vref_ladder
