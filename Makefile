@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lyspodslice.toml
 
-.PHONY: setup test lane preamp signoff plots clean
+.PHONY: setup test lane preamp signoff plots model-speed clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -14,6 +14,9 @@ lane: setup
 
 preamp: setup
 	signoff sim $(CONFIG) preamp_ac --corner ss_hot
+
+model-speed: setup
+	$(PYTHON) benches/model_speed.py
 
 signoff: setup
 	signoff run $(CONFIG)

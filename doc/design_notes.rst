@@ -142,3 +142,29 @@ Lane
   off switches' leakage. The operating point now tries the sparse solver with
   a 1 TOhm shunt on every node, then KLU, then KLU with the shunt, and
   rejects any point with a node more than 0.1 V outside the rails.
+
+Model
+-----
+
+- Verilator folded ``last + 1`` to a constant. A 64-bit local that both branches
+  of an ``if`` assigned, and that a call used in between, was taken as its
+  initial zero, so every edge response ended at grid point 1. The end point is
+  now set once, ahead of the branches.
+- Slot index one UI off. ``int'()`` rounds to nearest, so ``int'(x + 0.5)``
+  moved every exact half up by one and the sent-bit record slipped by a UI
+  against the decisions after a few hundred nanoseconds. The cast alone is used.
+- Class handles in the inner loop. Verilator passes a handle by value for every
+  method call, and each copy is an atomic reference count, which took a third of
+  the run time. Channel, preamplifier, Vref and wake-up are modules, so the
+  grid step reads plain arrays.
+- Unrolled loops. The loop over 16 slots and 8 DQ that adds edge responses was
+  unrolled with three inlined response additions in each copy, giving 13 MB of
+  C++ and a 5 minute build. Builds use ``--unroll-count 4``.
+- One evaluation of the logic per DQ clock edge. The eight DQ clock edges of a
+  strobe edge fall at eight instants, and each forced a full evaluation of the
+  logic (16 per 250 ps). The edges are handed to the logic on a 62.5 ps grid
+  while decisions keep the exact times, which cut the training run from 35 to
+  13 CPU seconds.
+- Long quiet stretches. A line with no edges was still stepped at every grid
+  point between bursts and through idle. A line with nothing pending for 2 ns now
+  restarts its filter settled just before the next instant it is needed.

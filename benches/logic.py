@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+import argparse
+import concurrent.futures
+import os
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from lyspod import slicesim
+
+PARAMS = slicesim.ROOT / "model" / "params"
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+
+# A shorter read training for the cases that only need one: four-word bursts and two Vref
+# codes (70 and 78) in the coarse grid.
+QUICK = {"quick_training": True}
+
+
+def cases(params_dir):
+    """(name, parameter file, plusargs) of every case."""
+    files = {corner: Path(params_dir) / f"{corner}.txt" for corner in CORNERS}
+    missing = [str(path) for path in files.values() if not path.is_file()]
+    if missing:
+        raise slicesim.SliceSimError(f"no parameter file {missing[0]}")
+    slowest = max(CORNERS, key=lambda corner: slicesim.params_value(files[corner], "vref_tau"))
+    listed = [(f"zq_{corner}", files[corner], {"case": "zq"}) for corner in CORNERS]
+    listed += [
+        ("zq_open", files["tt"], {"case": "zq_open"}),
+        ("offset", files["tt"], {"case": "offset", "offset_spread": True}),
+        ("trim_rail", files["tt"], {"case": "trim_rail"}),
+        ("read_first", files["tt"], {"case": "read_first", **QUICK}),
+        ("read_last", files["tt"], {"case": "read_last", **QUICK}),
+        ("stuck", files["tt"], {"case": "stuck", **QUICK}),
+        ("gate", files["tt"], {"case": "gate", **QUICK}),
+        ("idle", files["tt"], {"case": "idle", **QUICK}),
+        (f"slow_vref_{slowest}", files[slowest], {"case": "slow_vref"}),
+        ("timeout", files["tt"], {"case": "timeout"}),
+    ]
+    return listed
+
+
+def run_case(binary, folder, name, params, knobs):
+    try:
+        text = slicesim.run(binary, params, folder / name, "case", "case.log", **knobs)
+        figures = slicesim.parse_figures(text, ["checks_failed"])
+        misses = [line.split(":", 1)[1].strip() for line in text.splitlines()
+                  if line.startswith("check failed:")]
+        return name, int(figures["checks_failed"]), misses
+    except slicesim.SliceSimError as error:
+        return name, 1, [f"run failed: {error}".splitlines()[0]]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="benches/logic.py")
+    parser.add_argument("--params-dir", default=str(PARAMS),
+                        help="folder of <corner>.txt parameter files (development runs)")
+    parser.add_argument("--rtl-dir", help="logic sources (development runs)")
+    args = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or slicesim.ROOT / "build" / "logic")
+    folder.mkdir(parents=True, exist_ok=True)
+    listed = cases(args.params_dir)
+
+    binary = slicesim.build(folder / "build", args.rtl_dir)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(lambda case: run_case(binary, folder, *case), listed))
+
+    failures = 0
+    for name, failed, misses in results:
+        print(f"case {name}: {'pass' if failed == 0 else 'FAIL'}", flush=True)
+        for miss in misses:
+            print(f"  {miss}", flush=True)
+        failures += failed > 0
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
+    print(f"failures = {failures}")
+    print(f"cases = {len(results)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as problem:
+        print(f"logic: {type(problem).__name__}: {problem}", file=sys.stderr)
+        sys.exit(1)

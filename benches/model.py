@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from lyspod import env, slicesim
+
+LIMITS = slicesim.ROOT / "signoff" / "lyspodslice.limits.toml"
+DQ_FIELDS = ("vref", "delay", "trim_even", "trim_odd")
+
+
+def say(name, value, fmt="{:.4g}"):
+    print(f"{name} = {fmt.format(value)}", flush=True)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def parameters(corner, given):
+    """The corner's parameter file, made by the characterisation decks unless one is given."""
+    if given:
+        return Path(given)
+    try:
+        from lyspod import characterise
+    except ImportError as error:
+        raise slicesim.SliceSimError(f"lyspod.characterise cannot be imported ({error})") from None
+    characterise.characterise(corner)
+    made = Path(corner.folder) / "model_params.txt"
+    if not made.is_file():
+        raise slicesim.SliceSimError(f"characterisation wrote no {made}")
+    return made
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="benches/model.py")
+    parser.add_argument("--params", help="use this parameter file instead of characterising (development runs)")
+    parser.add_argument("--rtl-dir", help="logic sources (development runs)")
+    args = parser.parse_args(argv)
+
+    corner = env.corner_from_env(os.environ, LIMITS)
+    folder = Path(corner.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    params = parameters(corner, args.params)
+    if slicesim.params_corner(params) != corner.name:
+        raise slicesim.SliceSimError(f"{params} is written at another corner than {corner.name}")
+
+    # MODEL AND LOGIC
+    start = cpu_seconds()
+    binary = slicesim.build(folder / "model", args.rtl_dir)
+    built = cpu_seconds()
+    figures = slicesim.model_figures(params, folder / "model", binary=binary)
+    done = cpu_seconds()
+
+    codes = figures["codes"]
+    for name in ("zqpd", "zqpu", "gate_open", "rx_latency"):
+        say(name, codes[name], "{:d}")
+    for field in DQ_FIELDS:
+        for k, value in enumerate(codes[field]):
+            say(f"{field}_dq{k}", value, "{:d}")
+    for name in slicesim.STATUS:
+        say(name, codes[name], "{:d}")
+    say("train_time_us", figures["train_time_us"])
+    say("prbs_bits", figures["prbs_bits"], "{:.0f}")
+    say("prbs_errors", figures["prbs_errors"], "{:.0f}")
+    say("margin_ui", figures["margin_ui"])
+    say("eye_height_pad_mv", figures["eye_height_pad_mv"])
+    say("capture_slack_ps", figures["capture_slack_ps"])
+    say("idle_exit_errors", figures["idle_exit_errors"], "{:.0f}")
+    say("idle_codes_kept", figures["idle_codes_kept"], "{:.0f}")
+    say("idle_exit_errors_drift", figures["idle_exit_errors_drift"], "{:.0f}")
+    say("build_cpu_s", built - start)
+    say("model_cpu_s", done - start)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as problem:
+        print(f"model: {type(problem).__name__}: {problem}", file=sys.stderr)
+        sys.exit(1)

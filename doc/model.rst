@@ -1,0 +1,99 @@
+Real-number model
+=================
+
+The model stands for the analog side of the slice (8 DQ, the strobe, the bench
+DRAM strobe source and RZQ) and runs with the logic in Verilator under
+``timescale 1ps/1fs``. Every figure it gives is a model figure, taken with the
+parameter file of one corner (``model/params/<corner>.txt``, written by the
+characterisation decks). The logic's loops close around it in ``tb/tb_slice.sv``.
+
+Blocks
+------
+
+Each block is one file in ``model/``. Blocks that run at every grid point
+(channel, preamplifier, Vref, wake-up) are modules, because a call through a
+class handle costs an atomic reference count in Verilator. The others are
+classes in the package ``lyspod_model``.
+
+==================  ==========================================================
+File                Contents
+==================  ==========================================================
+slice_params.sv     reader of the parameter file
+pod_tx.sv           launch grid L(n), driver and termination levels against code
+pod_channel.sv      far-pad voltage as a sum of edge and crosstalk responses
+rx_preamp.sv        DC transfer over +-250 mV, then bilinear sections from the
+                    poles and zeros of the normalised linear part
+vref_select.sv      ladder tap per DQ with first-order settling
+idle_wake.sv        bias and termination settling after idle exit
+rx_sampler.sv       trim table, sampling instant, aperture, clock to q
+strobe_path.sv      DRAM strobe source, gate, spine taps, delay line, polarity,
+                    first pulse, drift
+zq_replica.sv       replica node voltages against RZQ or the pull-up
+zq_cmp.sv           comparator with an offset that changes sign with the swap
+event_heap.sv       time-ordered sampler clock events
+slice_model.sv      top with the contract's ports, knobs and figures
+==================  ==========================================================
+
+Operation
+---------
+
+At each word clock edge the model takes the logic's outputs. Every transition
+of the 16 bits of a DQ adds that line's edge response, and each neighbour's
+crosstalk response, into a ring on a grid of UI/16, scaled by the swing at the
+present zqpd and zqpu. The low level is ``VDD (Rpd + Rch) / (Rpd + Rch + Rpu)``
+with Rch fixed by the characterised levels. A line is stepped through the
+preamplifier only up to the instants that are needed, and a line with nothing
+pending for 2 ns restarts settled.
+
+The strobe source follows the DRAM timing of the contract around every burst
+(the tCK counts are plusargs). Each DQS_t edge reaches the gate at
+``L + strobe_flight + strobe_to_gate``, the gate bits take effect at
+``L + ser_latency + gate_latency``, and the gated edges reach DQ k at the
+strobe tap of that DQ plus the delay of its code, rising and falling edges
+apart. With both legs released the strobe receiver output is set by the sign of
+its offset. The first high pulse after the strobe has been still for 1 ns comes
+out short by ``first_pulse_loss``, and drift moves every sampler edge by
+``drift_per_c dT + drift_per_v dV``.
+
+Each sampler decision is the preamplifier output averaged over the aperture at
+the effective sampling instant, against the trim table plus the sampler
+offset. Sampler clock edges are handed to the logic on a grid of half a UI, so
+that one evaluation of the logic serves several DQ. Decisions use the exact
+edge times, and the sampler output changes with its own clock edge, because the
+logic takes it on the opposite edge. The capture slack of that flip-flop with
+the real clock to q is kept as a figure (``capture_slack_ps``).
+
+Sampling margin
+---------------
+
+Over a capture of PRBS bursts at the trained codes the model keeps every data
+decision with the bit sent in its slot and the preamplifier output. For each of
+the 16 samplers the sampling instant is moved in 0.5 ps steps until the worst
+voltage margin at the trained threshold, referred to the pad by the small-signal
+gain, falls below 7.03 x 1 mV. Each side then loses 7.03 x 2 ps for jitter, and
+``margin_ui`` is twice the smaller side in UI, the worst of the 16 samplers.
+
+Knobs
+-----
+
+==========================  ======================================================
+Plusarg                     Effect
+==========================  ======================================================
+params, corner              parameter file and the corner it must be written at
+pre_offset_mv               preamplifier pair offset, input-referred (15 mV)
+samp_offset_mv              sampler threshold shift at its input (-15 mV, worst sign)
+offset_spread               unequal offsets within 15 mV on every DQ
+noise_mv, noise_seed        Gaussian noise at the sampler input (off)
+stuck_zero                  hex mask of DQ whose samplers read 0
+rzq_open                    RZQ left open
+strobe_extra_ps             bench strobe delay
+strobe_rx_offset_mv         sign sets the strobe receiver output with both legs released
+temp_offset, vdd_offset_mv  drift of the sampler edges
+vref_tau_scale              scales both Vref time constants
+pre_static_tck ...          DRAM strobe timing (2, 6, 6, 2 tCK)
+grid_div, clock_grid_ps     model grid (UI/16) and the clock hand-over grid (62.5 ps)
+==========================  ======================================================
+
+The testbench takes ``+mode=zq|train|model|wave|speed|case``. ``lyspod/slicesim.py``
+builds it and runs each mode from Python, and the benches ``model`` and
+``logic`` use it.

@@ -1,0 +1,481 @@
+// Closes the logic's loops around the real-number model of the slice; the run is chosen by +mode.
+`timescale 1ps/1fs
+
+module tb_slice;
+
+    localparam int DQ = 8;
+
+    // REGISTERS
+    localparam logic [7:0] CONTROL = 8'h00, STATUS = 8'h01, ZQ = 8'h02, GATE = 8'h03, LATENCY = 8'h04,
+                           BURST = 8'h05, T_WAKE = 8'h06, TIMEOUT = 8'h08, VREF_GRID = 8'h0c, TRIM_RAIL = 8'h0d,
+                           EXIT_ERRORS = 8'h0e, BITS_LOW = 8'h0f, BITS_HIGH = 8'h10, ERRORS = 8'h18,
+                           CODES = 8'h20;
+    localparam int ZQ_START = 0, OFFSET_START = 1, GATE_START = 2, READ_START = 3, SEQUENCE_START = 4,
+                   CLEAR = 5, PRBS_ON = 8, IDLE_REQUEST = 9, LATENCY_AUTO = 10;
+    localparam int BUSY = 0, ZQ_FAIL = 1, TRAIN_FAIL = 2, RX_LOST = 3, RAIL = 4, ASLEEP = 5, AWAKE = 6,
+                   GATE_FAIL = 8, READ_FAIL = 9, TIMED_OUT = 10;
+
+    logic              clk_word;
+    logic              rst_n;
+    logic [7:0]        reg_addr;
+    logic              reg_write;
+    logic [15:0]       reg_wdata;
+    logic [15:0]       reg_rdata;
+    logic [DQ*16-1:0]  tx_word;
+    logic              tx_burst;
+    logic              burst_next;
+    logic [15:0]       gate_word;
+    logic              rx_en;
+    logic              odt_en;
+    logic              cal;
+    logic [DQ*7-1:0]   vref_code;
+    logic [DQ*8-1:0]   dly_code;
+    logic [DQ*7-1:0]   trim_even;
+    logic [DQ*7-1:0]   trim_odd;
+    logic [5:0]        zqpd;
+    logic [5:0]        zqpu;
+    logic              zq_active;
+    logic              zq_phase;
+    logic [5:0]        zq_code;
+    logic              zq_swap;
+    logic              zq_clk;
+    logic              zq_q;
+    logic [DQ-1:0]     rx_clk;
+    logic [DQ-1:0]     rx_clkb;
+    logic [DQ-1:0]     rx_q_even;
+    logic [DQ-1:0]     rx_q_odd;
+
+    string             mode;
+    string             case_name;
+    logic [15:0]       control;              // persistent bits of the control register
+    int                failures;
+    real               took_first;
+
+    // WORD CLOCK
+    initial clk_word = 1'b0;
+    always #1000 clk_word = ~clk_word;
+
+    lyspod_logic #(.DQ(DQ)) u_logic (.*);
+    slice_model #(.DQ(DQ)) u_model (.*);
+
+    // REGISTER PORT
+    // Every access goes through one agent, so the bus protocol is compiled once rather than at
+    // each of the many places that read or write a register.
+    event        access_request;
+    event        access_done;
+    logic [7:0]  access_address;
+    logic [15:0] access_data;
+    logic        access_write;
+
+    always begin
+        @(access_request);
+        @(negedge clk_word);
+        reg_addr = access_address;
+        reg_wdata = access_data;
+        reg_write = access_write;
+        @(negedge clk_word);
+        reg_write = 1'b0;
+        access_data = reg_rdata;
+        ->access_done;
+    end
+
+    task automatic access(input logic [7:0] address, input logic write, inout logic [15:0] data);
+        access_address = address;
+        access_write = write;
+        access_data = data;
+        ->access_request;
+        @(access_done);
+        data = access_data;
+    endtask
+
+    task automatic write_register(input logic [7:0] address, input logic [15:0] data);
+        logic [15:0] value;
+        value = data;
+        access(address, 1'b1, value);
+    endtask
+
+    task automatic read_register(input logic [7:0] address, output logic [15:0] data);
+        logic [15:0] value;
+        value = '0;
+        access(address, 1'b0, value);
+        data = value;
+    endtask
+
+    task automatic command(input int bit_index);
+        write_register(CONTROL, control | (16'd1 << bit_index));
+    endtask
+
+    task automatic set_control(input int bit_index, input logic value);
+        control[bit_index] = value;
+        write_register(CONTROL, control);
+    endtask
+
+    // Waits for a status bit, at most limit_us of simulated time.
+    task automatic wait_status(input int bit_index, input logic value, input real limit_us, output bit ok);
+        logic [15:0] status;
+        real         deadline;
+        deadline = $realtime + limit_us * 1e6;
+        ok = 0;
+        forever begin
+            read_register(STATUS, status);
+            if (status[bit_index] == value) begin
+                ok = 1;
+                break;
+            end
+            if ($realtime > deadline) break;
+            repeat (16) @(posedge clk_word);
+        end
+    endtask
+
+    task automatic read_bits(output longint bits);
+        logic [15:0] low;
+        logic [15:0] high;
+        read_register(BITS_LOW, low);
+        read_register(BITS_HIGH, high);
+        bits = {high, low};
+    endtask
+
+    task automatic read_errors(output longint errors);
+        logic [15:0] value;
+        errors = 0;
+        for (int k = 0; k < DQ; k++) begin
+            read_register(ERRORS + 8'(k), value);
+            errors += value;
+        end
+    endtask
+
+    // CODES
+    typedef struct {
+        logic [15:0] zq;
+        logic [15:0] gate;
+        logic [15:0] latency;
+        logic [15:0] vref [DQ];
+        logic [15:0] delay [DQ];
+        logic [15:0] even [DQ];
+        logic [15:0] odd [DQ];
+    } codes_t;
+
+    task automatic read_codes(output codes_t codes);
+        logic [15:0] value;
+        read_register(ZQ, codes.zq);
+        read_register(GATE, codes.gate);
+        read_register(LATENCY, codes.latency);
+        for (int i = 0; i < 4 * DQ; i++) begin
+            read_register(CODES + 8'(i), value);
+            case (i % 4)
+                0: codes.vref[i / 4] = value;
+                1: codes.delay[i / 4] = value;
+                2: codes.even[i / 4] = value;
+                default: codes.odd[i / 4] = value;
+            endcase
+        end
+    endtask
+
+    function automatic bit same_codes(codes_t a, codes_t b);
+        bit same;
+        same = a.zq == b.zq && a.gate == b.gate && a.latency == b.latency;
+        for (int k = 0; k < DQ; k++)
+            same &= a.vref[k] == b.vref[k] && a.delay[k] == b.delay[k] && a.even[k] == b.even[k]
+                    && a.odd[k] == b.odd[k];
+        return same;
+    endfunction
+
+    task automatic print_codes(input codes_t codes);
+        $display("zqpd = %0d", codes.zq[5:0]);
+        $display("zqpu = %0d", codes.zq[13:8]);
+        $display("gate_open = %0d", codes.gate[5:0]);
+        $display("rx_latency = %0d", codes.latency[5:0]);
+        for (int k = 0; k < DQ; k++) begin
+            $display("vref_dq%0d = %0d", k, codes.vref[k][6:0]);
+            $display("delay_dq%0d = %0d", k, codes.delay[k][7:0]);
+            $display("trim_even_dq%0d = %0d", k, codes.even[k][6:0]);
+            $display("trim_odd_dq%0d = %0d", k, codes.odd[k][6:0]);
+        end
+    endtask
+
+    task automatic print_status();
+        logic [15:0] status;
+        logic [15:0] rail;
+        read_register(STATUS, status);
+        read_register(TRIM_RAIL, rail);
+        $display("zq_fail = %0d", status[ZQ_FAIL]);
+        $display("train_fail = %0d", status[TRAIN_FAIL]);
+        $display("gate_fail = %0d", status[GATE_FAIL]);
+        $display("read_fail = %0d", status[READ_FAIL]);
+        $display("timed_out = %0d", status[TIMED_OUT]);
+        $display("rx_lost = %0d", status[RX_LOST]);
+        $display("trim_rail = %0d", rail);
+    endtask
+
+    // CHECKS
+    function automatic void check(input bit condition, input string what);
+        if (!condition) begin
+            failures++;
+            $display("check failed: %s", what);
+        end
+    endfunction
+
+    // SEQUENCES
+    task automatic start_up();
+        bit ok;
+        rst_n = 1'b0;
+        reg_addr = '0;
+        reg_write = 1'b0;
+        reg_wdata = '0;
+        control = 16'h0400;
+        failures = 0;
+        repeat (4) @(posedge clk_word);
+        rst_n = 1'b1;
+        wait_status(AWAKE, 1'b1, 5.0, ok);
+        if (!ok) $fatal(1, "tb_slice: the logic never came awake after reset");
+    endtask
+
+    // Runs one calibration or the whole sequence and returns its time in us.
+    task automatic calibrate(input int start_bit, input real limit_us, output real took_us, output bit ok);
+        real started;
+        started = $realtime;
+        command(start_bit);
+        repeat (4) @(posedge clk_word);
+        wait_status(BUSY, 1'b0, limit_us, ok);
+        took_us = ($realtime - started) / 1e6;
+    endtask
+
+    task automatic run_bursts(input longint bits_wanted, input real limit_us, output bit ok);
+        longint bits_start;
+        longint bits_now;
+        real    deadline;
+        read_bits(bits_start);
+        set_control(PRBS_ON, 1'b1);
+        deadline = $realtime + limit_us * 1e6;
+        ok = 0;
+        forever begin
+            repeat (64) @(posedge clk_word);
+            read_bits(bits_now);
+            if (bits_now - bits_start >= bits_wanted) begin
+                ok = 1;
+                break;
+            end
+            if ($realtime > deadline) break;
+        end
+        set_control(PRBS_ON, 1'b0);
+    endtask
+
+    // Idle entry and exit with every code kept; returns the errors of the first word after exit.
+    task automatic idle_cycle(input real hold_us, input real temp_offset, input real vdd_offset,
+                              output int exit_errors, output bit codes_kept, output bit ok);
+        codes_t      earlier;
+        codes_t      later;
+        logic [15:0] value;
+        longint      bits_start;
+        longint      bits_now;
+        bit          step_ok;
+        real         deadline;
+        ok = 0;
+        read_codes(earlier);
+        set_control(PRBS_ON, 1'b1);
+        set_control(IDLE_REQUEST, 1'b1);
+        wait_status(ASLEEP, 1'b1, 5.0, step_ok);
+        if (!step_ok) return;
+        u_model.set_drift(temp_offset, vdd_offset);
+        #(hold_us * 1e6);
+        set_control(IDLE_REQUEST, 1'b0);
+        wait_status(AWAKE, 1'b1, 5.0, step_ok);
+        if (!step_ok) return;
+
+        // the first burst after exit carries the word that is compared
+        read_bits(bits_start);
+        deadline = $realtime + 5e6;
+        forever begin
+            repeat (32) @(posedge clk_word);
+            read_bits(bits_now);
+            if (bits_now > bits_start || $realtime > deadline) break;
+        end
+        set_control(PRBS_ON, 1'b0);
+        if (bits_now == bits_start) return;
+        read_register(EXIT_ERRORS, value);
+        exit_errors = value[7:0];
+        read_codes(later);
+        codes_kept = same_codes(earlier, later);
+        ok = 1;
+    endtask
+
+    // MODES
+    initial begin
+        bit ok;
+        if (!$value$plusargs("mode=%s", mode)) $fatal(1, "tb_slice: +mode=zq|train|model|wave|speed|case is required");
+        if (mode == "wave") begin
+            run_wave();
+            $finish;
+        end
+
+        start_up();
+        case (mode)
+            "zq": run_zq_mode();
+            "train": run_train_mode();
+            "model": run_model_mode();
+            "speed": run_speed_mode();
+            "case": run_case();
+            default: $fatal(1, "tb_slice: unknown mode %s", mode);
+        endcase
+        $finish;
+    end
+
+    task automatic run_wave();
+        string victim;
+        string neighbour_a;
+        string neighbour_b;
+        string file;
+        real   launch_victim;
+        real   launch_a;
+        real   launch_b;
+        real   stop;
+        int    zq_down;
+        int    zq_up;
+        int    code;
+        wait (u_model.ready);
+        if (!$value$plusargs("wave_file=%s", file)) $fatal(1, "tb_slice: +wave_file= is required");
+        if (!$value$plusargs("victim=%s", victim)) $fatal(1, "tb_slice: +victim= is required");
+        if (!$value$plusargs("neighbour_a=%s", neighbour_a)) neighbour_a = "1";
+        if (!$value$plusargs("neighbour_b=%s", neighbour_b)) neighbour_b = "1";
+        if (!$value$plusargs("launch_victim_ps=%f", launch_victim)) $fatal(1, "tb_slice: +launch_victim_ps= is required");
+        if (!$value$plusargs("launch_a_ps=%f", launch_a)) launch_a = launch_victim;
+        if (!$value$plusargs("launch_b_ps=%f", launch_b)) launch_b = launch_victim;
+        if (!$value$plusargs("stop_ps=%f", stop)) $fatal(1, "tb_slice: +stop_ps= is required");
+        if (!$value$plusargs("zqpd=%d", zq_down)) zq_down = 40;
+        if (!$value$plusargs("zqpu=%d", zq_up)) zq_up = 40;
+        if (!$value$plusargs("vref=%d", code)) $fatal(1, "tb_slice: +vref= is required");
+        u_model.render_wave(file, victim, neighbour_a, neighbour_b, launch_victim * 1e-12, launch_a * 1e-12,
+                            launch_b * 1e-12, zq_down, zq_up, code, stop * 1e-12);
+        $display("wave_points = %0d", int'(stop) + 1);
+    endtask
+
+    task automatic run_zq_mode();
+        real         took;
+        bit          ok;
+        logic [15:0] status;
+        logic [15:0] codes;
+        calibrate(ZQ_START, 50.0, took, ok);
+        if (!ok) $fatal(1, "tb_slice: ZQ calibration did not finish");
+        read_register(STATUS, status);
+        read_register(ZQ, codes);
+        $display("zqpd = %0d", codes[5:0]);
+        $display("zqpu = %0d", codes[13:8]);
+        $display("zq_fail = %0d", status[ZQ_FAIL]);
+        $display("driver_ohm = %.2f", u_model.driver_ohm(codes[5:0]));
+        $display("odt_ohm = %.2f", u_model.odt_ohm(codes[13:8]));
+        $display("zq_time_us = %.3f", took);
+    endtask
+
+    task automatic train(output real took, output bit ok);
+        real limit;
+        if (!$value$plusargs("train_limit_us=%f", limit)) limit = 2000.0;
+        // four-word bursts and a coarse Vref grid of codes 70 and 78, for cases that need a training only
+        if ($test$plusargs("quick_training")) begin
+            write_register(BURST, 16'd4);
+            write_register(VREF_GRID, 16'h8246);
+        end
+        calibrate(SEQUENCE_START, limit, took, ok);
+        if (!ok) $display("tb_slice: training did not finish within %.0f us", limit);
+    endtask
+
+    task automatic run_train_mode();
+        real    took;
+        bit     ok;
+        codes_t codes;
+        train(took, ok);
+        if (!ok) $fatal(1, "tb_slice: training did not finish");
+        read_codes(codes);
+        print_codes(codes);
+        print_status();
+        $display("train_time_us = %.3f", took);
+    endtask
+
+    task automatic run_model_mode();
+        real    took;
+        bit     ok;
+        codes_t codes;
+        longint bits_start;
+        longint bits_end;
+        longint errors;
+        int     exit_errors;
+        int     exit_worst;
+        bit     kept;
+        int     worst_dq;
+        bit     worst_odd;
+        int     compared;
+        real    height;
+        real    margin;
+        int     bursts;
+        real    temp_drift;
+        real    vdd_drift;
+
+        train(took, ok);
+        if (!ok) $fatal(1, "tb_slice: training did not finish");
+        read_codes(codes);
+        print_codes(codes);
+        print_status();
+        $display("train_time_us = %.3f", took);
+
+        // PRBS on every DQ, with the sampling margin taken over the first stretch
+        if (!$value$plusargs("prbs_bits=%d", bursts)) bursts = 4096;
+        command(CLEAR);
+        read_bits(bits_start);
+        u_model.margin_start();
+        run_bursts(bursts, 200.0, ok);
+        if (!ok) $fatal(1, "tb_slice: PRBS bursts did not run");
+        read_bits(bits_end);
+        read_errors(errors);
+        margin = u_model.margin_report(worst_dq, worst_odd, compared, height);
+        $display("prbs_bits = %0d", bits_end - bits_start);
+        $display("prbs_errors = %0d", errors);
+        $display("margin_ui = %.4f", margin);
+        $display("margin_dq = %0d", worst_dq);
+        $display("margin_sampler_odd = %0d", worst_odd);
+        $display("margin_bits_least = %0d", compared);
+        $display("eye_height_pad_mv = %.2f", height * 1e3);
+        $display("capture_slack_ps = %.2f", u_model.capture_slack * 1e12);
+
+        // idle and back, then with temperature and supply moved across idle in both directions
+        if (!$value$plusargs("drift_temp=%f", temp_drift)) temp_drift = 20.0;
+        if (!$value$plusargs("drift_vdd_mv=%f", vdd_drift)) vdd_drift = 10.0;
+        exit_worst = 0;
+        for (int cycle = 0; cycle < 3; cycle++) begin
+            real sign;
+            sign = cycle == 0 ? 0.0 : (cycle == 1 ? -1.0 : 1.0);
+            idle_cycle(1.0, sign * temp_drift, -sign * vdd_drift * 1e-3, exit_errors, kept, ok);
+            if (!ok) $fatal(1, "tb_slice: idle entry or exit did not complete");
+            case (cycle)
+                0: begin
+                    $display("idle_exit_errors = %0d", exit_errors);
+                    $display("idle_codes_kept = %0d", kept);
+                end
+                1: $display("idle_exit_errors_colder = %0d", exit_errors);
+                default: $display("idle_exit_errors_hotter = %0d", exit_errors);
+            endcase
+            if (cycle > 0 && exit_errors > exit_worst) exit_worst = exit_errors;
+        end
+        $display("idle_exit_errors_drift = %0d", exit_worst);
+        $display("sim_time_us = %.3f", $realtime / 1e6);
+    endtask
+
+    // Trains, then runs the number of PRBS bits asked for; the caller times two lengths.
+    task automatic run_speed_mode();
+        real    took;
+        bit     ok;
+        longint bits;
+        longint bits_start;
+        longint bits_end;
+        if (!$value$plusargs("prbs_bits=%d", bits)) bits = 16384;
+        train(took, ok);
+        if (!ok) $fatal(1, "tb_slice: training did not finish");
+        read_bits(bits_start);
+        run_bursts(bits, 10000.0, ok);
+        if (!ok) $fatal(1, "tb_slice: PRBS bursts did not run");
+        read_bits(bits_end);
+        $display("speed_bits = %0d", (bits_end - bits_start) * DQ);
+        $display("sim_time_us = %.3f", $realtime / 1e6);
+    endtask
+
+    `include "tb_slice_cases.svh"
+
+endmodule

@@ -1,0 +1,257 @@
+// CASES OF THE LOGIC BENCH
+// Each case checks itself; the run prints its name and the number of failed checks.
+
+task automatic run_case();
+    codes_t codes;
+    bit     ok;
+    bit     trained;
+    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "tb_slice: +case=NAME is required");
+
+    // knobs that act during the first training
+    if (case_name == "stuck") u_model.set_stuck_zero(8'h04);
+    if (case_name == "slow_vref") u_model.set_vref_tau_scale(1e-3);
+
+    trained = 0;
+    if (case_name inside {"read_first", "read_last", "stuck", "gate", "idle", "slow_vref"}) begin
+        train(took_first, ok);
+        read_codes(codes);
+        print_codes(codes);
+        print_status();
+        $display("train_time_us = %.3f", took_first);
+        check(ok, "first training finished");
+        trained = ok;
+    end
+
+    case (case_name)
+        "zq": case_zq();
+        "zq_open": case_zq_open();
+        "offset": case_offset();
+        "trim_rail": case_trim_rail();
+        "read_first": if (trained) case_read_edge(codes, 1);
+        "read_last": if (trained) case_read_edge(codes, 0);
+        "stuck": case_stuck();
+        "gate": if (trained) case_gate();
+        "idle": if (trained) case_idle();
+        "slow_vref": if (trained) case_slow_vref(codes);
+        "timeout": case_timeout();
+        default: $fatal(1, "tb_slice: unknown case %s", case_name);
+    endcase
+    $display("case = %s", case_name);
+    $display("checks_failed = %0d", failures);
+endtask
+
+// ZQ
+task automatic case_zq();
+    real         took;
+    bit          ok;
+    logic [15:0] status;
+    logic [15:0] codes;
+    real         driver;
+    real         odt;
+    calibrate(ZQ_START, 50.0, took, ok);
+    check(ok, "ZQ calibration finished");
+    read_register(STATUS, status);
+    read_register(ZQ, codes);
+    driver = u_model.driver_ohm(codes[5:0]);
+    odt = u_model.odt_ohm(codes[13:8]);
+    $display("zqpd = %0d driver_ohm = %.2f", codes[5:0], driver);
+    $display("zqpu = %0d odt_ohm = %.2f", codes[13:8], odt);
+    check(!status[ZQ_FAIL], "zq_fail clear");
+    check(driver >= 43.2 && driver <= 52.8, "driver within 48 Ohm +-10 %");
+    check(odt >= 54.0 && odt <= 66.0, "termination within 60 Ohm +-10 %");
+endtask
+
+task automatic case_zq_open();
+    real         took;
+    bit          ok;
+    logic [15:0] status;
+    logic [15:0] earlier;
+    logic [15:0] later;
+    calibrate(ZQ_START, 50.0, took, ok);
+    check(ok, "first ZQ calibration finished");
+    read_register(ZQ, earlier);
+    u_model.set_rzq_open(1);
+    calibrate(ZQ_START, 50.0, took, ok);
+    check(ok, "ZQ calibration with RZQ open finished");
+    read_register(STATUS, status);
+    read_register(ZQ, later);
+    $display("zq before = %h after = %h zq_fail = %0d", earlier, later, status[ZQ_FAIL]);
+    check(status[ZQ_FAIL], "zq_fail set with RZQ open");
+    check(later == earlier, "codes kept with RZQ open");
+endtask
+
+// SAMPLER OFFSETS
+task automatic case_offset();
+    real         took;
+    bit          ok;
+    logic [15:0] rail;
+    codes_t      codes;
+    real         ideal;
+    calibrate(ZQ_START, 50.0, took, ok);
+    check(ok, "ZQ calibration finished");
+    calibrate(OFFSET_START, 500.0, took, ok);
+    check(ok, "offset calibration finished");
+    $display("offset_time_us = %.3f", took);
+    read_codes(codes);
+    read_register(TRIM_RAIL, rail);
+    check(rail == 0, "no trim railed");
+    for (int k = 0; k < DQ; k++) begin
+        ideal = u_model.ideal_trim(k, 0);
+        $display("dq%0d trim_even = %0d ideal %.2f", k, codes.even[k], ideal);
+        check(codes.even[k] >= ideal - 1.0 && codes.even[k] <= ideal + 1.0,
+              $sformatf("dq%0d even trim within one step", k));
+        ideal = u_model.ideal_trim(k, 1);
+        $display("dq%0d trim_odd = %0d ideal %.2f", k, codes.odd[k], ideal);
+        check(codes.odd[k] >= ideal - 1.0 && codes.odd[k] <= ideal + 1.0,
+              $sformatf("dq%0d odd trim within one step", k));
+    end
+endtask
+
+// DQ 2 carries an offset no trim can cancel.
+task automatic case_trim_rail();
+    real         took;
+    bit          ok;
+    logic [15:0] rail;
+    logic [15:0] status;
+    codes_t      earlier;
+    codes_t      later;
+    u_model.set_offsets(2, 60e-3, -15e-3, -15e-3);
+    calibrate(ZQ_START, 50.0, took, ok);
+    read_codes(earlier);
+    calibrate(OFFSET_START, 500.0, took, ok);
+    check(ok, "offset calibration finished");
+    read_codes(later);
+    read_register(TRIM_RAIL, rail);
+    read_register(STATUS, status);
+    $display("trim_rail = %h dq2 trims %0d %0d", rail, later.even[2], later.odd[2]);
+    check(rail[4] && rail[5], "both DQ 2 samplers flagged");
+    check((rail & ~16'h0030) == 0, "no other sampler flagged");
+    check(status[RAIL], "trim_rail status set");
+    check(later.even[2] == earlier.even[2] && later.odd[2] == earlier.odd[2], "DQ 2 trims kept");
+endtask
+
+// READ TRAINING
+// The strobe is moved by the bench knob so that the trained windows sit near one end of the line.
+task automatic case_read_edge(input codes_t codes, input bit first);
+    codes_t moved;
+    bit     ok;
+    real    took;
+    int     low;
+    int     high;
+    int     target;
+    real    shift;
+    logic [15:0] status;
+    low = 255;
+    high = 0;
+    for (int k = 0; k < DQ; k++) begin
+        if (codes.delay[k] < low) low = codes.delay[k];
+        if (codes.delay[k] > high) high = codes.delay[k];
+    end
+    target = first ? 24 : 231;
+    shift = first ? (low - target) * u_model.delay_step() : (high - target) * u_model.delay_step();
+    $display("strobe moved by %.1f ps", shift * 1e12);
+    u_model.set_strobe_extra(shift);
+    set_control(LATENCY_AUTO, 1'b0);
+    calibrate(GATE_START, 500.0, took, ok);
+    check(ok, "gate training finished");
+    calibrate(READ_START, 2000.0, took, ok);
+    check(ok, "read training finished");
+    read_codes(moved);
+    read_register(STATUS, status);
+    print_codes(moved);
+    print_status();
+    check(!status[TRAIN_FAIL], "training passed");
+    low = 255;
+    high = 0;
+    for (int k = 0; k < DQ; k++) begin
+        if (moved.delay[k] < low) low = moved.delay[k];
+        if (moved.delay[k] > high) high = moved.delay[k];
+    end
+    if (first) check(low <= target + 8, "a window centred near delay code 0");
+    else       check(high >= target - 8, "a window centred near delay code 255");
+endtask
+
+task automatic case_stuck();
+    bit          ok;
+    logic [15:0] status;
+    read_register(STATUS, status);
+    check(status[TRAIN_FAIL], "train_fail set with DQ 2 stuck at zero");
+    run_bursts(512, 20.0, ok);
+    read_register(STATUS, status);
+    check(status[RX_LOST], "rx_lost set with DQ 2 stuck at zero");
+endtask
+
+// Gate opening and closing in the middle of the static preamble and postamble.
+task automatic case_gate();
+    bit     ok;
+    real    open_after;
+    real    open_before;
+    real    close_after;
+    real    close_before;
+    real    spare;
+    run_bursts(256, 20.0, ok);
+    u_model.strobe.gate_margins(open_after, open_before, close_after, close_before);
+    $display("gate opens %.1f ps into the static preamble, %.1f ps before its end", open_after * 1e12, open_before * 1e12);
+    $display("gate closes %.1f ps into the static postamble, %.1f ps before its end", close_after * 1e12, close_before * 1e12);
+    spare = 0.25 * 2 * u_model.strobe.pre_static * u_model.ui;
+    check(open_after >= spare && open_before >= spare, "gate opens a quarter of the static preamble from its ends");
+    spare = 0.25 * 2 * u_model.strobe.post_static * u_model.ui;
+    check(close_after >= spare && close_before >= spare, "gate closes a quarter of the static postamble from its ends");
+endtask
+
+task automatic case_idle();
+    bit     ok;
+    int     exit_errors;
+    bit     kept;
+    idle_cycle(2.0, 0.0, 0.0, exit_errors, kept, ok);
+    check(ok, "idle entry and exit completed");
+    $display("idle_exit_errors = %0d", exit_errors);
+    check(exit_errors == 0, "first word after exit error-free");
+    check(kept, "every code kept over idle");
+endtask
+
+// Read training with the slowest Vref settling must land where it lands with a Vref that settles at once.
+task automatic case_slow_vref(input codes_t quick);
+    codes_t slow;
+    bit     ok;
+    real    took;
+    real    scale;
+    logic [15:0] status;
+    if (!$value$plusargs("slow_vref_scale=%f", scale)) scale = 1.0;
+    u_model.set_vref_tau_scale(scale);
+    calibrate(READ_START, 2000.0, took, ok);
+    check(ok, "read training with slow Vref finished");
+    read_codes(slow);
+    read_register(STATUS, status);
+    check(!status[TRAIN_FAIL], "training with slow Vref passed");
+    for (int k = 0; k < DQ; k++) begin
+        $display("dq%0d vref quick %0d slow %0d, delay quick %0d slow %0d", k, quick.vref[k], slow.vref[k],
+                 quick.delay[k], slow.delay[k]);
+        check(slow.vref[k] <= quick.vref[k] + 1 && slow.vref[k] + 1 >= quick.vref[k],
+              $sformatf("dq%0d Vref within one code", k));
+        check(slow.delay[k] <= quick.delay[k] + 1 && slow.delay[k] + 1 >= quick.delay[k],
+              $sformatf("dq%0d delay within one code", k));
+    end
+endtask
+
+// A training step limit of 1024 word clocks stops the sequence.
+task automatic case_timeout();
+    codes_t      earlier;
+    codes_t      later;
+    bit          ok;
+    real         took;
+    logic [15:0] status;
+    read_codes(earlier);
+    write_register(TIMEOUT, 16'd1);
+    calibrate(SEQUENCE_START, 200.0, took, ok);
+    check(ok, "the sequence ended");
+    read_register(STATUS, status);
+    read_codes(later);
+    $display("timed_out = %0d train_fail = %0d after %.3f us", status[TIMED_OUT], status[TRAIN_FAIL], took);
+    check(status[TIMED_OUT], "timed_out set");
+    check(status[TRAIN_FAIL], "train_fail set");
+    check(later.gate == earlier.gate && later.latency == earlier.latency, "gate and latency kept");
+    for (int k = 0; k < DQ; k++)
+        check(later.vref[k] == earlier.vref[k] && later.delay[k] == earlier.delay[k],
+              $sformatf("dq%0d Vref and delay kept", k));
+endtask
