@@ -13,8 +13,10 @@ from lyspod import slicesim
 PARAMS = slicesim.ROOT / "model" / "params"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
-# A shorter read training for the cases that only need one: four-word bursts and two Vref
-# codes (70 and 78) in the coarse grid.
+# A shorter read training for the cases that only need a trained slice: four-word bursts and
+# two Vref codes (70 and 78) in the coarse grid. Cases that compare two trainings use the full
+# one, because a four-word burst holds only half the PRBS7 period and the Vref edges then move
+# with the part of the pattern each burst carries.
 QUICK = {"quick_training": True}
 
 
@@ -36,6 +38,7 @@ def cases(params_dir):
         ("gate", files["tt"], {"case": "gate", **QUICK}),
         ("idle", files["tt"], {"case": "idle", **QUICK}),
         (f"slow_vref_{slowest}", files[slowest], {"case": "slow_vref"}),
+        ("read_twice", files["tt"], {"case": "read_twice"}),
         ("timeout", files["tt"], {"case": "timeout"}),
     ]
     return listed

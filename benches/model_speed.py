@@ -21,10 +21,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/model_speed.py")
     parser.add_argument("--params", default=str(slicesim.ROOT / "model" / "params" / "tt.txt"))
     parser.add_argument("--folder", default=str(slicesim.ROOT / "build" / "model_speed"))
+    parser.add_argument("--binary", help="an existing tb_slice build")
+    parser.add_argument("--rtl-dir", help="logic sources")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
 
-    binary = slicesim.build(folder)
+    binary = args.binary or slicesim.build(folder, args.rtl_dir)
     counted = {}
     for bits in (SHORT_BITS, LONG_BITS):
         before = child_cpu()

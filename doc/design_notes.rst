@@ -168,3 +168,9 @@ Model
 - Long quiet stretches. A line with no edges was still stepped at every grid
   point between bursts and through idle. A line with nothing pending for 2 ns now
   restarts its filter settled just before the next instant it is needed.
+- Line level walking away. The synthetic ss_hot rising edge had not settled by
+  the end of its table (5 ppm short), and every rising and falling pair left
+  that residue in the line level. After 100 us of training the pad sat 46 mV
+  low and a second read training put Vref 14 codes below the first. The
+  responses now end exactly on the swing (zero for crosstalk), and a table
+  that ends more than 1 % of the swing away is reported.

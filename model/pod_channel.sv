@@ -17,6 +17,7 @@ module pod_channel
     real    dt;                          // model grid
     real    dt_table;
     int     lines;
+    real    swing;                       // pad_high - pad_low at the char codes
 
     // RESPONSES
     // raw tables at dt_table and their copies on the model grid, each ending where it stays
@@ -43,9 +44,16 @@ module pod_channel
         lines = line_count;
         dt_table = p.get("dt_edge");
         n = p.count("n_edge");
+        // Every response ends exactly on the swing (or on zero for crosstalk). A table that has
+        // not quite settled would otherwise leave its residue in the line level at every edge,
+        // and millions of edges walk the level away.
+        swing = p.get("pad_high") - p.get("pad_low");
         for (int r = 0; r < 4; r++) begin
             p.read_table(names[r], n, raw[r]);
-            shape(r, 20e-6);
+            shape(r, r == FALL ? -swing : (r == RISE ? swing : 0.0), 20e-6);
+            if ((raw[r][n - 1] - final_value[r]) > 0.01 * swing || (final_value[r] - raw[r][n - 1]) > 0.01 * swing)
+                $display("pod_channel: %s ends %.2f mV from its settled value", names[r],
+                         (raw[r][n - 1] - final_value[r]) * 1e3);
         end
         for (int k = 0; k < LINES; k++) begin
             for (int i = 0; i < SLOTS; i++) begin
@@ -59,9 +67,9 @@ module pod_channel
         late_edges = 0;
     endfunction
 
-    function automatic void shape(int r, real tolerance);
+    function automatic void shape(int r, real settled, real tolerance);
         int last;
-        final_value[r] = raw[r][raw[r].size() - 1];
+        final_value[r] = settled;
         last = raw[r].size();
         while (last > 1 && raw[r][last - 1] - final_value[r] < tolerance
                          && final_value[r] - raw[r][last - 1] < tolerance) last--;

@@ -398,6 +398,9 @@ module slice_model
         if (words == 0) origin = launch0;
         words++;
 
+        // Lines are brought up to the edge first, because the settling laws below start at it.
+        for (int k = 0; k < DQ; k++) advance(k, now);
+
         // enables and codes
         supply = 1.0 + strobe.vdd_offset / tx.vdd;
         u_wake.update(now, rx_en, odt_en);
@@ -409,7 +412,6 @@ module slice_model
         end
 
         // driver and channel
-        for (int k = 0; k < DQ; k++) advance(k, now);
         scale = tx.swing_scale(zqpd, zqpu);
         slot_index = int'((launch0 - origin) / ui);
         for (int slot = 0; slot < 16; slot++) begin

@@ -44,6 +44,7 @@ module vref_select
         real age;
         age = (t - t0[k]) / tau_now[k];
         if (age > 40) return target[k];
+        if (age < 0) return v0[k];
         return target[k] + (v0[k] - target[k]) * $exp(-age);
     endfunction
 

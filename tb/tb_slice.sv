@@ -223,7 +223,6 @@ module tb_slice;
         reg_write = 1'b0;
         reg_wdata = '0;
         control = 16'h0400;
-        failures = 0;
         repeat (4) @(posedge clk_word);
         rst_n = 1'b1;
         wait_status(AWAKE, 1'b1, 5.0, ok);
@@ -308,6 +307,7 @@ module tb_slice;
             $finish;
         end
 
+        failures = 0;
         start_up();
         case (mode)
             "zq": run_zq_mode();

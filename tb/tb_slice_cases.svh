@@ -12,7 +12,7 @@ task automatic run_case();
     if (case_name == "slow_vref") u_model.set_vref_tau_scale(1e-3);
 
     trained = 0;
-    if (case_name inside {"read_first", "read_last", "stuck", "gate", "idle", "slow_vref"}) begin
+    if (case_name inside {"read_first", "read_last", "stuck", "gate", "idle", "slow_vref", "read_twice"}) begin
         train(took_first, ok);
         read_codes(codes);
         print_codes(codes);
@@ -33,10 +33,11 @@ task automatic run_case();
         "gate": if (trained) case_gate();
         "idle": if (trained) case_idle();
         "slow_vref": if (trained) case_slow_vref(codes);
+        "read_twice": if (trained) case_read_twice(codes);
         "timeout": case_timeout();
         default: $fatal(1, "tb_slice: unknown case %s", case_name);
     endcase
-    $display("case = %s", case_name);
+    $display("case %s done", case_name);
     $display("checks_failed = %0d", failures);
 endtask
 
@@ -158,8 +159,8 @@ task automatic case_read_edge(input codes_t codes, input bit first);
     check(ok, "read training finished");
     read_codes(moved);
     read_register(STATUS, status);
-    print_codes(moved);
-    print_status();
+    for (int k = 0; k < DQ; k++)
+        $display("moved strobe: dq%0d delay %0d vref %0d", k, moved.delay[k], moved.vref[k]);
     check(!status[TRAIN_FAIL], "training passed");
     low = 255;
     high = 0;
@@ -210,26 +211,54 @@ task automatic case_idle();
     check(kept, "every code kept over idle");
 endtask
 
-// Read training with the slowest Vref settling must land where it lands with a Vref that settles at once.
+// Training with the slowest Vref settling must land where it lands with a Vref that settles at once.
+// The logic is reset between the two, so that each is a first training.
 task automatic case_slow_vref(input codes_t quick);
-    codes_t slow;
-    bit     ok;
-    real    took;
-    real    scale;
+    codes_t      slow;
+    bit          ok;
+    real         took;
+    real         scale;
     logic [15:0] status;
+    logic [15:0] quick_range [DQ];
+    logic [15:0] range;
     if (!$value$plusargs("slow_vref_scale=%f", scale)) scale = 1.0;
+    for (int k = 0; k < DQ; k++) read_register(8'h41 + 8'(2 * k), quick_range[k]);
+    start_up();
     u_model.set_vref_tau_scale(scale);
-    calibrate(READ_START, 2000.0, took, ok);
-    check(ok, "read training with slow Vref finished");
+    train(took, ok);
+    check(ok, "training with slow Vref finished");
     read_codes(slow);
     read_register(STATUS, status);
     check(!status[TRAIN_FAIL], "training with slow Vref passed");
     for (int k = 0; k < DQ; k++) begin
-        $display("dq%0d vref quick %0d slow %0d, delay quick %0d slow %0d", k, quick.vref[k], slow.vref[k],
+        read_register(8'h41 + 8'(2 * k), range);
+        $display("dq%0d vref quick %0d (passing %0d..%0d) slow %0d (passing %0d..%0d), delay quick %0d slow %0d",
+                 k, quick.vref[k], quick_range[k][6:0], quick_range[k][14:8], slow.vref[k], range[6:0], range[14:8],
                  quick.delay[k], slow.delay[k]);
         check(slow.vref[k] <= quick.vref[k] + 1 && slow.vref[k] + 1 >= quick.vref[k],
               $sformatf("dq%0d Vref within one code", k));
         check(slow.delay[k] <= quick.delay[k] + 1 && slow.delay[k] + 1 >= quick.delay[k],
+              $sformatf("dq%0d delay within one code", k));
+    end
+endtask
+
+// A second read training at the same corner must give the codes of the first.
+task automatic case_read_twice(input codes_t first);
+    codes_t      again;
+    bit          ok;
+    real         took;
+    logic [15:0] status;
+    calibrate(READ_START, 2000.0, took, ok);
+    check(ok, "second read training finished");
+    read_codes(again);
+    read_register(STATUS, status);
+    check(!status[TRAIN_FAIL], "second read training passed");
+    for (int k = 0; k < DQ; k++) begin
+        $display("dq%0d vref %0d then %0d, delay %0d then %0d", k, first.vref[k], again.vref[k],
+                 first.delay[k], again.delay[k]);
+        check(again.vref[k] <= first.vref[k] + 1 && again.vref[k] + 1 >= first.vref[k],
+              $sformatf("dq%0d Vref within one code", k));
+        check(again.delay[k] <= first.delay[k] + 1 && again.delay[k] + 1 >= first.delay[k],
               $sformatf("dq%0d delay within one code", k));
     end
 endtask
