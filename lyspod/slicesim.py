@@ -1,4 +1,3 @@
-"""Verilator runs of the logic closed around the real-number model (tb/tb_slice.sv)."""
 import math
 import os
 import re

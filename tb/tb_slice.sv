@@ -58,47 +58,100 @@ module tb_slice;
     lyspod_logic #(.DQ(DQ)) u_logic (.*);
     slice_model #(.DQ(DQ)) u_model (.*);
 
-    // REGISTER PORT
-    // Every access goes through one agent, so the bus protocol is compiled once rather than at
-    // each of the many places that read or write a register.
-    event        access_request;
-    event        access_done;
-    logic [7:0]  access_address;
-    logic [15:0] access_data;
-    logic        access_write;
+    // CODES
+    typedef struct {
+        logic [15:0] zq;
+        logic [15:0] gate;
+        logic [15:0] latency;
+        logic [15:0] vref [DQ];
+        logic [15:0] delay [DQ];
+        logic [15:0] even [DQ];
+        logic [15:0] odd [DQ];
+    } codes_t;
 
-    always begin
-        @(access_request);
+    // REGISTER AGENT
+    // Every register access, status wait and code read runs in this one process, so the bus
+    // protocol is compiled once rather than at each of the many places that use it.
+    typedef enum {ACCESS, WAIT_STATUS, READ_CODES} operation_t;
+
+    event        operation_request;
+    event        operation_done;
+    operation_t  operation;
+    logic [7:0]  operation_address;
+    logic [15:0] operation_data;
+    logic        operation_write;
+    int          operation_bit;
+    logic        operation_value;
+    real         operation_deadline;
+    bit          operation_ok;
+    codes_t      operation_codes;
+
+    task automatic bus(input logic [7:0] address, input logic write, inout logic [15:0] data);
         @(negedge clk_word);
-        reg_addr = access_address;
-        reg_wdata = access_data;
-        reg_write = access_write;
+        reg_addr = address;
+        reg_wdata = data;
+        reg_write = write;
         @(negedge clk_word);
         reg_write = 1'b0;
-        access_data = reg_rdata;
-        ->access_done;
+        data = reg_rdata;
+    endtask
+
+    always begin
+        logic [15:0] value;
+        @(operation_request);
+        case (operation)
+            ACCESS: bus(operation_address, operation_write, operation_data);
+            WAIT_STATUS: begin
+                operation_ok = 0;
+                forever begin
+                    value = '0;
+                    bus(STATUS, 1'b0, value);
+                    if (value[operation_bit] == operation_value) begin
+                        operation_ok = 1;
+                        break;
+                    end
+                    if ($realtime > operation_deadline) break;
+                    repeat (16) @(posedge clk_word);
+                end
+            end
+            default: begin
+                for (int i = 0; i < 4 * DQ + 3; i++) begin
+                    value = '0;
+                    bus(i < 3 ? ZQ + 8'(i) : CODES + 8'(i - 3), 1'b0, value);
+                    case (i < 3 ? i : 3 + (i - 3) % 4)
+                        0: operation_codes.zq = value;
+                        1: operation_codes.gate = value;
+                        2: operation_codes.latency = value;
+                        3: operation_codes.vref[(i - 3) / 4] = value;
+                        4: operation_codes.delay[(i - 3) / 4] = value;
+                        5: operation_codes.even[(i - 3) / 4] = value;
+                        default: operation_codes.odd[(i - 3) / 4] = value;
+                    endcase
+                end
+            end
+        endcase
+        ->operation_done;
     end
 
-    task automatic access(input logic [7:0] address, input logic write, inout logic [15:0] data);
-        access_address = address;
-        access_write = write;
-        access_data = data;
-        ->access_request;
-        @(access_done);
-        data = access_data;
+    task automatic run_operation(input operation_t kind);
+        operation = kind;
+        ->operation_request;
+        @(operation_done);
     endtask
 
     task automatic write_register(input logic [7:0] address, input logic [15:0] data);
-        logic [15:0] value;
-        value = data;
-        access(address, 1'b1, value);
+        operation_address = address;
+        operation_write = 1'b1;
+        operation_data = data;
+        run_operation(ACCESS);
     endtask
 
     task automatic read_register(input logic [7:0] address, output logic [15:0] data);
-        logic [15:0] value;
-        value = '0;
-        access(address, 1'b0, value);
-        data = value;
+        operation_address = address;
+        operation_write = 1'b0;
+        operation_data = '0;
+        run_operation(ACCESS);
+        data = operation_data;
     endtask
 
     task automatic command(input int bit_index);
@@ -112,19 +165,11 @@ module tb_slice;
 
     // Waits for a status bit, at most limit_us of simulated time.
     task automatic wait_status(input int bit_index, input logic value, input real limit_us, output bit ok);
-        logic [15:0] status;
-        real         deadline;
-        deadline = $realtime + limit_us * 1e6;
-        ok = 0;
-        forever begin
-            read_register(STATUS, status);
-            if (status[bit_index] == value) begin
-                ok = 1;
-                break;
-            end
-            if ($realtime > deadline) break;
-            repeat (16) @(posedge clk_word);
-        end
+        operation_bit = bit_index;
+        operation_value = value;
+        operation_deadline = $realtime + limit_us * 1e6;
+        run_operation(WAIT_STATUS);
+        ok = operation_ok;
     endtask
 
     task automatic read_bits(output longint bits);
@@ -144,31 +189,9 @@ module tb_slice;
         end
     endtask
 
-    // CODES
-    typedef struct {
-        logic [15:0] zq;
-        logic [15:0] gate;
-        logic [15:0] latency;
-        logic [15:0] vref [DQ];
-        logic [15:0] delay [DQ];
-        logic [15:0] even [DQ];
-        logic [15:0] odd [DQ];
-    } codes_t;
-
     task automatic read_codes(output codes_t codes);
-        logic [15:0] value;
-        read_register(ZQ, codes.zq);
-        read_register(GATE, codes.gate);
-        read_register(LATENCY, codes.latency);
-        for (int i = 0; i < 4 * DQ; i++) begin
-            read_register(CODES + 8'(i), value);
-            case (i % 4)
-                0: codes.vref[i / 4] = value;
-                1: codes.delay[i / 4] = value;
-                2: codes.even[i / 4] = value;
-                default: codes.odd[i / 4] = value;
-            endcase
-        end
+        run_operation(READ_CODES);
+        codes = operation_codes;
     endtask
 
     function automatic bit same_codes(codes_t a, codes_t b);

@@ -1,0 +1,47 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from tests import synthetic_params
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+FAKE = CASES / "fake_tb_slice.sh"
+
+spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+logic_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic_bench)
+
+
+@pytest.fixture
+def params(tmp_path):
+    return synthetic_params.write(tmp_path / "tt.txt", "tt")
+
+
+def run(monkeypatch, tmp_path, params, output, code=0):
+    monkeypatch.setenv("FAKE_OUTPUT", str(CASES / output))
+    monkeypatch.setenv("FAKE_EXIT", str(code))
+    return logic_bench.run_case(FAKE, tmp_path, "zq_tt", params, {"case": "zq"})
+
+
+def test_case_passes(monkeypatch, tmp_path, params):
+    assert run(monkeypatch, tmp_path, params, "logic_case_pass.txt") == ("zq_tt", 0, [])
+
+
+def test_case_misses_listed(monkeypatch, tmp_path, params):
+    name, failed, misses = run(monkeypatch, tmp_path, params, "logic_case_miss.txt")
+    assert failed == 2
+    assert misses == ["driver within 48 Ohm +-10 %", "zq_fail clear"]
+
+
+@pytest.mark.parametrize("output, code", [("logic_case_cut.txt", 0), ("logic_case_pass.txt", 3)])
+def test_case_that_cannot_finish_fails(monkeypatch, tmp_path, params, output, code):
+    name, failed, misses = run(monkeypatch, tmp_path, params, output, code)
+    assert failed == 1
+    assert misses[0].startswith("run failed")
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(Exception, match="no parameter file"):
+        logic_bench.cases(tmp_path)
