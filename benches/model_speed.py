@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from lyspod import slicesim
 
 SHORT_BITS = 4096
-LONG_BITS = 65536
+LONG_BITS = 131072
 
 
 def child_cpu():

@@ -97,3 +97,16 @@ grid_div, clock_grid_ps     model grid (UI/16) and the clock hand-over grid (62.
 The testbench takes ``+mode=zq|train|model|wave|speed|case``. ``lyspod/slicesim.py``
 builds it and runs each mode from Python, and the benches ``model`` and
 ``logic`` use it.
+
+Open points
+-----------
+
+- With the DRAM strobe source on the L grid, as the working contract places it,
+  the draft tt parameters (ser_latency 530 ps, strobe_flight 30 ps) put the
+  static preamble at the gate about 4 UI ahead of gate bit 0 of the announcement
+  word. No gate_open code reaches it, and gate training fails. With the source
+  moved to the data at the DRAM pins (``+strobe_extra_ps`` equal to
+  tx_pad_delay), training passes and the draft gives a margin of 0.47 UI.
+- The model does not run in Icarus: the classes use queues, associative arrays
+  and output and ref arguments of functions, which Icarus 13 does not support.
+- A build takes about 95 CPU seconds, most of it the C++ of the logic.
