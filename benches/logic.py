@@ -65,7 +65,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     listed = cases(args.params_dir)
 
-    binary = slicesim.build(folder / "build", args.rtl_dir)
+    binary = slicesim.build(folder / "build", args.rtl_dir, cases=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda case: run_case(binary, folder, *case), listed))
 

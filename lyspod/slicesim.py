@@ -32,8 +32,8 @@ def sources(rtl_dir=None):
     return model + rtl + [ROOT / "tb" / "tb_slice.sv"]
 
 
-def build(folder, rtl_dir=None):
-    """Build tb_slice with Verilator in folder and return the binary."""
+def build(folder, rtl_dir=None, cases=False):
+    """Build tb_slice with Verilator in folder and return the binary; cases adds the logic bench's cases."""
     folder = Path(folder).resolve()
     work = folder / "verilator"
     work.mkdir(parents=True, exist_ok=True)
@@ -44,6 +44,8 @@ def build(folder, rtl_dir=None):
                "-I" + str(ROOT / "model"), "-I" + str(ROOT / "tb"),
                "--top-module", "tb_slice", "-Mdir", str(work), "-o", "tb_slice",
                "-MAKEFLAGS", "OPT_SLOW=-O0"]
+    if cases:
+        command.append("+define+LOGIC_CASES")
     command += [str(path) for path in sources(rtl_dir)]
     environ = dict(os.environ, TMPDIR="/tmp")
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=environ)

@@ -337,7 +337,9 @@ module tb_slice;
             "train": run_train_mode();
             "model": run_model_mode();
             "speed": run_speed_mode();
+`ifdef LOGIC_CASES
             "case": run_case();
+`endif
             default: $fatal(1, "tb_slice: unknown mode %s", mode);
         endcase
         $finish;
@@ -499,6 +501,9 @@ module tb_slice;
         $display("sim_time_us = %.3f", $realtime / 1e6);
     endtask
 
+    // The logic bench's cases are compiled only into its own build.
+`ifdef LOGIC_CASES
     `include "tb_slice_cases.svh"
+`endif
 
 endmodule
