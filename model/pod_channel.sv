@@ -34,7 +34,6 @@ module pod_channel
     real    level[LINES];                // settled part of every response that has ended
     longint next_index[LINES];           // next grid point to be taken
     longint busy_until[LINES];           // last grid point that a pending response touches
-    int     late_edges;
 
     function automatic void setup(slice_params p, real dt_grid, int line_count, real level_start);
         string names[4];
@@ -64,7 +63,6 @@ module pod_channel
             next_index[k] = 0;
             busy_until[k] = -1;
         end
-        late_edges = 0;
     endfunction
 
     function automatic void shape(int r, real settled, real tolerance);
@@ -100,10 +98,9 @@ module pod_channel
         position = launch / dt;
         nearest = longint'($floor(position + 0.5));
         first = longint'($ceil(position - 1e-6));
-        if (first < next_index[k]) begin
-            late_edges++;
-            first = next_index[k];
-        end
+        if (first < next_index[k])
+            $fatal(1, "pod_channel: an edge at %g s lands on line %0d after grid point %0d was taken",
+                   launch, k, next_index[k]);
         on_grid = (position - nearest < 1e-6) && (nearest - position < 1e-6) && first == nearest;
         last = on_grid ? first + grid_size[r] - 1
                        : longint'($floor((launch + active[r] * dt_table) / dt)) + 1;

@@ -74,7 +74,7 @@ module slice_model
     bit            cal_before;
     real           cal_since;
     real           data_latency;         // launch to the mid crossing at the preamplifier output
-    longint        quiet_span;           // grid points simulated exactly before a sampling instant
+    longint        quiet_span;           // grid points a line stays quiet before its filter restarts settled
 
     // capture and margin
     bit            capturing;
@@ -93,7 +93,6 @@ module slice_model
     real           rise_time [DQ];
     real           fall_time [DQ];
     real           capture_slack;
-    longint        decisions;
 
     // HOT BLOCKS
     // Modules rather than classes, because every call through a class handle costs an atomic
@@ -146,7 +145,6 @@ module slice_model
         words = 0;
         capturing = 0;
         capture_slack = 1.0;
-        decisions = 0;
         cal_now = 0;
         cal_before = 0;
         cal_since = 0;
@@ -320,7 +318,6 @@ module slice_model
                                       odd ? samp_offset_odd[k] : samp_offset_even[k]);
         v = sampled(k, t) - threshold;
         if (noise_rms > 0) v += noise_rms * gaussian();
-        decisions++;
         if (capturing) begin
             if (t - capture_start > 0.8 * HISTORY * dt) margin_stop();
             else begin
