@@ -35,7 +35,7 @@ def cases(params_dir):
         ("read_first", files["tt"], {"case": "read_first", **QUICK}),
         ("read_last", files["tt"], {"case": "read_last", **QUICK}),
         ("stuck", files["tt"], {"case": "stuck", **QUICK}),
-        ("gate", files["tt"], {"case": "gate", **QUICK}),
+        *[(f"gate_{corner}", files[corner], {"case": "gate", **QUICK}) for corner in CORNERS],
         ("idle", files["tt"], {"case": "idle", **QUICK}),
         (f"slow_vref_{slowest}", files[slowest], {"case": "slow_vref"}),
         ("read_twice", files["tt"], {"case": "read_twice"}),
