@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lyspodslice.toml
 
-.PHONY: setup test lane preamp params signoff plots clean lint rtl-test reset
+.PHONY: setup test lane preamp params signoff plots model-speed clean lint rtl-test reset
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -17,6 +17,9 @@ preamp: setup
 
 params: setup
 	$(PYTHON) -m lyspod.characterise --all-corners model/params
+
+model-speed: setup
+	$(PYTHON) benches/model_speed.py
 
 signoff: setup
 	signoff run $(CONFIG)
