@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+import lyspod
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -20,6 +22,8 @@ def bench():
 def model(monkeypatch):
     fake = types.ModuleType("lyspod.slicesim")
     monkeypatch.setitem(sys.modules, "lyspod.slicesim", fake)
+    # an earlier import leaves the real module on the package, where the bench's import finds it first
+    monkeypatch.setattr(lyspod, "slicesim", fake, raising=False)
     return fake
 
 
