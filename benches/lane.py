@@ -9,10 +9,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from lyspod import align, bits, dlycode, env, lane, zqsearch
+from lyspod import bits, characterise, env, lane, slicesim, zqsearch
 
 LIMITS = lane.ROOT / "signoff" / "lyspodslice.limits.toml"
-CHAR_BITS = 40                  # PRBS from L(0), the strobe in burst form around bit 32
+LANE_DQ = 7                     # the far tap of the spine
+AGGRESSOR_EDGE = 10e-12         # pod_source control edge ahead of its pad's mid-swing
 GATE_GUESS = 2
 SER_GUESS = 100e-12
 ZQ_LEVELS = ["spice/drv_pod.sp", "spice/odt_pu.sp"]
@@ -38,68 +39,44 @@ def impedance_codes(corner, folder):
     return zqsearch.search(corner.header, corner.netlist, [str(lane.ROOT / p) for p in ZQ_LEVELS], folder / "zq")
 
 
-def characterise(corner, folder):
-    """Codes from a short transient of the lane itself, in place of the logic's training.
+def model_codes(corner, folder):
+    """Codes the logic finds on the model, with the model's parameters from this corner.
 
-    Returns the codes, the serialiser latency and the figures behind them. The
-    run has PRBS from L(0), the strobe in burst form, an extra delay line at
-    the top code beside the lane's own at code 0, and the gate opened in the
-    announcement word.
+    The transistor lane has no mismatch, so the model trains with its pair
+    offsets at zero. Returns the lane's codes (its DQ sits at the far spine
+    tap, DQ 7 of the model), the parameter file and the training figures.
     """
-    vdd, ui = corner.vdd, lane.UI
-    zq = impedance_codes(corner, folder)
-    serial, aggressor_a, aggressor_b = lane.prbs_streams(folder / "characterise_rtl", CHAR_BITS)
-    stimulus = lane.Stimulus(serial=serial, aggressor_a=aggressor_a, aggressor_b=aggressor_b,
-                             burst_bits=CHAR_BITS - lane.BURST_START, stop_index=CHAR_BITS)
-    guess = lane.Codes(zqpd=zq["zqpd"], zqpu=zq["zqpu"], vref=vref_code(vdd, vdd * 0.534, vdd), delay=0,
-                       gate_open=GATE_GUESS, rx_latency=0)
-    top = dlycode.CODES - 1
-    data = lane.simulate(corner, folder, "characterise", stimulus, guess, SER_GUESS, probe_code=top)
-    t = data["time"]
+    characterise.characterise(corner)
+    params = Path(corner.folder) / "model_params.txt"
+    if not params.is_file():
+        raise lane.LaneError(f"the characterisation wrote no {params}")
+    work = folder / "model"
+    binary = slicesim.build(work)
+    trained = slicesim.train(params, work, binary=binary, pre_offset_mv=0, samp_offset_mv=0)
+    codes = lane.Codes(zqpd=trained["zqpd"], zqpu=trained["zqpu"], vref=trained["vref"][LANE_DQ],
+                       delay=trained["delay"][LANE_DQ], trim_even=trained["trim_even"][LANE_DQ],
+                       trim_odd=trained["trim_odd"][LANE_DQ], gate_open=trained["gate_open"],
+                       rx_latency=trained["rx_latency"])
+    return codes, params, binary, trained
 
-    # LEVELS, LATENCIES
-    settled = t > stimulus.launch(8)
-    pad_high, pad_low = np.percentile(data["v(pad_rx)"][settled], 99), np.percentile(data["v(pad_rx)"][settled], 1)
-    first = stimulus.launch(0)
-    ser_latency = align.edge_latency(t, data["v(txq)"], vdd / 2, first, ui, serial, first_bit=8)
-    differential = data["v(outp)"] - data["v(outn)"]
-    latency = align.data_latency(t, differential, ui, stimulus.launch(8), serial[8:], 0.0, 1.5e-9)
 
-    # STROBE EDGES
-    strobe = bits.crossings(t, data["v(dqs_ck)"], vdd / 2, "rise")
-    strobe = strobe[strobe > stimulus.launch(stimulus.toggle_start)]
-    if strobe.size == 0:
-        raise lane.LaneError("the characterisation run shows no strobe at the gate")
-    ck0 = strobe[0]
-    firsts = []
-    for net in ("v(dly_out)", "v(probe_out)"):
-        moves = np.concatenate([bits.crossings(t, data[net], vdd / 2, edge) for edge in ("rise", "fall")])
-        moves = moves[moves > ck0]
-        if moves.size == 0:
-            raise lane.LaneError(f"the characterisation run shows no edge on {net}")
-        firsts.append(moves.min())
-    span = firsts[1] - firsts[0]
-    if not 0 < span < 4 * ui * dlycode.CODES / 128:
-        raise lane.LaneError(f"delay span of {span * 1e12:.1f} ps between codes 0 and {top}")
-    samples = np.concatenate([bits.crossings(t, data[net], vdd / 2, "rise") for net in ("v(clk)", "v(clkb)")])
-    samples = samples[samples > ck0]
-    if samples.size == 0:
-        raise lane.LaneError("the characterisation run shows no sampler clock")
-    edge0 = samples.min()
+def bench_timing(params):
+    """The lane's DRAM strobe and bench aggressors on the victim's grid at the transmitter pad."""
+    pad = slicesim.params_value(params, "tx_pad_delay")
+    return lane.Timing(strobe_lead=pad, aggressor_lag=pad - AGGRESSOR_EDGE)
 
-    # CODES
-    # The gate goes to the middle of the static preamble as it reaches the gate,
-    # two UI before the first strobe edge there.
-    gate_open = round((ck0 - 2 * ui - ser_latency - stimulus.launch(stimulus.announce)) / ui)
-    delay, error = align.choose_code(edge0, edge0 + span, first + latency, ui, codes=dlycode.CODES)
-    edge = edge0 + span * delay / top
-    rx_latency = round((stimulus.launch(lane.BURST_START) + latency - edge) / ui)
-    codes = lane.Codes(zqpd=zq["zqpd"], zqpu=zq["zqpu"], vref=vref_code(pad_high, pad_low, vdd), delay=delay,
-                       gate_open=gate_open, rx_latency=rx_latency)
-    found = {"pad_high_mv": pad_high * 1e3, "pad_low_mv": pad_low * 1e3, "char_ser_latency_ps": ser_latency * 1e12,
-             "char_data_latency_ps": latency * 1e12, "strobe_to_gate_ps": (ck0 - stimulus.launch(stimulus.toggle_start)) * 1e12,
-             "delay_span_ps": span * 1e12, "centring_error_ps": error * 1e12}
-    return codes, ser_latency, found
+
+def model_eye(params, folder, binary, stimulus, codes):
+    """The model's preamplifier output for the lane's own bits and codes, measured as the lane's is."""
+    timing = stimulus.timing
+    ctl = timing.first_edge + timing.aggressor_lag
+    time, value = slicesim.waveform(params, folder / "model", stimulus.serial, stimulus.aggressor_a,
+                                    stimulus.aggressor_b, stimulus.launch(0), aggressor_ctl_a=ctl,
+                                    aggressor_ctl_b=ctl, codes={"zqpd": codes.zqpd, "zqpu": codes.zqpu,
+                                                                "vref": codes.vref},
+                                    stop=stimulus.stop, binary=binary)
+    _, opening, _ = lane.eye_centres(time, value, stimulus)
+    return opening
 
 
 def startup(corner, folder):
@@ -139,17 +116,29 @@ def main():
         say("cpu_minutes", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60)
         return
 
-    # CODES
-    codes, ser_latency, found = characterise(corner, folder)
-    for name, value in found.items():
-        say(name, value)
-    for name in ("zqpd", "zqpu", "vref", "delay", "gate_open", "rx_latency"):
-        say(name if name not in ("vref", "delay") else f"{name}_code", getattr(codes, name))
+    # CODES FROM THE LOGIC ON THE MODEL
+    codes, params, binary, trained = model_codes(corner, folder)
+    for name in ("zqpd", "zqpu", "gate_open", "rx_latency"):
+        say(name, getattr(codes, name))
+    for name in ("vref", "delay", "trim_even", "trim_odd"):
+        say(f"{name}_code", getattr(codes, name))
+    for name in slicesim.STATUS:
+        say(name, trained[name])
+    say("train_time_us", trained["train_time_us"])
 
     # LANE RUN
-    figures = lane.run_lane(corner, folder, codes, ser_latency=ser_latency)
+    timing = bench_timing(params)
+    figures, stimulus, _ = lane.run_lane(corner, folder, codes, ser_latency=slicesim.params_value(params, "ser_latency"),
+                                         timing=timing)
     for name, value in figures.items():
         say(name, value)
+
+    # MODEL AGAINST TRANSISTORS
+    opening = model_eye(params, folder, binary, stimulus, codes)
+    say("model_eye_height_mv", opening.height * 1e3)
+    say("model_eye_width_ui", opening.width)
+    say("eye_height_error_pct", lane.relative_error(opening.height, figures["eye_height_mv"] * 1e-3))
+    say("eye_width_error_pct", lane.relative_error(opening.width, figures["eye_width_ui"]))
     say("cpu_minutes", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60)
 
 

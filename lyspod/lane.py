@@ -1,3 +1,4 @@
+import math
 import re
 import subprocess
 from dataclasses import dataclass, field
@@ -54,6 +55,7 @@ class Timing:
     edge: float = 20e-12
     tail: float = 0.3e-9
     aggressor_lag: float = 100e-12   # pod_source control edge after L(n)
+    strobe_lead: float = 0.0         # DQS edges after L(n), where the DQ leaves the transmitter pad
     iref: float = 50e-6
     step: float = 1e-12
 
@@ -131,9 +133,10 @@ def prbs_streams(folder, count):
     return streams
 
 
-def burst_stimulus(folder, burst_bits=BURST_BITS):
+def burst_stimulus(folder, burst_bits=BURST_BITS, timing=None):
     """One burst of PRBS7 from the RTL, idle (all ones) before it and up to the strobe's release."""
-    stimulus = Stimulus(serial=[], aggressor_a=[], aggressor_b=[], burst_bits=burst_bits)
+    stimulus = Stimulus(serial=[], aggressor_a=[], aggressor_b=[], burst_bits=burst_bits,
+                        timing=timing or Timing())
     total = stimulus.release + (-stimulus.release % 8)
     after = total - BURST_START - burst_bits
     streams = [[1] * BURST_START + stream + [1] * after for stream in prbs_streams(folder, burst_bits)]
@@ -204,7 +207,8 @@ def strobe_control(stimulus):
     preamble to the end of the toggling postamble, and DQS_t stays low for
     the static postamble.
     """
-    launch, edge = stimulus.launch, stimulus.timing.edge
+    edge = stimulus.timing.edge
+    launch = lambda index: stimulus.launch(index) + stimulus.timing.strobe_lead
     t_points = [(0.0, 0.0)]
     c_points = [(0.0, 0.0)]
 
@@ -225,11 +229,8 @@ def strobe_control(stimulus):
 
 def gate_times(stimulus, gate_open, ser_latency):
     """Mid-swing instants of the gate input's opening and closing edges."""
-    # The logic's field is 0..63. The lane also takes the word before the
-    # announcement word, because with the strobe source on the L grid the
-    # static preamble reaches the gate about 3.8 UI ahead of gate bit 0 at tt.
-    if not -WORD_BITS <= gate_open < 64:
-        raise LaneError(f"gate_open {gate_open} is outside -16..63")
+    if not 0 <= gate_open < 64:
+        raise LaneError(f"gate_open {gate_open} is outside 0..63")
     opening = stimulus.launch(stimulus.announce + gate_open) + ser_latency
     closing = stimulus.launch(stimulus.gate_close(gate_open)) + ser_latency
     return opening, closing
@@ -622,12 +623,20 @@ def eye_centres(time, differential, stimulus, lag_max=1.5e-9):
     return latency, opening, centres
 
 
-def run_lane(corner, folder, codes, ser_latency=None, setup=None, name="lane"):
-    """The lane at one corner with the codes given; returns its figures by name.
+def relative_error(model, reference):
+    """|model - reference| in percent of the reference."""
+    if not (math.isfinite(model) and math.isfinite(reference)) or reference <= 0:
+        raise LaneError(f"cannot compare {model!r} with a reference of {reference!r}")
+    return abs(model - reference) / reference * 100.0
 
-    ser_latency (s) places the gate; by default it is measured on a
-    serialiser deck of its own. setup (s) is the capture flip-flop's setup
-    time; by default it is measured as well.
+
+def run_lane(corner, folder, codes, ser_latency=None, setup=None, name="lane", timing=None):
+    """The lane at one corner with the codes given.
+
+    Returns its figures by name, the stimulus and the preamplifier's
+    differential output as (time, value). ser_latency (s) places the gate; by
+    default it is measured on a serialiser deck of its own. setup (s) is the
+    capture flip-flop's setup time; by default it is measured as well.
     """
     folder = Path(folder)
     vdd = corner.vdd
@@ -635,7 +644,7 @@ def run_lane(corner, folder, codes, ser_latency=None, setup=None, name="lane"):
         ser_latency = serialiser_latency(corner, folder)
     if setup is None:
         setup = flop_setup(corner, folder)
-    stimulus = burst_stimulus(folder)
+    stimulus = burst_stimulus(folder, timing=timing)
     stimulus.stop_index = stimulus.burst_start + stimulus.burst_bits + READ_BITS
     data = simulate(corner, folder, name, stimulus, codes, ser_latency)
     t = data["time"]
@@ -695,4 +704,4 @@ def run_lane(corner, folder, codes, ser_latency=None, setup=None, name="lane"):
     dq = sum(parts[supply] for supply in DQ_SUPPLIES)
     strobe = sum(parts[supply] for supply in STROBE_SUPPLIES)
     figures["energy_pj_per_bit"] = energy.per_bit(dq, strobe, len(sent)) * 1e12
-    return figures
+    return figures, stimulus, (t, differential)

@@ -112,7 +112,7 @@ def run(binary, params_path, folder, mode, log_name, **knobs):
     (folder / log_name).write_text(" ".join(command) + "\n" + text)
     if result.returncode != 0 or "%Fatal" in text or "%Error" in text:
         tail = "\n".join(text.splitlines()[-10:])
-        raise SliceSimError(f"tb_slice +mode={mode} failed (exit {result.returncode}):\n{tail}")
+        raise SliceSimError(f"{binary.name} +mode={mode} failed (exit {result.returncode}):\n{tail}")
     return text
 
 
@@ -155,8 +155,32 @@ def _binary(folder, binary, rtl_dir):
 
 
 # MODES
+def build_zq(folder, rtl_dir=None):
+    """Build tb_zq (the logic's ZQ sequencer with the model's replica and comparator) in folder."""
+    folder = Path(folder).resolve()
+    work = folder / "verilator_zq"
+    work.mkdir(parents=True, exist_ok=True)
+    rtl_dir = Path(rtl_dir) if rtl_dir else ROOT / "rtl"
+    sources = [ROOT / "model" / "lyspod_model.sv", rtl_dir / "lyspod_sync.sv", rtl_dir / "lyspod_zq.sv",
+               ROOT / "tb" / "tb_zq.sv"]
+    missing = [str(path) for path in sources if not path.is_file()]
+    if missing:
+        raise SliceSimError(f"missing ZQ sources: {', '.join(missing)}")
+    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+               "-I" + str(ROOT / "model"), "--top-module", "tb_zq", "-Mdir", str(work), "-o", "tb_zq",
+               "-MAKEFLAGS", "OPT_SLOW=-O0"] + [str(path) for path in sources]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=dict(os.environ, TMPDIR="/tmp"))
+    (folder / "verilator_zq.log").write_text(result.stdout + result.stderr)
+    binary = work / "tb_zq"
+    if result.returncode != 0 or not binary.is_file():
+        tail = "\n".join((result.stdout + result.stderr).splitlines()[-20:])
+        raise SliceSimError(f"Verilator build of tb_zq failed in {work}:\n{tail}")
+    return binary
+
+
 def run_zq(params_path, folder, binary=None, rtl_dir=None, **knobs):
-    binary = _binary(folder, binary, rtl_dir)
+    """ZQ calibration by the logic's sequencer on the model; the file may hold the ZQ items alone."""
+    binary = Path(binary) if binary else build_zq(folder, rtl_dir)
     text = run(binary, params_path, folder, "zq", "zq.log", **knobs)
     figures = parse_figures(text, ["zqpd", "zqpu", "zq_fail"])
     return {"zqpd": int(figures["zqpd"]), "zqpu": int(figures["zqpu"]),

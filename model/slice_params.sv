@@ -4,11 +4,22 @@ class slice_params;
     string corner;
     real   value[string];
 
-    function new(string path, string corner);
+    // A file written by the ZQ bench holds the ZQ items alone, so zq_only checks just those.
+    function new(string path, string corner, bit zq_only = 0);
         this.path = path;
         this.corner = corner;
         read_file();
-        check_keys();
+        if (zq_only) check_zq_keys();
+        else check_keys();
+    endfunction
+
+    function void check_zq_keys();
+        real unused[];
+        void'(get("vdd"));
+        void'(get("zq_vmid"));
+        void'(get("zqcmp_offset"));
+        read_table("rrep_pu", 64, unused);
+        read_table("rrep_pd", 64, unused);
     endfunction
 
     function void fail(string message);

@@ -131,13 +131,13 @@ module lyspod_zq (
 
             // END OF CALIBRATION
             if (state == DECIDE && bit_index == '0 && zq_swap && (stuck || zq_phase)) begin
-                    done         <= 1'b1;
+                done         <= 1'b1;
                 fail         <= stuck;
                 zq_active    <= 1'b0;
                 pullup_apply <= 1'b0;
             end else if (state != IDLE && elapsed >= timeout) begin
                 state        <= IDLE;
-                    done         <= 1'b1;
+                done         <= 1'b1;
                 fail         <= 1'b1;
                 write        <= 1'b0;
                 zq_active    <= 1'b0;

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lyspod.lane import (ROOT, Codes, LaneError, Stimulus, check_rails, driven_nets, gate_times, lane_deck,
+from lyspod.lane import (ROOT, Codes, LaneError, Stimulus, check_rails, driven_nets, gate_times, lane_deck, relative_error,
                          strobe_control, subckt_ports, trim_width)
 
 CASES = ROOT / "tests" / "cases"
@@ -87,14 +87,22 @@ def test_strobe_follows_the_dram_timing():
     assert abs(released[-2] - launch(170)) < 1e-15 and abs(released[-1] - launch(176)) < 1e-15
 
 
+def test_strobe_leads_by_the_transmitter_pad_delay():
+    stimulus = burst()
+    stimulus.timing.strobe_lead = 550e-12
+    t_points, _ = (levels(points) for points in strobe_control(stimulus))
+    launch = lambda index: stimulus.launch(index) + 550e-12
+    assert level_at(t_points, launch(15.5)) == 0 and level_at(t_points, launch(18)) == 1
+    assert level_at(t_points, stimulus.launch(18)) == 0
+    assert level_at(t_points, launch(20.5)) == 0 and level_at(t_points, launch(21.5)) == 1
+
+
 def test_gate_opens_in_the_announcement_word_and_closes_mid_postamble():
     stimulus = burst()
     opening, closing = gate_times(stimulus, 5, 90e-12)
     assert abs(opening - (stimulus.launch(21) + 90e-12)) < 1e-15
     assert abs(closing - opening - 158 * 125e-12) < 1e-15
-    early, _ = gate_times(stimulus, -2, 90e-12)
-    assert abs(early - (stimulus.launch(14) + 90e-12)) < 1e-15
-    for outside in (64, -17):
+    for outside in (64, -1):
         with pytest.raises(LaneError):
             gate_times(stimulus, outside, 90e-12)
 
@@ -118,3 +126,12 @@ def test_wrong_code_width_fails():
         deck_of(burst(), zqpd=64)
     with pytest.raises(LaneError, match="bits"):
         deck_of(burst(), vref=128)
+
+
+def test_relative_error_is_against_the_transistors():
+    assert relative_error(0.44, 0.40) == pytest.approx(10.0)
+    assert relative_error(0.40, 0.44) == pytest.approx(9.0909, rel=1e-4)
+    assert relative_error(0.2, 0.4) == pytest.approx(50.0)
+    for model, reference in ((0.3, 0.0), (float("nan"), 0.4), (0.3, -0.4)):
+        with pytest.raises(LaneError):
+            relative_error(model, reference)

@@ -39,6 +39,7 @@ def test_codes_are_not_swapped(bench, model, tmp_path):
 
 def test_missing_model_fails(bench, monkeypatch, tmp_path):
     monkeypatch.setitem(sys.modules, "lyspod.slicesim", None)
+    monkeypatch.delattr(lyspod, "slicesim", raising=False)
     with pytest.raises(bench.ZqBenchError, match="no codes to measure"):
         bench.logic_codes(tmp_path / "p.txt", tmp_path)
 
