@@ -74,7 +74,7 @@ def main(argv=None):
         print(f"case {name}: {'pass' if failed == 0 else 'FAIL'}", flush=True)
         for miss in misses:
             print(f"  {miss}", flush=True)
-        failures += failed > 0
+        failures += failed
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")

@@ -42,6 +42,20 @@ task automatic run_case();
 endtask
 
 // ZQ
+// The sequencer's search, replayed on the model's replica and comparator, so the bench knows the
+// exact codes that two searches averaged and rounded to nearest must give.
+function automatic int reference_search(bit phase, bit swap, int pullup_code);
+    int code;
+    code = 32;
+    for (int b = 5; b >= 0; b--) begin
+        bit q;
+        q = u_model.comparator.decide(u_model.replica.node(phase, code, pullup_code, 1.0), swap, 1.0);
+        if (phase ? !q : q) code = code & ~(1 << b);
+        if (b > 0) code = code | (1 << (b - 1));
+    end
+    return code;
+endfunction
+
 task automatic case_zq();
     real         took;
     bit          ok;
@@ -60,6 +74,15 @@ task automatic case_zq();
     check(!status[ZQ_FAIL], "zq_fail clear");
     check(driver >= 43.2 && driver <= 52.8, "driver within 48 Ohm +-10 %");
     check(odt >= 54.0 && odt <= 66.0, "termination within 60 Ohm +-10 %");
+    begin
+        int up_code;
+        int down_code;
+        up_code = (reference_search(0, 0, 0) + reference_search(0, 1, 0) + 1) / 2;
+        down_code = (reference_search(1, 0, up_code) + reference_search(1, 1, up_code) + 1) / 2;
+        $display("reference zqpu = %0d zqpd = %0d", up_code, down_code);
+        check(codes[13:8] == up_code, "zqpu is the rounded average of the two searches");
+        check(codes[5:0] == down_code, "zqpd is the rounded average of the two searches");
+    end
 endtask
 
 task automatic case_zq_open();
