@@ -19,6 +19,11 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 # with the part of the pattern each burst carries.
 QUICK = {"quick_training": True}
 
+# Strobe tap skew added per DQ index for the skew cases, and bench strobe shifts that move the static
+# preamble across one gate step (1 UI) for the gate placement cases.
+SKEW_PS = 17
+STROBE_SHIFTS_PS = [31, 62, 94]
+
 
 def cases(params_dir):
     """(name, parameter file, plusargs) of every case."""
@@ -36,6 +41,10 @@ def cases(params_dir):
         ("read_last", files["tt"], {"case": "read_last", **QUICK}),
         ("stuck", files["tt"], {"case": "stuck", **QUICK}),
         *[(f"gate_{corner}", files[corner], {"case": "gate", **QUICK}) for corner in CORNERS],
+        *[(f"gate_skew_{corner}", files[corner], {"case": "gate", "tap_skew_ps": SKEW_PS, **QUICK})
+          for corner in CORNERS],
+        *[(f"gate_shift_{shift}", files["tt"], {"case": "gate", "strobe_extra_ps": shift, **QUICK})
+          for shift in STROBE_SHIFTS_PS],
         ("idle", files["tt"], {"case": "idle", **QUICK}),
         (f"slow_vref_{slowest}", files[slowest], {"case": "slow_vref"}),
         ("read_twice", files["tt"], {"case": "read_twice"}),

@@ -362,6 +362,31 @@ Logic
 - Reset in Icarus. A reset net initialised to 0 at time 0 gives no falling
   edge, and the FIFO's write side, reset by the re-arm, stayed unknown in the
   first burst. The benches start reset unknown and assert it at 1 ps.
+- Delay search with DQ skew. Gate training kept the first delay code at which
+  a DQ received one burst. That code can sit on the edge of the eye, where the
+  bit latency moves by one from burst to burst with the pattern, so the gate
+  sweep never saw every DQ at one latency and gate_fail was set. On the
+  synthetic files this happened to DQ 4 at tt and ss_hot with 3 ps of strobe
+  tap skew per DQ, and to one DQ at tt with 12 ps. The search now tries every
+  fourth code, runs each trial twice, and puts each DQ in the middle of the
+  run of equal latencies nearest code 128.
+- Gate placement after a runt. While the gate is stepped down, its close
+  passes the end of the static postamble, and the few ps of released strobe
+  that slip through make a runt sampler clock pulse. The model hands clock
+  edges to the logic on a 62.5 ps grid, and its event heap popped edges on
+  one grid point in any order, so rx_clk was sometimes left high after the
+  burst. The next burst's deserialiser then started from an rx_clkb edge and
+  its latency moved by one. With every DQ required to be flat, that one burst
+  pushed the placement down to 3 to 40 ps into the static preamble (synthetic
+  ss_hot, and ss_cold with 12 ps of tap skew, and with the bench strobe moved
+  in 14 ps steps also tt, ff_cold and the draft tt). Edges on one grid point
+  now leave the heap in the order of their exact times. The logic also runs
+  each gate step twice and places the gate where at least half of the DQ are
+  flat, so one disturbed burst on one DQ no longer moves it. Over a 112 ps
+  sweep of the bench strobe the opening then stays at least 141 ps from
+  either end of the static preamble at every corner (synthetic files and the
+  draft tt).
+
 
 ZQ
 --

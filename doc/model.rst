@@ -87,6 +87,7 @@ noise_mv, noise_seed        Gaussian noise at the sampler input (off)
 stuck_zero                  hex mask of DQ whose samplers read 0
 rzq_open                    RZQ left open
 strobe_extra_ps             bench strobe delay
+tap_skew_ps                 added strobe tap delay per DQ index (DQ k later by k steps)
 strobe_rx_offset_mv         sign sets the strobe receiver output with both legs released
 temp_offset, vdd_offset_mv  drift of the sampler edges
 vref_tau_scale              scales both Vref time constants

@@ -15,6 +15,12 @@ class event_heap;
         return count;
     endfunction
 
+    // Events handed over at the same instant keep the order of their exact times, so that both edges of
+    // a runt clock pulse reach the logic in order and the clock rests at the level it ends on.
+    function bit earlier(real time_a, real value_a, real time_b, real value_b);
+        return time_a < time_b || (time_a == time_b && value_a < value_b);
+    endfunction
+
     function real first_time();
         return count > 0 ? time_of[0] : 1e30;
     endfunction
@@ -27,7 +33,7 @@ class event_heap;
         count++;
         while (i > 0) begin
             parent = (i - 1) / 2;
-            if (time_of[parent] <= t) break;
+            if (!earlier(t, value, time_of[parent], value_of[parent])) break;
             time_of[i] = time_of[parent];
             code_of[i] = code_of[parent];
             value_of[i] = value_of[parent];
@@ -56,8 +62,9 @@ class event_heap;
         forever begin
             child = 2 * i + 1;
             if (child >= count) break;
-            if (child + 1 < count && time_of[child + 1] < time_of[child]) child++;
-            if (time_of[child] >= last_time) break;
+            if (child + 1 < count && earlier(time_of[child + 1], value_of[child + 1], time_of[child], value_of[child]))
+                child++;
+            if (!earlier(time_of[child], value_of[child], last_time, last_value)) break;
             time_of[i] = time_of[child];
             code_of[i] = code_of[child];
             value_of[i] = value_of[child];

@@ -184,6 +184,12 @@ module slice_model
         if ($value$plusargs("stuck_zero=%h", whole)) stuck_zero = whole[DQ-1:0];
         if ($test$plusargs("rzq_open")) replica.rzq_open = 1;
         if ($value$plusargs("strobe_extra_ps=%f", number)) strobe.extra = number * 1e-12;
+        // added strobe tap skew, DQ k later by k steps
+        if ($value$plusargs("tap_skew_ps=%f", number))
+            for (int k = 0; k < DQ; k++) begin
+                strobe.tap_rise[k] += k * number * 1e-12;
+                strobe.tap_fall[k] += k * number * 1e-12;
+            end
         if ($value$plusargs("strobe_rx_offset_mv=%f", number)) strobe.released_high = number > 0;
         if ($value$plusargs("first_pulse_idle_ps=%f", number)) strobe.long_idle = number * 1e-12;
         if ($value$plusargs("temp_offset=%f", number)) strobe.temp_offset = number;

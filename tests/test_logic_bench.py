@@ -45,3 +45,13 @@ def test_case_that_cannot_finish_fails(monkeypatch, tmp_path, params, output, co
 def test_missing_parameter_file_fails(tmp_path):
     with pytest.raises(Exception, match="no parameter file"):
         logic_bench.cases(tmp_path)
+
+
+def test_gate_cases_with_skew_and_shift(tmp_path):
+    for corner in logic_bench.CORNERS:
+        synthetic_params.write(tmp_path / f"{corner}.txt", corner)
+    listed = {name: knobs for name, _, knobs in logic_bench.cases(tmp_path)}
+    for corner in logic_bench.CORNERS:
+        assert listed[f"gate_skew_{corner}"]["tap_skew_ps"] == logic_bench.SKEW_PS
+    shifts = sorted(knobs["strobe_extra_ps"] for name, knobs in listed.items() if name.startswith("gate_shift_"))
+    assert shifts == [31, 62, 94]

@@ -108,17 +108,22 @@ the codes it had, except where noted.
   approximation for the highest trim code that still reads more than half ones over cal_bursts bursts. That code and
   the next one are measured again, and the one nearer half ones is kept. A result of 0 or 127 sets its trim_rail bit
   and keeps the previous trim.
-- Gate: the gate opens at UI 0 and, for every DQ at once, delay codes 128, 120, 136 and so on out to 0 and 248 are
-  tried until one receives the first three burst words cleanly with no decision dropped. The first sent word is
-  correlated against the 48 received decisions, which gives the decision index of burst bit 0. The gate is then
-  stepped down from 63, one burst a step. In the toggling preamble the index grows as the gate opens earlier, and it
-  stays flat while the gate opens in the static preamble or in the first high phase of the toggling preamble. The
-  first three equal indices seen from the top mark the end of the static preamble, and gate_open is placed at the
-  lowest of the three. That is two to three UI before the first toggling edge, whichever level the strobe rests at,
-  which leaves at least one UI, a quarter of the static preamble, on both sides. With latency_auto set, rx_latency
-  becomes the index DQ 0 (or the lowest DQ that received) showed there. No clean delay code on any DQ, or no flat
-  stretch above UI 0, sets gate_fail. A DQ that never received is left out of the gate decision and fails read
-  training instead.
+- Gate: every step is a trial of two bursts, and a DQ passes a trial when the first sent word is found in both bursts
+  at the same decision index (its bit latency) with no word missing. With the gate at UI 0, delay codes 0, 4, 8 and so
+  on to 252 are tried. Each DQ takes the middle of its run of passing codes with one latency whose middle is nearest
+  code 128. A DQ without such a run of at least three codes is left out of the gate decision and fails read training
+  instead.
+
+  The gate is then stepped down from 63, one trial a step, with each DQ at its own code. While the opening moves up
+  the toggling preamble the latency grows by two every two UI. A gate that opens while the strobe is high still passes
+  the late rising edge, so the latency reaches its final value one UI before the static preamble and keeps it from
+  there on. A DQ is flat at a step when it passed this step and the two above with one latency. gate_open is placed at
+  the first step where at least half of the DQ that took part are flat, two UI below the top of the flat stretch. The
+  opening then lies two to three UI into the static preamble, and the close, which follows the opening, as far into
+  the static postamble. When the opening of the top step falls a few ps before a falling strobe edge, that step may be
+  lost and the opening lies one to two UI in. Either way at least 1 UI of the 4 UI interval is left on both sides.
+  With latency_auto set, rx_latency becomes the latency the lowest flat DQ showed there. No DQ with a usable code, or
+  no flat step above UI 0, sets gate_fail.
 - Read: at each Vref code of the coarse grid (after vref_dwell) the delay runs from 0 to 255, one burst a code, and a
   code passes when its burst is clean at latency T. Only a run of passing codes with both edges inside 0..255 counts,
   and the widest over the grid is kept. The delay is placed at its centre, rounded down, and Vref is then scanned
