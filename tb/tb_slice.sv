@@ -58,6 +58,31 @@ module tb_slice;
     lyspod_logic #(.DQ(DQ)) u_logic (.*);
     slice_model #(.DQ(DQ)) u_model (.*);
 
+    // TRAINING TRACE
+    // With +trace=FILE every change of the codes on the logic's outputs is written as one line:
+    // time in us, then zqpd, zqpu, and vref, delay, trim_even and trim_odd of each DQ.
+    integer trace_file = 0;
+    string  trace_name;
+
+    initial if ($value$plusargs("trace=%s", trace_name)) begin
+        trace_file = $fopen(trace_name, "w");
+        if (trace_file == 0) $fatal(1, "tb_slice: cannot write %s", trace_name);
+        $fwrite(trace_file, "time_us zqpd zqpu");
+        for (int k = 0; k < DQ; k++)
+            $fwrite(trace_file, " vref%0d delay%0d trim_even%0d trim_odd%0d", k, k, k, k);
+        $fwrite(trace_file, "\n");
+    end
+
+    final if (trace_file != 0) $fclose(trace_file);
+
+    always @(zqpd, zqpu, vref_code, dly_code, trim_even, trim_odd) if (trace_file != 0) begin
+        $fwrite(trace_file, "%.4f %0d %0d", $realtime / 1e6, zqpd, zqpu);
+        for (int k = 0; k < DQ; k++)
+            $fwrite(trace_file, " %0d %0d %0d %0d", vref_code[7*k +: 7], dly_code[8*k +: 8],
+                    trim_even[7*k +: 7], trim_odd[7*k +: 7]);
+        $fwrite(trace_file, "\n");
+    end
+
     // CODES
     typedef struct {
         logic [15:0] zq;
