@@ -5,8 +5,8 @@ preamp_ac: pi-peaked receiver preamplifier against the same stage with its induc
 * SHORTED-INDUCTOR COPY
 * rx_pipeak with each inductor replaced by a 0 V source, so the Q resistors' DC resistance,
 * both halves of every coil capacitance and the wire loads stay on the nodes they load in
-* the real cell. It must be kept equal to rx_pipeak by hand: a bench-local cell named
-* rx_pipeak would be replaced by the sign-off tool's copy of the real one.
+* the real cell. It must be kept equal to rx_pipeak by hand, because a bench-local cell
+* named rx_pipeak would be replaced by the sign-off tool's copy of the real one.
 .subckt flat_load drain out vdd
 Rd1 vdd shunt1 {195*rscale}
 Rq1 shunt1 coil1 {2.681*rscale}
@@ -43,8 +43,9 @@ Ndummy_outn vss outn vss vss nmos_lvt l=20n nfin=1196
 .ends front_flat
 
 * SAMPLER STAND-IN
-* Input side of one StrongARM held in reset (clock low): nmos_lvt nfin=4 input pair,
-* tail off, drains precharged. To be replaced by rx_sampler once it exists.
+* Input side of one StrongARM held in reset with its clock low. The input pair is
+* nmos_lvt with 4 fins, the tail is off and the drains are precharged. To be replaced by
+* rx_sampler once it exists.
 .subckt sampler_standin inp inn vdd vss
 Ninp xp inp tail vss nmos_lvt l=20n nfin=4
 Ninn xn inn tail vss nmos_lvt l=20n nfin=4
@@ -57,8 +58,8 @@ Cwire_tail tail vss {0.15f*wirescale}
 .ends sampler_standin
 
 * SUPPLIES AND BIAS
-* The lane's operating point: pad high at VDD and low near 374 mV at tt, so Vref is trained
-* to about 0.77 VDD. The peaked copy has its own supply so its current can be read.
+* In the lane the pad is high at VDD and low near 374 mV at tt, so Vref is trained to
+* about 0.77 VDD. The peaked copy has its own supply so its current can be read.
 Vdd vdd 0 {vdd}
 Vddpeak vddpeak 0 {vdd}
 Vref vref 0 {0.77*vdd}

@@ -3,8 +3,9 @@ tb_preamp_tran: receiver front end eye at 8 Gb/s from a POD pad with slow rising
 .include $ROOT/spice/rx_front.sp
 
 * SAMPLER STAND-IN
-* Input side of one StrongARM held in reset (clock low): nmos_lvt nfin=4 input pair,
-* tail off, drains precharged. To be replaced by rx_sampler once it exists.
+* Input side of one StrongARM held in reset with its clock low. The input pair is
+* nmos_lvt with 4 fins, the tail is off and the drains are precharged. To be replaced by
+* rx_sampler once it exists.
 .subckt sampler_standin inp inn vdd vss
 Ninp xp inp tail vss nmos_lvt l=20n nfin=4
 Ninn xn inn tail vss nmos_lvt l=20n nfin=4
@@ -17,18 +18,38 @@ Cwire_tail tail vss {0.15f*wirescale}
 .ends sampler_standin
 
 * SUPPLIES AND BIAS
-* Vref at the lane's trained level, the midpoint of a VDD high and a 374 mV low at tt.
-* This pad swings deeper (389 mV, low at 48/108 VDD), which is the harder case for the
-* output low level and the dummy gates on it.
-* vref_mux holds its output through about 700 kOhm (its settling of 120 to 160 ns with
-* 200 fF), so vref comes from a source of that impedance here and its wander is reported.
+* Vref comes from the ladder and selector at code 78 (0.768 VDD), the lane's trained
+* level for a VDD high and a 374 mV low at tt. This pad swings deeper (389 mV, low at
+* 48/108 VDD), which is the harder case for the output low level and the dummy gates.
+* The Vref cells sit on vddv, because ngspice substitutes the .param vdd for a node
+* named vdd beyond about the hundredth node of an instance line.
 Vdd vdd 0 {vdd}
-Vrefsrc vrefsrc 0 {0.77*vdd}
-Rvrefsrc vrefsrc vref 700k
-Cvrefmux vref 0 {200f*cscale}
+Vddv vddv 0 {vdd}
 Vcal cal 0 0
 Ven en 0 {vdd}
 Iref vdd iref 50u
+
+* VREF
+Xladder vddv tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14
++ tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29
++ tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44
++ tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59
++ tap60 tap61 tap62 tap63 tap64 tap65 tap66 tap67 tap68 tap69 tap70 tap71 tap72 tap73 tap74
++ tap75 tap76 tap77 tap78 tap79 tap80 tap81 tap82 tap83 tap84 tap85 tap86 tap87 tap88 tap89
++ tap90 tap91 tap92 tap93 tap94 tap95 tap96 tap97 tap98 tap99 tap100 tap101 tap102 tap103
++ tap104 tap105 tap106 tap107 tap108 tap109 tap110 tap111 tap112 tap113 tap114 tap115 tap116
++ tap117 tap118 tap119 tap120 tap121 tap122 tap123 tap124 tap125 tap126 tap127 vddv 0
++ vref_ladder
+Xmux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++ tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30
++ tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45
++ tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60
++ tap61 tap62 tap63 tap64 tap65 tap66 tap67 tap68 tap69 tap70 tap71 tap72 tap73 tap74 tap75
++ tap76 tap77 tap78 tap79 tap80 tap81 tap82 tap83 tap84 tap85 tap86 tap87 tap88 tap89 tap90
++ tap91 tap92 tap93 tap94 tap95 tap96 tap97 tap98 tap99 tap100 tap101 tap102 tap103 tap104
++ tap105 tap106 tap107 tap108 tap109 tap110 tap111 tap112 tap113 tap114 tap115 tap116 tap117
++ tap118 tap119 tap120 tap121 tap122 tap123 tap124 tap125 tap126 tap127 0 vddv vddv vddv 0 0
++ vddv vref vddv 0 vref_mux
 
 * POD PAD
 * The 48 Ohm pull-down is a conductance that ramps in 20 ps. Line and both pads are
@@ -50,7 +71,7 @@ Xsampler2 outp outn vdd 0 sampler_standin
 
 .control
 tran 1p 5.2n
-linearize v(outp) v(outn) v(xfront.drainp) v(xfront.drainn) v(vref) v(vrefsrc)
+linearize v(outp) v(outn) v(xfront.drainp) v(xfront.drainn) v(vref)
 let vdiff = v(outp) - v(outn)
 compose bits values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0
 
@@ -98,7 +119,7 @@ echo "eye_phase_ps = $&eye_phase_ps"
 
 * OUTPUT AND DRAIN LEVELS AFTER THE FIRST EIGHT BITS
 * The dummy gates sit on the outputs and must stay above threshold. The drains carry no
-* dummy; their low level shows the pair's drain-source headroom.
+* dummy, and their low level shows the pair's drain-source headroom.
 let out_min = vecmin(v(outp)[1000,5200])
 let out_max = vecmax(v(outp)[1000,5200])
 let drain_min = vecmin(v(xfront.drainp)[1000,5200])
@@ -122,7 +143,7 @@ echo "out_max_mv = $&out_max_mv"
 echo "drain_min_mv = $&drain_min_mv"
 let vref_wander_mv = (vecmax(v(vref)[1000,5200]) - vecmin(v(vref)[1000,5200]))*1000
 echo "vref_wander_mv = $&vref_wander_mv"
-let vref_shift_mv = (mean(v(vref)[1000,5200]) - mean(v(vrefsrc)[1000,5200]))*1000
+let vref_shift_mv = (mean(v(vref)[1000,5200]) - v(vref)[0])*1000
 echo "vref_shift_mv = $&vref_shift_mv"
 .endc
 .end

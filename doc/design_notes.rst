@@ -47,7 +47,7 @@ Receiver
   now Rd = 195 Ohm with Cd = 35.1 fF (Rd^2 Cd = 1.333 nH), so Ld1, Ls1 and
   Ld2 are 1.07, 1.15 and 2.00 nH with Q resistors of 2.7, 2.9 and 5.0 Ohm
   (Q = 10 at 4 GHz). Each coil carries 10 fF per nH, half to AC ground at
-  each end; 2 nH with all 20 fF across it resonates at 25 GHz (36 GHz with
+  each end. With all 20 fF across it, 2 nH resonates at 25 GHz (36 GHz with
   one end grounded). The ratios to Rd^2 Cd and Rd1 = Rd2 = Rd are unchanged.
 - Gain against bandwidth ratio at a fixed current. With the coils held to
   2 nH, Rd and Cd are tied (Cd = 1.333 nH / Rd^2), the shorted-inductor stage
@@ -62,18 +62,18 @@ Receiver
   near-end coil capacitance and wire makes Cd = 34.6 fF, so no drain dummy is
   left. A larger pair gained gain but overfilled Cd. Seen from the drains in
   the bench, the pad-side gate behind the pad switch and the 60 Ohm pad feeds
-  the pair's Cgd back as about 9 fF more; Cd and Cg/Cd = 2.63 at tt are the
-  capacitances with the gates at AC ground, as before, and the benches hold
-  the rest.
+  the pair's Cgd back as about 9 fF more. Cd and Cg/Cd = 2.63 at tt are
+  taken with the gates at AC ground, as before, and the benches hold the
+  rest.
 - Cg/Cd over process. The dummy gates' capacitance moves from -15 % (ss) to
   +29 % (ff) while the pair's drain barely moves, so Cg/Cd spans 2.21
   (ss_hot) to 3.27 (ff_cold). The R1 dip needs a high Cg/Cd with R and L
   high; at ff_cold R and L are low, and preamp_ac shows 0.21 dB of peaking
   and no dip there.
 - Output common mode. The load alone left 0.58 V at tt and 0.63 V at
-  ff_cold. A shared
-  Rcm = 21.6 Ohm from VDD to the load supply carries no differential current
-  and sets 0.525 V at tt, 0.466 to 0.585 V over the corners.
+  ff_cold. A shared Rcm = 21.6 Ohm from VDD to the load supply carries no
+  differential current and sets 0.525 V at tt and 0.466 to 0.585 V over the
+  corners.
 - CTLE zero. Without degeneration the ratio was 1.66 at ss_hot, because the
   high-frequency boost is what offsets the pad pole. Rdeg = 25 Ohm with
   Cdeg = 1.06 pF puts the zero at 6.0 GHz and the pole near 8.5 GHz (0.4 to
@@ -85,9 +85,9 @@ Receiver
 - Calibration tie. With one-fin tie switches, the leakage of the open
   270-fin pad switch pulled inp 7.8 mV off vref at ss_hot with the pad at
   VDD. The ties then leak into vref in normal mode whenever the pad is high
-  (the PMOS tie sits at Vsg = 0), and vref_mux holds its output through
-  about 700 kOhm: 16-fin ties moved vref by 21 mV at ss_hot
-  (tb_preamp_tran, which now feeds vref through that impedance). 8-fin ties
+  (the PMOS tie sits at Vsg = 0). The first vref_mux held its output through
+  about 700 kOhm, and there 16-fin ties moved vref by 21 mV at ss_hot
+  (tb_preamp_tran with that source impedance). 8-fin ties
   hold inp within 1.0 mV in calibration and move vref by 10 mV at ss_hot
   with the pad high, a shift Vref training takes up. The pair's gain in
   calibration equals the normal-mode gain (preamp_ac cal_gain).
@@ -96,11 +96,39 @@ Receiver
   at tt with every wire load doubled (200 fF on vref, at vref_mux only) the
   output crossed zero with the pad at 0.575 V rather than at vref, and the
   eye at the samplers' threshold was 0.23 UI wide. 2 pF on vref inside
-  rx_preamp holds the wander to 2 to 4 mV in tb_preamp_tran, and the tt
-  lane then crosses at 0.54 V: 379 mV and 0.81 UI, no errors in 128 bits,
-  0.592 pJ/bit (lane.py run by hand with a 50 uA reference). Vref settles
-  about ten times slower after a code change (vref_mux quotes 120 to 160 ns
-  with 200 fF).
+  rx_preamp held the wander to 2 to 4 mV in tb_preamp_tran. The tt lane
+  then crossed at 0.54 V and gave 379 mV and 0.81 UI with no errors in 128
+  bits at 0.592 pJ/bit (lane.py run by hand with a 50 uA reference). Vref
+  then settled about ten times slower after a code change, see the next
+  note.
+- Vref settling behind 2 pF. The first selector picked the ends of an
+  eight-tap segment with PMOS trees and a 7 x 75 kOhm local string between
+  them, about 700 kOhm at its output. With 2 pF on vref its time constant
+  was near 1.5 us, against the 40 ns that read training (five time
+  constants a code) and the wake-up allow. The selector is now a binary
+  tree of transmission gates straight off the ladder, 8 fins a device at
+  the taps growing to 48 at vref, and the 2 pF sits inside vref_mux as
+  Cdec, so rx_preamp carries no capacitor on vref. The ladder runs at
+  250 uA (13.2 Ohm a step), because the eight selectors of a slice step
+  together and share its tap resistance (up to 0.7 kOhm). One selector
+  settles with 11 ns at tt and 18 ns at ss_hot (tb_vref), eight together
+  with 21 ns at tt (tb_vref_slice).
+- Selector leakage at 105 C. The off gate beside the path at each level
+  leaks from its sibling subtree, which sits up to 64 taps away. At ss_hot
+  this pulls codes 120 to 127 down by up to 1.26 mV and lifts codes 56 to
+  63 by up to 1.04 mV (tb_vref, 0.4 of a step), while tt stays within
+  0.19 mV.
+- Enable edge in the Vref benches. With a 20 ps enable ramp the ss_cold
+  transient stopped as the ladder began to draw current (time step too
+  small at tap127), and an enable slowed by 1 kOhm into 100 fF stopped the
+  front ends instead. The benches feed the ladder through that RC and give
+  the front ends the ramp.
+- Cost of the Vref benches. Eight selectors in one deck took 40 s an
+  operating point under the default solver and 4 s under KLU, and a DC
+  sweep of the code fell back to gmin stepping at every point. tb_vref
+  sweeps the taps in a transient staircase with Cdec set to 1 fF by alter,
+  and holds one selector as the lane does. tb_vref_slice holds the eight
+  selectors with the pads high.
 - Tail headroom. At the lane's Vref (0.77 VDD) the tails see 0.231 V at
   ss_cold. 300-fin tails (4.2 uA a fin) give 95 % of the current they carry
   at the mirror's own 0.356 V there, and lose only 6 % more at 0.15 V.

@@ -16,17 +16,10 @@ Nbiaspull tailgate enb vss vss nmos_lvt l=20n nfin=4 ; holds the tails off in id
 
 * INPUT PAIR
 * The pad side drives outn, so outp - outn is positive when pad is above vref.
-Ninp outn inp srcp vss nmos_lvt l=20n nfin=1750 ; 0.7 uA per fin, gm/Id near 28; its drain is most of Cd
+Ninp outn inp srcp vss nmos_lvt l=20n nfin=1750 ; 0.7 uA a fin at gm/Id near 28, and its drain is most of Cd
 Ninn outp vref srcn vss nmos_lvt l=20n nfin=1750 ; matches the pad side
 Ntailp srcp tailgate vss vss nmos_lvt l=20n nfin=300 ; 25 times the rx_bias reference device, 1.25 mA
 Ntailn srcn tailgate vss vss nmos_lvt l=20n nfin=300 ; 25 times the rx_bias reference device, 1.25 mA
-
-* VREF DECOUPLING
-* The vref-side gate (about 60 fF) couples the sources' common-mode swing into vref, whose
-* source (vref_mux) holds it through about 700 kOhm with 200 fF. Without this capacitor the
-* lane's vref wandered with the data and the eye closed at the threshold. 2 pF holds the
-* wander to about 2 mV; vref then settles about ten times slower after a code change.
-Cvref vref vss {2p*cscale}
 
 * SOURCE DEGENERATION
 * The zero sits at 1/(2 pi Rdeg Cdeg) = 6.0 GHz and the degeneration factor 1 + gm Rdeg/2 is
