@@ -143,6 +143,7 @@ def plan(corner):
 
 def simulate(corner, folder, name="delay"):
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     env.write_spiceinit(folder)
     bench_cells = folder / "delay_bench_cells.sp"
     bench_cells.write_text(kitcells.bench_cells(BENCH_CELLS))
