@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = 125e-12
 FIRST_EDGE = 0.1e-9              # first ck1 edge at its source
 EDGE = 20e-12
-IREF = "20u"
+IREF = f"{lane.Timing().iref:.6g}"      # the slice reference current, as in the lane
 
 LEVEL_FILES = {
     "ser_mux8": ROOT / "spice" / "ser_mux8.sp",
