@@ -111,8 +111,13 @@ Receiver
   Cdec, so rx_preamp carries no capacitor on vref. The ladder runs at
   250 uA (13.2 Ohm a step), because the eight selectors of a slice step
   together and share its tap resistance (up to 0.7 kOhm). One selector
-  settles with 11 ns at tt and 18 ns at ss_hot (tb_vref), eight together
-  with 21 ns at tt (tb_vref_slice).
+  settles with 6.6 to 18.8 ns over the corners (tb_vref), and eight
+  together with up to 31 ns at ss_cold (tb_vref_slice).
+- Kickback wander at ff_cold. With Cdec at 1.7 pF (cscale 0.85) and the
+  fastest sources, the wander at code 79 under PRBS7 is 4.53 mV at ff_cold,
+  against 2.6 to 3.5 mV at the other corners (tb_vref). It is not fixed.
+  Cdec at 2.5 pF would bring it near 3.6 mV and lengthen every time
+  constant by a quarter, which puts eight selectors at ss near 38 ns.
 - Selector leakage at 105 C. The off gate beside the path at each level
   leaks from its sibling subtree, which sits up to 64 taps away. At ss_hot
   this pulls codes 120 to 127 down by up to 1.26 mV and lifts codes 56 to
