@@ -716,10 +716,11 @@ def locked_corners():
 def all_corners(outdir):
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
-    for name in locked_corners():
-        command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), "characterise", "--corner", name]
-        print(" ".join(command), flush=True)
-        result = subprocess.run(command, cwd=ROOT)
+    names = locked_corners()
+    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), "characterise", "--corner", ",".join(names)]
+    print(" ".join(command), flush=True)
+    result = subprocess.run(command, cwd=ROOT)
+    for name in names:
         made = ROOT / "build" / "signoff" / "lyspodslice.sim.characterise" / "spec" / "characterise" / name / \
             "model_params.txt"
         if result.returncode != 0 or not made.is_file():

@@ -25,14 +25,15 @@ FLOP = "DFFHQNx1_ASAP7_75t_L"
 
 SUPPLIES = {
     "vdd_tx": "serialiser and driver",
-    "vdd_rx": "termination, preamplifier, Vref, samplers, own delay line and clock split",
+    "vdd_rx": "termination, preamplifier, Vref selector, samplers, own delay line and clock split",
     "vdd_stb": "strobe terminations, strobe receiver, gate and spine",
+    "vdd_ref": "Vref ladder, shared by the eight DQ",
     "vdd_dum": "the seven other delay lines",
     "vdd_agg": "aggressor terminations",
     "vdd_bench": "bench buffers and clocks",
 }
 DQ_SUPPLIES = ("vdd_tx", "vdd_rx")
-STROBE_SUPPLIES = ("vdd_stb",)
+SHARED_SUPPLIES = ("vdd_stb", "vdd_ref")         # one eighth of each is counted against the DQ
 
 
 class LaneError(RuntimeError):
@@ -410,8 +411,8 @@ def lane_deck(header, netlist, bench_netlist, stimulus, codes, tx_lines, vref_st
                           {"en_n": "0", **{f"zq_n{k}": tie_rx(zqpu_n[k]) for k in range(6)},
                            "pad": "pad_rx", "vdd": "vdd_rx", "vss": "0"}))
     lines.append(instance("ladder", leaf("vref_ladder"), "vref_ladder",
-                          {"en": "vdd_rx", **{f"tap{k}": f"vtap{k}" for k in range(128)},
-                           "vdd": "vdd_rx", "vss": "0"}))
+                          {"en": "vdd_ref", **{f"tap{k}": f"vtap{k}" for k in range(128)},
+                           "vdd": "vdd_ref", "vss": "0"}))
     vref_bits = bits_of(codes.vref, 7)
     lines.append(instance("vmux", leaf("vref_mux"), "vref_mux",
                           {**{f"tap{k}": f"vtap{k}" for k in range(128)},
@@ -702,6 +703,6 @@ def run_lane(corner, folder, codes, ser_latency=None, setup=None, name="lane", t
         parts[supply] = energy.energy(t, -data[f"i(V{supply})"], np.full(t.size, vdd), *window)
         figures[f"energy_{supply}_pj"] = parts[supply] * 1e12
     dq = sum(parts[supply] for supply in DQ_SUPPLIES)
-    strobe = sum(parts[supply] for supply in STROBE_SUPPLIES)
+    strobe = sum(parts[supply] for supply in SHARED_SUPPLIES)
     figures["energy_pj_per_bit"] = energy.per_bit(dq, strobe, len(sent)) * 1e12
     return figures, stimulus, (t, differential)
