@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
 requirements and the plan. They worked concrete cases by hand and with small
 calculations and ran no SPICE. A second reading of the plan added five more
-cases (S1 to S5). Each finding below has the case that failed, its severity, what
-we changed, and the run that covers it. A run named here that is not built yet
+cases (S1 to S5), and a review of the first lane (its netlists, the sign-off
+run's logs and waveforms, and three short block decks) added seven (L1 to
+L7). Each finding below has the case that failed, its severity, what we
+changed, and the run that covers it. A run named here that is not built yet
 is on the pending list (signoff/pending) under the same name.
 
 Findings
@@ -28,8 +30,10 @@ Findings
      - Cg/Cd = 2.6 at tt with the Q resistors and the 0.15 fF internal nodes
        counted. Cg is made of device gates (sampler inputs and dummy gates) so
        it tracks Cd.
-     - preamp_ac at ss_hot and ss_cold (rows preamp_bw, preamp_bw_ratio).
-       The budget script's Cg/Cd sweep is not built yet.
+     - preamp_ac at ss_hot and ss_cold (rows preamp_bw, preamp_bw_ratio). With
+       the rescaled stage Cg/Cd is 2.63 at tt and 2.21 to 3.27 over the
+       corners with no mid-band dip. The budget script's Cg/Cd sweep is not
+       built yet.
    * - R2
      - Passing delay codes repeat once a UI. Centring on the first and last
        pass lands on a crossing, and two DQ can settle one UI apart, which
@@ -38,37 +42,40 @@ Findings
      - Training keeps separate windows and takes, for every DQ, the complete
        window whose latency matches one target for the slice. Bits are
        compared with the sent sequence at a fixed latency.
-     - The lane compares at a fixed latency today. The logic bench cases with
-       eye centres at codes 0 and 12 are not built yet.
+     - Logic bench cases read_first and read_last (eye centres near the first
+       and the last delay code), and the lane at every corner, which compares
+       at the fixed latency the logic trained on the model.
    * - R3
      - A PRBS7 checker that only looks at the received bits passes an
        all-zero receiver.
      - high
      - Received bits are compared with the transmitted sequence at a fixed
        latency, and seven equal bits in a row flag a lost receiver.
-     - lane (row prbs_errors_tt) and tests/test_bits.py. The logic case with a
-       constant-zero receiver is not built yet.
+     - Logic bench case stuck (a DQ stuck at zero ends in train_fail and
+       rx_lost), lane row prbs_errors and tests/test_bits.py.
    * - R4
      - After idle the receiver restarts out of step with the transmitter, and
        every slip but zero gives errors in the first word.
      - high
      - Generator and checker freeze on the same word at entry and restart at
        their trained latencies at exit.
-     - Row idle_exit in the model, not built yet.
+     - Row idle_exit (model bench, every corner) and the logic bench case idle,
+       which also checks that every code is unchanged over idle.
    * - R5
      - A 500 MHz enable into the 4 GHz strobe gives a first pulse of any
        width, a metastable sampler and an even/odd swap.
      - high
      - The strobe gate opens and closes only while the strobe is static, at a
        trained time.
-     - The lane opens dqs_gate inside the preamble. Idle cases of the logic
-       bench are not built yet.
+     - Logic bench gate cases at every corner's parameters (opening and closing
+       with at least a quarter of each interval to spare) and case idle.
    * - R6
      - With the strobe undriven, both legs sit at VDD and the strobe receiver's
        offset decides whether a false edge appears.
      - medium
      - Gate training opens the gate inside the static preamble.
-     - Idle-exit run with both offset signs, not built yet.
+     - Gate cases of the logic bench. The idle-exit run with both offset signs
+       of the strobe receiver is not run yet.
    * - R7
      - Delay codes found on the model miss the transistor eye because the
        serialiser, driver, strobe-path and sampler latencies were not in the
@@ -76,8 +83,9 @@ Findings
      - high
      - Every block bench writes its latency at the corner, and the model adds
        them.
-     - Row prbs_errors with codes from the logic, not built yet. Today the
-       lane finds its own codes from transistor runs at the corner.
+     - Row prbs_errors at every corner, with the lane on the codes the logic
+       found on the model. The characterisation writes the serialiser,
+       driver, strobe-path and sampler latencies.
    * - R8
      - The strobe spine was a lumped capacitor. 440 um of M7 is 5.5 kOhm, so the
        far DQ would see a badly slowed clock.
@@ -92,15 +100,15 @@ Findings
      - medium
      - The preamplifier's DC transfer over +-250 mV goes into the model ahead
        of its poles.
-     - Rows model_eye_height and model_eye_width, not built yet.
+     - Rows model_eye_height and model_eye_width (lane bench, every corner).
    * - R10
      - The rising edge at the far pad charges about 0.88 pF through 60 Ohm,
        which leaves a sampling margin of 0.12 to 0.16 UI.
      - high
      - A CTLE zero from RC source degeneration in the preamplifier cancels the
        termination pole.
-     - lane rows eye_width and eye_height at ss_hot and ss_cold. Row
-       sampling_margin in the model is not built yet.
+     - Lane rows eye_width and eye_height at ss_hot and ss_cold, and row
+       sampling_margin (model bench).
    * - R11
      - A ladder top below VDD clips the passing range and biases the trained
        Vref by up to 27 mV.
@@ -108,8 +116,8 @@ Findings
      - A signed offset trim in each sampler, calibrated before read training,
        and a ladder that runs to VDD. A range touching a ladder end fails
        training.
-     - vref_ladder runs to VDD today. Rows rx_offset and rx_offset_mismatch
-       and the clipped-range logic case are not built yet.
+     - Logic bench cases offset, trim_rail and clipped range (read_fail). Rows
+       rx_offset and rx_offset_mismatch are not built yet.
    * - R12
      - A single supply counts the whole strobe path, which is always drawing
        termination current, against one DQ.
@@ -121,7 +129,8 @@ Findings
      - medium
      - A 2.8 ps unit step at tt. The first-cut line has 2.18 ps at tt and
        5.09 ps at its largest at ss_hot (tb_delay).
-     - Rows delay_step and delay_range, bench delay not built yet.
+     - Rows delay_step (ss_hot, ss_cold), delay_range (ff_cold) and our own row
+       delay_window (bench delay).
    * - S1
      - Nothing turns each sampler's 4 Gb/s stream into 16 bit words on the
        word clock, and the strobe gate closes before a deserialiser could
@@ -130,7 +139,9 @@ Findings
      - Not built yet. A 2:16 deserialiser per DQ on its delayed strobe, reset
        before each burst, with a small FIFO into the word clock, and enough
        postamble edges to deliver the last word.
-     - Pending (deserialiser).
+     - The deserialiser (lyspod_deser, lyspod_fifo) runs in every logic bench
+       and model bench case. The toggling postamble of six tCK delivers the
+       last word.
    * - S2
      - The first strobe edge after idle reaches the samplers after bit 0 has
        passed, because the strobe path is longer than the data path.
@@ -138,8 +149,10 @@ Findings
      - Not built yet. One strobe lead for every corner, longer than the
        slowest path mismatch, and the logic drops a trained number of leading
        bits.
-     - Pending (strobe_lead). The lane's strobe has a fixed lead over the
-       data, the same at every corner.
+     - The DRAM timing the slice requires has six tCK of toggling preamble, so
+       the strobe edges that sample bit 0 arrive before it. Logic bench and
+       model bench compare every burst from bit 0, and the lane from burst
+       bit 0 on.
    * - S3
      - At ff_cold a 7 b line of 1.4 ps steps spans 178 ps, less than one UI
        plus a passing window, so some strobe phases leave no complete window.
@@ -147,8 +160,7 @@ Findings
      - Still open. The line's range at ff_cold must reach about 200 ps. The
        first-cut line gives 155 ps there (block bench tb_delay), so the case
        holds.
-     - Pending (delay_window), to be carried by bench delay, which is not
-       built yet.
+     - Our own row delay_window (at least 194 ps at ff_cold, bench delay).
    * - S4
      - A gate driven from the 1 GHz clock cannot be placed inside a 500 ps
        preamble and a 250 ps postamble for every phase.
@@ -156,7 +168,10 @@ Findings
      - Not built yet. The strobe must be driven static for at least two gate
        steps plus path variation on each side of a burst, and gate training
        aims at the middle of those intervals.
-     - Pending (gate_timing).
+     - The gate is serialised like data (1 UI steps), the DRAM drives the
+       strobe static for 2 tCK on each side, and gate training places the
+       opening and closing in the middle. Logic bench gate cases at every
+       corner, with tap skew and with the strobe moved.
    * - S5
      - The sampling-margin estimate has no separate delays for the rising and
        falling strobe edges and no crosstalk response, so a 15 ps duty-cycle
@@ -165,4 +180,77 @@ Findings
      - Not built yet. The model takes the delay of each sampler clock edge
        against code and the crosstalk pulse responses at every corner, and the
        margin is the worse sampler's.
-     - Row sampling_margin, not built yet.
+     - Row sampling_margin (model bench at ss_hot and ss_cold), which takes
+       the rising and falling edge delays and the crosstalk responses from
+       the corner's characterisation.
+   * - L1
+     - The pi-peaking coils were 210 to 394 nH (40 uA a side into 8 kOhm with
+       4.1 fF), and the sampler trim dividers used 21 MOhm units.
+     - realism
+     - The preamplifier runs 1.25 mA a side into Rd = 195 Ohm with
+       Cd = 35.1 fF, so the coils are 1.07, 1.15 and 2.00 nH with Q = 10 and
+       10 fF per nH of their own capacitance. The sampler trim is an R-2R
+       pair of ladders with no resistor above 200 kOhm.
+     - preamp_ac at ss_hot and ss_cold (rows preamp_bw, preamp_bw_ratio) and
+       the lane's energy at tt (row energy_stretch).
+   * - L2
+     - With cal set, 15 mV of preamplifier offset times its gain plus the
+       sampler's own 15 mV needed up to 67 mV of trim, and the 5 b trim
+       reached about 40 mV.
+     - breaks offset calibration
+     - A 7 b trim (code 64 is zero) that reaches at least +-102 mV at every
+       corner and common mode, with steps of 1.46 to 2.31 mV. A trim that
+       rails is flagged (trim_rail) and the previous code is kept.
+     - tb_sampler at every corner at the lane's common modes, and the logic
+       bench case trim_rail.
+   * - L3
+     - The delay line stretched the sampler clock's high time to 147 ps at
+       ss_hot with doubled wire loads, so the odd sampler sat 26 ps off the
+       eye centre, and no figure showed it.
+     - margin
+     - A line of alternating NMOS- and PMOS-switched cells, a clock split
+       with skewed output stages and spine repeaters that hold the duty. The
+       lane prints each sampler's placement against the eye centre, the
+       clock's high and low times and the capture slack.
+     - Bench delay (duty_error_ps over code, wirescale 1 and 2) and the lane
+       at every corner and at wirescale 2.
+   * - L4
+     - About 850 ps of CMOS delay in the strobe path that the data does not
+       see moves the trained codes by about 0.47 ps per C and 1.3 ps per mV,
+       while idle exit keeps the codes.
+     - breaks idle exit in a die that warms
+     - The characterisation measures the strobe-against-data drift on
+       transistors and the model carries it. The spine repeaters were cut to
+       shorter, faster stages. The README states the retraining interval.
+     - Our own row idle_exit_drift (model bench at ss_hot and ss_cold, the
+       temperature moved by 20 C and the supply by 10 mV across idle).
+   * - L5
+     - Vref settled with a time constant of 20 to 37 ns, so a scan dwelling
+       one PRBS7 pass per code lagged by one or two codes, and a ladder
+       switched off in idle needed 92 to 167 ns to return.
+     - breaks Vref training and t_wake
+     - A transmission-gate selector on a 250 uA ladder settles with 13 to
+       31 ns for eight DQ. The model carries the settling, read training
+       waits vref_dwell (200 ns) after every Vref change, and t_wake (256 ns)
+       covers the wake-up the model reads.
+     - Logic bench case slow_vref_ss_hot and row idle_exit.
+   * - L6
+     - The block benches characterised the preamplifier at 0.722 VDD and the
+       sampler at 0.45 V, while the lane runs near 0.77 VDD and 0.47 to
+       0.59 V, and the preamplifier's large-signal transfer was not taken.
+     - model agreement
+     - The characterisation takes every model parameter at the lane's bias
+       (Vref at the middle of the measured pad levels, samplers at the
+       preamplifier's output common mode) and the DC transfer over
+       +-250 mV.
+     - Rows model_eye_height and model_eye_width at every corner.
+   * - L7
+     - The lane's operating-point check counted bench control nets, so a
+       stimulus whose first aggressor bit was 0 was rejected at ss, and at a
+       legal crossing with doubled wire loads every solver option set failed.
+     - bench reliability
+     - The transient starts from zero with ramped supplies, so no operating
+       point is solved. The rail check leaves out every bench-driven net.
+     - tests/test_lane.py (a first aggressor bit of 0 at 0.665 V) and bench
+       lane_startup at every corner and at the crossings with doubled wire
+       loads (doc/design_notes.rst, Lane).

@@ -393,7 +393,7 @@ class Characterisation:
         self.figure("vref_code", code)
 
     def wake(self):
-        enable_at, stop = 1e-9, 4e-9
+        enable_at, stop = 1e-9, 8e-9
         self.runner.run("wake", decks.wake_deck(self.h, self.n, self.zqpu, self.vref / self.corner.vdd,
                                                 self.pad_high, enable_at, stop), stop)
         wave = self.runner.waves("wake", ["v(outp)", "v(outn)", "v(pad_rx)"])

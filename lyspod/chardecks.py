@@ -373,7 +373,11 @@ def vref_tran_deck(header, netlist, code, step_code, load_vref, enable_at, step_
     blocks = Blocks(netlist)
     lines = head("lyspodslice characterisation: vref wake and settling", header, netlist, ("rx_front",))
     lines.append("Vvdd_rx vdd_rx 0 {vdd}")
-    lines.append(f"Ven en 0 pwl(0 0 {enable_at - EDGE / 2:.6e} 0 {enable_at + EDGE / 2:.6e} {{vdd}})")
+    # The enable reaches the ladder through 1 kOhm into 100 fF, because a 20 ps ramp on its
+    # 512-fin switch stopped the ss_cold run at tap127 (timestep too small).
+    lines.append(f"Ven en_source 0 pwl(0 0 {enable_at - EDGE / 2:.6e} 0 {enable_at + EDGE / 2:.6e} {{vdd}})")
+    lines.append("Ren en_source en 1k")
+    lines.append("Cen en 0 100f")
     old, new = code_bits(code, 7), code_bits(step_code, 7)
     for k in range(7):
         points = [(0.0, old[k]), (step_at - EDGE / 2, old[k]), (step_at + EDGE / 2, new[k])]
