@@ -31,7 +31,7 @@ strobe_path.sv      DRAM strobe source, gate, spine taps, delay line, polarity,
 zq_replica.sv       replica node voltages against RZQ or the pull-up
 zq_cmp.sv           comparator with an offset that changes sign with the swap
 event_heap.sv       time-ordered sampler clock events
-slice_model.sv      top with the contract's ports, knobs and figures
+slice_model.sv      top with the logic's analog-facing ports, knobs and figures
 ==================  ==========================================================
 
 Operation
@@ -45,9 +45,11 @@ with Rch fixed by the characterised levels. A line is stepped through the
 preamplifier only up to the instants that are needed, and a line with nothing
 pending for 2 ns restarts settled.
 
-The strobe source follows the DRAM timing of the contract around every burst
-(the tCK counts are plusargs). Each DQS_t edge reaches the gate at
-``L + strobe_flight + strobe_to_gate``, the gate bits take effect at
+The strobe source follows the DRAM timing the slice requires around every
+burst (the tCK counts are plusargs). The DRAM sends DQS edge-aligned with its
+DQ at its pins, and in the loopback the DQ leaves the transmitter pad
+tx_pad_delay after L, so each DQS_t edge reaches the gate at
+``L + tx_pad_delay + strobe_flight + strobe_to_gate``, the gate bits take effect at
 ``L + ser_latency + gate_latency``, and the gated edges reach DQ k at the
 strobe tap of that DQ plus the delay of its code, rising and falling edges
 apart. With both legs released the strobe receiver output is set by the sign of
@@ -102,12 +104,6 @@ builds it and runs each mode from Python, and the benches ``model`` and
 Open points
 -----------
 
-- With the DRAM strobe source on the L grid, as the working contract places it,
-  the draft tt parameters (ser_latency 530 ps, strobe_flight 30 ps) put the
-  static preamble at the gate about 4 UI ahead of gate bit 0 of the announcement
-  word. No gate_open code reaches it, and gate training fails. With the source
-  moved to the data at the DRAM pins (``+strobe_extra_ps`` equal to
-  tx_pad_delay), training passes and the draft gives a margin of 0.47 UI.
 - The model does not run in Icarus: the classes use queues, associative arrays
   and output and ref arguments of functions, which Icarus 13 does not support.
 - A build takes about 95 CPU seconds, most of it the C++ of the logic.

@@ -35,7 +35,7 @@ class ParamFileError(MeasureError):
 
 
 def required_keys(values):
-    """Every key the contract asks for, with the table lengths taken from values."""
+    """Every key the model reads, with the table lengths taken from values."""
     keys = list(SCALARS)
     for table, count in FIXED_TABLES.items():
         keys += [f"{table}_{index}" for index in range(count)]
@@ -64,7 +64,7 @@ def format_value(value):
 def write(path, corner, items, comments=()):
     """Write items (key -> (value, bench)) as a parameter file for corner.
 
-    Every key the contract asks for must be present, so a file is never
+    Every key the model reads must be present, so a file is never
     written with a gap.
     """
     values = {key: value for key, (value, _) in items.items()}
@@ -83,7 +83,7 @@ def write(path, corner, items, comments=()):
 
 
 def read(path, corner):
-    """Values and bench names of a parameter file, checked against the contract.
+    """Values and bench names of a parameter file, checked against the keys the model reads.
 
     Returns (values, benches). Fails on a missing file, an unparsable line, a
     value that is not finite, a repeated or missing key, or another corner.
