@@ -229,6 +229,27 @@ Strobe
   largest step at ss_hot (254 to 255) is 3.5 ps held at one code against
   4.3 ps summed, and the smallest at ff_cold (3 to 4) 0.90 ps against
   0.77 ps, so the rows read on the safe side.
+- Delay bench step. The bench's transient is held at its maximum step
+  everywhere, so its cost follows that step alone (tt: 135 CPU-s at 1 ps,
+  108 at 1.5 ps, 73 at 2 ps; trtol=1 at 2 ps gave the same waveform). At
+  2 ps every edge of the path arrives late, by 1.7 to 3.7 ps at code 0, but
+  the figures the rows judge move far less, because they are differences of
+  edges that share the error. The bench runs at 2 ps and costs 73 to 106
+  CPU-s a corner. Against 1 ps, with the delay bench's own deck:
+
+  =======  ===============  ===========  =============  ===========  ===========  ==================
+  Corner   CPU-s, 1 / 2 ps  step (ps)    min step (ps)  range (ps)   duty (ps)    table against code
+  =======  ===============  ===========  =============  ===========  ===========  ==================
+  tt       135 / 73         2.40, +0.04  1.09, +0.003   498.5, -1.2  2.30, -0.05  within 1.2 ps
+  ss_hot   152 / 86         4.25, +0.00  1.53, -0.001   847.7, -0.9  3.75, -0.02  within 0.9 ps
+  ss_cold  190 / 106        3.68, -0.01  1.43, +0.005   758.8, -0.9  2.69, -0.13  within 1.0 ps
+  ff_cold  168 / 101        1.46, +0.01  0.77, -0.02    281.3, -1.6  2.27, +0.28  within 1.6 ps
+  =======  ===============  ===========  =============  ===========  ===========  ==================
+
+  Each cell gives the 1 ps figure and the change at 2 ps. The delay against
+  code, relative to code 0, reads short by at most 0.6 % of the range, and
+  no single step moves by more than 0.08 ps. The clock high times move by
+  0.28 ps at most (ff_cold).
 
 Lane
 ----
@@ -311,6 +332,39 @@ Lane
 - The sampler clocks move while the supplies ramp (clkb rises at 78 ps at tt).
   Decisions are numbered from the gate's opening edge, so these edges are
   never counted.
+- Lane step. The lane's transient is held at its maximum step almost
+  everywhere, so its cost follows that step. Trapezoidal integration with a
+  larger step delivers every edge of the strobe path late, and the sampler
+  clocks move later against the data eye. We reran the main deck of the tt
+  and ss_hot lanes with the codes of the 1 ps run held, so only the step
+  changes. At 2 ps the samplers move 1.2 ps late at tt, more than the 1 ps
+  we allow, and at 1.5 ps 0.56 ps. The lane runs at 1.5 ps. Changes against
+  1 ps:
+
+  ======  =========  ===============  ===============  ==============  ====================  =============  ===============
+  Corner  Step (ps)  Lane deck CPU-s  Eye height (mV)  Eye width (UI)  Sampler offsets (ps)  clk high (ps)  Energy (pJ/bit)
+  ======  =========  ===============  ===============  ==============  ====================  =============  ===============
+  tt      1          1030             384.4            0.8294          22.56, 23.12          128.47         0.5998
+  tt      1.5        679              -0.36            +0.0002         +0.56, +0.50          -0.09          +0.0000
+  tt      2          601              -0.53            +0.0006         +1.26, +1.16          -0.21          +0.0001
+  ss_hot  1          954              350.6            0.8066          11.68, 15.73          132.80         0.5471
+  ss_hot  1.5        725              +0.00            +0.0003         +0.39, +0.36          -0.04          +0.0000
+  ss_hot  2          541              +0.01            +0.0006         +0.90, +0.83          -0.10          +0.0000
+  ======  =========  ===============  ===============  ==============  ====================  =============  ===============
+
+  The 1 ps CPU times are from the bench's own run. The run was shared with
+  other jobs (load 3 to 5 on 8 cores), so CPU times scatter by about 10 %.
+  The clock low times and the capture slack move by less than 0.1 ps, and
+  no run makes an error. The lane's characterisation run at 2 ps (tt)
+  moved pad_low by 0.7 mV and the delay span by 1.1 ps, which took the Vref
+  code from 78 to 79 and the delay code from 140 to 139.
+- Lane lead-in. The burst started in word 2, after a whole idle word and the
+  announcement word. The idle word held the pads and the front end for 2 ns
+  in which nothing was measured. The burst now starts in word 1, so the
+  static preamble begins at L(0), 0.4 ns after the supply ramp, the gate
+  opens 0.28 ns later (tt) and the burst is launched at 2.5 ns. Vref is held
+  until 1 ns as before. This takes 2 ns (9 %) off the lane's main run. The
+  serial stream is idle ones up to the burst, as before.
 
 Start-up of the burst lane was run at every corner and at the crossings of the
 specification's ranges, all with wire loads doubled. Bench lane_startup powers
@@ -530,3 +584,46 @@ Characterisation
   singular at every point. The DC run now writes every ladder tap and the
   selector output at twelve codes, without the preamplifier, and the
   selector's error against its tap (0.44 mV at most at tt) is interpolated.
+- The delay table never reached the parameter file. The delay bench writes
+  its .spiceinit into its run folder, and the characterisation did not
+  create that folder, so the step stopped with a missing file. The folder is
+  now made before the delay bench runs.
+- Transient steps. As in the lane, every characterisation transient is held
+  at its maximum step, so its cost follows that step. We ran the tt
+  characterisation with every step at 1 ps and again with the transmit decks
+  (tx_edges, tx_xtalk and the data drift runs) and the sampler decks at 2 ps
+  and the strobe decks at 1.5 ps. Against 1 ps:
+
+  - ser_latency moves by +0.34 ps, tx_pad_delay by +0.50 ps and the data
+    delay by +0.4 ps. The edge tables shift by the same 0.4 ps (12 mV at the
+    steepest sample of the falling edge), and the crosstalk peaks drop by
+    0.8 mV (of 15.9 mV) and 0.2 mV (of 11.3 mV).
+  - The strobe taps move by +1.0 ps, strobe_to_gate and gate_latency by
+    less than 0.03 ps. The model's strobe thus moves 0.7 ps against its
+    data, within the 1 ps we allow the lane's samplers.
+  - drift_per_c moves by 0.26 %, drift_per_v by 0.01 % and
+    first_pulse_loss by 0.03 ps.
+  - With the sampler decks at 2 ps the thresholds moved by up to 0.75 mV
+    (trim code 32), half a trim step.
+
+  The sampler and flip-flop decks stay at 1 ps, the transmit decks run at
+  2 ps and the strobe decks at 1.5 ps. The delay table runs at the delay
+  bench's 2 ps (see Strobe).
+- Sampler search resolution. The offset calibration moves the threshold in
+  trim steps of 1.5 mV at most (tt), and the model needs each code's
+  threshold to a small part of a step. The bisection stops at a 0.4 mV
+  bracket and takes its middle, so it resolves 0.2 mV, about a seventh of a step.
+  That is the resolution the model needs and no round is spent below it, so
+  the searches are unchanged. The timing searches resolve 0.25 ps.
+- Drift runs. The strobe drift runs rerun the strobe deck to the third
+  steady edge, which is the smallest deck that holds the whole strobe path
+  at the sampler clock. They used to run 0.75 ns past the last edge, while
+  the slowest edge of the nominal run reaches the sampler clock 0.53 ns
+  after its launch at tt. They now stop 0.1 ns after that edge, at most
+  0.75 ns. The data drift runs stop 80 ps after the rising edge reaches the
+  preamplifier output, as before. The strobe deck and the delay bench's deck
+  share the gate, spine, line and clock split, but no item is taken from
+  both: the strobe deck gives the path from the pads at code 0 and the
+  spine taps, and the delay bench the change with code. Merging them would
+  put the pads and dqs_rx into the delay bench's circuit, which we left as
+  it is.

@@ -34,6 +34,7 @@ STROBE_FIRST_COLD = 0.5e-9       # first edge when the run starts from zero volt
 STROBE_EDGES = 7
 STROBE_STEADY = range(2, 5)      # edges past the first-pulse effect
 STROBE_TAIL = 0.75e-9            # time after the last edge for the path to deliver it
+DRIFT_TAIL_MARGIN = 0.1e-9       # beyond the slowest edge of the nominal run
 TRIM_SPAN = 0.2                  # V, threshold search bracket
 TRIM_RESOLUTION = 0.4e-3
 TIMING_SPAN = (-30e-12, 50e-12)  # input step against the clock mid-swing
@@ -412,23 +413,23 @@ class Characterisation:
 
     # STROBE PATH
 
-    def strobe_run(self, name, header, edges, gate_test):
+    def strobe_run(self, name, header, edges, gate_test, tail=STROBE_TAIL):
         # Where no solver setting finds the operating point (ss_cold), the run starts from zero
         # volts as tb_strobe does, with the first edge later, and every later run follows.
         try:
             return self.strobe_attempt(name, header, edges, gate_test, self.strobe_first,
-                                       self.strobe_first == STROBE_FIRST_COLD)
+                                       self.strobe_first == STROBE_FIRST_COLD, tail)
         except MeasureError as error:
             if self.strobe_first != STROBE_FIRST:
                 raise
             self.notes.append(f"strobe runs start from zero volts ({error})")
             self.strobe_first = STROBE_FIRST_COLD
-            return self.strobe_attempt(name, header, edges, gate_test, self.strobe_first, True)
+            return self.strobe_attempt(name, header, edges, gate_test, self.strobe_first, True, tail)
 
-    def strobe_attempt(self, name, header, edges, gate_test, first, cold):
+    def strobe_attempt(self, name, header, edges, gate_test, first, cold, tail=STROBE_TAIL):
         last = first + (edges - 1) * UI
         gate_times = (last + 0.15e-9, last + 0.35e-9) if gate_test else ()
-        stop = last + STROBE_TAIL
+        stop = last + tail
         try:
             selects = dlycode.selects(0)
         except (TypeError, ValueError) as error:
@@ -462,6 +463,7 @@ class Characterisation:
         steady = list(STROBE_STEADY)
         clk, clk_sign = found["v(clk)"]
         ck, _ = found["v(dqs_ck)"]
+        self.strobe_arrivals = clk - launch
 
         self.items.put("strobe_flight", float(np.mean((pad - launch)[steady])), "strobe")
         self.items.put("strobe_to_gate", float(np.mean((ck - pad)[steady])), "strobe")
@@ -512,7 +514,7 @@ class Characterisation:
                                       rise_at) - rise_at
 
     def strobe_drift_run(self, name, header):
-        found = self.strobe_run(name, header, STROBE_STEADY.stop, False)
+        found = self.strobe_run(name, header, STROBE_STEADY.stop, False, drift_tail(self.strobe_arrivals))
         clk, _ = found["v(clk)"]
         launch = self.strobe_first + UI * np.arange(STROBE_STEADY.stop)
         return float(np.mean((clk - launch)[list(STROBE_STEADY)]))
@@ -543,12 +545,13 @@ class Characterisation:
             delaybench = importlib.import_module("lyspod.delaybench")
         except ImportError as error:
             raise MeasureError(f"delay table: lyspod.delaybench cannot be imported ({error})") from None
-        table = delaybench.delay_table(self.corner, self.folder / "delaybench")
+        folder = self.folder / "delaybench"
+        folder.mkdir(parents=True, exist_ok=True)
+        table = delaybench.delay_table(self.corner, folder)
         rise, fall = delay_columns(table)
         self.items.table("dly_rise", rise, "delaybench", "n_dly")
         self.items.table("dly_fall", fall, "delaybench")
-        self.items.put("first_pulse_loss", delaybench.first_pulse_loss(self.corner, self.folder / "delaybench"),
-                       "delaybench")
+        self.items.put("first_pulse_loss", delaybench.first_pulse_loss(self.corner, folder), "delaybench")
 
     def zq_items(self):
         try:
@@ -581,6 +584,15 @@ class Characterisation:
         stand_ins.table("dly_fall", [code * 2.2e-12 for code in range(256)], "stopgap_linear")
         stand_ins.put("first_pulse_loss", getattr(self, "first_pulse_estimate", 0.0), "stopgap_strobe")
         return stand_ins
+
+
+def drift_tail(arrivals):
+    """Run time after the last strobe edge for a drift run: the slowest edge of the nominal run
+    at the sampler clock, with a margin, and never more than the nominal tail."""
+    arrivals = np.asarray(arrivals, dtype=float)
+    if arrivals.size == 0 or not np.all(np.isfinite(arrivals)) or np.any(arrivals <= 0):
+        raise MeasureError(f"strobe: edge arrivals {arrivals} make no drift tail")
+    return min(STROBE_TAIL, float(arrivals.max()) + DRIFT_TAIL_MARGIN)
 
 
 def delay_columns(table):

@@ -11,6 +11,14 @@ FIRST_EDGE = 0.1e-9              # first ck1 edge at its source
 EDGE = 20e-12
 IREF = "20u"
 
+# TRANSIENT STEPS
+# Larger steps move the strobe path's edges late and the sampler thresholds, see the
+# design notes (Characterisation).
+TX_STEP = 2e-12
+SAMPLER_STEP = 1e-12
+STROBE_STEP = 1.5e-12
+WAKE_STEP = 2e-12
+
 LEVEL_FILES = {
     "ser_mux8": ROOT / "spice" / "ser_mux8.sp",
     "drv_pod": ROOT / "spice" / "drv_pod.sp",
@@ -230,7 +238,7 @@ def tx_deck(header, netlist, bench_cells, zqpd, zqpu, vref_fraction, victim, nei
     saved = ["v(pad_rx)", "v(pad_tx)", "v(outp)", "v(outn)"]
     saved += ["v(vic_q)"] if victim is not None else []
     saved += ["v(agg_d)"] if neighbour_edges is not None else []
-    lines += transient_control(1e-12, stop, saved)
+    lines += transient_control(TX_STEP, stop, saved)
     return "\n".join(lines) + "\n", saved
 
 
@@ -327,7 +335,7 @@ def sampler_deck(header, netlist, common_mode, copies, edges=1):
             saved.append(f"v({name}_qn)")
         else:
             raise MeasureError(f"unknown copy kind {copy['kind']!r}")
-    lines += transient_control(1e-12, stop, ["v(clk)"] + saved)
+    lines += transient_control(SAMPLER_STEP, stop, ["v(clk)"] + saved)
     return "\n".join(lines) + "\n", saved, read_at, stop
 
 
@@ -410,7 +418,7 @@ def wake_deck(header, netlist, zqpu, vref_fraction, pad_level, enable_at, stop):
     lines += blocks.front("padfront", "pad_rx", "vref_pad", "vdd_rx", "pad_outp", "pad_outn")
     lines += [f"Xgates{k} pad_outp pad_outn 0 sampler_gates" for k in range(2)]
     lines += [".ic v(pad_rx)=0 v(pad_tx)=0"]
-    lines += transient_control(2e-12, stop, ["v(outp)", "v(outn)", "v(pad_rx)", "v(en)"])
+    lines += transient_control(WAKE_STEP, stop, ["v(outp)", "v(outn)", "v(pad_rx)", "v(en)"])
     return "\n".join(lines) + "\n"
 
 
@@ -490,5 +498,5 @@ def strobe_deck(header, netlist, bench_cells, zqpu, common_mode, delay_selects, 
 
     saved = ["v(dqst_rx)", "v(dqsc_rx)", "v(dqs_ck)", "v(gate)", "v(dqs_ckg)", "v(clk)", "v(clkb)"]
     saved += [f"v(tap{k})" for k in range(8)]
-    lines += transient_control(1e-12, stop, saved, uic=uic)
+    lines += transient_control(STROBE_STEP, stop, saved, uic=uic)
     return "\n".join(lines) + "\n", saved

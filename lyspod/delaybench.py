@@ -1,5 +1,6 @@
 """Strobe delay against code through the lane's strobe path, clock split and samplers."""
 
+import math
 import subprocess
 from pathlib import Path
 
@@ -9,7 +10,7 @@ from lyspod.errors import MeasureError
 ROOT = Path(__file__).resolve().parent.parent
 HALF = 125e-12                  # 4 GHz strobe
 EDGE = 20e-12
-STEP = 1e-12
+STEP = 2e-12                    # largest step, see the design notes (Strobe)
 GATE_OPEN = 0.15e-9
 STROBE_START = 0.4e-9
 DWELL = 0.45e-9                 # a rising and a falling edge through every stage
@@ -120,7 +121,9 @@ def deck(corner, bench_cells, codes, starts, stop, data):
     # ANALYSIS
     saved = ["dqs_ckg"] + line_nodes() + list(CLOCKS)
     lines += idle_state(corner.vdd)
-    lines += [".options klu", f".tran {STEP:.3e} {stop:.6e} uic", ".control", "set wr_singlescale",
+    # the stop is rounded up to whole steps, so ngspice is never left a last step too small to take
+    whole = math.ceil(stop / STEP - 1e-6) * STEP
+    lines += [".options klu", f".tran {STEP:.3e} {whole:.6e} uic", ".control", "set wr_singlescale",
               "set wr_vecnames", "run", f"wrdata {data} " + " ".join(f"v({node})" for node in saved),
               ".endc", ".end"]
     return "\n".join(lines) + "\n", saved

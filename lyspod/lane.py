@@ -1,3 +1,4 @@
+import math
 import re
 import subprocess
 from dataclasses import dataclass, field
@@ -12,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = 125e-12
 CYCLE = 1e-9                      # eight bits a ck1 period
 WORD_BITS = 16
-BURST_START = 32                  # word 2, after the announcement word
+BURST_START = 16                  # word 1, after the announcement word
 BURST_BITS = 128
 READ_BITS = 8                     # after the burst: its last decisions and their capture
 SEED = 0x5A
@@ -55,7 +56,7 @@ class Timing:
     tail: float = 0.3e-9
     aggressor_lag: float = 100e-12   # pod_source control edge after L(n)
     iref: float = 50e-6
-    step: float = 1e-12
+    step: float = 1.5e-12           # largest step, see the design notes (Lane)
 
 
 @dataclass
@@ -292,6 +293,12 @@ def bench_lines(lines):
     return out
 
 
+def tran_line(step, stop):
+    # A stop off the step grid can leave ngspice a last step too small to take, so it is
+    # rounded up to whole steps.
+    return f".tran {step:.3e} {math.ceil(stop / step - 1e-6) * step:.4e} uic"
+
+
 def ramped_supplies(names, ramp):
     return [f"V{name} {name} 0 pwl(0 0 {ramp:.4e} {{vdd}})" for name in names]
 
@@ -446,7 +453,7 @@ def lane_deck(header, netlist, bench_netlist, stimulus, codes, tx_lines, vref_st
     currents = [f"i(V{name})" for name in SUPPLIES]
     lines.append(".options klu")
     lines.append(".save " + " ".join(f"v({net})" for net in saved) + " " + " ".join(currents))
-    lines.append(f".tran {timing.step:.3e} {stimulus.stop:.4e} uic")
+    lines.append(tran_line(timing.step, stimulus.stop))
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata lane.txt " + " ".join(f"v({net})" for net in saved) + " " + " ".join(currents),
               ".endc", ".end"]
@@ -511,7 +518,7 @@ def serialiser_deck(header, netlist, bench_netlist, tx_lines, stop, step):
                           {"d": "txq", "oe": "vdd_tx", **{f"zq{k}": "vdd_tx" if k == 5 else "0" for k in range(6)},
                            "pad": "pad", "vdd": "vdd_tx", "vss": "0"}))
     lines += ["Rterm pad vdd_tx 60", "Cpad pad 0 {150f*cscale}",
-              ".options klu", ".save v(txq)", f".tran {step:.3e} {stop:.4e} uic",
+              ".options klu", ".save v(txq)", tran_line(step, stop),
               ".control", "set wr_singlescale", "set wr_vecnames", "run", "wrdata ser.txt v(txq)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -57,3 +57,43 @@ def test_trim_zero_follows_the_sampler_port_list(tmp_path):
     assert Blocks(five).trim_zero() == 16
     assert Blocks(seven).trim_zero() == 64
     assert Blocks(seven).trim_width() == 7
+
+
+def test_delay_items_run_in_a_folder_of_their_own(tmp_path, monkeypatch):
+    from types import SimpleNamespace
+
+    from lyspod import characterise
+
+    seen = []
+
+    def delay_table(corner, folder):
+        # the delay bench writes its .spiceinit there first, so the folder must exist
+        assert folder.is_dir()
+        seen.append(folder)
+        return {"rise": [0.0, 2e-12, 5e-12], "fall": [0.0, 1e-12, 4e-12]}
+
+    fake = SimpleNamespace(delay_table=delay_table, first_pulse_loss=lambda corner, folder: 0.4e-12)
+    monkeypatch.setattr(characterise.importlib, "import_module", lambda name: fake)
+    work = characterise.Characterisation.__new__(characterise.Characterisation)
+    work.corner, work.folder, work.items = None, tmp_path / "run", characterise.Items()
+    work.delay_items()
+    assert seen == [tmp_path / "run" / "delaybench"]
+    assert work.items["dly_rise_2"] == (pytest.approx(5e-12), "delaybench")
+    assert work.items["n_dly"] == (3, "delaybench")
+    assert work.items["first_pulse_loss"][0] == pytest.approx(0.4e-12)
+
+
+def test_drift_tail_follows_the_slowest_nominal_edge():
+    from lyspod.characterise import DRIFT_TAIL_MARGIN, STROBE_TAIL, drift_tail
+
+    assert drift_tail([0.52e-9, 0.55e-9, 0.53e-9]) == pytest.approx(0.55e-9 + DRIFT_TAIL_MARGIN)
+    assert drift_tail([0.55e-9, 0.52e-9]) == pytest.approx(0.55e-9 + DRIFT_TAIL_MARGIN)
+    assert drift_tail([0.9e-9, 0.5e-9]) == STROBE_TAIL
+
+
+@pytest.mark.parametrize("arrivals", [[], [0.5e-9, float("nan")], [-0.1e-9, 0.5e-9]])
+def test_drift_tail_without_sensible_arrivals_fails(arrivals):
+    from lyspod.characterise import drift_tail
+
+    with pytest.raises(MeasureError):
+        drift_tail(arrivals)

@@ -67,3 +67,12 @@ def test_select_sources_switch_only_changed_ports():
     assert len(by_port) == len(dlycode.ports())
     assert by_port["fine0"].count("{vdd*") == 5
     assert by_port["coarse_n1"].count("{vdd*") == 1
+
+
+def test_deck_stop_is_rounded_up_to_whole_steps(monkeypatch):
+    monkeypatch.setattr(delaybench, "STEP", 2e-12)
+    codes, starts, _ = delaybench.plan(corner())
+    text, _ = delaybench.deck(corner(), "/tmp/bench.sp", codes, starts, 7.4111e-9, "delay.txt")
+    words = next(line for line in text.splitlines() if line.startswith(".tran")).split()
+    assert float(words[1]) == pytest.approx(2e-12)
+    assert float(words[2]) == pytest.approx(7.412e-9)

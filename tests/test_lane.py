@@ -10,7 +10,7 @@ CASES = ROOT / "tests" / "cases"
 def burst(first_aggressor_bit=1):
     serial = [1] * 32 + [0, 1] * 64 + [1] * 16
     aggressor = [first_aggressor_bit] + [1] * 31 + [1, 0] * 64 + [1] * 16
-    return Stimulus(serial=serial, aggressor_a=aggressor, aggressor_b=list(serial))
+    return Stimulus(serial=serial, aggressor_a=aggressor, aggressor_b=list(serial), burst_start=32)
 
 
 def codes(**changes):
@@ -118,3 +118,25 @@ def test_wrong_code_width_fails():
         deck_of(burst(), zqpd=64)
     with pytest.raises(LaneError, match="bits"):
         deck_of(burst(), vref=128)
+
+
+def test_transient_stop_is_rounded_up_to_whole_steps():
+    from lyspod.lane import tran_line
+
+    assert tran_line(1e-12, 21.8e-9) == ".tran 1.000e-12 2.1800e-08 uic"
+    assert tran_line(1.5e-12, 21.8e-9) == ".tran 1.500e-12 2.1801e-08 uic"
+    assert tran_line(2e-12, 5.8e-9) == ".tran 2.000e-12 5.8000e-09 uic"
+    stimulus = burst()
+    stimulus.timing.step = 1.5e-12
+    words = next(line for line in deck_of(stimulus)[0].splitlines() if line.startswith(".tran")).split()
+    assert float(words[1]) == pytest.approx(1.5e-12)
+    assert float(words[2]) >= stimulus.stop * (1 - 1e-6)
+    assert abs(float(words[2]) / 1.5e-12 - round(float(words[2]) / 1.5e-12)) < 1e-3
+
+
+def test_default_lead_in_holds_the_static_preamble_after_power_up():
+    stimulus = Stimulus(serial=[1] * 176, aggressor_a=[1] * 176, aggressor_b=[1] * 176)
+    assert stimulus.announce == 0 and stimulus.static_start == 0
+    assert stimulus.launch(stimulus.static_start) >= stimulus.timing.first_edge > stimulus.timing.ramp
+    opening, _ = gate_times(stimulus, -2, 531e-12)
+    assert stimulus.timing.ramp < opening < stimulus.launch(stimulus.toggle_start)
