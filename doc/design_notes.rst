@@ -231,8 +231,9 @@ Strobe
   0.77 ps, so the rows read on the safe side.
 - Delay bench step. The bench's transient is held at its maximum step
   everywhere, so its cost follows that step alone (tt: 135 CPU-s at 1 ps,
-  108 at 1.5 ps, 73 at 2 ps; trtol=1 at 2 ps gave the same waveform). At
-  2 ps every edge of the path arrives late, by 1.7 to 3.7 ps at code 0, but
+  108 at 1.5 ps, 73 at 2 ps). At 2 ps, trtol=1 added 3 time points to
+  4093, and reltol=2e-3 gave the same points with no saving. With a 2 ps
+  step every edge of the path arrives late, by 1.7 to 3.7 ps at code 0, but
   the figures the rows judge move far less, because they are differences of
   edges that share the error. The bench runs at 2 ps and costs 73 to 106
   CPU-s a corner. Against 1 ps, with the delay bench's own deck:
@@ -358,13 +359,16 @@ Lane
   no run makes an error. The lane's characterisation run at 2 ps (tt)
   moved pad_low by 0.7 mV and the delay span by 1.1 ps, which took the Vref
   code from 78 to 79 and the delay code from 140 to 139.
-- Lane lead-in. The burst started in word 2, after a whole idle word and the
-  announcement word. The idle word held the pads and the front end for 2 ns
-  in which nothing was measured. The burst now starts in word 1, so the
-  static preamble begins at L(0), 0.4 ns after the supply ramp, the gate
-  opens 0.28 ns later (tt) and the burst is launched at 2.5 ns. Vref is held
-  until 1 ns as before. This takes 2 ns (9 %) off the lane's main run. The
-  serial stream is idle ones up to the burst, as before.
+- Lane lead-in. Starting the burst in word 1, one idle word earlier, would
+  take 2 ns (9 %) off the lane's main run. At ss_cold the characterisation
+  run then stopped with a delay span of -371 ps between codes 0 and 255.
+  The delay lines start from 0 V and ripple for about 1.4 ns after the
+  supply ramp, and the probe line's output still moved at 1.26 ns, after
+  the first strobe edge at the gate (1.07 ns). The burst stays in word 2,
+  and the idle word is what lets the lines settle. We left the end of the
+  run as it is. The last burst decision at tt comes 0.74 ns before the
+  stop and its capture needs about 0.2 ns, so at most 2 % of the run could
+  go, less at the slow corners.
 
 Start-up of the burst lane was run at every corner and at the crossings of the
 specification's ranges, all with wire loads doubled. Bench lane_startup powers
@@ -608,7 +612,9 @@ Characterisation
 
   The sampler and flip-flop decks stay at 1 ps, the transmit decks run at
   2 ps and the strobe decks at 1.5 ps. The delay table runs at the delay
-  bench's 2 ps (see Strobe).
+  bench's 2 ps (see Strobe). The whole tt characterisation, with the delay
+  table and the ZQ items, now takes 329 CPU-s, against about 470 CPU-s
+  before (297 for our own decks, 140 for the delay table, 30 for ZQ).
 - Sampler search resolution. The offset calibration moves the threshold in
   trim steps of 1.5 mV at most (tt), and the model needs each code's
   threshold to a small part of a step. The bisection stops at a 0.4 mV

@@ -97,3 +97,14 @@ def test_drift_tail_without_sensible_arrivals_fails(arrivals):
 
     with pytest.raises(MeasureError):
         drift_tail(arrivals)
+
+
+def test_sampler_decks_keep_the_fine_step():
+    # thresholds moved by 0.75 mV at 2 ps, so the sampler decks must not follow the transmit decks
+    from lyspod import chardecks
+
+    copies = [{"kind": "sampler", "code": 64, "first": 0.01, "second": 0.01}]
+    text, _, _, stop = chardecks.sampler_deck("h", ROOT / "spice" / "rx_sampler.sp", 0.5, copies, edges=2)
+    words = next(line for line in text.splitlines() if line.startswith(".tran")).split()
+    assert float(words[1]) == pytest.approx(1e-12) == chardecks.SAMPLER_STEP
+    assert float(words[2]) >= stop * (1 - 1e-9) and chardecks.TX_STEP == pytest.approx(2e-12)

@@ -134,9 +134,10 @@ def test_transient_stop_is_rounded_up_to_whole_steps():
     assert abs(float(words[2]) / 1.5e-12 - round(float(words[2]) / 1.5e-12)) < 1e-3
 
 
-def test_default_lead_in_holds_the_static_preamble_after_power_up():
+def test_lead_in_lets_the_delay_lines_settle_before_the_strobe():
+    # at ss_cold the lines' own power-up edges reach the probe line's output until 1.4 ns
     stimulus = Stimulus(serial=[1] * 176, aggressor_a=[1] * 176, aggressor_b=[1] * 176)
-    assert stimulus.announce == 0 and stimulus.static_start == 0
-    assert stimulus.launch(stimulus.static_start) >= stimulus.timing.first_edge > stimulus.timing.ramp
+    assert stimulus.announce == 16 and stimulus.static_start == 16
+    assert stimulus.launch(stimulus.toggle_start) >= 2.5e-9
     opening, _ = gate_times(stimulus, -2, 531e-12)
-    assert stimulus.timing.ramp < opening < stimulus.launch(stimulus.toggle_start)
+    assert 2e-9 < opening < stimulus.launch(stimulus.toggle_start)
