@@ -359,6 +359,25 @@ Lane
   no run makes an error. The lane's characterisation run at 2 ps (tt)
   moved pad_low by 0.7 mV and the delay span by 1.1 ps, which took the Vref
   code from 78 to 79 and the delay code from 140 to 139.
+
+  The whole bench, with the codes found by its own characterisation run:
+
+  =======  =========  =======  ===================  =============  ===============  ==============  ====================  ===============
+  Corner   Step (ps)  CPU-min  Codes (Vref, delay)  Errors / bits  Eye height (mV)  Eye width (UI)  Sampler offsets (ps)  Energy (pJ/bit)
+  =======  =========  =======  ===================  =============  ===============  ==============  ====================  ===============
+  tt       1          22.7     78, 140              0 / 128        384.4            0.8294          22.56, 23.12          0.5998
+  tt       1.5        17.4     79, 140              0 / 128        382.4            0.8241          23.01, 23.52          0.6000
+  ss_cold  1.5        18.7     79, 127              0 / 128        409.9            0.8209          -33.34, -32.05        0.5387
+  ff_cold  1.5        18.3     77, 124              0 / 128        370.7            0.8413          23.99, 23.42          0.6582
+  =======  =========  =======  ===================  =============  ===============  ==============  ====================  ===============
+
+  At tt pad_low moved by 0.3 mV and the Vref code rounded to 79 in place of
+  78. Vref then starts 3.2 mV higher, and the eye loses 2.0 mV (0.5 %) of
+  height and 0.005 UI of width. The ff_cold run started its burst one word earlier (see the
+  lead-in below) and ran through at 1.5 ps, as did ss_cold. Point counts
+  are the steadier measure of cost: the main deck at tt took 17187 time
+  points against 24449 at 1 ps, and its characterisation run 4598 against
+  6445.
 - Lane lead-in. Starting the burst in word 1, one idle word earlier, would
   take 2 ns (9 %) off the lane's main run. At ss_cold the characterisation
   run then stopped with a delay span of -371 ps between codes 0 and 255.
