@@ -12,8 +12,8 @@ EDGE = 20e-12
 IREF = "20u"
 
 # TRANSIENT STEPS
-# Larger steps move the strobe path's edges late and the sampler thresholds, see the
-# design notes (Characterisation).
+# Each family of decks runs at the largest step that keeps its items as accurate as the
+# model needs (design notes, Characterisation).
 TX_STEP = 2e-12
 SAMPLER_STEP = 1e-12
 STROBE_STEP = 1.5e-12
