@@ -10,7 +10,7 @@ CASES = ROOT / "tests" / "cases"
 def burst(first_aggressor_bit=1):
     serial = [1] * 32 + [0, 1] * 64 + [1] * 16
     aggressor = [first_aggressor_bit] + [1] * 31 + [1, 0] * 64 + [1] * 16
-    return Stimulus(serial=serial, aggressor_a=aggressor, aggressor_b=list(serial))
+    return Stimulus(serial=serial, aggressor_a=aggressor, aggressor_b=list(serial), burst_start=32)
 
 
 def codes(**changes):
@@ -135,3 +135,26 @@ def test_relative_error_is_against_the_transistors():
     for model, reference in ((0.3, 0.0), (float("nan"), 0.4), (0.3, -0.4)):
         with pytest.raises(LaneError):
             relative_error(model, reference)
+
+
+def test_transient_stop_is_rounded_up_to_whole_steps():
+    from lyspod.lane import tran_line
+
+    assert tran_line(1e-12, 21.8e-9) == ".tran 1.000e-12 2.1800e-08 uic"
+    assert tran_line(1.5e-12, 21.8e-9) == ".tran 1.500e-12 2.1801e-08 uic"
+    assert tran_line(2e-12, 5.8e-9) == ".tran 2.000e-12 5.8000e-09 uic"
+    stimulus = burst()
+    stimulus.timing.step = 1.5e-12
+    words = next(line for line in deck_of(stimulus)[0].splitlines() if line.startswith(".tran")).split()
+    assert float(words[1]) == pytest.approx(1.5e-12)
+    assert float(words[2]) >= stimulus.stop * (1 - 1e-6)
+    assert abs(float(words[2]) / 1.5e-12 - round(float(words[2]) / 1.5e-12)) < 1e-3
+
+
+def test_lead_in_lets_the_delay_lines_settle_before_the_strobe():
+    # at ss_cold the lines' own power-up edges reach the probe line's output until 1.4 ns
+    stimulus = Stimulus(serial=[1] * 176, aggressor_a=[1] * 176, aggressor_b=[1] * 176)
+    assert stimulus.announce == 16 and stimulus.static_start == 16
+    assert stimulus.launch(stimulus.toggle_start) >= 2.5e-9
+    opening, _ = gate_times(stimulus, 0, 531e-12)
+    assert opening > 2e-9
