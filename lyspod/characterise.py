@@ -30,7 +30,7 @@ LEVEL_TOLERANCE = 2e-3           # settled transient levels against the DC level
 DRIFT_TEMP = 20.0                # C
 DRIFT_VDD = -0.010               # V
 STROBE_FIRST = 0.15e-9
-STROBE_FIRST_COLD = 0.5e-9       # first edge when the run starts from zero volts
+STROBE_FIRST_COLD = 1.5e-9       # first edge when the run starts from zero volts, after the lines settle
 STROBE_EDGES = 7
 STROBE_STEADY = range(2, 5)      # edges past the first-pulse effect
 STROBE_TAIL = 0.75e-9            # time after the last edge for the path to deliver it
@@ -447,11 +447,14 @@ class Characterisation:
             raise MeasureError(f"{name}: the pads cross {pad.size} times, {edges} expected")
         found = {"pad": (pad, pad_sign)}
         for node in ["v(dqs_ck)", "v(dqs_ckg)", "v(clk)"] + [f"v(tap{k})" for k in range(8)]:
-            at, sign = measure.transitions(t, wave[node], level, start)
+            # A line that starts from zero volts still settles when the first edges arrive, so
+            # each node's strobe is taken as its first steady train after the first pad edge.
+            at, sign = measure.transitions(t, wave[node], level, pad[0])
             if at.size < edges:
                 raise MeasureError(f"{name}: {node} shows {at.size} transitions, {edges} expected")
+            train, train_sign = measure.strobe_train(at, sign, edges, UI)
             # the gate test adds two more transitions at the gate output and after it
-            found[node] = (at, sign) if node == "v(dqs_ckg)" else (at[:edges], sign[:edges])
+            found[node] = (at[at >= train[0]], sign[at >= train[0]]) if node == "v(dqs_ckg)" else (train, train_sign)
         if gate_test:
             found["v(gate)"] = measure.transitions(t, wave["v(gate)"], level, start)
         return found

@@ -60,6 +60,22 @@ def transitions(time, value, level, after):
     return at[keep], sign[keep]
 
 
+def strobe_train(at, sign, count, ui):
+    """The first run of `count` transitions that alternate in sign and follow each other
+    0.5 to 1.5 UI apart, which is how a toggling strobe appears at every node of its path.
+
+    Transitions before it (a line still settling after power-up, a runt) are skipped.
+    """
+    at, sign = np.asarray(at, dtype=float), np.asarray(sign)
+    if count < 2:
+        raise MeasureError(f"a strobe train needs at least two transitions, not {count}")
+    for first in range(0, at.size - count + 1):
+        gaps = np.diff(at[first:first + count])
+        if np.all((gaps > 0.5 * ui) & (gaps < 1.5 * ui)) and np.all(sign[first + 1:first + count] != sign[first:first + count - 1]):
+            return at[first:first + count], sign[first:first + count]
+    raise MeasureError(f"no run of {count} alternating transitions one UI apart among {at.size}")
+
+
 def settle_time(time, value, start, final, tolerance):
     """Time after `start` at which value enters final +- tolerance for good.
 

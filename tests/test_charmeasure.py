@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from lyspod import charmeasure as measure
 from lyspod.charmeasure import (Search, edge_table, exponential_tau, first_crossing, fit_linear_part,
                                 linear_part, mean_level, settle_time, threshold_from_decisions, transitions,
                                 worst)
@@ -209,3 +210,24 @@ def test_edge_table_ahead_of_a_quiet_waveform_is_zero():
     assert table[-1] == pytest.approx(-0.010, rel=1e-4)
     with pytest.raises(MeasureError):
         edge_table(time, value, 0.1e-9, 0.700, 1e-12, 1500)
+
+
+def test_strobe_train_skips_power_up_transitions():
+    ui = 125e-12
+    # a settling line: a fall at 445 ps and a rise at 566 ps, then the strobe from 1136 ps on
+    at = np.array([445e-12, 566e-12, 1136e-12, 1256e-12, 1386e-12, 1506e-12, 1636e-12])
+    sign = np.array([-1, 1, -1, 1, -1, 1, -1])
+    train, train_sign = measure.strobe_train(at, sign, 5, ui)
+    assert train[0] == pytest.approx(1136e-12) and train.size == 5
+    assert list(train_sign) == [-1, 1, -1, 1, -1]
+
+
+def test_strobe_train_needs_alternating_signs_one_ui_apart():
+    ui = 125e-12
+    at = np.arange(6) * ui
+    with pytest.raises(MeasureError, match="no run of 4"):
+        measure.strobe_train(at, np.array([1, 1, -1, -1, 1, 1]), 4, ui)
+    with pytest.raises(MeasureError, match="no run of 4"):
+        measure.strobe_train(np.arange(6) * 2 * ui, np.array([1, -1] * 3), 4, ui)
+    train, _ = measure.strobe_train(at, np.array([1, -1] * 3), 6, ui)
+    assert train.size == 6
