@@ -1,65 +1,10 @@
-# lyspod_logic registers
+# lyspod_logic
 
 The logic runs on the 500 MHz word clock with 16 b words. It sends PRBS7 in bursts on all eight DQ, receives them through a
 deserialiser per DQ, and compares every received word with the word sent at a fixed bit latency. The same bursts drive
 the offset calibration, the strobe gate training and the read training. ZQ calibration runs on its own replica and
-comparator. Every trained code sits in a register below, where the sequencers write their results and the register
-port can read and write them.
-
-The register port is 8 b of address and 16 b of data. A write takes effect on the word clock edge with `reg_write`
-asserted, and `reg_rdata` is a combinational read of `reg_addr`. Unused addresses and bits read 0.
-
-## Register map
-
-| Address | Field | Bits | Reset | Meaning |
-|---|---|---|---|---|
-| 0x00 | zq_start | 0 | 0 | write 1: run ZQ calibration (reads 0) |
-| 0x00 | offset_start | 1 | 0 | write 1: run the sampler offset calibration |
-| 0x00 | gate_start | 2 | 0 | write 1: run the strobe gate training |
-| 0x00 | read_start | 3 | 0 | write 1: run the read training |
-| 0x00 | sequence_start | 4 | 0 | write 1: ZQ, offset, gate and read training in that order |
-| 0x00 | clear | 5 | 0 | write 1: clear error and bit counters, exit_errors and every status flag |
-| 0x00 | prbs_on | 8 | 0 | PRBS bursts run while no calibration is busy |
-| 0x00 | idle_request | 9 | 0 | 1 enters idle, 0 leaves it |
-| 0x00 | latency_auto | 10 | 1 | gate training also writes rx_latency |
-| 0x01 | busy | 0 | 0 | a calibration runs or is queued (read only) |
-| 0x01 | zq_fail | 1 | 0 | the last ZQ calibration failed and kept the old codes |
-| 0x01 | train_fail | 2 | 0 | gate_fail, read_fail or timed_out |
-| 0x01 | rx_lost | 3 | 0 | a PRBS burst showed a lost receiver (see below) |
-| 0x01 | trim_rail | 4 | 0 | any bit of 0x0d |
-| 0x01 | asleep | 5 | 0 | idle, termination and receiver bias off |
-| 0x01 | awake | 6 | 0 | enables on and t_wake passed, bursts may run |
-| 0x01 | gate_fail | 8 | 0 | the last gate training found no static preamble |
-| 0x01 | read_fail | 9 | 0 | a DQ had no complete delay window or a Vref range at a ladder end |
-| 0x01 | timed_out | 10 | 0 | a training step ran past train_timeout and was stopped |
-| 0x02 | zqpd | 5:0 | 40 | driver pull-down code |
-| 0x02 | zqpu | 13:8 | 40 | termination pull-up code |
-| 0x03 | gate_open | 5:0 | 6 | UI into the announcement word at which the strobe gate opens |
-| 0x04 | rx_latency | 5:0 | 4 | decision index of burst bit 0 (latency target T) |
-| 0x05 | burst_length | 6:0 | 8 | data words per burst, 0 counts as 1 |
-| 0x06 | t_wake | 15:0 | 128 | word clocks from the enables to the first burst after idle or reset (256 ns) |
-| 0x07 | zq_timeout | 15:0 | 2048 | word clocks for a whole ZQ calibration |
-| 0x08 | train_timeout | 15:0 | 256 | units of 1024 word clocks for each offset, gate or read training step |
-| 0x09 | vref_dwell | 15:0 | 100 | word clocks of settling after every Vref change in read training (200 ns) |
-| 0x0a | zq_settle | 7:0 | 16 | word clocks after every replica code change, four more are always added |
-| 0x0b | cal_bursts | 7:0 | 4 | bursts per offset measurement, 0 counts as 1 |
-| 0x0c | grid_first | 6:0 | 30 | first Vref code of the coarse grid |
-| 0x0c | grid_count | 11:8 | 6 | Vref codes in the coarse grid, 0 counts as 1 |
-| 0x0c | grid_step | 15:12 | 0 | code step of the coarse grid, 0 means 16 |
-| 0x0d | trim_rail | 15:0 | 0 | bit 2k: even sampler of DQ k railed, bit 2k+1: odd sampler (read only) |
-| 0x0e | exit_errors | 7:0 | 0 | bit errors over all DQ in the first burst word after the last idle exit (read only) |
-| 0x0f | bits | 15:0 | 0 | bits compared on each DQ in PRBS bursts, low half, saturating (read only) |
-| 0x10 | bits | 31:16 | 0 | high half |
-| 0x18 + k | errors | 15:0 | 0 | bit errors of DQ k in PRBS bursts, saturating (read only) |
-| 0x20 + 4k | vref | 6:0 | 78 | Vref code of DQ k (78 is 0.77 VDD) |
-| 0x21 + 4k | delay | 7:0 | 128 | strobe delay code of DQ k |
-| 0x22 + 4k | trim_even | 6:0 | 64 | trim of the sampler on rx_clk rising |
-| 0x23 + 4k | trim_odd | 6:0 | 64 | trim of the sampler on rx_clkb rising |
-| 0x40 + 2k | window | 15:0 | 0 | first [7:0] and last [15:8] passing delay of the window read training chose (read only) |
-| 0x41 + 2k | vref_range | 14:0 | 0 | lowest [6:0] and highest [14:8] passing Vref at the chosen delay (read only) |
-
-Counters and rx_lost only count bursts that belong to the PRBS run, so training scans leave them alone. A sequencer's
-result and a port write to the same field in the same cycle resolve in favour of the sequencer.
+comparator. Every trained code sits in a register (the table is in the README), where the sequencers write their results
+and the register port can read and write them.
 
 ## Bursts
 
