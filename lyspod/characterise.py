@@ -446,7 +446,7 @@ class Characterisation:
         if pad.size != edges or not np.array_equal(pad_sign, [1 if k % 2 == 0 else -1 for k in range(edges)]):
             raise MeasureError(f"{name}: the pads cross {pad.size} times, {edges} expected")
         found = {"pad": (pad, pad_sign)}
-        for node in ["v(dqs_ck)", "v(dqs_ckg)", "v(clk)"] + [f"v(tap{k})" for k in range(8)]:
+        for node in ["v(dqs_ck)", "v(dqs_ckg)", "v(clk)", "v(clkb)"] + [f"v(tap{k})" for k in range(8)]:
             # A line that starts from zero volts still settles when the first edges arrive, so
             # each node's strobe is taken as its first steady train after the first pad edge.
             at, sign = measure.transitions(t, wave[node], level, pad[0])
@@ -482,12 +482,17 @@ class Characterisation:
         self.items.put("gate_latency", float(np.mean(ckg[STROBE_EDGES:STROBE_EDGES + 2] - gate)), "strobe")
 
         # taps: the far tap's line and clock split, and each tap's spine delay against the far tap
+        # The even sampler fires on clk rising and the odd one on clkb rising, so the fall table
+        # is taken at clkb's rising edge, where the complement phase's own delay is seen.
         tap7, _ = found["v(tap7)"]
-        for edge, sign in (("rise", 1), ("fall", -1)):
+        clkb, clkb_sign = found["v(clkb)"]
+        if not np.array_equal(clkb_sign, -clk_sign):
+            raise MeasureError("strobe: clk and clkb do not move in opposite directions edge for edge")
+        for edge, sign, clock in (("rise", 1, clk), ("fall", -1, clkb)):
             chosen = [k for k in steady if clk_sign[k] == sign]
             if not chosen:
                 raise MeasureError(f"strobe: no steady {edge} edge at the sampler clock")
-            far = float(np.mean((clk - pad)[chosen]))
+            far = float(np.mean((clock - pad)[chosen]))
             for k in range(8):
                 tap, _ = found[f"v(tap{k})"]
                 self.items.put(f"strobe_tap_{edge}_{k}", far + float(np.mean((tap - tap7)[chosen])), "strobe")
