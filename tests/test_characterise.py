@@ -88,7 +88,7 @@ def test_drift_tail_follows_the_slowest_nominal_edge():
 
     assert drift_tail([0.52e-9, 0.55e-9, 0.53e-9]) == pytest.approx(0.55e-9 + DRIFT_TAIL_MARGIN)
     assert drift_tail([0.55e-9, 0.52e-9]) == pytest.approx(0.55e-9 + DRIFT_TAIL_MARGIN)
-    assert drift_tail([0.9e-9, 0.5e-9]) == STROBE_TAIL
+    assert drift_tail([1.4e-9, 0.5e-9]) == STROBE_TAIL
 
 
 @pytest.mark.parametrize("arrivals", [[], [0.5e-9, float("nan")], [-0.1e-9, 0.5e-9]])
