@@ -710,7 +710,29 @@ Characterisation
   spine taps, and the delay bench the change with code. Merging them would
   put the pads and dqs_rx into the delay bench's circuit, which we left as
   it is.
-
+- Strobe edges read one strobe period off. At ss_cold the strobe run starts
+  from zero volts, and the delay line was still settling when the first
+  strobe edge arrived, so two power-up transitions at clk were taken as the
+  first strobe edges. strobe_delay read 384 ps against 635 ps, and the lane
+  at tt with doubled wire loads, trained on such a file, gave 64 errors in
+  128 bits. Each node's strobe is now the first run of alternating
+  transitions one UI apart after the first pad edge, and the cold start
+  waits 1.5 ns for the lines to settle.
+- Strobe run too short. With that fix the tt run with doubled wire loads
+  showed six clk transitions where seven were expected, because 0.75 ns after
+  the last edge is shorter than the path's delay there. The run now lasts
+  1.2 ns after the last edge.
+- Stale reference current. The decks still fed rx_bias with the first cut's
+  20 uA, so the characterised preamplifier had a DC gain of 1.34 and an output
+  common mode of 0.63 V against 2.29 and 0.53 V in the lane. The decks now
+  take the lane's reference current.
+- Odd sampler's edge. The fall table was taken at clk's falling edge, so the
+  complement phase of clk_split, which clocks the odd sampler, was not in the
+  model. It is now taken at clkb's rising edge.
+- Vref wake-up at ss_cold. A 20 ps enable ramp on the ladder's 512-fin switch
+  stopped the run at tap127 (timestep too small), and at ss_hot the preamplifier
+  outputs were still moving 3 ns after rx_en. The enable now reaches the
+  ladder through 1 kOhm into 100 fF, and the wake-up run lasts 7 ns.
 
 Model
 -----
@@ -743,3 +765,18 @@ Model
   low and a second read training put Vref 14 codes below the first. The
   responses now end exactly on the swing (zero for crosstalk), and a table
   that ends more than 1 % of the swing away is reported.
+- The DRAM strobe on the wrong grid. With the strobe source's edges on the
+  data's nominal launch instants, the static preamble reached the gate about
+  four UI ahead of gate bit 0 of the announcement word, because the data
+  leaves the transmitter pad some 550 ps later. No gate_open code reached it.
+  The DRAM sends its strobe edge-aligned with its DQ at its pins, so the
+  source now leads by tx_pad_delay in the model and in the lane, and the lane's
+  bench aggressors switch on the same grid.
+- ZQ comparator sign. The comparator's measured offset is the input at which
+  it trips with swap low, and the model added it with the opposite sign. The
+  averaged codes were the same, but the two searches were not. The model now
+  trips at node - reference = offset with swap low.
+- ZQ bench. The whole model reads every parameter of a corner, while the zq
+  bench characterises only the ZQ cells. tb_zq runs the logic's ZQ sequencer
+  against the model's replica and comparator alone, from a file that holds the
+  ZQ items, and builds in about 25 CPU seconds.
