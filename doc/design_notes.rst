@@ -780,3 +780,10 @@ Model
   bench characterises only the ZQ cells. tb_zq runs the logic's ZQ sequencer
   against the model's replica and comparator alone, from a file that holds the
   ZQ items, and builds in about 25 CPU seconds.
+- Read training at the ends of the line. The read_first and read_last cases
+  moved the strobe so that the earliest or latest DQ centre landed on delay
+  code 24 or 231. On the characterised tt parameters the widest window is 57
+  codes, so a centre at 24 puts the window's lower edge below code 0, which the
+  training rightly rejects as incomplete, and the end DQ set train_fail. The
+  cases now read the trained windows and place the end centre half the widest
+  window plus six codes from the end (34 and 221 at tt).

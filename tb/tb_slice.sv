@@ -9,7 +9,7 @@ module tb_slice;
     localparam logic [7:0] CONTROL = 8'h00, STATUS = 8'h01, ZQ = 8'h02, GATE = 8'h03, LATENCY = 8'h04,
                            BURST = 8'h05, T_WAKE = 8'h06, TIMEOUT = 8'h08, VREF_GRID = 8'h0c, TRIM_RAIL = 8'h0d,
                            EXIT_ERRORS = 8'h0e, BITS_LOW = 8'h0f, BITS_HIGH = 8'h10, ERRORS = 8'h18,
-                           CODES = 8'h20;
+                           CODES = 8'h20, WINDOWS = 8'h40;
     localparam int ZQ_START = 0, OFFSET_START = 1, GATE_START = 2, READ_START = 3, SEQUENCE_START = 4,
                    CLEAR = 5, PRBS_ON = 8, IDLE_REQUEST = 9, LATENCY_AUTO = 10;
     localparam int BUSY = 0, ZQ_FAIL = 1, TRAIN_FAIL = 2, RX_LOST = 3, RAIL = 4, ASLEEP = 5, AWAKE = 6,

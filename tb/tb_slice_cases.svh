@@ -165,13 +165,23 @@ task automatic case_read_edge(input codes_t codes, input bit first);
     int     target;
     real    shift;
     logic [15:0] status;
+    int     half;
+    logic [15:0] window;
     low = 255;
     high = 0;
+    half = 0;
     for (int k = 0; k < DQ; k++) begin
         if (codes.delay[k] < low) low = codes.delay[k];
         if (codes.delay[k] > high) high = codes.delay[k];
+        read_register(WINDOWS + 8'(2 * k), window);
+        if ((int'(window[15:8]) - int'(window[7:0]) + 1) / 2 > half)
+            half = (int'(window[15:8]) - int'(window[7:0]) + 1) / 2;
     end
-    target = first ? 24 : 231;
+
+    // A window only counts with both edges inside the line, so the nearest centre to an end is
+    // half the widest window plus a few codes.
+    target = first ? half + 6 : 255 - half - 6;
+    $display("widest half window %0d codes, target centre %0d", half, target);
     shift = first ? (low - target) * u_model.delay_step() : (high - target) * u_model.delay_step();
     $display("strobe moved by %.1f ps", shift * 1e12);
     u_model.set_strobe_extra(shift);
