@@ -27,6 +27,7 @@ signoff: setup
 plots: setup
 	$(PYTHON) channel/plot_loss.py
 	$(PYTHON) benches/plot_eye.py
+	$(PYTHON) benches/plot_training.py
 
 # LOGIC
 RTL := $(sort $(wildcard rtl/*.sv))

@@ -46,10 +46,7 @@ def model_codes(corner, folder):
     offsets at zero. Returns the lane's codes (its DQ sits at the far spine
     tap, DQ 7 of the model), the parameter file and the training figures.
     """
-    characterise.characterise(corner)
-    params = Path(corner.folder) / "model_params.txt"
-    if not params.is_file():
-        raise lane.LaneError(f"the characterisation wrote no {params}")
+    params = characterise.shared(corner)
     work = folder / "model"
     binary = slicesim.build(work)
     trained = slicesim.train(params, work, binary=binary, pre_offset_mv=0, samp_offset_mv=0)

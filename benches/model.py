@@ -31,11 +31,7 @@ def parameters(corner, given):
         from lyspod import characterise
     except ImportError as error:
         raise slicesim.SliceSimError(f"lyspod.characterise cannot be imported ({error})") from None
-    characterise.characterise(corner)
-    made = Path(corner.folder) / "model_params.txt"
-    if not made.is_file():
-        raise slicesim.SliceSimError(f"characterisation wrote no {made}")
-    return made
+    return characterise.shared(corner)
 
 
 def main(argv=None):

@@ -787,3 +787,18 @@ Model
   training rightly rejects as incomplete, and the end DQ set train_fail. The
   cases now read the trained windows and place the end centre half the widest
   window plus six codes from the end (34 and 221 at tt).
+- Lane at ss_cold with doubled wire loads. The lane transient there had not
+  finished after 60 minutes, against about 20 CPU minutes at tt. Its accepted
+  steps were as many as at wirescale 1, but each cost about five times the
+  Newton iterations, and at 1.6 ns ngspice took steps of 10 to 40 fs through
+  a serialiser clock edge. Setting the wire loads of single blocks back to
+  wirescale 1 found the cause in dly_cell and dly_cellp, whose off switches
+  leave the capacitor plates held by leakage alone (about 1e-20 A at -40 C).
+  The lane deck now sets rshunt=1e12, a 1 TOhm path from every node to
+  ground, whose time constant with these plates is milliseconds. The first
+  0.7 ns of that run went from 116 to 21 CPU seconds.
+- One characterisation a corner. The lane and model benches each ran the full
+  characterisation at every corner, about 8 CPU minutes each time. The first
+  of them to reach a corner now runs it and the other copies its parameter
+  file from the run's store, keyed by the corner header, the cell netlist and
+  the sources of the decks.

@@ -1,9 +1,12 @@
 import argparse
 import concurrent.futures
+import fcntl
+import hashlib
 import importlib
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -713,6 +716,48 @@ def characterise(corner, draft=None):
         raise MeasureError("; ".join(missing))
     paramfile.write(folder / "model_params.txt", corner.name, order_items(work.items), comments)
     return work
+
+
+# SHARED RESULT
+# The lane and model benches of one sign-off run need the same characterisation at a corner. The
+# first one to ask runs it, and the other copies its parameter file, so a corner is characterised
+# once a run. The key covers everything the decks are built from.
+
+SOURCES = ("lyspod/*.py", "spice/*.sp", "channel/*.sp", "benches/*.sp")
+
+
+def shared_key(corner, root=ROOT):
+    digest = hashlib.sha256()
+    for path in (corner.header, corner.netlist):
+        digest.update(Path(path).read_bytes())
+    for pattern in SOURCES:
+        for path in sorted(Path(root).glob(pattern)):
+            digest.update(str(path.relative_to(root)).encode())
+            digest.update(path.read_bytes())
+    return digest.hexdigest()[:20]
+
+
+def shared(corner, store=None, run=None):
+    """The corner's parameter file in corner.folder, characterised here or copied from the run's store."""
+    run = characterise if run is None else run
+    folder = Path(corner.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    store = folder.parents[1] / "charcache" if store is None else Path(store)
+    place = store / shared_key(corner)
+    place.mkdir(parents=True, exist_ok=True)
+    made = folder / "model_params.txt"
+    kept = place / "model_params.txt"
+    with open(place / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if kept.is_file():
+            shutil.copyfile(kept, made)
+            print(f"characterisation shared from {kept}", flush=True)
+            return made
+        run(corner)
+        if not made.is_file():
+            raise MeasureError(f"characterisation wrote no {made}")
+        shutil.copyfile(made, kept)
+    return made
 
 
 def order_items(items):

@@ -108,3 +108,47 @@ def test_sampler_decks_keep_the_fine_step():
     words = next(line for line in text.splitlines() if line.startswith(".tran")).split()
     assert float(words[1]) == pytest.approx(1e-12) == chardecks.SAMPLER_STEP
     assert float(words[2]) >= stop * (1 - 1e-9) and chardecks.TX_STEP == pytest.approx(2e-12)
+
+
+# SHARED RESULT
+
+def shared_corner(tmp_path, bench, header_text="* tt\n.temp 25\n"):
+    from lyspod.env import Corner
+    run = tmp_path / "spec" / bench / "tt"
+    run.mkdir(parents=True)
+    header = run / "header.spice"
+    header.write_text(header_text)
+    netlist = run / "cells.spice"
+    netlist.write_text("* cells\n")
+    return Corner("tt", "tt", 0.7, 25, 1, 1, 1, 1, run, header, netlist)
+
+
+def counting_run(calls):
+    def run(corner):
+        calls.append(corner.folder)
+        (Path(corner.folder) / "model_params.txt").write_text(f"# made in {corner.folder.parent.name}\n")
+    return run
+
+
+def test_second_bench_copies_the_first_characterisation(tmp_path):
+    from lyspod.characterise import shared
+    calls = []
+    first = shared(shared_corner(tmp_path, "lane"), run=counting_run(calls))
+    second = shared(shared_corner(tmp_path, "model"), run=counting_run(calls))
+    assert len(calls) == 1
+    assert second.read_text() == first.read_text() == "# made in lane\n"
+    assert second.parent.parent.name == "model"
+
+
+def test_another_header_is_characterised_again(tmp_path):
+    from lyspod.characterise import shared
+    calls = []
+    shared(shared_corner(tmp_path, "lane"), run=counting_run(calls))
+    shared(shared_corner(tmp_path, "model", "* tt\n.temp 26\n"), run=counting_run(calls))
+    assert len(calls) == 2
+
+
+def test_a_characterisation_without_a_file_fails(tmp_path):
+    from lyspod.characterise import shared
+    with pytest.raises(MeasureError, match="wrote no"):
+        shared(shared_corner(tmp_path, "lane"), run=lambda corner: None)
