@@ -127,8 +127,10 @@ Findings
    * - R13
      - A 3.5 ps unit step becomes 6.6 ps at ss, over the 6 ps row.
      - medium
-     - A 2.8 ps unit step at tt. The first-cut line has 2.18 ps at tt and
-       5.09 ps at its largest at ss_hot (tb_delay).
+     - The line is 8 b with the same unit step, so the plan's 2.8 ps step at
+       tt stays a target only and the 6 ps row binds. The delay bench gives a
+       largest step of 4.25 ps at ss_hot and 3.68 ps at ss_cold (1 ps
+       transient step, see "Design notes", section Delay bench step).
      - Rows delay_step (ss_hot, ss_cold), delay_range (ff_cold) and our own row
        delay_window (bench delay).
    * - S1
@@ -157,9 +159,9 @@ Findings
      - At ff_cold a 7 b line of 1.4 ps steps spans 178 ps, less than one UI
        plus a passing window, so some strobe phases leave no complete window.
      - high
-     - Still open. The line's range at ff_cold must reach about 200 ps. The
-       first-cut line gives 155 ps there (block bench tb_delay), so the case
-       holds.
+     - The line was lengthened to an 8 b code with the same unit step (55
+       stages). Its range at ff_cold is 281 ps in the delay bench, above one
+       UI, the widest passing window and the skew between DQ.
      - Our own row delay_window (at least 194 ps at ff_cold, bench delay).
    * - S4
      - A gate driven from the 1 GHz clock cannot be placed inside a 500 ps
