@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from lyspod import lane, wave
+from lyspod import bits, lane, wave
 
 RUN = ROOT / "build/signoff/lyspodslice.sim.lane/spec/lane/tt"
 
@@ -39,7 +39,17 @@ def main():
 
     first = lane.Timing().first_edge + lane.BURST_START * lane.UI + latency - lane.UI
     window = (time >= first + lane.UI) & (time < first + (lane.BURST_BITS + 1) * lane.UI)
-    phase = ((time[window] - first) % (2 * lane.UI)) / lane.UI - 0.5
+
+    # FOLD ON THE CROSSINGS
+    # The burst's start in the bench's stimulus depends on its strobe lead, so the fold is placed by
+    # the waveform's own zero crossings (their circular mean), which puts the bit edges at 0 and 1.
+    crossings = np.concatenate([bits.crossings(time[window], differential[window], 0.0, edge)
+                                for edge in ("rise", "fall")])
+    if crossings.size == 0:
+        raise SystemExit("plot_eye: the preamplifier output never crosses zero in the burst")
+    angle = np.angle(np.mean(np.exp(2j * np.pi * crossings / lane.UI)))
+    edge = angle / (2 * np.pi) * lane.UI
+    phase = ((time[window] - edge + lane.UI / 2) % (2 * lane.UI)) / lane.UI - 0.5
     cut = np.flatnonzero(np.diff(phase) < 0) + 1
 
     plt.figure(figsize=(6, 4), dpi=100)
