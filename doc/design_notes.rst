@@ -802,3 +802,8 @@ Model
   of them to reach a corner now runs it and the other copies its parameter
   file from the run's store, keyed by the corner header, the cell netlist and
   the sources of the decks.
+- Gate close in the lane bench. The lane placed its gate close at the opening
+  plus 16 BL + 30 UI, where lyspod_burst closes at 16 BL + 28. The two extra
+  UI counted the middle of the static postamble a second time, since the
+  opening already sits in the middle of the static preamble. The lane's run
+  ends before either close, so no figure moved. It now uses 16 BL + 28.

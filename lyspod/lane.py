@@ -115,8 +115,9 @@ class Stimulus:
         return self.toggle_stop + 2 * self.dram.static_postamble
 
     def gate_close(self, gate_open):
-        # the gate moves with the strobe, from the static preamble to the middle of the static postamble
-        return self.announce + gate_open + self.toggle_stop + self.dram.static_postamble - self.static_start
+        # the gate moves with the strobe, so an opening in the middle of the static preamble closes
+        # in the middle of the static postamble, as lyspod_burst does
+        return self.announce + gate_open + self.toggle_stop - self.static_start
 
     @property
     def stop(self):

@@ -101,7 +101,7 @@ def test_gate_opens_in_the_announcement_word_and_closes_mid_postamble():
     stimulus = burst()
     opening, closing = gate_times(stimulus, 5, 90e-12)
     assert abs(opening - (stimulus.launch(21) + 90e-12)) < 1e-15
-    assert abs(closing - opening - 158 * 125e-12) < 1e-15
+    assert abs(closing - opening - (16 * 8 + 28) * 125e-12) < 1e-15    # lyspod_burst: g + 16 BL + 28
     for outside in (64, -1):
         with pytest.raises(LaneError):
             gate_times(stimulus, outside, 90e-12)
