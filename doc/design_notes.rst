@@ -807,3 +807,14 @@ Model
   UI counted the middle of the static postamble a second time, since the
   opening already sits in the middle of the static preamble. The lane's run
   ends before either close, so no figure moved. It now uses 16 BL + 28.
+- Preamplifier fit on a peaking response. The unit test with a zero at 4 GHz
+  below poles at 5 and 15 GHz failed on this machine. Its -3 dB frequency is
+  22 GHz, every start put the poles near it, and the two-pole fit stopped in
+  a local minimum (9.6 % peak error), so a three-pole fit with a spurious pole
+  at 1e25 rad/s won. A fourth start places the zero and the poles well below
+  the -3 dB frequency, and errors below 1e-4 of the peak now count as equal.
+  Refitting the preamplifier AC runs of tt, ss_hot, ss_cold and tt with
+  doubled wire loads gave the same zero, poles and delay, except the
+  imaginary part of the double real pole at ss_hot (1.8e5 rad/s before,
+  0.03 rad/s now). That part also differs between two runs of the same
+  corner (ss_cold: 1.1e5 and 1.8e6 rad/s) and has no effect on the model.

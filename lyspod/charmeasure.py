@@ -256,7 +256,7 @@ def fit_linear_part(freq, response, max_poles=4, min_poles=2):
     response is complex and normalised to 1 at the lowest frequency. Every
     layout of real poles and conjugate pairs is tried and the one with the
     smallest peak error wins, unless a layout with fewer poles comes within
-    10 % of it. Returns zero, poles, delay (s) and the peak error relative to
+    10 % of it or below 1e-4 of the peak. Returns zero, poles, delay (s) and the peak error relative to
     the response's peak magnitude.
     """
     freq = np.asarray(freq, dtype=float)
@@ -287,11 +287,15 @@ def fit_linear_part(freq, response, max_poles=4, min_poles=2):
                 return np.concatenate((error.real, error.imag))
 
             best = None
-            for zero_scale, spread in ((0.5, 1.5), (1.0, 2.5), (2.0, 1.5)):
+            # A peaking response has its -3 dB frequency far above its zero and first pole, so the
+            # last start places both well below it.
+            for zero_scale, pole_scale, spread in ((0.5, 1.0, 1.5), (1.0, 1.0, 2.5), (2.0, 1.0, 1.5),
+                                                   (0.2, 0.25, 3.0)):
                 start = [math.log(corner * zero_scale), 0.0]
-                start += [math.log(corner * spread ** k) for k in range(real_poles)]
+                start += [math.log(pole_scale * corner * spread ** k) for k in range(real_poles)]
                 for k in range(pairs):
-                    start += [math.log(0.7 * corner * spread ** k), math.log(corner * spread ** k)]
+                    start += [math.log(0.7 * pole_scale * corner * spread ** k),
+                              math.log(pole_scale * corner * spread ** k)]
                 lower = [-np.inf] * len(start)
                 upper = [np.inf] * len(start)
                 lower[1], upper[1] = 0.0, 200.0
@@ -308,7 +312,10 @@ def fit_linear_part(freq, response, max_poles=4, min_poles=2):
             results.append((count, error, zero, poles, delay))
     if not results:
         raise MeasureError("no pole layout could be fitted")
+    # An exact response fits to rounding error with any count, and 10 % of rounding error then
+    # picked the count by chance, so errors below 1e-4 of the peak count as equal.
     lowest = min(result[1] for result in results)
     count, error, zero, poles, delay = min(
-        (result for result in results if result[1] <= 1.1 * lowest), key=lambda result: (result[0], result[1]))
+        (result for result in results if result[1] <= max(1.1 * lowest, 1e-4)),
+        key=lambda result: (result[0], result[1]))
     return zero, poles, delay, float(error)
