@@ -800,7 +800,8 @@ Model
 - One characterisation a corner. The lane and model benches each ran the full
   characterisation at every corner, about 8 CPU minutes each time. The first
   of them to reach a corner now runs it and the other copies its parameter
-  file from the run's store, keyed by the corner header, the cell netlist and
+  file from the run's store, keyed by the corner header, the cell netlist
+  (without its comment lines, which name the bench) and
   the sources of the decks.
 - Gate close in the lane bench. The lane placed its gate close at the opening
   plus 16 BL + 30 UI, where lyspod_burst closes at 16 BL + 28. The two extra

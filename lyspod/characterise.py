@@ -729,7 +729,9 @@ SOURCES = ("lyspod/*.py", "spice/*.sp", "channel/*.sp", "benches/*.sp")
 def shared_key(corner, root=ROOT):
     digest = hashlib.sha256()
     for path in (corner.header, corner.netlist):
-        digest.update(Path(path).read_bytes())
+        # comment lines name the bench that asked for the netlist
+        kept = [line for line in Path(path).read_text().splitlines() if not line.lstrip().startswith("*")]
+        digest.update("\n".join(kept).encode())
     for pattern in SOURCES:
         for path in sorted(Path(root).glob(pattern)):
             digest.update(str(path.relative_to(root)).encode())

@@ -112,14 +112,14 @@ def test_sampler_decks_keep_the_fine_step():
 
 # SHARED RESULT
 
-def shared_corner(tmp_path, bench, header_text="* tt\n.temp 25\n"):
+def shared_corner(tmp_path, bench, header_text="* tt\n.temp 25\n", netlist_text=None):
     from lyspod.env import Corner
     run = tmp_path / "spec" / bench / "tt"
     run.mkdir(parents=True)
     header = run / "header.spice"
     header.write_text(header_text)
     netlist = run / "cells.spice"
-    netlist.write_text("* cells\n")
+    netlist.write_text(netlist_text or f"* The cells of bench {bench}\n.subckt a x\n.ends\n")
     return Corner("tt", "tt", 0.7, 25, 1, 1, 1, 1, run, header, netlist)
 
 
@@ -152,3 +152,12 @@ def test_a_characterisation_without_a_file_fails(tmp_path):
     from lyspod.characterise import shared
     with pytest.raises(MeasureError, match="wrote no"):
         shared(shared_corner(tmp_path, "lane"), run=lambda corner: None)
+
+
+def test_another_netlist_is_characterised_again(tmp_path):
+    from lyspod.characterise import shared
+    calls = []
+    shared(shared_corner(tmp_path, "lane"), run=counting_run(calls))
+    shared(shared_corner(tmp_path, "model", netlist_text="* The cells of bench model\n.subckt b x\n.ends\n"),
+           run=counting_run(calls))
+    assert len(calls) == 2
