@@ -1,181 +1,537 @@
 # lyspodslice
 
-lyspodslice is a data-slice IP for an AI accelerator that reaches stacked DRAM over
-a silicon interposer. A slice carries 8 DQ and a differential strobe at 8 Gb/s per
-pin on a pseudo-open-drain (POD) bus, with half-rate clocking: the strobe runs at
-4 GHz and both of its edges sample. It is a pre-layout design on the ASAP7
-predictive low-threshold FinFETs (nmos_lvt, pmos_lvt) at 0.7 V +-5 % and -40 to
-105 C. One DQ and the strobe are built at transistor level as hand-written ngspice
-subcircuits and run as a loopback lane through our own model of a 2 mm interposer
-trace. The receiver's preamplifier uses pi-type inductor peaking, which buys
-bandwidth with no extra bias current.
+lyspodslice is a data-slice IP for an AI accelerator that reaches stacked DRAM over a silicon
+interposer. A slice carries 8 DQ and a differential strobe at 8 Gb/s per pin on a pseudo-open-drain
+(POD) bus. Clocking is half rate, with the strobe at 4 GHz and both of its edges sampling. The
+design uses the ASAP7 predictive low-threshold FinFETs (nmos_lvt, pmos_lvt) and covers 0.7 V +-5 %
+and -40 to 105 C.
 
-```
- bench clocks 1/2/4 GHz (kit inverters)      RTL prbs7 + ser16to8 (Icarus), kit buffers
-        |                                              |
-        +------------------------> ser_mux8 (8:1 CMOS tree) --> drv_pod (5 x drv_segment, 48 Ohm)
-                                                                  | pad 150 fF
-                                     2 mm coupled interposer ladder, aggressors on both sides
-                                                                  | pad 150 fF
- odt_pu (4 x odt_segment, 60 Ohm) ------------------------------- rx pad --> rx_front --> rx_sampler x2 --> kit flip-flops
- vref_ladder --> vref_mux (7 b) -------------------------------------------- vref --'   (rx_preamp,      ^ clk, clkb
-                                                                                        rx_pipeak x2,   |
-                                                                                        rx_bias)        |
- DQS_t/c bench source 48 Ohm --> interposer copy per leg --> odt_pu x2 --> dqs_rx --> dqs_gate --> spine (440 um RC,
-                                                                           4 x spine_rep, 8 taps) --> dly_line --> clk_split
+One DQ and the strobe are built at transistor level as hand-written ngspice subcircuits in `spice/`,
+and they run as a loopback lane through the project's own interposer channel model in `channel/`.
+The logic in `rtl/` is synthesisable SystemVerilog. A real-number model of the whole slice in
+`model/` runs with the logic in Verilator and takes its parameters from short block benches run at
+each corner by `lyspod/characterise.py`. The logic trains on the model, and the transistor lane then
+runs on the codes the logic found there.
+
+The slice as built in the netlists and RTL is shown below. One DQ is drawn, and the strobe path and
+the Vref ladder are shared by the eight DQ.
+
+```text
+TRANSMIT (DRAM side of the loopback)
+  lyspod_logic tx_word --> ser16to8 --> ser_mux8 ------------> drv_pod ---------------> pad_tx 150 fF
+  prbs7 per DQ            1 GHz, 8 b   8:1 tree on ck1/2/4    5 x drv_segment, 48 Ohm       |
+                                                                                            |
+  channel/interposer.sp   interposer3: 2 mm victim line with aggressor lines a and b        |
+                                                                                            v
+RECEIVE (one DQ)                                                                        pad_rx 150 fF
+  odt_pu (4 x odt_segment, 60 Ohm, zqpu) ---------------------------------------------->   |
+                                                                                            v
+  vref_ladder (128 taps, 0.40 to 1.0 VDD) --> vref_mux (7 b tree, 2 pF) --> vref -----> rx_front
+                                                                              rx_bias, rx_preamp (Rdeg, Cdeg),
+                                                                              2 x rx_pipeak (pi-peaking load),
+                                                                              Rcm, dummy gates
+                                                                                 | outp, outn
+                                                           +---------------------+---------------------+
+                                                           v                                           v
+                                                 rx_sampler even (clk)                       rx_sampler odd (clkb)
+                                                 trim_even, 7 b                              trim_odd, 7 b
+                                                           | q_even                                    | q_odd
+                                                           +---------------------+---------------------+
+                                                                                 v
+                                                lyspod_deser --> lyspod_fifo --> lyspod_checker (PRBS7)
+
+STROBE (shared)
+  DQS_t, DQS_c --> interposer1 per leg --> odt_pu x 2 --> dqs_rx --> dqs_gate <-- gate_word, 1 UI steps
+                                                                        | ckg
+                         spine: 8 segments of 55 um M7, 16 x spine_rep, taps t0 .. t7
+                                                                        | t_k for DQ k
+                         dly_line: 8 b, 55 stages of dly_cell / dly_cellp
+                                                                        |
+                         clk_split --> clk, clkb to the two samplers and the deserialiser
+
+ZQ
+  zq_replica (odt_segment on RZQ, odt_segment over drv_segment) -- sense, vref_zq --> zq_cmp --> lyspod_zq
+
+LOGIC (lyspod_logic, 500 MHz word clock)
+  lyspod_regs, lyspod_sequence, lyspod_zq, lyspod_offset, lyspod_gate_train, lyspod_read_train,
+  lyspod_burst, lyspod_deser, lyspod_fifo, lyspod_checker, lyspod_stats, lyspod_idle
+  codes out: zqpd, zqpu, vref_code, dly_code, trim_even, trim_odd, gate_word, cal, rx_en, odt_en
 ```
 
 ## Results
 
-All figures are from the `.ci/run` sign-off run on a clean clone (`signoff run
-signoff/lyspodslice.toml`, bench `lane` and bench `preamp_ac`), on the schematic
-(transistors, no layout). The lane compares 128 PRBS7 bits per corner, a count far
-too small to show a low error rate; ngspice's devices are silent in transient.
+The figures below are from one sign-off run, `.ci/run` on a clean clone of commit e223e9b
+(`signoff run signoff/lyspodslice.toml`). Rows marked schematic are measured on transistors with no
+layout. The model rows come from the real-number model, whose parameters were characterised on
+transistors at the same corner in the same run. A cell is empty where the row is not held at that
+corner, and rows not measured yet are listed in `signoff/pending`. The rows with wirescale=2 are the
+stretch rows with every wire load doubled.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench, source |
+|---|---|---|---|---|---|---|
+| prbs_errors_tt: PRBS7 bit errors through pads and channel, transistors, typical corner | at most 0 bits | 0 |  |  |  | lane: schematic |
+| prbs_errors: PRBS7 bit errors through pads and channel, transistors, codes from the logic | at most 0 bits | 0 | 0 | 0 | 0 | lane: schematic |
+| prbs_bits: PRBS7 bits compared with those sent, transistors | at least 127 bits | 128 | 128 | 128 | 128 | lane: schematic |
+| eye_height: differential eye height at the preamplifier output, transistors | at least 80 mV |  | 361.8 | 424.2 |  | lane: schematic |
+| eye_width: eye width at the preamplifier output, transistors | at least 0.5 UI |  | 0.84 | 0.8562 |  | lane: schematic |
+| energy: energy per bit with termination and one eighth of the strobe path, transistors | at most 1.0 pJ | 0.5929 |  |  |  | lane: schematic |
+| energy_stretch: energy per bit, stretch, transistors | at most 0.7 pJ | 0.5929 |  |  |  | lane: schematic |
+| eye_width_wire2x: eye width with every wire load doubled, stretch, transistors | at least 0.5 UI |  | 0.8308 | 0.847 |  | lane: schematic |
+| eye_height_wire2x: eye height with every wire load doubled, transistors, reported | at least 80 mV |  | 361.9 | 424.8 |  | lane: schematic |
+| model_eye_height: model against transistors, eye height at the preamplifier output | at most 20 % | 10.55 | 7.204 | 14.8 | 15.35 | lane: model against the schematic |
+| model_eye_width: model against transistors, eye width at the preamplifier output | at most 20 % | 0.8674 | 0.8404 | 1.389 | 0.2738 | lane: model against the schematic |
+| preamp_bw: preamplifier -3 dB bandwidth with pad and sampler load, transistor AC bench | at least 6.0 GHz |  | 19.4 | 21.41 |  | preamp_ac: schematic |
+| preamp_bw_ratio: bandwidth over that of the same stage with its inductors shorted, transistor AC bench | at least 2.0 x |  | 2.19 | 2.278 |  | preamp_ac: schematic |
+| driver_impedance: pull-down driver impedance after ZQ calibration by the logic, transistors | at least 43.2 Ohm | 48.05 | 47.73 | 47.8 | 47.87 | zq: schematic |
+| odt_impedance: pull-up termination impedance after ZQ calibration by the logic, transistors | at least 54.0 Ohm | 60 | 60.24 | 59.82 | 60.5 | zq: schematic |
+| rx_offset: residual offset at the pad after Vref training, worst-sign 15 mV pair offsets, worse of the two samplers, transistors | at most 12 mV |  |  |  |  | offset: not built, pending |
+| rx_offset_mismatch: residual offset at the pad after Vref training, worst of the seeded mismatch samples, transistors | at most 12 mV |  |  |  |  | offset_mc: not built, pending |
+| delay_step: largest strobe delay step, transistors | at most 6 ps |  | 4.251 | 3.677 |  | delay: schematic |
+| delay_range: strobe delay range, transistors | at least 125 ps |  |  |  | 279.7 | delay: schematic |
+| delay_monotonic: smallest strobe delay step, transistors (negative is a non-monotonic code) | at least 0.0 ps | 1.096 | 1.524 | 1.431 | 0.7415 | delay: schematic |
+| delay_step_wire2x: largest strobe delay step with every wire load doubled, transistors, reported | at most 6 ps |  | 4.803 | 4.26 |  | delay: schematic |
+| delay_range_wire2x: strobe delay range with every wire load doubled, transistors, reported | at least 125 ps |  |  |  | 244.4 | delay: schematic |
+| idle_exit: bit errors in the first word at 8 Gb/s after idle exit with no retraining, model | at most 0 bits | 0 | 0 | 0 | 0 | model: model, parameters from the schematic |
+| sampling_margin: estimated sampling margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise, worst DQ, model | at least 0.2 UI |  | 0.5396 | 0.5779 |  | model: model, parameters from the schematic |
+| logic_failures: failed checks of the self-checking logic bench around the model | at most 0 checks | 0 |  |  |  | logic: logic on the model, committed parameter files |
+| logic_cases: cases run by the logic bench, a calibration that can't succeed among them | at least 5 cases | 25 |  |  |  | logic: logic on the model, committed parameter files |
+| reset_unknowns: output bits unknown after reset, Icarus | at most 0 bits | 0 |  |  |  | reset: RTL in Icarus |
+| flow_setup_slow: worst setup slack of the routed logic, slow corner | at least 0 ns |  |  |  |  | flow: not built, pending |
+| flow_hold_slow: worst hold slack of the routed logic, slow corner | at least 0 ns |  |  |  |  | flow: not built, pending |
+| flow_setup_fast: worst setup slack of the routed logic, fast corner | at least 0 ns |  |  |  |  | flow: not built, pending |
+| flow_hold_fast: worst hold slack of the routed logic, fast corner | at least 0 ns |  |  |  |  | flow: not built, pending |
+| flow_violations: detailed-route violations of the routed logic | at most 0 markers |  |  |  |  | flow: not built, pending |
+| idle_exit_drift: bit errors in the first word after idle exit with the temperature moved by 20 C and the supply by 10 mV across idle, no retraining, model | at most 0 bits |  | 0 | 0 |  | model: model, parameters from the schematic |
+| delay_window: strobe delay range, one UI plus the widest passing window plus the skew between DQ, so read training finds a complete window at any strobe phase, transistors | at least 194 ps |  |  |  | 279.7 | delay: schematic |
+
+The lane bench ran on the codes below, which the logic found on the model at each corner (DQ 7, the
+far spine tap, with the pair offsets at zero because the transistor lane has no mismatch).
+
+| Corner | zqpd | zqpu | Vref | delay | trim even | trim odd | gate_open | rx_latency | training (us) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 40 | 40 | 71 | 39 | 63 | 63 | 3 | 8 | 135.5 |
+| ss_hot | 49 | 50 | 71 | 82 | 63 | 63 | 3 | 5 | 134.2 |
+| ss_cold | 46 | 46 | 71 | 76 | 64 | 64 | 3 | 6 | 135.0 |
+| ff_cold | 33 | 32 | 71 | 71 | 64 | 64 | 3 | 9 | 133.9 |
+
+The lane's own figures at every corner, with the model's eye for the same bits and codes:
+
+| Corner | Eye height (mV) | Eye width (UI) | Even, odd sampler from the eye centre (ps) | clk high, low (ps) | Capture slack (ps) | Energy (pJ/bit) | Model eye height, width (mV, UI) |
+|---|---|---|---|---|---|---|---|
+| tt | 397.5 | 0.856 | +5.2, +5.9 | 128.2, 121.3 | 91.6 | 0.593 | 439.4, 0.863 |
+| ss_hot | 361.8 | 0.840 | +1.8, +6.3 | 133.2, 116.5 | 76.3 | 0.542 | 387.8, 0.847 |
+| ss_cold | 424.2 | 0.856 | +2.7, +4.4 | 130.0, 119.9 | 84.5 | 0.534 | 487.0, 0.868 |
+| ff_cold | 363.1 | 0.859 | +7.8, +7.3 | 126.6, 123.1 | 99.0 | 0.654 | 418.8, 0.861 |
+
+The model bench at every corner (eight DQ, trained with the worst-sign pair offsets of 15 mV):
+
+| Corner | margin_ui | PRBS errors / bits (8 DQ) | idle_exit_errors | Eye height at the pad (mV) | Capture slack (ps) |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared (lane) | 0 errors, 127 bits | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 |
-| eye height at the preamplifier output (lane) | at least 80 mV at ss | 549 mV | 487 mV | 563 mV | 550 mV |
-| eye width at the preamplifier output (lane) | at least 0.50 UI at ss | 0.78 UI | 0.73 UI | 0.77 UI | 0.86 UI |
-| energy per bit, E_dq + E_strobe/8 (lane) | at most 1.0 pJ at tt (stretch 0.7) | 0.377 pJ | 0.336 pJ | 0.335 pJ | 0.421 pJ |
-| eye width, every wire load doubled (lane, stretch) | at least 0.50 UI at ss | | 0.71 UI | 0.76 UI | |
-| eye height, every wire load doubled (lane, reported) | at least 80 mV at ss | | 488 mV | 571 mV | |
-| preamplifier -3 dB bandwidth (preamp_ac) | at least 6 GHz at ss | | 7.66 GHz | 7.58 GHz | |
-| bandwidth over the stage with inductors shorted (preamp_ac) | at least 2.0 at ss | | 2.27 | 2.22 | |
+| tt | 0.577 | 0 / 4096 | 0 | 82.4 | 93.6 |
+| ss_hot | 0.540 | 0 / 4336 | 0 | 72.8 | 78.0 |
+| ss_cold | 0.578 | 0 / 4096 | 0 | 76.7 | 86.2 |
+| ff_cold | 0.593 | 0 / 4336 | 0 | 74.1 | 101.4 |
 
-At tt the energy splits into 0.301 pJ/bit for the DQ (0.011 serialiser and
-driver pre-drivers, 0.290 termination, preamplifier, Vref, samplers, delay line
-and clock split) and 0.075 pJ/bit for one eighth of the strobe path. The codes
-the lane found at each corner are printed in its log (at tt: zqpd 40, zqpu 40,
-Vref code 79, delay code 84). The preamplifier bench also gives 7.63 GHz and a
-ratio of 2.46 at tt, and 7.40 GHz and 2.72 at ff_cold (`signoff sim` of
-`preamp_ac`, schematic). Sign-off reports the row prbs_errors (codes from the logic) as met at every
-corner, but the codes come from the lane's own transistor runs, so the project
-row `codes_from_logic` stays on the pending list until the logic finds them on
-the model. The other rows of the specification (ZQ impedance, receiver
-offset, delay line, model, logic and flow) are not measured yet and stand in the
-pending list. The eye at tt is in `doc/plots/eye_tt.png`, made by
-`benches/plot_eye.py` from the tt lane run; `channel/plot_loss.py` makes
-`doc/plots/channel_loss.png`.
+At tt the energy per bit is 0.593 pJ. The DQ takes 0.514 pJ, of which 0.011 pJ is the serialiser
+and driver (vdd_tx) and 0.503 pJ the termination, preamplifier, Vref selector, samplers, delay line
+and clock split (vdd_rx). One eighth of the strobe path and the Vref ladder adds 0.079 pJ.
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Rows not met
-yet, and the parts of the specification not built yet, are listed in
-[signoff/pending](signoff/pending), which CI prints.
+The sampling margin is held at the slow corners, and the model bench prints it at every corner.
+A drift of the sampling point by t shortens the smaller side by t, so the margin falls by 2t. With
+the slopes of the strobe path against the data path from the same run's characterisation (+20 C
+and -10 mV reruns), the trained point can drift until the margin reaches 0.20 UI by:
+
+| Corner | margin_ui | Shift allowed (ps) | Drift (ps/C) | Drift (ps/mV) | Temperature change alone (C) | Supply change alone (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.577 | 23.6 | 0.37 | 0.74 | 63 | 31.9 |
+| ss_hot | 0.540 | 21.2 | 0.30 | 1.13 | 72 | 18.8 |
+| ss_cold | 0.578 | 23.6 | 0.69 | 1.16 | 34 | 20.4 |
+| ff_cold | 0.593 | 24.5 | 0.37 | 0.46 | 67 | 53.5 |
+
+The slice must be retrained before 0.69 ps/C x |dT| + 1.16 ps/mV x |dV| reaches 21 ps, counted
+from the conditions of the last training, which takes the steepest slopes (ss_cold) against the
+smallest allowance (ss_hot). That is a change of 30 C at a steady supply, 18 mV at a steady
+temperature, or 15 C and 9 mV together. Row idle_exit_drift checks the first word after an idle exit
+with 20 C and 10 mV of drift and no retraining.
+
+Training (ZQ, offsets, gate and read) takes 134 to 136 us of simulated time. The model runs
+2.9e5 bits per CPU second over eight DQ (`make model-speed`, model with the tt parameter file).
 
 ## Running it
 
-Two commands do all the set-up on a fresh machine (they install the Python
-packages in `requirements.txt` first):
+The project needs these tools on the path:
 
-```
-make lane     # the typical-corner transistor lane, printing its figures
-make test     # the unit tests of our measurement code
-```
+- ngspice with OSDI (we run ngspice 45, built with KLU)
+- Icarus Verilog (`iverilog`, `vvp`)
+- Verilator 5
+- Python 3.11 with the packages in `requirements.txt`
+- `make`
+- `signoff`, the project's sign-off command
 
-The project needs these tools on the path: ngspice 45 with OSDI, Icarus Verilog
-(iverilog, vvp), Python 3.11, and `signoff`, the project's sign-off command.
-`signoff run signoff/lyspodslice.toml` runs every bench at every corner and judges
-each figure against the specification's limits (`make signoff`); its last line is
-the verdict, and only `SIGNOFF PASS` is signed off. `.ci/run` installs what it
-uses, runs the tests and the whole sign-off, and prints the pending list.
+The ASAP7 kit is read from `$PDK_ROOT/asap7` (`/opt/pdk/asap7` when PDK_ROOT is unset), including
+the BSIM-CMG model `models/osdi/bsimcmg.osdi` and the cell netlist that the bench drivers are taken
+from.
+
+| Target | What it does |
+|---|---|
+| `make setup` | installs the Python packages in `requirements.txt` |
+| `make test` | unit tests of the measurement and bench code (`pytest tests`) |
+| `make lane` | bench `lane` at tt (`signoff sim signoff/lyspodslice.toml lane --corner tt`) |
+| `make preamp` | bench `preamp_ac` at ss_hot |
+| `make reset` | bench `reset` (logic in Icarus, unknown outputs after reset) |
+| `make signoff` | the whole sign-off (`signoff run signoff/lyspodslice.toml`) |
+| `make params` | rewrites `model/params/<corner>.txt` from bench `characterise` at the four corners |
+| `make model-speed` | speed benchmark of the model with the logic |
+| `make plots` | `doc/plots/channel_loss.png`, `doc/plots/eye_tt.png` (from the run folder of `make lane`) and `doc/plots/training_tt.png` |
+| `make lint` | Verilator lint of the logic with `lyspod_logic` as top |
+| `make rtl-test` | Icarus unit benches of the logic against the behavioural stand-in `tb/lyspod_standin.sv` |
+| `make clean` | removes `build/` |
+
+Every target except `lint`, `rtl-test` and `clean` runs `make setup` first. `make rtl-test` runs
+`tb_lyspod_deser`, `tb_lyspod_zq` and `tb_lyspod_logic` with the cases nominal, defaults, stuck,
+clipped, rzq_open, late_strobe and idle_write.
+
+`signoff run signoff/lyspodslice.toml` runs every sign-off bench at every corner and judges each figure
+against the rows in `signoff/lyspodslice.limits.toml`. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. Rows not met yet and parts not built yet are listed in
+`signoff/pending`, which CI prints. One bench at one corner runs with
+`signoff sim signoff/lyspodslice.toml BENCH --corner CORNER`, and `--at wirescale=2` (or vdd, temp,
+rscale, cscale, lscale) moves a condition.
+
+`.ci/run` checks that the tools are on the path, installs the Python packages it uses, runs
+`make test` and the whole sign-off, and prints `signoff/pending`. Note that CI also passes on a
+`SIGNOFF OPEN` verdict, so a passing CI run is not a sign-off.
 
 ## Blocks
 
-Each leaf block is one subcircuit in `spice/`, and the levels above the leaves
-(`ser_mux8`, `drv_pod`, `odt_pu`, `rx_front`, `spine`, `dly_line`) are included by
-the benches. Passives are ideal elements scaled by the corner's rscale, cscale and
-lscale, because the kit has none. Every local net carries 0.15 fF x wirescale.
-Devices carry no junction-area parameters, as in the kit's own cells.
+Each block is one subcircuit in `spice/`. The leaf cells are listed in `signoff/lyspodslice.toml`,
+and the levels above them (ser_mux8, drv_pod, odt_pu, rx_front, spine, dly_line) are included by
+the benches. Every device is nmos_lvt or pmos_lvt with l = 20 nm. Resistors, capacitors and coils
+are ideal elements scaled by the corner's rscale, cscale and lscale (+-15 %), and every local net
+carries 0.15 fF x wirescale of wire. `vref_ladder.sp` and `vref_mux.sp` are written by
+`spice/gen_vref.py` and are edited there.
 
-| Block | Ports | Function |
-|---|---|---|
-| ser_latch | d ck ckb q vdd vss | CMOS latch, transparent while ck is high |
-| ser_mux2 | a b ck ckb q vdd vss | passes a while ck is high, b otherwise |
-| ser_clkbuf | ck ckp ckn vdd vss | complementary clock phases |
-| ser_mux8 | d0..d7 ck1 ck2 ck4 q vdd vss | 8:1 tree, d0 sent first; stages 1 and 2 run on quarter-period-shifted clocks |
-| drv_segment | d oe zq0..zq5 pad vdd vss | 240 Ohm pull-down segment, six binary legs; d = 0 with oe = 1 pulls the pad low |
-| drv_pod | as drv_segment | five segments, 48 Ohm |
-| odt_segment | en_n zq_n0..zq_n5 pad vdd vss | 240 Ohm pull-up segment, active-low enable and code |
-| odt_pu | as odt_segment | four segments, 60 Ohm |
-| rx_preamp | pad vref cal en ibias outp outn vdd vss | NMOS pair with split tails and RC degeneration (zero at 3.0 GHz, tt); cal ties both inputs to vref |
-| rx_pipeak | drain out vdd | one side of the pi-peaking load |
-| rx_bias | iref en ibias vdd vss | tail bias mirror, off in idle |
-| rx_front | pad vref cal en iref outp outn vdd vss | rx_bias, rx_preamp, two rx_pipeak and the dummy gates that complete Cg |
-| rx_sampler | inp inn clk trim0..trim4 q qb vdd vss | StrongARM with a NAND SR latch and a signed trim (code 16 is zero) |
-| vref_ladder | en tap0..tap127 vdd vss | resistor string from 0.40 VDD to VDD |
-| vref_mux | tap0..tap127 code0..code6 vref vdd vss | two-level PMOS tap selector with a decoupling capacitor |
-| dqs_rx | dqsp dqsn en ck vdd vss | CML stage and CML-to-CMOS converter |
-| dqs_gate | ck gate ckg vdd vss | passes the strobe while gate is high |
-| spine_rep | a y vdd vss | non-inverting spine repeater |
-| spine | a t0..t7 vdd vss | 440 um of M7 RC, a repeater every 110 um, a tap every 55 um |
-| dly_cell | a y fine coarse vdd vss | inverter with two switched capacitor loads (1 and 4 units) |
-| dly_line | a y fine0..fine25 coarse0..coarse25 vdd vss | 29 inverting cells; the select lines are decoded from the 7 b code |
-| clk_split | a clk clkb vdd vss | complementary sampler clocks |
+| Block | Level | Ports | Function |
+|---|---|---|---|
+| ser_latch | leaf | d ck ckb q vdd vss | latch with a pass-gate input and a clocked keeper, transparent while ck is high |
+| ser_mux2 | leaf | a b ck ckb q vdd vss | transmission-gate mux, passes a while ck is high and b while it is low, 2-fin and 4-fin output buffer |
+| ser_clkbuf | leaf | ck ckp ckn vdd vss | complementary clock phases, each two stage delays from ck (an always-on pass gate stands in for the first inverter of ckn) |
+| ser_mux8 | level | d0 .. d7 ck1 ck2 ck4 q vdd vss | 8:1 tree at 1, 2 and 4 GHz, d0 sent first, 13 ser_latch, 7 ser_mux2, 4 ser_clkbuf. Stages 1 and 2 run on clocks shifted by a quarter period (qc1, qc2) |
+| drv_segment | leaf | d oe zq0 .. zq5 pad vdd vss | 240 Ohm pull-down segment with six binary legs (7054 to 220.4 Ohm), a data switch above each static code switch and a NAND pre-driver. The pad is pulled low when d = 0 and oe = 1 |
+| drv_pod | level | as drv_segment | five drv_segment in parallel, 48 Ohm |
+| odt_segment | leaf | en_n zq_n0 .. zq_n5 pad vdd vss | 240 Ohm PMOS pull-up segment with six binary legs (7070 to 220.9 Ohm), enable and code active low |
+| odt_pu | level | as odt_segment | four odt_segment in parallel, 60 Ohm |
+| rx_bias | leaf | iref en ibias vdd vss | 12-fin reference diode (50 uA), passes the tail gate line while en is high and holds ibias at vss in idle |
+| rx_preamp | leaf | pad vref cal en ibias outp outn vdd vss | NMOS pair of 1750 fins a side on 300-fin tails (1:25 mirror, 1.25 mA a side), Rdeg = 25 Ohm with Cdeg = 1.061 pF (zero at 6.0 GHz). Pad switch of 270 PMOS and 10 NMOS fins, 8-fin ties that put vref on the pad-side gate while cal is high. The pad side drives outn |
+| rx_pipeak | leaf | drain out vdd | one side of the pi-peaking load (see Preamplifier load). The vdd port is the load supply |
+| rx_front | level | pad vref cal en iref outp outn vdd vss | rx_bias, rx_preamp, two rx_pipeak, a shared Rcm = 21.6 Ohm to the load supply and two 1196-fin dummy gates on the outputs |
+| rx_sampler | leaf | inp inn clk trim0 .. trim6 q qb vdd vss | StrongARM with a NAND SR latch. A 7 b trim (code 64 is zero, a higher code raises the threshold) from two R-2R ladders (200 kOhm legs, 101.5 kOhm series) drives a 3-fin trim pair whose gates also take 0.71 of the input common mode |
+| vref_ladder | leaf | en tap0 .. tap127 vdd vss | string of 127 x 13.2 Ohm from tap0 = 0.40 VDD to tap127 = VDD, 1107.6 Ohm bottom leg, 512-fin enable switch |
+| vref_mux | leaf | tap0 .. tap127 code0 .. code6 vref vdd vss | seven-level binary tree of transmission gates (8, 8, 12, 16, 24, 32, 48 fins from the taps to vref) with Cdec = 2 pF on vref |
+| dqs_rx | leaf | dqsp dqsn en ck vdd vss | CML stage (8-fin pair, 2.2 kOhm loads) and a five-transistor CML-to-CMOS converter with its mirror equal to its pair, then two inverters. ck is held high while en is low |
+| dqs_gate | leaf | ck gate ckg vdd vss | NAND and inverter, ckg = ck and gate |
+| spine_rep | leaf | a y vdd vss | inverter of 16 NMOS and 18 PMOS fins |
+| spine | level | a t0 .. t7 vdd vss | 440 um of M7 RC (12.5 Ohm/um, 0.15 fF/um, wire R scaled by wirescale). Each 55 um segment is a pair of spine_rep, each driving half of it, and a tap ends every segment |
+| dly_cell | leaf | a y fine coarse vdd vss | 2-fin inverter with a fine load (0.39 fF, 3-fin switch) and a coarse load (1.25 fF, 8-fin switch), NMOS switches at the bottom plates, for outputs that idle low |
+| dly_cellp | leaf | a y fine_n coarse_n vdd vss | as dly_cell with PMOS switches to vdd and active-low selects, for outputs that idle high |
+| dly_line | level | a y fine0 fine_n1 .. fine_n51 coarse0 coarse_n1 .. coarse_n51 vdd vss | 55 inverting stages. An input dly_cellp, 52 switched cells alternating dly_cell and dly_cellp, and two output stages, with no switched load on the end stages. The 8 b code is decoded into the selects by `lyspod/dlycode.py` |
+| clk_split | leaf | a clk clkb vdd vss | complementary sampler clocks. Output stages are skewed (8P/5N on clk, 5P/8N on clkb) to centre the duty |
+| zq_cmp | leaf | inp inn swap clk q vdd vss (parameter dvt) | StrongARM with input-swap transmission gates, 50 fF to each rail on both inputs and a NAND SR latch. The output takes the complement while swap is high, so q = 1 when inp is above inn for either swap |
+| zq_replica | level | zqpu0 .. zqpu5 zqpd0 .. zqpd5 en phase rzq pd_node sense vref_zq vdd vss | one odt_segment on rzq (phase 0), an odt_segment copy at zqpu above a drv_segment at zqpd on pd_node (phase 1), a sense select and a 2 x 100 kOhm divider with 2 x 100 fF for vref_zq = VDD/2 |
 
-The port lists of odt_segment (active-low code) and dly_line (decoded selects) and
-the level rx_front were added to the plan's block table. The logic will drive the
-complements and the decoded selects.
+The codes leave the logic in binary and true polarity. The benches apply the dly_line select decode
+and the complement of the termination code (zq_n, en_n) when they tie the ports.
 
-## The lane bench
+Instances of vref_ladder and vref_mux must connect their supplies to nets that are not named like a
+`.param` (the lane uses vdd_rx and vdd_ref). Beyond about the hundredth node of an instance line,
+ngspice puts the value of the corner's `vdd` parameter in place of a node of that name, which leaves
+the block unpowered.
 
-`benches/lane.py` is the command behind bench `lane`. At each corner it:
+## Preamplifier load
 
-1. runs the RTL (`rtl/prbs7.sv`, `rtl/ser16to8.sv`) in Icarus to write the 1 GHz
-   data words, and two more seeds for the aggressors;
-2. searches the driver and termination codes by a DC sweep of one segment each,
-   to 240 Ohm at VDD/2 (`lyspod/zqsearch.py`);
-3. runs a short characterisation transient of the whole lane (48 bits) with an
-   extra delay line at code 127 beside the lane's own at code 0, and from it takes the pad's high and low levels (Vref code at
-   their midpoint), the data latency to the preamplifier's eye centre, and the
-   delay code that puts a sampler clock edge on an eye centre;
-4. runs the lane with those codes: 20 words of 8 bits, the first 24 bits a
-   lead-in and 128 bits compared;
-5. reads the sampler flip-flops after each capture edge and compares each bit
-   with the bit sent at the fixed latency from step 3, measures the eye at the
-   preamplifier's differential output, and integrates each supply's energy.
+Each side of the preamplifier drives a pi network (`rx_pipeak`). A shunt branch Rd1 + Ld1 sits at
+the drain, Ls1 runs from the drain to the output, and a second shunt branch Ld2 + Rd2 sits at the
+output. Rd1 = Rd2 = 195 Ohm and the design value of Cd is 35.1 fF, so Rd^2 Cd = 1.333 nH and the
+coils are 0.80, 0.86 and 1.50 times that. No coil is above 2 nH.
 
-The codes therefore come from the bench's own transistor runs at the corner, not
-from the logic, which is not built yet; the project row `codes_from_logic` in the
-pending list stands for this. The seven delay lines of the other DQ are simulated
-as their first two cells, which is the load they put on the spine. Energy per bit
-is E_dq + E_strobe/8, where E_dq is the serialiser, driver, termination,
-preamplifier, Vref, samplers, the lane's own delay line and clock split, and
-E_strobe is the strobe terminations, receiver, gate and spine. Bench clock and
-data drivers use the kit's plain transistor netlist (made at run time from the
-kit's CDL) and sit on a supply of their own. A short run proves no low error
-rate, and ngspice's devices are silent in transient: the bit count is printed
-beside the error count.
+Every coil has a series resistor of 2 pi x 4 GHz x L / 10 (Q = 10 at 4 GHz) and its own capacitance
+of 10 fF per nH, half of it to AC ground at each end. The self-resonance below is computed from L and
+all of its own capacitance across the coil, f = 1 / (2 pi sqrt(L C)). At ss both L and C are 1.15
+times larger, which lowers it by the same factor. Against the 4 GHz Nyquist frequency and the 6 GHz
+bandwidth row, the lowest resonance (Ld2) sits more than three times higher at every corner.
+
+| Coil | Branch | L (nH) | Q resistor (Ohm) | Own capacitance (fF, per end) | Self-resonance tt (GHz) | Self-resonance ss (GHz) | Area estimate (um^2) |
+|---|---|---|---|---|---|---|---|
+| Ld1 | drain shunt | 1.067 | 2.681 | 10.67 (5.33) | 47.2 | 41.0 | 2,700 |
+| Ls1 | series | 1.147 | 2.882 | 11.47 (5.73) | 43.9 | 38.2 | 2,900 |
+| Ld2 | output shunt | 2.000 | 5.027 | 20.0 (10.0) | 25.2 | 21.9 | 5,000 |
+
+The area is a plain estimate with no layout behind it. We assume a stacked spiral on the top metals
+at 2,500 um^2 per nH, which makes a 2 nH coil about 70 um on a side. One rx_pipeak holds 4.21 nH, a
+DQ holds two (8.43 nH, about 21,000 um^2 or 0.021 mm^2) and the eight DQ of a slice hold 67.4 nH
+(about 0.17 mm^2). The strobe receiver has no coils. Whether a spiral of that density reaches Q = 10
+at 4 GHz with 10 fF per nH must be checked with a field solver once the coils are drawn.
+
+## Logic
+
+The logic (`rtl/`, top `lyspod_logic`) runs on the 500 MHz word clock with 16 b words. It sends
+PRBS7 in bursts on all eight DQ, receives them through a deserialiser and a 4-word FIFO per DQ, and
+compares each received word with the word sent at a fixed bit latency. The same bursts drive the
+offset calibration, the gate training and the read training. Each step can be requested on its own,
+and a request of the whole sequence runs ZQ, offset, gate and read in that order. A step that fails
+keeps the codes it had, except where noted below.
+
+- ZQ. The pull-up code is found by a 6 b successive approximation on zq_replica and zq_cmp against
+  RZQ (zq_phase 0), then the pull-down against the calibrated pull-up copy (zq_phase 1). Each code is
+  searched twice, with zq_swap 0 and 1, and the two results are averaged and rounded half up, which
+  cancels the comparator's offset to first order. zq_clk is the word clock divided by two (250 MHz)
+  and runs only while zq_active is high. Every decision waits zq_settle + 4 word clocks. A search
+  ending at 0 or 63, or a run past zq_timeout, sets zq_fail and keeps both codes.
+- Offset. With cal set (preamplifier inputs tied to Vref) and bursts running, each of the 16 samplers
+  is searched for the highest trim code that still reads more than half ones over cal_bursts bursts.
+  That code and the next are measured again and the one nearer half ones is kept. A result of 0 or
+  127 sets the sampler's trim_rail bit and keeps its previous trim.
+- Gate. Every trial is two bursts, and a DQ passes when the first sent word is found at the same
+  decision index in both. With the gate at UI 0, delay codes 0, 4, 8 .. 252 are tried, and each DQ
+  takes the middle of its run of passing codes with one latency (at least three codes) whose middle
+  is nearest code 128. The gate is then stepped down from 63. It is placed at the first step where at
+  least half of the DQ that took part are flat (the same latency at this step and the two above),
+  which puts the opening two to three UI into the static preamble. With latency_auto set, rx_latency
+  becomes the latency of the lowest flat DQ. No usable delay on any DQ, or no flat step down to UI 0,
+  sets gate_fail.
+- Read. At each Vref code of the coarse grid (grid_first + i x grid_step, i < grid_count), after
+  vref_dwell, the delay runs from 0 to 255 with one burst a code. A code passes when its burst is
+  clean at latency rx_latency. Only a run with both edges inside 0..255 counts, and the widest over
+  the grid is kept. The delay is placed at its centre (rounded down), and Vref is then scanned from
+  0 to 127 at that delay and placed at the centre of the longest passing run (rounded up). No
+  complete window, or a Vref run that reaches 0 or 127, sets read_fail. The centred codes are still
+  written where they exist, so a DQ with a clipped Vref range keeps working while the flag stands.
+- Time-out. An offset, gate or read step that runs past train_timeout x 1024 word clocks is stopped
+  with its codes unchanged, and the sequence ends there (timed_out).
+- PRBS check. With prbs_on set, bursts of burst_length words run one after another. DQ k starts its
+  generator from seed 0x7f - 23k. Generators advance only on data words and checkers only on
+  received words, so the sequence runs on across bursts and idle. Errors and compared bits are
+  counted with saturation. Seven zeros or eight ones in a row inside a burst, or a missing word, set
+  rx_lost, which catches a receiver stuck at 0 or 1.
+- Idle. Entry waits for a running calibration to end, stops new bursts, lets the last burst finish
+  and clears odt_en and rx_en two word clocks after it is checked. Every code stays in its register.
+  Exit sets both enables, waits t_wake and lets the bursts run again with the trained codes. The bit
+  errors of the first word of the first PRBS burst after exit, summed over the DQ, go to
+  EXIT_ERRORS. The same t_wake wait follows reset. Assertions in simulation check that every trained
+  code leaves idle as it entered.
+
+Row idle_exit_drift checks the first word after idle exit on the model with the temperature moved by
+20 C and the supply by 10 mV across idle and no retraining. The slice must be retrained when it may
+have drifted further than that. The timing exceptions that the flow must carry are listed in
+"lyspod_logic", section Receive path.
+
+The register port is 8 b address and 16 b data on the word clock, and a read is combinational. A
+result written by a sequencer wins over a port write to the same field in the same cycle. Every
+write to CONTROL also writes bits 8 to 10, so a request must carry their present values.
+
+| Address | Field | Reset | Meaning |
+|---|---|---|---|
+| 0x00 CONTROL | [0] request_zq | 0 | write 1 to run ZQ calibration (pulse, reads 0) |
+| | [1] request_offset | 0 | write 1 to run offset calibration (pulse) |
+| | [2] request_gate | 0 | write 1 to run gate training (pulse) |
+| | [3] request_read | 0 | write 1 to run read training (pulse) |
+| | [4] request_all | 0 | write 1 to run ZQ, offset, gate and read in order (pulse) |
+| | [5] clear | 0 | write 1 to clear the failure flags, trim_rail, error and bit counters, rx_lost and EXIT_ERRORS (pulse) |
+| | [8] prbs_on | 0 | run PRBS bursts while no calibration is busy |
+| | [9] idle_request | 0 | enter idle while set, leave it when cleared |
+| | [10] latency_auto | 1 | gate training also writes rx_latency |
+| 0x01 STATUS | [0] busy | 0 | a calibration is running or requested (the whole register is read only) |
+| | [1] zq_fail | 0 | last ZQ calibration failed |
+| | [2] train_fail | 0 | gate_fail, read_fail or timed_out |
+| | [3] rx_lost | 0 | a DQ showed a run no PRBS7 holds, or a missing word |
+| | [4] trim_rail | 0 | any bit of TRIM_RAIL |
+| | [5] asleep | 0 | in idle, enables off |
+| | [6] awake | 0 | enables on and t_wake passed, bursts may run |
+| | [8] gate_fail | 0 | last gate training failed |
+| | [9] read_fail | 0 | last read training failed |
+| | [10] timed_out | 0 | a training step ran past train_timeout |
+| 0x02 ZQ | [5:0] zqpd | 40 | driver pull-down code |
+| | [13:8] zqpu | 40 | termination pull-up code (true polarity) |
+| 0x03 GATE | [5:0] gate_open | 6 | gate opening in UI into the announcement word |
+| 0x04 LATENCY | [5:0] rx_latency | 4 | decisions dropped before burst bit 0 |
+| 0x05 BURST | [6:0] burst_length | 8 | data words a burst (0 is taken as 1, gate training uses at least 3) |
+| 0x06 WAKE | [15:0] t_wake | 128 | word clocks from the enables to the first burst (256 ns) |
+| 0x07 ZQ_TIMEOUT | [15:0] zq_timeout | 2048 | word clocks for the whole ZQ calibration |
+| 0x08 TRAIN_TIMEOUT | [15:0] train_timeout | 256 | limit per training step in units of 1024 word clocks |
+| 0x09 DWELL | [15:0] vref_dwell | 100 | word clocks after every Vref change in read training (200 ns) |
+| 0x0a ZQ_SETTLE | [7:0] zq_settle | 16 | word clocks after a ZQ code change, before the fixed 4 |
+| 0x0b CAL_BURSTS | [7:0] cal_bursts | 4 | bursts per offset measurement (0 is taken as 1) |
+| 0x0c VREF_GRID | [6:0] grid_first | 30 | first Vref code of the coarse grid |
+| | [11:8] grid_count | 6 | Vref codes in the coarse grid |
+| | [15:12] grid_step | 0 | grid step, 0 stands for 16 |
+| 0x0d TRIM_RAIL | [15:0] | 0 | bit 2k is the even sampler of DQ k and bit 2k+1 the odd one, set when its trim search reached 0 or 127 (read only) |
+| 0x0e EXIT_ERRORS | [7:0] | 0 | bit errors in the first word after the last idle exit, summed over DQ (read only) |
+| 0x0f BITS_LOW | [15:0] | 0 | bits compared on each DQ, low half, saturating (read only) |
+| 0x10 BITS_HIGH | [15:0] | 0 | bits compared on each DQ, high half (read only) |
+| 0x18 + k | [15:0] errors | 0 | bit errors of DQ k, saturating (read only) |
+| 0x20 + 4k | [6:0] vref | 78 | Vref code of DQ k (78 is 0.77 VDD) |
+| 0x21 + 4k | [7:0] delay | 128 | strobe delay code of DQ k |
+| 0x22 + 4k | [6:0] trim_even | 64 | trim of the sampler on rx_clk rising (64 is zero) |
+| 0x23 + 4k | [6:0] trim_odd | 64 | trim of the sampler on rx_clkb rising |
+| 0x40 + 2k | [7:0], [15:8] | 0 | first and last passing delay code of DQ k from read training (read only) |
+| 0x41 + 2k | [6:0], [14:8] | 0 | lowest and highest passing Vref code of DQ k from read training (read only) |
+
+Writes to STATUS and to the fields marked read only are ignored, and unused bits read 0. The grid at reset is Vref codes
+30, 46, 62, 78, 94 and 110, and VREF_GRID reads 0x061e.
+
+## DRAM timing the slice requires
+
+The strobe gate is serialised like data, one bit a UI, so the gate moves in steps of 1 UI and must
+open and close while the strobe is static. The DQ path carries no matched delay. The strobe path
+from the pads to the sampler clocks is longer than the data path, so the sampler clock edges that
+take burst bit 0 come from strobe edges of the toggling preamble. The DRAM must therefore send the
+whole toggling preamble, and the deserialiser drops the first rx_latency decisions after the gate
+opens, which are the decisions taken by the earlier preamble edges.
+
+| Item | Requirement |
+|---|---|
+| UI, tCK | 125 ps, tCK = 2 UI = 250 ps |
+| DQS against DQ at the DRAM pins | edge-aligned. DQS_t is high in even UI while toggling, so burst bit 0 sits on a rising DQS_t edge |
+| Static preamble | 2 tCK (4 UI) with DQS_t low and DQS_c high |
+| Toggling preamble | 6 tCK (12 UI) |
+| Preamble placement | the last 16 UI of the announcement word (burst_next) |
+| Read latency | burst bit 0 leaves in the first UI of the word after the announcement word, 16 UI after it starts |
+| Burst | burst_length words of 16 UI (BURST, reset 8) |
+| Toggling postamble | 6 tCK (12 UI), which delivers the last word to the deserialiser |
+| Static postamble | 2 tCK (4 UI) with DQS_t low and DQS_c high, then both legs released |
+| Gate opening | gate_open UI into the announcement word, 0 to 63 (GATE, reset 6), trained two to three UI into the static preamble, leaving at least 1 UI of the 4 UI interval on both sides |
+| Gate closing | gate_open + 16 burst_length + 28 UI, the middle of the static postamble |
+| Gate resolution | 1 UI (125 ps) |
+| First bit | no matched delay on DQ. Bit 0 is taken by strobe edges of the toggling preamble, and rx_latency decisions are dropped (LATENCY, 0 to 63, reset 4, trained by gate training). The trained values are in the codes table under Results |
+| Burst spacing | the next announcement no earlier than 4 words after the word in which the gate closes |
+| Lost words | a word still missing 8 words after the close word counts as 16 errors |
+| t_wake | 128 word clocks (256 ns) from setting odt_en and rx_en to the first burst (WAKE) |
+
+With both legs released the strobe receiver output is set by its own offset, which is why the gate
+opens only inside the static preamble.
+
+## Model
+
+The model stands for the analog side of the slice, meaning all eight DQ, the strobe path, the DRAM
+strobe source of the bench and RZQ. It runs with the logic in Verilator under `timescale 1ps/1fs`,
+and `tb/tb_slice.sv` closes the logic's loops around it. The testbench takes
+`+mode=zq|train|model|wave|speed|case`, and `lyspod/slicesim.py` builds it and runs each mode from
+Python. The blocks are described in "Real-number model", sections Blocks and Operation. In short:
+
+- every transition of a DQ adds that line's edge response and its neighbours' crosstalk responses on
+  a grid of UI/16, scaled by the swing at the present zqpd and zqpu
+- the preamplifier is its DC transfer over +-250 mV followed by bilinear sections from its poles
+  and zeros
+- Vref settles with first-order time constants, and the bias and termination settle after idle exit
+- the samplers use the trim table, sampling instant, aperture and clock to q
+- the strobe path covers the gate, spine taps, delay line (rising and falling edges apart), the
+  short first pulse after a still strobe, and drift with temperature and supply
+- ZQ uses the replica tables and a comparator whose offset changes sign with the swap
+
+The sampling margin is taken over PRBS bursts at the trained codes, with 2 ps rms jitter and 1 mV rms
+noise at 1e-12, as the worse of the 16 samplers ("Real-number model", section Sampling margin). Bench
+knobs (pair and sampler offsets, noise, a stuck DQ, RZQ open, strobe shift, tap skew, drift, Vref time
+constant, DRAM preamble and postamble lengths) are plusargs.
+
+The parameters come from `lyspod/characterise.py`, which runs short block decks on transistors at one
+corner (decks in `lyspod/chardecks.py`, measurements in `lyspod/charmeasure.py`, runs in
+`lyspod/charrun.py`, ZQ items from `lyspod/zqcells.py` and the delay table from the delay bench) and
+writes `model_params.txt` with one `key value bench` line per item and a `corner` line. The committed
+files `model/params/tt.txt`, `ss_hot.txt`, `ss_cold.txt` and `ff_cold.txt` are made by `make params`
+and are used by the logic bench and the speed benchmark. The lane and model benches characterise at
+their own corner during sign-off, and the first of them to reach a corner runs the characterisation
+while the other copies its file.
+
+A parameter file that is missing, empty or garbled stops the run with a message that names the file
+and the problem. The model's reader (`model/slice_params.sv`) fails on a missing corner line, a line
+that is not `key value bench`, a value that is not a number or is NaN, a key given twice, a missing
+key or table entry, and a delay table whose length is not 256. A file written at another corner is
+refused in the same way (`written at corner X, asked for Y`), and `benches/model.py` checks the corner
+before it builds. `lyspod/paramfile.py` applies the same checks in Python and never writes a file
+with a gap.
+
+`make model-speed` runs `benches/model_speed.py`. It builds the testbench, trains at tt on
+`model/params/tt.txt`, runs 4096 and 131072 PRBS bits per DQ, and takes the difference of the two
+runs, which leaves the build, the start-up and the training out. It prints `bits_per_cpu_s` (bits on
+all eight DQ per CPU second) and `sim_us_per_cpu_s`, which were 2.9e5 bits and 12.0 us of simulated
+time per CPU second.
+
+The model does not run in Icarus, because its classes use queues, associative arrays and output and
+ref arguments that Icarus 13 does not support.
+
+## Benches
+
+`signoff run` judges the benches that have rows. The block benches without rows of their own run under
+`signoff sim` while designing and are left out of `signoff run`. The configuration also holds two
+faults, each a patch that the sign-off applies to a copy of the project:
+
+- fault_logic (`tests/faults/zq_average_truncated.patch`) makes the ZQ sequencer truncate its
+  average, and row logic_failures must fail with it.
+- fault_circuit_model (`tests/faults/clkb_wire_load.patch`) types the wire load on clkb in clk_split
+  as 15 fF in place of 0.15 fF. The clkb edge then reaches the odd samplers about 48 ps late, and
+  row sampling_margin must fail at ss_hot.
+
+| Bench | Rows | What it runs | What it prints |
+|---|---|---|---|
+| lane | prbs_errors_tt, prbs_errors, prbs_bits, eye_height, eye_width, energy, energy_stretch, eye_width_wire2x, eye_height_wire2x, model_eye_height, model_eye_width | Characterises the corner, trains the logic on the model with the pair offsets at zero and takes the codes of DQ 7 (the far spine tap). Then runs the transistor lane with those codes: RTL PRBS7 words from Icarus into ser_mux8 and drv_pod, interposer3 with two PRBS aggressors, odt_pu, the Vref ladder and selector, rx_front, two samplers with kit flip-flops, and the strobe from bench POD sources through interposer1, odt_pu, dqs_rx, dqs_gate, spine, the lane's dly_line and clk_split. The seven other delay lines are their first two cells. One burst of 128 bits is compared at the trained latency | trained codes and status, serialiser latency, flip-flop setup, gate lead, prbs_bits, prbs_errors, missing decisions, data latency, eye height and width at the preamplifier output, each sampler's offset from the eye centre, clock high and low times, capture slack, energy per supply and per bit (E_dq + E_strobe/8), the model's eye on the same bits and its error, CPU minutes |
+| model | idle_exit, sampling_margin, idle_exit_drift | Characterises the corner, builds the logic with the model in Verilator, trains, runs PRBS on all eight DQ and cycles idle three times (no drift, colder with the supply up, hotter with the supply down) | codes of every DQ, status flags, training time, prbs_bits, prbs_errors, margin_ui, eye height at the pad, capture slack, idle_exit_errors, idle_codes_kept, idle_exit_errors_drift, build and run CPU |
+| logic | logic_failures, logic_cases | 25 self-checking cases on the committed parameter files: zq at each corner, zq_open, offset, trim_rail, read_first, read_last, stuck, gate at each corner, gate with 17 ps of tap skew per DQ at each corner, gate with the strobe moved by 31, 62 and 94 ps, idle, slow_vref at the corner with the slowest Vref, read_twice and timeout | one pass or FAIL line per case with the failed checks, failures, cases, CPU |
+| reset | reset_unknowns | `tb/tb_reset.sv` with the whole logic in Icarus | unknown_outputs |
+| zq | driver_impedance, odt_impedance | Characterises the replica tables and zq_cmp (with a 15 mV pair offset) at the corner, runs the logic's ZQ sequencer on the model's replica and comparator, then measures drv_pod and odt_pu on transistors at those codes | zq_vmid, comparator offset for each swap, zqpu, zqpd, replica resistance at the codes, driver and termination impedance with their range, CPU |
+| delay | delay_step, delay_range, delay_monotonic, delay_step_wire2x, delay_range_wire2x, delay_window | the lane's strobe path from the gate through the spine, dly_line, clk_split and samplers with their flip-flops, code 0 from idle and the codes that build every stage neighbourhood | step_ps, min_step_ps, range_ps, mean_step_ps, duty_error_ps, clk and clkb high time range, first_pulse_loss_ps, code 0 delays from the spine |
+| preamp_ac | preamp_bw, preamp_bw_ratio | AC of rx_front with two sampler input stand-ins against a copy with every coil shorted, from a 60 Ohm source into a 150 fF pad, then the pair alone and the gain in calibration | operating point, bw_ghz, bw_flat_ghz, bw_ratio, dc_gain, peaking_db, ctle_peaking_db, cal_gain |
+| characterise | | `python3 -m lyspod.characterise` at the corner | the characterisation figures and CPU per deck, and `model_params.txt` in the run folder |
+| lane_startup | | `benches/lane.py --startup`, which powers the lane up with rough codes and runs it past the gate's opening and the first strobe edges at the samplers | Vref start and error, iref, idle pad level, output levels, sampler clock edges, CPU |
+| tb_ser_mux8 | | ser_mux8 on RTL PRBS7 into the driver pre-drivers, kit clock and data drivers | latency, wrong bits, even and odd width error, rise and fall, clock buffer skew, latch setup and hold, energy per bit |
+| tb_drv | | DC code search, drv_pod linearity, low level and leakage, and a pull-down edge into the termination | code, segment and driver impedance, impedance at chosen codes, step, linearity, low level, leakage, gate and pad edges, delays, input capacitance |
+| tb_odt | | DC code search, odt_pu linearity and leakage | code, segment and termination impedance, step, linearity, leakage |
+| tb_channel | | interposer3 with POD sources, terminations and pads | near and far levels, far-end eye in mV and ps, NEXT and FEXT |
+| tb_preamp_tran | | rx_front eye at 8 Gb/s from a POD pad with the line lumped at the pad | eye height, width and phase, output and drain levels, Vref wander and shift |
+| tb_sampler | | rx_sampler with its flip-flop at three input common modes | decision and capture errors, smallest input, clock to q, static current, trim range, zero and steps |
+| tb_vref | | vref_ladder and one vref_mux loaded by rx_front | step size, tap error, currents, wake-up, settling time constants, kickback wander |
+| tb_vref_slice | | eight vref_mux on one ladder, waking and stepping together | currents, wake-up, settling time constants |
+| tb_strobe | | pads, dqs_rx, dqs_gate, spine and clk_split with kit inverters standing in for the delay lines | latency, first-edge shift, duty error at ck, t7, clk and clkb, skew, spine delay, gate pulses, power |
+| tb_delay | | the bare dly_line over all 256 codes in two parallel runs | step_ps, min_step_ps, range_ps, base_ps, mean_step_ps, edge_diff_ps |
+
+A lane burst of 128 bits shows that the lane works on the trained codes, not that its error rate is
+low. The sampling margin comes from the model.
 
 ## Open points
 
-These are known weaknesses of the first cut, with the block bench that shows
-each (schematic, `signoff sim` on the bench named):
+These are the known gaps of the present design, each with the run that shows it.
 
-- The pi-peaking inductors come out at 0.21 to 0.39 uH, far above what a
-  real on-chip inductor can be, because the preamplifier runs at about 40 uA a
-  side with Rd = 8 kOhm and Cd = 4.1 fF (preamp_ac). The ideal-element rule of
-  the specification lets the lane run, but the stage needs more current and
-  capacitance before the inductors are realistic.
-- The CTLE zero is weak (about 1.2 dB of boost at tt), because a stronger zero
-  pulls bw_ratio under 2.0 at ss_cold (preamp_ac).
-- The largest sampler trim step is 3.07 mV at tt against a 3 mV target
-  (tb_sampler).
-- The delay line has 116 devices, a unit step of 2.18 ps at tt and a range of
-  155 ps at ff_cold (tb_delay), so the plan's 2.8 ps step is not met and the
-  range does not cover a UI plus a passing window at ff_cold.
-- The Vref selector settles in 87 to 159 ns after a code step (tb_vref).
-- The strobe path's duty-cycle error was -7.7 ps at ss_hot with 110 um spine
-  segments (tb_strobe); the spine now has a repeater every 55 um and has not
-  been re-measured on its own.
+- Sign-off cost. The `.ci/run` run of the results above took 228 CPU-minutes (13671 s of user plus
+  system time) and 42 minutes of wall time on 8 cores, against a target of about 130 CPU-minutes.
+  The six transistor lane runs (four corners, and the two slow corners with doubled wire loads) take
+  174 of them, 27 to 31 each. Of a lane run, the characterisation takes 6.4 to 9.5 CPU-minutes
+  (shared with the model bench at the four corners), the transient about 19 and the training and
+  model eye about 2. The four model bench runs take 6, the reruns of the two faults about 25, and
+  the other benches and the unit tests about 23. The lane's 1.5 ps step is held for accuracy ("Design notes", section Lane step),
+  so the cost has not been cut further. On a 2-core machine the run would take a little over half
+  its CPU time in wall time, close to the 120 minutes that CI allows.
+- Kickback wander on Vref. At ff_cold the wander at code 79 under PRBS7 is 4.53 mV, against 2.6 to 3.5 mV at the other corners (tb_vref, schematic). A larger Cdec would lower it and lengthen every settling time constant.
+- Strobe preamble. The slice needs six tCK of toggling preamble from the DRAM, because no matched delay sits in the DQ path ("DRAM timing the slice requires"). A matched delay would shorten it.
+- Receiver offset. The offset calibration runs on the model, but the benches that apply its codes to the transistor receiver with the 15 mV pair offsets (offset, offset_mc) are not built, so rows rx_offset and rx_offset_mismatch are not measured. The crossed corners (slow process at the opposite temperature and supply, passives against transistors) have not been run.
+- The logic's OpenROAD flow, the budget script, the circuit fault on a transistor row (fault_circuit) and the layout fault are not built.
+- A lane burst of 128 bits shows that the lane works on the trained codes. The error rate is judged by the model's sampling margin.
+- The model runs in Verilator only, because its classes use queues, associative arrays and ref arguments that Icarus 13 does not support.
 
 ## Documents
 
-- `doc/design_review.rst`: the plan's review findings and the runs that cover them.
-- `doc/design_notes.rst`: design failures met, each with cause and fix.
-- `doc/plots/`: channel loss and the typical-corner eye.
-- The pi-peaking network follows "Design Techniques for CMOS Broadband Amplifiers"
-  (S. S. H. Hsu and A. J. D. Jin), sections "Proposed pi-type Inductor Peaking
-  (PIP)" and "Transfer Function of PIP Topology".
+- "lyspod_logic" (`doc/logic.md`): bursts, receive path and its timing exceptions, calibration and
+  training, lost receiver, idle.
+- "Real-number model" (`doc/model.rst`): blocks, operation, sampling margin, knobs.
+- "Design notes" (`doc/design_notes.rst`): failures met while building each part, with cause and fix.
+- "Design review" (`doc/design_review.rst`): review findings and the runs that cover them.
+- `doc/plots/channel_loss.png`: insertion loss and crosstalk of the interposer model at tt, made by
+  `channel/plot_loss.py` (`make plots`).
+- `doc/plots/eye_tt.png`: preamplifier output of the transistor lane at tt, made by
+  `benches/plot_eye.py` from the run folder of `make lane` (`make plots`).
+- `doc/plots/training_tt.png`: codes against time while the logic trains on the model at tt, made by
+  `benches/plot_training.py` from `model/params/tt.txt` (`make plots`).
 
-The channel is the project's own model, and no compliance with a standard is
-claimed.
+The pi-peaking load follows "Design Techniques for CMOS Broadband Amplifiers" (S. S. H. Hsu and
+A. J. D. Jin), sections "Proposed pi-type Inductor Peaking (PIP)" and "Transfer Function of PIP
+Topology".
+
+The channel is the project's own model, and no compliance with a standard is claimed.
