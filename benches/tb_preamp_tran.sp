@@ -4,8 +4,8 @@ tb_preamp_tran: receiver front end eye at 8 Gb/s from a POD pad with slow rising
 
 * SAMPLER STAND-IN
 * Input side of one StrongARM held in reset with its clock low. The input pair is
-* nmos_lvt with 4 fins, the tail is off and the drains are precharged. To be replaced by
-* rx_sampler once it exists.
+* nmos_lvt with 4 fins as in rx_sampler, the tail is off and the drains are precharged.
+* The trim network and the latch of rx_sampler are left out.
 .subckt sampler_standin inp inn vdd vss
 Ninp xp inp tail vss nmos_lvt l=20n nfin=4
 Ninn xn inn tail vss nmos_lvt l=20n nfin=4

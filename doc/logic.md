@@ -68,7 +68,7 @@ the codes it had, except where noted.
   the static postamble. When the opening of the top step falls a few ps before a falling strobe edge, that step may be
   lost and the opening lies one to two UI in. Either way at least 1 UI of the 4 UI interval is left on both sides.
   With latency_auto set, rx_latency becomes the latency the lowest flat DQ showed there. No DQ with a usable code, or
-  no flat step above UI 0, sets gate_fail.
+  no flat step down to and including UI 0, sets gate_fail.
 - Read: at each Vref code of the coarse grid (after vref_dwell) the delay runs from 0 to 255, one burst a code, and a
   code passes when its burst is clean at latency T. Only a run of passing codes with both edges inside 0..255 counts,
   and the widest over the grid is kept. The delay is placed at its centre, rounded down, and Vref is then scanned
