@@ -41,8 +41,8 @@ def main():
     window = (time >= first + lane.UI) & (time < first + (lane.BURST_BITS + 1) * lane.UI)
 
     # FOLD ON THE CROSSINGS
-    # The burst's start in the bench's stimulus depends on its strobe lead, so the fold is placed by
-    # the waveform's own zero crossings (their circular mean), which puts the bit edges at 0 and 1.
+    # Folding on data_latency_ps alone left the tt crossings a quarter UI off 0 and 1, so the fold is
+    # placed by the waveform's own zero crossings (their circular mean).
     crossings = np.concatenate([bits.crossings(time[window], differential[window], 0.0, edge)
                                 for edge in ("rise", "fall")])
     if crossings.size == 0:

@@ -788,10 +788,10 @@ Model
   cases now read the trained windows and place the end centre half the widest
   window plus six codes from the end (34 and 221 at tt).
 - Lane at ss_cold with doubled wire loads. The lane transient there had not
-  finished after 60 minutes, against about 20 CPU minutes at tt. Its accepted
-  steps were as many as at wirescale 1, but each cost about five times the
-  Newton iterations, and at 1.6 ns ngspice took steps of 10 to 40 fs through
-  a serialiser clock edge. Setting the wire loads of single blocks back to
+  finished after 60 minutes, against about 20 CPU minutes at tt. Over its
+  first 0.7 ns it accepted about as many steps as at wirescale 1 (581
+  against 496) for three times the CPU, and at 1.6 ns ngspice took steps of
+  10 to 40 fs through a serialiser clock edge. Setting the wire loads of single blocks back to
   wirescale 1 found the cause in dly_cell and dly_cellp, whose off switches
   leave the capacitor plates held by leakage alone (about 1e-20 A at -40 C).
   The lane deck now sets rshunt=1e12, a 1 TOhm path from every node to

@@ -256,8 +256,8 @@ def fit_linear_part(freq, response, max_poles=4, min_poles=2):
     response is complex and normalised to 1 at the lowest frequency. Every
     layout of real poles and conjugate pairs is tried and the one with the
     smallest peak error wins, unless a layout with fewer poles comes within
-    10 % of it or below 1e-4 of the peak. Returns zero, poles, delay (s) and the peak error relative to
-    the response's peak magnitude.
+    10 % of it or below 1e-4 of the peak. Returns zero, poles, delay (s) and
+    the peak error relative to the response's peak magnitude.
     """
     freq = np.asarray(freq, dtype=float)
     response = np.asarray(response, dtype=complex)

@@ -454,8 +454,8 @@ def lane_deck(header, netlist, bench_netlist, stimulus, codes, tx_lines, vref_st
         saved.append("probe_out")
     currents = [f"i(V{name})" for name in SUPPLIES]
     # The delay cells' off switches leave their plates on nothing but leakage, which at ss_cold
-    # with doubled wire loads cost five times the Newton iterations. A 1 TOhm shunt on every node
-    # gives them a DC path with a time constant of milliseconds.
+    # with doubled wire loads cost several times the CPU per accepted step. A 1 TOhm shunt on every
+    # node gives them a DC path with a time constant of milliseconds.
     lines.append(".options klu rshunt=1e12")
     lines.append(".save " + " ".join(f"v({net})" for net in saved) + " " + " ".join(currents))
     lines.append(tran_line(timing.step, stimulus.stop))

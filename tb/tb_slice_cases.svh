@@ -166,6 +166,7 @@ task automatic case_read_edge(input codes_t codes, input bit first);
     real    shift;
     logic [15:0] status;
     int     half;
+    int     width;
     logic [15:0] window;
     low = 255;
     high = 0;
@@ -174,8 +175,8 @@ task automatic case_read_edge(input codes_t codes, input bit first);
         if (codes.delay[k] < low) low = codes.delay[k];
         if (codes.delay[k] > high) high = codes.delay[k];
         read_register(WINDOWS + 8'(2 * k), window);
-        if ((int'(window[15:8]) - int'(window[7:0]) + 1) / 2 > half)
-            half = (int'(window[15:8]) - int'(window[7:0]) + 1) / 2;
+        width = int'(window[15:8]) - int'(window[7:0]) + 1;
+        if (width / 2 > half) half = width / 2;
     end
 
     // A window only counts with both edges inside the line, so the nearest centre to an end is
