@@ -60,7 +60,7 @@ LOGIC (lyspod_logic, 500 MHz word clock)
 
 ## Results
 
-The figures below are from one sign-off run, `.ci/run` on a clean clone of commit e223e9b
+The figures below are from one sign-off run, `.ci/run` on a clean clone of commit f5e22c9
 (`signoff run signoff/lyspodslice.toml`). Rows marked schematic are measured on transistors with no
 layout. The model rows come from the real-number model, whose parameters were characterised on
 transistors at the same corner in the same run. A cell is empty where the row is not held at that
@@ -500,15 +500,15 @@ low. The sampling margin comes from the model.
 
 These are the known gaps of the present design, each with the run that shows it.
 
-- Sign-off cost. The `.ci/run` run of the results above took 228 CPU-minutes (13671 s of user plus
-  system time) and 42 minutes of wall time on 8 cores, against a target of about 130 CPU-minutes.
+- Sign-off cost. The `.ci/run` run of the results above took 242 CPU-minutes (14530 s of user plus
+  system time) and 45 minutes of wall time on 8 cores, against a target of about 130 CPU-minutes.
   The six transistor lane runs (four corners, and the two slow corners with doubled wire loads) take
-  174 of them, 27 to 31 each. Of a lane run, the characterisation takes 6.4 to 9.5 CPU-minutes
+  184 of them, 28 to 33 each. Of a lane run, the characterisation takes 6.6 to 11.1 CPU-minutes
   (shared with the model bench at the four corners), the transient about 19 and the training and
-  model eye about 2. The four model bench runs take 6, the reruns of the two faults about 25, and
-  the other benches and the unit tests about 23. The lane's 1.5 ps step is held for accuracy ("Design notes", section Lane step),
-  so the cost has not been cut further. On a 2-core machine the run would take a little over half
-  its CPU time in wall time, close to the 120 minutes that CI allows.
+  model eye about 2. The four model bench runs take 7, the reruns of the two faults about 25, and
+  the other benches and the unit tests about 26. The lane's 1.5 ps step is held for accuracy ("Design notes", section Lane step),
+  so the cost has not been cut further. On a 2-core machine the run would take at least half its
+  CPU time, about 121 minutes, in wall time, which reaches the 120 minutes that CI allows.
 - Kickback wander on Vref. At ff_cold the wander at code 79 under PRBS7 is 4.53 mV, against 2.6 to 3.5 mV at the other corners (tb_vref, schematic). A larger Cdec would lower it and lengthen every settling time constant.
 - Strobe preamble. The slice needs six tCK of toggling preamble from the DRAM, because no matched delay sits in the DQ path ("DRAM timing the slice requires"). A matched delay would shorten it.
 - Receiver offset. The offset calibration runs on the model, but the benches that apply its codes to the transistor receiver with the 15 mV pair offsets (offset, offset_mc) are not built, so rows rx_offset and rx_offset_mismatch are not measured. The crossed corners (slow process at the opposite temperature and supply, passives against transistors) have not been run.
