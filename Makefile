@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lyspodslice.toml
 
-.PHONY: setup test lane preamp params signoff plots model-speed clean lint rtl-test reset
+.PHONY: setup test lane preamp params signoff plots model-speed budget clean lint rtl-test reset
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -20,6 +20,9 @@ params: setup
 
 model-speed: setup
 	$(PYTHON) benches/model_speed.py
+
+budget: setup
+	$(PYTHON) -m budget --plot doc/plots/pipeak_budget.png
 
 signoff: setup
 	signoff run $(CONFIG)

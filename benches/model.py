@@ -31,7 +31,7 @@ def parameters(corner, given):
         from lyspod import characterise
     except ImportError as error:
         raise slicesim.SliceSimError(f"lyspod.characterise cannot be imported ({error})") from None
-    return characterise.shared(corner)
+    return characterise.characterise(corner)
 
 
 def main(argv=None):

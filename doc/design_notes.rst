@@ -797,12 +797,23 @@ Model
   The lane deck now sets rshunt=1e12, a 1 TOhm path from every node to
   ground, whose time constant with these plates is milliseconds. The first
   0.7 ns of that run went from 116 to 21 CPU seconds.
-- One characterisation a corner. The lane and model benches each ran the full
-  characterisation at every corner, about 8 CPU minutes each time. The first
-  of them to reach a corner now runs it and the other copies its parameter
-  file from the run's store, keyed by the corner header, the cell netlist
-  (without its comment lines, which name the bench) and
-  the sources of the decks.
+- Characterisation shared between benches. For a while the first of the
+  lane and model benches to reach a corner ran the characterisation and the
+  other copied its parameter file from a store in the run folder. A bench
+  must stand on its own runs, so the store is gone and each bench
+  characterises its own corner again. That costs about 8 CPU minutes a
+  corner, which the cuts below partly pay back.
+- Strobe runs from zero volts. The strobe decks tried three solver settings
+  for their operating point before starting from zero volts. At ss_cold,
+  ff_cold and ss_hot with doubled wire loads every setting failed, and at tt
+  and ss_hot the third one converged, so each corner spent 30 to 50 CPU
+  seconds on failed attempts. The strobe runs now always start from zero
+  volts with the first edge at 1.5 ns, which every corner had already used.
+- Vref start value. The lane took its Vref start value from a 600 ns
+  transient of the ladder and selector (65 CPU seconds at tt). The operating
+  point of the same deck gives 0.5147256 V at code 71 at tt, the level the
+  transient settles to, in under a second. The transient stays as the
+  fallback where the operating point does not converge.
 - Gate close in the lane bench. The lane placed its gate close at the opening
   plus 16 BL + 30 UI, where lyspod_burst closes at 16 BL + 28. The two extra
   UI counted the middle of the static postamble a second time, since the

@@ -1,12 +1,9 @@
 import argparse
 import concurrent.futures
-import fcntl
-import hashlib
 import importlib
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -32,8 +29,7 @@ NEIGHBOUR_FALL = 0.15e-9         # neighbour buffer edges, mid-swing
 LEVEL_TOLERANCE = 2e-3           # settled transient levels against the DC levels
 DRIFT_TEMP = 20.0                # C
 DRIFT_VDD = -0.010               # V
-STROBE_FIRST = 0.15e-9
-STROBE_FIRST_COLD = 1.5e-9       # first edge when the run starts from zero volts, after the lines settle
+STROBE_FIRST = 1.5e-9            # first edge, after the lines settle from zero volts
 STROBE_EDGES = 7
 STROBE_STEADY = range(2, 5)      # edges past the first-pulse effect
 STROBE_TAIL = 1.2e-9             # time after the last edge for the path to deliver it (about 1 ns at ss_hot with doubled wire loads)
@@ -101,7 +97,6 @@ class Characterisation:
         self.n = str(corner.netlist)
         self.blocks = decks.Blocks(corner.netlist)
         self.bench_cells = self.folder / "bench_cells.sp"
-        self.strobe_first = STROBE_FIRST
 
     def figure(self, name, value):
         self.figures[name] = value
@@ -417,20 +412,10 @@ class Characterisation:
     # STROBE PATH
 
     def strobe_run(self, name, header, edges, gate_test, tail=STROBE_TAIL):
-        # Where no solver setting finds the operating point (ss_cold), the run starts from zero
-        # volts as tb_strobe does, with the first edge later, and every later run follows.
-        try:
-            return self.strobe_attempt(name, header, edges, gate_test, self.strobe_first,
-                                       self.strobe_first == STROBE_FIRST_COLD, tail)
-        except MeasureError as error:
-            if self.strobe_first != STROBE_FIRST:
-                raise
-            self.notes.append(f"strobe runs start from zero volts ({error})")
-            self.strobe_first = STROBE_FIRST_COLD
-            return self.strobe_attempt(name, header, edges, gate_test, self.strobe_first, True, tail)
-
-    def strobe_attempt(self, name, header, edges, gate_test, first, cold, tail=STROBE_TAIL):
-        last = first + (edges - 1) * UI
+        # The strobe runs start from zero volts, as tb_strobe does, because no solver setting
+        # finds their operating point at ss_cold and ff_cold, and each failed attempt costs
+        # as much as the run.
+        last = STROBE_FIRST + (edges - 1) * UI
         gate_times = (last + 0.15e-9, last + 0.35e-9) if gate_test else ()
         stop = last + tail
         try:
@@ -438,11 +423,11 @@ class Characterisation:
         except (TypeError, ValueError) as error:
             raise MeasureError(f"dlycode: {error}") from None
         text, saved = decks.strobe_deck(header, self.n, self.bench_cells, self.zqpu, self.pre_cm, selects,
-                                        first, edges, gate_times, stop, uic=cold)
+                                        STROBE_FIRST, edges, gate_times, stop, uic=True)
         self.runner.run(name, text, stop)
         wave = self.runner.waves(name, saved)
         t = wave["time"]
-        start = first - 60e-12
+        start = STROBE_FIRST - 60e-12
         level = 0.5 * float(np.max(wave["v(clk)"]))
 
         pad, pad_sign = measure.transitions(t, wave["v(dqst_rx)"] - wave["v(dqsc_rx)"], 0.0, start)
@@ -465,7 +450,7 @@ class Characterisation:
     def strobe(self):
         found = self.strobe_run("strobe", self.h, STROBE_EDGES, True)
         pad, _ = found["pad"]
-        launch = self.strobe_first + UI * np.arange(STROBE_EDGES)
+        launch = STROBE_FIRST + UI * np.arange(STROBE_EDGES)
         steady = list(STROBE_STEADY)
         clk, clk_sign = found["v(clk)"]
         ck, _ = found["v(dqs_ck)"]
@@ -527,7 +512,7 @@ class Characterisation:
     def strobe_drift_run(self, name, header):
         found = self.strobe_run(name, header, STROBE_STEADY.stop, False, drift_tail(self.strobe_arrivals))
         clk, _ = found["v(clk)"]
-        launch = self.strobe_first + UI * np.arange(STROBE_STEADY.stop)
+        launch = STROBE_FIRST + UI * np.arange(STROBE_STEADY.stop)
         return float(np.mean((clk - launch)[list(STROBE_STEADY)]))
 
     def conditions(self):
@@ -714,51 +699,8 @@ def characterise(corner, draft=None):
 
     if missing:
         raise MeasureError("; ".join(missing))
-    paramfile.write(folder / "model_params.txt", corner.name, order_items(work.items), comments)
-    return work
-
-
-# SHARED RESULT
-# The lane and model benches of one sign-off run need the same characterisation at a corner. The
-# first one to ask runs it, and the other copies its parameter file, so a corner is characterised
-# once a run. The key covers everything the decks are built from.
-
-SOURCES = ("lyspod/*.py", "spice/*.sp", "channel/*.sp", "benches/*.sp")
-
-
-def shared_key(corner, root=ROOT):
-    digest = hashlib.sha256()
-    for path in (corner.header, corner.netlist):
-        # comment lines name the bench that asked for the netlist
-        kept = [line for line in Path(path).read_text().splitlines() if not line.lstrip().startswith("*")]
-        digest.update("\n".join(kept).encode())
-    for pattern in SOURCES:
-        for path in sorted(Path(root).glob(pattern)):
-            digest.update(str(path.relative_to(root)).encode())
-            digest.update(path.read_bytes())
-    return digest.hexdigest()[:20]
-
-
-def shared(corner, store=None, run=None):
-    """The corner's parameter file in corner.folder, characterised here or copied from the run's store."""
-    run = characterise if run is None else run
-    folder = Path(corner.folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    store = folder.parents[1] / "charcache" if store is None else Path(store)
-    place = store / shared_key(corner)
-    place.mkdir(parents=True, exist_ok=True)
     made = folder / "model_params.txt"
-    kept = place / "model_params.txt"
-    with open(place / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if kept.is_file():
-            shutil.copyfile(kept, made)
-            print(f"characterisation shared from {kept}", flush=True)
-            return made
-        run(corner)
-        if not made.is_file():
-            raise MeasureError(f"characterisation wrote no {made}")
-        shutil.copyfile(made, kept)
+    paramfile.write(made, corner.name, order_items(work.items), comments)
     return made
 
 

@@ -470,12 +470,12 @@ def lane_deck(header, netlist, bench_netlist, stimulus, codes, tx_lines, vref_st
 VREF_SETTLE = 600e-9
 
 
-def vref_deck(header, netlist, code, ramp):
-    """Ladder and selector alone, powered up and left to settle."""
+def vref_deck(header, netlist, code, ramp=None):
+    """Ladder and selector alone: the operating point, or with a ramp, powered up and left to settle."""
     spice = ROOT / "spice"
     code_bits = bits_of(code, 7)
     lines = ["lyspodslice Vref start value", f".include {header}", f".include {netlist}"]
-    lines += ramped_supplies(["vdd_rx"], ramp)
+    lines += ramped_supplies(["vdd_rx"], ramp) if ramp else ["Vvdd_rx vdd_rx 0 {vdd}"]
     lines.append(instance("ladder", spice / "vref_ladder.sp", "vref_ladder",
                           {"en": "vdd_rx", **{f"tap{k}": f"vtap{k}" for k in range(128)},
                            "vdd": "vdd_rx", "vss": "0"}))
@@ -483,6 +483,9 @@ def vref_deck(header, netlist, code, ramp):
                           {**{f"tap{k}": f"vtap{k}" for k in range(128)},
                            **{f"code{k}": "vdd_rx" if code_bits[k] else "0" for k in range(7)},
                            "vref": "vref", "vdd": "vdd_rx", "vss": "0"}))
+    if not ramp:
+        lines += [".options klu", ".control", "op", "print v(vref)", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
     # Gear integration and 100 ps steps at most, because trapezoidal integration
     # and 1 ns steps both stopped on the ladder's 1 Ohm top strap at ss_cold with
     # doubled wire loads (timestep too small).
@@ -492,11 +495,40 @@ def vref_deck(header, netlist, code, ramp):
     return "\n".join(lines) + "\n"
 
 
+VREF_PRINTED = re.compile(r"^v\(vref\)\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+def printed_vref(text, vdd):
+    """The one Vref that an operating-point log prints, or None where there is none or it is not sensible."""
+    found = VREF_PRINTED.findall(text)
+    if len(found) != 1:
+        return None
+    try:
+        value = float(found[0])
+    except ValueError:
+        return None
+    return value if 0 < value < vdd else None
+
+
 def vref_start(corner, folder, code, ramp=Timing.ramp):
-    """Settled Vref at a code, from a deck of the ladder and selector alone."""
+    """Settled Vref at a code, from the operating point of the ladder and selector alone.
+
+    Where the operating point does not converge, the ladder is powered up in a
+    transient and left to settle instead, which gives the same level in about
+    forty times the CPU time.
+    """
     run = Path(folder) / f"vref_{code}"
     run.mkdir(parents=True, exist_ok=True)
     write_spiceinit(run)
+    path = run / "vref_op.sp"
+    path.write_text(vref_deck(corner.header, corner.netlist, code))
+    try:
+        settled = printed_vref(Path(run_ngspice(path, run, timeout=600)).read_text(), corner.vdd)
+    except LaneError:
+        settled = None
+    if settled is not None:
+        return settled
+
     path = run / "vref.sp"
     path.write_text(vref_deck(corner.header, corner.netlist, code, ramp))
     log = run_ngspice(path, run, timeout=600)

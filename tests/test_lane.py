@@ -158,3 +158,24 @@ def test_lead_in_lets_the_delay_lines_settle_before_the_strobe():
     assert stimulus.launch(stimulus.toggle_start) >= 2.5e-9
     opening, _ = gate_times(stimulus, 0, 531e-12)
     assert opening > 2e-9
+
+
+# VREF START
+
+def test_printed_vref_reads_the_operating_point():
+    from lyspod.lane import printed_vref
+    log = "Doing analysis at TEMP = 25\nv(vref) = 5.147256e-01\n"
+    assert printed_vref(log, 0.7) == pytest.approx(0.5147256)
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "Error: no such vector v(vref)\n",
+    "v(vref) = 5.1e-01\nv(vref) = 5.2e-01\n",
+    "v(vref) = 5.1e-0x\n",
+    "v(vref) = 7.5e-01\n",
+    "v(vref) = -1.0e-03\n",
+])
+def test_printed_vref_without_a_sensible_value_is_none(log):
+    from lyspod.lane import printed_vref
+    assert printed_vref(log, 0.7) is None
