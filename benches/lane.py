@@ -46,7 +46,7 @@ def model_codes(corner, folder):
     offsets at zero. Returns the lane's codes (its DQ sits at the far spine
     tap, DQ 7 of the model), the parameter file and the training figures.
     """
-    params = characterise.characterise(corner)
+    params = characterise.characterise(corner, drift=False)
     work = folder / "model"
     binary = slicesim.build(work)
     trained = slicesim.train(params, work, binary=binary, pre_offset_mv=0, samp_offset_mv=0)

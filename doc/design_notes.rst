@@ -809,6 +809,11 @@ Model
   and ss_hot the third one converged, so each corner spent 30 to 50 CPU
   seconds on failed attempts. The strobe runs now always start from zero
   volts with the first edge at 1.5 ns, which every corner had already used.
+- Drift runs in the lane. The lane trains and renders its eye with no drift
+  applied, so its characterisation leaves out the four drift runs (60 to 190
+  CPU seconds a corner). The model reads drift_per_c and drift_per_v only
+  when a drift is applied and stops with a missing key if they are absent
+  then. The model bench still characterises them at every corner.
 - Vref start value. The lane took its Vref start value from a 600 ns
   transient of the ladder and selector (65 CPU seconds at tt). The operating
   point of the same deck gives 0.5147256 V at code 71 at tt, the level the

@@ -614,7 +614,8 @@ def delay_columns(table):
 ORDER = ["vdd", "temp", "ui", "char_zqpd", "char_zqpu"]
 
 
-def characterise(corner, draft=None):
+def characterise(corner, draft=None, drift=True):
+    """Every model parameter at the corner, in corner.folder/model_params.txt; drift=False leaves out the drift runs."""
     folder = Path(corner.folder)
     folder.mkdir(parents=True, exist_ok=True)
     env.write_spiceinit(folder)
@@ -633,7 +634,8 @@ def characterise(corner, draft=None):
     def transmit_chain():
         work.tx_edges()
         work.tx_xtalk()
-        work.data_drift()
+        if drift:
+            work.data_drift()
         common_mode.result()
         work.flops()
 
@@ -649,7 +651,8 @@ def characterise(corner, draft=None):
         work.vref_settling()
         work.wake()
         work.strobe()
-        work.strobe_drift()
+        if drift:
+            work.strobe_drift()
 
     try:
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
@@ -662,7 +665,8 @@ def characterise(corner, draft=None):
                     failures.append(str(error))
         if failures:
             raise MeasureError("; ".join(failures))
-        work.drift()
+        if drift:
+            work.drift()
         missing = []
         for step in (work.delay_items, work.zq_items):
             try:
@@ -683,8 +687,9 @@ def characterise(corner, draft=None):
                 "edge and crosstalk tables start at the nominal launch L; the neighbour is drv_pod from a kit buffer, "
                 "its launch taken as the buffer crossing less ser_latency",
                 "strobe taps: the far tap's line at code 0 and clock split, plus each tap's spine delay against the far tap",
-                "drift: strobe path and data path rerun at temp + 20 C and at vdd - 10 mV; data path is L to the "
-                "preamplifier output crossing of a rising edge",
+                ("drift: strobe path and data path rerun at temp + 20 C and at vdd - 10 mV; data path is L to the "
+                 "preamplifier output crossing of a rising edge" if drift else
+                 "drift: not run, the bench applies no drift"),
                 "trim_shift is the sampler threshold at the sampler input (V), code by code"] + work.notes
 
     if draft is not None:

@@ -14,8 +14,9 @@ SCALARS = [
     "pad_high", "pad_low", "ser_latency", "tx_pad_delay", "strobe_to_gate", "gate_latency",
     "dt_edge", "pre_vref", "pre_cm", "pre_delay", "vref_tau", "vref_wake", "bias_wake",
     "odt_wake", "samp_tsample", "samp_aperture", "samp_tcq", "ff_setup", "strobe_flight",
-    "strobe_polarity", "first_pulse_loss", "drift_per_c", "drift_per_v",
+    "strobe_polarity", "first_pulse_loss",
 ]
+DRIFT = ["drift_per_c", "drift_per_v"]  # only where a drift is applied, as a pair
 FIXED_TABLES = {
     "rpd": 64, "rpu": 64, "rrep_pu": 64, "rrep_pd": 64, "vref_tap": 128,
     "strobe_tap_rise": 8, "strobe_tap_fall": 8,
@@ -35,8 +36,13 @@ class ParamFileError(MeasureError):
 
 
 def required_keys(values):
-    """Every key the model reads, with the table lengths taken from values."""
+    """Every key the model reads, with the table lengths taken from values.
+
+    The drift pair is needed once either of them is given.
+    """
     keys = list(SCALARS)
+    if any(key in values for key in DRIFT):
+        keys += DRIFT
     for table, count in FIXED_TABLES.items():
         keys += [f"{table}_{index}" for index in range(count)]
     for count_key, tables in COUNTED_TABLES.items():

@@ -192,8 +192,8 @@ module slice_model
             end
         if ($value$plusargs("strobe_rx_offset_mv=%f", number)) strobe.released_high = number > 0;
         if ($value$plusargs("first_pulse_idle_ps=%f", number)) strobe.long_idle = number * 1e-12;
-        if ($value$plusargs("temp_offset=%f", number)) strobe.temp_offset = number;
-        if ($value$plusargs("vdd_offset_mv=%f", number)) strobe.vdd_offset = number * 1e-3;
+        if ($value$plusargs("temp_offset=%f", number)) set_drift(number, strobe.vdd_offset);
+        if ($value$plusargs("vdd_offset_mv=%f", number)) set_drift(strobe.temp_offset, number * 1e-3);
         if ($value$plusargs("vref_tau_scale=%f", number))
             u_vref.tau_scale = number;
         if ($value$plusargs("pre_static_tck=%d", whole)) strobe.pre_static = whole;
@@ -204,8 +204,7 @@ module slice_model
 
     // KNOB TASKS
     function automatic void set_drift(real temp_offset, real vdd_offset);
-        strobe.temp_offset = temp_offset;
-        strobe.vdd_offset = vdd_offset;
+        strobe.apply_drift(p, temp_offset, vdd_offset);
     endfunction
 
     function automatic void set_strobe_extra(real seconds);

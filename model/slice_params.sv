@@ -141,8 +141,11 @@ class slice_params;
                     "gate_latency", "dt_edge", "pre_vref", "pre_cm", "pre_delay", "vref_tau",
                     "vref_wake", "bias_wake", "odt_wake", "samp_tsample", "samp_aperture",
                     "samp_tcq", "ff_setup", "strobe_flight", "strobe_polarity",
-                    "first_pulse_loss", "drift_per_c", "drift_per_v"};
+                    "first_pulse_loss"};
         foreach (scalars[i]) void'(get(scalars[i]));
+
+        if (value.exists("drift_per_c") != value.exists("drift_per_v"))
+            fail("drift_per_c and drift_per_v must come together");
 
         if (get("ui") <= 0 || get("dt_edge") <= 0 || get("vdd") <= 0)
             fail("ui, dt_edge and vdd must be positive");

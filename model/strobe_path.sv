@@ -62,8 +62,6 @@ class strobe_path;
         ser_latency = p.get("ser_latency");
         gate_latency = p.get("gate_latency");
         first_pulse_loss = p.get("first_pulse_loss");
-        drift_per_c = p.get("drift_per_c");
-        drift_per_v = p.get("drift_per_v");
         p.read_table("strobe_tap_rise", 8, tap_rise);
         p.read_table("strobe_tap_fall", 8, tap_fall);
         p.read_table("dly_rise", 256, dly_rise);
@@ -77,6 +75,8 @@ class strobe_path;
         released_high = 1;
         extra = 0;
         long_idle = 1e-9;
+        drift_per_c = 0;
+        drift_per_v = 0;
         temp_offset = 0;
         vdd_offset = 0;
 
@@ -93,6 +93,21 @@ class strobe_path;
         last_data_end = 0;
         last_gate_open = 0;
         last_gate_close = 0;
+    endfunction
+
+    // The drift coefficients are read only where a drift is applied, because the lane's
+    // characterisation leaves out the drift runs.
+    function void apply_drift(slice_params p, real temp, real vdd);
+        if (temp != 0 || vdd != 0) begin
+            drift_per_c = p.get("drift_per_c");
+            drift_per_v = p.get("drift_per_v");
+        end
+        temp_offset = temp;
+        vdd_offset = vdd;
+    endfunction
+
+    function real drift_shift();
+        return drift_per_c * temp_offset + drift_per_v * vdd_offset;
     endfunction
 
     function void check_timing();
@@ -188,7 +203,7 @@ class strobe_path;
         t = t_gate - to_gate;
         if (clock_level(ckg)) t += tap_rise[k] + dly_rise[code];
         else                  t += tap_fall[k] + dly_fall[code];
-        t += drift_per_c * temp_offset + drift_per_v * vdd_offset;
+        t += drift_shift();
         if (short_pulse) t -= first_pulse_loss;
         return t;
     endfunction

@@ -11,6 +11,8 @@ module tb_params;
         slice_params p;
         pod_tx       tx;
         rx_sampler   sampler;
+        strobe_path  strobe;
+        real         temp_offset;
         if (!$value$plusargs("params=%s", path)) $fatal(1, "tb_params: +params=FILE is required");
         if (!$value$plusargs("corner=%s", corner)) $fatal(1, "tb_params: +corner=NAME is required");
         p = new(path, corner);
@@ -21,6 +23,11 @@ module tb_params;
         $display("low_char_v = %.6f", tx.low_level(tx.char_zqpd, tx.char_zqpu));
         $display("swing_scale_char = %.6f", tx.swing_scale(tx.char_zqpd, tx.char_zqpu));
         $display("trim_code_for_zero = %.3f", sampler.code_for(0.0));
+        if ($value$plusargs("temp_offset=%f", temp_offset)) begin
+            strobe = new(p);
+            strobe.apply_drift(p, temp_offset, 0);
+            $display("drift_shift_ps = %.4f", strobe.drift_shift() * 1e12);
+        end
         $finish;
     end
 

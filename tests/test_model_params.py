@@ -47,6 +47,8 @@ def test_good_file_known_levels(reader, tmp_path):
     (lambda p: synthetic_params.write(p, "tt", change={"bias_wake": "1.0e-9x"}), "not a number"),
     (lambda p: synthetic_params.write(p, "tt", change={"odd_line": "1 2 3"}), "not 'key value bench'"),
     (lambda p: synthetic_params.write(p, "tt", file_corner="ss_hot"), "written at corner ss_hot"),
+    (lambda p: synthetic_params.write(p, "tt", drop={"drift_per_v"}), "must come together"),
+    (lambda p: synthetic_params.write(p, "tt", drop={"drift_per_c"}), "must come together"),
 ])
 def test_bad_file_fails(reader, tmp_path, make, message):
     path = make(tmp_path / "p.txt")
@@ -61,3 +63,26 @@ def test_empty_file_fails(reader, tmp_path):
     code, text = read(reader, path)
     assert code != 0
     assert "empty file" in text
+
+
+def test_file_without_drift_reads(reader, tmp_path):
+    path = synthetic_params.write(tmp_path / "p.txt", "tt", drop={"drift_per_c", "drift_per_v"})
+    code, text = read(reader, path)
+    assert code == 0, text
+
+
+def test_drift_shift_known_answer(reader, tmp_path):
+    # the synthetic file carries 0.47 ps/C, so 20 C moves the strobe by 9.4 ps
+    path = synthetic_params.write(tmp_path / "p.txt", "tt")
+    result = subprocess.run([str(reader), f"+params={path}", "+corner=tt", "+temp_offset=20"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert slicesim.parse_figures(result.stdout)["drift_shift_ps"] == pytest.approx(9.4, abs=1e-3)
+
+
+def test_drift_without_its_keys_fails(reader, tmp_path):
+    path = synthetic_params.write(tmp_path / "p.txt", "tt", drop={"drift_per_c", "drift_per_v"})
+    result = subprocess.run([str(reader), f"+params={path}", "+corner=tt", "+temp_offset=20"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "missing key drift_per_c" in result.stdout + result.stderr

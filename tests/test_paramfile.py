@@ -10,7 +10,7 @@ CASES = Path(__file__).parent / "cases"
 
 
 def complete_items():
-    items = {key: (0.5, "bench") for key in paramfile.SCALARS}
+    items = {key: (0.5, "bench") for key in paramfile.SCALARS + paramfile.DRIFT}
     items["strobe_polarity"] = (1, "strobe")
     for table, count in paramfile.FIXED_TABLES.items():
         items.update({f"{table}_{index}": (1.0e-3 * index, "bench") for index in range(count)})
@@ -87,3 +87,19 @@ def test_writer_refuses_a_gap_or_a_bad_value(tmp_path):
     with pytest.raises(ParamFileError):
         paramfile.write(tmp_path / "b.txt", "tt", items)
     assert not (tmp_path / "a.txt").exists()
+
+
+def test_drift_pair_is_optional_but_whole(tmp_path):
+    items = complete_items()
+    for key in paramfile.DRIFT:
+        del items[key]
+    paramfile.write(tmp_path / "none.txt", "tt", items)
+    values, _ = paramfile.read(tmp_path / "none.txt", "tt")
+    assert not any(key in values for key in paramfile.DRIFT)
+    for kept in paramfile.DRIFT:
+        items = complete_items()
+        for key in paramfile.DRIFT:
+            if key != kept:
+                del items[key]
+        with pytest.raises(ParamFileError, match="drift_per"):
+            paramfile.write(tmp_path / f"{kept}.txt", "tt", items)
