@@ -24,13 +24,12 @@ def figure(log, name):
     return float(match.group(1))
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--run", default=str(RUN), help="the lane bench's run folder at one corner")
-    parser.add_argument("--out", default=str(ROOT / "doc/plots/eye_tt.png"))
-    args = parser.parse_args()
+def label(run):
+    return run.name.replace("_wirescale_2.0", ", wire loads doubled")
 
-    run = Path(args.run)
+
+def folded(run):
+    """Phase (UI) and preamplifier differential output (mV) of the burst, in segments of two UI."""
     log = (run / "command.log").read_text()
     latency = figure(log, "data_latency_ps") * 1e-12
     data = wave.read_wrdata(run / "lane" / "lane.txt", ["v(outp)", "v(outn)"])
@@ -46,21 +45,39 @@ def main():
     crossings = np.concatenate([bits.crossings(time[window], differential[window], 0.0, edge)
                                 for edge in ("rise", "fall")])
     if crossings.size == 0:
-        raise SystemExit("plot_eye: the preamplifier output never crosses zero in the burst")
+        raise SystemExit(f"plot_eye: the preamplifier output never crosses zero in the burst of {run}")
     angle = np.angle(np.mean(np.exp(2j * np.pi * crossings / lane.UI)))
     edge = angle / (2 * np.pi) * lane.UI
     phase = ((time[window] - edge + lane.UI / 2) % (2 * lane.UI)) / lane.UI - 0.5
     cut = np.flatnonzero(np.diff(phase) < 0) + 1
+    return zip(np.split(phase, cut), np.split(differential[window], cut))
 
-    plt.figure(figsize=(6, 4), dpi=100)
-    for segment_time, segment_value in zip(np.split(phase, cut), np.split(differential[window], cut)):
-        plt.plot(segment_time, segment_value, color="tab:blue", linewidth=0.6, alpha=0.6)
-    plt.xlabel("time (UI, eye centres at 0.5 and 1.5)")
-    plt.ylabel("outp - outn (mV)")
-    plt.title(f"Preamplifier output, transistor lane, tt, {lane.BURST_BITS} bits")
-    plt.grid(alpha=0.3)
-    plt.tight_layout()
-    plt.savefig(args.out)
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", action="append", help="a lane bench run folder at one corner, once per panel")
+    parser.add_argument("--out", default=str(ROOT / "doc/plots/eye_tt.png"))
+    args = parser.parse_args()
+    runs = [Path(run) for run in (args.run or [RUN])]
+
+    columns = min(len(runs), 2)
+    rows = -(-len(runs) // columns)
+    fig, axes = plt.subplots(rows, columns, figsize=(5 * columns, 3.4 * rows), dpi=80, squeeze=False,
+                             sharey=True)
+    for axis, run in zip(axes.flat, runs):
+        for segment_time, segment_value in folded(run):
+            axis.plot(segment_time, segment_value, color="tab:blue", linewidth=0.5, alpha=0.6)
+        axis.set_title(f"{label(run)}, {lane.BURST_BITS} bits", fontsize=10)
+        axis.grid(alpha=0.3)
+    for axis in axes.flat[len(runs):]:
+        axis.set_visible(False)
+    for axis in axes[-1]:
+        axis.set_xlabel("time (UI, eye centres at 0.5 and 1.5)")
+    for axis in axes[:, 0]:
+        axis.set_ylabel("outp - outn (mV)")
+    fig.suptitle("Preamplifier output, transistor lane (schematic)", fontsize=11)
+    fig.tight_layout()
+    fig.savefig(args.out)
 
 
 if __name__ == "__main__":
