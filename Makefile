@@ -31,6 +31,7 @@ plots: setup
 	$(PYTHON) channel/plot_loss.py
 	$(PYTHON) benches/plot_eye.py
 	$(PYTHON) benches/plot_training.py
+	$(PYTHON) benches/plot_margin.py
 
 # LOGIC
 RTL := $(sort $(wildcard rtl/*.sv))

@@ -97,9 +97,16 @@ pre_static_tck ...          DRAM strobe timing (2, 6, 6, 2 tCK)
 grid_div, clock_grid_ps     model grid (UI/16) and the clock hand-over grid (62.5 ps)
 ==========================  ======================================================
 
-The testbench takes ``+mode=zq|train|model|wave|speed|case``. ``lyspod/slicesim.py``
+The testbench takes ``+mode=zq|train|model|wave|speed|scan|case``. ``lyspod/slicesim.py``
 builds it and runs each mode from Python, and the benches ``model`` and
 ``logic`` use it.
+
+Note that ``strobe_extra_ps`` is in force from reset, so training takes it
+up. Mode ``scan`` trains and takes the sampling margin as mode ``model`` does,
+then moves the strobe by the bench delay with every trained code held, from
+``scan_from_ps`` to ``scan_to_ps`` in steps of ``scan_step_ps`` (-80 to 80 ps
+in 2 ps steps), and counts the PRBS errors of all 8 DQ over ``scan_bits`` bits
+a DQ (4096) at each offset. The strobe is moved only between bursts.
 
 Open points
 -----------

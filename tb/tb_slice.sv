@@ -349,7 +349,7 @@ module tb_slice;
     // MODES
     initial begin
         bit ok;
-        if (!$value$plusargs("mode=%s", mode)) $fatal(1, "tb_slice: +mode=zq|train|model|wave|speed|case is required");
+        if (!$value$plusargs("mode=%s", mode)) $fatal(1, "tb_slice: +mode=zq|train|model|wave|speed|scan|case is required");
         if (mode == "wave") begin
             run_wave();
             $finish;
@@ -362,6 +362,7 @@ module tb_slice;
             "train": run_train_mode();
             "model": run_model_mode();
             "speed": run_speed_mode();
+            "scan": run_scan_mode();
 `ifdef LOGIC_CASES
             "case": run_case();
 `endif
@@ -524,6 +525,69 @@ module tb_slice;
         read_bits(bits_end);
         $display("speed_bits = %0d", (bits_end - bits_start) * DQ);
         $display("sim_time_us = %.3f", $realtime / 1e6);
+    endtask
+
+    // Trains and takes the sampling margin as in the model mode, then moves the strobe by the bench
+    // knob with every trained code held and counts PRBS errors over all DQ at each offset.
+    // The strobe is moved only after the last burst of a point has been checked, because the
+    // strobe source queues its edges with the delay in force when the word is loaded.
+    task automatic run_scan_mode();
+        real    took;
+        bit     ok;
+        codes_t codes;
+        longint bits;
+        longint errors;
+        int     worst_dq;
+        bit     worst_odd;
+        int     compared;
+        real    height;
+        real    margin;
+        real    first;
+        real    last;
+        real    step;
+        int     wanted;
+        int     points;
+
+        if (!$value$plusargs("scan_from_ps=%f", first)) first = -80.0;
+        if (!$value$plusargs("scan_to_ps=%f", last)) last = 80.0;
+        if (!$value$plusargs("scan_step_ps=%f", step)) step = 2.0;
+        if (!$value$plusargs("scan_bits=%d", wanted)) wanted = 4096;
+        if (step <= 0 || last < first) $fatal(1, "tb_slice: the scan needs scan_step_ps > 0 and scan_to_ps >= scan_from_ps");
+
+        train(took, ok);
+        if (!ok) $fatal(1, "tb_slice: training did not finish");
+        read_codes(codes);
+        print_codes(codes);
+        print_status();
+        $display("train_time_us = %.3f", took);
+
+        // sampling margin at the trained point
+        command(CLEAR);
+        u_model.margin_start();
+        run_bursts(4096, 200.0, ok);
+        if (!ok) $fatal(1, "tb_slice: PRBS bursts did not run");
+        margin = u_model.margin_report(worst_dq, worst_odd, compared, height);
+        $display("margin_ui = %.4f", margin);
+        $display("margin_dq = %0d", worst_dq);
+        $display("margin_sampler_odd = %0d", worst_odd);
+
+        // offsets
+        points = int'($floor((last - first) / step + 1e-6)) + 1;
+        for (int i = 0; i < points; i++) begin
+            real offset;
+            offset = first + i * step;
+            repeat (64) @(posedge clk_word);
+            u_model.set_strobe_extra(offset * 1e-12);
+            command(CLEAR);
+            run_bursts(wanted, 200.0, ok);
+            if (!ok) $fatal(1, "tb_slice: PRBS bursts did not run at %.2f ps", offset);
+            repeat (64) @(posedge clk_word);
+            read_bits(bits);
+            read_errors(errors);
+            $display("scan %.2f ps: %0d errors in %0d bits", offset, errors, bits * DQ);
+        end
+        u_model.set_strobe_extra(0.0);
+        $display("scan_points = %0d", points);
     endtask
 
     // The logic bench's cases are compiled only into its own build.

@@ -182,7 +182,7 @@ from.
 | `make signoff` | the whole sign-off (`signoff run signoff/lyspodslice.toml`) |
 | `make params` | rewrites `model/params/<corner>.txt` from bench `characterise` at the four corners |
 | `make model-speed` | speed benchmark of the model with the logic |
-| `make plots` | `doc/plots/channel_loss.png`, `doc/plots/eye_tt.png` (from the run folder of `make lane`) and `doc/plots/training_tt.png` |
+| `make plots` | `doc/plots/channel_loss.png`, `doc/plots/eye_tt.png` (from the run folder of `make lane`), `doc/plots/training_tt.png` and `doc/plots/margin_ss_hot.png` |
 | `make lint` | Verilator lint of the logic with `lyspod_logic` as top |
 | `make rtl-test` | Icarus unit benches of the logic against the behavioural stand-in `tb/lyspod_standin.sv` |
 | `make clean` | removes `build/` |
@@ -415,7 +415,7 @@ opens only inside the static preamble.
 The model stands for the analog side of the slice, meaning all eight DQ, the strobe path, the DRAM
 strobe source of the bench and RZQ. It runs with the logic in Verilator under `timescale 1ps/1fs`,
 and `tb/tb_slice.sv` closes the logic's loops around it. The testbench takes
-`+mode=zq|train|model|wave|speed|case`, and `lyspod/slicesim.py` builds it and runs each mode from
+`+mode=zq|train|model|wave|speed|scan|case`, and `lyspod/slicesim.py` builds it and runs each mode from
 Python. The blocks are described in "Real-number model", sections Blocks and Operation. In short:
 
 - every transition of a DQ adds that line's edge response and its neighbours' crosstalk responses on
@@ -529,6 +529,9 @@ These are the known gaps of the present design, each with the run that shows it.
   `benches/plot_eye.py` from the run folder of `make lane` (`make plots`).
 - `doc/plots/training_tt.png`: codes against time while the logic trains on the model at tt, made by
   `benches/plot_training.py` from `model/params/tt.txt` (`make plots`).
+- `doc/plots/margin_ss_hot.png`: PRBS errors of the model at ss_hot against a strobe offset from the
+  trained point with every trained code held, and the bathtub estimated from the model's setup and hold
+  with 2 ps rms jitter, made by `benches/plot_margin.py` from `model/params/ss_hot.txt` (`make plots`).
 
 The pi-peaking load follows "Design Techniques for CMOS Broadband Amplifiers" (S. S. H. Hsu and
 A. J. D. Jin), sections "Proposed pi-type Inductor Peaking (PIP)" and "Transfer Function of PIP
