@@ -136,6 +136,15 @@ def main():
     say("model_eye_width_ui", opening.width)
     say("eye_height_error_pct", lane.relative_error(opening.height, figures["eye_height_mv"] * 1e-3))
     say("eye_width_error_pct", lane.relative_error(opening.width, figures["eye_width_ui"]))
+
+    # SAMPLING MARGIN ON THE MODEL
+    # As in the model bench, the eight DQ train with the worst-sign pair offsets for this estimate.
+    margin = slicesim.margin_figures(params, folder / "model", binary=binary)
+    say("margin_ui", margin["margin_ui"])
+    say("margin_dq", int(margin["margin_dq"]))
+    say("margin_sampler_odd", int(margin["margin_sampler_odd"]))
+    say("model_prbs_errors", int(margin["prbs_errors"]))
+    say("model_eye_height_pad_mv", margin["eye_height_pad_mv"])
     say("cpu_minutes", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60)
 
 

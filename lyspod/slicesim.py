@@ -208,6 +208,17 @@ MODEL_FIGURES = ["prbs_bits", "prbs_errors", "margin_ui", "idle_exit_errors", "i
                  "idle_exit_errors_drift", "train_time_us", "capture_slack_ps", "eye_height_pad_mv"]
 
 
+MARGIN_FIGURES = ["prbs_bits", "prbs_errors", "margin_ui", "margin_dq", "margin_sampler_odd", "train_time_us",
+                  "capture_slack_ps", "eye_height_pad_mv"]
+
+
+def margin_figures(params_path, folder, binary=None, rtl_dir=None, **knobs):
+    """Training with the worst-sign pair offsets, PRBS on all 8 DQ and the sampling margin, without idle."""
+    binary = _binary(folder, binary, rtl_dir)
+    text = run(binary, params_path, folder, "margin", "margin.log", **knobs)
+    return parse_figures(text, code_names() + STATUS + MARGIN_FIGURES)
+
+
 def model_figures(params_path, folder, binary=None, rtl_dir=None, **knobs):
     """Training, PRBS on all 8 DQ, the sampling margin and the idle exits."""
     binary = _binary(folder, binary, rtl_dir)

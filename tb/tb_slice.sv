@@ -349,7 +349,7 @@ module tb_slice;
     // MODES
     initial begin
         bit ok;
-        if (!$value$plusargs("mode=%s", mode)) $fatal(1, "tb_slice: +mode=zq|train|model|wave|speed|scan|case is required");
+        if (!$value$plusargs("mode=%s", mode)) $fatal(1, "tb_slice: +mode=zq|train|margin|model|wave|speed|scan|case is required");
         if (mode == "wave") begin
             run_wave();
             $finish;
@@ -361,6 +361,7 @@ module tb_slice;
             "zq": run_zq_mode();
             "train": run_train_mode();
             "model": run_model_mode();
+            "margin": run_margin_mode();
             "speed": run_speed_mode();
             "scan": run_scan_mode();
 `ifdef LOGIC_CASES
@@ -441,24 +442,19 @@ module tb_slice;
         $display("train_time_us = %.3f", took);
     endtask
 
-    task automatic run_model_mode();
+    task automatic run_margin_mode();
         real    took;
         bit     ok;
         codes_t codes;
         longint bits_start;
         longint bits_end;
         longint errors;
-        int     exit_errors;
-        int     exit_worst;
-        bit     kept;
         int     worst_dq;
         bit     worst_odd;
         int     compared;
         real    height;
         real    margin;
         int     bursts;
-        real    temp_drift;
-        real    vdd_drift;
 
         train(took, ok);
         if (!ok) $fatal(1, "tb_slice: training did not finish");
@@ -485,6 +481,18 @@ module tb_slice;
         $display("margin_bits_least = %0d", compared);
         $display("eye_height_pad_mv = %.2f", height * 1e3);
         $display("capture_slack_ps = %.2f", u_model.capture_slack * 1e12);
+    endtask
+
+    // The model mode adds three idle exits to the margin mode, with and without drift.
+    task automatic run_model_mode();
+        bit     ok;
+        int     exit_errors;
+        int     exit_worst;
+        bit     kept;
+        real    temp_drift;
+        real    vdd_drift;
+
+        run_margin_mode();
 
         // idle and back, then with temperature and supply moved across idle in both directions
         if (!$value$plusargs("drift_temp=%f", temp_drift)) temp_drift = 20.0;

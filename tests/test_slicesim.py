@@ -98,3 +98,17 @@ def test_wave_bits_checked(tmp_path, params):
     with pytest.raises(SliceSimError, match="victim"):
         slicesim.waveform(params, tmp_path, "0120", "0", "1", 1e-9,
                           codes={"zqpd": 40, "zqpu": 40, "vref": 78}, binary=FAKE)
+
+
+def test_run_margin_reads_figures(monkeypatch, tmp_path, params):
+    fake(monkeypatch, "slicesim_margin.txt")
+    figures = slicesim.margin_figures(params, tmp_path, binary=FAKE)
+    assert figures["margin_ui"] == pytest.approx(0.5399)
+    assert figures["margin_sampler_odd"] == 1
+    assert "+mode=margin" in (tmp_path / "margin.log").read_text()
+
+
+def test_run_margin_without_the_margin_fails(monkeypatch, tmp_path, params):
+    fake(monkeypatch, "slicesim_margin_short.txt")
+    with pytest.raises(SliceSimError, match="margin_ui"):
+        slicesim.margin_figures(params, tmp_path, binary=FAKE)
