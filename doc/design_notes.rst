@@ -814,6 +814,14 @@ Model
   CPU seconds a corner). The model reads drift_per_c and drift_per_v only
   when a drift is applied and stops with a missing key if they are absent
   then. The model bench still characterises them at every corner.
+- Circuit fault on a model row. The first planted slip (clkb's wire load in
+  clk_split typed 15 fF) was caught by sampling_margin, but that row reruns the
+  model bench with its whole characterisation at ss_hot and ss_cold, about 21
+  CPU minutes of every sign-off. The slip now sits in the ZQ reference divider
+  of zq_replica (bottom leg typed 120 kOhm). It moves the characterised
+  zq_vmid, the logic calibrates on the model to a termination of about 50 Ohm,
+  and odt_impedance of the zq bench catches it at every corner in about 2 CPU
+  minutes (at ss_hot the code runs past its range and zq_fail is set).
 - Vref start value. The lane took its Vref start value from a 600 ns
   transient of the ladder and selector (65 CPU seconds at tt). The operating
   point of the same deck gives 0.5147256 V at code 71 at tt, the level the

@@ -32,8 +32,10 @@ Findings
        it tracks Cd.
      - preamp_ac at ss_hot and ss_cold (rows preamp_bw, preamp_bw_ratio). With
        the rescaled stage Cg/Cd is 2.63 at tt and 2.21 to 3.27 over the
-       corners with no mid-band dip. The budget script's Cg/Cd sweep is not
-       built yet.
+       corners with no mid-band dip. The budget script (``make budget``,
+       tests/test_budget.py) sweeps Cg/Cd by +-15 % at tt, ss and ff and finds
+       the bandwidth ratio at 3.07 or more and the deepest dip at -1.62 dB, so
+       the cliff sits beyond the sweep.
    * - R2
      - Passing delay codes repeat once a UI. Centring on the first and last
        pass lands on a crossing, and two DQ can settle one UI apart, which

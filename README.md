@@ -462,14 +462,18 @@ ref arguments that Icarus 13 does not support.
 ## Benches
 
 `signoff run` judges the benches that have rows. The block benches without rows of their own run under
-`signoff sim` while designing and are left out of `signoff run`. The configuration also holds two
+`signoff sim` while designing and are left out of `signoff run`. The configuration also holds three
 faults, each a patch that the sign-off applies to a copy of the project:
 
 - fault_logic (`tests/faults/zq_average_truncated.patch`) makes the ZQ sequencer truncate its
   average, and row logic_failures must fail with it.
-- fault_circuit_model (`tests/faults/clkb_wire_load.patch`) types the wire load on clkb in clk_split
-  as 15 fF in place of 0.15 fF. The clkb edge then reaches the odd samplers about 48 ps late, and
-  row sampling_margin must fail at ss_hot.
+- fault_circuit_model (`tests/faults/zq_divider_leg.patch`) types the bottom leg of the ZQ reference
+  divider in zq_replica as 120 kOhm in place of 100 kOhm. The characterised zq_vmid moves to 0.545
+  VDD, the logic calibrates the termination on the model to about 50 Ohm, and row odt_impedance must
+  fail.
+- fault_circuit (`tests/faults/pi_shunt_coils_swapped.patch`) swaps the two shunt coils of the
+  pi-peaking load. The bandwidth still passes, and row preamp_bw_ratio must fail (1.82 at ss_hot and
+  1.93 at ss_cold).
 
 | Bench | Rows | What it runs | What it prints |
 |---|---|---|---|
