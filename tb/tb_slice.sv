@@ -540,16 +540,9 @@ module tb_slice;
     // The strobe is moved only after the last burst of a point has been checked, because the
     // strobe source queues its edges with the delay in force when the word is loaded.
     task automatic run_scan_mode();
-        real    took;
         bit     ok;
-        codes_t codes;
         longint bits;
         longint errors;
-        int     worst_dq;
-        bit     worst_odd;
-        int     compared;
-        real    height;
-        real    margin;
         real    first;
         real    last;
         real    step;
@@ -562,22 +555,7 @@ module tb_slice;
         if (!$value$plusargs("scan_bits=%d", wanted)) wanted = 4096;
         if (step <= 0 || last < first) $fatal(1, "tb_slice: the scan needs scan_step_ps > 0 and scan_to_ps >= scan_from_ps");
 
-        train(took, ok);
-        if (!ok) $fatal(1, "tb_slice: training did not finish");
-        read_codes(codes);
-        print_codes(codes);
-        print_status();
-        $display("train_time_us = %.3f", took);
-
-        // sampling margin at the trained point
-        command(CLEAR);
-        u_model.margin_start();
-        run_bursts(4096, 200.0, ok);
-        if (!ok) $fatal(1, "tb_slice: PRBS bursts did not run");
-        margin = u_model.margin_report(worst_dq, worst_odd, compared, height);
-        $display("margin_ui = %.4f", margin);
-        $display("margin_dq = %0d", worst_dq);
-        $display("margin_sampler_odd = %0d", worst_odd);
+        run_margin_mode();
 
         // offsets
         points = int'($floor((last - first) / step + 1e-6)) + 1;

@@ -182,6 +182,7 @@ from.
 | `make signoff` | the whole sign-off (`signoff run signoff/lyspodslice.toml`) |
 | `make params` | rewrites `model/params/<corner>.txt` from bench `characterise` at the four corners |
 | `make model-speed` | speed benchmark of the model with the logic |
+| `make budget` | the budget script (`python3 -m budget`): pi-peaking transfer function, Cg/Cd sweep at every corner and the energy per bit by block, with `doc/plots/pipeak_budget.png` |
 | `make plots` | `doc/plots/channel_loss.png`, `doc/plots/eye_tt.png` (from the run folder of `make lane`), `doc/plots/training_tt.png` and `doc/plots/margin_ss_hot.png` |
 | `make lint` | Verilator lint of the logic with `lyspod_logic` as top |
 | `make rtl-test` | Icarus unit benches of the logic against the behavioural stand-in `tb/lyspod_standin.sv` |
