@@ -734,6 +734,53 @@ Characterisation
   outputs were still moving 3 ns after rx_en. The enable now reaches the
   ladder through 1 kOhm into 100 fF, and the wake-up run lasts 7 ns.
 
+Offset
+------
+
+- delvtrand sign. In the BSIM-CMG model a positive delvtrand lowers the NMOS
+  threshold. A 4-fin nmos_lvt with 0.35 V on gate and drain carries 24.0 uA,
+  28.7 uA with +15 mV and 19.6 uA with -15 mV (tt). So +15 mV on the
+  preamplifier's Ninp acts as the pad 15 mV higher (pre_offset +15.0 mV at
+  every corner), and +15 mV on a sampler's Ninp lowers its threshold by
+  14.6 to 15.4 mV.
+- Eye centre through the DC transfer. The first offset bench referred the
+  lowest one and the highest zero at the sampler input to the pad through
+  the inverse of the model's DC transfer. The ones sit near 222 mV there,
+  where the preamplifier has about a quarter of its small-signal gain, so
+  the ISI on the ones disappeared and the centre came out at the pad's
+  mid-level (537 mV at tt). Every sign combination then read 22 to 23 mV of
+  residual, and the model's own threshold agreed with the transistors to
+  1 mV. The bench now scans the eye in the model. A pad shift is added to
+  the preamplifier input of every DQ, and the two shifts at which a
+  sampler's eye closes give its centre (512.5 to 513.9 mV at tt).
+- Sampler loads in the DC sweeps. With two samplers on every front end and
+  their clock low, the floating tails made the zero-crossing sweep of nine
+  front ends take 24 CPU seconds against 3.7 without them, with gmin
+  stepping in mid-sweep. The DC decks leave the samplers out. They load the
+  outputs only through their trim networks, which draw the same current
+  from both sides.
+- One sampler decision. To save time the offset searches read the decision
+  taken straight from the operating point, which is the failure noted under
+  Characterisation. At ff_cold the nominal sampler read about +7 mV at trim
+  zero against -0.2 mV in the corner file, at ss_hot and ss_cold the
+  searches at the trained trims failed, and at tt the threshold at trim 93
+  read 34.5 mV against 30.7 mV from the second decision. The searches now
+  read the second of two decisions.
+- Threshold in the last step of a bracket. A threshold within one
+  resolution of the end of a search's first bracket made the verify round of
+  the fallback read that end on the bracket's side, and the search failed
+  (tt, odd sampler of combination npn). The search now keeps its
+  last bracket in that case.
+- Search cost. The first searches ran 17 sampler copies over +-30 mV to
+  0.4 mV, eight decks of 12.8 CPU seconds at tt. Copies with the same
+  delvtrand, trim and common mode now share one search, the first bracket
+  is +-6 mV about the pair's own shift or about the model's threshold at the
+  trained trim, and the searches stop at 0.8 mV (0.17 mV at the pad).
+- Mismatch bracket. With every device mismatched, 16 of 49 trim-zero
+  searches fell outside +-6 mV about the pair's own shift, because the
+  latch, load and trim devices add several mV, and their fallback needed
+  more than 14 rounds. The mismatch run starts at +-20 mV.
+
 Model
 -----
 

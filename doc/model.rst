@@ -84,6 +84,12 @@ Plusarg                     Effect
 params, corner              parameter file and the corner it must be written at
 pre_offset_mv               preamplifier pair offset, input-referred (15 mV)
 samp_offset_mv              sampler threshold shift at its input (-15 mV, worst sign)
+pre_offset_dqK_mv           preamplifier offset of DQ K alone, after pre_offset_mv
+samp_offset_even_dqK_mv     threshold shift of the even sampler of DQ K alone
+samp_offset_odd_dqK_mv      threshold shift of the odd sampler of DQ K alone
+shift_span_mv, shift_steps  pad shifts of the eye scan in mode offset (+-200 mV, 100)
+prbs_bits                   PRBS bits per DQ in mode model (4096) and per step in
+                            mode offset (1024)
 offset_spread               unequal offsets within 15 mV on every DQ
 noise_mv, noise_seed        Gaussian noise at the sampler input (off)
 stuck_zero                  hex mask of DQ whose samplers read 0
@@ -97,9 +103,17 @@ pre_static_tck ...          DRAM strobe timing (2, 6, 6, 2 tCK)
 grid_div, clock_grid_ps     model grid (UI/16) and the clock hand-over grid (62.5 ps)
 ==========================  ======================================================
 
-The testbench takes ``+mode=zq|train|model|wave|speed|case``. ``lyspod/slicesim.py``
-builds it and runs each mode from Python, and the benches ``model`` and
-``logic`` use it.
+The testbench takes ``+mode=zq|train|model|wave|speed|offset|case``.
+``lyspod/slicesim.py`` builds it and runs each mode from Python, and the
+benches ``model``, ``logic``, ``offset`` and ``offset_mc`` use it.
+
+Mode offset trains and then scans the eye of every sampler at the trained
+codes. At each step a pad shift is added to the preamplifier input of every DQ
+outside calibration, a PRBS capture runs, and the lowest one, the highest zero
+and the threshold at each sampler input are printed as one ``eye_scan`` line
+(DQ, odd, shift, lowest one, highest zero, threshold in mV, decisions). The
+shift is the same as moving Vref the other way, so the two shifts at which a
+sampler's eye closes bound the eye that Vref training centres on.
 
 Open points
 -----------

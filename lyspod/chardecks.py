@@ -104,10 +104,10 @@ class Blocks:
                                                 "vdd": supply, "vss": "0"}))
         return lines
 
-    def sampler(self, label, inp, inn, clk, code, supply, q=None, qb=None):
+    def sampler(self, label, inp, inn, clk, code, supply, q=None, qb=None, cell="rx_sampler"):
         width = self.trim_width()
         bits = code_bits(code, width)
-        return self.x(label, "rx_sampler", {"inp": inp, "inn": inn, "clk": clk,
+        return self.x(label, cell, {"inp": inp, "inn": inn, "clk": clk,
                                             **{f"trim{k}": tie(bits[k], supply) for k in range(width)},
                                             "q": q or f"{label}_q", "qb": qb or f"{label}_qb",
                                             "vdd": supply, "vss": "0"})
@@ -297,8 +297,9 @@ def sampler_deck(header, netlist, common_mode, copies, edges=1):
 
     The clock rises through mid-swing at CLOCK_MID and every PERIOD after it,
     with 20 ps ramps. Each copy is a dict: kind 'sampler' with code, the
-    differential input before and after the time 'at' (V); or kind 'flop'
-    with the data level before and after its edge at 'at' (fractions of vdd).
+    differential input before and after the time 'at' (V), and optionally its
+    own cell and common mode; or kind 'flop' with the data level before and
+    after its edge at 'at' (fractions of vdd).
     Returns the deck, the saved vectors and the time at which decisions are read.
     """
     blocks = Blocks(netlist)
@@ -315,9 +316,10 @@ def sampler_deck(header, netlist, common_mode, copies, edges=1):
         name = f"c{index}"
         at = copy.get("at")
         if copy["kind"] == "sampler":
+            level = copy.get("common_mode", common_mode)
             for side, sign in (("p", 0.5), ("n", -0.5)):
-                before = common_mode + sign * copy["first"]
-                after = common_mode + sign * copy["second"]
+                before = level + sign * copy["first"]
+                after = level + sign * copy["second"]
                 if at is None:
                     lines.append(f"V{name}{side} {name}_s{side} 0 {before:.6f}")
                 else:
@@ -325,7 +327,7 @@ def sampler_deck(header, netlist, common_mode, copies, edges=1):
                     lines.append(f"V{name}{side} {name}_s{side} 0 pwl({pwl(points)})")
                 lines.append(f"R{name}{side} {name}_s{side} {name}_in{side} {SOURCE_OHM}")
             lines.append(blocks.sampler(name, f"{name}_inp", f"{name}_inn", "clk", copy["code"], "vdd_rx",
-                                        q=f"{name}_q", qb=f"{name}_qb"))
+                                        q=f"{name}_q", qb=f"{name}_qb", cell=copy.get("cell", "rx_sampler")))
             saved.append(f"v({name}_q)")
         elif copy["kind"] == "flop":
             points = [(0.0, copy["first"]), (at - EDGE / 2, copy["first"]), (at + EDGE / 2, copy["second"]),

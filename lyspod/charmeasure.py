@@ -179,6 +179,7 @@ class Search:
         self.resolution = resolution
         self.fallback = fallback
         self.verify = False
+        self.last = None
 
     @property
     def done(self):
@@ -193,6 +194,7 @@ class Search:
         if self.fallback is None:
             raise MeasureError(f"{self.name}: threshold not inside {self.start[0]:.4g} to {self.start[1]:.4g}")
         low, high = self.fallback
+        self.last = (self.low, self.high)
         if self.low == self.start[0]:
             self.low, self.high = low, self.start[0]
         else:
@@ -211,6 +213,12 @@ class Search:
         if self.verify:
             inputs, got = probes, decisions
             self.verify = False
+            # A threshold in the last step of the first bracket, next to the end that the search
+            # closed on, reads that end on the bracket's side. The last bracket then stands.
+            inner = got[-1] == 0 if self.high == self.last[0] else got[0] == 1
+            if inner:
+                self.low, self.high = self.last
+                return
         else:
             inputs = [self.low] + list(probes) + [self.high]
             got = [0] + list(decisions) + [1]

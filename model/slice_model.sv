@@ -43,6 +43,7 @@ module slice_model
     real           samp_offset_even [DQ];    // sampler threshold shift at its input (V)
     real           samp_offset_odd [DQ];
     real           noise_rms;            // at the sampler input (V)
+    real           pad_shift;            // added to every pad outside calibration (V)
     logic [DQ-1:0] stuck_zero;
     int            grid_div;
     real           clock_grid;           // sampler clock edges reach the logic on this grid (s)
@@ -164,6 +165,7 @@ module slice_model
             samp_offset_odd[k] = -15e-3;
         end
         noise_rms = 0;
+        pad_shift = 0;
         stuck_zero = '0;
         noise_state = 64'h9E3779B97F4A7C15;
         if ($value$plusargs("pre_offset_mv=%f", number)) foreach (pre_offset[k]) pre_offset[k] = number * 1e-3;
@@ -172,6 +174,12 @@ module slice_model
                 samp_offset_even[k] = number * 1e-3;
                 samp_offset_odd[k] = number * 1e-3;
             end
+        // one DQ's own offsets, after the offsets of every DQ
+        for (int k = 0; k < DQ; k++) begin
+            if ($value$plusargs($sformatf("pre_offset_dq%0d_mv=%%f", k), number)) pre_offset[k] = number * 1e-3;
+            if ($value$plusargs($sformatf("samp_offset_even_dq%0d_mv=%%f", k), number)) samp_offset_even[k] = number * 1e-3;
+            if ($value$plusargs($sformatf("samp_offset_odd_dq%0d_mv=%%f", k), number)) samp_offset_odd[k] = number * 1e-3;
+        end
         // unequal offsets within the 15 mV of each pair, for the offset calibration check
         if ($test$plusargs("offset_spread"))
             for (int k = 0; k < DQ; k++) begin
@@ -218,6 +226,10 @@ module slice_model
 
     function automatic void set_stuck_zero(logic [DQ-1:0] mask);
         stuck_zero = mask;
+    endfunction
+
+    function automatic void set_pad_shift(real volts);
+        pad_shift = volts;
     endfunction
 
     function automatic void set_vref_tau_scale(real scale);
@@ -273,7 +285,7 @@ module slice_model
         m = u_channel.next_index[k];
         t = m * dt;
         pad = u_channel.take(k) * supply * u_wake.odt(t);
-        x = cal_at(t) ? pre_offset[k] : pad - u_vref.at(k, t) + pre_offset[k];
+        x = cal_at(t) ? pre_offset[k] : pad + pad_shift - u_vref.at(k, t) + pre_offset[k];
         history[k][int'(m & (HISTORY - 1))] = u_preamp.step(k, x) * u_wake.bias(t);
     endfunction
 
@@ -288,7 +300,8 @@ module slice_model
         if (jump > u_channel.next_index[k] && u_channel.quiet(k, quiet_span)) begin
             u_channel.skip_to(k, jump);
             x = cal_at(jump * dt) ? pre_offset[k]
-                : u_channel.level[k] * supply * u_wake.odt(jump * dt) - u_vref.at(k, jump * dt) + pre_offset[k];
+                : u_channel.level[k] * supply * u_wake.odt(jump * dt) + pad_shift - u_vref.at(k, jump * dt)
+                  + pre_offset[k];
             u_preamp.settle(k, x);
             for (longint m = jump - 8; m < jump; m++)
                 history[k][int'(m & (HISTORY - 1))] = u_preamp.dc(x) * u_wake.bias(jump * dt);
@@ -528,11 +541,16 @@ module slice_model
         margins_ready = 0;
     endfunction
 
-    // The margins are worked out as soon as the capture ends, while its waveform is still held.
-    function automatic void margin_stop();
+    function automatic void capture_stop();
         if (!capturing) return;
         capturing = 0;
         for (int k = 0; k < DQ; k++) advance(k, last_capture + 2 * ui);
+    endfunction
+
+    // The margins are worked out as soon as the capture ends, while its waveform is still held.
+    function automatic void margin_stop();
+        if (!capturing) return;
+        capture_stop();
         for (int k = 0; k < DQ; k++)
             for (int odd = 0; odd < 2; odd++)
                 margin_of[k][odd] = sampler_margin(k, odd[0], 7.03, 1e-3, 2e-12, compared_of[k][odd],
@@ -554,6 +572,40 @@ module slice_model
         return worst / u_preamp.gain;
     endfunction
 
+    // data decisions of one sampler over the capture, each with the bit sent in its slot
+    function automatic void captured(int k, bit odd, ref real times[$], ref real thresholds[$], ref bit expected[$]);
+        int slot;
+        foreach (capture_time[i]) begin
+            if (capture_dq[i] != k || capture_odd[i] != odd) continue;
+            slot = int'($floor((capture_time[i] - data_latency - origin) / ui));
+            if (slot < 0 || !data_slot[slot % SLOTS]) continue;
+            times.push_back(capture_time[i]);
+            thresholds.push_back(capture_threshold[i]);
+            expected.push_back(sent[k][slot % SLOTS]);
+        end
+    endfunction
+
+    // Lowest one and highest zero at the sampler input over the capture, at the trained instant.
+    function automatic void eye_levels(int k, bit odd, output real lowest_one, output real highest_zero,
+                                       output real threshold, output int compared);
+        real times[$];
+        real thresholds[$];
+        bit  expected[$];
+        real v;
+        if (capturing) $fatal(1, "slice_model: eye_levels while the capture runs");
+        captured(k, odd, times, thresholds, expected);
+        compared = times.size();
+        lowest_one = 1e9;
+        highest_zero = -1e9;
+        threshold = compared > 0 ? thresholds[0] : 0.0;
+        foreach (times[i]) begin
+            v = sampled(k, times[i]);
+            if (expected[i] && v < lowest_one) lowest_one = v;
+            if (!expected[i] && v > highest_zero) highest_zero = v;
+            if (thresholds[i] != threshold) $fatal(1, "slice_model: the threshold moved during the capture");
+        end
+    endfunction
+
     // Sampling margin of one sampler in UI: twice the smaller of setup and hold, after the
     // noise (q noise) and jitter (q jitter) allowances.
     function automatic real sampler_margin(int k, bit odd, real q, real noise, real jitter,
@@ -568,17 +620,8 @@ module slice_model
         real previous;
         real current;
         real floor_level;
-        int  slot;
 
-        // data decisions of this sampler, each with the bit sent in its slot
-        foreach (capture_time[i]) begin
-            if (capture_dq[i] != k || capture_odd[i] != odd) continue;
-            slot = int'($floor((capture_time[i] - data_latency - origin) / ui));
-            if (slot < 0 || !data_slot[slot % SLOTS]) continue;
-            times.push_back(capture_time[i]);
-            thresholds.push_back(capture_threshold[i]);
-            expected.push_back(sent[k][slot % SLOTS]);
-        end
+        captured(k, odd, times, thresholds, expected);
         compared = times.size();
         height = 0;
         setup = 0;

@@ -349,7 +349,7 @@ module tb_slice;
     // MODES
     initial begin
         bit ok;
-        if (!$value$plusargs("mode=%s", mode)) $fatal(1, "tb_slice: +mode=zq|train|model|wave|speed|case is required");
+        if (!$value$plusargs("mode=%s", mode)) $fatal(1, "tb_slice: +mode=zq|train|model|wave|speed|offset|case is required");
         if (mode == "wave") begin
             run_wave();
             $finish;
@@ -362,6 +362,7 @@ module tb_slice;
             "train": run_train_mode();
             "model": run_model_mode();
             "speed": run_speed_mode();
+            "offset": run_offset_mode();
 `ifdef LOGIC_CASES
             "case": run_case();
 `endif
@@ -506,6 +507,49 @@ module tb_slice;
         end
         $display("idle_exit_errors_drift = %0d", exit_worst);
         $display("sim_time_us = %.3f", $realtime / 1e6);
+    endtask
+
+    // Trains, then moves every pad in steps and prints the eye levels at each sampler input over a
+    // short PRBS capture at the trained codes, one line per step and sampler.
+    task automatic run_offset_mode();
+        real    took;
+        bit     ok;
+        codes_t codes;
+        int     bits;
+        int     steps;
+        real    span;
+        real    shift;
+        int     compared;
+        real    lowest_one;
+        real    highest_zero;
+        real    threshold;
+
+        train(took, ok);
+        if (!ok) $fatal(1, "tb_slice: training did not finish");
+        read_codes(codes);
+        print_codes(codes);
+        print_status();
+        $display("train_time_us = %.3f", took);
+
+        if (!$value$plusargs("prbs_bits=%d", bits)) bits = 1024;
+        if (!$value$plusargs("shift_span_mv=%f", span)) span = 200.0;
+        if (!$value$plusargs("shift_steps=%d", steps)) steps = 100;
+        for (int step = 0; step <= steps; step++) begin
+            shift = -span + 2.0 * span * step / steps;
+            u_model.set_pad_shift(shift * 1e-3);
+            u_model.margin_start();
+            run_bursts(bits, 200.0, ok);
+            if (!ok) $fatal(1, "tb_slice: PRBS bursts did not run");
+            u_model.capture_stop();
+            for (int k = 0; k < DQ; k++)
+                for (int odd = 0; odd < 2; odd++) begin
+                    u_model.eye_levels(k, odd[0], lowest_one, highest_zero, threshold, compared);
+                    $display("eye_scan %0d %0d %.4f %.5f %.5f %.5f %0d", k, odd, shift, lowest_one * 1e3,
+                             highest_zero * 1e3, threshold * 1e3, compared);
+                end
+        end
+        u_model.set_pad_shift(0.0);
+        $display("scan_steps = %0d", steps + 1);
     endtask
 
     // Trains, then runs the number of PRBS bits asked for; the caller times two lengths.

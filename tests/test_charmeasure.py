@@ -195,6 +195,13 @@ def test_search_moves_to_its_fallback():
     assert value == pytest.approx(0.0912, abs=0.2e-3)
 
 
+def test_search_with_the_threshold_in_the_last_step_at_an_end():
+    # bisection of +-25 mV at 0.4 mV ends on [-25, -24.61] and [24.61, 25] mV
+    for threshold in (-0.0248, 0.0248):
+        value, _ = run_search(Search("test", -0.025, 0.025, 1, 0.4e-3, (-0.2, 0.2)), threshold)
+        assert value == pytest.approx(threshold, abs=0.2e-3)
+
+
 def test_search_outside_its_bracket_without_fallback_fails():
     with pytest.raises(MeasureError):
         run_search(Search("test", -0.025, 0.025, 1, 0.4e-3), 0.05)

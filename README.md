@@ -84,8 +84,8 @@ stretch rows with every wire load doubled.
 | preamp_bw_ratio: bandwidth over that of the same stage with its inductors shorted, transistor AC bench | at least 2.0 x |  | 2.19 | 2.278 |  | preamp_ac: schematic |
 | driver_impedance: pull-down driver impedance after ZQ calibration by the logic, transistors | at least 43.2 Ohm | 48.05 | 47.73 | 47.8 | 47.87 | zq: schematic |
 | odt_impedance: pull-up termination impedance after ZQ calibration by the logic, transistors | at least 54.0 Ohm | 60 | 60.24 | 59.82 | 60.5 | zq: schematic |
-| rx_offset: residual offset at the pad after Vref training, worst-sign 15 mV pair offsets, worse of the two samplers, transistors | at most 12 mV |  |  |  |  | offset: not built, pending |
-| rx_offset_mismatch: residual offset at the pad after Vref training, worst of the seeded mismatch samples, transistors | at most 12 mV |  |  |  |  | offset_mc: not built, pending |
+| rx_offset: residual offset at the pad after Vref training, worst-sign 15 mV pair offsets, worse of the two samplers, transistors | at most 12 mV |  |  |  |  | offset: added after this run, see Receiver offset |
+| rx_offset_mismatch: residual offset at the pad after Vref training, worst of the seeded mismatch samples, transistors | at most 12 mV |  |  |  |  | offset_mc: added after this run, see Receiver offset |
 | delay_step: largest strobe delay step, transistors | at most 6 ps |  | 4.251 | 3.677 |  | delay: schematic |
 | delay_range: strobe delay range, transistors | at least 125 ps |  |  |  | 279.7 | delay: schematic |
 | delay_monotonic: smallest strobe delay step, transistors (negative is a non-monotonic code) | at least 0.0 ps | 1.096 | 1.524 | 1.431 | 0.7415 | delay: schematic |
@@ -478,6 +478,8 @@ faults, each a patch that the sign-off applies to a copy of the project:
 | logic | logic_failures, logic_cases | 25 self-checking cases on the committed parameter files: zq at each corner, zq_open, offset, trim_rail, read_first, read_last, stuck, gate at each corner, gate with 17 ps of tap skew per DQ at each corner, gate with the strobe moved by 31, 62 and 94 ps, idle, slow_vref at the corner with the slowest Vref, read_twice and timeout | one pass or FAIL line per case with the failed checks, failures, cases, CPU |
 | reset | reset_unknowns | `tb/tb_reset.sv` with the whole logic in Icarus | unknown_outputs |
 | zq | driver_impedance, odt_impedance | Characterises the replica tables and zq_cmp (with a 15 mV pair offset) at the corner, runs the logic's ZQ sequencer on the model's replica and comparator, then measures drv_pod and odt_pu on transistors at those codes | zq_vmid, comparator offset for each swap, zqpu, zqpd, replica resistance at the codes, driver and termination impedance with their range, CPU |
+| offset | rx_offset | The 15 mV pair offsets in every sign combination on transistors, the logic's calibration and training on the model with those offsets, the receivers at the trained codes on transistors (see Receiver offset) | offsets, codes, Vref, thresholds at the sampler and at the pad, eye centres and heights, residuals per sampler and combination, residual_mv, CPU per step and deck, cpu_minutes |
+| offset_mc | rx_offset_mismatch | As offset, with seeded delvtrand on every receiver device for seeds 1 to 20 at tt | as offset per seed, with residual_mean_mv, residual_std_mv and worst_seed |
 | delay | delay_step, delay_range, delay_monotonic, delay_step_wire2x, delay_range_wire2x, delay_window | the lane's strobe path from the gate through the spine, dly_line, clk_split and samplers with their flip-flops, code 0 from idle and the codes that build every stage neighbourhood | step_ps, min_step_ps, range_ps, mean_step_ps, duty_error_ps, clk and clkb high time range, first_pulse_loss_ps, code 0 delays from the spine |
 | preamp_ac | preamp_bw, preamp_bw_ratio | AC of rx_front with two sampler input stand-ins against a copy with every coil shorted, from a 60 Ohm source into a 150 fF pad, then the pair alone and the gain in calibration | operating point, bw_ghz, bw_flat_ghz, bw_ratio, dc_gain, peaking_db, ctle_peaking_db, cal_gain |
 | characterise | | `python3 -m lyspod.characterise` at the corner | the characterisation figures and CPU per deck, and `model_params.txt` in the run folder |
@@ -496,6 +498,78 @@ faults, each a patch that the sign-off applies to a copy of the project:
 A lane burst of 128 bits shows that the lane works on the trained codes, not that its error rate is
 low. The sampling margin comes from the model.
 
+### Receiver offset
+
+Benches `offset` and `offset_mc` (`benches/offset.py`, `lyspod/offsetbench.py`, `lyspod/offsetcells.py`)
+check what is left of the receiver's pair offsets after the logic's offset calibration and Vref
+training. Both run four steps at the corner.
+
+1. The bench appends renamed copies of rx_bias, rx_preamp, rx_front and rx_sampler to its own copy
+   of the corner's cell netlist, each with delvtrand on the chosen devices, so that one deck holds
+   several receivers. The cells in `spice/` are not changed.
+2. A DC sweep of the pad against the corner file's Vref (pre_vref) gives each preamplifier's zero
+   crossing, and sampler decks at trim zero and at the front end's output common mode give each
+   sampler's threshold. Against the corner file's DC transfer and trim table these become the
+   model's knobs pre_offset_dqK_mv, samp_offset_even_dqK_mv and samp_offset_odd_dqK_mv.
+3. The logic trains on the model (mode offset). Every other item of the model comes from the
+   committed parameter file `model/params/<corner>.txt`, made by
+   `python3 -m lyspod.characterise --all-corners`, as in the logic bench. Each receiver trains on
+   its own DQ, so one training serves eight receivers. The check is static, so a DQ's place on the
+   spine enters only through its codes and its eye, which are both taken from that DQ. The
+   receiver in which both offsets push every decision the same way (ppp) takes DQ 7, as the lane
+   does.
+4. The receivers are simulated on transistors at the trained codes. The pad is a swept DC source
+   with odt_pu at the trained zqpu, and each Vref is held at the operating point of the ladder and
+   selector at the trained code, which is all a gate input sees. Each sampler's threshold at its
+   trained trim is bisected to 0.8 mV at the front end's output common mode (two decisions, the
+   second read). The pad threshold is the pad level at which the front end's differential output
+   equals that threshold.
+
+The eye centre is taken from the model. After training, a pad shift from -200 to +200 mV in 4 mV
+steps is added to the preamplifier input of every DQ, and 1024 PRBS bits per DQ run at each step.
+Each sampler's eye closes on its ones at one shift and on its zeros at another, at its trained
+instant and threshold. The eye centre is the pad level halfway between the two, counted from the
+pad level at which the model's sampler threshold rests. A pad shift is a Vref shift the other way,
+so this is the eye that Vref training centres on. `residual_mv` is the larger distance of the two
+samplers' transistor pad thresholds from their eye centres, worst over the receivers of the run.
+Each receiver also prints its offsets, codes, Vref, pad thresholds, eye centres and eye heights,
+and the model's own residual.
+
+| Bench | Offsets | Receivers |
+|---|---|---|
+| offset | delvtrand of 15 mV on Ninp of the preamplifier pair and of each sampler pair, in every sign combination | 8, labelled by preamplifier, even and odd sampler (p for +15 mV, which lowers the threshold of Ninp, n for -15 mV) |
+| offset_mc | delvtrand on every device of rx_bias, rx_preamp, rx_front and both rx_sampler, from numpy `default_rng(seed)` | seeds 1 to 20 at tt |
+
+The mismatch sigma follows Pelgrom scaling by fin count, sigma(n) = 7.071 mV / sqrt(n). A pair
+difference with 3 sigma = 15 mV needs 15 / (3 sqrt 2) = 3.536 mV a device, which sets 7.071 mV for
+one fin from the sampler's 4-fin pair. The same rule would give the preamplifier's 1750-fin pair
+0.17 mV a device, so that pair alone is raised to 3.536 mV, and both input pairs carry the
+specification's 15 mV at 3 sigma. The termination and the Vref ladder and selector are left
+without mismatch. They set levels rather than a receiver offset, and the selector carries no DC
+current.
+
+Results of `signoff sim signoff/lyspodslice.toml offset --corner C` and `offset_mc --corner tt` at
+the commit that added the benches (receivers on the schematic, codes and eye centre from the
+model), in mV:
+
+| Corner | ppp | ppn | pnp | pnn | npp | npn | nnp | nnn | residual_mv | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.48 | 2.01 | 1.13 | 1.35 | 0.52 | 1.12 | 0.87 | 0.38 | 2.01 | 1.97 |
+| ss_hot | 1.81 | 1.01 | 2.36 | 1.29 | 1.45 | 2.28 | 1.36 | 2.42 | 2.42 | 2.06 |
+| ss_cold | 0.61 | 2.50 | 2.27 | 1.43 | 1.64 | 2.42 | 2.25 | 0.75 | 2.50 | 2.45 |
+| ff_cold | 0.19 | 1.82 | 2.16 | 2.38 | 3.56 | 1.79 | 2.51 | 0.34 | 3.56 | 2.24 |
+
+offset_mc at tt gave 2.87 mV at worst (seed 10), a mean of 1.59 mV and a standard deviation of
+0.86 mV over the 20 seeds, in 7.34 CPU minutes. The preamplifier offsets spread with 5.2 mV rms
+and the sampler offsets with 8.7 mV rms (at most 30.2 mV).
+
+No sign combination stands out. The trims cancel the pair offsets to within a trim step (about
+0.7 mV at the pad), so the residual is set by where each DQ's eye centre falls on the Vref grid
+(3.3 mV a code, the centre of the passing run rounded up) and by how far a sampler with a 15 mV pair
+offset departs from the model's sum of trim table and offset (2.6 mV at the sampler input at trim
+93, tt). The model's own residual is 0.6 to 3.1 mV at the same codes, and the worst case, npp at
+ff_cold, has Vref one code above its eye centre.
+
 ## Open points
 
 These are the known gaps of the present design, each with the run that shows it.
@@ -511,7 +585,7 @@ These are the known gaps of the present design, each with the run that shows it.
   CPU time, about 121 minutes, in wall time, which reaches the 120 minutes that CI allows.
 - Kickback wander on Vref. At ff_cold the wander at code 79 under PRBS7 is 4.53 mV, against 2.6 to 3.5 mV at the other corners (tb_vref, schematic). A larger Cdec would lower it and lengthen every settling time constant.
 - Strobe preamble. The slice needs six tCK of toggling preamble from the DRAM, because no matched delay sits in the DQ path ("DRAM timing the slice requires"). A matched delay would shorten it.
-- Receiver offset. The offset calibration runs on the model, but the benches that apply its codes to the transistor receiver with the 15 mV pair offsets (offset, offset_mc) are not built, so rows rx_offset and rx_offset_mismatch are not measured. The crossed corners (slow process at the opposite temperature and supply, passives against transistors) have not been run.
+- Receiver offset. Benches offset and offset_mc meet rows rx_offset and rx_offset_mismatch in `signoff sim` runs (see Receiver offset), and they add about 16 CPU-minutes to the sign-off, but they have not been through a whole sign-off run yet. The crossed corners (slow process at the opposite temperature and supply, passives against transistors) have not been run.
 - The logic's OpenROAD flow, the budget script, the circuit fault on a transistor row (fault_circuit) and the layout fault are not built.
 - A lane burst of 128 bits shows that the lane works on the trained codes. The error rate is judged by the model's sampling margin.
 - The model runs in Verilator only, because its classes use queues, associative arrays and ref arguments that Icarus 13 does not support.
