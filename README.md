@@ -561,7 +561,9 @@ model), in mV:
 
 offset_mc at tt gave 2.87 mV at worst (seed 10), a mean of 1.59 mV and a standard deviation of
 0.86 mV over the 20 seeds, in 7.34 CPU minutes. The preamplifier offsets spread with 5.2 mV rms
-and the sampler offsets with 8.7 mV rms (at most 30.2 mV).
+and the sampler offsets with 8.7 mV rms (at most 30.2 mV). A second run of all five, at once on a
+busier machine, gave the same figures in 2.66 to 3.25 CPU minutes a corner and 9.06 for offset_mc,
+most of the increase in the Verilator build (67 to 100 CPU seconds).
 
 No sign combination stands out. The trims cancel the pair offsets to within a trim step (about
 0.7 mV at the pad), so the residual is set by where each DQ's eye centre falls on the Vref grid
