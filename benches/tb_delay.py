@@ -32,15 +32,20 @@ def deck(title, body, tstop, data):
 .include {netlist}
 .include {ROOT}/spice/dly_line.sp
 
-Vdd vdd 0 {{vdd}}
+* The supply net must not be named like the vdd parameter, because ngspice replaces such a
+* node beyond about the hundredth node of the line's instance with the parameter's value.
+Vsupply vsupply 0 {{vdd}}
 {body}
-Xdrv 0 vdd in a INVx1_ASAP7_75t_L
+Xdrv 0 vsupply in a INVx1_ASAP7_75t_L
 
 * STAND-IN FOR CLK_SPLIT
-Xload2 0 vdd y z2 INVx2_ASAP7_75t_L
-Xload1a 0 vdd y z1a INVx1_ASAP7_75t_L
-Xload1b 0 vdd y z1b INVx1_ASAP7_75t_L
+Xload2 0 vsupply y z2 INVx2_ASAP7_75t_L
+Xload1a 0 vsupply y z1a INVx1_ASAP7_75t_L
+Xload1b 0 vsupply y z1b INVx1_ASAP7_75t_L
 
+* The off switches leave the load plates held by leakage alone, so every node gets a
+* 1 TOhm path to ground, as in the lane deck.
+.options rshunt=1e12
 .tran 2p {tstop:.6g}
 .control
 run
@@ -63,7 +68,7 @@ def select_sources(codes, starts):
         text = " ".join(f"{t:.6g} {{vdd*{v}}}" for t, v in points)
         lines.append(f"Vs_{port} {port} 0 pwl({text})")
     ports = " ".join(dlycode.ports())
-    lines.append(f"Xline a y {ports} vdd 0 dly_line")
+    lines.append(f"Xline a y {ports} vsupply 0 dly_line")
     return lines
 
 

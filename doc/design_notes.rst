@@ -195,6 +195,14 @@ Strobe
   +7 ps of duty error because its output midpoint follows the CML common mode.
   A five-transistor amplifier with a mirror equal to its pair holds ck within
   1 ps at every corner (tb_strobe).
+- tb_delay had stopped working at every corner. The bare line took its supply
+  from a net named vdd, which ngspice replaces with the vdd parameter's value
+  beyond about the hundredth node of an instance line (the 8 b line has 108),
+  so the line had no supply, and once that was seen the operating point still
+  failed on the floating switch plates. The bench now powers the line from its
+  own net and sets rshunt=1e12 as the lane deck does. At tt it gives a largest
+  step of 2.30 ps and a range of 497.7 ps, against 2.44 ps and 497.3 ps from
+  the delay bench.
 - Spine repeaters with equal fins shortened the high time by 4 ps at tt,
   because the PMOS is slightly weaker. The output stage is 13 PMOS to 12 NMOS
   fins.

@@ -478,7 +478,7 @@ faults, each a patch that the sign-off applies to a copy of the project:
 
 | Bench | Rows | What it runs | What it prints |
 |---|---|---|---|
-| lane | prbs_errors_tt, prbs_errors, prbs_bits, eye_height, eye_width, energy, energy_stretch, eye_width_wire2x, eye_height_wire2x, model_eye_height, model_eye_width | Characterises the corner, trains the logic on the model with the pair offsets at zero and takes the codes of DQ 7 (the far spine tap). Then runs the transistor lane with those codes: RTL PRBS7 words from Icarus into ser_mux8 and drv_pod, interposer3 with two PRBS aggressors, odt_pu, the Vref ladder and selector, rx_front, two samplers with kit flip-flops, and the strobe from bench POD sources through interposer1, odt_pu, dqs_rx, dqs_gate, spine, the lane's dly_line and clk_split. The seven other delay lines are their first two cells. One burst of 128 bits is compared at the trained latency | trained codes and status, serialiser latency, flip-flop setup, gate lead, prbs_bits, prbs_errors, missing decisions, data latency, eye height and width at the preamplifier output, each sampler's offset from the eye centre, clock high and low times, capture slack, energy per supply and per bit (E_dq + E_strobe/8), the model's eye on the same bits and its error, CPU minutes |
+| lane | prbs_errors_tt, prbs_errors, prbs_bits, eye_height, eye_width, energy, energy_stretch, eye_width_wire2x, eye_height_wire2x, model_eye_height, model_eye_width, sampling_margin_wire2x | Characterises the corner, trains the logic on the model with the pair offsets at zero and takes the codes of DQ 7 (the far spine tap). Then runs the transistor lane with those codes: RTL PRBS7 words from Icarus into ser_mux8 and drv_pod, interposer3 with two PRBS aggressors, odt_pu, the Vref ladder and selector, rx_front, two samplers with kit flip-flops, and the strobe from bench POD sources through interposer1, odt_pu, dqs_rx, dqs_gate, spine, the lane's dly_line and clk_split. The seven other delay lines are their first two cells. One burst of 128 bits is compared at the trained latency. Last, the model trains again with the worst-sign pair offsets on the same parameter file and takes the sampling margin as the model bench does | trained codes and status, serialiser latency, flip-flop setup, gate lead, prbs_bits, prbs_errors, missing decisions, data latency, eye height and width at the preamplifier output, each sampler's offset from the eye centre, clock high and low times, capture slack, energy per supply and per bit (E_dq + E_strobe/8), the model's eye on the same bits and its error, the model's margin_ui with its DQ and sampler, CPU minutes |
 | model | idle_exit, sampling_margin, idle_exit_drift | Characterises the corner, builds the logic with the model in Verilator, trains, runs PRBS on all eight DQ and cycles idle three times (no drift, colder with the supply up, hotter with the supply down) | codes of every DQ, status flags, training time, prbs_bits, prbs_errors, margin_ui, eye height at the pad, capture slack, idle_exit_errors, idle_codes_kept, idle_exit_errors_drift, build and run CPU |
 | logic | logic_failures, logic_cases | 25 self-checking cases on the committed parameter files: zq at each corner, zq_open, offset, trim_rail, read_first, read_last, stuck, gate at each corner, gate with 17 ps of tap skew per DQ at each corner, gate with the strobe moved by 31, 62 and 94 ps, idle, slow_vref at the corner with the slowest Vref, read_twice and timeout | one pass or FAIL line per case with the failed checks, failures, cases, CPU |
 | reset | reset_unknowns | `tb/tb_reset.sv` with the whole logic in Icarus | unknown_outputs |
