@@ -873,10 +873,14 @@ Model
   clk_split typed 15 fF) was caught by sampling_margin, but that row reruns the
   model bench with its whole characterisation at ss_hot and ss_cold, about 21
   CPU minutes of every sign-off. The slip now sits in the ZQ reference divider
-  of zq_replica (bottom leg typed 120 kOhm). It moves the characterised
-  zq_vmid, the logic calibrates on the model to a termination of about 50 Ohm,
-  and odt_impedance of the zq bench catches it at every corner in about 2 CPU
-  minutes (at ss_hot the code runs past its range and zq_fail is set).
+  of zq_replica. With its bottom leg typed 120 kOhm (or 115 kOhm) the
+  pull-up search at ss_hot, shifted a further 19 Ohm by the comparator's
+  15 mV offset, asked for less than the 191 Ohm of code 63, so the logic set
+  zq_fail and the bench gave no value there, which the sign-off counts as an
+  error rather than a catch. The top leg typed 115 kOhm moves zq_vmid to
+  0.465 VDD, the logic calibrates on the model to a termination of 69 to 71
+  Ohm with every code inside its range, and odt_impedance of the zq bench
+  catches it at every corner in about 2 CPU minutes.
 - Vref start value. The lane took its Vref start value from a 600 ns
   transient of the ladder and selector (65 CPU seconds at tt). The operating
   point of the same deck gives 0.5147256 V at code 71 at tt, the level the

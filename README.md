@@ -468,10 +468,10 @@ faults, each a patch that the sign-off applies to a copy of the project:
 
 - fault_logic (`tests/faults/zq_average_truncated.patch`) makes the ZQ sequencer truncate its
   average, and row logic_failures must fail with it.
-- fault_circuit_model (`tests/faults/zq_divider_leg.patch`) types the bottom leg of the ZQ reference
-  divider in zq_replica as 120 kOhm in place of 100 kOhm. The characterised zq_vmid moves to 0.545
-  VDD, the logic calibrates the termination on the model to about 50 Ohm, and row odt_impedance must
-  fail.
+- fault_circuit_model (`tests/faults/zq_divider_leg.patch`) types the top leg of the ZQ reference
+  divider in zq_replica as 115 kOhm in place of 100 kOhm. The characterised zq_vmid moves to 0.465
+  VDD, the logic calibrates the termination on the model to 69 to 71 Ohm, and row odt_impedance must
+  fail at every corner.
 - fault_circuit (`tests/faults/pi_shunt_coils_swapped.patch`) swaps the two shunt coils of the
   pi-peaking load. The bandwidth still passes, and row preamp_bw_ratio must fail (1.82 at ss_hot and
   1.93 at ss_cold).
