@@ -27,9 +27,15 @@ budget: setup
 signoff: setup
 	signoff run $(CONFIG)
 
+LANES := build/signoff/lyspodslice/spec/lane
+
+# The eye plots read the lane runs of the last `make signoff`.
 plots: setup
 	$(PYTHON) channel/plot_loss.py
-	$(PYTHON) benches/plot_eye.py
+	$(PYTHON) benches/plot_eye.py --run $(LANES)/tt --run $(LANES)/ss_hot --run $(LANES)/ss_cold \
+		--run $(LANES)/ff_cold --out doc/plots/eyes_corners.png
+	$(PYTHON) benches/plot_eye.py --run $(LANES)/ss_hot_wirescale_2.0 --run $(LANES)/ss_cold_wirescale_2.0 \
+		--out doc/plots/eyes_wire2x.png
 	$(PYTHON) benches/plot_training.py
 	$(PYTHON) benches/plot_margin.py
 

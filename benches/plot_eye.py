@@ -14,7 +14,7 @@ import numpy as np
 
 from lyspod import bits, lane, wave
 
-RUN = ROOT / "build/signoff/lyspodslice.sim.lane/spec/lane/tt"
+RUN = ROOT / "build/signoff/lyspodslice/spec/lane/tt"
 
 
 def figure(log, name):
@@ -56,7 +56,7 @@ def folded(run):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", action="append", help="a lane bench run folder at one corner, once per panel")
-    parser.add_argument("--out", default=str(ROOT / "doc/plots/eye_tt.png"))
+    parser.add_argument("--out", default=str(ROOT / "doc/plots/eyes_corners.png"))
     args = parser.parse_args()
     runs = [Path(run) for run in (args.run or [RUN])]
 

@@ -183,7 +183,7 @@ from.
 | `make params` | rewrites `model/params/<corner>.txt` from bench `characterise` at the four corners |
 | `make model-speed` | speed benchmark of the model with the logic |
 | `make budget` | the budget script (`python3 -m budget`): pi-peaking transfer function, Cg/Cd sweep at every corner and the energy per bit by block, with `doc/plots/pipeak_budget.png` |
-| `make plots` | `doc/plots/channel_loss.png`, `doc/plots/eye_tt.png` (from the run folder of `make lane`), `doc/plots/training_tt.png` and `doc/plots/margin_ss_hot.png` |
+| `make plots` | `doc/plots/channel_loss.png`, `doc/plots/eyes_corners.png` and `doc/plots/eyes_wire2x.png` (from the lane runs of the last `make signoff`), `doc/plots/training_tt.png` and `doc/plots/margin_ss_hot.png` |
 | `make lint` | Verilator lint of the logic with `lyspod_logic` as top |
 | `make rtl-test` | Icarus unit benches of the logic against the behavioural stand-in `tb/lyspod_standin.sv` |
 | `make clean` | removes `build/` |
@@ -599,6 +599,8 @@ These are the known gaps of the present design, each with the run that shows it.
 
 ## Documents
 
+- "lyspodslice datasheet" (`doc/datasheet.rst`): function, pins, registers, DRAM timing, figures at
+  every corner with their run and source, the doubled wire loads, the crossed corners and the plots.
 - "lyspod_logic" (`doc/logic.md`): bursts, receive path and its timing exceptions, calibration and
   training, lost receiver, idle.
 - "Real-number model" (`doc/model.rst`): blocks, operation, sampling margin, knobs.
@@ -606,13 +608,16 @@ These are the known gaps of the present design, each with the run that shows it.
 - "Design review" (`doc/design_review.rst`): review findings and the runs that cover them.
 - `doc/plots/channel_loss.png`: insertion loss and crosstalk of the interposer model at tt, made by
   `channel/plot_loss.py` (`make plots`).
-- `doc/plots/eye_tt.png`: preamplifier output of the transistor lane at tt, made by
-  `benches/plot_eye.py` from the run folder of `make lane` (`make plots`).
+- `doc/plots/eyes_corners.png` and `doc/plots/eyes_wire2x.png`: preamplifier output of the transistor
+  lane at the four corners, and at the slow corners with doubled wire loads, made by
+  `benches/plot_eye.py` from the lane runs of `make signoff` (`make plots`).
 - `doc/plots/training_tt.png`: codes against time while the logic trains on the model at tt, made by
   `benches/plot_training.py` from `model/params/tt.txt` (`make plots`).
 - `doc/plots/margin_ss_hot.png`: PRBS errors of the model at ss_hot against a strobe offset from the
   trained point with every trained code held, and the bathtub estimated from the model's setup and hold
   with 2 ps rms jitter, made by `benches/plot_margin.py` from `model/params/ss_hot.txt` (`make plots`).
+- `doc/plots/pipeak_budget.png`: transfer function of the pi-peaking load from the network's equations,
+  made by the budget script (`make budget`).
 
 The pi-peaking load follows "Design Techniques for CMOS Broadband Amplifiers" (S. S. H. Hsu and
 A. J. D. Jin), sections "Proposed pi-type Inductor Peaking (PIP)" and "Transfer Function of PIP
