@@ -1,0 +1,1002 @@
+lyspodslice datasheet
+=====================
+
+lyspodslice is the receive and transmit slice of a stacked-DRAM interface on a silicon interposer.
+One slice carries 8 DQ and a differential strobe at 8 Gb/s per pin on a POD bus, with half-rate
+clocking: the strobe runs at 4 GHz and both of its edges sample. The slice is built on the ASAP7
+low-threshold FinFETs and covers 0.7 V +-5 % and -40 to 105 C. The logic calibrates the driver
+and termination against RZQ, trims the samplers, trains the strobe gate and centres every DQ in a
+two-dimensional scan of Vref and strobe delay, and it keeps every trained code over idle.
+
+Every figure below names the run that made it and its source. Schematic figures come from the
+transistor netlists with estimated wire loads and no layout (no analog block is drawn on this kit).
+Model figures come from the real-number model, whose parameters were characterised on the
+transistors at the same corner in the same run.
+
+Function
+--------
+
+Data leaves the logic as 16 b words on the 500 MHz word clock. ``ser16to8`` and the 8:1 tree
+``ser_mux8`` serialise them, and ``drv_pod`` pulls the pad down through 48 Ohm against the 60 Ohm
+termination at the far end. In the receiver, ``odt_pu`` terminates the pad to VDD and ``rx_front``
+amplifies it against Vref from a 128-tap ladder and a per-DQ selector. Two StrongARM samplers, one
+on each strobe phase, take the even and odd bits, and ``lyspod_deser`` rebuilds the words. The
+strobe passes ``dqs_rx``, the gate, the spine and each DQ's 8 b delay line before ``clk_split``
+makes the two sampler clocks. The block diagram and the block table are in the README.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - DQ[7:0]
+     - bidirectional pad
+     - POD data, 48 Ohm pull-down driver, 60 Ohm termination to VDD when odt_en is set
+   * - DQS_t, DQS_c
+     - input pads
+     - differential read strobe, 60 Ohm termination on each leg
+   * - RZQ
+     - pad
+     - 240 Ohm reference resistor to ground for ZQ calibration
+   * - VDD, VSS
+     - supply
+     - 0.7 V +-5 %. The lane measures the DQ path, the strobe path, the Vref ladder and the dummy
+       delay lines on separate supplies
+   * - clk_word
+     - input
+     - 500 MHz word clock. The 1 GHz serialiser clock runs in phase with it
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - reg_addr[7:0], reg_write, reg_wdata[15:0], reg_rdata[15:0]
+     - register port
+     - word-clock register access with a combinational read (see Registers)
+   * - tx_word[127:0], tx_burst, burst_next
+     - output
+     - 16 b words of the 8 DQ (DQ k at [16k +: 16], bit 0 first), burst data flag and the
+       announcement one word before a burst
+
+Registers
+---------
+
+The register port is 8 b address and 16 b data on the word clock, and a read is combinational.
+A result written by a sequencer wins over a port write to the same field in the same cycle, and
+every write to CONTROL also writes bits 8 to 10.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Field
+     - Reset
+     - Meaning
+   * - 0x00 CONTROL
+     - [0] request_zq
+     - 0
+     - write 1 to run ZQ calibration (pulse, reads 0)
+   * -  
+     - [1] request_offset
+     - 0
+     - write 1 to run offset calibration (pulse)
+   * -  
+     - [2] request_gate
+     - 0
+     - write 1 to run gate training (pulse)
+   * -  
+     - [3] request_read
+     - 0
+     - write 1 to run read training (pulse)
+   * -  
+     - [4] request_all
+     - 0
+     - write 1 to run ZQ, offset, gate and read in order (pulse)
+   * -  
+     - [5] clear
+     - 0
+     - write 1 to clear the failure flags, trim_rail, error and bit counters, rx_lost and EXIT_ERRORS (pulse)
+   * -  
+     - [8] prbs_on
+     - 0
+     - run PRBS bursts while no calibration is busy
+   * -  
+     - [9] idle_request
+     - 0
+     - enter idle while set, leave it when cleared
+   * -  
+     - [10] latency_auto
+     - 1
+     - gate training also writes rx_latency
+   * - 0x01 STATUS
+     - [0] busy
+     - 0
+     - a calibration is running or requested (the whole register is read only)
+   * -  
+     - [1] zq_fail
+     - 0
+     - last ZQ calibration failed
+   * -  
+     - [2] train_fail
+     - 0
+     - gate_fail, read_fail or timed_out
+   * -  
+     - [3] rx_lost
+     - 0
+     - a DQ showed a run no PRBS7 holds, or a missing word
+   * -  
+     - [4] trim_rail
+     - 0
+     - any bit of TRIM_RAIL
+   * -  
+     - [5] asleep
+     - 0
+     - in idle, enables off
+   * -  
+     - [6] awake
+     - 0
+     - enables on and t_wake passed, bursts may run
+   * -  
+     - [8] gate_fail
+     - 0
+     - last gate training failed
+   * -  
+     - [9] read_fail
+     - 0
+     - last read training failed
+   * -  
+     - [10] timed_out
+     - 0
+     - a training step ran past train_timeout
+   * - 0x02 ZQ
+     - [5:0] zqpd
+     - 40
+     - driver pull-down code
+   * -  
+     - [13:8] zqpu
+     - 40
+     - termination pull-up code (true polarity)
+   * - 0x03 GATE
+     - [5:0] gate_open
+     - 6
+     - gate opening in UI into the announcement word
+   * - 0x04 LATENCY
+     - [5:0] rx_latency
+     - 4
+     - decisions dropped before burst bit 0
+   * - 0x05 BURST
+     - [6:0] burst_length
+     - 8
+     - data words a burst (0 is taken as 1, gate training uses at least 3)
+   * - 0x06 WAKE
+     - [15:0] t_wake
+     - 128
+     - word clocks from the enables to the first burst (256 ns)
+   * - 0x07 ZQ_TIMEOUT
+     - [15:0] zq_timeout
+     - 2048
+     - word clocks for the whole ZQ calibration
+   * - 0x08 TRAIN_TIMEOUT
+     - [15:0] train_timeout
+     - 256
+     - limit per training step in units of 1024 word clocks
+   * - 0x09 DWELL
+     - [15:0] vref_dwell
+     - 100
+     - word clocks after every Vref change in read training (200 ns)
+   * - 0x0a ZQ_SETTLE
+     - [7:0] zq_settle
+     - 16
+     - word clocks after a ZQ code change, before the fixed 4
+   * - 0x0b CAL_BURSTS
+     - [7:0] cal_bursts
+     - 4
+     - bursts per offset measurement (0 is taken as 1)
+   * - 0x0c VREF_GRID
+     - [6:0] grid_first
+     - 30
+     - first Vref code of the coarse grid
+   * -  
+     - [11:8] grid_count
+     - 6
+     - Vref codes in the coarse grid
+   * -  
+     - [15:12] grid_step
+     - 0
+     - grid step, 0 stands for 16
+   * - 0x0d TRIM_RAIL
+     - [15:0]
+     - 0
+     - bit 2k is the even sampler of DQ k and bit 2k+1 the odd one, set when its trim search reached 0 or 127 (read only)
+   * - 0x0e EXIT_ERRORS
+     - [7:0]
+     - 0
+     - bit errors in the first word after the last idle exit, summed over DQ (read only)
+   * - 0x0f BITS_LOW
+     - [15:0]
+     - 0
+     - bits compared on each DQ, low half, saturating (read only)
+   * - 0x10 BITS_HIGH
+     - [15:0]
+     - 0
+     - bits compared on each DQ, high half (read only)
+   * - 0x18 + k
+     - [15:0] errors
+     - 0
+     - bit errors of DQ k, saturating (read only)
+   * - 0x20 + 4k
+     - [6:0] vref
+     - 78
+     - Vref code of DQ k (78 is 0.77 VDD)
+   * - 0x21 + 4k
+     - [7:0] delay
+     - 128
+     - strobe delay code of DQ k
+   * - 0x22 + 4k
+     - [6:0] trim_even
+     - 64
+     - trim of the sampler on rx_clk rising (64 is zero)
+   * - 0x23 + 4k
+     - [6:0] trim_odd
+     - 64
+     - trim of the sampler on rx_clkb rising
+   * - 0x40 + 2k
+     - [7:0], [15:8]
+     - 0
+     - first and last passing delay code of DQ k from read training (read only)
+   * - 0x41 + 2k
+     - [6:0], [14:8]
+     - 0
+     - lowest and highest passing Vref code of DQ k from read training (read only)
+
+Writes to STATUS and to the fields marked read only are ignored, and unused bits read 0.
+
+DRAM timing
+-----------
+
+The strobe gate is serialised like data, so it opens and closes in steps of 1 UI, and it must do
+so while the strobe is static. The DQ path carries no matched delay, so the sampler clock edges that
+take burst bit 0 come from edges of the toggling preamble, and the deserialiser drops the first
+rx_latency decisions after the gate opens. The slice therefore needs the whole toggling preamble
+from the DRAM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Requirement
+   * - UI, tCK
+     - 125 ps, tCK = 250 ps
+   * - DQS against DQ at the DRAM pins
+     - edge-aligned, burst bit 0 on a rising DQS_t edge
+   * - Static preamble
+     - 2 tCK with DQS_t low and DQS_c high
+   * - Toggling preamble
+     - 6 tCK, in the last 16 UI of the announcement word
+   * - Burst
+     - burst_length words of 16 UI (BURST, reset 8)
+   * - Toggling postamble
+     - 6 tCK, which delivers the last word to the deserialiser
+   * - Static postamble
+     - 2 tCK with DQS_t low and DQS_c high, then both legs released
+   * - Gate opening and closing
+     - trained into the middle of the static preamble, closing in the middle of the static
+       postamble, 1 UI resolution
+   * - Burst spacing
+     - the next announcement no earlier than 4 words after the word in which the gate closes
+   * - t_wake
+     - 128 word clocks (256 ns) from odt_en and rx_en to the first burst (WAKE)
+
+Figures at every corner
+-----------------------
+
+All figures in this section are from one sign-off run, ``.ci/run`` on a clean clone of commit
+cf44cce. The rows with wirescale 2 hold every wire load doubled. Lane and block figures are from
+the schematic. Model figures come from the real-number model with parameters characterised on the
+schematic at the same corner in the same run. Rows not built yet are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Bench, source
+   * - prbs_errors_tt
+     - at most 0 bits
+     - 0
+     -  
+     -  
+     -  
+     - lane: schematic
+   * - prbs_errors
+     - at most 0 bits
+     - 0
+     - 0
+     - 0
+     - 0
+     - lane: schematic
+   * - prbs_bits
+     - at least 127 bits
+     - 128
+     - 128
+     - 128
+     - 128
+     - lane: schematic
+   * - eye_height
+     - at least 80 mV
+     -  
+     - 361.8
+     - 424.2
+     -  
+     - lane: schematic
+   * - eye_width
+     - at least 0.5 UI
+     -  
+     - 0.84
+     - 0.8562
+     -  
+     - lane: schematic
+   * - energy
+     - at most 1.0 pJ
+     - 0.5929
+     -  
+     -  
+     -  
+     - lane: schematic
+   * - energy_stretch
+     - at most 0.7 pJ
+     - 0.5929
+     -  
+     -  
+     -  
+     - lane: schematic
+   * - eye_width_wire2x
+     - at least 0.5 UI
+     -  
+     - 0.8308
+     - 0.847
+     -  
+     - lane: schematic
+   * - eye_height_wire2x
+     - at least 80 mV
+     -  
+     - 361.9
+     - 424.8
+     -  
+     - lane: schematic
+   * - model_eye_height
+     - at most 20 %
+     - 10.55
+     - 7.204
+     - 14.8
+     - 15.35
+     - lane: model against the schematic
+   * - model_eye_width
+     - at most 20 %
+     - 0.8674
+     - 0.8404
+     - 1.389
+     - 0.2738
+     - lane: model against the schematic
+   * - preamp_bw
+     - at least 6.0 GHz
+     -  
+     - 19.4
+     - 21.41
+     -  
+     - preamp_ac: schematic
+   * - preamp_bw_ratio
+     - at least 2.0 x
+     -  
+     - 2.19
+     - 2.278
+     -  
+     - preamp_ac: schematic
+   * - driver_impedance
+     - at least 43.2 Ohm
+     - 48.05
+     - 47.73
+     - 47.8
+     - 47.87
+     - zq: schematic
+   * - odt_impedance
+     - at least 54.0 Ohm
+     - 60
+     - 60.24
+     - 59.82
+     - 60.5
+     - zq: schematic
+   * - rx_offset
+     - at most 12 mV
+     - 2.007
+     - 2.447
+     - 2.502
+     - 3.564
+     - offset: schematic, codes and eye centre from the model
+   * - rx_offset_mismatch
+     - at most 12 mV
+     - 2.87
+     -  
+     -  
+     -  
+     - offset_mc: schematic, codes and eye centre from the model
+   * - delay_step
+     - at most 6 ps
+     -  
+     - 4.251
+     - 3.677
+     -  
+     - delay: schematic
+   * - delay_range
+     - at least 125 ps
+     -  
+     -  
+     -  
+     - 279.7
+     - delay: schematic
+   * - delay_monotonic
+     - at least 0.0 ps
+     - 1.096
+     - 1.524
+     - 1.431
+     - 0.7415
+     - delay: schematic
+   * - delay_step_wire2x
+     - at most 6 ps
+     -  
+     - 4.803
+     - 4.26
+     -  
+     - delay: schematic
+   * - delay_range_wire2x
+     - at least 125 ps
+     -  
+     -  
+     -  
+     - 244.4
+     - delay: schematic
+   * - idle_exit
+     - at most 0 bits
+     - 0
+     - 0
+     - 0
+     - 0
+     - model: model, parameters from the schematic
+   * - sampling_margin
+     - at least 0.2 UI
+     -  
+     - 0.5399
+     - 0.5779
+     -  
+     - model: model, parameters from the schematic
+   * - logic_failures
+     - at most 0 checks
+     - 0
+     -  
+     -  
+     -  
+     - logic: logic on the model, committed parameter files
+   * - logic_cases
+     - at least 5 cases
+     - 25
+     -  
+     -  
+     -  
+     - logic: logic on the model, committed parameter files
+   * - reset_unknowns
+     - at most 0 bits
+     - 0
+     -  
+     -  
+     -  
+     - reset: RTL in Icarus
+   * - flow_setup_slow
+     - at least 0 ns
+     -  
+     -  
+     -  
+     -  
+     - flow: not built, pending
+   * - flow_hold_slow
+     - at least 0 ns
+     -  
+     -  
+     -  
+     -  
+     - flow: not built, pending
+   * - flow_setup_fast
+     - at least 0 ns
+     -  
+     -  
+     -  
+     -  
+     - flow: not built, pending
+   * - flow_hold_fast
+     - at least 0 ns
+     -  
+     -  
+     -  
+     -  
+     - flow: not built, pending
+   * - flow_violations
+     - at most 0 markers
+     -  
+     -  
+     -  
+     -  
+     - flow: not built, pending
+   * - sampling_margin_wire2x
+     - at least 0.2 UI
+     -  
+     - 0.4964
+     - 0.5668
+     -  
+     - lane: model, parameters from the lane's own characterisation on the schematic
+   * - idle_exit_drift
+     - at most 0 bits
+     -  
+     - 0
+     - 0
+     -  
+     - model: model, parameters from the schematic
+   * - delay_window
+     - at least 194 ps
+     -  
+     -  
+     -  
+     - 279.7
+     - delay: schematic
+
+The transistor lane (DQ 7, the far spine tap) at every corner, trained by the logic on the model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Eye (mV, UI)
+     - Even, odd sampler from the eye centre (ps)
+     - clk high, low (ps)
+     - Capture slack (ps)
+     - Energy (pJ/bit)
+     - Model eye (mV, UI)
+     - margin_ui (model)
+   * - tt
+     - 397.5, 0.856
+     - +5.2, +5.9
+     - 128.2, 121.3
+     - 91.6
+     - 0.593
+     - 439.4, 0.863
+     - 0.577
+   * - ss_hot
+     - 361.8, 0.840
+     - +1.8, +6.3
+     - 133.2, 116.5
+     - 76.3
+     - 0.542
+     - 387.8, 0.847
+     - 0.540
+   * - ss_cold
+     - 424.2, 0.856
+     - +2.7, +4.4
+     - 130.0, 119.9
+     - 84.5
+     - 0.534
+     - 487.0, 0.868
+     - 0.578
+   * - ff_cold
+     - 363.1, 0.859
+     - +7.8, +7.3
+     - 126.6, 123.1
+     - 99.0
+     - 0.654
+     - 418.8, 0.861
+     - 0.593
+
+Energy at tt is 0.593 pJ/bit. The DQ takes 0.514 pJ (serialiser and driver 0.011, termination and
+receiver 0.503), and one eighth of the strobe path and the Vref ladder adds 0.079 pJ. The budget
+script (``make budget``) builds the same split from the blocks' currents and capacitances and
+arrives at 0.591 pJ/bit.
+
+The model bench, eight DQ trained with the worst-sign 15 mV pair offsets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - margin_ui
+     - PRBS errors / bits
+     - idle_exit_errors
+     - idle_exit_errors_drift
+     - Pad eye (mV)
+     - Training (us)
+   * - tt
+     - 0.577
+     - 0 / 4096
+     - 0
+     - 0
+     - 82.4
+     - 135.5
+   * - ss_hot
+     - 0.540
+     - 0 / 4336
+     - 0
+     - 0
+     - 72.9
+     - 134.2
+   * - ss_cold
+     - 0.578
+     - 0 / 4096
+     - 0
+     - 0
+     - 76.7
+     - 135.0
+   * - ff_cold
+     - 0.593
+     - 0 / 4336
+     - 0
+     - 0
+     - 74.1
+     - 133.9
+
+ZQ calibration by the logic on the model, measured on transistors at VDD/2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - zqpu, zqpd
+     - Driver (Ohm), over 0.2 to 0.8 VDD
+     - Termination (Ohm), over 0.2 to 0.8 VDD
+   * - tt
+     - 40, 40
+     - 48.1, 47.5 to 49.0
+     - 60.0, 59.3 to 61.0
+   * - ss_hot
+     - 50, 49
+     - 47.7, 46.9 to 49.2
+     - 60.2, 59.0 to 62.0
+   * - ss_cold
+     - 46, 46
+     - 47.8, 47.1 to 49.0
+     - 59.8, 59.0 to 61.0
+   * - ff_cold
+     - 32, 33
+     - 47.9, 47.5 to 48.5
+     - 60.5, 60.1 to 61.1
+
+Strobe delay line in the lane's strobe path:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest step (ps)
+     - Smallest step (ps)
+     - Range (ps)
+     - Duty error over code (ps)
+   * - tt
+     - 2.44
+     - 1.10
+     - 497.3
+     - 2.25
+   * - ss_hot
+     - 4.25
+     - 1.52
+     - 846.7
+     - 3.73
+   * - ss_cold
+     - 3.68
+     - 1.43
+     - 757.9
+     - 2.56
+   * - ff_cold
+     - 1.47
+     - 0.74
+     - 279.7
+     - 2.54
+
+Residual receiver offset at the pad after offset calibration and Vref training, with the 15 mV
+pair offsets in the worst of the eight sign combinations:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - residual_mv (worst sign)
+   * - tt
+     - 2.01
+   * - ss_hot
+     - 2.45
+   * - ss_cold
+     - 2.50
+   * - ff_cold
+     - 3.56
+
+With seeded mismatch on every receiver device at tt (bench offset_mc) the residual is worst 2.87 mV, mean 1.59 mV, standard deviation 0.86 mV over seeds 1 to 20 (worst seed 10).
+
+Plots
+-----
+
+.. figure:: plots/eyes_corners.png
+
+   Preamplifier output of the transistor lane at the four corners, 128 PRBS7 bits each (schematic,
+   run of commit cf44cce, made by ``benches/plot_eye.py``).
+
+.. figure:: plots/eyes_wire2x.png
+
+   The same at ss_hot and ss_cold with every wire load doubled.
+
+.. figure:: plots/margin_ss_hot.png
+
+   Margin scan of the model at ss_hot: the strobe moved with every trained code held, PRBS7 errors
+   over eight DQ, and the estimated bathtub from the setup and hold margins at the trained point
+   with 2 ps rms jitter (model, parameters from ``model/params/ss_hot.txt``, made by
+   ``benches/plot_margin.py``). The scan is error-free over 98 ps (0.78 UI). The estimate, from
+   the worst setup and the worst hold margin over the eight DQ and both samplers, is 68.8 ps
+   (0.55 UI) wide at 1e-12, and margin_ui, twice the smaller of the two, is 0.540 UI.
+
+.. figure:: plots/training_tt.png
+
+   Codes against time while the logic trains on the model at tt (made by
+   ``benches/plot_training.py`` from ``model/params/tt.txt``).
+
+.. figure:: plots/pipeak_budget.png
+
+   Transfer function of the pi-peaking load from the network's equations: the reference network
+   with Cg/Cd = 3, and the built load with its Q resistors and coil capacitance at tt, ss and ff,
+   each against its own load with the coils shorted (budget script, ``make budget``).
+
+Doubled wire loads
+------------------
+
+No analog block is drawn on this kit, so every local net carries an estimated 0.15 fF of wire
+(and the spine its own RC), scaled by wirescale. The read path at both slow corners with
+wirescale 1 and 2, from the same sign-off run (lane and delay benches, schematic, and the model's
+margin on the lane's own characterisation):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ss_hot, wirescale 2
+     - ss_cold
+     - ss_cold, wirescale 2
+   * - Eye height at the preamplifier output (mV)
+     - 361.8
+     - 361.9
+     - 424.2
+     - 424.8
+   * - Eye width (UI)
+     - 0.840
+     - 0.831
+     - 0.856
+     - 0.847
+   * - Even, odd sampler from the eye centre (ps)
+     - +1.8, +6.3
+     - +2.8, +6.4
+     - +2.7, +4.4
+     - +1.1, +1.5
+   * - clk high, low (ps)
+     - 133.2, 116.5
+     - 133.1, 116.7
+     - 130.0, 119.9
+     - 129.4, 120.5
+   * - Capture slack (ps)
+     - 76.3
+     - 67.0
+     - 84.5
+     - 77.1
+   * - Delay step, largest (ps)
+     - 4.25
+     - 4.80
+     - 3.68
+     - 4.26
+   * - Delay range (ps)
+     - 846.7
+     - 757.7
+     - 757.9
+     - 679.0
+   * - Duty error over code (ps)
+     - 3.73
+     - 3.15
+     - 2.56
+     - 2.20
+   * - Spine skew, tap 0 to 7 (ps)
+     - 136.6
+     - 245.1
+     - 122.3
+     - 223.4
+   * - Sampling margin, model (UI)
+     - 0.540
+     - 0.496
+     - 0.578
+     - 0.567
+   * - Energy (pJ/bit)
+     - 0.542
+     - 0.548
+     - 0.534
+     - 0.540
+
+When every wire load doubles, the eye at the preamplifier output keeps its height and loses about
+0.01 UI of width, and both samplers stay within 6.4 ps of the eye centre. The sampling margin falls
+by 0.044 UI at ss_hot (0.540 to 0.496) and by 0.011 UI at ss_cold, and the capture slack by 7 to 9
+ps. The largest delay step grows by 0.55 to 0.58 ps and stays under the 6 ps row, and the range
+shrinks by about 10 % but still covers the delay window (row delay_range_wire2x at ff_cold). The
+spine delay from tap 0 to tap 7 grows from 137 to 245 ps at ss_hot, which read training takes up in
+each DQ's delay code. Energy rises by 0.006 pJ/bit. No block needed mending for the doubled loads.
+
+Crossed corners
+---------------
+
+The locked corners pair slow transistors with slow passives at the low supply, and fast transistors
+with fast passives at the high supply. We ran each block's short bench once, outside the sign-off,
+at the crossings that the specification's ranges allow. The runs used the development tree between
+commits 30c1b5e and b0ada95, whose circuits are those of the sign-off run above, and every figure
+is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, temperature, supply
+     - Passives
+     - ``signoff sim`` options
+   * - X1
+     - ss, -40 C, 0.735 V
+     - slow (1.15)
+     - ``--corner ss_cold --at vdd=0.735``
+   * - X2
+     - ss, 105 C, 0.735 V
+     - slow (1.15)
+     - ``--corner ss_hot --at vdd=0.735``
+   * - X3
+     - ff, 105 C, 0.665 V
+     - fast (0.85)
+     - ``--corner ff_cold --at temp=105 --at vdd=0.665``
+   * - X4
+     - ss, 105 C, 0.665 V
+     - fast (0.85)
+     - ``--corner ss_hot --at rscale=0.85 --at cscale=0.85 --at lscale=0.85``
+   * - X5
+     - ss, -40 C, 0.665 V
+     - fast (0.85)
+     - ``--corner ss_cold --at rscale=0.85 --at cscale=0.85 --at lscale=0.85``
+   * - X6
+     - ff, -40 C, 0.735 V
+     - slow (1.15)
+     - ``--corner ff_cold --at rscale=1.15 --at cscale=1.15 --at lscale=1.15``
+
+``signoff sim`` refuses a passive scale for a bench written as a plain deck when the deck's own
+text does not use it, even where its cells do (the coils of preamp_ac sit in rx_pipeak). At X4 to
+X6 the decks of preamp_ac, tb_preamp_tran, tb_sampler and tb_strobe were therefore run with
+ngspice directly, from the deck that ``signoff sim`` wrote at the nearest crossing with the
+parameters set by hand. The same procedure reproduces the sign-off's preamp_ac figures at ss_hot
+exactly (19.4035 GHz, ratio 2.18962). tb_vref was not run at X4 to X6, because it costs about 18
+CPU minutes a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench: figures
+     - X1
+     - X2
+     - X3
+     - X4
+     - X5
+     - X6
+   * - preamp_ac: bandwidth (GHz), ratio
+     - 21.3, 2.25
+     - 19.4, 2.17
+     - 21.3, 2.28
+     - 25.7, 2.49
+     - 26.8, 2.50
+     - 17.4, 2.07
+   * - zq: driver, termination (Ohm)
+     - 49.1, 60.9
+     - 48.6, 60.6
+     - 48.3, 60.2
+     - 48.4, 61.2
+     - 48.5, 60.5
+     - 47.6, 60.0
+   * - delay: largest step (ps), range (ps)
+     - 3.13, 656
+     - 3.70, 747
+     - 1.86, 357
+     - 3.09, 592
+     - 2.77, 529
+     - 1.92, 402
+   * - delay: smallest step (ps)
+     - 1.32
+     - 1.48
+     - 0.92
+     - 1.52
+     - 1.39
+     - 0.76
+   * - tb_drv: driver (Ohm), released leakage (uA)
+     - 48.0, 0.00622
+     - 47.6, 1.17
+     - 48.3, 2.48
+     - 48.4, 1.07
+     - 48.5, 0.00486
+     - 47.6, 0.0139
+   * - tb_odt: termination (Ohm), leakage (uA)
+     - 59.5, 0.0026
+     - 60.6, 4.42
+     - 60.2, 6.09
+     - 59.7, 3.9
+     - 60.5, 0.00212
+     - 60.0, 0.00466
+   * - tb_ser_mux8: wrong bits, latch hold (ps)
+     - 0, 13.8
+     - 0, 15.8
+     - 0, 12.4
+     - 0, 17.6
+     - 0, 15.7
+     - 0, 10.0
+   * - tb_channel: far-end eye (mV, ps)
+     - 285, 76
+     - 285, 76
+     - 299, 90
+     - 299, 90
+     - 299, 90
+     - 285, 76
+   * - tb_preamp_tran: eye (mV, UI), Vref wander (mV)
+     - 458, 0.952, 3.46
+     - 399, 0.976, 2.98
+     - 323, 0.968, 4.17
+     - 326, 0.976, 3.67
+     - 362, 0.896, 4.06
+     - 452, 0.960, 3.72
+   * - tb_sampler: decision errors, smallest input (mV)
+     - 0, 0.5
+     - 0, 0.5
+     - 0, 0.5
+     - 0, 0.5
+     - 0, 0.5
+     - 1, 1.0
+   * - tb_strobe: latency (ps), duty error at clk (ps)
+     - 182, 3.0
+     - 209, 1.5
+     - 169, 1.8
+     - 234, -2.2
+     - 205, 1.1
+     - 138, 3.1
+   * - tb_vref: settling tau up, down (ns)
+     - 14.2, 14.1
+     - 15.7, 15.7
+     - 8.3, 8.3
+     - not run
+     - not run
+     - not run
+   * - lane_startup, wirescale 2: sampler edges, Vref error (mV)
+     - 4, 2.49
+     - 3, 2.33
+     - 5, 2.76
+     - 3, 2.75
+     - 4, 2.67
+     - 6, 2.48
+
+Every row figure meets its row's limit at every crossing, although the rows are locked to other
+corners. The closest are the preamplifier's bandwidth ratio at X6 (2.07 against 2.0), where fast
+transistors meet slow coils and capacitors, and the termination's code range at X4 (64.3 Ohm at
+the top of the range against 66). Outside the rows, the fast process at 105 C and 0.665 V (X3)
+shows the largest leakage of the released driver (2.48 uA) and termination (6.10 uA), the lowest
+DC gain of the preamplifier (1.83) with almost no peaking, and the smallest transient eye at the
+preamplifier output (323 mV). At X6 the sampler needs 1 mV of input at a 600 mV common mode,
+against 0.5 mV everywhere else, which is above the lane's common mode of 0.47 to 0.59 V.
+lane_startup with doubled wire loads started at every crossing, with 3 to 6 sampler clock edges
+after the strobe starts toggling and Vref within 2.3 to 2.8 mV of its start value.
+
+tb_delay failed at every corner, crossing or not. Its bare delay line was powered from a net named
+like the ``vdd`` parameter, which ngspice replaces beyond about the hundredth node of an instance
+line, so the line had no supply, and its floating switch plates had no DC path. The bench now
+powers the line from its own net and sets rshunt as the lane does (design notes, Strobe). No block
+stopped working at a crossing, so no crossing became a row of our own.

@@ -60,12 +60,13 @@ LOGIC (lyspod_logic, 500 MHz word clock)
 
 ## Results
 
-The figures below are from one sign-off run, `.ci/run` on a clean clone of commit f5e22c9
+The figures below are from one sign-off run, `.ci/run` on a clean clone of commit cf44cce
 (`signoff run signoff/lyspodslice.toml`). Rows marked schematic are measured on transistors with no
 layout. The model rows come from the real-number model, whose parameters were characterised on
 transistors at the same corner in the same run. A cell is empty where the row is not held at that
-corner, and rows not measured yet are listed in `signoff/pending`. The rows with wirescale=2 are the
-stretch rows with every wire load doubled.
+corner, and rows not measured yet are listed in `signoff/pending`. The rows with wirescale=2 hold
+every wire load doubled. The datasheet (`doc/datasheet.rst`) has these figures with the ZQ codes, the
+delay line, the receiver offset, the doubled wire loads and the crossed corners.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench, source |
 |---|---|---|---|---|---|---|
@@ -84,15 +85,15 @@ stretch rows with every wire load doubled.
 | preamp_bw_ratio: bandwidth over that of the same stage with its inductors shorted, transistor AC bench | at least 2.0 x |  | 2.19 | 2.278 |  | preamp_ac: schematic |
 | driver_impedance: pull-down driver impedance after ZQ calibration by the logic, transistors | at least 43.2 Ohm | 48.05 | 47.73 | 47.8 | 47.87 | zq: schematic |
 | odt_impedance: pull-up termination impedance after ZQ calibration by the logic, transistors | at least 54.0 Ohm | 60 | 60.24 | 59.82 | 60.5 | zq: schematic |
-| rx_offset: residual offset at the pad after Vref training, worst-sign 15 mV pair offsets, worse of the two samplers, transistors | at most 12 mV |  |  |  |  | offset: added after this run, see Receiver offset |
-| rx_offset_mismatch: residual offset at the pad after Vref training, worst of the seeded mismatch samples, transistors | at most 12 mV |  |  |  |  | offset_mc: added after this run, see Receiver offset |
+| rx_offset: residual offset at the pad after Vref training, worst-sign 15 mV pair offsets, worse of the two samplers, transistors | at most 12 mV | 2.007 | 2.447 | 2.502 | 3.564 | offset: schematic, codes and eye centre from the model |
+| rx_offset_mismatch: residual offset at the pad after Vref training, worst of the seeded mismatch samples, transistors | at most 12 mV | 2.87 |  |  |  | offset_mc: schematic, codes and eye centre from the model |
 | delay_step: largest strobe delay step, transistors | at most 6 ps |  | 4.251 | 3.677 |  | delay: schematic |
 | delay_range: strobe delay range, transistors | at least 125 ps |  |  |  | 279.7 | delay: schematic |
 | delay_monotonic: smallest strobe delay step, transistors (negative is a non-monotonic code) | at least 0.0 ps | 1.096 | 1.524 | 1.431 | 0.7415 | delay: schematic |
 | delay_step_wire2x: largest strobe delay step with every wire load doubled, transistors, reported | at most 6 ps |  | 4.803 | 4.26 |  | delay: schematic |
 | delay_range_wire2x: strobe delay range with every wire load doubled, transistors, reported | at least 125 ps |  |  |  | 244.4 | delay: schematic |
 | idle_exit: bit errors in the first word at 8 Gb/s after idle exit with no retraining, model | at most 0 bits | 0 | 0 | 0 | 0 | model: model, parameters from the schematic |
-| sampling_margin: estimated sampling margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise, worst DQ, model | at least 0.2 UI |  | 0.5396 | 0.5779 |  | model: model, parameters from the schematic |
+| sampling_margin: estimated sampling margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise, worst DQ, model | at least 0.2 UI |  | 0.5399 | 0.5779 |  | model: model, parameters from the schematic |
 | logic_failures: failed checks of the self-checking logic bench around the model | at most 0 checks | 0 |  |  |  | logic: logic on the model, committed parameter files |
 | logic_cases: cases run by the logic bench, a calibration that can't succeed among them | at least 5 cases | 25 |  |  |  | logic: logic on the model, committed parameter files |
 | reset_unknowns: output bits unknown after reset, Icarus | at most 0 bits | 0 |  |  |  | reset: RTL in Icarus |
@@ -101,6 +102,7 @@ stretch rows with every wire load doubled.
 | flow_setup_fast: worst setup slack of the routed logic, fast corner | at least 0 ns |  |  |  |  | flow: not built, pending |
 | flow_hold_fast: worst hold slack of the routed logic, fast corner | at least 0 ns |  |  |  |  | flow: not built, pending |
 | flow_violations: detailed-route violations of the routed logic | at most 0 markers |  |  |  |  | flow: not built, pending |
+| sampling_margin_wire2x: estimated sampling margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise, worst DQ, every wire load doubled, model on the lane bench's own characterisation | at least 0.2 UI |  | 0.4964 | 0.5668 |  | lane: model, parameters from the lane's own characterisation on the schematic |
 | idle_exit_drift: bit errors in the first word after idle exit with the temperature moved by 20 C and the supply by 10 mV across idle, no retraining, model | at most 0 bits |  | 0 | 0 |  | model: model, parameters from the schematic |
 | delay_window: strobe delay range, one UI plus the widest passing window plus the skew between DQ, so read training finds a complete window at any strobe phase, transistors | at least 194 ps |  |  |  | 279.7 | delay: schematic |
 
@@ -128,7 +130,7 @@ The model bench at every corner (eight DQ, trained with the worst-sign pair offs
 | Corner | margin_ui | PRBS errors / bits (8 DQ) | idle_exit_errors | Eye height at the pad (mV) | Capture slack (ps) |
 |---|---|---|---|---|---|
 | tt | 0.577 | 0 / 4096 | 0 | 82.4 | 93.6 |
-| ss_hot | 0.540 | 0 / 4336 | 0 | 72.8 | 78.0 |
+| ss_hot | 0.540 | 0 / 4336 | 0 | 72.9 | 77.9 |
 | ss_cold | 0.578 | 0 / 4096 | 0 | 76.7 | 86.2 |
 | ff_cold | 0.593 | 0 / 4336 | 0 | 74.1 | 101.4 |
 
@@ -144,7 +146,7 @@ and -10 mV reruns), the trained point can drift until the margin reaches 0.20 UI
 | Corner | margin_ui | Shift allowed (ps) | Drift (ps/C) | Drift (ps/mV) | Temperature change alone (C) | Supply change alone (mV) |
 |---|---|---|---|---|---|---|
 | tt | 0.577 | 23.6 | 0.37 | 0.74 | 63 | 31.9 |
-| ss_hot | 0.540 | 21.2 | 0.30 | 1.13 | 72 | 18.8 |
+| ss_hot | 0.540 | 21.2 | 0.30 | 1.12 | 71 | 18.9 |
 | ss_cold | 0.578 | 23.6 | 0.69 | 1.16 | 34 | 20.4 |
 | ff_cold | 0.593 | 24.5 | 0.37 | 0.46 | 67 | 53.5 |
 
@@ -568,7 +570,9 @@ offset_mc at tt gave 2.87 mV at worst (seed 10), a mean of 1.59 mV and a standar
 0.86 mV over the 20 seeds, in 7.34 CPU minutes. The preamplifier offsets spread with 5.2 mV rms
 and the sampler offsets with 8.7 mV rms (at most 30.2 mV). A second run of all five, at once on a
 busier machine, gave the same figures in 2.66 to 3.25 CPU minutes a corner and 9.06 for offset_mc,
-most of the increase in the Verilator build (67 to 100 CPU seconds).
+most of the increase in the Verilator build (67 to 100 CPU seconds). The sign-off run of commit
+cf44cce, on the regenerated model parameter files, gave 2.01, 2.45, 2.50 and 3.56 mV at tt, ss_hot,
+ss_cold and ff_cold, and 2.87 mV for offset_mc (Results).
 
 No sign combination stands out. The trims cancel the pair offsets to within a trim step (about
 0.7 mV at the pad), so the residual is set by where each DQ's eye centre falls on the Vref grid
@@ -581,19 +585,23 @@ ff_cold, has Vref one code above its eye centre.
 
 These are the known gaps of the present design, each with the run that shows it.
 
-- Sign-off cost. The `.ci/run` run of the results above took 242 CPU-minutes (14530 s of user plus
-  system time) and 45 minutes of wall time on 8 cores, against a target of about 130 CPU-minutes.
-  The six transistor lane runs (four corners, and the two slow corners with doubled wire loads) take
-  184 of them, 28 to 33 each. Of a lane run, the characterisation takes 6.6 to 11.1 CPU-minutes
-  (shared with the model bench at the four corners), the transient about 19 and the training and
-  model eye about 2. The four model bench runs take 7, the reruns of the two faults about 25, and
-  the other benches and the unit tests about 26. The lane's 1.5 ps step is held for accuracy ("Design notes", section Lane step),
-  so the cost has not been cut further. On a 2-core machine the run would take at least half its
-  CPU time, about 121 minutes, in wall time, which reaches the 120 minutes that CI allows.
+- Sign-off cost. The `.ci/run` run of the results above took 233 CPU-minutes (13957 s of user plus
+  system time) and 35 minutes of wall time on 8 cores, against a target of about 130 CPU-minutes
+  without the receiver offset benches and about 160 with them. The six transistor lane runs take
+  153 of them, 23 to 28 each: the characterisation about 5, the Verilator build about 1.4, the lane
+  transient 15 to 19, and training, the model's eye and margin about 2. The four model bench runs
+  take 40 (each with its own characterisation, about 7), offset and offset_mc 18, and the other
+  benches, the unit tests and the three fault reruns 22. Every bench characterises its own corner,
+  because benches share no results. The lane transient holds 1507 devices at a 1.5 ps step for
+  21.8 ns ("Design notes", section Lane step), and the Vref selector is 522 of those devices and
+  about 30 % of a step's cost (a 4 ns stretch of the tt deck took 123 CPU seconds without it against
+  175). A two-level selector with its decode outside the analog block would need about 290
+  devices. On a 2-core machine the run would take about half its CPU time in wall time, close to
+  the 120 minutes that CI allows.
 - Kickback wander on Vref. At ff_cold the wander at code 79 under PRBS7 is 4.53 mV, against 2.6 to 3.5 mV at the other corners (tb_vref, schematic). A larger Cdec would lower it and lengthen every settling time constant.
 - Strobe preamble. The slice needs six tCK of toggling preamble from the DRAM, because no matched delay sits in the DQ path ("DRAM timing the slice requires"). A matched delay would shorten it.
-- Receiver offset. Benches offset and offset_mc meet rows rx_offset and rx_offset_mismatch in `signoff sim` runs (see Receiver offset), and they add about 16 CPU-minutes to the sign-off, but they have not been through a whole sign-off run yet. The crossed corners (slow process at the opposite temperature and supply, passives against transistors) have not been run.
-- The logic's OpenROAD flow, the budget script, the circuit fault on a transistor row (fault_circuit) and the layout fault are not built.
+- Crossed corners. The passive crossings of the plain-deck benches ran outside `signoff sim`, which refuses a passive scale that a deck's own text does not use, and tb_vref was not run at them (`signoff/pending`, crossings_passive_decks, and the datasheet, Crossed corners).
+- The logic's OpenROAD flow and the layout fault are not built.
 - A lane burst of 128 bits shows that the lane works on the trained codes. The error rate is judged by the model's sampling margin.
 - The model runs in Verilator only, because its classes use queues, associative arrays and ref arguments that Icarus 13 does not support.
 
