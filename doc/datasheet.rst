@@ -876,11 +876,10 @@ is from the schematic.
 
 ``signoff sim`` refuses a passive scale for a bench written as a plain deck when the deck's own
 text does not use it, even where its cells do (the coils of preamp_ac sit in rx_pipeak). At X4 to
-X6 the decks of preamp_ac, tb_preamp_tran, tb_sampler and tb_strobe were therefore run with
-ngspice directly, from the deck that ``signoff sim`` wrote at the nearest crossing with the
+X6 the decks of preamp_ac, tb_preamp_tran, tb_sampler, tb_strobe and tb_vref were therefore run
+with ngspice directly, from the deck that ``signoff sim`` wrote at the nearest crossing with the
 parameters set by hand. The same procedure reproduces the sign-off's preamp_ac figures at ss_hot
-exactly (19.4035 GHz, ratio 2.18962). tb_vref was not run at X4 to X6, because it costs about 18
-CPU minutes a run.
+exactly (19.4035 GHz, ratio 2.18962).
 
 .. list-table::
    :header-rows: 1
@@ -973,9 +972,9 @@ CPU minutes a run.
      - 14.2, 14.1
      - 15.7, 15.7
      - 8.3, 8.3
-     - not run
-     - not run
-     - not run
+     - 13.2, 13.4
+     - 13.5, 13.6
+     - 9.2, 9.3
    * - lane_startup, wirescale 2: sampler edges, Vref error (mV)
      - 4, 2.49
      - 3, 2.33

@@ -600,7 +600,7 @@ These are the known gaps of the present design, each with the run that shows it.
   the 120 minutes that CI allows.
 - Kickback wander on Vref. At ff_cold the wander at code 79 under PRBS7 is 4.53 mV, against 2.6 to 3.5 mV at the other corners (tb_vref, schematic). A larger Cdec would lower it and lengthen every settling time constant.
 - Strobe preamble. The slice needs six tCK of toggling preamble from the DRAM, because no matched delay sits in the DQ path ("DRAM timing the slice requires"). A matched delay would shorten it.
-- Crossed corners. The passive crossings of the plain-deck benches ran outside `signoff sim`, which refuses a passive scale that a deck's own text does not use, and tb_vref was not run at them (`signoff/pending`, crossings_passive_decks, and the datasheet, Crossed corners).
+- Crossed corners. The passive crossings of the plain-deck benches ran with ngspice outside `signoff sim`, which refuses a passive scale that a deck's own text does not use (`signoff/pending`, crossings_passive_decks, and the datasheet, Crossed corners).
 - The logic's OpenROAD flow and the layout fault are not built.
 - A lane burst of 128 bits shows that the lane works on the trained codes. The error rate is judged by the model's sampling margin.
 - The model runs in Verilator only, because its classes use queues, associative arrays and ref arguments that Icarus 13 does not support.
