@@ -441,9 +441,10 @@ corner (decks in `lyspod/chardecks.py`, measurements in `lyspod/charmeasure.py`,
 `lyspod/charrun.py`, ZQ items from `lyspod/zqcells.py` and the delay table from the delay bench) and
 writes `model_params.txt` with one `key value bench` line per item and a `corner` line. The committed
 files `model/params/tt.txt`, `ss_hot.txt`, `ss_cold.txt` and `ff_cold.txt` are made by `make params`
-and are used by the logic bench and the speed benchmark. The lane and model benches characterise at
-their own corner during sign-off, and the first of them to reach a corner runs the characterisation
-while the other copies its file.
+and are used by the logic bench, the offset benches and the speed benchmark. The lane and model
+benches each characterise their own corner during sign-off. The lane leaves out the drift runs,
+because it applies no drift, and the model reads drift_per_c and drift_per_v only where a drift is
+applied.
 
 A parameter file that is missing, empty or garbled stops the run with a message that names the file
 and the problem. The model's reader (`model/slice_params.sv`) fails on a missing corner line, a line
