@@ -431,6 +431,7 @@ module tb_slice;
         if (!ok) $display("tb_slice: training did not finish within %.0f us", limit);
     endtask
 
+    // The other modes that train start with this one, so every log holds the codes and status.
     task automatic run_train_mode();
         real    took;
         bit     ok;
@@ -444,9 +445,7 @@ module tb_slice;
     endtask
 
     task automatic run_margin_mode();
-        real    took;
         bit     ok;
-        codes_t codes;
         longint bits_start;
         longint bits_end;
         longint errors;
@@ -457,12 +456,7 @@ module tb_slice;
         real    margin;
         int     bursts;
 
-        train(took, ok);
-        if (!ok) $fatal(1, "tb_slice: training did not finish");
-        read_codes(codes);
-        print_codes(codes);
-        print_status();
-        $display("train_time_us = %.3f", took);
+        run_train_mode();
 
         // PRBS on every DQ, with the sampling margin taken over the first stretch
         if (!$value$plusargs("prbs_bits=%d", bursts)) bursts = 4096;
@@ -521,9 +515,7 @@ module tb_slice;
     // Trains, then moves every pad in steps and prints the eye levels at each sampler input over a
     // short PRBS capture at the trained codes, one line per step and sampler.
     task automatic run_offset_mode();
-        real    took;
         bit     ok;
-        codes_t codes;
         int     bits;
         int     steps;
         real    span;
@@ -533,12 +525,7 @@ module tb_slice;
         real    highest_zero;
         real    threshold;
 
-        train(took, ok);
-        if (!ok) $fatal(1, "tb_slice: training did not finish");
-        read_codes(codes);
-        print_codes(codes);
-        print_status();
-        $display("train_time_us = %.3f", took);
+        run_train_mode();
 
         if (!$value$plusargs("prbs_bits=%d", bits)) bits = 1024;
         if (!$value$plusargs("shift_span_mv=%f", span)) span = 200.0;
