@@ -40,8 +40,7 @@ plots: setup
 	$(PYTHON) benches/plot_margin.py
 
 # LOGIC LAYOUT
-# The stock OpenROAD flow on lyspod_logic with its five figures (flow/README.md). It runs outside the
-# sign-off, because its detailed routing alone costs more CPU time than CI allows.
+# The stock OpenROAD flow on lyspod_top with its figures (flow/README.md), as the sign-off's bench flow runs it.
 flow: setup
 	$(PYTHON) flow/run.py --work build/flow --cores 4
 
@@ -55,7 +54,7 @@ LOGIC_CASES := nominal defaults stuck clipped rzq_open late_strobe idle_write
 export TMPDIR := /tmp
 
 lint:
-	verilator --lint-only -Wall --top-module lyspod_logic $(RTL)
+	verilator --lint-only -Wall --top-module lyspod_top $(RTL)
 
 $(SIM):
 	mkdir -p $@

@@ -24,6 +24,10 @@ QUICK = {"quick_training": True}
 SKEW_PS = 17
 STROBE_SHIFTS_PS = [31, 62, 94]
 
+# Every flop starts from a random value, so that a flop that lost its clear shows up. The seed of a case is
+# fixed by its place in the list.
+FIRST_SEED = 101
+
 
 def cases(params_dir):
     """(name, parameter file, plusargs) of every case."""
@@ -53,9 +57,9 @@ def cases(params_dir):
     return listed
 
 
-def run_case(binary, folder, name, params, knobs):
+def run_case(binary, folder, name, params, knobs, seed):
     try:
-        text = slicesim.run(binary, params, folder / name, "case", "case.log", **knobs)
+        text = slicesim.run(binary, params, folder / name, "case", "case.log", random_seed=seed, **knobs)
         figures = slicesim.parse_figures(text, ["checks_failed"])
         misses = [line.split(":", 1)[1].strip() for line in text.splitlines()
                   if line.startswith("check failed:")]
@@ -76,7 +80,8 @@ def main(argv=None):
 
     binary = slicesim.build(folder / "build", args.rtl_dir, cases=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda case: run_case(binary, folder, *case), listed))
+        results = list(pool.map(lambda numbered: run_case(binary, folder, *numbered[1], FIRST_SEED + numbered[0]),
+                                enumerate(listed)))
 
     failures = 0
     for name, failed, misses in results:

@@ -48,24 +48,31 @@ Pins
        delay lines on separate supplies
    * - clk_word
      - input
-     - 500 MHz word clock. The 1 GHz serialiser clock runs in phase with it
+     - 500 MHz word clock
+   * - clk_fast
+     - input
+     - 1 GHz clock in phase with clk_word, for the half-words and the FIFOs' pointer synchronisers
    * - rst_n
      - input
-     - asynchronous reset, active low
+     - synchronous reset, active low, held for at least two word clocks
    * - reg_addr[7:0], reg_write, reg_wdata[15:0], reg_rdata[15:0]
      - register port
      - word-clock register access with a combinational read (see Registers)
-   * - tx_word[127:0], tx_burst, burst_next
+   * - tx_half[63:0], gate_half[7:0], first_half
      - output
-     - 16 b words of the 8 DQ (DQ k at [16k +: 16], bit 0 first), burst data flag and the
-       announcement one word before a burst
+     - 8 b half-words of the 8 DQ (DQ k at [8k +: 8], bit 0 first) and of the strobe gate for the
+       serialisers on the 1 GHz clock, and the flag of the words' low halves
+   * - tx_burst, burst_next
+     - output
+     - burst data flag and the announcement one word before a burst
 
 Registers
 ---------
 
 The register port is 8 b address and 16 b data on the word clock, and a read is combinational.
-A result written by a sequencer wins over a port write to the same field in the same cycle, and
-every write to CONTROL also writes bits 8 to 10.
+While a sequencer writes a kind of code (ZQ codes, gate, latency, Vref, delay or trims), a port
+write to that kind in the same cycle is dropped, and every write to CONTROL also writes bits 8 to
+10.
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +176,7 @@ every write to CONTROL also writes bits 8 to 10.
    * - 0x05 BURST
      - [6:0] burst_length
      - 8
-     - data words a burst (0 is taken as 1, gate training uses at least 3)
+     - data words a burst (0 is taken as 1, gate training uses 3)
    * - 0x06 WAKE
      - [15:0] t_wake
      - 128
@@ -245,11 +252,13 @@ every write to CONTROL also writes bits 8 to 10.
    * - 0x40 + 2k
      - [7:0], [15:8]
      - 0
-     - first and last passing delay code of DQ k from read training (read only)
+     - first and last passing delay code of DQ k from read training, 0 from the start of a gate
+       training (read only)
    * - 0x41 + 2k
      - [6:0], [14:8]
      - 0
-     - lowest and highest passing Vref code of DQ k from read training (read only)
+     - lowest and highest passing Vref code of DQ k from read training, 0 from the start of a gate
+       training (read only)
 
 Writes to STATUS and to the fields marked read only are ignored, and unused bits read 0.
 

@@ -547,6 +547,86 @@ Logic
   CPU time as the rest of the sign-off or more. It runs as make flow, outside
   the sign-off, until the logic is smaller (README, Open points).
 
+- A logic too large for its flow. The logic as first built held 6157
+  flip-flop bits, every one on an asynchronous reset, and mapped to 36236
+  cells (5991 DFFASRHQNx1, each with a tie cell for its unused pin and an
+  inverter for its QN output), whose detailed routing alone cost more CPU
+  time than the whole sign-off. The logic was rebuilt lean in five steps,
+  each measured by the flow's own synthesis (cells, flip-flops):
+
+  1. Storage written before it is read lost its reset, the offset search
+     serves the 16 samplers in turn, gate training correlates only the
+     burst's third word, read training keeps its windows as first code and
+     width, the FIFO is three words deep with its pointer synchronised on
+     the 1 GHz clock, and the transmit words of DQ 1 to 7 are fixed XOR
+     functions of DQ 0's generator: 19712 cells, 2602 flip-flops.
+  2. Resets on the word and 1 GHz clocks made synchronous (the async
+     flip-flop has only a QN output, so each cost an inverter and a tie
+     cell), a word of sixteen equal bits in place of the run detector, the
+     error count as a tree of adders, read training on one update path that
+     the DQ records pass in a ring, and gate training on one decision path
+     with the bit latency taken from the third word's place in the PRBS7
+     period: 16216 cells, 2549 flip-flops.
+  3. The FIFO's memory bits as one and-or gate each, with the slot's
+     complement in flops, a one-hot read select, the deserialiser's shift
+     register taking its pairs in word order so that no word mux follows it,
+     and the checkers counting their words down: 15058 cells, 2605
+     flip-flops.
+  4. A thermometer gate word, register writes through one mux a bit with
+     reset values and sequencer results on shared data paths, the offset
+     search on one balance of ones and zeros, the bit counter in words, and
+     the checkers' word results held in flops for timing: 14328 cells, 2665
+     flip-flops.
+  5. One ring of records shared by the two trainings, and the gate and ZQ
+     results left in the registers that hold them: 14047 cells, 2397
+     flip-flops.
+  6. The choice of a word's first decision folded into the FIFO's write
+     gates (after the word-order shift register of step 3 was undone for
+     timing, below), the FIFO's one-hot entries decoded from its Johnson
+     pointers, the checkers' done flag left combinational, the gate
+     training's candidate and gate step in one register, and the first
+     word's place taken from a count of the words sent in place of a second
+     place table: 14130 cells, 2358 flip-flops (flow run of the final RTL).
+
+  The flip-flop row is met. The cell row is not: about 2400 flip-flops each
+  need at least one gate in front, the eight error accumulators and
+  popcounts are built of the kit's inverting full and half adders (an
+  adder bit is the adder cell and two inverters), and the ABC mapping adds
+  about 1000 buffers. See signoff/pending for the figure.
+- Word count at the switch to gate training. The checker compared its
+  word count with the burst length, which changes with the announcement
+  word. An offset burst of four words followed by a gate burst of three
+  left a count of four against a length of three in that one cycle, and
+  the still-set padding flag advanced the expected sequence by one word,
+  so every later compare failed (tb_lyspod_logic, case nominal). The
+  checker now counts the burst's words down to zero.
+- Gate trial unset. The lean gate training no longer cleared the gate
+  trial at its start, so the burst's close was unknown and the burst never
+  left its tail (tb_lyspod_logic, case nominal). It is cleared again.
+- Word order in the shift register. Step 3 above had the deserialiser's
+  shift register take each edge's two decisions in word order, so that no
+  word mux followed it. The pair of the second rx_clk edge was taken in the
+  order of the reset plan, which for the shortest latencies holds decision 0
+  (tb_lyspod_deser, latencies 0 and 1), and once that pair took its order
+  from the plan being loaded, the path from clkb_first through the plan's
+  mux into the register missed by 8 ps after global routing. The mux at the
+  register's input also sat on the half-cycle path from even_capture, which
+  missed by 9.5 ps after the clock tree (OpenSTA, slow corner). The shift
+  register is 17 b again, with even_capture straight into a flop, and the
+  word mux sits in front of the FIFO's and-or gates, a full sampler period
+  (128 more cells).
+- Third word against a 1 GHz bound. The FIFO memory is read one 1 GHz
+  period after its pointer is synchronised, and the path from the third
+  word through the place lookup into gate training's registers took 1313 ps
+  after placement (OpenSTA, slow corner). The third word is read only after
+  its burst, with the sampler clocks still, so the constraints give those
+  paths a word period.
+- Errors of the first word after idle. The first flow run of the lean logic
+  summed the eight DQ's first-word errors straight from the FIFO memory, a
+  path of 1.8 ns against the 1 GHz period, and placement left -823 ps. Each
+  checker now holds its word's errors, first-word flag and stuck flag in
+  flops, and the statistics add them a word clock later.
+
 ZQ
 --
 

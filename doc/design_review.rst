@@ -6,9 +6,10 @@ requirements and the plan. They worked concrete cases by hand and with small
 calculations and ran no SPICE. A second reading of the plan added five more
 cases (S1 to S5), and a review of the first lane (its netlists, the sign-off
 run's logs and waveforms, and three short block decks) added seven (L1 to
-L7). Each finding below has the case that failed, its severity, what we
-changed, and the run that covers it. A run named here that is not built yet
-is on the pending list (signoff/pending) under the same name.
+L7). A review of the landed slice added one on the logic (G1). Each finding
+below has the case that failed, its severity, what we changed, and the run
+that covers it. A run named here that is not built yet is on the pending
+list (signoff/pending) under the same name.
 
 Findings
 --------
@@ -258,3 +259,15 @@ Findings
      - tests/test_lane.py (a first aggressor bit of 0 at 0.665 V) and bench
        lane_startup at every corner and at the crossings with doubled wire
        loads (doc/design_notes.rst, Lane).
+   * - G1
+     - Every flip-flop of the logic sat on an asynchronous reset and the
+       offset search ran the 16 samplers in parallel, so the logic mapped to
+       36236 cells with 5991 flip-flops, about three times what its function
+       needs, and one run of its flow cost more CPU time than CI has.
+     - flow out of the sign-off
+     - Only control state is reset, synchronously on the free-running
+       clocks; the offset search serves the samplers in turn; gate and read
+       training share one decision path that the DQ records pass in a ring;
+       the FIFO is three words deep (doc/design_notes.rst, Logic).
+     - Bench flow with its rows flow_cells and flow_flip_flops and the five
+       flow rows.

@@ -1,14 +1,14 @@
-export DESIGN_NAME     = lyspod_logic
-export DESIGN_NICKNAME = lyspod_logic
+export DESIGN_NAME     = lyspod_top
+export DESIGN_NICKNAME = lyspod_top
 export PLATFORM        = asap7
 
 FLOW_DIR    := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
 
 # SOURCES
-# The simulation checks drop out under SYNTHESIS, and ser16to8 is not part of lyspod_logic.
+# lyspod_top holds lyspod_logic and the 16:8 transmit stage. The simulation checks drop out under SYNTHESIS.
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES      = $(filter-out %/ser16to8.sv,$(wildcard $(PROJECT_DIR)/rtl/*.sv))
+export VERILOG_FILES      = $(wildcard $(PROJECT_DIR)/rtl/*.sv)
 export SDC_FILE           = $(FLOW_DIR)constraints.sdc
 export LYSPOD_SDC         = $(SDC_FILE)
 
@@ -49,9 +49,11 @@ export POST_CTS_TCL           = $(FLOW_DIR)post_cts.tcl
 
 # ROUTING
 # Global routing computes the pin access points and stores them in the database; the detailed router would
-# compute them again, which took 24 CPU minutes of the first routed run. These are the flow's own router
-# arguments with -no_pin_access added.
-export DETAILED_ROUTE_ARGS = -no_pin_access -verbose 1 -drc_report_iter_step 5
+# compute them again, which took 24 CPU minutes of one routed run. DETAILED_ROUTE_ARGS replaces the whole
+# argument list of the flow's detailed_route call, so it holds the flow's own arguments for this platform
+# (the end iteration of DETAILED_ROUTE_END_ITERATION, -verbose 1 and -drc_report_iter_step 5) and adds
+# -no_pin_access.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
 
 # DERATED CORNER REPORT
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)derated_timing.tcl

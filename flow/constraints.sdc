@@ -1,11 +1,14 @@
 source /opt/signoff/sdc.tcl
 
 set word_period    2000
+set fast_period    1000
 set sampler_period 250
 set dq_count       8
 
 # CLOCKS
+# The 1 GHz clock rises with every word clock edge and once between them, so the two are one clock family.
 create_clock -name clk_word -period $word_period [get_ports clk_word]
+create_clock -name clk_fast -period $fast_period [get_ports clk_fast]
 
 # rx_clkb rises half a strobe period after rx_clk, so the two are one clock family per DQ.
 for {set k 0} {$k < $dq_count} {incr k} {
@@ -31,30 +34,32 @@ set_timing_derate -cell_delay -late 1.05
 # CROSSINGS
 # The word clock and each DQ's sampler clocks are asynchronous. Every crossing keeps a bound on its data path
 # and has no hold check:
-# - word clock to sampler clocks: the FIFO's read pointer (Gray coded, into a two-flop synchroniser), arm_n
-#   (released while the sampler clocks are still) and the burst's latency and word count (changed only under
-#   arm_n), one word period;
-# - sampler clocks to the word clock: the FIFO memory, read only after its write pointer has passed the
-#   two-flop synchroniser (lyspod_sync), one word period;
-# - the write pointer into that synchroniser, one sampler period, so that its Gray code changes one bit at a
-#   time at the first stage.
+# - word clock to sampler clocks: arm_n (released while the sampler clocks are still) and the burst's framing
+#   plan (changed only under arm_n), one word period;
+# - sampler clocks to the 1 GHz clock: the FIFO's Johnson write pointer into its two-flop synchroniser, one
+#   sampler period, so that it changes one bit at a time at the first stage;
+# - sampler clocks to the word clock: the FIFO memory, read at the earliest one 1 GHz period after its write
+#   pointer reached the synchroniser, and the deserialiser's word order, which stands still while it is read,
+#   one 1 GHz period.
 for {set k 0} {$k < $dq_count} {incr k} {
     set sampler_clocks [get_clocks [list rx_clk_$k rx_clkb_$k]]
     set_max_delay -ignore_clock_latency $word_period -from [get_clocks clk_word] -to $sampler_clocks
     set_false_path -hold -from [get_clocks clk_word] -to $sampler_clocks
-    set_max_delay -ignore_clock_latency $word_period -from $sampler_clocks -to [get_clocks clk_word]
+    set_max_delay -ignore_clock_latency $sampler_period -from $sampler_clocks -to [get_clocks clk_fast]
+    set_false_path -hold -from $sampler_clocks -to [get_clocks clk_fast]
+    set_max_delay -ignore_clock_latency $fast_period -from $sampler_clocks -to [get_clocks clk_word]
     set_false_path -hold -from $sampler_clocks -to [get_clocks clk_word]
-    set_max_delay -ignore_clock_latency $sampler_period -from $sampler_clocks \
-        -to [get_pins -hierarchical "g_dq\\\[$k\\\].fifo.write_pointer_sync.meta*/D"]
+    set_false_path -from [get_clocks clk_fast] -to $sampler_clocks
 }
 
-# WORD COUNT
-# A DQ's count of built words changes only on the rx_clk edge that completes a word, and is counted on
-# only at the next such edge, eight rx_clk periods later (lyspod_deser: the word edges come from a one-hot
-# ring of eight, and the enable that picks the new count is timed in one period).
-set word_count [get_cells -hierarchical "g_dq*.deser.words_built*"]
-set_multicycle_path -setup 8 -from $word_count -to $word_count
-set_multicycle_path -hold 7 -from $word_count -to $word_count
+# Gate training reads each FIFO's third word after its burst, while the sampler clocks are still and with
+# the write side held in re-arm, so the paths from it into the training's registers and the record ring
+# have a whole word period.
+set third_word_readers [get_cells {core.gate_train.* core.records.*}]
+for {set k 0} {$k < $dq_count} {incr k} {
+    set_max_delay -ignore_clock_latency $word_period -from [get_clocks [list rx_clk_$k rx_clkb_$k]] \
+        -to $third_word_readers
+}
 
 # ELECTRICAL
 set word_inputs [get_ports {rst_n reg_addr[*] reg_write reg_wdata[*]}]
@@ -80,10 +85,14 @@ set_output_delay {*}$outside -max 400 $analog_outputs
 set_output_delay {*}$outside -min 0 $analog_outputs
 
 # TRANSMIT
-# ser16to8 takes a new word one 1 GHz cycle after the word edge, so only half the word period is available.
-set transmit_outputs [get_ports {tx_word[*] tx_burst burst_next gate_word[*]}]
-set_output_delay {*}$outside -max 1000 $transmit_outputs
-set_output_delay {*}$outside -min 0 $transmit_outputs
+# The half-words leave ser16to8's flops on the 1 GHz clock for the serialiser, which takes them half a period
+# later. The burst flags go out with the word clock like the analog controls.
+set half_outputs [get_ports {tx_half[*] gate_half[*] first_half}]
+set fast_outside [at_mean_arrival clk_fast]
+set_output_delay {*}$fast_outside -max 500 $half_outputs
+set_output_delay {*}$fast_outside -min 0 $half_outputs
+set_output_delay {*}$outside -max 400 [get_ports {tx_burst burst_next}]
+set_output_delay {*}$outside -min 0 [get_ports {tx_burst burst_next}]
 
 # ZQ COMPARATOR
 # zq_q changes on zq_clk and enters the two-flop synchroniser in lyspod_zq, so it is bounded to one word period

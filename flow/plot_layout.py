@@ -7,15 +7,27 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
-DESIGN = "lyspod_logic"
+DESIGN = "lyspod_top"
+# The routing layers, filled, on black: the cells' own layers would cover the picture.
+SHOWN = {"M2", "M3", "M4", "M5", "M6", "M7"}
 
 
 def plot(gds, png, layer_properties, width):
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
-    if layer_properties.is_file():
-        view.load_layer_props(str(layer_properties))
+    if not layer_properties.is_file():
+        raise FileNotFoundError(f"no layer properties at {layer_properties}")
+    view.load_layer_props(str(layer_properties))
     view.max_hier()
+    layers = view.begin_layers()
+    while not layers.at_end():
+        node = layers.current()
+        words = node.name.split()
+        node.visible = len(words) == 5 and words[3] in SHOWN and words[4] == "drawing"
+        node.dither_pattern = 0
+        view.set_layer_properties(layers, node)
+        layers.next()
+    view.set_config("background-color", "#000000")
     view.zoom_fit()
 
     box = view.active_cellview().cell.dbbox()
@@ -24,7 +36,7 @@ def plot(gds, png, layer_properties, width):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the routed lyspod_logic from the flow's GDS.")
+    parser = argparse.ArgumentParser(description="Draw the routed lyspod_top from the flow's GDS.")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "flow", help="flow work folder")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots" / "logic_layout.png")
     parser.add_argument("--width", type=int, default=800, help="image width in pixels")

@@ -13,13 +13,16 @@ sys.path.insert(0, str(ROOT))
 
 from lyspod.errors import MeasureError  # noqa: E402
 
-DESIGN = "lyspod_logic"
+DESIGN = "lyspod_top"
 PLATFORM = "asap7"
 CORNERS = {"slow": "slow", "fast": "fast"}
 UNIT_LINE = re.compile(r"^time unit (\S+)$")
 CORNER_LINE = re.compile(r"^corner (\S+) setup_slack (\S+) hold_slack (\S+)$")
 VIOLATION_LINE = re.compile(r"^\s*violation type:", re.IGNORECASE)
 ROUTE_COUNT_LINE = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$")
+MODULE_LINE = re.compile(r"^=== (\S+) ===$")
+TOTAL_LINE = re.compile(r"^\s*(\d+)\s+\S+\s+cells$")
+CELL_LINE = re.compile(r"^\s*(\d+)\s+[-+.0-9eE]+\s+(\S+_ASAP7_75t_\S+)$")
 SCALE_TO_NS = {"ps": 1e-3, "ns": 1.0}
 
 
@@ -74,11 +77,34 @@ def route_violations(drc_report, route_log):
     return markers
 
 
+def synthesis_size(report):
+    """Standard cells and flip-flops of the design's module in Yosys's synth_stat.txt; the cell lines must
+    add up to the total, and a missing or garbled report fails."""
+    modules = [match.group(1) for match in map(MODULE_LINE.match, report.splitlines()) if match]
+    if modules != [DESIGN]:
+        raise MeasureError(f"the synthesis report holds modules {modules}, not {DESIGN} alone")
+    totals = [int(match.group(1)) for match in map(TOTAL_LINE.match, report.splitlines()) if match]
+    if len(totals) != 1:
+        raise MeasureError(f"the synthesis report has {len(totals)} cell totals")
+    counts = {}
+    for line in report.splitlines():
+        match = CELL_LINE.match(line)
+        if match:
+            if match.group(2) in counts:
+                raise MeasureError(f"cell {match.group(2)} is listed twice in the synthesis report")
+            counts[match.group(2)] = int(match.group(1))
+    if sum(counts.values()) != totals[0]:
+        raise MeasureError(f"the synthesis report's cells add up to {sum(counts.values())}, not {totals[0]}")
+    flip_flops = sum(count for name, count in counts.items() if name.startswith("DFF"))
+    return {"cells": totals[0], "flip_flops": flip_flops}
+
+
 def figures(work):
     """The five figures of a finished run under the work folder."""
     reports = work / "reports" / PLATFORM / DESIGN / "base"
     logs = work / "logs" / PLATFORM / DESIGN / "base"
     paths = {
+        "synthesis": reports / "synth_stat.txt",
         "timing": reports / "6_derated_timing.rpt",
         "drc": reports / "5_route_drc.rpt",
         "route": logs / "5_2_route.log",
@@ -89,6 +115,7 @@ def figures(work):
 
     slacks = derated_slacks(paths["timing"].read_text())
     return {
+        **synthesis_size(paths["synthesis"].read_text()),
         "setup_slack_slow_ns": slacks[CORNERS["slow"]]["setup"],
         "hold_slack_slow_ns": slacks[CORNERS["slow"]]["hold"],
         "setup_slack_fast_ns": slacks[CORNERS["fast"]]["setup"],
@@ -118,7 +145,7 @@ def draw_layout(work):
     python = os.environ.get("PYTHON_EXE")
     if not python:
         raise MeasureError("PYTHON_EXE is not set, so the layout cannot be drawn")
-    picture = work / "lyspod_logic.png"
+    picture = work / f"{DESIGN}.png"
     result = subprocess.run([python, str(FLOW / "plot_layout.py"), "--work", str(work), "--out", str(picture)])
     if result.returncode != 0 or not picture.is_file():
         raise MeasureError(f"plot_layout.py did not draw {picture}")
@@ -132,9 +159,9 @@ def default_work():
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Run the stock ORFS flow on lyspod_logic and print its figures.")
+    parser = argparse.ArgumentParser(description="Run the stock ORFS flow on lyspod_top and print its figures.")
     parser.add_argument("--work", type=Path, default=None, help="flow work folder (default: $SIGNOFF_DIR/flow)")
-    parser.add_argument("--cores", type=int, default=2)
+    parser.add_argument("--cores", type=int, default=min(4, os.cpu_count() or 1))
     parser.add_argument("--report-only", action="store_true", help="read the reports of an earlier run")
     args = parser.parse_args()
     work = (args.work or default_work()).resolve()

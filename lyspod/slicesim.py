@@ -38,8 +38,10 @@ def build(folder, rtl_dir=None, cases=False):
     work = folder / "verilator"
     work.mkdir(parents=True, exist_ok=True)
     # Loops are not unrolled and the start-up code is not optimised, because the
-    # testbench and the logic are large and compile time is most of the cost.
+    # testbench and the logic are large and compile time is most of the cost. Variables start at
+    # zero unless a run asks for random initial values.
     command = ["verilator", "--binary", "--timing", "--no-sched-zero-delay", "--unroll-count", "4",
+               "--x-initial", "unique",
                "-Wno-fatal", "-Wno-lint", "-Wno-style",
                "-I" + str(ROOT / "model"), "-I" + str(ROOT / "tb"),
                "--top-module", "tb_slice", "-Mdir", str(work), "-o", "tb_slice",
@@ -98,8 +100,9 @@ def params_value(params_path, key):
     raise SliceSimError(f"{params_path}: no key {key}")
 
 
-def run(binary, params_path, folder, mode, log_name, **knobs):
-    """Run one mode of tb_slice and return its log text; a failed run raises."""
+def run(binary, params_path, folder, mode, log_name, random_seed=None, **knobs):
+    """Run one mode of tb_slice and return its log text; a failed run raises. With random_seed every
+    variable without an initial value, each flop among them, starts from a random value of that seed."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     binary = Path(binary).resolve()
@@ -107,6 +110,8 @@ def run(binary, params_path, folder, mode, log_name, **knobs):
         raise SliceSimError(f"{binary}: no such binary")
     command = [str(binary), f"+mode={mode}", f"+params={Path(params_path).resolve()}",
                f"+corner={params_corner(params_path)}"] + plusargs(knobs)
+    if random_seed is not None:
+        command += ["+verilator+rand+reset+2", f"+verilator+seed+{int(random_seed)}"]
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
     (folder / log_name).write_text(" ".join(command) + "\n" + text)

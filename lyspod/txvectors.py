@@ -3,7 +3,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ("rtl/prbs7.sv", "rtl/ser16to8.sv", "tb/tb_txvectors.sv")
+SOURCES = ("rtl/prbs7.sv", "rtl/prbs7_view.sv", "rtl/ser16to8.sv", "tb/tb_txvectors.sv")
 
 
 class TxVectorError(RuntimeError):

@@ -5,7 +5,7 @@ module lyspod_burst (
     input  logic        go,             // start a burst when ready
     input  logic        counted,        // the burst belongs to the PRBS run
     input  logic [6:0]  burst_length,   // words, 0 is taken as 1
-    input  logic        at_least_three, // gate training needs three words
+    input  logic        three_words,    // gate training runs bursts of three words
     input  logic [5:0]  gate_open,      // UI into the announcement word
     input  logic [5:0]  latency,        // decisions dropped before the first word
     input  logic        received_all,   // every DQ has its words
@@ -15,8 +15,8 @@ module lyspod_burst (
     output logic        finished,       // pulse once the burst is checked and re-armed
     output logic        burst_counted,
     output logic [6:0]  burst_words,
-    output logic [13:0] frame_clk,      // deserialiser's framing plan when rx_clk fires first (lyspod_frame)
-    output logic [13:0] frame_clkb,     // the same when rx_clkb fires first
+    output logic [9:0]  frame_clk,      // deserialiser's framing plan when rx_clk fires first (lyspod_frame)
+    output logic [9:0]  frame_clkb,     // the same when rx_clkb fires first
     output logic        close,          // pulse, missing words are lost from here on
     output logic        arm_n,          // deserialiser and FIFO re-arm, active low
     output logic        read_clear,
@@ -28,7 +28,7 @@ module lyspod_burst (
 
     typedef enum logic [2:0] {READY, SEND, TAIL, CHECK, REARM} state_t;
 
-    logic [13:0] plan_clk, plan_clkb;
+    logic [9:0]  plan_clk, plan_clkb;
 
     lyspod_frame frame (.latency, .plan_clk, .plan_clkb);
 
@@ -41,7 +41,7 @@ module lyspod_burst (
     localparam int LOST_WORDS = 8;
     localparam int REARM_WORDS = 2;
 
-    state_t      state;
+    (* fsm_encoding = "none" *) state_t     state;
     logic [7:0]  word_index;
     logic [7:0]  next_index;
     logic [5:0]  open_ui;
@@ -52,35 +52,39 @@ module lyspod_burst (
     logic [15:0] gate_next;
     logic        sending_next;
 
-    assign length = (burst_length == '0) ? 7'd1
-                  : (at_least_three && burst_length < 7'd3) ? 7'd3 : burst_length;
+    assign length = three_words ? 7'd3 : (burst_length == '0) ? 7'd1 : burst_length;
+    assign close_word = close_ui[11:4];
     assign ready = state == READY;
     assign next_index = (state == READY) ? 8'd0 : word_index + 1'b1;
     assign sending_next = (state == READY && go) || state == SEND || state == TAIL;
     assign advance = (state == SEND) && next_index != 8'd0 && next_index <= {1'b0, burst_words};
 
     // GATE WORD
+    // UI i of word w is open from the opening's word and bit on, and up to the close's word and bit. The
+    // announcement word (w = 0) lies wholly before the close.
     always_comb begin
-        logic [11:0] ui;
+        logic [5:0]  opening;
+        logic [15:0] from_open, before_close;
+        logic        open_word, after_open, close_word_now, before_close_word;
+        opening = (state == READY) ? gate_open : open_ui;
+        open_word = next_index == 8'(opening[5:4]);
+        after_open = next_index > 8'(opening[5:4]);
+        close_word_now = state != READY && next_index == close_word;
+        before_close_word = state == READY || next_index < close_word;
         for (int i = 0; i < 16; i++) begin
-            ui = {next_index, 4'(i)};
-            gate_next[i] = sending_next && ui >= {6'd0, (state == READY) ? gate_open : open_ui}
-                         && ui < ((state == READY) ? 12'(gate_open) + 12'(CLOSE_OFFSET) + {1'b0, length, 4'd0}
-                                                   : close_ui);
+            from_open[i]    = 4'(i) >= opening[3:0];
+            before_close[i] = 4'(i) < close_ui[3:0];
         end
+        gate_next = {16{sending_next}}
+                  & ({16{after_open}} | ({16{open_word}} & from_open))
+                  & ({16{before_close_word}} | ({16{close_word_now}} & before_close));
     end
 
     // SEQUENCE
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             state         <= READY;
-            word_index    <= '0;
-            open_ui       <= '0;
-            close_ui      <= '0;
-            close_word    <= '0;
             burst_words   <= 7'd1;
-            frame_clk     <= '0;
-            frame_clkb    <= '0;
             burst_counted <= 1'b0;
             rearm_count   <= '0;
             arm_n         <= 1'b0;
@@ -88,26 +92,14 @@ module lyspod_burst (
             started       <= 1'b0;
             finished      <= 1'b0;
             close         <= 1'b0;
-            tx_burst      <= 1'b0;
-            burst_next    <= 1'b0;
-            gate_word     <= '0;
         end else begin
-            started    <= 1'b0;
-            finished   <= 1'b0;
-            close      <= 1'b0;
-            word_index <= next_index;
-            gate_word  <= gate_next;
-            burst_next <= state == READY && go;
-            tx_burst   <= advance;
+            started  <= 1'b0;
+            finished <= 1'b0;
+            close    <= 1'b0;
             case (state)
                 READY: if (go) begin
                     state         <= SEND;
-                    open_ui       <= gate_open;
-                    close_ui      <= 12'(gate_open) + 12'(CLOSE_OFFSET) + {1'b0, length, 4'd0};
-                    close_word    <= 8'((12'(gate_open) + 12'(CLOSE_OFFSET) + {1'b0, length, 4'd0}) >> 4);
                     burst_words   <= length;
-                    frame_clk     <= plan_clk;
-                    frame_clkb    <= plan_clkb;
                     burst_counted <= counted;
                     arm_n         <= 1'b1;
                     read_clear    <= 1'b0;
@@ -133,6 +125,20 @@ module lyspod_burst (
                 end
                 default: state <= READY;
             endcase
+        end
+    end
+
+    // Words, gate and the burst's plan follow the state and need no reset of their own.
+    always_ff @(posedge clk) begin
+        word_index <= next_index;
+        gate_word  <= gate_next;
+        burst_next <= state == READY && go;
+        tx_burst   <= advance;
+        if (state == READY && go) begin
+            open_ui    <= gate_open;
+            close_ui   <= 12'(gate_open) + 12'(CLOSE_OFFSET) + {1'b0, length, 4'd0};
+            frame_clk  <= plan_clk;
+            frame_clkb <= plan_clkb;
         end
     end
 

@@ -1,306 +1,325 @@
 // Finds a strobe delay for every DQ, then places the strobe gate opening in the middle of the static preamble.
+//
+// The eight DQ share one decision path, which their records in lyspod_ring pass in turn. After each burst
+// the path is applied for eight cycles, once to every DQ.
 module lyspod_gate_train #(
-    parameter int DQ = 8
+    parameter int               DQ    = 8,
+    parameter logic [7*DQ-1:0]  SEEDS = '1     // DQ k's PRBS7 seed at [7k +: 7]
 ) (
     input  logic              clk,
     input  logic              rst_n,
     input  logic              start,
     input  logic              abort,
     input  logic              latency_auto,   // also set the latency target from the placed gate
-    // BURSTS
+    // BURSTS OF THREE WORDS
     output logic              burst_go,
     input  logic              burst_started,
     input  logic              burst_finished,
-    // RECEIVED WORDS, TAKEN WITH NO DECISION DROPPED
-    input  logic [DQ-1:0]     event_valid,
-    input  logic [DQ-1:0]     event_missing,
-    input  logic [DQ*7-1:0]   event_index,
-    input  logic [DQ*16-1:0]  event_word,
-    input  logic [DQ*16-1:0]  event_expected,
+    // RECEIVED BURST, TAKEN WITH NO DECISION DROPPED
+    input  logic [DQ-1:0]     burst_complete, // no word of the burst is missing
+    input  logic              sent_step,      // the sent sequences moved on by one word
+    input  logic [DQ*16-1:0]  third_word,     // each FIFO's entry 2, the third word of the burst
     // CODES UNDER TEST
     output logic              active,
+    output logic              searching,      // delay_trial applies to every DQ, else the delay codes
     output logic [5:0]        gate_trial,
-    output logic [DQ*8-1:0]   delay_trial,
+    output logic [7:0]        delay_trial,
     // RESULT
     output logic              done,
     output logic              fail,
     output logic              gate_write,
     output logic [5:0]        gate_new,
     output logic              latency_write,
-    output logic [5:0]        latency_new
+    output logic [5:0]        latency_new,
+    output logic [DQ-1:0]     delay_write,    // the DQ's usable delay, written before the gate steps
+    output logic [7:0]        delay_new,
+    // RECORDS IN THE RING
+    input  logic [$clog2(DQ)-1:0] phase,      // DQ whose record is at place 0
+    input  logic [39:0]       here,           // that record
+    output logic [39:0]       updated         // the record after its decision
 );
 
-    typedef enum logic [2:0] {IDLE, REQUEST, RECEIVE, CORRELATE, EVALUATE, STEP, CHOOSE} state_t;
-
-    localparam int SHIFTS = 33;        // offsets 0..32 of the first sent word in 48 decisions
+    localparam int PLACE = $clog2(DQ);
+    localparam int LAST_SHIFT = 32;    // the first burst bit lies 0 to 32 decisions into the burst
     localparam int CANDIDATES = 64;    // delay codes 0, 4, ... 252
-    localparam int REPEATS = 2;        // bursts per trial, all must agree
     localparam int LEAST_RUN = 3;      // passing candidates in a row that make a usable delay
-    localparam logic [7:0] MIDDLE = 8'd128;
-    localparam int COUNT = $clog2(DQ + 1);
 
-    state_t     state;
-    logic       sweeping;              // 0: delay search, 1: stepping the gate down
-    logic [5:0] candidate;
-    logic [5:0] shift;
-    logic [1:0] repeat_index;
-    logic [7:0] candidate_delay;
+    typedef enum logic [2:0] {CLEAR, IDLE, REQUEST, RECEIVE, ALIGN, CORRELATE, NEXT, CHOOSE} state_t;
 
-    // ONE BURST
-    logic [47:0]   raw        [DQ];    // shifted down one decision a cycle while correlating
-    logic [15:0]   first_sent [DQ];
-    logic [DQ-1:0] raw_ok;
-    logic [DQ-1:0] matched;
-    logic [5:0]    lambda     [DQ];    // decision index of the first burst bit
+    typedef struct packed {
+        logic [8:0] spare;
+        logic [5:0] latency;           // decision index of the first burst bit in the trial's first burst
+        logic       passed;
+        logic       found;             // a usable delay was found
+        logic [6:0] best;              // half its delay code
+        logic       in_run;
+        logic [5:0] run_start;
+        logic [5:0] previous;          // latency of the running candidate run, then of the gate step above
+        logic       best_current;      // the running candidate run is the best one
+        logic       above_ok;          // passed at the gate step above
+        logic       above_flat;        // and that step was flat with the one above it
+    } record_t;
 
-    // ONE TRIAL
-    logic [DQ-1:0] pass;               // matched in every burst at the same index
-    logic [5:0]    latency    [DQ];
-
-    // DELAY SEARCH, in candidates
-    logic [5:0]    run_start   [DQ];
-    logic [6:0]    run_length  [DQ];
-    logic [5:0]    run_latency [DQ];
-    logic [5:0]    best_start  [DQ];
-    logic [6:0]    best_length [DQ];
-    logic [7:0]    best_distance [DQ];
-    logic [DQ-1:0] found;
-    logic [7:0]    found_delay [DQ];
-
-    // GATE STEPS
-    logic [DQ-1:0] above_ok, above2_ok;
-    logic [5:0]    above      [DQ];    // latency one gate step above the current one
-    logic [5:0]    above2     [DQ];    // and two steps above
-    logic [DQ-1:0] flat;
-    logic [COUNT-1:0] found_count;
-    logic [COUNT-1:0] flat_count;
-    logic [5:0]    flat_latency;
+    (* fsm_encoding = "none" *) state_t          state;
+    logic [PLACE-1:0] left;            // cycles left in a pass over the ring
+    logic             sweeping;        // 0: delay search, 1: stepping the gate down
+    logic             second;          // second burst of the trial
+    logic [5:0]       trial;           // candidate delay / 4 in the search, gate step in the sweep
+    logic [5:0]       candidate;
+    logic [PLACE:0]   found_count;
+    logic [PLACE:0]   flat_count;
+    logic [5:0]       flat_latency;
+    record_t          record;          // the record at place 0
+    record_t          next_record;
 
     assign burst_go = state == REQUEST;
 
-    // DELAY
-    assign candidate_delay = {candidate, 2'b00};
+    // The gate is placed at the step where at least half of the DQ that took part are flat. The step and
+    // the latency stay in trial and flat_latency, which are the results.
+    logic placed;
+    assign placed = flat_count != '0 && {flat_count, 1'b0} >= {1'b0, found_count};
+    assign candidate = trial;
+    assign gate_trial = sweeping ? trial : '0;
+    assign gate_new = trial;
+    assign latency_new = flat_latency;
+    assign searching = active && !sweeping;
+    assign delay_trial = {candidate, 2'b00};
+    assign record = here;
+    assign updated = next_record;
 
-    for (genvar k = 0; k < DQ; k++) begin : g_delay
-        assign found[k] = best_length[k] >= 7'(LEAST_RUN);
-        assign found_delay[k] = 8'({best_start[k], 2'b00} + {best_length[k] - 7'd1, 1'b0});
-        assign delay_trial[8*k +: 8] = (sweeping && found[k]) ? found_delay[k] : candidate_delay;
+    // BIT INDEX
+    // Word 2 of the burst lies wholly inside the data for any decision index of the first burst bit up to
+    // 32, and it is the last word sent. Its first seven bits as received give their place in the PRBS7
+    // period. The place of the word as sent is the DQ's seed's place plus the bits sent before it, and the
+    // index is how far the received word lies before the sent one. The word must also continue as PRBS7
+    // does, so that a bit error does not pass.
+    function automatic logic [6:0] step(input logic [6:0] window);
+        return {window[0] ^ window[1], window[6:1]};
+    endfunction
+
+    function automatic logic [7*128-1:0] place_table();
+        logic [6:0] window;
+        place_table = '0;
+        window = 7'h7f;
+        for (int i = 0; i < 127; i++) begin
+            place_table[7*window +: 7] = 7'(i);
+            window = step(window);
+        end
+    endfunction
+
+    localparam logic [7*128-1:0] PLACE_OF = place_table();
+
+    // The place of the seven bits before each DQ's first word (the seed's bit 6 is sent first).
+    function automatic logic [7*DQ-1:0] seed_places();
+        logic [6:0] seed, window;
+        for (int k = 0; k < DQ; k++) begin
+            seed = SEEDS[7*k +: 7];
+            if (seed == 7'd0) seed = 7'h7f;
+            for (int i = 0; i < 7; i++) window[i] = seed[6 - i];
+            seed_places[7*k +: 7] = PLACE_OF[7*window +: 7];
+        end
+    endfunction
+
+    localparam logic [7*DQ-1:0] SEED_PLACE = seed_places();
+
+    logic [6:0]  sent_place;           // place of the last sent word after its seed's, modulo 127
+    logic [15:0] third;
+    logic [6:0]  third_place;
+    logic [6:0]  lag;                  // bits the received third word lies before the sent one
+    logic        prbs;
+    logic        hit;
+    logic [5:0]  index;
+
+    always_ff @(posedge clk) begin
+        if (!rst_n)         sent_place <= 7'd7;
+        else if (sent_step) sent_place <= (sent_place >= 7'd111) ? sent_place - 7'd111 : sent_place + 7'd16;
     end
 
-    // CAPTURE AND CORRELATION
-    for (genvar k = 0; k < DQ; k++) begin : g_dq
-        always_ff @(posedge clk or negedge rst_n) begin
-            if (!rst_n) begin
-                raw[k]        <= '0;
-                first_sent[k] <= '0;
-                raw_ok[k]     <= 1'b0;
-                matched[k]    <= 1'b0;
-                lambda[k]     <= '0;
-            end else if (state == REQUEST) begin
-                raw_ok[k]  <= 1'b1;
-                matched[k] <= 1'b0;
-                lambda[k]  <= '0;
-            end else if (state == RECEIVE && event_valid[k] && event_index[7*k +: 7] < 7'd3) begin
-                raw[k][16*event_index[7*k +: 2] +: 16] <= event_word[16*k +: 16];
-                if (event_missing[k]) raw_ok[k] <= 1'b0;
-                if (event_index[7*k +: 7] == 7'd0) first_sent[k] <= event_expected[16*k +: 16];
-            end else if (state == CORRELATE) begin
-                raw[k] <= raw[k] >> 1;
-                if (raw_ok[k] && !matched[k] && raw[k][15:0] == first_sent[k]) begin
-                    matched[k] <= 1'b1;
-                    lambda[k]  <= shift;
-                end
-            end
-        end
+    assign third = third_word[16*phase +: 16];
+    assign third_place = PLACE_OF[7*third[6:0] +: 7];
 
-        always_ff @(posedge clk or negedge rst_n) begin
-            if (!rst_n) begin
-                pass[k]    <= 1'b0;
-                latency[k] <= '0;
-            end else if (state == EVALUATE) begin
-                pass[k]    <= matched[k] && (repeat_index == '0 || (pass[k] && lambda[k] == latency[k]));
-                latency[k] <= lambda[k];
-            end
-        end
+    always_comb begin
+        logic [8:0] sum;
+        prbs = third[6:0] != '0;
+        for (int i = 7; i < 16; i++) prbs = prbs && third[i] == (third[i - 7] ^ third[i - 6]);
+        sum = 9'(SEED_PLACE[7*phase +: 7]) + 9'(sent_place) + 9'd127 - 9'(third_place);
+        if (sum >= 9'd254)      sum = sum - 9'd254;
+        else if (sum >= 9'd127) sum = sum - 9'd127;
+        lag = 7'(sum);
     end
 
-    // PASSING RUNS
+    assign hit = burst_complete[phase] && prbs && lag <= 7'(LAST_SHIFT);
+    assign index = 6'(lag);
+
+    // DECISION PATH
     // Each DQ keeps the run of candidates with one latency whose middle is nearest the middle of the
     // line. The first passing code can sit on the edge of the eye, where the latency moves by one from
-    // burst to burst with the pattern, so a single pass is not enough.
-    for (genvar k = 0; k < DQ; k++) begin : g_run
-        logic       extend;
-        logic [5:0] start_next;
-        logic [6:0] length_next;
-        logic [7:0] centre_next;
-        logic [7:0] distance_next;
+    // burst to burst with the pattern, so a single pass is not enough. The middle of candidates s to c
+    // is delay code 2 (s + c). In the gate steps a DQ is flat when its latency held over this and the two
+    // steps above.
+    logic       passed;
+    logic       extend;
+    logic [5:0] start_next;
+    logic [6:0] middle;
+    logic [6:0] distance, best_distance;
+    logic       flat;
 
-        assign extend        = run_length[k] != '0 && latency[k] == run_latency[k];
-        assign start_next    = extend ? run_start[k] : candidate;
-        assign length_next   = extend ? run_length[k] + 7'd1 : 7'd1;
-        assign centre_next   = 8'({start_next, 2'b00} + {length_next - 7'd1, 1'b0});
-        assign distance_next = centre_next >= MIDDLE ? centre_next - MIDDLE : MIDDLE - centre_next;
+    assign passed = record.passed && hit && index == record.latency;
+    assign extend = record.in_run && record.latency == record.previous;
+    assign start_next = extend ? record.run_start : candidate;
+    assign middle = 7'(start_next) + 7'(candidate);
+    assign distance = middle[6] ? {1'b0, middle[5:0]} : 7'd64 - middle;
+    assign best_distance = record.best[6] ? {1'b0, record.best[5:0]} : 7'd64 - record.best;
+    assign flat = record.found && passed && record.above_ok && record.above_flat && record.latency == record.previous;
 
-        always_ff @(posedge clk or negedge rst_n) begin
-            if (!rst_n) begin
-                run_start[k]     <= '0;
-                run_length[k]    <= '0;
-                run_latency[k]   <= '0;
-                best_start[k]    <= '0;
-                best_length[k]   <= '0;
-                best_distance[k] <= '1;
-            end else if (state == IDLE && start) begin
-                run_length[k]    <= '0;
-                best_length[k]   <= '0;
-                best_distance[k] <= '1;
-            end else if (state == STEP && !sweeping) begin
-                if (pass[k]) begin
-                    run_start[k]   <= start_next;
-                    run_length[k]  <= length_next;
-                    run_latency[k] <= latency[k];
-                    if (length_next >= 7'(LEAST_RUN)
-                        && ((found[k] && best_start[k] == start_next) || distance_next < best_distance[k])) begin
-                        best_start[k]    <= start_next;
-                        best_length[k]   <= length_next;
-                        best_distance[k] <= distance_next;
-                    end
-                end else begin
-                    run_length[k] <= '0;
-                end
-            end
-        end
-    end
-
-    // FLAT LATENCY
-    // A DQ is flat when its latency held over this and the two steps above. The lowest DQ that is
-    // flat gives the latency target.
     always_comb begin
-        found_count  = '0;
-        flat_count   = '0;
-        flat_latency = '0;
-        for (int k = DQ - 1; k >= 0; k--) begin
-            flat[k] = found[k] && pass[k] && above_ok[k] && above2_ok[k]
-                      && latency[k] == above[k] && above[k] == above2[k];
-            found_count = found_count + COUNT'(found[k]);
-            flat_count = flat_count + COUNT'(flat[k]);
-            if (flat[k]) flat_latency = latency[k];
+        next_record = record;
+        if (state == CLEAR) begin
+            next_record = '0;
+        end else if (state == CORRELATE && !second) begin
+            next_record.passed  = hit;
+            next_record.latency = index;
+        end else if (state == CORRELATE && !sweeping) begin
+            if (passed) begin
+                next_record.in_run    = 1'b1;
+                next_record.run_start = start_next;
+                next_record.previous  = record.latency;
+                if (candidate - start_next >= 6'(LEAST_RUN - 1)
+                    && (!record.found || record.best_current || distance < best_distance)) begin
+                    next_record.found        = 1'b1;
+                    next_record.best         = middle;
+                    next_record.best_current = 1'b1;
+                end else if (!extend) begin
+                    next_record.best_current = 1'b0;
+                end
+            end else begin
+                next_record.in_run       = 1'b0;
+                next_record.best_current = 1'b0;
+            end
+        end else if (state == CORRELATE) begin
+            next_record.above_flat = record.found && passed && record.above_ok && record.latency == record.previous;
+            next_record.above_ok   = record.found && passed;
+            next_record.previous   = record.latency;
+        end else if (state == CHOOSE) begin
+            next_record.above_ok   = 1'b0;
+            next_record.above_flat = 1'b0;
         end
     end
+
+    for (genvar k = 0; k < DQ; k++) begin : g_write
+        assign delay_write[k] = state == CHOOSE && phase == PLACE'(k) && record.found;
+    end
+    assign delay_new = {record.best, 1'b0};
 
     // SEQUENCE
     // Then the gate steps down from 63. While the opening moves up the toggling preamble the latency
     // grows by two every two steps, and a gate opened in a high phase still passes a late rising edge,
     // so it stays flat for one step there before the static preamble. Three equal latencies in a row
     // on at least half the DQ mark the top of the flat stretch, and the lowest of the three is taken.
-    // A DQ whose latency moved by one in one burst only delays the mark on that DQ.
-    always_ff @(posedge clk or negedge rst_n) begin
+    // A DQ whose latency moved by one in one burst only delays the mark on that DQ. Each DQ's usable
+    // delay is written to its delay code before the gate steps, which run on those codes.
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
-            state         <= IDLE;
-            sweeping      <= 1'b0;
-            candidate     <= '0;
-            shift         <= '0;
-            repeat_index  <= '0;
-            gate_trial    <= '0;
+            state         <= CLEAR;
+            left          <= PLACE'(DQ - 1);
             active        <= 1'b0;
-            above_ok      <= '0;
-            above2_ok     <= '0;
             done          <= 1'b0;
             fail          <= 1'b0;
             gate_write    <= 1'b0;
-            gate_new      <= '0;
             latency_write <= 1'b0;
-            latency_new   <= '0;
-            for (int k = 0; k < DQ; k++) begin
-                above[k]  <= '0;
-                above2[k] <= '0;
-            end
         end else begin
             done          <= 1'b0;
             gate_write    <= 1'b0;
             latency_write <= 1'b0;
+            if (state == CLEAR || state == CORRELATE || state == CHOOSE) left <= left - 1'b1;
             case (state)
+                CLEAR: if (left == '0 && active) state <= REQUEST;
+                       else if (left == '0)      state <= IDLE;
                 IDLE: if (start) begin
-                    state        <= REQUEST;
-                    active       <= 1'b1;
-                    sweeping     <= 1'b0;
-                    candidate    <= '0;
-                    repeat_index <= '0;
-                    gate_trial   <= '0;
-                    above_ok     <= '0;
-                    above2_ok    <= '0;
+                    state  <= CLEAR;
+                    left   <= PLACE'(DQ - 1);
+                    active <= 1'b1;
                 end
-
                 REQUEST: if (burst_started) state <= RECEIVE;
-
-                RECEIVE: if (burst_finished) begin
+                RECEIVE: if (burst_finished) state <= ALIGN;
+                // The pass starts with DQ 0, so the first flat DQ it meets is the lowest.
+                ALIGN: if (phase == PLACE'(DQ - 1)) begin
                     state <= CORRELATE;
-                    shift <= '0;
+                    left  <= PLACE'(DQ - 1);
                 end
-
-                CORRELATE: begin
-                    if (shift == 6'(SHIFTS - 1)) state <= EVALUATE;
-                    shift <= shift + 1'b1;
-                end
-
-                EVALUATE: if (repeat_index == 2'(REPEATS - 1)) begin
-                    state        <= STEP;
-                    repeat_index <= '0;
-                end else begin
-                    state        <= REQUEST;
-                    repeat_index <= repeat_index + 1'b1;
-                end
-
-                STEP: begin
+                CORRELATE: if (left == '0 && second) state <= NEXT;
+                           else if (left == '0)      state <= REQUEST;
+                NEXT: begin
                     state <= REQUEST;
+                    left  <= PLACE'(DQ - 1);
                     if (!sweeping) begin
                         if (candidate == 6'(CANDIDATES - 1)) state <= CHOOSE;
-                        candidate <= candidate + 1'b1;
-                    end else if (flat_count != '0 && {flat_count, 1'b0} >= {1'b0, found_count}) begin
+                    end else if (placed) begin
                         state         <= IDLE;
                         active        <= 1'b0;
                         done          <= 1'b1;
                         fail          <= 1'b0;
                         gate_write    <= 1'b1;
-                        gate_new      <= gate_trial;
                         latency_write <= latency_auto;
-                        latency_new   <= flat_latency;
-                    end else if (gate_trial == '0) begin
+                    end else if (trial == '0) begin
                         state  <= IDLE;
                         active <= 1'b0;
                         done   <= 1'b1;
                         fail   <= 1'b1;
-                    end else begin
-                        gate_trial <= gate_trial - 1'b1;
-                        above_ok   <= pass & found;
-                        above2_ok  <= above_ok;
-                        for (int k = 0; k < DQ; k++) begin
-                            above[k]  <= latency[k];
-                            above2[k] <= above[k];
-                        end
                     end
                 end
-
-                CHOOSE: begin
-                    if (found == '0) begin
+                CHOOSE: if (left == '0) begin
+                    state <= REQUEST;
+                    if (found_count == '0 && !record.found) begin
                         state  <= IDLE;
                         active <= 1'b0;
                         done   <= 1'b1;
                         fail   <= 1'b1;
-                    end else begin
-                        state      <= REQUEST;
-                        sweeping   <= 1'b1;
-                        gate_trial <= 6'd63;
                     end
                 end
-
                 default: state <= IDLE;
             endcase
 
-            if (abort && state != IDLE) begin
+            if (abort && active) begin
                 state  <= IDLE;
                 active <= 1'b0;
             end
         end
+    end
+
+    always_ff @(posedge clk) begin
+        case (state)
+            CLEAR: begin
+                sweeping   <= 1'b0;
+                trial      <= '0;
+                second     <= 1'b0;
+            end
+            REQUEST: begin
+                found_count <= '0;
+                flat_count  <= '0;
+            end
+            CORRELATE: begin
+                if (left == '0) second <= !second;
+                if (second && sweeping) begin
+                    found_count <= found_count + (PLACE + 1)'(record.found);
+                    if (flat) flat_count <= flat_count + 1'b1;
+                    if (flat && flat_count == '0) flat_latency <= record.latency;
+                end
+            end
+            NEXT: if (!sweeping) begin
+                trial <= trial + 1'b1;
+            end else if (!placed) begin
+                trial <= trial - 1'b1;
+            end
+            CHOOSE: begin
+                found_count <= found_count + (PLACE + 1)'(record.found);
+                if (left == '0) begin
+                    sweeping   <= 1'b1;
+                    trial      <= 6'd63;
+                end
+            end
+            default: ;
+        endcase
     end
 
 endmodule

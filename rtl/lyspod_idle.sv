@@ -18,14 +18,14 @@ module lyspod_idle (
     // Enables fall this many word clocks after the last burst, which closed its gate in the postamble.
     localparam int OFF_DELAY = 2;
 
-    state_t      state;
+    (* fsm_encoding = "none" *) state_t     state;
     logic [15:0] count;
     logic        from_idle;
 
     assign awake = state == AWAKE;
     assign asleep = state == SLEEP;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             state     <= WAKE;
             count     <= '0;

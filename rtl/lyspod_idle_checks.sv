@@ -14,7 +14,7 @@ module lyspod_idle_checks #(
     logic         watching;
     int           violations;       // read by the benches
 
-    always @(posedge clk or negedge rst_n) begin
+    always @(posedge clk) begin
         if (!rst_n) begin
             watching   <= 1'b0;
             violations <= 0;

@@ -1,6 +1,7 @@
 // Logic of the slice: registers, PRBS bursts, receive path, calibrations, training and idle.
 module lyspod_logic #(parameter int DQ = 8) (
     input  logic              clk_word,      // 500 MHz word clock
+    input  logic              clk_fast,      // 1 GHz, in phase with clk_word
     input  logic              rst_n,         // asynchronous reset, active low
     // REGISTER PORT (word clock)
     input  logic [7:0]        reg_addr,
@@ -36,6 +37,15 @@ module lyspod_logic #(parameter int DQ = 8) (
     input  logic [DQ-1:0]     rx_q_odd       // captured on rx_clk rising
 );
 
+    // DQ k starts its sequence from seed 0x7f - 23k.
+    function automatic logic [6:0] seed(input int k);
+        return 7'(7'h7f - 7'(23 * k));
+    endfunction
+
+    function automatic logic [7*DQ-1:0] seeds();
+        for (int k = 0; k < DQ; k++) seeds[7*k +: 7] = seed(k);
+    endfunction
+
     // REGISTERS
     logic              request_zq, request_offset, request_gate, request_read, request_all, clear;
     logic              prbs_on, idle_request, latency_auto;
@@ -53,18 +63,19 @@ module lyspod_logic #(parameter int DQ = 8) (
     logic              start_zq, start_offset, start_gate, start_read, abort, timed_out, busy;
     logic              zq_done, zq_fail, zq_write, pullup_apply;
     logic [5:0]        pullup_code, zqpu_new, zqpd_new;
-    logic              offset_active, offset_done, offset_go;
-    logic [DQ*7-1:0]   offset_trim_even, offset_trim_odd, offset_result_even, offset_result_odd;
-    logic [DQ-1:0]     offset_write_even, offset_write_odd;
-    logic [2*DQ-1:0]   trim_rail;
-    logic              gate_active, gate_done, gate_fail, gate_go, gate_write, latency_write;
+    logic              offset_active, offset_done, offset_go, offset_write, offset_railed;
+    logic [6:0]        offset_trial, offset_result;
+    logic [3:0]        offset_sampler;
+    logic              gate_active, gate_searching, gate_done, gate_fail, gate_go, gate_write, latency_write;
     logic [5:0]        gate_trial, gate_new, latency_new;
-    logic [DQ*8-1:0]   gate_delay_trial;
-    logic              read_active, read_done, read_fail, read_go, window_write;
-    logic [DQ*7-1:0]   read_vref_trial, read_vref_new;
-    logic [DQ*8-1:0]   read_delay_trial, read_delay_new;
+    logic [7:0]        gate_delay_trial, gate_delay_new;
+    logic [DQ-1:0]     gate_delay_write;
+    logic              read_active, read_scanning, read_done, read_fail, read_go;
+    logic [6:0]        read_vref_trial, read_vref_new, range_low;
+    logic [7:0]        read_delay_trial, read_delay_new, window_start, window_width, range_width;
     logic [DQ-1:0]     read_vref_write, read_delay_write;
-    logic [DQ*16-1:0]  window, vref_range;
+    logic [2:0]        window_dq, phase;
+    logic [39:0]       record, gate_updated, read_updated, shown;
 
     // IDLE
     logic              awake, asleep, woke;
@@ -74,14 +85,19 @@ module lyspod_logic #(parameter int DQ = 8) (
     logic              run_go, burst_go, advance, arm_n, read_clear;
     logic [6:0]        burst_words;
     logic [5:0]        gate_open_applied, latency_applied;
-    logic [13:0]       frame_clk, frame_clkb;
-    logic [DQ-1:0]     received_all, checked_all, burst_clean;
+    logic [9:0]        frame_clk, frame_clkb;
+    logic [DQ-1:0]     received_all, checked_all, burst_clean, burst_complete;
 
     // WORD RESULTS
-    logic [DQ-1:0]     event_valid, event_missing, event_even_first;
-    logic [DQ*7-1:0]   event_index;
-    logic [DQ*16-1:0]  event_word, event_expected;
+    logic [DQ-1:0]     event_valid, event_missing, event_stuck, even_first, word_taken;
+    logic [DQ-1:0]     event_first;
+    logic [DQ*16-1:0]  received, third_word;
     logic [DQ*5-1:0]   event_errors;
+
+    // TRANSMIT
+    logic [6:0]        sent_head;
+    logic              sent_active;
+    logic [15:0]       sent_first;           // DQ 0's word
 
     // STATISTICS
     logic [DQ*16-1:0]  errors;
@@ -100,12 +116,13 @@ module lyspod_logic #(parameter int DQ = 8) (
         .vref(reg_vref), .delay(reg_delay), .trim_even(reg_trim_even), .trim_odd(reg_trim_odd),
         .zq_write, .zqpd_new, .zqpu_new,
         .gate_write, .gate_new, .latency_write, .latency_new,
-        .trim_even_write(offset_write_even), .trim_even_new(offset_result_even),
-        .trim_odd_write(offset_write_odd), .trim_odd_new(offset_result_odd),
-        .vref_write(read_vref_write), .delay_write(read_delay_write), .vref_new(read_vref_new), .delay_new(read_delay_new),
-        .window_write, .window_new(window), .vref_range_new(vref_range),
+        .trim_write(offset_write), .trim_sampler(offset_sampler), .trim_new(offset_result),
+        .trim_railed(offset_railed),
+        .vref_write(read_vref_write), .vref_new(read_vref_new),
+        .delay_write(gate_delay_write | read_delay_write), .delay_new(gate_active ? gate_delay_new : read_delay_new),
+        .window_dq, .window_start, .window_width, .range_low, .range_width,
         .busy, .awake, .asleep,
-        .zq_done, .zq_fail, .offset_done, .trim_rail_new(trim_rail),
+        .zq_done, .zq_fail,
         .gate_done, .gate_fail, .read_done, .read_fail, .train_timed_out(timed_out),
         .rx_lost, .errors, .bits, .exit_errors
     );
@@ -129,28 +146,39 @@ module lyspod_logic #(parameter int DQ = 8) (
     lyspod_offset #(.DQ(DQ)) offset (
         .clk(clk_word), .rst_n, .start(start_offset), .abort, .bursts(cal_bursts),
         .burst_go(offset_go), .burst_started, .burst_finished,
-        .event_valid, .event_missing, .event_word, .event_even_first,
-        .active(offset_active), .trim_even(offset_trim_even), .trim_odd(offset_trim_odd),
-        .done(offset_done), .write_even(offset_write_even), .write_odd(offset_write_odd),
-        .result_even(offset_result_even), .result_odd(offset_result_odd), .rail(trim_rail)
+        .word_taken, .words(received), .even_first,
+        .active(offset_active), .trial(offset_trial), .done(offset_done), .write(offset_write),
+        .sampler(offset_sampler), .result(offset_result), .railed(offset_railed)
     );
 
-    lyspod_gate_train #(.DQ(DQ)) gate_train (
+    lyspod_gate_train #(.DQ(DQ), .SEEDS(seeds())) gate_train (
         .clk(clk_word), .rst_n, .start(start_gate), .abort, .latency_auto,
         .burst_go(gate_go), .burst_started, .burst_finished,
-        .event_valid, .event_missing, .event_index, .event_word, .event_expected,
-        .active(gate_active), .gate_trial, .delay_trial(gate_delay_trial),
-        .done(gate_done), .fail(gate_fail), .gate_write, .gate_new, .latency_write, .latency_new
+        .burst_complete, .sent_step(advance && sent_active), .third_word,
+        .active(gate_active), .searching(gate_searching), .gate_trial, .delay_trial(gate_delay_trial),
+        .done(gate_done), .fail(gate_fail), .gate_write, .gate_new, .latency_write, .latency_new,
+        .delay_write(gate_delay_write), .delay_new(gate_delay_new),
+        .phase, .here(record), .updated(gate_updated)
     );
 
     lyspod_read_train #(.DQ(DQ)) read_train (
         .clk(clk_word), .rst_n, .start(start_read), .abort, .dwell(vref_dwell),
         .grid_first, .grid_step, .grid_count,
         .burst_go(read_go), .burst_started, .burst_finished, .burst_clean,
-        .active(read_active), .vref_trial(read_vref_trial), .delay_trial(read_delay_trial),
+        .active(read_active), .scanning(read_scanning), .vref_trial(read_vref_trial),
+        .delay_trial(read_delay_trial),
         .done(read_done), .fail(read_fail), .vref_write(read_vref_write), .delay_write(read_delay_write),
         .vref_new(read_vref_new), .delay_new(read_delay_new),
-        .window_write, .window, .vref_range
+        .phase, .here(record), .updated(read_updated), .shown, .ring_taken(start_gate),
+        .window_start, .window_width, .range_low, .range_width
+    );
+
+    // The two trainings share one ring of per-DQ records. Gate training holds it while it runs, and each
+    // clears it when it starts, so the windows read through the registers are those of the last read
+    // training, and read 0 from the start of a gate training until the next read training.
+    lyspod_ring #(.DQ(DQ), .WIDTH(40)) records (
+        .clk(clk_word), .rst_n, .updated(gate_active ? gate_updated : read_updated), .here(record), .phase,
+        .shown_dq(window_dq), .shown
     );
 
     lyspod_idle idle (
@@ -162,10 +190,10 @@ module lyspod_logic #(parameter int DQ = 8) (
     assign zqpd      = reg_zqpd;
     assign zqpu      = pullup_apply ? pullup_code : reg_zqpu;
     assign cal       = offset_active;
-    assign trim_even = offset_active ? offset_trim_even : reg_trim_even;
-    assign trim_odd  = offset_active ? offset_trim_odd : reg_trim_odd;
-    assign vref_code = read_active ? read_vref_trial : reg_vref;
-    assign dly_code  = gate_active ? gate_delay_trial : read_active ? read_delay_trial : reg_delay;
+    assign trim_even = offset_active ? {DQ{offset_trial}} : reg_trim_even;
+    assign trim_odd  = offset_active ? {DQ{offset_trial}} : reg_trim_odd;
+    assign vref_code = read_active ? {DQ{read_vref_trial}} : reg_vref;
+    assign dly_code  = gate_searching ? {DQ{gate_delay_trial}} : read_scanning ? {DQ{read_delay_trial}} : reg_delay;
     assign gate_open_applied = gate_active ? gate_trial : reg_gate_open;
     assign latency_applied   = gate_active ? 6'd0 : reg_latency;
 
@@ -175,61 +203,67 @@ module lyspod_logic #(parameter int DQ = 8) (
 
     lyspod_burst burst (
         .clk(clk_word), .rst_n, .go(burst_go), .counted(run_go), .burst_length,
-        .at_least_three(gate_active), .gate_open(gate_open_applied), .latency(latency_applied),
+        .three_words(gate_active), .gate_open(gate_open_applied), .latency(latency_applied),
         .received_all(&received_all), .checked_all(&checked_all),
         .ready(burst_ready), .started(burst_started), .finished(burst_finished),
         .burst_counted, .burst_words, .frame_clk, .frame_clkb, .close(burst_close), .arm_n, .read_clear,
         .advance, .tx_burst, .burst_next, .gate_word
     );
 
+    // TRANSMIT
+    // Every DQ sends the one sequence from its own place in it, so neighbours differ. DQ 0 holds the
+    // generator, and the other words are fixed functions of its head.
+    prbs7 generator (
+        .clk(clk_word), .rst_n, .en(1'b1), .freeze(!advance), .seed(seed(0)), .word(sent_first), .head(sent_head),
+        .active(sent_active)
+    );
+
     // PER DQ
     for (genvar k = 0; k < DQ; k++) begin : g_dq
-        // Every DQ starts at its own place in the sequence, so neighbours differ.
-        localparam logic [6:0] SEED = 7'(7'h7f - 7'(23 * k));
-
         logic [15:0] sent;
-        logic        word_due, even_first, fifo_valid, fifo_read;
-        logic [15:0] word;
-        logic [16:0] fifo_data;
-        logic [10:0] burst_errors;
-        logic        burst_missing;
+        logic        word_next;
+        logic [16:0] pairs;
+        logic        fifo_valid, fifo_read;
+        logic [15:0] fifo_data;
 
-        prbs7 generator (
-            .clk(clk_word), .rst_n, .en(1'b1), .freeze(!advance), .seed(SEED), .word(sent)
-        );
+        assign received[16*k +: 16] = fifo_data;
+
+        if (k == 0) begin : g_first
+            assign sent = sent_first;
+        end else begin : g_view
+            prbs7_view #(.FROM(seed(0)), .TO(seed(k))) transmit (
+                .head(sent_head), .active(sent_active), .word(sent)
+            );
+        end
         // The driver stays released (all ones) outside bursts.
         assign tx_word[16*k +: 16] = tx_burst ? sent : 16'hffff;
 
         lyspod_deser deser (
             .rx_clk(rx_clk[k]), .rx_clkb(rx_clkb[k]), .rx_q_even(rx_q_even[k]), .rx_q_odd(rx_q_odd[k]),
-            .arm_n, .frame_clk, .frame_clkb, .words(burst_words),
-            .word_due, .word, .even_first
+            .arm_n, .frame_clk, .frame_clkb, .word_next, .pairs, .even_first(even_first[k])
         );
 
-        lyspod_fifo #(.WIDTH(17)) fifo (
-            .write_clk(rx_clk[k]), .write_rst_n(arm_n), .write_next(word_due), .write_data({even_first, word}),
-            .read_clk(clk_word), .read_rst_n(rst_n), .read_clear, .read(fifo_read),
-            .read_data(fifo_data), .read_valid(fifo_valid)
+        lyspod_fifo #(.WIDTH(16)) fifo (
+            .write_clk(rx_clk[k]), .write_rst_n(arm_n), .write_next(word_next), .write_data(pairs),
+            .write_low(!even_first[k]),
+            .sync_clk(clk_fast), .read_clk(clk_word), .read_clear, .read(fifo_read),
+            .read_data(fifo_data), .read_valid(fifo_valid), .third(third_word[16*k +: 16])
         );
 
-        lyspod_checker #(.SEED(SEED)) compare (
+        lyspod_checker #(.SEED(seed(k))) compare (
             .clk(clk_word), .rst_n, .burst_start(burst_started), .burst_words, .close(burst_close),
             .received_all(received_all[k]), .done(checked_all[k]),
-            .rx_valid(fifo_valid), .rx_word(fifo_data[15:0]), .rx_even_first(fifo_data[16]),
-            .rx_read(fifo_read),
-            .event_valid(event_valid[k]), .event_missing(event_missing[k]),
-            .event_index(event_index[7*k +: 7]), .event_word(event_word[16*k +: 16]),
-            .event_expected(event_expected[16*k +: 16]), .event_errors(event_errors[5*k +: 5]),
-            .event_even_first(event_even_first[k]),
-            .burst_errors, .burst_missing
+            .rx_valid(fifo_valid), .rx_word(fifo_data), .rx_read(fifo_read),
+            .word_taken(word_taken[k]), .event_valid(event_valid[k]), .event_missing(event_missing[k]),
+            .event_first(event_first[k]), .event_stuck(event_stuck[k]),
+            .event_errors(event_errors[5*k +: 5]),
+            .burst_clean(burst_clean[k]), .burst_complete(burst_complete[k])
         );
-
-        assign burst_clean[k] = burst_errors == '0 && !burst_missing;
     end
 
     lyspod_stats #(.DQ(DQ)) stats (
         .clk(clk_word), .rst_n, .clear, .burst_start(burst_started), .burst_counted, .woke,
-        .event_valid, .event_missing, .event_index, .event_word, .event_errors,
+        .event_valid, .event_missing, .event_first, .event_stuck, .event_errors,
         .errors, .bits, .rx_lost, .exit_errors
     );
 

@@ -1,4 +1,7 @@
 // Two-dimensional read training of Vref and strobe delay for every DQ at the latency target.
+//
+// The eight DQ share one update path, which their records in lyspod_ring pass in turn. After each burst
+// the update path is applied for eight cycles, once to every DQ.
 module lyspod_read_train #(
     parameter int DQ = 8
 ) (
@@ -14,212 +17,221 @@ module lyspod_read_train #(
     output logic              burst_go,
     input  logic              burst_started,
     input  logic              burst_finished,
-    input  logic [DQ-1:0]     burst_clean,    // no bit error and no missing word, valid with finished
+    input  logic [DQ-1:0]     burst_clean,    // no bit error and no missing word, held until the next burst
     // CODES UNDER TEST
     output logic              active,
-    output logic [DQ*7-1:0]   vref_trial,
-    output logic [DQ*8-1:0]   delay_trial,
-    // RESULT
+    output logic              scanning,       // delay_trial applies to every DQ, else the trained delays
+    output logic [6:0]        vref_trial,     // the same on every DQ
+    output logic [7:0]        delay_trial,
+    // RESULT, written into the registers one DQ at a time
     output logic              done,
     output logic              fail,
     output logic [DQ-1:0]     vref_write,     // a passing Vref range was found, even one at a ladder end
     output logic [DQ-1:0]     delay_write,    // a complete delay window was found
-    output logic [DQ*7-1:0]   vref_new,
-    output logic [DQ*8-1:0]   delay_new,
-    output logic              window_write,
-    output logic [DQ*16-1:0]  window,         // DQ k: [7:0] first and [15:8] last passing delay
-    output logic [DQ*16-1:0]  vref_range      // DQ k: [6:0] lowest and [14:8] highest passing Vref
+    output logic [6:0]        vref_new,
+    output logic [7:0]        delay_new,
+    // RECORDS IN THE RING
+    input  logic [$clog2(DQ)-1:0] phase,      // DQ whose record is at place 0
+    input  logic [39:0]       here,           // that record
+    output logic [39:0]       updated,        // the record after its update
+    input  logic [39:0]       shown,          // the record of the DQ read through the registers
+    input  logic              ring_taken,     // gate training starts and takes the ring
+    output logic [7:0]        window_start,   // first passing delay code of the widest window
+    output logic [7:0]        window_width,   // its width in codes, 0 for none
+    output logic [6:0]        range_low,      // lowest code of the longest passing Vref run
+    output logic [7:0]        range_width     // its length in codes, 0 for none
 );
 
-    typedef enum logic [2:0] {IDLE, SETTLE, REQUEST, RECEIVE, NEXT, FINISH} state_t;
+    localparam int PLACE = $clog2(DQ);
 
-    state_t      state;
-    logic        fine;             // 0: delay scans on the coarse Vref grid, 1: Vref scan at the centre
-    logic [3:0]  grid_index;
-    logic [6:0]  vref;
-    logic [7:0]  delay;
-    logic [15:0] settle_count;
-    logic [3:0]  grid_last;
+    typedef enum logic [3:0] {CLEAR, IDLE, SETTLE, REQUEST, RECEIVE, UPDATE, NEXT, CENTRE, FINISH} state_t;
 
-    // per DQ scan state
-    logic [DQ-1:0] in_run;
-    logic [7:0]  run_start  [DQ];
-    logic [7:0]  best_start [DQ];
-    logic [7:0]  best_end   [DQ];
-    logic [8:0]  best_width [DQ];
-    logic [7:0]  centre     [DQ];
-    logic [6:0]  vref_start [DQ];
-    logic [6:0]  vref_low   [DQ];
-    logic [6:0]  vref_high  [DQ];
-    logic [7:0]  vref_width [DQ];
-    logic [DQ-1:0] window_found, range_found, usable;
+    typedef struct packed {
+        logic       in_run;
+        logic [7:0] run_start;         // delay code, or Vref code in the fine scan
+        logic [7:0] first_code;        // widest delay window
+        logic [7:0] codes;
+        logic [6:0] first_vref;        // longest Vref run
+        logic [7:0] vref_codes;
+    } record_t;
+
+    (* fsm_encoding = "none" *) state_t          state;
+    logic [PLACE-1:0] left;            // cycles left in a pass over the ring
+    logic             fine;            // 0: delay scans on the coarse Vref grid, 1: Vref scan at the centre
+    logic [3:0]       grid_index;
+    logic [6:0]       vref;
+    logic [7:0]       delay;
+    logic [15:0]      settle_count;
+    logic [3:0]       grid_last;
+    logic             last_code;
+    logic             unusable;        // some DQ has no usable window so far in the FINISH pass
+    logic             owned;           // the ring holds this training's records
+    record_t          record;          // the record at place 0
+    record_t          next_record;
+    /* verilator lint_off UNUSEDSIGNAL */
+    record_t          shown_record;    // its scan state is not read
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic             clean;
+    logic [7:0]       run_width;
+    logic             longer;
+    logic             window_found, range_found, usable;
 
     assign grid_last = (grid_count == '0) ? 4'd0 : grid_count - 1'b1;
     assign burst_go = state == REQUEST;
+    assign vref_trial = vref;
+    assign delay_trial = delay;
+    assign scanning = active && !fine;
+    assign last_code = fine ? vref == 7'd127 : delay == 8'd255;
 
-    for (genvar k = 0; k < DQ; k++) begin : g_codes
-        logic [6:0] centre_vref;
-        assign centre_vref = 7'((8'(vref_low[k]) + 8'(vref_high[k]) + 8'd1) >> 1);
-        assign vref_trial[7*k +: 7]  = vref;
-        assign delay_trial[8*k +: 8] = fine ? centre[k] : delay;
-        assign vref_new[7*k +: 7]    = centre_vref;
-        assign delay_new[8*k +: 8]   = centre[k];
-        assign window[16*k +: 16]     = {best_end[k], best_start[k]};
-        assign vref_range[16*k +: 16] = {1'b0, vref_high[k], 1'b0, vref_low[k]};
-        assign window_found[k] = best_width[k] != '0;
-        assign range_found[k] = window_found[k] && vref_width[k] != '0;
-        assign usable[k] = range_found[k] && vref_low[k] != 7'd0 && vref_high[k] != 7'd127;
+    // UPDATE PATH
+    // A delay window counts only with both edges inside 0..255: a run that starts at code 0 or is still
+    // open at 255 is dropped. The widest over the Vref grid is kept. Vref is then scanned over the whole
+    // ladder with each DQ at the centre of its window, and the longest passing run is kept.
+    assign record = here;
+    assign updated = next_record;
+    assign clean = burst_clean[phase];
+    assign run_width = fine ? 8'(vref) + 8'd1 - record.run_start : delay - record.run_start;
+    assign longer = run_width > (fine ? record.vref_codes : record.codes);
+
+    always_comb begin
+        next_record = record;
+        if (state == CLEAR) begin
+            next_record = '0;
+        end else if (state == UPDATE && !fine) begin
+            if (clean && !record.in_run) begin
+                next_record.in_run    = 1'b1;
+                next_record.run_start = delay;
+            end else if (!clean && record.in_run) begin
+                next_record.in_run = 1'b0;
+                if (record.run_start != '0 && longer) begin
+                    next_record.first_code = record.run_start;
+                    next_record.codes      = run_width;
+                end
+            end
+            if (last_code) next_record.in_run = 1'b0;
+        end else if (state == UPDATE && fine) begin
+            if (clean && !record.in_run) begin
+                next_record.in_run    = 1'b1;
+                next_record.run_start = 8'(vref);
+                if (record.vref_codes == '0) begin
+                    next_record.first_vref = vref;
+                    next_record.vref_codes = 8'd1;
+                end
+            end else if (clean && longer) begin
+                next_record.first_vref = record.run_start[6:0];
+                next_record.vref_codes = run_width;
+            end else if (!clean) begin
+                next_record.in_run = 1'b0;
+            end
+        end
     end
 
+    // RESULTS
+    assign window_found = record.codes != '0;
+    assign range_found  = window_found && record.vref_codes != '0;
+    assign usable       = range_found && record.first_vref != '0 && 8'(record.first_vref) + record.vref_codes != 8'd128;
+    assign delay_new    = 8'(({1'b0, record.first_code, 1'b0} + 10'(record.codes) - 10'd1) >> 1);
+    assign vref_new     = 7'(8'(record.first_vref) + (record.vref_codes >> 1));
+
+    for (genvar k = 0; k < DQ; k++) begin : g_write
+        assign delay_write[k] = state == CENTRE && phase == PLACE'(k) && window_found;
+        assign vref_write[k]  = state == FINISH && phase == PLACE'(k) && range_found;
+    end
+
+    // WINDOW READ
+    assign shown_record = shown;
+    assign window_start = owned ? shown_record.first_code : '0;
+    assign window_width = owned ? shown_record.codes : '0;
+    assign range_low    = owned ? shown_record.first_vref : '0;
+    assign range_width  = owned ? shown_record.vref_codes : '0;
+
     // SEQUENCE
-    // Only a delay window with both edges inside 0..255 counts, and the widest over the Vref grid is
-    // kept. Vref is then scanned over the whole ladder with each DQ at the centre of its window.
-    always_ff @(posedge clk or negedge rst_n) begin
+    // The records are cleared by a pass over the ring after reset and at every start. At the end of the
+    // delay scans the centre of each DQ's window is written to its delay code, where the Vref scan finds
+    // it, and at the end the centre of each Vref run to its Vref code. A time-out therefore keeps the
+    // delay codes once the delay scans have ended.
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
-            state        <= IDLE;
-            fine         <= 1'b0;
-            grid_index   <= '0;
-            vref         <= '0;
-            delay        <= '0;
-            settle_count <= '0;
-            active       <= 1'b0;
-            done         <= 1'b0;
-            fail         <= 1'b0;
-            vref_write   <= '0;
-            delay_write  <= '0;
-            window_write <= 1'b0;
-            in_run       <= '0;
-            for (int k = 0; k < DQ; k++) begin
-                run_start[k]  <= '0;
-                best_start[k] <= '0;
-                best_end[k]   <= '0;
-                best_width[k] <= '0;
-                centre[k]     <= '0;
-                vref_start[k] <= '0;
-                vref_low[k]   <= '0;
-                vref_high[k]  <= '0;
-                vref_width[k] <= '0;
-            end
+            state  <= CLEAR;
+            left   <= PLACE'(DQ - 1);
+            active <= 1'b0;
+            done   <= 1'b0;
+            fail   <= 1'b0;
+            owned  <= 1'b1;
         end else begin
-            done         <= 1'b0;
-            vref_write   <= '0;
-            delay_write  <= '0;
-            window_write <= 1'b0;
+            if (ring_taken) owned <= 1'b0;
+            done  <= 1'b0;
+            if (state == CLEAR || state == UPDATE || state == CENTRE || state == FINISH) left <= left - 1'b1;
             case (state)
+                CLEAR: if (left == '0 && active) state <= SETTLE;
+                       else if (left == '0)      state <= IDLE;
                 IDLE: if (start) begin
-                    state        <= SETTLE;
-                    active       <= 1'b1;
-                    fine         <= 1'b0;
-                    grid_index   <= '0;
-                    vref         <= grid_first;
-                    delay        <= '0;
-                    settle_count <= dwell;
-                    in_run       <= '0;
-                    for (int k = 0; k < DQ; k++) begin
-                        best_start[k] <= '0;
-                        best_end[k]   <= '0;
-                        best_width[k] <= '0;
-                        vref_low[k]   <= '0;
-                        vref_high[k]  <= '0;
-                        vref_width[k] <= '0;
-                    end
+                    state  <= CLEAR;
+                    left   <= PLACE'(DQ - 1);
+                    active <= 1'b1;
+                    owned  <= 1'b1;
                 end
-
-                SETTLE: begin
-                    if (settle_count == '0) state <= REQUEST;
-                    else                    settle_count <= settle_count - 1'b1;
-                end
-
+                SETTLE:  if (settle_count == '0) state <= REQUEST;
                 REQUEST: if (burst_started) state <= RECEIVE;
-
                 RECEIVE: if (burst_finished) begin
-                    state <= NEXT;
-                    for (int k = 0; k < DQ; k++) begin
-                        if (!fine) begin
-                            if (burst_clean[k] && !in_run[k]) begin
-                                in_run[k]    <= 1'b1;
-                                run_start[k] <= delay;
-                            end else if (!burst_clean[k] && in_run[k]) begin
-                                in_run[k] <= 1'b0;
-                                if (run_start[k] != '0 && 9'(delay - run_start[k]) > best_width[k]) begin
-                                    best_width[k] <= 9'(delay - run_start[k]);
-                                    best_start[k] <= run_start[k];
-                                    best_end[k]   <= delay - 1'b1;
-                                end
-                            end
-                        end else begin
-                            if (burst_clean[k] && !in_run[k]) begin
-                                in_run[k]     <= 1'b1;
-                                vref_start[k] <= vref;
-                                if (vref_width[k] == '0) begin
-                                    vref_width[k] <= 8'd1;
-                                    vref_low[k]   <= vref;
-                                    vref_high[k]  <= vref;
-                                end
-                            end else if (burst_clean[k] && in_run[k]) begin
-                                if (8'(vref - vref_start[k]) + 8'd1 > vref_width[k]) begin
-                                    vref_width[k] <= 8'(vref - vref_start[k]) + 8'd1;
-                                    vref_low[k]   <= vref_start[k];
-                                    vref_high[k]  <= vref;
-                                end
-                            end else if (!burst_clean[k]) begin
-                                in_run[k] <= 1'b0;
-                            end
-                        end
-                    end
+                    state <= UPDATE;
+                    left  <= PLACE'(DQ - 1);
                 end
-
+                UPDATE: if (left == '0) state <= NEXT;
                 NEXT: begin
-                    state <= REQUEST;
-                    if (!fine) begin
-                        if (delay != 8'd255) begin
-                            delay <= delay + 1'b1;
-                        end else begin
-                            // a run still open at code 255 has no upper edge
-                            in_run <= '0;
-                            if (grid_index != grid_last) begin
-                                grid_index   <= grid_index + 1'b1;
-                                vref         <= vref + 7'(grid_step);
-                                delay        <= '0;
-                                state        <= SETTLE;
-                                settle_count <= dwell;
-                            end else begin
-                                fine         <= 1'b1;
-                                vref         <= '0;
-                                state        <= SETTLE;
-                                settle_count <= dwell;
-                                for (int k = 0; k < DQ; k++) begin
-                                    centre[k] <= 8'((9'(best_start[k]) + 9'(best_end[k])) >> 1);
-                                end
-                            end
-                        end
-                    end else if (vref != 7'd127) begin
-                        vref         <= vref + 1'b1;
-                        state        <= SETTLE;
-                        settle_count <= dwell;
-                    end else begin
-                        state <= FINISH;
-                    end
+                    left <= PLACE'(DQ - 1);
+                    if (!last_code && !fine)                       state <= REQUEST;
+                    else if (!last_code || grid_index != grid_last) state <= SETTLE;
+                    else if (!fine)                                state <= CENTRE;
+                    else                                           state <= FINISH;
                 end
-
-                FINISH: begin
-                    state        <= IDLE;
-                    active       <= 1'b0;
-                    done         <= 1'b1;
-                    fail         <= usable != '1;
-                    vref_write   <= range_found;
-                    delay_write  <= window_found;
-                    window_write <= 1'b1;
+                CENTRE: if (left == '0) state <= SETTLE;
+                FINISH: if (left == '0) begin
+                    state  <= IDLE;
+                    active <= 1'b0;
+                    done   <= 1'b1;
+                    fail   <= unusable || !usable;
                 end
-
                 default: state <= IDLE;
             endcase
 
-            if (abort && state != IDLE) begin
+            if (abort && active) begin
                 state  <= IDLE;
                 active <= 1'b0;
             end
         end
+    end
+
+    always_ff @(posedge clk) begin
+        case (state)
+            CLEAR: begin
+                fine         <= 1'b0;
+                grid_index   <= '0;
+                vref         <= grid_first;
+                delay        <= '0;
+                settle_count <= dwell;
+            end
+            SETTLE: settle_count <= settle_count - 1'b1;
+            NEXT: begin
+                settle_count <= dwell;
+                unusable     <= 1'b0;
+                if (!fine && !last_code) begin
+                    delay <= delay + 1'b1;
+                end else if (!fine && grid_index != grid_last) begin
+                    grid_index <= grid_index + 1'b1;
+                    vref       <= vref + 7'(grid_step);
+                    delay      <= '0;
+                end else if (fine && !last_code) begin
+                    vref <= vref + 1'b1;
+                end
+            end
+            CENTRE: if (left == '0) begin
+                fine <= 1'b1;
+                vref <= '0;
+            end
+            FINISH: unusable <= unusable || !usable;
+            default: ;
+        endcase
     end
 
 endmodule

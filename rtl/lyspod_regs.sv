@@ -47,25 +47,26 @@ module lyspod_regs #(
     input  logic [5:0]        gate_new,
     input  logic              latency_write,
     input  logic [5:0]        latency_new,
-    input  logic [DQ-1:0]     trim_even_write,
-    input  logic [DQ*7-1:0]   trim_even_new,
-    input  logic [DQ-1:0]     trim_odd_write,
-    input  logic [DQ*7-1:0]   trim_odd_new,
+    input  logic              trim_write,        // one sampler's search ended
+    input  logic [3:0]        trim_sampler,      // 2k even sampler of DQ k, 2k+1 odd
+    input  logic [6:0]        trim_new,
+    input  logic              trim_railed,       // the search reached 0 or 127, the trim is kept
     input  logic [DQ-1:0]     vref_write,
+    input  logic [6:0]        vref_new,
     input  logic [DQ-1:0]     delay_write,
-    input  logic [DQ*7-1:0]   vref_new,
-    input  logic [DQ*8-1:0]   delay_new,
-    input  logic              window_write,
-    input  logic [DQ*16-1:0]  window_new,
-    input  logic [DQ*16-1:0]  vref_range_new,
+    input  logic [7:0]        delay_new,
+    // READ TRAINING RESULTS, held by the trainer for the DQ of window_dq
+    output logic [2:0]        window_dq,
+    input  logic [7:0]        window_start,      // first passing delay code
+    input  logic [7:0]        window_width,      // passing delay codes, 0 for none
+    input  logic [6:0]        range_low,         // lowest passing Vref code
+    input  logic [7:0]        range_width,       // passing Vref codes, 0 for none
     // STATUS
     input  logic              busy,
     input  logic              awake,
     input  logic              asleep,
     input  logic              zq_done,
     input  logic              zq_fail,
-    input  logic              offset_done,
-    input  logic [2*DQ-1:0]   trim_rail_new,
     input  logic              gate_done,
     input  logic              gate_fail,
     input  logic              read_done,
@@ -106,12 +107,13 @@ module lyspod_regs #(
     localparam logic [6:0] TRIM_RESET  = 7'd64;
     localparam logic [5:0] ZQ_RESET    = 6'd40;
 
-    logic       zq_failed, gate_failed, read_failed, timed_out, train_fail;
+    logic        zq_failed, gate_failed, read_failed, timed_out, train_fail;
     logic [2*DQ-1:0] trim_rail;
-    logic [15:0] window     [DQ];
-    logic [15:0] vref_range [DQ];
-    logic       write_control;
+    logic        write_control;
     logic [15:0] grid_word, bits_low, bits_high;
+    logic [2:0]  dq_code;                // DQ of a CODES address
+    logic        codes_address, windows_address;
+    logic [15:0] window_word, range_word;
 
     assign grid_word = {grid_step[3:0], grid_count, 1'b0, grid_first};
     assign bits_low  = bits[15:0];
@@ -126,110 +128,94 @@ module lyspod_regs #(
     assign clear          = write_control && reg_wdata[5];
     assign train_fail     = gate_failed || read_failed || timed_out;
 
-    // SETTINGS AND CONTROL
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            prbs_on       <= 1'b0;
-            idle_request  <= 1'b0;
-            latency_auto  <= 1'b1;
-            burst_length  <= 7'd8;
-            t_wake        <= 16'd128;
-            zq_timeout    <= 16'd2048;
-            train_timeout <= 16'd256;
-            vref_dwell    <= 16'd100;
-            zq_settle     <= 8'd16;
-            cal_bursts    <= 8'd4;
-            grid_first    <= 7'd30;
-            grid_step     <= 5'd16;
-            grid_count    <= 4'd6;
-        end else if (reg_write) begin
-            case (reg_addr)
-                CONTROL: begin
-                    prbs_on      <= reg_wdata[8];
-                    idle_request <= reg_wdata[9];
-                    latency_auto <= reg_wdata[10];
-                end
-                BURST:         burst_length  <= reg_wdata[6:0];
-                WAKE:          t_wake        <= reg_wdata;
-                ZQ_TIMEOUT:    zq_timeout    <= reg_wdata;
-                TRAIN_TIMEOUT: train_timeout <= reg_wdata;
-                DWELL:         vref_dwell    <= reg_wdata;
-                ZQ_SETTLE:     zq_settle     <= reg_wdata[7:0];
-                CAL_BURSTS:    cal_bursts    <= reg_wdata[7:0];
-                VREF_GRID: begin
-                    grid_first <= reg_wdata[6:0];
-                    grid_count <= reg_wdata[11:8];
-                    grid_step  <= reg_wdata[15:12] == '0 ? 5'd16 : {1'b0, reg_wdata[15:12]};
-                end
-                default: ;
-            endcase
+    assign codes_address   = reg_addr[7:5] == CODES[7:5];
+    assign windows_address = reg_addr[7:4] == WINDOWS[7:4];
+    assign dq_code   = reg_addr[4:2];
+    assign window_dq = reg_addr[3:1];
+
+    // WRITE PATHS
+    // In reset every register takes its reset value through its own write path, so a register bit is one
+    // mux. A sequencer's results share one data path for each kind of code, and while a sequencer writes a
+    // kind, port writes to that kind are dropped.
+    logic        resetting;
+    logic        port_codes, port_zq, port_gate, port_latency;
+    logic        vref_from_sequencer, delay_from_sequencer, trim_from_sequencer;
+    logic [6:0]  vref_data, trim_data;
+    logic [7:0]  delay_data;
+
+    assign resetting = !rst_n;
+
+    function automatic logic setting_write(input logic [7:0] address);
+        return resetting || (reg_write && reg_addr == address);
+    endfunction
+
+    always_ff @(posedge clk) begin
+        if (setting_write(CONTROL)) begin
+            prbs_on      <= !resetting && reg_wdata[8];
+            idle_request <= !resetting && reg_wdata[9];
+            latency_auto <= resetting || reg_wdata[10];
+        end
+        if (setting_write(BURST))         burst_length  <= resetting ? 7'd8 : reg_wdata[6:0];
+        if (setting_write(WAKE))          t_wake        <= resetting ? 16'd128 : reg_wdata;
+        if (setting_write(ZQ_TIMEOUT))    zq_timeout    <= resetting ? 16'd2048 : reg_wdata;
+        if (setting_write(TRAIN_TIMEOUT)) train_timeout <= resetting ? 16'd256 : reg_wdata;
+        if (setting_write(DWELL))         vref_dwell    <= resetting ? 16'd100 : reg_wdata;
+        if (setting_write(ZQ_SETTLE))     zq_settle     <= resetting ? 8'd16 : reg_wdata[7:0];
+        if (setting_write(CAL_BURSTS))    cal_bursts    <= resetting ? 8'd4 : reg_wdata[7:0];
+        if (setting_write(VREF_GRID)) begin
+            grid_first <= resetting ? 7'd30 : reg_wdata[6:0];
+            grid_count <= resetting ? 4'd6 : reg_wdata[11:8];
+            grid_step  <= (resetting || reg_wdata[15:12] == '0) ? 5'd16 : {1'b0, reg_wdata[15:12]};
         end
     end
 
     // TRAINED CODES
-    // A sequencer's result lands in the same cycle as a port write to the same field and wins.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            zqpd       <= ZQ_RESET;
-            zqpu       <= ZQ_RESET;
-            gate_open  <= 6'd6;
-            rx_latency <= 6'd4;
-        end else begin
-            if (zq_write) begin
-                zqpd <= zqpd_new;
-                zqpu <= zqpu_new;
-            end else if (reg_write && reg_addr == ZQ) begin
-                zqpd <= reg_wdata[5:0];
-                zqpu <= reg_wdata[13:8];
-            end
-            if (gate_write)                           gate_open <= gate_new;
-            else if (reg_write && reg_addr == GATE)   gate_open <= reg_wdata[5:0];
-            if (latency_write)                        rx_latency <= latency_new;
-            else if (reg_write && reg_addr == LATENCY) rx_latency <= reg_wdata[5:0];
+    assign port_codes   = reg_write && codes_address;
+    assign port_zq      = reg_write && reg_addr == ZQ;
+    assign port_gate    = reg_write && reg_addr == GATE;
+    assign port_latency = reg_write && reg_addr == LATENCY;
+
+    assign vref_from_sequencer  = vref_write != '0;
+    assign delay_from_sequencer = delay_write != '0;
+    assign trim_from_sequencer  = trim_write && !trim_railed;
+    assign vref_data  = resetting ? VREF_RESET : vref_from_sequencer ? vref_new : reg_wdata[6:0];
+    assign delay_data = resetting ? DELAY_RESET : delay_from_sequencer ? delay_new : reg_wdata[7:0];
+    assign trim_data  = resetting ? TRIM_RESET : trim_from_sequencer ? trim_new : reg_wdata[6:0];
+
+    always_ff @(posedge clk) begin
+        if (resetting || zq_write || port_zq) begin
+            zqpd <= resetting ? ZQ_RESET : zq_write ? zqpd_new : reg_wdata[5:0];
+            zqpu <= resetting ? ZQ_RESET : zq_write ? zqpu_new : reg_wdata[13:8];
         end
+        if (resetting || gate_write || port_gate)
+            gate_open <= resetting ? 6'd6 : gate_write ? gate_new : reg_wdata[5:0];
+        if (resetting || latency_write || port_latency)
+            rx_latency <= resetting ? 6'd4 : latency_write ? latency_new : reg_wdata[5:0];
     end
 
     for (genvar k = 0; k < DQ; k++) begin : g_dq
-        always_ff @(posedge clk or negedge rst_n) begin
-            if (!rst_n) begin
-                vref[7*k +: 7]      <= VREF_RESET;
-                delay[8*k +: 8]     <= DELAY_RESET;
-                trim_even[7*k +: 7] <= TRIM_RESET;
-                trim_odd[7*k +: 7]  <= TRIM_RESET;
-                window[k]           <= '0;
-                vref_range[k]       <= '0;
-            end else begin
-                if (vref_write[k])
-                    vref[7*k +: 7] <= vref_new[7*k +: 7];
-                else if (reg_write && reg_addr == CODES + 8'(4*k))
-                    vref[7*k +: 7] <= reg_wdata[6:0];
+        logic port_write;
 
-                if (delay_write[k])
-                    delay[8*k +: 8] <= delay_new[8*k +: 8];
-                else if (reg_write && reg_addr == CODES + 8'(4*k + 1))
-                    delay[8*k +: 8] <= reg_wdata[7:0];
+        assign port_write = port_codes && dq_code == 3'(k);
 
-                if (trim_even_write[k])
-                    trim_even[7*k +: 7] <= trim_even_new[7*k +: 7];
-                else if (reg_write && reg_addr == CODES + 8'(4*k + 2))
-                    trim_even[7*k +: 7] <= reg_wdata[6:0];
-
-                if (trim_odd_write[k])
-                    trim_odd[7*k +: 7] <= trim_odd_new[7*k +: 7];
-                else if (reg_write && reg_addr == CODES + 8'(4*k + 3))
-                    trim_odd[7*k +: 7] <= reg_wdata[6:0];
-
-                if (window_write) begin
-                    window[k]     <= window_new[16*k +: 16];
-                    vref_range[k] <= vref_range_new[16*k +: 16];
-                end
-            end
+        always_ff @(posedge clk) begin
+            if (resetting || vref_write[k] || (port_write && reg_addr[1:0] == 2'd0 && !vref_from_sequencer))
+                vref[7*k +: 7] <= vref_data;
+            if (resetting || delay_write[k] || (port_write && reg_addr[1:0] == 2'd1 && !delay_from_sequencer))
+                delay[8*k +: 8] <= delay_data;
+            if (resetting || (trim_from_sequencer && trim_sampler == 4'(2*k))
+                || (port_write && reg_addr[1:0] == 2'd2 && !trim_from_sequencer))
+                trim_even[7*k +: 7] <= trim_data;
+            if (resetting || (trim_from_sequencer && trim_sampler == 4'(2*k + 1))
+                || (port_write && reg_addr[1:0] == 2'd3 && !trim_from_sequencer))
+                trim_odd[7*k +: 7] <= trim_data;
         end
     end
 
     // STATUS
-    // Each flag holds the outcome of the last run of its step until the next run or a clear.
-    always_ff @(posedge clk or negedge rst_n) begin
+    // Each flag holds the outcome of the last run of its step until the next run or a clear. A sampler's
+    // trim_rail bit is written when its own search ends.
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             zq_failed   <= 1'b0;
             gate_failed <= 1'b0;
@@ -246,12 +232,23 @@ module lyspod_regs #(
             if (zq_done)         zq_failed   <= zq_fail;
             if (gate_done)       gate_failed <= gate_fail;
             if (read_done)       read_failed <= read_fail;
-            if (offset_done)     trim_rail   <= trim_rail_new;
+            if (trim_write)      trim_rail[trim_sampler] <= trim_railed;
             if (train_timed_out) timed_out   <= 1'b1;
         end
     end
 
     // READ
+    // The trainer holds a window as its first code and width, and the last code is formed here for the
+    // DQ addressed. An empty window reads 0.
+    always_comb begin
+        logic [7:0] last;
+        logic [6:0] high;
+        last = window_start + window_width - 8'd1;
+        high = 7'(range_low + range_width - 8'd1);
+        window_word = (window_width == '0) ? 16'd0 : {last, window_start};
+        range_word  = (range_width == '0) ? 16'd0 : {1'b0, high, 1'b0, range_low};
+    end
+
     always_comb begin
         reg_rdata = '0;
         case (reg_addr)
@@ -274,15 +271,16 @@ module lyspod_regs #(
             BITS_LOW:      reg_rdata = bits_low;
             BITS_HIGH:     reg_rdata = bits_high;
             default: begin
-                for (int k = 0; k < DQ; k++) begin
-                    if (reg_addr == ERRORS + 8'(k))         reg_rdata = errors[16*k +: 16];
-                    if (reg_addr == CODES + 8'(4*k))        reg_rdata = {9'd0, vref[7*k +: 7]};
-                    if (reg_addr == CODES + 8'(4*k + 1))    reg_rdata = {8'd0, delay[8*k +: 8]};
-                    if (reg_addr == CODES + 8'(4*k + 2))    reg_rdata = {9'd0, trim_even[7*k +: 7]};
-                    if (reg_addr == CODES + 8'(4*k + 3))    reg_rdata = {9'd0, trim_odd[7*k +: 7]};
-                    if (reg_addr == WINDOWS + 8'(2*k))      reg_rdata = window[k];
-                    if (reg_addr == WINDOWS + 8'(2*k + 1))  reg_rdata = vref_range[k];
+                if (reg_addr[7:3] == ERRORS[7:3]) reg_rdata = errors[16*reg_addr[2:0] +: 16];
+                if (codes_address) begin
+                    case (reg_addr[1:0])
+                        2'd0:    reg_rdata = {9'd0, vref[7*dq_code +: 7]};
+                        2'd1:    reg_rdata = {8'd0, delay[8*dq_code +: 8]};
+                        2'd2:    reg_rdata = {9'd0, trim_even[7*dq_code +: 7]};
+                        default: reg_rdata = {9'd0, trim_odd[7*dq_code +: 7]};
+                    endcase
                 end
+                if (windows_address) reg_rdata = reg_addr[0] ? range_word : window_word;
             end
         endcase
     end

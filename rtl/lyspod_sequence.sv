@@ -26,7 +26,7 @@ module lyspod_sequence (
 
     typedef enum logic [2:0] {IDLE, ZQ, OFFSET, GATE, READ} state_t;
 
-    state_t      state;
+    (* fsm_encoding = "none" *) state_t     state;
     logic        whole;
     logic [4:0]  pending;      // all, read, gate, offset, zq
     logic [25:0] elapsed;
@@ -36,12 +36,11 @@ module lyspod_sequence (
     assign step_done = (state == ZQ && done_zq) || (state == OFFSET && done_offset)
                     || (state == GATE && done_gate) || (state == READ && done_read);
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             state        <= IDLE;
             whole        <= 1'b0;
             pending      <= '0;
-            elapsed      <= '0;
             start_zq     <= 1'b0;
             start_offset <= 1'b0;
             start_gate   <= 1'b0;
@@ -56,7 +55,6 @@ module lyspod_sequence (
             abort        <= 1'b0;
             timed_out    <= 1'b0;
             pending <= pending | {request_all, request_read, request_gate, request_offset, request_zq};
-            elapsed <= (state == IDLE || step_done) ? '0 : elapsed + 1'b1;
 
             case (state)
                 IDLE: if (awake) begin
@@ -119,5 +117,8 @@ module lyspod_sequence (
             end
         end
     end
+
+    // Read only while a step runs, and cleared before.
+    always_ff @(posedge clk) elapsed <= (state == IDLE || step_done) ? '0 : elapsed + 1'b1;
 
 endmodule

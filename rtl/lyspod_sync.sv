@@ -11,7 +11,7 @@ module lyspod_sync #(
 
     logic [WIDTH-1:0] meta;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             meta <= '0;
             q    <= '0;

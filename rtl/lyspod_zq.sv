@@ -28,7 +28,7 @@ module lyspod_zq (
     // word clocks, so every wait is four word clocks longer than the register.
     localparam int FIXED_WAIT = 4;
 
-    state_t      state;
+    (* fsm_encoding = "none" *) state_t     state;
     logic [2:0]  bit_index;
     logic [5:0]  found;        // code of the swap = 0 search
     logic [8:0]  wait_count;
@@ -43,7 +43,7 @@ module lyspod_zq (
 
     // COMPARATOR CLOCK
     // 250 MHz from a toggle flop, running only while the replica is powered.
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) zq_clk <= 1'b0;
         else        zq_clk <= zq_active && !zq_clk;
     end
@@ -57,28 +57,20 @@ module lyspod_zq (
     assign average = 6'((7'(found) + 7'(code_next) + 7'd1) >> 1);
     assign stuck = found == 6'd0 || found == 6'd63 || code_next == 6'd0 || code_next == 6'd63;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             state        <= IDLE;
             zq_active    <= 1'b0;
             zq_phase     <= 1'b0;
             zq_code      <= '0;
             zq_swap      <= 1'b0;
-            bit_index    <= '0;
-            found        <= '0;
-            wait_count   <= '0;
-            elapsed      <= '0;
             pullup_apply <= 1'b0;
-            pullup_code  <= '0;
             done         <= 1'b0;
             fail         <= 1'b0;
             write        <= 1'b0;
-            zqpu_new     <= '0;
-            zqpd_new     <= '0;
         end else begin
             done  <= 1'b0;
             write <= 1'b0;
-            if (state != IDLE) elapsed <= elapsed + 1'b1;
 
             case (state)
                 IDLE: if (start) begin
@@ -86,43 +78,29 @@ module lyspod_zq (
                     zq_active    <= 1'b1;
                     zq_phase     <= 1'b0;
                     zq_swap      <= 1'b0;
-                    bit_index    <= 3'd5;
                     zq_code      <= 6'b100000;
-                    wait_count   <= 9'(settle) + 9'(FIXED_WAIT);
-                    elapsed      <= '0;
                     pullup_apply <= 1'b0;
                 end
 
-                SETTLE: begin
-                    if (wait_count == '0) state <= DECIDE;
-                    else                  wait_count <= wait_count - 1'b1;
-                end
+                SETTLE: if (wait_count == '0) state <= DECIDE;
 
                 DECIDE: begin
-                    state      <= SETTLE;
-                    wait_count <= 9'(settle) + 9'(FIXED_WAIT);
+                    state <= SETTLE;
                     if (bit_index != '0) begin
-                        bit_index <= bit_index - 1'b1;
-                        zq_code   <= code_next | (6'd1 << (bit_index - 1'b1));
+                        zq_code <= code_next | (6'd1 << (bit_index - 1'b1));
                     end else if (!zq_swap) begin
-                        found     <= code_next;
-                        zq_swap   <= 1'b1;
-                        bit_index <= 3'd5;
-                        zq_code   <= 6'b100000;
+                        zq_swap <= 1'b1;
+                        zq_code <= 6'b100000;
                     end else if (stuck) begin
                         state <= IDLE;
                     end else if (!zq_phase) begin
                         pullup_apply <= 1'b1;
-                        pullup_code  <= average;
                         zq_phase     <= 1'b1;
                         zq_swap      <= 1'b0;
-                        bit_index    <= 3'd5;
                         zq_code      <= 6'b100000;
                     end else begin
-                        state    <= IDLE;
-                        write    <= 1'b1;
-                        zqpu_new <= pullup_code;
-                        zqpd_new <= average;
+                        state <= IDLE;
+                        write <= 1'b1;
                     end
                 end
 
@@ -144,6 +122,36 @@ module lyspod_zq (
                 pullup_apply <= 1'b0;
             end
         end
+    end
+
+    // Counters and results are loaded before they are read.
+    // The pull-up result stays in pullup_code.
+    assign zqpu_new = pullup_code;
+
+    always_ff @(posedge clk) begin
+        elapsed <= (state == IDLE) ? '0 : elapsed + 1'b1;
+        case (state)
+            IDLE: if (start) begin
+                bit_index  <= 3'd5;
+                wait_count <= 9'(settle) + 9'(FIXED_WAIT);
+            end
+            SETTLE: if (wait_count != '0) wait_count <= wait_count - 1'b1;
+            DECIDE: begin
+                wait_count <= 9'(settle) + 9'(FIXED_WAIT);
+                if (bit_index != '0) begin
+                    bit_index <= bit_index - 1'b1;
+                end else if (!zq_swap) begin
+                    found     <= code_next;
+                    bit_index <= 3'd5;
+                end else if (!zq_phase) begin
+                    pullup_code <= average;
+                    bit_index   <= 3'd5;
+                end else begin
+                    zqpd_new <= average;
+                end
+            end
+            default: ;
+        endcase
     end
 
 endmodule

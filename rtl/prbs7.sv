@@ -1,45 +1,52 @@
 // PRBS7 source (x^7 + x^6 + 1) giving 16 bits per word clock, bit 0 first in time.
-module prbs7 (
+module prbs7 #(
+    parameter bit IDLE_ONES = 1'b1   // word is all ones until the first step, else the first word
+) (
     input  logic        clk,      // 500 MHz word clock
     input  logic        rst_n,
     input  logic        en,
     input  logic        freeze,
     input  logic [6:0]  seed,
-    output logic [15:0] word
+    output logic [15:0] word,
+    output logic [6:0]  head,     // first seven bits of the sequence's present word
+    output logic        active
 );
 
-    // history[k] is the bit sent k+1 places before the next one
-    logic [6:0]  history;
-    logic [6:0]  history_next;
-    logic [15:0] word_next;
-    logic [6:0]  seed_safe;
-    logic [22:0] stream;  // stream[i] is bit i-7 of the next word, oldest first
+    logic [6:0]  first;
+    logic [6:0]  safe;
+    logic [13:0] start;
+    logic [22:0] bits;        // the present word and the head of the next
 
-    // an all-zero seed would lock the register
-    assign seed_safe = (seed == 7'd0) ? 7'h7f : seed;
+    // FIRST WORD
+    // The seed is the seven bits before the first word, its bit 6 sent first.
+    assign safe = (seed == 7'd0) ? 7'h7f : seed;
+    for (genvar i = 0; i < 7; i++) begin : g_seed
+        assign start[i] = safe[6 - i];
+    end
+    for (genvar i = 7; i < 14; i++) begin : g_first
+        assign start[i] = start[i - 7] ^ start[i - 6];
+    end
+    assign first = start[13:7];
 
-    // NEXT WORD
-    for (genvar i = 0; i < 7; i++) begin : g_past
-        assign stream[i] = history[6 - i];
-        assign history_next[i] = stream[22 - i];
+    assign bits[6:0] = head;
+    for (genvar i = 7; i < 23; i++) begin : g_word
+        assign bits[i] = bits[i - 7] ^ bits[i - 6];
     end
-    for (genvar i = 7; i < 23; i++) begin : g_step
-        assign stream[i] = stream[i - 6] ^ stream[i - 7];
-    end
-    assign word_next = stream[22:7];
+    assign word = (active || !IDLE_ONES) ? bits[15:0] : 16'hffff;
 
     // STATE
-    // The idle word is all ones, so the POD driver stays released while disabled.
-    always_ff @(posedge clk or negedge rst_n) begin
+    // The word is built from its first seven bits, so only they are stored. The step that makes the
+    // generator active shows the first word, which head already holds.
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
-            history <= seed_safe;
-            word    <= '1;
+            head   <= first;
+            active <= 1'b0;
         end else if (!en) begin
-            history <= seed_safe;
-            word    <= '1;
+            head   <= first;
+            active <= 1'b0;
         end else if (!freeze) begin
-            history <= history_next;
-            word    <= word_next;
+            active <= 1'b1;
+            if (active) head <= bits[22:16];
         end
     end
 

@@ -6,6 +6,7 @@ module tb_lyspod_deser;
     localparam int EDGES = 16 * WORDS + 48;
 
     logic        clk_word = 1'b0;
+    logic        clk_fast = 1'b1;
     logic        rst_n;
     logic        arm_n;
     logic        rx_clk = 1'b0;
@@ -13,9 +14,9 @@ module tb_lyspod_deser;
     logic        rx_q_even = 1'b0;
     logic        rx_q_odd = 1'b0;
     logic [5:0]  latency = '0;
-    logic        word_due, even_first;
-    logic [15:0] word;
-    logic [16:0] read_data;
+    logic        word_next, even_first;
+    logic [16:0] pairs;
+    logic [15:0] read_data, third;
     logic        read_valid;
     logic        decisions [EDGES];
     logic        first_is_clk;
@@ -24,33 +25,37 @@ module tb_lyspod_deser;
     int          bursts = 0;
 
     always #1000 clk_word = ~clk_word;
+    always #500 clk_fast = ~clk_fast;
 
-    logic [13:0] frame_clk, frame_clkb;
+    logic [9:0]  frame_clk, frame_clkb;
 
     lyspod_frame frame (.latency, .plan_clk(frame_clk), .plan_clkb(frame_clkb));
 
     lyspod_deser deser (
-        .rx_clk, .rx_clkb, .rx_q_even, .rx_q_odd, .arm_n, .frame_clk, .frame_clkb, .words(7'(WORDS)),
-        .word_due, .word, .even_first
+        .rx_clk, .rx_clkb, .rx_q_even, .rx_q_odd, .arm_n, .frame_clk, .frame_clkb, .word_next, .pairs,
+        .even_first
     );
 
-    lyspod_fifo #(.WIDTH(17)) fifo (
-        .write_clk(rx_clk), .write_rst_n(arm_n), .write_next(word_due), .write_data({even_first, word}),
-        .read_clk(clk_word), .read_rst_n(rst_n), .read_clear(!arm_n), .read(1'b1),
-        .read_data, .read_valid
+    lyspod_fifo #(.WIDTH(16)) fifo (
+        .write_clk(rx_clk), .write_rst_n(arm_n), .write_next(word_next), .write_data(pairs),
+        .write_low(!even_first),
+        .sync_clk(clk_fast), .read_clk(clk_word), .read_clear(!arm_n || !rst_n), .read(1'b1),
+        .read_data, .read_valid, .third
     );
 
     // CHECK
+    // The deserialiser goes on building words while the strobe runs; the first WORDS are checked.
     always @(posedge clk_word) begin
-        if (read_valid) begin
+        if (read_valid && received < WORDS) begin
             logic [15:0] expected;
             logic        expected_even;
             for (int i = 0; i < 16; i++) expected[i] = decisions[int'(latency) + 16 * received + i];
             // decision 0 comes from the even sampler when rx_clk fires first
             expected_even = first_is_clk ^ latency[0];
-            if (read_data[15:0] !== expected || read_data[16] !== expected_even) begin
+            if (read_data !== expected || even_first !== expected_even
+                || (received == 2 && third !== expected)) begin
                 $display("FAIL: first %s latency %0d word %0d: %h even %b, expected %h even %b",
-                         first_is_clk ? "clk" : "clkb", latency, received, read_data[15:0], read_data[16],
+                         first_is_clk ? "clk" : "clkb", latency, received, read_data, even_first,
                          expected, expected_even);
                 failures++;
             end

@@ -15,6 +15,7 @@ module tb_lyspod_logic;
     logic              ui_clk = 1'b0;
     logic [3:0]        ui_slot = '0;
     logic              clk_word;
+    logic              clk_fast;
     logic              rst_n;
     logic [7:0]        reg_addr = '0;
     logic              reg_write = 1'b0;
@@ -37,6 +38,7 @@ module tb_lyspod_logic;
     always #62.5 ui_clk = ~ui_clk;
     always @(negedge ui_clk) ui_slot <= ui_slot + 1'b1;
     assign clk_word = !ui_slot[3];
+    assign clk_fast = !ui_slot[2];
 
     lyspod_logic #(.DQ(DQ)) dut (.*);
 

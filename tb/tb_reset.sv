@@ -1,10 +1,11 @@
-// Counts the output bits of lyspod_logic that are unknown after reset.
+// Counts the output bits of lyspod_top that are unknown after reset.
 `timescale 1ps / 1ps
 module tb_reset;
 
     localparam int DQ = 8;
 
     logic              clk_word = 1'b0;
+    logic              clk_fast = 1'b1;
     logic              rst_n;
     logic [7:0]        reg_addr = '0;
     logic              reg_write = 1'b0;
@@ -16,9 +17,9 @@ module tb_reset;
     logic [DQ-1:0]     rx_q_odd = '0;
 
     logic [15:0]       reg_rdata;
-    logic [DQ*16-1:0]  tx_word;
-    logic              tx_burst, burst_next;
-    logic [15:0]       gate_word;
+    logic [DQ*8-1:0]   tx_half;
+    logic [7:0]        gate_half;
+    logic              first_half, tx_burst, burst_next;
     logic              rx_en, odt_en, cal;
     logic [DQ*7-1:0]   vref_code, trim_even, trim_odd;
     logic [DQ*8-1:0]   dly_code;
@@ -26,18 +27,19 @@ module tb_reset;
     logic              zq_active, zq_phase, zq_swap, zq_clk;
 
     // every output port, reg_rdata last
-    localparam int WIDTH = DQ * 16 + 2 + 16 + 3 + DQ * 29 + 18 + 4 + 16;
+    localparam int WIDTH = DQ * 8 + 8 + 3 + 3 + DQ * 29 + 18 + 4 + 16;
     logic [WIDTH-1:0]  outputs;
     logic [WIDTH-1:0]  unknown = '0;
     int                count;
 
-    lyspod_logic #(.DQ(DQ)) dut (.*);
+    lyspod_top #(.DQ(DQ)) dut (.*);
 
-    assign outputs = {tx_word, tx_burst, burst_next, gate_word, rx_en, odt_en, cal, vref_code, dly_code,
-                      trim_even, trim_odd, zqpd, zqpu, zq_code, zq_active, zq_phase, zq_swap, zq_clk,
-                      reg_rdata};
+    assign outputs = {tx_half, gate_half, first_half, tx_burst, burst_next, rx_en, odt_en, cal, vref_code,
+                      dly_code, trim_even, trim_odd, zqpd, zqpu, zq_code, zq_active, zq_phase, zq_swap,
+                      zq_clk, reg_rdata};
 
     always #1000 clk_word = ~clk_word;
+    always #500 clk_fast = ~clk_fast;
 
     function automatic logic [WIDTH-1:0] unknown_bits(input logic [WIDTH-1:0] value);
         logic [WIDTH-1:0] flags;
@@ -46,7 +48,7 @@ module tb_reset;
     endfunction
 
     // RESET, THEN EVERY REGISTER ADDRESS
-    // Reset starts unknown and falls, so every asynchronous reset sees an edge.
+    // Reset starts unknown and falls, and is held for four word clocks, as the logic requires.
     initial begin
         #1 rst_n = 1'b0;
         repeat (4) @(posedge clk_word);

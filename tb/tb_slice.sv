@@ -16,6 +16,7 @@ module tb_slice;
                    GATE_FAIL = 8, READ_FAIL = 9, TIMED_OUT = 10;
 
     logic              clk_word;
+    logic              clk_fast;
     logic              rst_n;
     logic [7:0]        reg_addr;
     logic              reg_write;
@@ -52,8 +53,11 @@ module tb_slice;
     real               took_first;
 
     // WORD CLOCK
+    // The 1 GHz clock rises with every word clock edge and once between them.
     initial clk_word = 1'b0;
+    initial clk_fast = 1'b1;
     always #1000 clk_word = ~clk_word;
+    always #500 clk_fast = ~clk_fast;
 
     lyspod_logic #(.DQ(DQ)) u_logic (.*);
     slice_model #(.DQ(DQ)) u_model (.*);

@@ -31,6 +31,44 @@ ROUTE_LOG = """[INFO DRT-0195] Start 0th optimization iteration.
 """
 
 
+SYNTHESIS = """20. Printing statistics.
+
+=== lyspod_top ===
+
+        +----------Local Count, excluding submodules.
+        |        +-Local Area, excluding submodules.
+        |        |
+      520        - wires
+       31        - ports
+      100  12.5 cells
+       60    5.226   AND2x2_ASAP7_75t_L
+       30   10.920   DFFHQx4_ASAP7_75t_L
+        8    3.032   DFFASRHQNx1_ASAP7_75t_L
+        2    0.088   INVx1_ASAP7_75t_L
+
+   Chip area for module '\\lyspod_top': 19.3
+"""
+
+
+# SYNTHESIS SIZE
+
+def test_cells_and_flip_flops_are_counted():
+    assert flow_run.synthesis_size(SYNTHESIS) == {"cells": 100, "flip_flops": 38}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    SYNTHESIS.replace("      100  12.5 cells", "      101  12.5 cells"),
+    SYNTHESIS.replace("=== lyspod_top ===", "=== lyspod_logic ==="),
+    SYNTHESIS + "\n=== prbs7 ===\n",
+    SYNTHESIS.replace("      100  12.5 cells\n", ""),
+    SYNTHESIS.replace("    2    0.088   INVx1_ASAP7_75t_L", "    2    0.088   AND2x2_ASAP7_75t_L"),
+])
+def test_bad_synthesis_report_fails(text):
+    with pytest.raises(MeasureError):
+        flow_run.synthesis_size(text)
+
+
 # DERATED TIMING
 
 def test_slacks_are_read_in_ns():

@@ -22,11 +22,18 @@ def params(tmp_path):
 def run(monkeypatch, tmp_path, params, output, code=0):
     monkeypatch.setenv("FAKE_OUTPUT", str(CASES / output))
     monkeypatch.setenv("FAKE_EXIT", str(code))
-    return logic_bench.run_case(FAKE, tmp_path, "zq_tt", params, {"case": "zq"})
+    return logic_bench.run_case(FAKE, tmp_path, "zq_tt", params, {"case": "zq"}, 101)
 
 
 def test_case_passes(monkeypatch, tmp_path, params):
     assert run(monkeypatch, tmp_path, params, "logic_case_pass.txt") == ("zq_tt", 0, [])
+
+
+def test_case_starts_every_flop_from_its_seed(monkeypatch, tmp_path, params):
+    run(monkeypatch, tmp_path, params, "logic_case_pass.txt")
+    command = (tmp_path / "zq_tt" / "case.log").read_text().splitlines()[0].split()
+    assert "+verilator+rand+reset+2" in command
+    assert "+verilator+seed+101" in command
 
 
 def test_case_misses_listed(monkeypatch, tmp_path, params):

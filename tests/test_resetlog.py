@@ -57,8 +57,9 @@ def test_flop_without_reset_is_counted(tmp_path):
     shutil.copytree(ROOT / "rtl", rtl)
     registers = rtl / "lyspod_regs.sv"
     text = registers.read_text()
-    assert text.count("gate_open  <= 6'd6;") == 1
-    registers.write_text(text.replace("gate_open  <= 6'd6;", ""))
+    enable = "if (resetting || gate_write || port_gate)"
+    assert text.count(enable) == 1
+    registers.write_text(text.replace(enable, "if (gate_write || port_gate)"))
     # six bits of reg_rdata at the gate address
     assert unknown_outputs(simulate(rtl, tmp_path)) == 6
 

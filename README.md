@@ -52,11 +52,13 @@ STROBE (shared)
 ZQ
   zq_replica (odt_segment on RZQ, odt_segment over drv_segment) -- sense, vref_zq --> zq_cmp --> lyspod_zq
 
-LOGIC (lyspod_logic, 500 MHz word clock, deserialisers on each DQ's 4 GHz sampler clocks)
-  lyspod_regs, lyspod_sequence, lyspod_zq, lyspod_offset, lyspod_gate_train, lyspod_read_train,
-  lyspod_burst with lyspod_frame, lyspod_deser, lyspod_fifo, lyspod_checker, lyspod_stats, lyspod_idle
+LOGIC (lyspod_top: lyspod_logic and ser16to8, 500 MHz word clock and 1 GHz half-word clock,
+       deserialisers on each DQ's 4 GHz sampler clocks)
+  lyspod_regs, lyspod_sequence, lyspod_zq, lyspod_offset, lyspod_gate_train, lyspod_read_train with
+  lyspod_ring, lyspod_burst with lyspod_frame, lyspod_deser, lyspod_fifo, lyspod_checker, lyspod_stats,
+  lyspod_idle, prbs7 and prbs7_view
   codes out: zqpd, zqpu, vref_code, dly_code, trim_even, trim_odd, gate_word, cal, rx_en, odt_en
-  taken through the stock OpenROAD flow on ASAP7 LVT cells by make flow (flow/), outside the sign-off
+  taken through the stock OpenROAD flow on ASAP7 LVT cells by the sign-off's bench flow (flow/)
 ```
 
 ## Results
@@ -189,9 +191,9 @@ from.
 | `make model-speed` | speed benchmark of the model with the logic |
 | `make budget` | the budget script (`python3 -m budget`): pi-peaking transfer function, Cg/Cd sweep at every corner and the energy per bit by block, with `doc/plots/pipeak_budget.png` |
 | `make plots` | `doc/plots/channel_loss.png`, `doc/plots/eyes_corners.png` and `doc/plots/eyes_wire2x.png` (from the lane runs of the last `make signoff`), `doc/plots/training_tt.png` and `doc/plots/margin_ss_hot.png` |
-| `make flow` | the stock OpenROAD flow on the logic with its five figures (`flow/run.py --work build/flow`), outside the sign-off |
+| `make flow` | the stock OpenROAD flow on `lyspod_top` with its figures (`flow/run.py --work build/flow`), as the sign-off's bench flow runs it |
 | `make layout-plot` | `doc/plots/logic_layout.png` from the routed GDS of the last `make flow` |
-| `make lint` | Verilator lint of the logic with `lyspod_logic` as top |
+| `make lint` | Verilator lint of the logic with `lyspod_top` as top |
 | `make rtl-test` | Icarus unit benches of the logic against the behavioural stand-in `tb/lyspod_standin.sv` |
 | `make clean` | removes `build/` |
 
@@ -283,11 +285,14 @@ at 4 GHz with 10 fF per nH must be checked with a field solver once the coils ar
 ## Logic
 
 The logic (`rtl/`, top `lyspod_logic`) runs on the 500 MHz word clock with 16 b words. It sends
-PRBS7 in bursts on all eight DQ, receives them through a deserialiser and a 4-word FIFO per DQ, and
+PRBS7 in bursts on all eight DQ, receives them through a deserialiser and a 3-word FIFO per DQ, and
 compares each received word with the word sent at a fixed bit latency. The same bursts drive the
 offset calibration, the gate training and the read training. Each step can be requested on its own,
 and a request of the whole sequence runs ZQ, offset, gate and read in that order. A step that fails
-keeps the codes it had, except where noted below.
+keeps the codes it had, except where noted below. `lyspod_top` holds the logic and the 16:8 stage
+(`ser16to8`) that hands 8 b half-words to the serialisers on the 1 GHz clock, and it is the block
+that the flow lays out. `doc/logic.md` has the receive path, its timing exceptions and the training in
+detail.
 
 - ZQ. The pull-up code is found by a 6 b successive approximation on zq_replica and zq_cmp against
   RZQ (zq_phase 0), then the pull-down against the calibrated pull-up copy (zq_phase 1). Each code is
@@ -295,18 +300,20 @@ keeps the codes it had, except where noted below.
   cancels the comparator's offset to first order. zq_clk is the word clock divided by two (250 MHz)
   and runs only while zq_active is high. Every decision waits zq_settle + 4 word clocks. A search
   ending at 0 or 63, or a run past zq_timeout, sets zq_fail and keeps both codes.
-- Offset. With cal set (preamplifier inputs tied to Vref) and bursts running, each of the 16 samplers
-  is searched for the highest trim code that still reads more than half ones over cal_bursts bursts.
-  That code and the next are measured again and the one nearer half ones is kept. A result of 0 or
-  127 sets the sampler's trim_rail bit and keeps its previous trim.
-- Gate. Every trial is two bursts, and a DQ passes when the first sent word is found at the same
-  decision index in both. With the gate at UI 0, delay codes 0, 4, 8 .. 252 are tried, and each DQ
-  takes the middle of its run of passing codes with one latency (at least three codes) whose middle
-  is nearest code 128. The gate is then stepped down from 63. It is placed at the first step where at
-  least half of the DQ that took part are flat (the same latency at this step and the two above),
-  which puts the opening two to three UI into the static preamble. With latency_auto set, rx_latency
-  becomes the latency of the lowest flat DQ. No usable delay on any DQ, or no flat step down to UI 0,
-  sets gate_fail.
+- Offset. With cal set (preamplifier inputs tied to Vref) and bursts running, the 16 samplers are
+  searched one after another, each for the highest trim code that still reads more than half ones
+  over cal_bursts bursts. That code and the next are measured again and the one nearer half ones is
+  kept. A result of 0 or 127 sets the sampler's trim_rail bit and keeps its previous trim. Each
+  sampler's result is written when its own search ends.
+- Gate. Every trial is two bursts of three words, and a DQ passes when it finds the same bit latency
+  in both, from the place of the burst's third word in the PRBS7 period. With the gate at UI 0, delay
+  codes 0, 4, 8 .. 252 are tried, and each DQ takes the middle of its run of passing codes with one
+  latency (at least three codes) whose middle is nearest code 128, which is written to its delay
+  code. The gate is then stepped down from 63. It is placed at the first step where at least half of
+  the DQ that took part are flat (the same latency at this step and the two above), which puts the
+  opening two to three UI into the static preamble. With latency_auto set, rx_latency becomes the
+  latency of the lowest flat DQ. No usable delay on any DQ, or no flat step down to UI 0, sets
+  gate_fail.
 - Read. At each Vref code of the coarse grid (grid_first + i x grid_step, i < grid_count), after
   vref_dwell, the delay runs from 0 to 255 with one burst a code. A code passes when its burst is
   clean at latency rx_latency. Only a run with both edges inside 0..255 counts, and the widest over
@@ -314,13 +321,14 @@ keeps the codes it had, except where noted below.
   0 to 127 at that delay and placed at the centre of the longest passing run (rounded up). No
   complete window, or a Vref run that reaches 0 or 127, sets read_fail. The centred codes are still
   written where they exist, so a DQ with a clipped Vref range keeps working while the flag stands.
-- Time-out. An offset, gate or read step that runs past train_timeout x 1024 word clocks is stopped
-  with its codes unchanged, and the sequence ends there (timed_out).
+- Time-out. An offset, gate or read step that runs past train_timeout x 1024 word clocks is stopped,
+  and the sequence ends there (timed_out). The step keeps what it has written: each finished
+  sampler's trim, and the delay codes of a gate or read training past its delay search.
 - PRBS check. With prbs_on set, bursts of burst_length words run one after another. DQ k starts its
-  generator from seed 0x7f - 23k. Generators advance only on data words and checkers only on
+  sequence from seed 0x7f - 23k. Generators advance only on data words and checkers only on
   received words, so the sequence runs on across bursts and idle. Errors and compared bits are
-  counted with saturation. Seven zeros or eight ones in a row inside a burst, or a missing word, set
-  rx_lost, which catches a receiver stuck at 0 or 1.
+  counted with saturation. A received word of sixteen equal bits, which PRBS7 never holds, or a
+  missing word, sets rx_lost, which catches a receiver stuck at 0 or 1.
 - Idle. Entry waits for a running calibration to end, stops new bursts, lets the last burst finish
   and clears odt_en and rx_en two word clocks after it is checked. Every code stays in its register.
   Exit sets both enables, waits t_wake and lets the bursts run again with the trained codes. The bit
@@ -328,14 +336,25 @@ keeps the codes it had, except where noted below.
   EXIT_ERRORS. The same t_wake wait follows reset. Assertions in simulation check that every trained
   code leaves idle as it entered.
 
+The logic is sized for the cells it needs. Only control state is reset (sequencer states, pointers,
+valid flags and the registers of the table below), synchronously on the free-running word and 1 GHz
+clocks; rst_n must be held low for at least two word clocks. The deserialisers and the FIFOs' write
+sides, whose sampler clocks stop between bursts, are cleared asynchronously by the re-arm. Storage
+written before it is read has no reset. The offset search serves the 16 samplers with one set of
+counters, and gate and read training share one decision path: each DQ's record circulates through a
+ring of eight places (`lyspod_ring`), one place a word clock, and after each burst the path is
+applied once to every DQ in eight word clocks. The whole training takes 168 us of simulated time on
+the model at ss_hot (model bench of the sign-off run named under Results).
+
 Row idle_exit_drift checks the first word after idle exit on the model with the temperature moved by
 20 C and the supply by 10 mV across idle and no retraining. The slice must be retrained when it may
 have drifted further than that. The timing exceptions that the flow must carry are listed in
 "lyspod_logic", section Receive path.
 
-The register port is 8 b address and 16 b data on the word clock, and a read is combinational. A
-result written by a sequencer wins over a port write to the same field in the same cycle. Every
-write to CONTROL also writes bits 8 to 10, so a request must carry their present values.
+The register port is 8 b address and 16 b data on the word clock, and a read is combinational. While
+a sequencer writes a kind of code (ZQ codes, gate, latency, Vref, delay or trims), a port write to
+that kind in the same cycle is dropped. Every write to CONTROL also writes bits 8 to 10, so a request
+must carry their present values. Reset is synchronous: hold rst_n low for at least two word clocks.
 
 | Address | Field | Reset | Meaning |
 |---|---|---|---|
@@ -362,7 +381,7 @@ write to CONTROL also writes bits 8 to 10, so a request must carry their present
 | | [13:8] zqpu | 40 | termination pull-up code (true polarity) |
 | 0x03 GATE | [5:0] gate_open | 6 | gate opening in UI into the announcement word |
 | 0x04 LATENCY | [5:0] rx_latency | 4 | decisions dropped before burst bit 0 |
-| 0x05 BURST | [6:0] burst_length | 8 | data words a burst (0 is taken as 1, gate training uses at least 3) |
+| 0x05 BURST | [6:0] burst_length | 8 | data words a burst (0 is taken as 1, gate training uses 3) |
 | 0x06 WAKE | [15:0] t_wake | 128 | word clocks from the enables to the first burst (256 ns) |
 | 0x07 ZQ_TIMEOUT | [15:0] zq_timeout | 2048 | word clocks for the whole ZQ calibration |
 | 0x08 TRAIN_TIMEOUT | [15:0] train_timeout | 256 | limit per training step in units of 1024 word clocks |
@@ -381,8 +400,8 @@ write to CONTROL also writes bits 8 to 10, so a request must carry their present
 | 0x21 + 4k | [7:0] delay | 128 | strobe delay code of DQ k |
 | 0x22 + 4k | [6:0] trim_even | 64 | trim of the sampler on rx_clk rising (64 is zero) |
 | 0x23 + 4k | [6:0] trim_odd | 64 | trim of the sampler on rx_clkb rising |
-| 0x40 + 2k | [7:0], [15:8] | 0 | first and last passing delay code of DQ k from read training (read only) |
-| 0x41 + 2k | [6:0], [14:8] | 0 | lowest and highest passing Vref code of DQ k from read training (read only) |
+| 0x40 + 2k | [7:0], [15:8] | 0 | first and last passing delay code of DQ k from read training, 0 from the start of a gate training (read only) |
+| 0x41 + 2k | [6:0], [14:8] | 0 | lowest and highest passing Vref code of DQ k from read training, 0 from the start of a gate training (read only) |
 
 Writes to STATUS and to the fields marked read only are ignored, and unused bits read 0. The grid at reset is Vref codes
 30, 46, 62, 78, 94 and 110, and VREF_GRID reads 0x061e.
@@ -496,9 +515,8 @@ ref arguments that Icarus 13 does not support.
 ## Benches
 
 `signoff run` judges the benches that have rows. The block benches without rows of their own run under
-`signoff sim` while designing and are left out of `signoff run`. The logic's flow runs as `make flow`
-outside the sign-off (see Logic layout). The configuration also holds three faults, each a patch
-that the sign-off applies to a copy of the project:
+`signoff sim` while designing and are left out of `signoff run`. The configuration also holds four
+faults, each a patch that the sign-off applies to a copy of the project:
 
 - fault_logic (`tests/faults/zq_average_truncated.patch`) makes the ZQ sequencer truncate its
   average, and row logic_failures must fail with it.
@@ -510,17 +528,19 @@ that the sign-off applies to a copy of the project:
   pi-peaking load. The bandwidth still passes, and row preamp_bw_ratio must fail (1.82 at ss_hot and
   1.93 at ss_cold).
 
-A fourth, fault_layout (`tests/faults/route_pass_limit.patch`), leaves a debugging limit in the
-detailed router's arguments (`-droute_end_iter 1`), so the router stops after its first pass, where
-row flow_violations must fail. It needs the flow in the sign-off and is listed in `signoff/pending`.
+- fault_layout (`tests/faults/route_pass_limit.patch`) leaves a debugging limit in the detailed
+  router's arguments (`-droute_end_iter 1`), so the router stops after its first pass, and row
+  flow_violations must fail. It reruns the whole flow, which the sign-off cannot carry twice in its
+  CPU budget, so it is marked `release = true` and runs only in the release run
+  (`signoff run signoff/lyspodslice.toml --release`), not in CI.
 
 | Bench | Rows | What it runs | What it prints |
 |---|---|---|---|
 | lane | prbs_errors_tt, prbs_errors, prbs_bits, eye_height, eye_width, energy, energy_stretch, eye_width_wire2x, eye_height_wire2x, model_eye_height, model_eye_width, sampling_margin_wire2x | Characterises the corner, trains the logic on the model with the pair offsets at zero and takes the codes of DQ 7 (the far spine tap). Then runs the transistor lane with those codes: RTL PRBS7 words from Icarus into ser_mux8 and drv_pod, interposer3 with two PRBS aggressors, odt_pu, the Vref ladder and selector, rx_front, two samplers with kit flip-flops, and the strobe from bench POD sources through interposer1, odt_pu, dqs_rx, dqs_gate, spine, the lane's dly_line and clk_split. The seven other delay lines are their first two cells. One burst of 128 bits is compared at the trained latency. Last, the model trains again with the worst-sign pair offsets on the same parameter file and takes the sampling margin as the model bench does | trained codes and status, serialiser latency, flip-flop setup, gate lead, prbs_bits, prbs_errors, missing decisions, data latency, eye height and width at the preamplifier output, each sampler's offset from the eye centre, clock high and low times, capture slack, energy per supply and per bit (E_dq + E_strobe/8), the model's eye on the same bits and its error, the model's margin_ui with its DQ and sampler, CPU minutes |
 | model | idle_exit, sampling_margin, idle_exit_drift | Characterises the corner, builds the logic with the model in Verilator, trains, runs PRBS on all eight DQ and cycles idle three times (no drift, colder with the supply up, hotter with the supply down) | codes of every DQ, status flags, training time, prbs_bits, prbs_errors, margin_ui, eye height at the pad, capture slack, idle_exit_errors, idle_codes_kept, idle_exit_errors_drift, build and run CPU |
-| logic | logic_failures, logic_cases | 25 self-checking cases on the committed parameter files: zq at each corner, zq_open, offset, trim_rail, read_first, read_last, stuck, gate at each corner, gate with 17 ps of tap skew per DQ at each corner, gate with the strobe moved by 31, 62 and 94 ps, idle, slow_vref at the corner with the slowest Vref, read_twice and timeout | one pass or FAIL line per case with the failed checks, failures, cases, CPU |
-| reset | reset_unknowns | `tb/tb_reset.sv` with the whole logic in Icarus | unknown_outputs |
-| flow (`make flow`, outside the sign-off) | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations | `flow/run.py`: the stock OpenROAD flow on `lyspod_logic` from `rtl/` to a routed layout with both Liberty corners, and the derated timing on OpenRCX parasitics (see Logic layout) | setup and hold slack of each corner with the 5 % cell derate, route_violations, cpu_minutes, and the picture of the routed layout in the work folder |
+| logic | logic_failures, logic_cases | 25 self-checking cases on the committed parameter files, every flop starting from a random value of a fixed seed for each case: zq at each corner, zq_open, offset, trim_rail, read_first, read_last, stuck, gate at each corner, gate with 17 ps of tap skew per DQ at each corner, gate with the strobe moved by 31, 62 and 94 ps, idle, slow_vref at the corner with the slowest Vref, read_twice and timeout | one pass or FAIL line per case with the failed checks, failures, cases, CPU |
+| reset | reset_unknowns | `tb/tb_reset.sv` with `lyspod_top` in Icarus | unknown_outputs |
+| flow | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations, flow_cells, flow_flip_flops | `flow/run.py`: the stock OpenROAD flow on `lyspod_top` from `rtl/` to a routed layout with both Liberty corners, and the derated timing on OpenRCX parasitics (see Logic layout) | cells and flip-flops of the flow's synthesis, setup and hold slack of each corner with the 5 % cell derate, route_violations, cpu_minutes, and the picture of the routed layout in the work folder |
 | zq | driver_impedance, odt_impedance | Characterises the replica tables and zq_cmp (with a 15 mV pair offset) at the corner, runs the logic's ZQ sequencer on the model's replica and comparator, then measures drv_pod and odt_pu on transistors at those codes | zq_vmid, comparator offset for each swap, zqpu, zqpd, replica resistance at the codes, driver and termination impedance with their range, CPU |
 | offset | rx_offset | The 15 mV pair offsets in every sign combination on transistors, the logic's calibration and training on the model with those offsets, the receivers at the trained codes on transistors (see Receiver offset) | offsets, codes, Vref, thresholds at the sampler and at the pad, eye centres and heights, residuals per sampler and combination, residual_mv, CPU per step and deck, cpu_minutes |
 | offset_mc | rx_offset_mismatch | As offset, with seeded delvtrand on every receiver device for seeds 1 to 20 at tt | as offset per seed, with residual_mean_mv, residual_std_mv and worst_seed |

@@ -1,8 +1,9 @@
 # Flow
 
-The logic (`lyspod_logic`) is the only drawn block of the slice. It goes through the stock
-OpenROAD flow (ORFS) in `$FLOW_HOME` on the asap7 platform, from `rtl/` to a routed layout. We keep
-only the design's configuration and constraints here, with no router or generator of our own.
+The logic with its 16:8 transmit stage (`lyspod_top`, holding `lyspod_logic` and `ser16to8`) is the
+only drawn block of the slice. It goes through the stock OpenROAD flow (ORFS) in `$FLOW_HOME` on the
+asap7 platform, from `rtl/` to a routed layout. We keep only the design's configuration and
+constraints here, with no router or generator of our own.
 
 | File | Content |
 |---|---|
@@ -15,27 +16,27 @@ only the design's configuration and constraints here, with no router or generato
 
 ## Running it
 
+The sign-off runs it as bench `flow`, and `make flow` runs it on its own:
+
 ```sh
 make flow        # python3 flow/run.py --work build/flow --cores 4
 ```
 
-The flow runs outside the sign-off: one run costs more CPU time than CI allows (see Results), so
-its five rows stay in `signoff/pending` with the figures of the last run.
-
 `run.py` calls `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=WORK FLOW_VARIANT=base
-NUM_CORES=N finish` with `TMPDIR=/tmp`. The work folder is `$SIGNOFF_DIR/flow` when the sign-off runs
-it as a bench, else `build/flow`; it is never committed. `--report-only` reads the reports of an
-earlier run. It prints:
+NUM_CORES=N finish` with `TMPDIR=/tmp`, N being the machine's cores up to 4. The work folder is
+`$SIGNOFF_DIR/flow` when the sign-off runs it as a bench, else `build/flow`; it is never committed.
+`--report-only` reads the reports of an earlier run. It prints:
 
 | Figure | Source |
 |---|---|
+| `cells`, `flip_flops` | `reports/.../synth_stat.txt`, the flow's own synthesis report; the cell lines must add up to its total |
 | `setup_slack_slow_ns`, `hold_slack_slow_ns` | `reports/.../6_derated_timing.rpt`, corner slow |
 | `setup_slack_fast_ns`, `hold_slack_fast_ns` | the same report, corner fast |
 | `route_violations` | `reports/.../5_route_drc.rpt`, checked against the router's last count in `5_2_route.log` |
 
 A missing report, an unparsed line or a report that disagrees with the log makes the script exit
 with status 1 and an error message. It never prints a figure it did not read. It then draws
-`lyspod_logic.png` into the work folder with `plot_layout.py` from the run's own `6_final.gds`, and
+`lyspod_top.png` into the work folder with `plot_layout.py` from the run's own `6_final.gds`, and
 fails if it cannot, and prints the CPU minutes of the flow's processes. `make layout-plot`
 draws `doc/plots/logic_layout.png` from the GDS of the last `make flow`.
 
@@ -43,9 +44,8 @@ draws `doc/plots/logic_layout.png` from the GDS of the last `make flow`.
 
 This ORFS (OpenROAD 26Q2, Yosys 0.69) reads SystemVerilog through `SYNTH_HDL_FRONTEND = slang`.
 The flow then calls the `read_slang` built into Yosys with all files at once, `-D SYNTHESIS`,
-`--ignore-assertions` and `--top lyspod_logic`. The simulation checks (`lyspod_idle_checks`) drop
-out under `SYNTHESIS`. We leave `ser16to8.sv` out of `VERILOG_FILES` because it is not part of
-`lyspod_logic`.
+`--ignore-assertions` and `--top lyspod_top`. The simulation checks (`lyspod_idle_checks`) drop
+out under `SYNTHESIS`.
 
 ## Cells and corners
 
@@ -57,55 +57,55 @@ step after synthesis times and repairs both. The SDC carries the 5 % cell derate
 repairs against derated timing, with 10 ps of setup and hold margin (`SETUP_SLACK_MARGIN`,
 `HOLD_SLACK_MARGIN`).
 
-The port budgets on the word clock are taken at the mean clock arrival at the registers
+The port budgets on the word clocks are taken at the mean clock arrival at the registers
 (`at_mean_arrival` from `/opt/signoff/sdc.tcl`), which exists only once the tree is built. The
 flow's own repair after the tree is therefore skipped (`SKIP_CTS_REPAIR_TIMING = 1`), and
 `post_cts.tcl` sets `::clock_tree_built`, reads the SDC again and then repairs and legalises.
 ORFS unsets `SDC_FILE` in that step, so the path is passed as `LYSPOD_SDC`.
 
-Before placement, `rst_n` is a single unbuffered net on every register. Its recovery paths showed
-about -13 ns, and the floorplan's setup repair ran for minutes without changing them. We set
-`REMOVE_ABC_BUFFERS = 1`, which skips that repair, because repair_design buffers the net during
-placement anyway. At 40 % utilisation the placer runs without its routability passes
-(`GPL_ROUTABILITY_DRIVEN = 0`).
+ABC buffers the synthesised netlist for its own load model (about 1000 BUFx2). We set
+`REMOVE_ABC_BUFFERS = 1`, which takes them out at the floorplan and skips the floorplan's setup
+repair; repair_design buffers the nets that need it during placement. At 40 % utilisation the
+placer runs without its routability passes (`GPL_ROUTABILITY_DRIVEN = 0`).
 
 Global routing computes the pin access points and keeps them in the database. The detailed router
-would compute them again (24 CPU minutes in the first routed run), so `DETAILED_ROUTE_ARGS` holds
-the flow's own router arguments with `-no_pin_access` added.
+would compute them again (24 CPU minutes in one routed run). `DETAILED_ROUTE_ARGS` replaces the
+whole argument list of the flow's `detailed_route` call, so it holds the flow's own arguments for
+this platform (`-droute_end_iter 64` from `DETAILED_ROUTE_END_ITERATION`, `-verbose 1` and
+`-drc_report_iter_step 5`) with `-no_pin_access` added.
 
 ## Constraints
 
 | Clock | Port | Period | Note |
 |---|---|---|---|
 | `clk_word` | `clk_word` | 2000 ps | word clock |
+| `clk_fast` | `clk_fast` | 1000 ps | half-words and the FIFOs' pointer synchronisers, rises with every `clk_word` edge |
 | `rx_clk_k` | `rx_clk[k]` | 250 ps | even sampler, rises at 0 |
 | `rx_clkb_k` | `rx_clkb[k]` | 250 ps | odd sampler, rises at 125 ps |
 
-The 1 GHz serialiser clock is not a port of `lyspod_logic`. It belongs to `ser16to8`, which sits
-outside the logic, so it has no clock here.
+`clk_word` and `clk_fast` are one clock family: ser16to8 takes the upper half of a word on the next
+word edge itself, from the word that edge replaces, which hold timing keeps. The two sampler clocks
+of one DQ are timed against each other, because the deserialiser reads `even_capture` and
+`clkb_seen` (on `rx_clkb`) on the next `rx_clk` edge, a 125 ps path. Between the word clocks and each
+DQ's sampler clocks every path keeps a data-path bound (`set_max_delay -ignore_clock_latency`) and
+has no hold check (`set_false_path -hold`):
 
-The two sampler clocks of one DQ are timed against each other, because the deserialiser reads
-`even_capture` and `clkb_seen` (on `rx_clkb`) on the next `rx_clk` edge, a 125 ps path. Between the
-word clock and each DQ's sampler clocks every path keeps a data-path bound
-(`set_max_delay -ignore_clock_latency`) and has no hold check (`set_false_path -hold`):
-
-- one word period from the word clock: `arm_n` (released while the sampler clocks are still), the
-  framing plan and word count (changed only under `arm_n`) and the FIFO's read pointer (into a
-  two-flop synchroniser);
-- one word period into the word clock: the FIFO memory, read only after the write pointer has
-  passed the two-flop synchroniser (`lyspod_sync`);
-- one sampler period from the write pointer into the first stage of that synchroniser, so that its
-  gray code changes one bit at a time.
-
-The count of built words in `lyspod_deser` changes on word edges only, eight sampler periods apart,
-and has a multicycle path of eight from itself to itself (`doc/logic.md`, Receive path).
+- one word period from the word clock: `arm_n` (released while the sampler clocks are still) and
+  the framing plan (changed only under `arm_n`);
+- one sampler period from the FIFO's Johnson write pointer into the first stage of its synchroniser
+  on `clk_fast`, so that the pointer changes one bit at a time there;
+- one `clk_fast` period into the word clock: the FIFO memory, read as early as one `clk_fast`
+  period after its pointer reached the synchroniser, and the deserialiser's word order;
+- one word period from each FIFO's third word into gate training and the record ring, because
+  gate training reads it after the burst, with the sampler clocks still.
 
 | Ports | Clock | Input or output delay | Reason |
 |---|---|---|---|
 | `rst_n`, `reg_addr`, `reg_write`, `reg_wdata` | `clk_word`, mean arrival | 400 ps in, min 0 | host on the word clock, a fifth of the period |
 | `reg_rdata` | `clk_word`, mean arrival | 400 ps out, min 0 | leaves 1200 ps for the combinational read |
 | codes, enables, ZQ controls, `zq_clk` | `clk_word`, mean arrival | 400 ps out, min 0 | analog settles over many words |
-| `tx_word`, `tx_burst`, `burst_next`, `gate_word` | `clk_word`, mean arrival | 1000 ps out, min 0 | `ser16to8` takes the word one 1 GHz cycle after the word edge |
+| `tx_half`, `gate_half`, `first_half` | `clk_fast`, mean arrival | 500 ps out, min 0 | the serialisers take a half-word half a 1 GHz period later |
+| `tx_burst`, `burst_next` | `clk_word`, mean arrival | 400 ps out, min 0 | as the analog controls |
 | `rx_q_even[k]` | `rx_clk_k` at the port | 50 ps in, min 0 | taken on `rx_clkb` 125 ps later |
 | `rx_q_odd[k]` | `rx_clkb_k` at the port | 50 ps in, min 0 | taken on `rx_clk` 125 ps later |
 | `zq_q` | none | max delay 2000 ps, no hold | enters a two-flop synchroniser |
