@@ -302,7 +302,7 @@ Figures at every corner
 -----------------------
 
 All figures in this section are from one sign-off run, ``.ci/run`` on a clean clone of commit
-a9c4696. The rows with wirescale 2 hold every wire load doubled. Lane and block figures are from
+520c977. The rows with wirescale 2 hold every wire load doubled. Lane and block figures are from
 the schematic. Model figures come from the real-number model with parameters characterised on the
 schematic at the same corner in the same run. Rows not built yet are listed in ``signoff/pending``.
 
@@ -423,14 +423,14 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
      - zq: schematic
    * - rx_offset
      - at most 12 mV
-     - 2.007
-     - 2.447
-     - 2.502
-     - 3.564
+     - 3.037
+     - 2.229
+     - 3.468
+     - 2.752
      - offset: schematic, codes and eye centre from the model
    * - rx_offset_mismatch
      - at most 12 mV
-     - 2.87
+     - 2.724
      -  
      -  
      -  
@@ -480,8 +480,8 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
    * - sampling_margin
      - at least 0.2 UI
      -  
-     - 0.5399
-     - 0.5779
+     - 0.5094
+     - 0.5844
      -  
      - model: model, parameters from the schematic
    * - logic_failures
@@ -507,44 +507,44 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
      - reset: RTL in Icarus
    * - flow_setup_slow
      - at least 0 ns
+     - 0.0201
      -  
      -  
      -  
-     -  
-     - flow: runs as make flow outside the sign-off, pending
+     - flow: routed layout, OpenRCX parasitics
    * - flow_hold_slow
      - at least 0 ns
+     - 0.031
      -  
      -  
      -  
-     -  
-     - flow: runs as make flow outside the sign-off, pending
+     - flow: routed layout, OpenRCX parasitics
    * - flow_setup_fast
      - at least 0 ns
+     - 0.0685
      -  
      -  
      -  
-     -  
-     - flow: runs as make flow outside the sign-off, pending
+     - flow: routed layout, OpenRCX parasitics
    * - flow_hold_fast
      - at least 0 ns
+     - 0.0137
      -  
      -  
      -  
-     -  
-     - flow: runs as make flow outside the sign-off, pending
+     - flow: routed layout, OpenRCX parasitics
    * - flow_violations
      - at most 0 markers
+     - 0
      -  
      -  
      -  
-     -  
-     - flow: runs as make flow outside the sign-off, pending
+     - flow: routed layout
    * - sampling_margin_wire2x
      - at least 0.2 UI
      -  
-     - 0.4964
-     - 0.5668
+     - 0.5136
+     - 0.5468
      -  
      - lane: model, parameters from the lane's own characterisation on the schematic
    * - idle_exit_drift
@@ -554,6 +554,20 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
      - 0
      -  
      - model: model, parameters from the schematic
+   * - flow_cells
+     - at most 8000 cells
+     - 14130
+     -  
+     -  
+     -  
+     - flow: the flow's synthesis, not met (signoff/pending)
+   * - flow_flip_flops
+     - at most 2400 cells
+     - 2358
+     -  
+     -  
+     -  
+     - flow: the flow's synthesis
    * - delay_window
      - at least 194 ps
      -  
@@ -590,7 +604,7 @@ The transistor lane (DQ 7, the far spine tap) at every corner, trained by the lo
      - 76.3
      - 0.542
      - 387.8, 0.847
-     - 0.540
+     - 0.509
    * - ss_cold
      - 424.2, 0.856
      - +2.7, +4.4
@@ -598,7 +612,7 @@ The transistor lane (DQ 7, the far spine tap) at every corner, trained by the lo
      - 84.5
      - 0.534
      - 487.0, 0.868
-     - 0.578
+     - 0.584
    * - ff_cold
      - 363.1, 0.859
      - +7.8, +7.3
@@ -606,7 +620,7 @@ The transistor lane (DQ 7, the far spine tap) at every corner, trained by the lo
      - 99.0
      - 0.654
      - 418.8, 0.861
-     - 0.593
+     - 0.601
 
 Energy at tt is 0.593 pJ/bit. The DQ takes 0.514 pJ (serialiser and driver 0.011, termination and
 receiver 0.503), and one eighth of the strobe path and the Vref ladder adds 0.079 pJ. The budget
@@ -627,32 +641,32 @@ The model bench, eight DQ trained with the worst-sign 15 mV pair offsets:
      - Training (us)
    * - tt
      - 0.577
-     - 0 / 4096
+     - 0 / 4512
      - 0
      - 0
      - 82.4
-     - 135.5
+     - 165.3
    * - ss_hot
-     - 0.540
-     - 0 / 4336
+     - 0.509
+     - 0 / 4528
      - 0
      - 0
-     - 72.9
-     - 134.2
+     - 72.8
+     - 165.3
    * - ss_cold
-     - 0.578
-     - 0 / 4096
+     - 0.584
+     - 0 / 4512
      - 0
      - 0
      - 76.7
-     - 135.0
+     - 165.3
    * - ff_cold
-     - 0.593
-     - 0 / 4336
+     - 0.601
+     - 0 / 4528
      - 0
      - 0
      - 74.1
-     - 133.9
+     - 165.3
 
 ZQ calibration by the logic on the model, measured on transistors at VDD/2:
 
@@ -720,15 +734,16 @@ pair offsets in the worst of the eight sign combinations:
    * - Corner
      - residual_mv (worst sign)
    * - tt
-     - 2.01
+     - 3.04 (npp)
    * - ss_hot
-     - 2.45
+     - 2.23 (pnp)
    * - ss_cold
-     - 2.50
+     - 3.47 (pnp)
    * - ff_cold
-     - 3.56
+     - 2.75 (nnp)
 
-With seeded mismatch on every receiver device at tt (bench offset_mc) the residual is worst 2.87 mV, mean 1.59 mV, standard deviation 0.86 mV over seeds 1 to 20 (worst seed 10).
+With seeded mismatch on every receiver device at tt (bench offset_mc) the residual is worst 2.72 mV, mean 1.56 mV,
+standard deviation 0.80 mV over seeds 1 to 20 (worst seed 16).
 
 Plots
 -----
@@ -747,9 +762,10 @@ Plots
    Margin scan of the model at ss_hot: the strobe moved with every trained code held, PRBS7 errors
    over eight DQ, and the estimated bathtub from the setup and hold margins at the trained point
    with 2 ps rms jitter (model, parameters from ``model/params/ss_hot.txt``, made by
-   ``benches/plot_margin.py``). The scan is error-free over 98 ps (0.78 UI). The estimate, from
-   the worst setup and the worst hold margin over the eight DQ and both samplers, is 68.8 ps
-   (0.55 UI) wide at 1e-12, and margin_ui, twice the smaller of the two, is 0.540 UI.
+   ``benches/plot_margin.py``, logic of commit 520c977). The scan is error-free over 96 ps
+   (0.77 UI). The estimate, from the worst setup and the worst hold margin over the eight DQ and
+   both samplers, is 66.8 ps (0.53 UI) wide at 1e-12, and margin_ui, twice the smaller of the two,
+   is 0.509 UI.
 
 .. figure:: plots/training_tt.png
 
@@ -765,15 +781,11 @@ Plots
 Logic layout
 ------------
 
-The logic is the slice's only drawn block. It goes through the kit's stock OpenROAD flow
-(``flow/run.py``, configuration and constraints in ``flow/``) on the ASAP7 LVT cells, from the RTL
-to a routed layout, and is timed on OpenRCX parasitics at the slow and the fast Liberty corner with
-a 5 % cell derate. The flow runs as ``make flow``, outside the sign-off, because one run costs more
-CPU time than CI allows; its five rows stay in ``signoff/pending``.
-
-The last run of ``flow/run.py`` (this configuration and RTL, 3 threads on a shared machine) was
-stopped in the detailed router's second pass, so the five rows have no routed figure yet, and there
-is no picture of the routed layout.
+The logic with its 16:8 transmit stage (``lyspod_top``) is the slice's only drawn block. It goes
+through the kit's stock OpenROAD flow (``flow/run.py``, configuration and constraints in ``flow/``)
+on the ASAP7 LVT cells, from the RTL to a routed layout, and is timed on OpenRCX parasitics at the
+slow and the fast Liberty corner with a 5 % cell derate. The sign-off runs it as bench ``flow``.
+Figures from the flow bench of the sign-off run of commit 520c977 (routed layout):
 
 .. list-table::
    :header-rows: 1
@@ -782,26 +794,35 @@ is no picture of the routed layout.
      - Value
      - Source
    * - cells after synthesis
-     - 36236, of which 5991 flip-flops, 5204 um2
-     - Yosys on the slow LVT Liberty
-   * - instances after placement
-     - 43872 (6008 TIEHIx1 among them)
-     - OpenROAD
-   * - worst setup slack after global routing, both corners, 5 % cell derate
-     - +5.4 ps (15 endpoints under the flow's 10 ps margin)
-     - OpenROAD, global-route parasitics
-   * - setup and hold after the clock tree
-     - met with the 10 ps margins
-     - OpenROAD, placement parasitics
-   * - detailed-route violations after the first pass
-     - 9536
-     - OpenROAD
-   * - detailed-route violations when stopped
-     - 6636, second pass 30 % done
-     - OpenROAD
-   * - CPU time
-     - 46.2 min to the end of global routing, 95.1 min for the router's first pass
-     - the flow's logs
+     - 14130 (row flow_cells, at most 8000: not met, ``signoff/pending``), 2008 um2
+     - the flow's Yosys on the slow LVT Liberty
+   * - flip-flops after synthesis
+     - 2358 (row flow_flip_flops, at most 2400)
+     - the same report
+   * - design area after routing
+     - 2110 um2, 42 % utilisation
+     - the flow's final report
+   * - worst setup slack, 5 % cell derate
+     - +20.1 ps slow, +68.5 ps fast
+     - OpenSTA on OpenRCX parasitics
+   * - worst hold slack, 5 % cell derate
+     - +31.0 ps slow, +13.7 ps fast
+     - the same
+   * - detailed-route violations
+     - 0 (3506, 436, 252, 9, 0 after passes 1 to 5)
+     - the router's DRC report and log
+   * - CPU time, wall time
+     - 134.0 CPU minutes (detailed routing 99.9), 44.6 minutes on up to 4 threads
+     - the flow's processes and its elapsed-time log
+
+The final timing matches no SPEF record of 96 nets of the sampler clock trees, whose names come
+from the bus ports ``rx_clk[k]`` and ``rx_clkb[k]``, so those nets are timed without wire
+parasitics. With the flow's placement estimate on every net instead, the worst slacks are +19.0 ps
+setup at the slow corner and +10.5 ps hold at the fast corner (OpenSTA on the same routed result).
+
+.. figure:: plots/logic_layout.png
+
+   Routing layers M2 to M7 of the routed ``lyspod_top`` from the same run (``flow/plot_layout.py``).
 
 Doubled wire loads
 ------------------
@@ -865,10 +886,10 @@ margin on the lane's own characterisation):
      - 122.3
      - 223.4
    * - Sampling margin, model (UI)
-     - 0.540
-     - 0.496
-     - 0.578
-     - 0.567
+     - 0.509
+     - 0.514
+     - 0.584
+     - 0.547
    * - Energy (pJ/bit)
      - 0.542
      - 0.548
@@ -877,8 +898,10 @@ margin on the lane's own characterisation):
 
 When every wire load doubles, the eye at the preamplifier output keeps its height and loses about
 0.01 UI of width, and both samplers stay within 6.4 ps of the eye centre. The sampling margin falls
-by 0.044 UI at ss_hot (0.540 to 0.496) and by 0.011 UI at ss_cold, and the capture slack by 7 to 9
-ps. The largest delay step grows by 0.55 to 0.58 ps and stays under the 6 ps row, and the range
+by 0.037 UI at ss_cold (0.584 to 0.547) and rises by 0.004 UI at ss_hot (0.509 to 0.514), where
+the trained delay codes land at other points of the delay grid (DQ 7 at code 65 against 82) and
+the worst DQ moves from DQ 4 to DQ 2, and the capture
+slack falls by 7 to 9 ps. The largest delay step grows by 0.55 to 0.58 ps and stays under the 6 ps row, and the range
 shrinks by about 10 % but still covers the delay window (row delay_range_wire2x at ff_cold). The
 spine delay from tap 0 to tap 7 grows from 137 to 245 ps at ss_hot, which read training takes up in
 each DQ's delay code. Energy rises by 0.006 pJ/bit. No block needed mending for the doubled loads.

@@ -544,14 +544,15 @@ Logic
   detailed router (24 CPU minutes); the router now reuses the first
   (-no_pin_access). Its first pass still took 95 CPU minutes for the 43872
   instances and left 9536 violations, so one flow run costs about as much
-  CPU time as the rest of the sign-off or more. It runs as make flow, outside
-  the sign-off, until the logic is smaller (README, Open points).
+  CPU time as the rest of the sign-off or more. It ran as make flow, outside
+  the sign-off, until the logic was smaller (below); it is now the sign-off's
+  bench flow.
 
 - A logic too large for its flow. The logic as first built held 6157
   flip-flop bits, every one on an asynchronous reset, and mapped to 36236
   cells (5991 DFFASRHQNx1, each with a tie cell for its unused pin and an
   inverter for its QN output), whose detailed routing alone cost more CPU
-  time than the whole sign-off. The logic was rebuilt lean in five steps,
+  time than the whole sign-off. The logic was rebuilt lean in six steps,
   each measured by the flow's own synthesis (cells, flip-flops):
 
   1. Storage written before it is read lost its reset, the offset search
@@ -772,6 +773,16 @@ search truncates, and the rounding of the average recovers part of it.
   back to gmin stepping at every code (50 s). The sweep now runs in eighth
   codes with the bits ramped over six points (3.6 s). The single-segment
   sweep behind the lane's codes had the same cost (40 s, now 3.4 s).
+- Clock-tree parasitics. In the flow bench of the sign-off run of commit
+  520c977, the final OpenSTA matched no SPEF record of 96 nets of the
+  sampler clock trees (442 warnings STA-1650 in 6_report.log). The clock tree
+  names those nets after the bus ports (``clkbuf_3_2__f_rx_clk\[5\]`` in
+  the SPEF), and they were timed without wire parasitics. OpenSTA on the same
+  routed result with the flow's placement estimate of every net's RC in
+  place of the SPEF gives +19.0 ps setup at the slow corner and +10.5 ps
+  hold at the fast corner, against +20.1 and +13.7 ps on the SPEF, so the
+  rows hold. Scalar clock ports per DQ would give names without brackets;
+  that has not been tried (README, Open points).
 
 Characterisation
 ----------------

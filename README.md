@@ -63,7 +63,7 @@ LOGIC (lyspod_top: lyspod_logic and ser16to8, 500 MHz word clock and 1 GHz half-
 
 ## Results
 
-The figures below are from one sign-off run, `.ci/run` on a clean clone of commit a9c4696
+The figures below are from one sign-off run, `.ci/run` on a clean clone of commit 520c977
 (`signoff run signoff/lyspodslice.toml`). Rows marked schematic are measured on transistors with no
 layout. The model rows come from the real-number model, whose parameters were characterised on
 transistors at the same corner in the same run. A cell is empty where the row is not held at that
@@ -88,25 +88,27 @@ delay line, the receiver offset, the doubled wire loads and the crossed corners.
 | preamp_bw_ratio: bandwidth over that of the same stage with its inductors shorted, transistor AC bench | at least 2.0 x |  | 2.19 | 2.278 |  | preamp_ac: schematic |
 | driver_impedance: pull-down driver impedance after ZQ calibration by the logic, transistors | at least 43.2 Ohm | 48.05 | 47.73 | 47.8 | 47.87 | zq: schematic |
 | odt_impedance: pull-up termination impedance after ZQ calibration by the logic, transistors | at least 54.0 Ohm | 60 | 60.24 | 59.82 | 60.5 | zq: schematic |
-| rx_offset: residual offset at the pad after Vref training, worst-sign 15 mV pair offsets, worse of the two samplers, transistors | at most 12 mV | 2.007 | 2.447 | 2.502 | 3.564 | offset: schematic, codes and eye centre from the model |
-| rx_offset_mismatch: residual offset at the pad after Vref training, worst of the seeded mismatch samples, transistors | at most 12 mV | 2.87 |  |  |  | offset_mc: schematic, codes and eye centre from the model |
+| rx_offset: residual offset at the pad after Vref training, worst-sign 15 mV pair offsets, worse of the two samplers, transistors | at most 12 mV | 3.037 | 2.229 | 3.468 | 2.752 | offset: schematic, codes and eye centre from the model |
+| rx_offset_mismatch: residual offset at the pad after Vref training, worst of the seeded mismatch samples, transistors | at most 12 mV | 2.724 |  |  |  | offset_mc: schematic, codes and eye centre from the model |
 | delay_step: largest strobe delay step, transistors | at most 6 ps |  | 4.251 | 3.677 |  | delay: schematic |
 | delay_range: strobe delay range, transistors | at least 125 ps |  |  |  | 279.7 | delay: schematic |
 | delay_monotonic: smallest strobe delay step, transistors (negative is a non-monotonic code) | at least 0.0 ps | 1.096 | 1.524 | 1.431 | 0.7415 | delay: schematic |
 | delay_step_wire2x: largest strobe delay step with every wire load doubled, transistors, reported | at most 6 ps |  | 4.803 | 4.26 |  | delay: schematic |
 | delay_range_wire2x: strobe delay range with every wire load doubled, transistors, reported | at least 125 ps |  |  |  | 244.4 | delay: schematic |
 | idle_exit: bit errors in the first word at 8 Gb/s after idle exit with no retraining, model | at most 0 bits | 0 | 0 | 0 | 0 | model: model, parameters from the schematic |
-| sampling_margin: estimated sampling margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise, worst DQ, model | at least 0.2 UI |  | 0.5399 | 0.5779 |  | model: model, parameters from the schematic |
+| sampling_margin: estimated sampling margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise, worst DQ, model | at least 0.2 UI |  | 0.5094 | 0.5844 |  | model: model, parameters from the schematic |
 | logic_failures: failed checks of the self-checking logic bench around the model | at most 0 checks | 0 |  |  |  | logic: logic on the model, committed parameter files |
 | logic_cases: cases run by the logic bench, a calibration that can't succeed among them | at least 5 cases | 25 |  |  |  | logic: logic on the model, committed parameter files |
 | reset_unknowns: output bits unknown after reset, Icarus | at most 0 bits | 0 |  |  |  | reset: RTL in Icarus |
-| flow_setup_slow: worst setup slack of the routed logic, slow corner | at least 0 ns |  |  |  |  | flow: runs as make flow outside the sign-off, pending |
-| flow_hold_slow: worst hold slack of the routed logic, slow corner | at least 0 ns |  |  |  |  | flow: runs as make flow outside the sign-off, pending |
-| flow_setup_fast: worst setup slack of the routed logic, fast corner | at least 0 ns |  |  |  |  | flow: runs as make flow outside the sign-off, pending |
-| flow_hold_fast: worst hold slack of the routed logic, fast corner | at least 0 ns |  |  |  |  | flow: runs as make flow outside the sign-off, pending |
-| flow_violations: detailed-route violations of the routed logic | at most 0 markers |  |  |  |  | flow: runs as make flow outside the sign-off, pending |
-| sampling_margin_wire2x: estimated sampling margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise, worst DQ, every wire load doubled, model on the lane bench's own characterisation | at least 0.2 UI |  | 0.4964 | 0.5668 |  | lane: model, parameters from the lane's own characterisation on the schematic |
+| flow_setup_slow: worst setup slack of the routed logic, slow corner | at least 0 ns | 0.0201 |  |  |  | flow: routed layout, OpenRCX parasitics |
+| flow_hold_slow: worst hold slack of the routed logic, slow corner | at least 0 ns | 0.031 |  |  |  | flow: routed layout, OpenRCX parasitics |
+| flow_setup_fast: worst setup slack of the routed logic, fast corner | at least 0 ns | 0.0685 |  |  |  | flow: routed layout, OpenRCX parasitics |
+| flow_hold_fast: worst hold slack of the routed logic, fast corner | at least 0 ns | 0.0137 |  |  |  | flow: routed layout, OpenRCX parasitics |
+| flow_violations: detailed-route violations of the routed logic | at most 0 markers | 0 |  |  |  | flow: routed layout |
+| sampling_margin_wire2x: estimated sampling margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise, worst DQ, every wire load doubled, model on the lane bench's own characterisation | at least 0.2 UI |  | 0.5136 | 0.5468 |  | lane: model, parameters from the lane's own characterisation on the schematic |
 | idle_exit_drift: bit errors in the first word after idle exit with the temperature moved by 20 C and the supply by 10 mV across idle, no retraining, model | at most 0 bits |  | 0 | 0 |  | model: model, parameters from the schematic |
+| flow_cells: standard cells of lyspod_top after synthesis, from the flow's own report, which sets the detailed router's CPU time | at most 8000 cells | 14130 |  |  |  | flow: the flow's synthesis, not met (signoff/pending) |
+| flow_flip_flops: flip-flops of lyspod_top after synthesis, from the flow's own report | at most 2400 cells | 2358 |  |  |  | flow: the flow's synthesis |
 | delay_window: strobe delay range, one UI plus the widest passing window plus the skew between DQ, so read training finds a complete window at any strobe phase, transistors | at least 194 ps |  |  |  | 279.7 | delay: schematic |
 
 The lane bench ran on the codes below, which the logic found on the model at each corner (DQ 7, the
@@ -114,10 +116,10 @@ far spine tap, with the pair offsets at zero because the transistor lane has no 
 
 | Corner | zqpd | zqpu | Vref | delay | trim even | trim odd | gate_open | rx_latency | training (us) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 40 | 40 | 71 | 39 | 63 | 63 | 3 | 8 | 135.5 |
-| ss_hot | 49 | 50 | 71 | 82 | 63 | 63 | 3 | 5 | 134.2 |
-| ss_cold | 46 | 46 | 71 | 76 | 64 | 64 | 3 | 6 | 135.0 |
-| ff_cold | 33 | 32 | 71 | 71 | 64 | 64 | 3 | 9 | 133.9 |
+| tt | 40 | 40 | 71 | 39 | 63 | 63 | 3 | 8 | 165.3 |
+| ss_hot | 49 | 50 | 71 | 82 | 63 | 63 | 3 | 5 | 165.3 |
+| ss_cold | 46 | 46 | 71 | 76 | 64 | 64 | 3 | 6 | 165.3 |
+| ff_cold | 33 | 32 | 71 | 71 | 64 | 64 | 3 | 9 | 165.3 |
 
 The lane's own figures at every corner, with the model's eye for the same bits and codes:
 
@@ -132,10 +134,10 @@ The model bench at every corner (eight DQ, trained with the worst-sign pair offs
 
 | Corner | margin_ui | PRBS errors / bits (8 DQ) | idle_exit_errors | Eye height at the pad (mV) | Capture slack (ps) |
 |---|---|---|---|---|---|
-| tt | 0.577 | 0 / 4096 | 0 | 82.4 | 93.6 |
-| ss_hot | 0.540 | 0 / 4336 | 0 | 72.9 | 77.9 |
-| ss_cold | 0.578 | 0 / 4096 | 0 | 76.7 | 86.2 |
-| ff_cold | 0.593 | 0 / 4336 | 0 | 74.1 | 101.4 |
+| tt | 0.577 | 0 / 4512 | 0 | 82.4 | 93.6 |
+| ss_hot | 0.509 | 0 / 4528 | 0 | 72.8 | 78.1 |
+| ss_cold | 0.584 | 0 / 4512 | 0 | 76.7 | 86.2 |
+| ff_cold | 0.601 | 0 / 4528 | 0 | 74.1 | 101.4 |
 
 At tt the energy per bit is 0.593 pJ. The DQ takes 0.514 pJ, of which 0.011 pJ is the serialiser
 and driver (vdd_tx) and 0.503 pJ the termination, preamplifier, Vref selector, samplers, delay line
@@ -148,18 +150,20 @@ and -10 mV reruns), the trained point can drift until the margin reaches 0.20 UI
 
 | Corner | margin_ui | Shift allowed (ps) | Drift (ps/C) | Drift (ps/mV) | Temperature change alone (C) | Supply change alone (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0.577 | 23.6 | 0.37 | 0.74 | 63 | 31.9 |
-| ss_hot | 0.540 | 21.2 | 0.30 | 1.12 | 71 | 18.9 |
-| ss_cold | 0.578 | 23.6 | 0.69 | 1.16 | 34 | 20.4 |
-| ff_cold | 0.593 | 24.5 | 0.37 | 0.46 | 67 | 53.5 |
+| tt | 0.577 | 23.5 | 0.37 | 0.74 | 63 | 31.9 |
+| ss_hot | 0.509 | 19.3 | 0.30 | 1.12 | 65 | 17.2 |
+| ss_cold | 0.584 | 24.0 | 0.69 | 1.16 | 35 | 20.8 |
+| ff_cold | 0.601 | 25.1 | 0.37 | 0.46 | 68 | 54.7 |
 
-The slice must be retrained before 0.69 ps/C x |dT| + 1.16 ps/mV x |dV| reaches 21 ps, counted
+The slice must be retrained before 0.69 ps/C x |dT| + 1.16 ps/mV x |dV| reaches 19 ps, counted
 from the conditions of the last training, which takes the steepest slopes (ss_cold) against the
-smallest allowance (ss_hot). That is a change of 30 C at a steady supply, 18 mV at a steady
-temperature, or 15 C and 9 mV together. Row idle_exit_drift checks the first word after an idle exit
+smallest allowance (ss_hot). That is a change of 28 C at a steady supply, 16 mV at a steady
+temperature, or 14 C and 8 mV together. Row idle_exit_drift checks the first word after an idle exit
 with 20 C and 10 mV of drift and no retraining.
 
-Training (ZQ, offsets, gate and read) takes 134 to 136 us of simulated time. The model runs
+Training (ZQ, offsets, gate and read) takes 165.3 us of simulated time at every corner (model and
+lane benches of the same run). The serial offset search and the eight-clock passes after each
+training burst add about a fifth to the 134 to 136 us of the earlier logic with one decision path per DQ. The model runs
 2.9e5 bits per CPU second over eight DQ (`make model-speed`, model with the tt parameter file).
 
 ## Running it
@@ -408,28 +412,41 @@ Writes to STATUS and to the fields marked read only are ignored, and unused bits
 
 ## Logic layout
 
-The logic is the slice's only drawn block. `flow/run.py` takes it through the kit's stock OpenROAD
-flow (ORFS) from `rtl/` to a routed layout on the ASAP7 LVT cells, and times it on OpenRCX
-parasitics at the slow and the fast Liberty corner with a 5 % cell derate. `flow/README.md` has the
-configuration, the clocks, the crossings and the port budgets. The flow runs as `make flow`, outside
-the sign-off: one run costs more CPU time than CI allows, so its five rows stay in
-`signoff/pending` with the figures of the last run.
-
-The last run of `flow/run.py` (this configuration and RTL, 3 threads on a shared machine) was
-stopped in the detailed router's second pass, so the five rows have no routed figure yet:
+The logic is the slice's only drawn block. `flow/run.py` takes `lyspod_top` (the logic with its
+16:8 stage) through the kit's stock OpenROAD flow (ORFS) from `rtl/` to a routed layout on the ASAP7
+LVT cells, and times it on OpenRCX parasitics at the slow and the fast Liberty corner with a 5 % cell
+derate. The sign-off runs it as bench `flow`. `flow/README.md` has the configuration, the clocks,
+the crossings and the port budgets.
 
 | Figure | Value | Source |
 |---|---|---|
-| cells after synthesis | 36236, of which 5991 flip-flops, 5204 um2 | Yosys on the slow LVT Liberty |
-| instances after placement | 43872 (6008 TIEHIx1 among them) | OpenROAD |
-| worst setup slack after global routing, both corners, 5 % cell derate | +5.4 ps (15 endpoints under the flow's 10 ps margin) | OpenROAD, global-route parasitics |
-| setup and hold after the clock tree | met with the 10 ps margins | OpenROAD, placement parasitics |
-| detailed-route violations after the first pass | 9536 | OpenROAD |
-| detailed-route violations when stopped | 6636, second pass 30 % done | OpenROAD |
-| CPU time | 46.2 min to the end of global routing, 95.1 min for the router's first pass | the flow's logs |
+| cells after synthesis | 14130 (row flow_cells, at most 8000: not met, `signoff/pending`) | the flow's Yosys on the slow LVT Liberty |
+| flip-flops after synthesis | 2358 (row flow_flip_flops, at most 2400) | the same report |
+| worst setup slack, slow and fast corner, 5 % cell derate | +20.1 ps slow, +68.5 ps fast | OpenSTA in the flow on OpenRCX parasitics |
+| worst hold slack, slow and fast corner, 5 % cell derate | +31.0 ps slow, +13.7 ps fast | the same |
+| detailed-route violations | 0 | the router's DRC report and log |
+| CPU time, wall time | 134.0 CPU-minutes, 44.6 minutes (26.6 of them detailed routing) on up to 4 threads beside the other benches | the flow's processes, user plus system; the flow's own elapsed-time log |
 
-The flow draws the routed layout into a PNG (`flow/plot_layout.py`) at the end of a run; with no
-finished run there is no picture yet.
+The deserialiser's 125 ps paths between a DQ's two sampler clocks keep +28.5 to +29.5 ps of setup
+slack at the slow corner (OpenSTA `report_checks` on the routed result of the same run, clock-tree
+wires as below). Their margin is set by the capture flop on rx_clkb (77 ps from clock to output at
+the slow corner, on the rx_clkb tree two buffers deep), 13 ps of setup at the rx_clk flop, the
+10 ps of clock uncertainty, and the rx_clk tree's 3.7 ps lag behind the rx_clkb tree; with no gate
+between the two flops, nothing else is in the path. The tightest paths of the slow corner are the
+sampler clocks' full-cycle paths into the deserialiser's plan flops and the FIFO's slot flops (+20
+to +26 ps), which start at a flop and pass two or three gates.
+
+![Routed lyspod_top](doc/plots/logic_layout.png)
+
+The picture shows the routing layers M2 to M7 of the routed layout, drawn by `flow/plot_layout.py`
+from the flow bench's work folder of the sign-off run named under Results (`make layout-plot` draws
+it from `build/flow`).
+
+The flow's final timing matches no SPEF record of 96 nets of the sampler clock trees (442
+warnings STA-1650 in its `6_report.log`), whose names come from the bus ports `rx_clk[k]` and `rx_clkb[k]`,
+so those nets are timed without wire parasitics. With the flow's placement estimate of every net's
+RC instead of the SPEF (OpenSTA on the same routed result) the worst slacks are +19.0 ps setup at
+the slow corner and +10.5 ps hold at the fast corner, so both stay met (Open points).
 
 ## DRAM timing the slice requires
 
@@ -631,48 +648,58 @@ most of the increase in the Verilator build (67 to 100 CPU seconds). The sign-of
 cf44cce, on the regenerated model parameter files, gave 2.01, 2.45, 2.50 and 3.56 mV at tt, ss_hot,
 ss_cold and ff_cold, and 2.87 mV for offset_mc (Results).
 
+The sign-off run of commit 520c977, whose offset search serves the 16 samplers in turn and moves
+each trim towards the balance of its sampler's decisions, gave (Results):
+
+| Corner | ppp | ppn | pnp | pnn | npp | npn | nnp | nnn | residual_mv | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.48 | 2.01 | 1.11 | 1.35 | 3.04 | 1.23 | 0.87 | 0.38 | 3.04 | 2.38 |
+| ss_hot | 1.82 | 1.04 | 2.23 | 1.29 | 2.15 | 1.25 | 1.39 | 1.72 | 2.23 | 2.38 |
+| ss_cold | 0.61 | 2.50 | 3.47 | 1.43 | 1.64 | 2.42 | 2.25 | 0.75 | 3.47 | 3.22 |
+| ff_cold | 0.21 | 2.59 | 2.16 | 2.45 | 0.22 | 1.79 | 2.75 | 0.74 | 2.75 | 2.93 |
+
+offset_mc at tt in the same run gave 2.72 mV at worst (seed 16), a mean of 1.56 mV and a standard
+deviation of 0.80 mV over the 20 seeds, in 8.80 CPU minutes.
+
 No sign combination stands out. The trims cancel the pair offsets to within a trim step (about
 0.7 mV at the pad), so the residual is set by where each DQ's eye centre falls on the Vref grid
 (3.3 mV a code, the centre of the passing run rounded up) and by how far a sampler with a 15 mV pair
 offset departs from the model's sum of trim table and offset (2.6 mV at the sampler input at trim
-93, tt). The model's own residual is 0.6 to 3.1 mV at the same codes, and the worst case, npp at
-ff_cold, has Vref one code above its eye centre.
+93, tt). The model's own residual in the run of 520c977 is 0.04 to 2.85 mV over every receiver,
+corner and sampler.
 
 ## Open points
 
 These are the known gaps of the present design, each with the run that shows it.
 
-- Sign-off cost. `.ci/run` on a clean clone of commit 163e64f, which gives the same figures as the
-  run of the results above, took 228 CPU-minutes (13682 s of user plus system time) and 35 minutes
-  of wall time on 8 cores (the run of a9c4696, which shared its first 20 minutes with two runs of
-  the flow, took 252). The targets are about 130 CPU-minutes without the receiver offset benches,
-  about 160 with them and about 190 with the flow. The six transistor lane runs take 148 of the 228,
-  23 to 27 each: the characterisation about 5, the Verilator build about 1.4, the lane transient 15
-  to 19, and training, the model's eye and margin about 2. The four model bench runs take about 40
-  (each with its own characterisation, about 7), offset and offset_mc about 18, and the other
-  benches, the unit tests and the three fault reruns the rest. Every bench characterises its own
-  corner, because benches share no results. The lane transient holds 1507 devices at a 1.5 ps step
-  for 21.8 ns ("Design notes", section Lane step), and the Vref selector is 522 of those devices
-  and about 30 % of a step's cost (a 4 ns stretch of the tt deck took 123 CPU seconds without it
-  against 175). A two-level selector with its decode in the logic would need about 290 devices. On
-  a 2-core machine the run would take about half its CPU time in wall time, close to the 120
-  minutes that CI allows, and the flow would add more than its own budget.
-- The logic's flow is out of the sign-off. One run of `make flow` costs far more CPU time than CI
-  allows: synthesis to global routing took 46 CPU minutes, and the detailed router's first pass
-  alone 95 CPU minutes (45 minutes on 3 threads), leaving 9536 violations for the passes after it
-  (flow/README.md, Results). The logic maps to 36236 cells with 5991 flip-flops, all of them
-  DFFASRHQNx1 with an asynchronous reset; the floorplan then adds 6008 TIEHIx1 cells, one for each
-  unused set or reset pin, and the mapped netlist holds 4647 inverters, the kit's flip-flops having
-  only a QN output. Yosys with a two-input generic gate set, module by module, gives the offset
-  search 9331 gates (its 16 samplers searched in parallel with
-  18 b counters), gate training 5619, read training 3650, the registers 2739, the statistics 2198,
-  the eight checkers 2696, the eight FIFOs 2016 and the eight deserialisers 1224. Synchronous
-  resets on the word clock, one offset search shared by the 16 samplers and a narrower gate-training
-  correlator are the changes that would bring the instance count, and with it the router's time,
-  down to where the flow fits CI. Until then its five rows, the bench and the layout fault stay in
-  `signoff/pending`.
-- No release run yet. `signoff run signoff/lyspodslice.toml --release` has not been run: with the
-  five flow rows, the flow bench and the layout fault in `signoff/pending` it cannot pass.
+- Sign-off cost. `.ci/run` on a clean clone of commit 520c977 (the run of the results above) took
+  400 CPU-minutes (23578 s of user and 444 s of system time) and 80 minutes of wall time on 8 cores,
+  against a target of about 300 CPU-minutes and an hour. The flow bench takes 134 of them (detailed
+  routing 100), the six transistor lane runs 168 (25 to 30 each: the characterisation about 5, the
+  Verilator build of the larger top about 2, the lane transient 15 to 19, and training, the model's
+  eye and margin about 2), the four model bench runs about 37, offset and offset_mc about 20, the
+  logic bench 5.4, and the other benches, the unit tests and the fault reruns the rest. The flow
+  was listed after the lanes in that run, so it started late and set the wall time; it is listed
+  first now. On a 2-core machine the run would take about 200 minutes, beyond the 120 that CI
+  allows. The lane transient holds 1507 devices at a 1.5 ps step for 21.8 ns ("Design notes",
+  section Lane step), and the Vref selector is 522 of those devices and about 30 % of a step's cost
+  (a 4 ns stretch of the tt deck took 123 CPU seconds without it against 175). A two-level
+  selector with its decode in the logic would need about 290 devices.
+- The logic's size and its flow's cost. The flow's synthesis maps `lyspod_top` to 14130 cells with
+  2358 flip-flops (row flow_cells, at most 8000, stays in `signoff/pending`; row flow_flip_flops,
+  at most 2400, is met), after six recorded size steps from 36236 cells ("Design notes", section
+  Logic). About 2400 flip-flops each need a gate in front, the eight error accumulators and
+  popcounts are built of the kit's inverting full and half adders, and ABC adds about 1000 buffers.
+  One flow run costs 134 CPU-minutes in the sign-off (117.8 and 40 minutes of wall time in a run of
+  `flow/run.py --cores 4` outside it on the same RTL, with the same figures) against a target of
+  about 70; detailed routing is 86 to 100 of that, and its
+  first pass leaves 3506 violations for four more passes.
+- Clock-tree parasitics in the flow's timing. The flow's final OpenSTA times 96 nets of the sampler
+  clock trees without wire parasitics, because it matches no SPEF record of their names, which
+  carry the bus ports' brackets (Logic layout). The placement estimate on every net keeps both
+  corners met (+19.0 ps setup slow, +10.5 ps hold fast). Scalar clock ports per DQ have not been
+  tried.
+- Release. `signoff run signoff/lyspodslice.toml --release` has not yet run on this commit.
 - Kickback wander on Vref. At ff_cold the wander at code 79 under PRBS7 is 4.53 mV, against 2.6 to 3.5 mV at the other corners (tb_vref, schematic). A larger Cdec would lower it and lengthen every settling time constant.
 - Strobe preamble. The slice needs six tCK of toggling preamble from the DRAM, because no matched delay sits in the DQ path ("DRAM timing the slice requires"). A matched delay would shorten it.
 - Crossed corners. The passive crossings of the plain-deck benches ran with ngspice outside `signoff sim`, which refuses a passive scale that a deck's own text does not use (`signoff/pending`, crossings_passive_decks, and the datasheet, Crossed corners).

@@ -128,9 +128,9 @@ training's records, so they read 0 from the start of a gate training until the n
 serves the samplers in turn for the same reason: per sampler the logic keeps only the trims and flags that the
 registers hold.
 
-Training of the whole slice takes 168 us of simulated time on the model at ss_hot, well under the 1 ms the slice is
-given: the serial offset search and the eight-cycle passes after each burst add about a third to what a logic with one
-decision path per DQ would take.
+Training of the whole slice takes 165.3 us of simulated time on the model at every corner (sign-off run of commit
+520c977), well under the 1 ms the slice is given: the serial offset search and the eight-clock passes after each burst
+add about a fifth to the 134 to 136 us of the earlier logic with one decision path per DQ.
 
 ## Lost receiver
 

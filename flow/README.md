@@ -130,22 +130,38 @@ derated.
 
 ## Results
 
-Runs of `run.py` with the configuration of this folder (`--cores 3`, on a machine shared with other
-jobs), figures from the flow's own logs:
+The flow bench of the sign-off run of commit 520c977 (`.ci/run` on a clean clone, 4 threads, with
+the other benches on the same 8 cores), figures from the flow's own logs and reports:
 
 | Step | Wall time | CPU time | Result |
 |---|---|---|---|
-| synthesis (`1_2_yosys`) | 1 min 47 s | 1.9 min | 36236 cells, 5991 flip-flops (DFFASRHQNx1), 5204 um2 |
-| floorplan | 1 min 39 s | 1.8 min | 40 % utilisation, 6008 TIEHIx1 added, one for each flip-flop's unused set or reset pin |
-| placement | 8 min 3 s | 10.9 min | 43872 instances |
-| clock tree and repair (`4_1_cts`) | 3 min 11 s | 5.0 min | setup and hold met with the 10 ps margins |
-| global route and repair (`5_1_grt`) | 10 min 32 s | 26.4 min | pin access 403 s of wall time; worst setup slack +5.4 ps, 15 endpoints under the 10 ps margin |
-| detailed route, first pass (`5_2_route`) | 45 min 22 s | 95.1 min | 9536 violations |
-| detailed route, second pass | stopped after 16 min 43 s | | 30 % of the design done, 6636 violations left |
+| synthesis (`1_2_yosys`) | 1 min 9 s | 1.1 min | 14130 cells, 2358 flip-flops, 2008 um2 |
+| floorplan | 1 min 24 s | 1.5 min | 40 % utilisation |
+| placement | 4 min 41 s | 6.6 min | |
+| clock tree and repair (`4_1_cts`) | 1 min 52 s | 3.0 min | |
+| global route and repair (`5_1_grt`) | 5 min 21 s | 17.0 min | pin access kept for the detailed router |
+| detailed route (`5_2_route`) | 26 min 38 s | 99.9 min | 3506, 436, 252, 9 and 0 violations after passes 1 to 5 |
+| fill, final report and derated timing | 3 min 25 s | 3.9 min | 2110 um2, 42 % utilisation |
+| whole flow with the layout picture | 44 min 37 s | 134.0 min | five flow rows met |
 
-The run was stopped in the router's second pass to free the machine for the sign-off, so there is
-no routed layout, no derated report on extracted parasitics and no picture from it yet. Up to the
-stop it took 46.2 CPU minutes to the end of global routing and, counting the second pass at the first
-pass's rate of 2.1 CPU seconds a second, about 175 CPU minutes in all, close to what every other bench
-of the sign-off takes together (228 CPU minutes in the whole run of commit 163e64f). This is why the flow runs as
-`make flow` outside the sign-off until the logic is smaller (README, Open points).
+| Corner | Worst setup slack | Worst hold slack |
+|---|---|---|
+| slow, 5 % cell derate | +20.1 ps | +31.0 ps |
+| fast, 5 % cell derate | +68.5 ps | +13.7 ps |
+
+The tightest setup paths at the slow corner are the sampler clocks' full-cycle paths into the
+deserialiser's plan flops and the FIFO's slot flops (+20 to +26 ps); the 125 ps paths from
+`rx_clkb` to `rx_clk` keep +28.5 to +29.5 ps (OpenSTA `report_checks` on the same routed result).
+
+The final step's OpenSTA matches no SPEF record of 96 nets of the sampler clock trees
+(442 warnings STA-1650 in `6_report.log`): their names come from the bus ports `rx_clk[k]` and
+`rx_clkb[k]` (`clkbuf_3_2__f_rx_clk\[5\]`), and those nets are timed without wire parasitics. With
+the flow's placement estimate of every net's RC instead of the SPEF (`estimate_parasitics
+-placement` on the same result) the worst slacks are +19.0 ps setup at the slow corner and +10.5 ps
+hold at the fast corner, so both corners stay met; the SPEF figures above are the rows. Scalar
+per-DQ clock ports would give the tree nets names that the SPEF reader matches (README, Open points).
+
+The size follows from the logic's six recorded size steps ("Design notes", Logic): 36236 cells
+with 5991 flip-flops at the start, 14130 with 2358 now, against the 8000 of row flow_cells, which
+stays in `signoff/pending`. Detailed routing takes 99.9 of the 134.0 CPU minutes: its first pass
+leaves 3506 violations, and four more passes clear them.
