@@ -546,8 +546,8 @@ faults, each a patch that the sign-off applies to a copy of the project:
   1.93 at ss_cold).
 
 - fault_layout (`tests/faults/route_pass_limit.patch`) leaves a debugging limit in the detailed
-  router's arguments (`-droute_end_iter 1`), so the router stops after its first pass, and row
-  flow_violations must fail. It reruns the whole flow, which the sign-off cannot carry twice in its
+  router's arguments (`-droute_end_iter 1`), so the router stops after its first optimization
+  iteration, and row flow_violations must fail (436 violations in the release run of fcb7834). It reruns the whole flow, which the sign-off cannot carry twice in its
   CPU budget, so it is marked `release = true` and runs only in the release run
   (`signoff run signoff/lyspodslice.toml --release`), not in CI.
 
@@ -699,7 +699,7 @@ These are the known gaps of the present design, each with the run that shows it.
   carry the bus ports' brackets (Logic layout). The placement estimate on every net keeps both
   corners met (+19.0 ps setup slow, +10.5 ps hold fast). Scalar clock ports per DQ have not been
   tried.
-- Release. `signoff run signoff/lyspodslice.toml --release` has not yet run on this commit.
+- Release. `signoff run signoff/lyspodslice.toml --release` on commit fcb7834: SIGNOFF FAIL, with flow_cells (14130 cells against 8000) the one row open, which a release does not allow; the other 31 rows pass and all four faults are caught, fault_layout by flow_violations.
 - Kickback wander on Vref. At ff_cold the wander at code 79 under PRBS7 is 4.53 mV, against 2.6 to 3.5 mV at the other corners (tb_vref, schematic). A larger Cdec would lower it and lengthen every settling time constant.
 - Strobe preamble. The slice needs six tCK of toggling preamble from the DRAM, because no matched delay sits in the DQ path ("DRAM timing the slice requires"). A matched delay would shorten it.
 - Crossed corners. The passive crossings of the plain-deck benches ran with ngspice outside `signoff sim`, which refuses a passive scale that a deck's own text does not use (`signoff/pending`, crossings_passive_decks, and the datasheet, Crossed corners).
