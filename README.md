@@ -347,8 +347,32 @@ sides, whose sampler clocks stop between bursts, are cleared asynchronously by t
 written before it is read has no reset. The offset search serves the 16 samplers with one set of
 counters, and gate and read training share one decision path: each DQ's record circulates through a
 ring of eight places (`lyspod_ring`), one place a word clock, and after each burst the path is
-applied once to every DQ in eight word clocks. The whole training takes 168 us of simulated time on
-the model at ss_hot (model bench of the sign-off run named under Results).
+applied once to every DQ in eight word clocks. The whole training takes 165.3 us of simulated time
+on the model at every corner (model bench of the sign-off run named under Results).
+
+Storage by module, from the RTL elaborated with read_slang and proc (flip-flop bits, of them on an
+asynchronous clear, and memory bits that synthesis maps to flip-flops). Synthesis of `lyspod_top`
+gives 2358 flip-flops and 14130 cells in all (flow bench, Logic layout).
+
+| Module | Flip-flop bits | Asynchronous | Memory bits | What it keeps, and why |
+|---|---|---|---|---|
+| lyspod_regs | 382 | 0 | 0 | trained codes, settings, control and status of the register table, which the port reads back and idle keeps |
+| lyspod_deser (8) | 264 | 32 | 0 | each DQ's half-words from the two samplers and its word order; the re-arm clear acts while the sampler clocks stop |
+| lyspod_stats | 182 | 0 | 0 | error and bit counters, the lost-receiver flag and the first-word check after idle, which the port reads |
+| lyspod_checker (8) | 160 | 0 | 0 | each DQ's received word against its own PRBS7 copy at a fixed latency |
+| lyspod_fifo (8) | 120 | 96 | 384 | three 16 b words a DQ across the sampler-to-word-clock crossing, and the Johnson pointers that the re-arm clears |
+| lyspod_burst | 82 | 0 | 0 | the state of one read burst: announcement word, data words, strobe gate, receive tail and re-arm |
+| lyspod_offset | 80 | 0 | 0 | one set of search counters that serves the 16 samplers in turn |
+| prbs7 | 72 | 0 | 0 | the PRBS7 state and an active flag of the transmit source and of each of the eight checkers (8 bits each) |
+| lyspod_zq | 62 | 0 | 0 | the ZQ search state, pull-up first and then pull-down, against the replica |
+| lyspod_sync | 50 | 0 | 0 | two-flop synchronisers into the word clock |
+| lyspod_read_train | 48 | 0 | 0 | the one decision path of read training over Vref and strobe delay, applied to each DQ's record in turn |
+| lyspod_sequence | 41 | 0 | 0 | the calibration order and the training time-out |
+| lyspod_gate_train | 40 | 0 | 0 | the one decision path of gate training, applied to each DQ's record in turn |
+| lyspod_idle | 22 | 0 | 0 | the idle state and the wake-up timer |
+| lyspod_ring | 3 | 0 | 320 | eight 40 b DQ training records in a ring, one place a word clock, so one decision path serves every DQ |
+| lyspod_logic, in all | 1608 | 128 | 704 | |
+| ser16to8 | 75 | 0 | 0 | the 16:8 transmit stage, half-words on the 1 GHz clock |
 
 Row idle_exit_drift checks the first word after idle exit on the model with the temperature moved by
 20 C and the supply by 10 mV across idle and no retraining. The slice must be retrained when it may
