@@ -33,7 +33,15 @@ def main():
         high = figures[f"{clock}_high"] * 1e12
         say(f"{clock}_high_min_ps", high.min())
         say(f"{clock}_high_max_ps", high.max())
+    # even and odd sampling instants: clk rises a strobe fall and clkb a strobe rise after
+    worst, low, high = delaystats.phase_error(figures["clk_rise"], figures["clkb_rise"])
+    say("phase_error_ps", worst * 1e12)
+    say("phase_error_min_ps", low * 1e12)
+    say("phase_error_max_ps", high * 1e12)
     say("first_pulse_loss_ps", figures["first_pulse_loss"] * 1e12)
+    say("receiver_high_ps", figures["receiver_high"] * 1e12)
+    say("tap_high_ps", figures["tap_high"] * 1e12)
+    print(f"termination_code = {figures['termination_code']:d}", flush=True)
     for (clock, sense), value in sorted(figures["code0_from_spine"].items()):
         say(f"code0_{clock}_{'rise' if sense > 0 else 'fall'}_ps", value * 1e12)
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import dataclasses
 import os
 import resource
 import sys
@@ -9,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from lyspod import bits, characterise, env, lane, slicesim, zqsearch
+from lyspod import bits, characterise, env, lane, offsetbench, offsetcells, slicesim, zqsearch
 
 LIMITS = lane.ROOT / "signoff" / "lyspodslice.limits.toml"
 LANE_DQ = 7                     # the far tap of the spine
@@ -18,6 +19,7 @@ GATE_GUESS = 2
 SER_GUESS = 100e-12
 ZQ_LEVELS = ["spice/drv_pod.sp", "spice/odt_pu.sp"]
 STARTUP_BITS = 28               # the static preamble and the first strobe edges at the samplers
+LANE_SIGNS = (1, 1, 1)          # delvtrand signs on the preamplifier, even and odd sampler pairs
 
 
 def say(name, value):
@@ -39,22 +41,55 @@ def impedance_codes(corner, folder):
     return zqsearch.search(corner.header, corner.netlist, [str(lane.ROOT / p) for p in ZQ_LEVELS], folder / "zq")
 
 
+def trained_corner(corner, folder, condition):
+    """The corner moved to the temperature and supply given as 'TEMP,VDD', where the logic trained."""
+    try:
+        temp, vdd = (float(part) for part in condition.split(","))
+    except ValueError:
+        raise lane.LaneError(f"--trained-at takes TEMP,VDD in C and V, not {condition!r}") from None
+    own = Path(folder) / "trained"
+    own.mkdir(parents=True, exist_ok=True)
+    header = own / "header.spice"
+    header.write_text(characterise.shifted_header(Path(corner.header).read_text(), temp, vdd))
+    return dataclasses.replace(corner, temp=temp, vdd=vdd, folder=own, header=header)
+
+
+def lane_receiver(corner, folder, params):
+    """The lane's front end and samplers with 15 mV of delvtrand on each pair, and their offsets.
+
+    The offsets are measured on transistors and given to the model in its own convention.
+    Returns the lane's Receiver and the offset bench's Receiver with its measured offsets.
+    """
+    measured = offsetbench.Receiver(name=offsetcells.sign_label(LANE_SIGNS), dq=LANE_DQ,
+                                    shifts=offsetcells.pair_shifts(*LANE_SIGNS))
+    offsetbench.measure_offsets(corner, folder / "offsets", [measured], params)
+    cells = Path(corner.netlist).read_text()
+    path = folder / "receiver_cells.sp"
+    path.write_text(offsetcells.receiver_variant(cells, offsetbench.FRONT.read_text(), measured.tag, measured.shifts))
+    names = measured.cells
+    own = lane.Receiver(path=path, front=names["rx_front"],
+                        samplers={sampler: names[f"rx_sampler_{sampler}"] for sampler in offsetcells.SAMPLERS})
+    return own, measured
+
+
 def model_codes(corner, folder):
     """Codes the logic finds on the model, with the model's parameters from this corner.
 
-    The transistor lane has no mismatch, so the model trains with its pair
-    offsets at zero. Returns the lane's codes (its DQ sits at the far spine
-    tap, DQ 7 of the model), the parameter file and the training figures.
+    The model trains with the lane receiver's measured offsets on DQ 7, the lane's DQ at
+    the far spine tap, and none on the others. Returns the lane's codes, the parameter
+    file, the model binary, the training figures and the lane's receiver.
     """
     params = characterise.characterise(corner, drift=False)
+    receiver, measured = lane_receiver(corner, folder, params)
     work = folder / "model"
     binary = slicesim.build(work)
-    trained = slicesim.train(params, work, binary=binary, pre_offset_mv=0, samp_offset_mv=0)
+    trained = slicesim.train(params, work, binary=binary, pre_offset_mv=0, samp_offset_mv=0,
+                             **offsetbench.knobs([measured]))
     codes = lane.Codes(zqpd=trained["zqpd"], zqpu=trained["zqpu"], vref=trained["vref"][LANE_DQ],
                        delay=trained["delay"][LANE_DQ], trim_even=trained["trim_even"][LANE_DQ],
                        trim_odd=trained["trim_odd"][LANE_DQ], gate_open=trained["gate_open"],
                        rx_latency=trained["rx_latency"])
-    return codes, params, binary, trained
+    return codes, params, binary, trained, receiver, measured
 
 
 def bench_timing(params):
@@ -63,15 +98,17 @@ def bench_timing(params):
     return lane.Timing(strobe_lead=pad, aggressor_lag=pad - AGGRESSOR_EDGE)
 
 
-def model_eye(params, folder, binary, stimulus, codes):
-    """The model's preamplifier output for the lane's own bits and codes, measured as the lane's is."""
+def model_eye(params, folder, binary, stimulus, codes, pre_offset):
+    """The model's preamplifier output for the lane's own bits, codes and preamplifier offset (V),
+    measured as the lane's is."""
     timing = stimulus.timing
     ctl = timing.first_edge + timing.aggressor_lag
     time, value = slicesim.waveform(params, folder / "model", stimulus.serial, stimulus.aggressor_a,
                                     stimulus.aggressor_b, stimulus.launch(0), aggressor_ctl_a=ctl,
                                     aggressor_ctl_b=ctl, codes={"zqpd": codes.zqpd, "zqpu": codes.zqpu,
                                                                 "vref": codes.vref},
-                                    stop=stimulus.stop, binary=binary)
+                                    stop=stimulus.stop, binary=binary, pre_offset_mv=0,
+                                    pre_offset_dq0_mv=f"{pre_offset * 1e3:.4f}")
     _, opening, _ = lane.eye_centres(time, value, stimulus)
     return opening
 
@@ -104,6 +141,9 @@ def startup(corner, folder):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--startup", action="store_true", help="power-up and the first strobe edges only")
+    parser.add_argument("--trained-at", metavar="TEMP,VDD",
+                        help="train on the model characterised at this temperature and supply, and run the "
+                             "transistor lane at the corner's own, as after a drift with no retraining")
     args = parser.parse_args()
     corner = env.corner_from_env(os.environ, LIMITS)
     folder = Path(corner.folder)
@@ -114,7 +154,14 @@ def main():
         return
 
     # CODES FROM THE LOGIC ON THE MODEL
-    codes, params, binary, trained = model_codes(corner, folder)
+    training = trained_corner(corner, folder, args.trained_at) if args.trained_at else corner
+    if args.trained_at:
+        say("trained_temp_c", training.temp)
+        say("trained_vdd_v", training.vdd)
+    codes, params, binary, trained, receiver, measured = model_codes(training, folder)
+    say("pre_offset_mv", measured.pre_offset * 1e3)
+    for sampler in offsetcells.SAMPLERS:
+        say(f"samp_offset_{sampler}_mv", measured.samp_offset[sampler] * 1e3)
     for name in ("zqpd", "zqpu", "gate_open", "rx_latency"):
         say(name, getattr(codes, name))
     for name in ("vref", "delay", "trim_even", "trim_odd"):
@@ -126,12 +173,14 @@ def main():
     # LANE RUN
     timing = bench_timing(params)
     figures, stimulus, _ = lane.run_lane(corner, folder, codes, ser_latency=slicesim.params_value(params, "ser_latency"),
-                                         timing=timing)
+                                         timing=timing, receiver=receiver,
+                                         tsample=slicesim.params_value(params, "samp_tsample"))
+    say("samp_tsample_ps", slicesim.params_value(params, "samp_tsample") * 1e12)
     for name, value in figures.items():
         say(name, value)
 
     # MODEL AGAINST TRANSISTORS
-    opening = model_eye(params, folder, binary, stimulus, codes)
+    opening = model_eye(params, folder, binary, stimulus, codes, measured.pre_offset)
     say("model_eye_height_mv", opening.height * 1e3)
     say("model_eye_width_ui", opening.width)
     say("eye_height_error_pct", lane.relative_error(opening.height, figures["eye_height_mv"] * 1e-3))

@@ -71,6 +71,8 @@ def main(argv=None):
     say("idle_exit_errors", figures["idle_exit_errors"], "{:.0f}")
     say("idle_codes_kept", figures["idle_codes_kept"], "{:.0f}")
     say("idle_exit_errors_drift", figures["idle_exit_errors_drift"], "{:.0f}")
+    for name in ("margin_after_drift_colder_ui", "margin_after_drift_hotter_ui", "margin_after_drift_ui"):
+        say(name, figures[name])
     say("build_cpu_s", built - start)
     say("model_cpu_s", done - start)
 

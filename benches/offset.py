@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lyspod import env, offsetbench, offsetcells, slicesim  # noqa: E402
+from lyspod import characterise, env, offsetbench, offsetcells, paramfile, slicesim  # noqa: E402
 
 ROOT = offsetbench.ROOT
 LIMITS = ROOT / "signoff" / "lyspodslice.limits.toml"
@@ -29,10 +29,6 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def sign_label(signs):
-    return "".join("p" if sign > 0 else "n" for sign in signs)
-
-
 def sign_receivers():
     """The eight sign combinations of delvtrand on the preamplifier, even and odd sampler pairs.
 
@@ -40,7 +36,7 @@ def sign_receivers():
     same way (+15 mV on each Ninp) takes DQ 7, the lane's DQ.
     """
     combinations = sorted(itertools.product((1, -1), repeat=3), key=lambda signs: signs == (1, 1, 1))
-    return [offsetbench.Receiver(name=sign_label(signs), dq=dq, shifts=offsetcells.pair_shifts(*signs))
+    return [offsetbench.Receiver(name=offsetcells.sign_label(signs), dq=dq, shifts=offsetcells.pair_shifts(*signs))
             for dq, signs in enumerate(combinations)]
 
 
@@ -50,6 +46,13 @@ def mismatch_receivers(corner):
     return [offsetbench.Receiver(name=f"seed{seed}", dq=index % slicesim.DQ,
                                  shifts=offsetcells.mismatch_shifts(seed, table))
             for index, seed in enumerate(SEEDS)]
+
+
+def own_parameters(corner):
+    """The model's parameter file from this run's characterisation at the corner, without the drift runs."""
+    params = Path(characterise.characterise(corner, drift=False))
+    paramfile.read(params, corner.name)
+    return params
 
 
 def deck_cpu(runs):
@@ -99,12 +102,14 @@ def main():
     corner = env.corner_from_env(os.environ, LIMITS)
     folder = Path(corner.folder)
     folder.mkdir(parents=True, exist_ok=True)
-    params = ROOT / "model" / "params" / f"{corner.name}.txt"
-    if slicesim.params_corner(params) != corner.name:
-        raise offsetcells.OffsetError(f"{params} is written at another corner than {corner.name}")
 
-    note(f"the model trains on the committed parameter file {params.relative_to(ROOT)} (made by "
-         f"python3 -m lyspod.characterise --all-corners); only its receiver offsets come from this run")
+    # MODEL PARAMETERS FROM THIS RUN
+    start = cpu_seconds()
+    params = own_parameters(corner)
+    say("characterise_cpu_s", cpu_seconds() - start)
+
+    note(f"the model's parameters come from this run's own characterisation at {corner.name} ({params.name}, "
+         "drift runs left out), and its receiver offsets from the offset decks below")
     note(f"eye centre: the model adds a pad shift of -{offsetbench.SHIFT_SPAN * 1e3:g} to "
          f"+{offsetbench.SHIFT_SPAN * 1e3:g} mV to every DQ at the trained codes, {offsetbench.CAPTURE_BITS} PRBS "
          "bits a DQ at each step; each sampler's eye closes on its ones and on its zeros at two shifts, at its "

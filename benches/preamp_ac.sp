@@ -42,21 +42,6 @@ Ndummy_outp vss outp vss vss nmos_lvt l=20n nfin=1196
 Ndummy_outn vss outn vss vss nmos_lvt l=20n nfin=1196
 .ends front_flat
 
-* SAMPLER STAND-IN
-* Input side of one StrongARM held in reset with its clock low. The input pair is
-* nmos_lvt with 4 fins as in rx_sampler, the tail is off and the drains are precharged.
-* The trim network and the latch of rx_sampler are left out.
-.subckt sampler_standin inp inn vdd vss
-Ninp xp inp tail vss nmos_lvt l=20n nfin=4
-Ninn xn inn tail vss nmos_lvt l=20n nfin=4
-Ntail tail vss vss vss nmos_lvt l=20n nfin=4
-Nresetp xp vss vdd vdd pmos_lvt l=20n nfin=2
-Nresetn xn vss vdd vdd pmos_lvt l=20n nfin=2
-Cwire_xp xp vss {0.15f*wirescale}
-Cwire_xn xn vss {0.15f*wirescale}
-Cwire_tail tail vss {0.15f*wirescale}
-.ends sampler_standin
-
 * SUPPLIES AND BIAS
 * In the lane the pad is high at VDD and low near 374 mV at tt, so Vref is trained to
 * about 0.77 VDD. The peaked copy has its own supply so its current can be read.
@@ -81,15 +66,32 @@ Cpadflat padflat 0 {150f*cscale}
 Rpadgm source padgm 60
 Cpadgm padgm 0 {150f*cscale}
 
+* SAMPLER CLOCKS AND TRIMS
+* During a decision the even sampler's clock is high and the odd one's is low, and both
+* trims sit at code 64 (trim6 high) as the lane ties them.
+Vclk clk 0 {vdd}
+Vclkb clkb 0 0
+
 * PEAKED STAGE
+* The samplers run from the bench supply, so current_ma stays the front end's own.
 Xpeak padpeak vref cal en irefpeak outp outn vddpeak 0 rx_front
-Xsamplerpeak1 outp outn vdd 0 sampler_standin
-Xsamplerpeak2 outp outn vdd 0 sampler_standin
+Xsampeven outp outn clk 0 0 0 0 0 0 vdd qeven qbeven vdd 0 rx_sampler
+Xsampodd outp outn clkb 0 0 0 0 0 0 vdd qodd qbodd vdd 0 rx_sampler
 
 * SHORTED-INDUCTOR STAGE
 Xflat padflat vref cal en irefflat flatp flatn vdd 0 front_flat
-Xsamplerflat1 flatp flatn vdd 0 sampler_standin
-Xsamplerflat2 flatp flatn vdd 0 sampler_standin
+Xflateven flatp flatn clk 0 0 0 0 0 0 vdd flatqeven flatqbeven vdd 0 rx_sampler
+Xflatodd flatp flatn clkb 0 0 0 0 0 0 vdd flatqodd flatqbodd vdd 0 rx_sampler
+
+* RESOLVED LATCHES
+* With the pad at Vref the deciding sampler sees no input, and a .nodeset still let the
+* operating point settle on the metastable balance (both outputs near 0.34 V at tt). A 0 V
+* source through 1 H holds its outn at the decision for inp above inn (outn low, q high).
+* It carries about 1 nA at DC and is open at every frequency the bench reads, so it is a
+* bench feed and no part of the receiver.
+Vhold hold 0 0
+Lholdpeak hold xsampeven.outn 1
+Lholdflat hold xflateven.outn 1
 
 * DEGENERATED PAIR ALONE
 * Drains are held near the loaded common mode, so the drain currents show the
@@ -113,6 +115,16 @@ echo "pair_vgs_v = $&pair_vgs"
 echo "pair_vds_v = $&pair_vds"
 echo "itail_ua = $&itail"
 echo "current_ma = $&current_ma"
+
+* LATCH CHECK
+let split_peak = v(xsampeven.outp) - v(xsampeven.outn)
+let split_flat = v(xflateven.outp) - v(xflateven.outn)
+let latch_split_v = min(vecmin(split_peak), vecmin(split_flat))
+echo "latch_split_v = $&latch_split_v"
+if latch_split_v < 0.8*v(vdd)
+  echo "error: a deciding sampler is not resolved"
+  quit 1
+end
 
 ac dec 200 10meg 100g
 let peak_db = db(v(outp) - v(outn))

@@ -668,6 +668,18 @@ The model bench, eight DQ trained with the worst-sign 15 mV pair offsets:
      - 74.1
      - 165.3
 
+Drift without retraining. The strobe path drifts against the data path by more at a higher delay
+code, so the model takes the drift per C and per mV at codes 0, 64 and 128 from its
+characterisation and interpolates at each DQ's code. The slice must be retrained before 10 C and
+5 mV together, 19 C at a steady supply or 9 mV at a steady temperature (README, Results). One
+transistor lane run outside the sign-off checks the temperature step at ss_cold: the logic trained
+on the model characterised at -40 C and 0.665 V (DQ 7 code 75), and the lane ran on those codes at
+-20 C (``benches/lane.py --trained-at=-40,0.665`` with the corner's header at ``.temp -20``,
+schematic). Against the lane trained and run at -40 C on the same cells, the samplers moved late by
+19.5 ps (even 0.60 to 20.06 ps, odd -2.19 to 17.12 ps from the eye centre), where the model's
+table gives 21.2 ps for 20 C at code 75. The 128 compared bits had no error, and the eye was
+414 mV high and 0.883 UI wide.
+
 ZQ calibration by the logic on the model, measured on transistors at VDD/2:
 
 .. list-table::

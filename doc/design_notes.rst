@@ -188,6 +188,15 @@ Receiver
   named `vdd`, which left the Vref ladder unpowered. Instances of vref_ladder
   and vref_mux connect supply nets with other names (vdd_rx in the lane).
 
+- Sampler load in preamp_ac. preamp_ac loaded the front end with a 4-fin
+  stand-in held in reset. It now carries the two rx_sampler cells with their
+  trim networks, one deciding and one in reset, as the lane presents them.
+  Even with a ``.nodeset`` the deciding latch settled on its metastable
+  balance (both outputs near 0.34 V at tt), because ngspice releases the
+  nodeset before Newton converges. A 0 V bench feed through 1 H now holds its
+  outn low at DC only, and the deck stops unless the latch is split by
+  0.8 VDD. The bandwidth moved by 0.1 %.
+
 Strobe
 ------
 
@@ -292,6 +301,39 @@ Strobe
   code, relative to code 0, reads short by at most 0.6 % of the range, and
   no single step moves by more than 0.08 ps. The clock high times move by
   0.28 ps at most (ff_cold).
+
+- Strobe receiver duty behind the channel. The single five-transistor
+  converter of dqs_rx sends its rising edge through the mirror and its
+  falling edge straight through. Behind the channel's slower strobe edges
+  ck was high 7.3 ps too short at ss_hot (2.4 ps at tt), and the 55 inverting
+  stages of the line turned that into a clk of 133.2 ps high and 116.5 ps
+  low in the lane. dqs_rx now has two mirror-image converters whose inverted
+  outputs a one-fin cross-coupled pair merges, so each edge takes one
+  mirrored and one direct path. ck is within 0.4 ps at every corner.
+- Delay bench blind to the receiver. The delay bench drove dqs_ck from a kit
+  inverter and read 3.7 ps of duty error at ss_hot against the lane's 8.4 ps.
+  It now drives the strobe from the DRAM source through the channel copies,
+  pads, terminations and dqs_rx, as the lane does. With the old cells it
+  reads 133.5 and 116.5 ps at code 82.
+- Split skew after the receiver repair. clk_split's output stages had been
+  skewed against the old bench, so with the receiver centred clk was high
+  128.3 ps at ss_hot. N3 is now 6 fins and N7 7 fins. The delay bench's worst
+  duty error is 2.8 ps, at ss_hot with doubled wire loads, because the line's
+  loads still move the duty by -2.0 to +2.4 ps over code there.
+- Complement phase early. With the duty centred, the odd sampler still sat
+  3.7 ps early against the even one in the ss_hot lane (5.2 ps off the eye
+  centre with doubled wire loads, over the 5 ps placement row). The model's
+  tables carried the same skew, so training could only split it between the
+  two samplers. The delay bench now prints phase_error_ps, the worst of clkb's
+  rise after a rising strobe edge less clk's rise after a falling one over the
+  code: -0.6 to -5.0 ps at ss_hot (-1.9 to -6.1 ps doubled), -1.5 to -3.5 ps at
+  ss_cold, -1.5 to -2.9 ps at tt. The complement's pass gate at 3 fins outran
+  the true phase's predriver. At 2 fins it reads -3.3 to +1.1 ps at ss_hot
+  (-4.1 to +0.1 ps doubled), -1.9 to +0.1 ps at ss_cold, -1.5 to -0.2 ps at tt
+  and within 0.5 ps at ff_cold, with the duty error at most 2.75 ps. A dummy
+  inverter load on ca as well (6 and 8 fins) centred ss_hot better but took
+  the doubled-load duty error to 3.2 and 3.4 ps, over 3 ps. The rest of the
+  spread is the delay line's own duty over the code.
 
 Lane
 ----
@@ -453,6 +495,27 @@ ss_cold  ``--at rscale=0.85 --at cscale=0.85 --at lscale=0.85``  511.1      0.57
 ss_hot   ``--at rscale=0.85 --at cscale=0.85 --at lscale=0.85``  511.4      0.53             5              2.8
 ff_cold  ``--at rscale=1.15 --at cscale=1.15 --at lscale=1.15``  564.6      0.21             7              3.1
 =======  ======================================================  =========  ===============  =============  =========
+
+- Lane strobe late by half its ramp. The lane started each DQS control ramp
+  at L + tx_pad_delay, while the model and the strobe characterisation centre
+  the ramp there, so every sampler of the lane sat 10.0 ps later than the
+  logic had trained it. The control edges are now centred on their instants,
+  as the aggressors' already were.
+- Sampler offset taken at the clock edge. The lane compared the sampler
+  clock's mid-swing with the eye centre, while the sampler decides
+  samp_tsample later (1.1 to 4.8 ps over the corners). The model places that
+  instant on its eye, so each decision is now timed at the clock crossing
+  plus the characterised samp_tsample.
+- Lane without receiver offsets. The lane trained the model with its pair
+  offsets at zero and carried no delvtrand, so its trims came out at 63 and
+  64 at every corner. The lane's front end and samplers now carry 15 mV on
+  each input pair (ppp), the bench measures their offsets on transistors as
+  the offset bench does, and the model trains with them (trims near 90).
+- Cell variants in a deck. ngspice keeps the first of two ``.subckt``
+  definitions of one name and only warns about the second, so a variant cell
+  included after the sign-off netlist silently ran the old cell. Variants
+  carry their own names (rx_front_r7_ppp and so on), and a bench includes a
+  schematic only where the netlist has no cell of that name.
 
 Logic
 -----
@@ -874,6 +937,18 @@ Characterisation
   outputs were still moving 3 ns after rx_en. The enable now reaches the
   ladder through 1 kOhm into 100 fF, and the wake-up run lasts 7 ns.
 
+- Drift taken at delay code 0. The strobe drift runs set the line to code 0,
+  while the trained codes are 39 to 123, so the switched part of the line
+  never drifted in the model. The strobe runs now carry two more whole lines
+  with their clock splits and samplers on spine taps 5 and 6 at codes 64 and
+  128, which load their taps as the two-cell stubs do, and the model
+  interpolates the drift per C and per V over code. At ss_cold the drift
+  per C rises from 0.78 ps at code 0 to 1.24 ps at code 128.
+- Data drift from the serialiser. The data path's drift was timed from the
+  serialiser's launch, while the model ties the DRAM strobe to the transmit
+  pad. Both paths are now timed from their transmit pads, and the data
+  path's drift falls to under 0.05 ps for 20 C.
+
 Offset
 ------
 
@@ -920,6 +995,11 @@ Offset
   searches fell outside +-6 mV about the pair's own shift, because the
   latch, load and trim devices add several mV, and their fallback needed
   more than 14 rounds. The mismatch run starts at +-20 mV.
+
+- Offset benches on committed parameters. The model trained on the
+  committed parameter file of the corner, which need not come from the cells
+  of the run. Both offset benches now characterise the corner in their own
+  run, without the drift runs, at about 5.5 CPU-minutes more a corner.
 
 Model
 -----

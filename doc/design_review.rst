@@ -6,7 +6,8 @@ requirements and the plan. They worked concrete cases by hand and with small
 calculations and ran no SPICE. A second reading of the plan added five more
 cases (S1 to S5), and a review of the first lane (its netlists, the sign-off
 run's logs and waveforms, and three short block decks) added seven (L1 to
-L7). A review of the landed slice added one on the logic (G1). Each finding
+L7). A review of the landed slice added one on the logic (G1), and a review
+of the trained lane five on the receiver and two lesser ones (T1 to T7). Each finding
 below has the case that failed, its severity, what we changed, and the run
 that covers it. A run named here that is not built yet is on the pending
 list (signoff/pending) under the same name.
@@ -271,3 +272,79 @@ Findings
        the FIFO is three words deep (doc/design_notes.rst, Logic).
      - Bench flow with its rows flow_cells and flow_flip_flops and the five
        flow rows.
+   * - T1
+     - The strobe drift runs set the delay line to code 0 and the model
+       added one shift whatever the code, while the trained codes are 39 to
+       123. At the trained code the drift is about 0.96 ps/C and 1.71 ps/mV at
+       ss_cold, not the 0.69 and 1.16 the retraining interval was taken from,
+       and a 20 C and 10 mV step leaves no sampling margin at 1e-12 there.
+       The data drift was timed from the serialiser's launch.
+     - sampling margin after a drift
+     - The strobe runs carry whole lines at codes 64 and 128, the model
+       interpolates the drift over code, both paths are timed from their
+       transmit pads, and the model bench prints the sampling margin after an
+       idle exit with 10 C and 5 mV moved ("Design notes", section
+       Characterisation).
+     - Row idle_exit_drift at ss_hot and ss_cold, rows margin_after_drift
+       (ss_cold) and margin_after_drift_hot (ss_hot),
+       tests/test_model_params.py (a known drift per code) and one lane run at
+       ss_cold on codes trained 20 C colder.
+   * - T2
+     - The transistor lane never ran with the receiver's offsets: the model
+       trained with its pair offsets at zero and the lane carried no
+       delvtrand, so the trims were 63 and 64 at every corner.
+     - lane rows judged on an ideal receiver
+     - The lane carries 15 mV of delvtrand on the preamplifier's pair and on
+       each sampler's pair (ppp), measures their offsets on transistors and
+       trains the model with them.
+     - Rows prbs_errors, eye_height, eye_width, model_eye_height,
+       model_eye_width and sampling_margin_wire2x of bench lane at every
+       corner.
+   * - T3
+     - The circuit fault that must move a row of the model (the ZQ divider's
+       top leg typed 115 kOhm) was caught by odt_impedance, a transistor row.
+     - fault coverage
+     - fault_circuit_model now types the pull-up of dqs_gate's output
+       inverter with 1 fin in place of 4, which skews the odd sampler's clock
+       by 25 to 30 ps in the characterised tables.
+     - Fault fault_circuit_model on row margin_after_drift (ss_cold).
+   * - T4
+     - The sampler clock's duty in the lane was off by 8.4 ps at ss_hot (clk
+       high 133.2 ps, low 116.5 ps), over the 6 ps budget, while the delay
+       bench reported 3.7 ps, because it drove the strobe from a kit inverter
+       and missed the strobe receiver's duty error behind the channel.
+     - sampling placement
+     - dqs_rx has two mirror-image converters, clk_split is re-skewed, and
+       the delay bench drives the strobe through the channel, pads and
+       dqs_rx as the lane does ("Design notes", section Strobe).
+     - Bench delay at every corner and with doubled wire loads, and row
+       lane_duty of bench lane.
+   * - T5
+     - Both samplers of the lane sat 1.8 to 7.8 ps late against the
+       transistor eye centre at every corner. The lane's strobe was 10 ps
+       late against the model (its control ramps started where the model
+       centres them), and the offset was read at the clock edge, not at the
+       sampler's sampling instant.
+     - model timing
+     - The lane's strobe edges are centred as in the model and the
+       characterisation, and the offset is taken at the clock crossing plus
+       the characterised samp_tsample ("Design notes", section Lane). The
+       complement phase of clk_split ran up to 5 ps ahead of the true phase,
+       which put the odd sampler early against the even one; its pass gate is
+       now 2 fins and the delay bench prints the phase error ("Design notes",
+       section Strobe).
+     - Rows placement and placement_wire2x of bench lane.
+   * - T6
+     - preamp_ac loaded the front end with a 4-fin stand-in held in reset,
+       not with the two samplers and their trim networks.
+     - bandwidth rows on a lighter load
+     - Two rx_sampler cells load both stages, one deciding and one in reset
+       ("Design notes", section Receiver).
+     - Rows preamp_bw and preamp_bw_ratio at ss_hot and ss_cold.
+   * - T7
+     - The offset benches trained on the committed parameter files for every
+       item but the pair offsets.
+     - model parameters from another run
+     - Both benches characterise the corner in their own run
+       ("Design notes", section Offset).
+     - Benches offset and offset_mc.

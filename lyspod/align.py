@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -5,6 +6,9 @@ import numpy as np
 from lyspod import bits as bitwise
 from lyspod.errors import MeasureError
 from lyspod.wave import check_waveform
+
+
+TSAMPLE_LIMIT = 62.5e-12         # half a UI; a sampler that decides later misses its bit
 
 
 class AlignError(MeasureError):
@@ -155,14 +159,20 @@ def burst_stream(taken, sent):
     return stream, sum(decision is None for decision in taken)
 
 
-def sampler_offsets(taken, centres):
-    """Mean sampling instant minus eye centre (s) for each sampler, over the bits it took."""
+def sampler_offsets(taken, centres, tsample=0.0):
+    """Mean sampling instant minus eye centre (s) for each sampler, over the bits it took.
+
+    A decision's clock crossing is moved by tsample (s), the sampler's own delay from its
+    clock to the instant it samples, as the model places it.
+    """
     centres = np.asarray(centres, dtype=float)
     if len(taken) != centres.size or not np.all(np.isfinite(centres)):
         raise AlignError(f"{len(taken)} decisions against {centres.size} eye centres")
+    if not (isinstance(tsample, (int, float)) and math.isfinite(tsample) and 0.0 <= tsample < TSAMPLE_LIMIT):
+        raise AlignError(f"sampling instant {tsample!r} s after the clock is not a delay of the sampler")
     offsets = {}
     for sampler in ("even", "odd"):
-        gaps = [decision.time - centre for decision, centre in zip(taken, centres)
+        gaps = [decision.time + tsample - centre for decision, centre in zip(taken, centres)
                 if decision is not None and decision.sampler == sampler]
         if not gaps:
             raise AlignError(f"the {sampler} sampler took no bit of the burst")
@@ -182,6 +192,23 @@ def pulse_widths(time, clock, level, start, stop):
     if not high or not low:
         raise AlignError(f"no whole high and low pulse between {start:.6g} and {stop:.6g} s")
     return float(min(high)), float(min(low))
+
+
+def duty_error(widths):
+    """Half the difference of high and low time, the larger over clocks given as (high, low) pairs (s)."""
+    widths = list(widths)
+    if not widths:
+        raise AlignError("no clock to take a duty error from")
+    worst = 0.0
+    for pair in widths:
+        try:
+            high, low = (float(value) for value in pair)
+        except (TypeError, ValueError):
+            raise AlignError(f"a clock needs a high and a low time, not {pair!r}") from None
+        if not (np.isfinite(high) and np.isfinite(low) and high > 0 and low > 0):
+            raise AlignError(f"high {high!r} s and low {low!r} s are not both positive times")
+        worst = max(worst, abs(high - low) / 2)
+    return worst
 
 
 def capture_slack(time, q, decisions, level, setup):

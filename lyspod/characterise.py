@@ -34,6 +34,7 @@ STROBE_EDGES = 7
 STROBE_STEADY = range(2, 5)      # edges past the first-pulse effect
 STROBE_TAIL = 1.2e-9             # time after the last edge for the path to deliver it (about 1 ns at ss_hot with doubled wire loads)
 DRIFT_TAIL_MARGIN = 0.1e-9       # beyond the slowest edge of the nominal run
+DRIFT_BRANCHES = {5: 64, 6: 128}  # tap -> code of a whole line there, for the drift table over code
 TRIM_SPAN = 0.2                  # V, threshold search bracket
 TRIM_RESOLUTION = 0.4e-3
 TIMING_SPAN = (-30e-12, 50e-12)  # input step against the clock mid-swing
@@ -97,6 +98,7 @@ class Characterisation:
         self.n = str(corner.netlist)
         self.blocks = decks.Blocks(corner.netlist)
         self.bench_cells = self.folder / "bench_cells.sp"
+        self.branches = {}
 
     def figure(self, name, value):
         self.figures[name] = value
@@ -155,6 +157,7 @@ class Characterisation:
                                                               fall_at) - fall_at, "tx_edges")
         differential = wave["v(outp)"] - wave["v(outn)"]
         self.data_delay = measure.first_crossing(t, differential, 0.0, "rise", rise_at) - rise_at
+        self.data_pad_delay = pad_to_output(t, q, near, differential, rise_at, half, self.corner.vdd)
         self.figure("ser_latency_rise_ps", ser_rise * 1e12)
         self.figure("ser_latency_fall_ps", ser_fall * 1e12)
         self.figure("data_delay_ps", self.data_delay * 1e12)
@@ -422,8 +425,12 @@ class Characterisation:
             selects = dlycode.selects(0)
         except (TypeError, ValueError) as error:
             raise MeasureError(f"dlycode: {error}") from None
+        try:
+            branches = {tap: dlycode.selects(code) for tap, code in self.branches.items()}
+        except (TypeError, ValueError) as error:
+            raise MeasureError(f"dlycode: {error}") from None
         text, saved = decks.strobe_deck(header, self.n, self.bench_cells, self.zqpu, self.pre_cm, selects,
-                                        STROBE_FIRST, edges, gate_times, stop, uic=True)
+                                        STROBE_FIRST, edges, gate_times, stop, uic=True, branches=branches)
         self.runner.run(name, text, stop)
         wave = self.runner.waves(name, saved)
         t = wave["time"]
@@ -434,13 +441,20 @@ class Characterisation:
         if pad.size != edges or not np.array_equal(pad_sign, [1 if k % 2 == 0 else -1 for k in range(edges)]):
             raise MeasureError(f"{name}: the pads cross {pad.size} times, {edges} expected")
         found = {"pad": (pad, pad_sign)}
-        for node in ["v(dqs_ck)", "v(dqs_ckg)", "v(clk)", "v(clkb)"] + [f"v(tap{k})" for k in range(8)]:
+        sent, sent_sign = measure.transitions(t, wave["v(dqst_tx)"] - wave["v(dqsc_tx)"], 0.0, start)
+        if sent.size != edges or not np.array_equal(sent_sign, pad_sign):
+            raise MeasureError(f"{name}: the transmit pads cross {sent.size} times, {edges} expected")
+        found["pad_tx"] = (sent, sent_sign)
+        branch_clocks = [f"v(clk_t{tap})" for tap in sorted(self.branches)]
+        for node in ["v(dqs_ck)", "v(dqs_ckg)", "v(clk)", "v(clkb)"] + [f"v(tap{k})" for k in range(8)] + branch_clocks:
             # A line that starts from zero volts still settles when the first edges arrive, so
             # each node's strobe is taken as its first steady train after the first pad edge.
+            # a branch line is only timed on the steady edges, which leaves its longer delay room in the tail
+            wanted = min(edges, STROBE_STEADY.stop) if node in branch_clocks else edges
             at, sign = measure.transitions(t, wave[node], level, pad[0])
-            if at.size < edges:
-                raise MeasureError(f"{name}: {node} shows {at.size} transitions, {edges} expected")
-            train, train_sign = measure.strobe_train(at, sign, edges, UI)
+            if at.size < wanted:
+                raise MeasureError(f"{name}: {node} shows {at.size} transitions, {wanted} expected")
+            train, train_sign = measure.strobe_train(at, sign, wanted, UI)
             # the gate test adds two more transitions at the gate output and after it
             found[node] = (at[at >= train[0]], sign[at >= train[0]]) if node == "v(dqs_ckg)" else (train, train_sign)
         if gate_test:
@@ -454,7 +468,8 @@ class Characterisation:
         steady = list(STROBE_STEADY)
         clk, clk_sign = found["v(clk)"]
         ck, _ = found["v(dqs_ck)"]
-        self.strobe_arrivals = clk - launch
+        self.strobe_arrivals = np.concatenate([clk - launch] + [
+            found[f"v(clk_t{tap})"][0] - launch[:found[f"v(clk_t{tap})"][0].size] for tap in sorted(self.branches)])
 
         self.items.put("strobe_flight", float(np.mean((pad - launch)[steady])), "strobe")
         self.items.put("strobe_to_gate", float(np.mean((ck - pad)[steady])), "strobe")
@@ -485,6 +500,7 @@ class Characterisation:
                 tap, _ = found[f"v(tap{k})"]
                 self.items.put(f"strobe_tap_{edge}_{k}", far + float(np.mean((tap - tap7)[chosen])), "strobe")
         self.strobe_delay = float(np.mean((clk - launch)[steady]))
+        self.strobe_by_code = strobe_delays(found, steady, self.branches)
         # the first pulse after idle is the one that the first transition opens, at clk or clkb
         first = clk[1] - clk[0]
         later = np.mean([clk[k + 1] - clk[k] for k in steady if clk_sign[k] == clk_sign[0]])
@@ -499,40 +515,44 @@ class Characterisation:
         path.write_text(shifted_header(Path(self.h).read_text(), temp, vdd))
         return str(path)
 
-    def data_drift_run(self, name, header):
+    def data_drift_run(self, name, header, vdd):
         rise_at = decks.launch(RISE_BIT)
         stop = rise_at + self.data_delay + 80e-12
         text, saved = decks.tx_deck(header, self.n, self.bench_cells, self.zqpd, self.zqpu,
                                     self.vref / self.corner.vdd, self.victim_bits(), None, stop)
         self.runner.run(name, text, stop)
         wave = self.runner.waves(name, saved)
-        return measure.first_crossing(wave["time"], wave["v(outp)"] - wave["v(outn)"], 0.0, "rise",
-                                      rise_at) - rise_at
+        return pad_to_output(wave["time"], wave["v(vic_q)"], wave["v(pad_tx)"], wave["v(outp)"] - wave["v(outn)"],
+                             rise_at, vdd / 2, vdd)
 
     def strobe_drift_run(self, name, header):
         found = self.strobe_run(name, header, STROBE_STEADY.stop, False, drift_tail(self.strobe_arrivals))
-        clk, _ = found["v(clk)"]
-        launch = STROBE_FIRST + UI * np.arange(STROBE_STEADY.stop)
-        return float(np.mean((clk - launch)[list(STROBE_STEADY)]))
+        return strobe_delays(found, list(STROBE_STEADY), self.branches)
 
     def conditions(self):
-        return (("temp", self.drift_header("temp", temp=self.corner.temp + DRIFT_TEMP)),
-                ("vdd", self.drift_header("vdd", vdd=self.corner.vdd + DRIFT_VDD)))
+        return (("temp", self.drift_header("temp", temp=self.corner.temp + DRIFT_TEMP), self.corner.vdd),
+                ("vdd", self.drift_header("vdd", vdd=self.corner.vdd + DRIFT_VDD), self.corner.vdd + DRIFT_VDD))
 
     def data_drift(self):
-        self.data_shift = {name: self.data_drift_run(f"drift_data_{name}", header) - self.data_delay
-                           for name, header in self.conditions()}
+        self.data_shift = {name: self.data_drift_run(f"drift_data_{name}", header, vdd) - self.data_pad_delay
+                           for name, header, vdd in self.conditions()}
 
     def strobe_drift(self):
-        self.strobe_shift = {name: self.strobe_drift_run(f"drift_strobe_{name}", header) - self.strobe_delay
-                             for name, header in self.conditions()}
+        self.strobe_shift = {}
+        for name, header, _ in self.conditions():
+            moved = self.strobe_drift_run(f"drift_strobe_{name}", header)
+            self.strobe_shift[name] = {code: moved[code] - self.strobe_by_code[code] for code in moved}
 
     def drift(self):
         per = {"temp": DRIFT_TEMP, "vdd": DRIFT_VDD}
+        codes = sorted(self.strobe_by_code)
+        self.items.table("drift_code", codes, "drift", "n_drift")
         for name, key in (("temp", "drift_per_c"), ("vdd", "drift_per_v")):
-            self.items.put(key, (self.strobe_shift[name] - self.data_shift[name]) / per[name], "drift")
-            self.figure(f"{name}_strobe_shift_ps", self.strobe_shift[name] * 1e12)
+            shifts = self.strobe_shift[name]
+            self.items.table(key, [(shifts[code] - self.data_shift[name]) / per[name] for code in codes], "drift")
             self.figure(f"{name}_data_shift_ps", self.data_shift[name] * 1e12)
+            for code in codes:
+                self.figure(f"{name}_strobe_shift_code{code}_ps", shifts[code] * 1e12)
 
     # BLOCKS OF OTHER BENCHES
 
@@ -584,11 +604,55 @@ class Characterisation:
 
 def drift_tail(arrivals):
     """Run time after the last strobe edge for a drift run: the slowest edge of the nominal run
-    at the sampler clock, with a margin, and never more than the nominal tail."""
+    at a sampler clock, with a margin, and never more than the nominal run leaves after its last
+    steady edge."""
     arrivals = np.asarray(arrivals, dtype=float)
     if arrivals.size == 0 or not np.all(np.isfinite(arrivals)) or np.any(arrivals <= 0):
         raise MeasureError(f"strobe: edge arrivals {arrivals} make no drift tail")
-    return min(STROBE_TAIL, float(arrivals.max()) + DRIFT_TAIL_MARGIN)
+    return min(STROBE_TAIL + (STROBE_EDGES - STROBE_STEADY.stop) * UI, float(arrivals.max()) + DRIFT_TAIL_MARGIN)
+
+
+def strobe_delays(found, steady, branches):
+    """Delay from the DRAM strobe's transmit pads to the sampler clock, by delay code.
+
+    Code 0 is the lane's line at tap 7. A line at another tap k is taken as tap 7's spine
+    delay plus its own delay from tap k, so every code is referred to the lane's tap.
+    """
+    needed = ["pad_tx", "v(tap7)", "v(clk)"] + [f"v({node}{tap})" for tap in branches for node in ("clk_t", "tap")]
+    missing = [node for node in needed if node not in found]
+    if missing:
+        raise MeasureError(f"strobe: no train at {', '.join(missing)}")
+    sent, _ = found["pad_tx"]
+    tap7, _ = found["v(tap7)"]
+    clk, _ = found["v(clk)"]
+    steady = list(steady)
+    if not steady or max(steady) >= min(sent.size, tap7.size, clk.size):
+        raise MeasureError(f"strobe: steady edges {steady} lie outside the trains found")
+    delays = {0: float(np.mean(clk[steady] - sent[steady]))}
+    spine = tap7[steady] - sent[steady]
+    for tap, code in sorted(branches.items()):
+        if code in delays:
+            raise MeasureError(f"strobe: delay code {code} is measured twice")
+        own, _ = found[f"v(clk_t{tap})"]
+        at, _ = found[f"v(tap{tap})"]
+        if max(steady) >= min(own.size, at.size):
+            raise MeasureError(f"strobe: steady edges {steady} lie outside the train at tap {tap}")
+        delays[code] = float(np.mean(spine + own[steady] - at[steady]))
+    return delays
+
+
+def pad_to_output(time, launch, pad, differential, after, launch_level, high):
+    """Delay of a rising data edge from the transmit pad's mid-swing to the preamplifier output's crossing.
+
+    The pad swings from its level just before the serialiser output moves to high, the supply
+    the far termination pulls it to.
+    """
+    start = measure.first_crossing(time, launch, launch_level, "rise", after)
+    low = measure.mean_level(time, pad, start - 50e-12, start)
+    if not low < high:
+        raise MeasureError(f"data pad sits at {low:.4g} V before its rise, not below {high:.4g} V")
+    at_pad = measure.first_crossing(time, pad, 0.5 * (low + high), "rise", start)
+    return measure.first_crossing(time, differential, 0.0, "rise", at_pad) - at_pad
 
 
 def delay_columns(table):
@@ -627,6 +691,8 @@ def characterise(corner, draft=None, drift=True):
 
     work.codes()
     work.levels()
+    if drift:
+        work.branches = dict(DRIFT_BRANCHES)
 
     # two chains of decks, so at most two ngspice runs at once
     common_mode = concurrent.futures.Future()
@@ -687,8 +753,11 @@ def characterise(corner, draft=None, drift=True):
                 "edge and crosstalk tables start at the nominal launch L; the neighbour is drv_pod from a kit buffer, "
                 "its launch taken as the buffer crossing less ser_latency",
                 "strobe taps: the far tap's line at code 0 and clock split, plus each tap's spine delay against the far tap",
-                ("drift: strobe path and data path rerun at temp + 20 C and at vdd - 10 mV; data path is L to the "
-                 "preamplifier output crossing of a rising edge" if drift else
+                ("drift: strobe path and data path rerun at temp + 20 C and at vdd - 10 mV; data path is the transmit "
+                 "pad's mid-swing to the preamplifier output crossing of a rising edge; strobe path is the DRAM "
+                 "strobe's transmit pads to the sampler clock, at code 0 on the lane's line and at codes "
+                 f"{', '.join(str(code) for code in sorted(DRIFT_BRANCHES.values()))} on whole lines at taps "
+                 f"{', '.join(str(tap) for tap in sorted(DRIFT_BRANCHES))} referred to tap 7" if drift else
                  "drift: not run, the bench applies no drift"),
                 "trim_shift is the sampler threshold at the sampler input (V), code by code"] + work.notes
 

@@ -448,10 +448,16 @@ def strobe_events(first_edge, edges):
 
 
 def strobe_deck(header, netlist, bench_cells, zqpu, common_mode, delay_selects, first_edge, edges, gate_times,
-                stop, uic=False):
+                stop, uic=False, branches=None):
     """Strobe source, channel copies, terminations, dqs_rx, dqs_gate, spine, the lane's line at tap 7
     with clk_split, samplers and flip-flops, and two cells of a line at each other tap.
+
+    branches maps a tap below 7 to the selects of a whole line at that tap, with its own clk_split,
+    samplers and flip-flops (clock nets clk_t<k> and clkb_t<k>); a line loads its tap as the two cells do.
     """
+    branches = dict(branches or {})
+    if any(not 0 <= tap < 7 for tap in branches):
+        raise MeasureError(f"strobe deck: branch taps {sorted(branches)} must lie in 0..6")
     blocks = Blocks(netlist)
     lines = head("lyspodslice characterisation: strobe path", header, netlist,
                  ("odt_pu", "spine", "dly_line", "interposer1", "pod_source"), bench_cells)
@@ -486,23 +492,29 @@ def strobe_deck(header, netlist, bench_cells, zqpu, common_mode, delay_selects, 
     lines.append(blocks.x("spine", "spine", {"a": "dqs_ckg", **{f"t{k}": f"tap{k}" for k in range(8)},
                                              "vdd": "vdd_stb", "vss": "0"}))
     for k in range(7):
-        lines += blocks.delay_cell_stub(f"dummy{k}", f"tap{k}", "vdd_dum")
+        if k not in branches:
+            lines += blocks.delay_cell_stub(f"dummy{k}", f"tap{k}", "vdd_dum")
 
-    # LANE LINE AND SAMPLER CLOCKS
-    lines.append(blocks.x("dly", "dly_line", {"a": "tap7", "y": "dly_out",
-                                              **{port: tie(bit, "vdd_rx") for port, bit in delay_selects.items()},
-                                              "vdd": "vdd_rx", "vss": "0"}))
-    lines.append(blocks.x("split", "clk_split", {"a": "dly_out", "clk": "clk", "clkb": "clkb",
-                                                 "vdd": "vdd_rx", "vss": "0"}))
+    # LINES AND SAMPLER CLOCKS
     lines.append(f"Vcmp cmp 0 {common_mode + 0.05:.6f}")
     lines.append(f"Vcmn cmn 0 {common_mode - 0.05:.6f}")
     zero = blocks.trim_zero()
-    for name, clock, capture in (("even", "clk", "clkb"), ("odd", "clkb", "clk")):
-        lines.append(blocks.sampler(f"samp_{name}", "cmp", "cmn", clock, zero, "vdd_rx",
-                                    q=f"q_{name}", qb=f"qb_{name}"))
-        lines.append(f"Xff_{name} 0 vdd_rx {capture} q_{name} qn_{name} DFFHQNx1_ASAP7_75t_L")
-
-    saved = ["v(dqst_rx)", "v(dqsc_rx)", "v(dqs_ck)", "v(gate)", "v(dqs_ckg)", "v(clk)", "v(clkb)"]
+    saved = ["v(dqst_tx)", "v(dqsc_tx)", "v(dqst_rx)", "v(dqsc_rx)", "v(dqs_ck)", "v(gate)", "v(dqs_ckg)",
+             "v(clk)", "v(clkb)"]
     saved += [f"v(tap{k})" for k in range(8)]
+    for tap, selects in [(7, delay_selects)] + sorted(branches.items()):
+        own = "" if tap == 7 else f"_t{tap}"
+        clk, clkb = f"clk{own}", f"clkb{own}"
+        lines.append(blocks.x(f"dly{own}", "dly_line", {"a": f"tap{tap}", "y": f"dly_out{own}",
+                                                        **{port: tie(bit, "vdd_rx") for port, bit in selects.items()},
+                                                        "vdd": "vdd_rx", "vss": "0"}))
+        lines.append(blocks.x(f"split{own}", "clk_split", {"a": f"dly_out{own}", "clk": clk, "clkb": clkb,
+                                                           "vdd": "vdd_rx", "vss": "0"}))
+        for name, clock, capture in (("even", clk, clkb), ("odd", clkb, clk)):
+            lines.append(blocks.sampler(f"samp_{name}{own}", "cmp", "cmn", clock, zero, "vdd_rx",
+                                        q=f"q_{name}{own}", qb=f"qb_{name}{own}"))
+            lines.append(f"Xff_{name}{own} 0 vdd_rx {capture} q_{name}{own} qn_{name}{own} DFFHQNx1_ASAP7_75t_L")
+        if tap != 7:
+            saved += [f"v({clk})", f"v({clkb})"]
     lines += transient_control(STROBE_STEP, stop, saved, uic=uic)
     return "\n".join(lines) + "\n", saved

@@ -1,26 +1,29 @@
 """Strobe delay against code through the lane's strobe path, clock split and samplers."""
 
 import math
+import re
 import subprocess
 from pathlib import Path
 
-from lyspod import delaystats, dlycode, env, kitcells, lane, wave
+from lyspod import chardecks, delaystats, dlycode, env, kitcells, lane, wave, zqsearch
 from lyspod.errors import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 HALF = 125e-12                  # 4 GHz strobe
 EDGE = 20e-12
 STEP = 2e-12                    # largest step, see the design notes (Strobe)
-GATE_OPEN = 0.15e-9
-STROBE_START = 0.4e-9
+GATE_OPEN = 0.35e-9             # in the static preamble, once the pads and receiver have settled
+STROBE_START = 0.6e-9           # mid-swing of the first DQS_t rising edge
 DWELL = 0.45e-9                 # a rising and a falling edge through every stage
 SETTLE = 0.1e-9                 # selects switched, plates settled
 TAIL = 0.1e-9
 LEAD = {"ff": 1.65e-9, "tt": 1.8e-9, "ss": 2.15e-9}   # code 0 from idle to steady edges at clk
 UNIT = {"ff": 1.6e-12, "tt": 2.4e-12, "ss": 4.5e-12}  # above the mean step, sizes the gap after a code jump
 STEADY_PULSE = 3                # pulses after idle that stand for the steady state
-BENCH_CELLS = ["INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"]
+BENCH_CELLS = ["BUFx2_ASAP7_75t_L"]
 CLOCKS = ("clk", "clkb")
+STROBE_LEAVES = ("dqs_rx", "odt_segment", "drv_segment")
+ZQ_LEVELS = (ROOT / "spice" / "drv_pod.sp", ROOT / "spice" / "odt_pu.sp")
 
 
 def _tie(bit):
@@ -32,13 +35,11 @@ def _pwl(points):
 
 
 def strobe_control(stop):
-    # The bench inverter turns this around, so ck idles low until the first rising edge.
-    points = [(0.0, 1)]
-    t = STROBE_START
-    while t + 2 * HALF <= stop:
-        points += [(t, 1), (t + EDGE, 0), (t + HALF, 0), (t + HALF + EDGE, 1)]
-        t += 2 * HALF
-    return points
+    """Control PWLs of the two strobe source legs (1 pulls the leg low), DQS_t low until STROBE_START."""
+    edges = 2 * int((stop - STROBE_START) // (2 * HALF))
+    if edges < 2:
+        raise MeasureError(f"no whole strobe cycle between {STROBE_START:.3g} and {stop:.3g} s")
+    return chardecks.strobe_events(STROBE_START, edges)
 
 
 def select_sources(codes, starts):
@@ -62,27 +63,71 @@ def trim_ties(path=ROOT / "spice" / "rx_sampler.sp"):
     return {port: _tie(index == len(trims) - 1) for index, port in enumerate(trims)}
 
 
+def cell_netlist(netlist, folder):
+    """A netlist file with the sign-off cells and the strobe path's leaf cells that they lack.
+
+    A leaf missing from the sign-off netlist is taken from its schematic in spice/.
+    """
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise MeasureError(f"sign-off netlist {netlist} not found")
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist.read_text(), re.M | re.I)}
+    lines = [f".include {netlist.resolve()}"]
+    for name in STROBE_LEAVES:
+        if name not in defined:
+            lines.append(f".include {ROOT / 'spice' / f'{name}.sp'}")
+    path = Path(folder) / "delay_cells.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def termination_code(corner, cells, folder):
+    """The termination code nearest 240 Ohm a segment, as the characterisation finds it."""
+    try:
+        return zqsearch.search(corner.header, cells, [str(path) for path in ZQ_LEVELS], Path(folder) / "zq")["zqpu"]
+    except zqsearch.ZqSearchError as error:
+        raise MeasureError(f"termination code: {error}") from None
+
+
 def line_nodes():
     nodes = [f"xline.n{k}" for k in range(dlycode.CELLS + 3)]
     return ["t7"] + nodes[:-1] + ["dly_out"]
 
 
-def deck(corner, bench_cells, codes, starts, stop, data):
+def deck(corner, bench_cells, codes, starts, stop, data, zqpu, cells=None):
     spice = ROOT / "spice"
     lines = ["delay line through the strobe path, code against time",
-             f".include {corner.header}", f".include {corner.netlist}", f".include {bench_cells}",
-             f".include {spice / 'dly_line.sp'}", f".include {spice / 'spine.sp'}"]
+             f".include {corner.header}", f".include {cells or corner.netlist}", f".include {bench_cells}",
+             f".include {spice / 'dly_line.sp'}", f".include {spice / 'spine.sp'}",
+             f".include {spice / 'odt_pu.sp'}", f".include {ROOT / 'channel' / 'interposer.sp'}",
+             f".include {ROOT / 'benches' / 'pod_source.sp'}"]
 
     # SUPPLIES
     lines += [f"V{name} {name} 0 {{vdd}}" for name in ("vdd_stb", "vdd_rx", "vdd_dum", "vdd_bench")]
 
-    # STROBE AND GATE
-    lines.append(f"Vstrobe strobe_ctl 0 pwl({_pwl(strobe_control(stop))})")
-    lines.append("Xstrobe 0 vdd_bench strobe_ctl dqs_ck bench_INVx2_ASAP7_75t_L")
+    # STROBE FROM THE DRAM
+    true_points, comp_points = strobe_control(stop)
+    lines.append(f"Vdqst_ctl dqst_ctl 0 pwl({chardecks.pwl(true_points)})")
+    lines.append(f"Vdqsc_ctl dqsc_ctl 0 pwl({chardecks.pwl(comp_points)})")
+    code_n = [1 - bit for bit in lane.bits_of(zqpu, 6)]
+    for leg in ("dqst", "dqsc"):
+        lines.append(lane.instance(f"{leg}_src", ROOT / "benches" / "pod_source.sp", "pod_source",
+                                   {"ctl": f"{leg}_ctl", "pad": f"{leg}_tx", "vss": "0"}))
+        lines.append(lane.instance(f"{leg}_channel", ROOT / "channel" / "interposer.sp", "interposer1",
+                                   {"in": f"{leg}_tx", "out": f"{leg}_rx", "gnd": "0"}))
+        lines += [f"Cpad_{leg}_{end} {leg}_{end} 0 {{150f*cscale}}" for end in ("tx", "rx")]
+        lines.append(lane.instance(f"{leg}_odt", spice / "odt_pu.sp", "odt_pu",
+                                   {"en_n": "0", **{f"zq_n{k}": "vdd_stb" if code_n[k] else "0" for k in range(6)},
+                                    "pad": f"{leg}_rx", "vdd": "vdd_stb", "vss": "0"}))
+    lines.append(lane.instance("dqsrx", spice / "dqs_rx.sp", "dqs_rx",
+                               {"dqsp": "dqst_rx", "dqsn": "dqsc_rx", "en": "vdd_stb", "ck": "dqs_ck",
+                                "vdd": "vdd_stb", "vss": "0"}))
+
+    # GATE
     gate = [(0.0, 0), (GATE_OPEN, 0), (GATE_OPEN + EDGE, 1)]
     lines.append(f"Vgate gate_ctl 0 pwl({_pwl(gate)})")
     lines.append("Xgate_buf 0 vdd_bench gate_ctl gate bench_BUFx2_ASAP7_75t_L")
-    lines += [f"Cwire_{net} {net} 0 {{0.15f*wirescale}}" for net in ("dqs_ck", "gate")]
+    lines.append("Cwire_gate gate 0 {0.15f*wirescale}")
     lines.append(lane.instance("gate", spice / "dqs_gate.sp", "dqs_gate",
                                {"ck": "dqs_ck", "gate": "gate", "ckg": "dqs_ckg", "vdd": "vdd_stb", "vss": "0"}))
 
@@ -119,7 +164,7 @@ def deck(corner, bench_cells, codes, starts, stop, data):
         lines.append(f"Xff_{name} 0 vdd_rx {capture} q_{name} qn_{name} DFFHQNx1_ASAP7_75t_L")
 
     # ANALYSIS
-    saved = ["dqs_ckg"] + line_nodes() + list(CLOCKS)
+    saved = ["dqs_ck", "dqs_ckg"] + line_nodes() + list(CLOCKS)
     lines += idle_state(corner.vdd)
     # the stop is rounded up to whole steps, so ngspice is never left a last step too small to take
     whole = math.ceil(stop / STEP - 1e-6) * STEP
@@ -150,9 +195,11 @@ def simulate(corner, folder, name="delay"):
     env.write_spiceinit(folder)
     bench_cells = folder / "delay_bench_cells.sp"
     bench_cells.write_text(kitcells.bench_cells(BENCH_CELLS))
+    cells = cell_netlist(corner.netlist, folder)
+    zqpu = termination_code(corner, cells, folder)
     codes, starts, stop = plan(corner)
     data = f"{name}.txt"
-    text, saved = deck(corner, bench_cells, codes, starts, stop, data)
+    text, saved = deck(corner, bench_cells, codes, starts, stop, data, zqpu, cells)
     path = folder / f"{name}.sp"
     path.write_text(text)
     log = folder / f"{name}.log"
@@ -163,7 +210,7 @@ def simulate(corner, folder, name="delay"):
     if result.returncode != 0:
         raise MeasureError(f"ngspice exited with {result.returncode} on {path.name}; see {log}")
     wave.check_log(log, stop, folder / data)
-    return codes, starts, wave.read_wrdata(folder / data, [f"v({node})" for node in saved])
+    return codes, starts, wave.read_wrdata(folder / data, [f"v({node})" for node in saved]), zqpu
 
 
 def idle_state(vdd):
@@ -216,11 +263,11 @@ def measure(corner, folder):
 
 
 def _measure(corner, folder):
-    codes, starts, waves = simulate(corner, folder)
+    codes, starts, waves, zqpu = simulate(corner, folder)
     level = corner.vdd / 2
     time = waves["time"]
     edges = {node: delaystats.crossings(time, waves[f"v({node})"], level)
-             for node in ["dqs_ckg"] + line_nodes() + list(CLOCKS)}
+             for node in ["dqs_ck", "dqs_ckg"] + line_nodes() + list(CLOCKS)}
     windows = [(code, start + SETTLE, stop) for code, start, stop in
                zip(codes[1:], starts[1:], starts[2:] + [time[-1] - TAIL])]
     lead_end = starts[1] if len(starts) > 1 else time[-1]
@@ -229,6 +276,9 @@ def _measure(corner, folder):
     cells = delaystats.cell_delays(edges, line_nodes(), [steady] + windows)
     figures = delaystats.compose(cells, direct)
     figures["code0_from_spine"] = direct["delay"]
+    figures["termination_code"] = zqpu
+    for node, name in (("dqs_ck", "receiver_high"), (line_nodes()[0], "tap_high")):
+        figures[name] = delaystats.steady_high(edges[node], STROBE_START, lead_end, STEADY_PULSE)
     return figures
 
 

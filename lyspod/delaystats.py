@@ -245,6 +245,17 @@ def trace_first_edge(edges, nodes, start, limit=125e-12):
     return t
 
 
+def steady_high(edges, start, stop, pulse):
+    """High time (s) of the pulse that rising edge number `pulse` after start opens, closed before stop."""
+    rises = [t for t, sense in edges if sense == 1 and start <= t < stop]
+    if len(rises) <= pulse:
+        raise MeasureError(f"{len(rises)} rising edges between {start:.4g} and {stop:.4g} s, need {pulse + 1}")
+    fall = _after(edges, rises[pulse], -1)
+    if fall is None or fall >= stop:
+        raise MeasureError(f"the pulse from {rises[pulse]:.4g} s does not close before {stop:.4g} s")
+    return fall - rises[pulse]
+
+
 def direct_code_zero(edges, start, stop, steady, nodes=None):
     """Code-0 delays from the spine input, high times and first-pulse loss, from the lead-in.
 
@@ -284,6 +295,22 @@ def direct_code_zero(edges, start, stop, steady, nodes=None):
     return {"delay": delay, "high": high, "first": first}
 
 
+
+
+def phase_error(clk_rise, clkb_rise):
+    """Spacing error of the odd sampling instant after the even one, against the strobe's half period.
+
+    clk_rise holds the delays from each falling strobe edge to the rising clk edge it makes, and
+    clkb_rise those from each rising strobe edge to the rising clkb edge, per code. Returns
+    (worst magnitude, smallest, largest) of clkb_rise - clk_rise; negative when clkb is early.
+    """
+    clk_rise, clkb_rise = np.asarray(clk_rise, dtype=float), np.asarray(clkb_rise, dtype=float)
+    if clk_rise.shape != clkb_rise.shape or clk_rise.size == 0:
+        raise MeasureError(f"phase error needs two equal tables, got {clk_rise.size} and {clkb_rise.size} codes")
+    if not (np.all(np.isfinite(clk_rise)) and np.all(np.isfinite(clkb_rise))):
+        raise MeasureError("phase error: a delay is not finite")
+    phase = clkb_rise - clk_rise
+    return float(np.max(np.abs(phase))), float(phase.min()), float(phase.max())
 
 
 def compose(found, direct, codes=dlycode.CODES, half=125e-12):

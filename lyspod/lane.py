@@ -74,6 +74,14 @@ class Codes:
 
 
 @dataclass
+class Receiver:
+    """Cells of the lane's front end and samplers, by default the plain ones."""
+    path: Path = None                # netlist holding the cells below; None: the plain cells
+    front: str = "rx_front"
+    samplers: dict = field(default_factory=lambda: {"even": "rx_sampler", "odd": "rx_sampler"})
+
+
+@dataclass
 class Stimulus:
     serial: list                     # bits from L(0), 1 = pad high
     aggressor_a: list
@@ -207,7 +215,8 @@ def strobe_control(stimulus):
     Both legs are released outside the burst. DQS_t is pulled low for the
     static preamble, both legs toggle on the L grid from the toggling
     preamble to the end of the toggling postamble, and DQS_t stays low for
-    the static postamble.
+    the static postamble. Every control edge is centred on its instant, as
+    the model and the strobe characterisation place it.
     """
     edge = stimulus.timing.edge
     launch = lambda index: stimulus.launch(index) + stimulus.timing.strobe_lead
@@ -216,7 +225,7 @@ def strobe_control(stimulus):
 
     def move(points, t, level):
         if points[-1][1] != level:
-            points += [(t, points[-1][1]), (t + edge, level)]
+            points += [(t - edge / 2, points[-1][1]), (t + edge / 2, level)]
 
     move(t_points, launch(stimulus.static_start), 1.0)
     for index in range(stimulus.toggle_start, stimulus.toggle_stop):
@@ -306,12 +315,14 @@ def ramped_supplies(names, ramp):
 
 
 def lane_deck(header, netlist, bench_netlist, stimulus, codes, tx_lines, vref_start, ser_latency,
-              delay_selects=dlycode.selects, probe_selects=None):
+              delay_selects=dlycode.selects, probe_selects=None, receiver=None):
     """The transistor lane: TX, channel with aggressors, strobe path and receiver.
 
     The transient starts from every node at 0 V with the supplies ramping, so
     no operating point is solved. With probe_selects, a second line at the top
-    code is added whose output is saved, for the characterisation run.
+    code is added whose output is saved, for the characterisation run. receiver
+    is a Receiver whose front end and samplers, with their threshold offsets,
+    take the place of rx_front and rx_sampler.
     """
     timing = stimulus.timing
     spice = ROOT / "spice"
@@ -326,6 +337,9 @@ def lane_deck(header, netlist, bench_netlist, stimulus, codes, tx_lines, vref_st
     lines = ["lyspodslice lane on transistors",
              f".include {header}", f".include {netlist}", f".include {bench_netlist}"]
     lines += [f".include {path}" for path in sorted(set(level.values()))]
+    rx_cells = receiver or Receiver()
+    if receiver is not None:
+        lines.append(f".include {receiver.path}")
 
     # SUPPLIES
     lines += ramped_supplies(SUPPLIES, timing.ramp)
@@ -434,14 +448,14 @@ def lane_deck(header, netlist, bench_netlist, stimulus, codes, tx_lines, vref_st
               f"Vvref_hold_ctl vref_hold_ctl 0 pwl(0 1 {hold:.4e} 1 {hold + timing.edge:.4e} 0)",
               "Svref_hold vref vref_hold vref_hold_ctl 0 vref_hold_switch",
               ".model vref_hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15"]
-    lines.append(instance("front", level["rx_front"], "rx_front",
+    lines.append(instance("front", rx_cells.path or level["rx_front"], rx_cells.front,
                           {"pad": "pad_rx", "vref": "vref", "cal": "0", "en": "vdd_rx", "iref": "iref",
                            "outp": "outp", "outn": "outn", "vdd": "vdd_rx", "vss": "0"}))
     width = trim_width(leaf("rx_sampler"))
     for name, clock, capture in (("even", "clk", "clkb"), ("odd", "clkb", "clk")):
         code = getattr(codes, f"trim_{name}")
         trim = bits_of(1 << (width - 1) if code is None else code, width)
-        lines.append(instance(f"samp_{name}", leaf("rx_sampler"), "rx_sampler",
+        lines.append(instance(f"samp_{name}", rx_cells.path or leaf("rx_sampler"), rx_cells.samplers[name],
                               {"inp": "outp", "inn": "outn", "clk": clock,
                                **{f"trim{k}": tie_rx(trim[k]) for k in range(width)},
                                "q": f"q_{name}", "qb": f"qb_{name}", "vdd": "vdd_rx", "vss": "0"}))
@@ -632,7 +646,7 @@ def flop_setup(corner, folder, offsets=FLOP_OFFSETS, edge=20e-12):
 
 # LANE RUN
 
-def simulate(corner, folder, name, stimulus, codes, ser_latency, probe_code=None):
+def simulate(corner, folder, name, stimulus, codes, ser_latency, probe_code=None, receiver=None):
     """One lane transient; returns its waveforms."""
     folder = Path(folder)
     run = folder / name
@@ -644,7 +658,7 @@ def simulate(corner, folder, name, stimulus, codes, ser_latency, probe_code=None
     start = vref_start(corner, run, codes.vref, stimulus.timing.ramp)
     probe = None if probe_code is None else dlycode.selects(probe_code)
     deck, saved, currents = lane_deck(corner.header, corner.netlist, bench_netlist, stimulus, codes, tx_lines,
-                                      start, ser_latency, probe_selects=probe)
+                                      start, ser_latency, probe_selects=probe, receiver=receiver)
     path = run / "lane.sp"
     path.write_text(deck)
     log = run_ngspice(path, run, timeout=3600)
@@ -673,7 +687,8 @@ def relative_error(model, reference):
     return abs(model - reference) / reference * 100.0
 
 
-def run_lane(corner, folder, codes, ser_latency=None, setup=None, name="lane", timing=None):
+def run_lane(corner, folder, codes, ser_latency=None, setup=None, name="lane", timing=None, receiver=None,
+             tsample=0.0):
     """The lane at one corner with the codes given.
 
     Returns its figures by name, the stimulus and the preamplifier's
@@ -689,7 +704,7 @@ def run_lane(corner, folder, codes, ser_latency=None, setup=None, name="lane", t
         setup = flop_setup(corner, folder)
     stimulus = burst_stimulus(folder, timing=timing)
     stimulus.stop_index = stimulus.burst_start + stimulus.burst_bits + READ_BITS
-    data = simulate(corner, folder, name, stimulus, codes, ser_latency)
+    data = simulate(corner, folder, name, stimulus, codes, ser_latency, receiver=receiver)
     t = data["time"]
     figures = {"ser_latency_ps": ser_latency * 1e12, "flop_setup_ps": setup * 1e12,
                "vref_start_mv": data["vref_start"] * 1e3}
@@ -714,9 +729,10 @@ def run_lane(corner, folder, codes, ser_latency=None, setup=None, name="lane", t
     latency, opening_eye, centres = eye_centres(t, differential, stimulus)
     figures.update(data_latency_ps=latency * 1e12, eye_height_mv=opening_eye.height * 1e3,
                    eye_width_ui=opening_eye.width)
-    offsets = align.sampler_offsets(taken, centres)
+    offsets = align.sampler_offsets(taken, centres, tsample)
     figures["sampler_even_offset_ps"] = offsets["even"] * 1e12
     figures["sampler_odd_offset_ps"] = offsets["odd"] * 1e12
+    figures["placement_ps"] = max(abs(offsets["even"]), abs(offsets["odd"])) * 1e12
 
     # CLOCK AND CAPTURE
     present = [d for d in taken if d is not None]
@@ -732,6 +748,7 @@ def run_lane(corner, folder, codes, ser_latency=None, setup=None, name="lane", t
     figures["clk_low_ps"] = low[0] * 1e12
     figures["clkb_high_ps"] = high[1] * 1e12
     figures["clkb_low_ps"] = low[1] * 1e12
+    figures["duty_error_ps"] = align.duty_error(zip(high, low)) * 1e12
     slack = min(align.capture_slack(t, data[f"v(q_{sampler})"], [d for d in present if d.sampler == sampler],
                                     vdd / 2, setup)
                 for sampler in ("even", "odd"))

@@ -27,8 +27,8 @@ MISMATCH_BRACKET = 20e-3        # the same with every device mismatched, about 3
 TRIM_BRACKET = 6e-3             # first bracket about the model's threshold at a trained trim
 SEARCH_POINTS = 1
 SEARCH_RESOLUTION = 0.8e-3      # bracket at the sampler input, 0.17 mV at the pad
-DECISIONS = 2                   # the second decision, as the corner file's trim table is taken
-TABLE_CHECK = 1e-3              # nominal receiver against the corner file
+DECISIONS = 2                   # the second decision, as the parameter file's trim table is taken
+TABLE_CHECK = 1e-3              # nominal receiver against the parameter file
 CAPTURE_BITS = 1024             # PRBS bits per DQ at each pad shift of the eye scan
 SHIFT_SPAN = 0.2                # eye scan over +-SHIFT_SPAN of pad shift (V)
 SHIFT_STEPS = 100
@@ -74,10 +74,10 @@ class Receiver:
         return offsetcells.worst_case(self.residuals)[1]
 
 
-# CORNER FILE
+# PARAMETER FILE
 
 class CornerModel:
-    """The receiver items of the committed parameter file the logic trains on."""
+    """The receiver items of the parameter file the logic trains on, from the run's own characterisation."""
 
     def __init__(self, path, corner):
         values, _ = paramfile.read(path, corner)
@@ -161,7 +161,7 @@ def preamp_offsets(work, receivers, model):
 
     nominal = crossing_of("nominal")
     if abs(nominal - model.zero) > TABLE_CHECK:
-        raise OffsetError(f"the nominal preamplifier crosses zero at {nominal * 1e3:.3f} mV, the corner file's "
+        raise OffsetError(f"the nominal preamplifier crosses zero at {nominal * 1e3:.3f} mV, the parameter file's "
                           f"transfer at {model.zero * 1e3:.3f} mV, so {model.path} does not fit these cells")
     for receiver in receivers:
         receiver.pre_offset = model.zero - crossing_of(receiver.tag)
@@ -203,7 +203,7 @@ def sampler_thresholds(work, name, wanted):
 
 
 def sampler_offsets(work, receivers, model, common_mode, bracket=ZERO_BRACKET):
-    """Each sampler's threshold shift at trim zero against the corner file's trim table."""
+    """Each sampler's threshold shift at trim zero against the parameter file's trim table."""
     zero = work.blocks.trim_zero()
     base = model.shift(zero)
     wanted = {"nominal": ((), "rx_sampler", zero, common_mode, base, ZERO_BRACKET)}
@@ -217,7 +217,7 @@ def sampler_offsets(work, receivers, model, common_mode, bracket=ZERO_BRACKET):
     found = sampler_thresholds(work, "trim_zero", wanted)
     if abs(found["nominal"] - base) > TABLE_CHECK:
         raise OffsetError(f"the nominal sampler's threshold at code {zero} is {found['nominal'] * 1e3:.3f} mV, "
-                          f"the corner file's {base * 1e3:.3f} mV, so {model.path} does not fit these cells")
+                          f"the parameter file's {base * 1e3:.3f} mV, so {model.path} does not fit these cells")
     for receiver in receivers:
         receiver.samp_offset = {sampler: found[(receiver.tag, sampler)] - base for sampler in offsetcells.SAMPLERS}
     return found["nominal"]
@@ -397,7 +397,7 @@ def pad_thresholds(work, receivers):
 def measure_offsets(corner, folder, receivers, params, bracket=ZERO_BRACKET):
     """Each receiver's preamplifier and sampler offsets on transistors, in the model's convention.
 
-    Returns the corner file's receiver items, the Characterisation whose runner holds the decks
+    Returns the parameter file's receiver items, the Characterisation whose runner holds the decks
     and their CPU, and the nominal checks.
     """
     folder = Path(folder)

@@ -132,6 +132,13 @@ def receiver_variant(cells_text, front_text, tag, shifts):
 
 # OFFSET SETS
 
+def sign_label(signs):
+    """ppp, pnp, ...: p for +15 mV on Ninp of the preamplifier, even and odd sampler pair in turn."""
+    if any(sign not in (1, -1) for sign in signs):
+        raise OffsetError(f"signs must be +1 or -1, not {signs}")
+    return "".join("p" if sign > 0 else "n" for sign in signs)
+
+
 def pair_shifts(pre_sign, even_sign, odd_sign, dvt=PAIR_DVT):
     """delvtrand on the inp-side device of the preamplifier pair and of each sampler pair."""
     signs = (pre_sign, even_sign, odd_sign)

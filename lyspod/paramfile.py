@@ -16,7 +16,8 @@ SCALARS = [
     "odt_wake", "samp_tsample", "samp_aperture", "samp_tcq", "ff_setup", "strobe_flight",
     "strobe_polarity", "first_pulse_loss",
 ]
-DRIFT = ["drift_per_c", "drift_per_v"]  # only where a drift is applied, as a pair
+DRIFT_COUNT = "n_drift"                 # only where a drift is applied, as a whole table over code
+DRIFT = ["drift_code", "drift_per_c", "drift_per_v"]
 FIXED_TABLES = {
     "rpd": 64, "rpu": 64, "rrep_pu": 64, "rrep_pd": 64, "vref_tap": 128,
     "strobe_tap_rise": 8, "strobe_tap_fall": 8,
@@ -38,11 +39,17 @@ class ParamFileError(MeasureError):
 def required_keys(values):
     """Every key the model reads, with the table lengths taken from values.
 
-    The drift pair is needed once either of them is given.
+    The drift table is needed whole once any of its keys is given.
     """
     keys = list(SCALARS)
-    if any(key in values for key in DRIFT):
-        keys += DRIFT
+    if any(key == DRIFT_COUNT or re.sub(r"_\d+$", "", key) in DRIFT for key in values):
+        keys.append(DRIFT_COUNT)
+        count = values.get(DRIFT_COUNT)
+        if count is not None:
+            if count != int(count) or count < 2:
+                raise ParamFileError(f"{DRIFT_COUNT} is {count!r}, not a count of two or more")
+            for table in DRIFT:
+                keys += [f"{table}_{index}" for index in range(int(count))]
     for table, count in FIXED_TABLES.items():
         keys += [f"{table}_{index}" for index in range(count)]
     for count_key, tables in COUNTED_TABLES.items():

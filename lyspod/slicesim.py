@@ -210,7 +210,8 @@ def train(params_path, folder, binary=None, rtl_dir=None, **knobs):
 
 
 MODEL_FIGURES = ["prbs_bits", "prbs_errors", "margin_ui", "idle_exit_errors", "idle_codes_kept",
-                 "idle_exit_errors_drift", "train_time_us", "capture_slack_ps", "eye_height_pad_mv"]
+                 "idle_exit_errors_drift", "margin_after_drift_colder_ui", "margin_after_drift_hotter_ui",
+                 "margin_after_drift_ui", "train_time_us", "capture_slack_ps", "eye_height_pad_mv"]
 
 
 MARGIN_FIGURES = ["prbs_bits", "prbs_errors", "margin_ui", "margin_dq", "margin_sampler_odd", "train_time_us",

@@ -144,8 +144,17 @@ class slice_params;
                     "first_pulse_loss"};
         foreach (scalars[i]) void'(get(scalars[i]));
 
-        if (value.exists("drift_per_c") != value.exists("drift_per_v"))
-            fail("drift_per_c and drift_per_v must come together");
+        if (value.exists("n_drift") || value.exists("drift_code_0") || value.exists("drift_per_c_0")
+                || value.exists("drift_per_v_0")) begin
+            real codes[];
+            if (count("n_drift") < 2) fail("the drift table needs two codes or more");
+            read_table("drift_code", count("n_drift"), codes);
+            read_table("drift_per_c", count("n_drift"), unused);
+            read_table("drift_per_v", count("n_drift"), unused);
+            if (codes[0] != 0) fail("the drift table must start at delay code 0");
+            for (int i = 1; i < codes.size(); i++)
+                if (codes[i] <= codes[i - 1]) fail("drift_code must rise from entry to entry");
+        end
 
         if (get("ui") <= 0 || get("dt_edge") <= 0 || get("vdd") <= 0)
             fail("ui, dt_edge and vdd must be positive");

@@ -6,8 +6,9 @@ class strobe_path;
     real ser_latency;
     real gate_latency;
     real first_pulse_loss;
-    real drift_per_c;
-    real drift_per_v;
+    real drift_code[];    // drift per C and per V of the strobe path against the data path, by delay code
+    real drift_per_c[];
+    real drift_per_v[];
     real tap_rise[];
     real tap_fall[];
     real dly_rise[];
@@ -75,8 +76,9 @@ class strobe_path;
         released_high = 1;
         extra = 0;
         long_idle = 1e-9;
-        drift_per_c = 0;
-        drift_per_v = 0;
+        drift_code = '{0.0, 1.0};
+        drift_per_c = '{0.0, 0.0};
+        drift_per_v = '{0.0, 0.0};
         temp_offset = 0;
         vdd_offset = 0;
 
@@ -95,19 +97,28 @@ class strobe_path;
         last_gate_close = 0;
     endfunction
 
-    // The drift coefficients are read only where a drift is applied, because the lane's
+    // The drift table is read only where a drift is applied, because the lane's
     // characterisation leaves out the drift runs.
     function void apply_drift(slice_params p, real temp, real vdd);
         if (temp != 0 || vdd != 0) begin
-            drift_per_c = p.get("drift_per_c");
-            drift_per_v = p.get("drift_per_v");
+            p.read_table("drift_code", p.count("n_drift"), drift_code);
+            p.read_table("drift_per_c", p.count("n_drift"), drift_per_c);
+            p.read_table("drift_per_v", p.count("n_drift"), drift_per_v);
         end
         temp_offset = temp;
         vdd_offset = vdd;
     endfunction
 
-    function real drift_shift();
-        return drift_per_c * temp_offset + drift_per_v * vdd_offset;
+    // Linear in code between table entries. Past the last entry the last segment is carried on,
+    // because the switched delay, and so its drift, grows with the code.
+    function real drift_shift(int code);
+        int  i;
+        real w;
+        i = 0;
+        while (i < drift_code.size() - 2 && code > drift_code[i + 1]) i++;
+        w = (code - drift_code[i]) / (drift_code[i + 1] - drift_code[i]);
+        return ((1 - w) * drift_per_c[i] + w * drift_per_c[i + 1]) * temp_offset
+             + ((1 - w) * drift_per_v[i] + w * drift_per_v[i + 1]) * vdd_offset;
     endfunction
 
     function void check_timing();
@@ -203,7 +214,7 @@ class strobe_path;
         t = t_gate - to_gate;
         if (clock_level(ckg)) t += tap_rise[k] + dly_rise[code];
         else                  t += tap_fall[k] + dly_fall[code];
-        t += drift_shift();
+        t += drift_shift(code);
         if (short_pulse) t -= first_pulse_loss;
         return t;
     endfunction

@@ -13,6 +13,7 @@ module tb_params;
         rx_sampler   sampler;
         strobe_path  strobe;
         real         temp_offset;
+        int          code;
         if (!$value$plusargs("params=%s", path)) $fatal(1, "tb_params: +params=FILE is required");
         if (!$value$plusargs("corner=%s", corner)) $fatal(1, "tb_params: +corner=NAME is required");
         p = new(path, corner);
@@ -25,8 +26,9 @@ module tb_params;
         $display("trim_code_for_zero = %.3f", sampler.code_for(0.0));
         if ($value$plusargs("temp_offset=%f", temp_offset)) begin
             strobe = new(p);
+            if (!$value$plusargs("drift_code=%d", code)) code = 0;
             strobe.apply_drift(p, temp_offset, 0);
-            $display("drift_shift_ps = %.4f", strobe.drift_shift() * 1e12);
+            $display("drift_shift_ps = %.4f", strobe.drift_shift(code) * 1e12);
         end
         $finish;
     end

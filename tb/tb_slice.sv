@@ -490,6 +490,13 @@ module tb_slice;
         bit     kept;
         real    temp_drift;
         real    vdd_drift;
+        int     bursts;
+        real    margin;
+        real    drift_margin;
+        int     worst_dq;
+        bit     worst_odd;
+        int     compared;
+        real    height;
 
         run_margin_mode();
 
@@ -513,6 +520,25 @@ module tb_slice;
             if (cycle > 0 && exit_errors > exit_worst) exit_worst = exit_errors;
         end
         $display("idle_exit_errors_drift = %0d", exit_worst);
+
+        // sampling margin over a PRBS stretch after exits with a smaller drift, both directions
+        if (!$value$plusargs("margin_drift_temp=%f", temp_drift)) temp_drift = 10.0;
+        if (!$value$plusargs("margin_drift_vdd_mv=%f", vdd_drift)) vdd_drift = 5.0;
+        if (!$value$plusargs("prbs_bits=%d", bursts)) bursts = 4096;
+        drift_margin = 1e9;
+        for (int side = 0; side < 2; side++) begin
+            real sign;
+            sign = side == 0 ? -1.0 : 1.0;
+            idle_cycle(1.0, sign * temp_drift, -sign * vdd_drift * 1e-3, exit_errors, kept, ok);
+            if (!ok) $fatal(1, "tb_slice: idle entry or exit did not complete");
+            u_model.margin_start();
+            run_bursts(bursts, 200.0, ok);
+            if (!ok) $fatal(1, "tb_slice: PRBS bursts after the drift did not run");
+            margin = u_model.margin_report(worst_dq, worst_odd, compared, height);
+            $display("margin_after_drift_%s_ui = %.4f", side == 0 ? "colder" : "hotter", margin);
+            if (margin < drift_margin) drift_margin = margin;
+        end
+        $display("margin_after_drift_ui = %.4f", drift_margin);
         $display("sim_time_us = %.3f", $realtime / 1e6);
     endtask
 

@@ -16,6 +16,11 @@ CORNERS = {
     "ff_cold": (0.735, -40.0, 0.8),
 }
 
+# code, s/C, s/V
+DRIFT_TABLE = [(0, 0.47e-12, -1.3e-9), (64, 0.60e-12, -1.5e-9), (128, 0.73e-12, -1.7e-9)]
+DRIFT_KEYS = {"n_drift"} | {f"{name}_{index}" for name in ("drift_code", "drift_per_c", "drift_per_v")
+                            for index in range(len(DRIFT_TABLE))}
+
 
 def _edge(time, delay, tau, smooth):
     step = np.where(time > delay, 1.0 - np.exp(-(time - delay) / tau), 0.0)
@@ -102,7 +107,9 @@ def items(corner="tt", tap_step=12e-12):
     dly = np.maximum.accumulate(dly)
     out += [(f"dly_rise_{i}", v) for i, v in enumerate(dly)]
     out += [(f"dly_fall_{i}", v * 1.004) for i, v in enumerate(dly)]
-    out += [("first_pulse_loss", 6e-12 * slow), ("drift_per_c", 0.47e-12), ("drift_per_v", -1.3e-9)]
+    out += [("first_pulse_loss", 6e-12 * slow), ("n_drift", 3)]
+    for index, (code, per_c, per_v) in enumerate(DRIFT_TABLE):
+        out += [(f"drift_code_{index}", code), (f"drift_per_c_{index}", per_c), (f"drift_per_v_{index}", per_v)]
     return out
 
 

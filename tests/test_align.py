@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from lyspod.align import (AlignError, Decision, burst_decisions, burst_stream, capture_slack, choose_code,
-                          data_latency, edge_latency, gated_decisions, pulse_widths, sampler_offsets,
+                          data_latency, duty_error, edge_latency, gated_decisions, pulse_widths, sampler_offsets,
                           setup_from_pushout)
 from lyspod.errors import MeasureError
 
@@ -200,6 +200,25 @@ def test_sampler_offsets_signed():
         sampler_offsets([d for d in taken if d is None or d.sampler == "even"] + [None] * 3, centres)
 
 
+def test_sampler_offsets_at_the_sampling_instant():
+    centres = 2e-9 + np.arange(6) * UI
+    taken = [decision(c + (3e-12 if k % 2 == 0 else -8e-12), "even" if k % 2 == 0 else "odd")
+             for k, c in enumerate(centres)]
+    offsets = sampler_offsets(taken, centres, 4e-12)
+    assert abs(offsets["even"] - 7e-12) < 1e-15
+    assert abs(offsets["odd"] + 4e-12) < 1e-15
+    on_centre = [decision(c - 4e-12, "even" if k % 2 == 0 else "odd") for k, c in enumerate(centres)]
+    assert max(abs(v) for v in sampler_offsets(on_centre, centres, 4e-12).values()) < 1e-15
+
+
+@pytest.mark.parametrize("tsample", [-1e-12, float("nan"), 80e-12, "3e-12", None])
+def test_sampler_offsets_with_a_garbled_sampling_instant_fail(tsample):
+    centres = 2e-9 + np.arange(2) * UI
+    taken = [decision(centres[0], "even"), decision(centres[1], "odd")]
+    with pytest.raises(AlignError):
+        sampler_offsets(taken, centres, tsample)
+
+
 def test_pulse_widths_high_and_low():
     time = np.arange(0, 3e-9, 0.5e-12)
     clock = square(time, 0.5e-9, 250e-12, high=140e-12)
@@ -220,6 +239,29 @@ def test_pulse_widths_worst_in_both_orders():
         assert abs(high - 130e-12) < 1e-12 and abs(low - 100e-12) < 1e-12
     with pytest.raises(AlignError):
         pulse_widths(time, np.zeros_like(time), 0.5, 0.2e-9, 1.9e-9)
+
+
+def test_duty_error_known_answer():
+    time = np.arange(0, 3e-9, 0.5e-12)
+    clk = square(time, 0.5e-9, 250e-12, high=133e-12)
+    widths = pulse_widths(time, clk, 0.5, 0.6e-9, 2.6e-9)
+    assert duty_error([widths]) == pytest.approx(8e-12, abs=0.5e-12)
+
+
+def test_duty_error_takes_the_worse_clock_in_both_orders():
+    time = np.arange(0, 3e-9, 0.5e-12)
+    clk = pulse_widths(time, square(time, 0.5e-9, 250e-12, high=130e-12), 0.5, 0.6e-9, 2.6e-9)
+    clkb = pulse_widths(time, square(time, 0.5e-9, 250e-12, high=116e-12), 0.5, 0.6e-9, 2.6e-9)
+    assert duty_error([clk, clkb]) == pytest.approx(9e-12, abs=0.5e-12)
+    assert duty_error([clkb, clk]) == pytest.approx(9e-12, abs=0.5e-12)
+    assert duty_error(zip((130e-12, 116e-12), (120e-12, 134e-12))) == pytest.approx(9e-12)
+
+
+@pytest.mark.parametrize("widths", [[], [(125e-12,)], [(125e-12, float("nan"))], [(130e-12, -120e-12)],
+                                    [("high", "low")], [None]])
+def test_duty_error_without_two_times_a_clock_fails(widths):
+    with pytest.raises(AlignError):
+        duty_error(widths)
 
 
 def q_wave(time, moves):

@@ -84,11 +84,12 @@ def test_delay_items_run_in_a_folder_of_their_own(tmp_path, monkeypatch):
 
 
 def test_drift_tail_follows_the_slowest_nominal_edge():
-    from lyspod.characterise import DRIFT_TAIL_MARGIN, STROBE_TAIL, drift_tail
+    from lyspod.characterise import DRIFT_TAIL_MARGIN, STROBE_TAIL, UI, drift_tail
 
     assert drift_tail([0.52e-9, 0.55e-9, 0.53e-9]) == pytest.approx(0.55e-9 + DRIFT_TAIL_MARGIN)
     assert drift_tail([0.55e-9, 0.52e-9]) == pytest.approx(0.55e-9 + DRIFT_TAIL_MARGIN)
-    assert drift_tail([1.4e-9, 0.5e-9]) == STROBE_TAIL
+    # two edges of the nominal run follow its last steady edge, so the tail may run two UI longer
+    assert drift_tail([1.4e-9, 0.5e-9]) == pytest.approx(STROBE_TAIL + 2 * UI)
 
 
 @pytest.mark.parametrize("arrivals", [[], [0.5e-9, float("nan")], [-0.1e-9, 0.5e-9]])
@@ -108,3 +109,67 @@ def test_sampler_decks_keep_the_fine_step():
     words = next(line for line in text.splitlines() if line.startswith(".tran")).split()
     assert float(words[1]) == pytest.approx(1e-12) == chardecks.SAMPLER_STEP
     assert float(words[2]) >= stop * (1 - 1e-9) and chardecks.TX_STEP == pytest.approx(2e-12)
+
+
+# DRIFT BY CODE
+
+def strobe_found(jitter=0.0):
+    import numpy as np
+    edges = 6
+    sent = 1.5e-9 + 125e-12 * np.arange(edges)
+    sign = np.array([1, -1] * 3)
+    wobble = jitter * np.array([0.0, 1.0, -1.0, 2.0, -2.0, 0.0])
+    return {"pad_tx": (sent, sign),
+            "v(tap7)": (sent + 300e-12 + wobble, sign),
+            "v(clk)": (sent + 700e-12 + wobble, sign),
+            "v(tap5)": (sent + 250e-12, sign),
+            "v(clk_t5)": ((sent + 750e-12 + wobble)[:5], sign[:5])}
+
+
+def test_strobe_delays_refer_every_code_to_tap_seven():
+    from lyspod.characterise import strobe_delays
+    delays = strobe_delays(strobe_found(), [2, 3, 4], {5: 64})
+    # code 0: 700 ps from the pads; code 64: 300 ps of spine to tap 7 and 500 ps of its own line
+    assert delays == {0: pytest.approx(700e-12), 64: pytest.approx(800e-12)}
+    wobbled = strobe_delays(strobe_found(jitter=1e-12), [2, 3, 4], {5: 64})
+    assert wobbled[0] == pytest.approx(700e-12 - 1e-12 / 3)
+
+
+@pytest.mark.parametrize("steady, branches, message", [
+    ([4, 5, 6], {}, "outside"),
+    ([3, 4, 5], {5: 64}, "outside the train at tap 5"),
+    ([2, 3], {4: 64}, "no train"),
+    ([], {}, "outside"),
+])
+def test_strobe_delays_without_their_edges_fail(steady, branches, message):
+    from lyspod.characterise import strobe_delays
+    with pytest.raises(MeasureError, match=message):
+        strobe_delays(strobe_found(), steady, branches)
+
+
+def data_edge(pad_low=0.37, high=0.7, pad_mid=1.10e-9, output_cross=1.35e-9):
+    import numpy as np
+    t = np.linspace(0.0, 2e-9, 4001)
+    launch = np.clip((t - 0.95e-9) / 20e-12, 0.0, 1.0) * 0.7
+    pad = pad_low + (high - pad_low) * np.clip((t - pad_mid) / 30e-12 + 0.5, 0.0, 1.0)
+    differential = 0.1 * np.tanh((t - output_cross) / 20e-12)
+    return t, launch, pad, differential
+
+
+def test_pad_to_output_known_delay():
+    from lyspod.characterise import pad_to_output
+    t, launch, pad, differential = data_edge()
+    assert pad_to_output(t, launch, pad, differential, 0.5e-9, 0.35, 0.7) == pytest.approx(250e-12, abs=0.5e-12)
+    t, launch, pad, differential = data_edge(pad_mid=1.2e-9)
+    assert pad_to_output(t, launch, pad, differential, 0.5e-9, 0.35, 0.7) == pytest.approx(150e-12, abs=0.5e-12)
+
+
+def test_pad_to_output_without_a_rise_fails():
+    from lyspod.characterise import pad_to_output
+    t, launch, pad, differential = data_edge()
+    with pytest.raises(MeasureError):
+        pad_to_output(t, launch, pad, differential, 0.5e-9, 0.35, 0.3)
+    with pytest.raises(MeasureError):
+        pad_to_output(t, launch, pad, -differential, 0.5e-9, 0.35, 0.7)
+    with pytest.raises(MeasureError):
+        pad_to_output(t, launch, pad, differential, 1.9e-9, 0.35, 0.7)

@@ -101,3 +101,49 @@ def test_slot_delays_catch_lost_pulse_and_wrong_sense():
         delaystats.slot_delays(inputs, [(400e-12, 1)], inverting=True)
     with pytest.raises(ValueError, match="wrong sense"):
         delaystats.slot_delays(inputs, [(400e-12, -1), (530e-12, 1)], inverting=True)
+
+
+def pulses(rises, high):
+    edges = []
+    for rise in rises:
+        edges += [(rise, 1), (rise + high, -1)]
+    return edges
+
+
+def test_steady_high_known_answer():
+    edges = pulses([1e-9 + k * 250e-12 for k in range(6)], 117e-12)
+    assert delaystats.steady_high(edges, 0.9e-9, 3e-9, 3) == pytest.approx(117e-12)
+
+
+def test_steady_high_takes_the_pulse_asked_for():
+    edges = pulses([1e-9, 1.25e-9], 110e-12) + pulses([1.5e-9, 1.75e-9], 133e-12)
+    edges.sort()
+    assert delaystats.steady_high(edges, 0.9e-9, 3e-9, 0) == pytest.approx(110e-12)
+    assert delaystats.steady_high(edges, 0.9e-9, 3e-9, 3) == pytest.approx(133e-12)
+    assert delaystats.steady_high(edges, 1.2e-9, 3e-9, 0) == pytest.approx(110e-12)
+
+
+def test_steady_high_without_the_pulse_fails():
+    edges = pulses([1e-9, 1.25e-9], 120e-12)
+    with pytest.raises(delaystats.MeasureError, match="rising edges"):
+        delaystats.steady_high(edges, 0.9e-9, 3e-9, 2)
+    with pytest.raises(delaystats.MeasureError, match="does not close"):
+        delaystats.steady_high(edges, 0.9e-9, 1.3e-9, 1)
+
+
+def test_phase_error_known_answer_and_sign():
+    clk = np.full(4, 640e-12)
+    clkb = clk + np.array([-3e-12, -1e-12, 0.5e-12, 1e-12])
+    worst, low, high = delaystats.phase_error(clk, clkb)
+    assert worst == pytest.approx(3e-12)
+    assert (low, high) == (pytest.approx(-3e-12), pytest.approx(1e-12))
+    # swapped phases flip the sign, and the worst is taken in either order
+    worst, low, high = delaystats.phase_error(clkb, clk)
+    assert worst == pytest.approx(3e-12)
+    assert (low, high) == (pytest.approx(-1e-12), pytest.approx(3e-12))
+
+
+@pytest.mark.parametrize("clk, clkb", [([], []), ([1e-12, 2e-12], [1e-12]), ([1e-12, np.nan], [1e-12, 1e-12])])
+def test_phase_error_bad_tables_fail(clk, clkb):
+    with pytest.raises(delaystats.MeasureError):
+        delaystats.phase_error(clk, clkb)

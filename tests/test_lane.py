@@ -82,9 +82,11 @@ def test_strobe_follows_the_dram_timing():
     assert level_at(t_points, launch(174)) == 1 and level_at(c_points, launch(174)) == 0
     assert level_at(t_points, launch(176.5)) == 0 and level_at(c_points, launch(176.5)) == 0
     # 76 tCK of toggling, then the release
-    released = [t for (t, a), (_, b) in zip(t_points, t_points[1:]) if a == 1 and b == 0]
+    # each control edge has its mid-swing on its instant
+    released = [0.5 * (t + u) for (t, a), (u, b) in zip(t_points, t_points[1:]) if a == 1 and b == 0]
     assert len(released) == 77 and abs(released[0] - launch(20)) < 1e-15
     assert abs(released[-2] - launch(170)) < 1e-15 and abs(released[-1] - launch(176)) < 1e-15
+    assert abs(level_at(t_points, launch(20)) - 0.5) < 1e-9 and abs(level_at(c_points, launch(20)) - 0.5) < 1e-9
 
 
 def test_strobe_leads_by_the_transmitter_pad_delay():
@@ -179,3 +181,25 @@ def test_printed_vref_reads_the_operating_point():
 def test_printed_vref_without_a_sensible_value_is_none(log):
     from lyspod.lane import printed_vref
     assert printed_vref(log, 0.7) is None
+
+
+def test_receiver_with_offsets_takes_the_place_of_the_plain_cells(tmp_path):
+    from lyspod import offsetcells
+    from lyspod.lane import Receiver
+    cells = (ROOT / "spice" / "rx_bias.sp").read_text() + (ROOT / "spice" / "rx_preamp.sp").read_text() \
+        + (ROOT / "spice" / "rx_sampler.sp").read_text()
+    path = tmp_path / "receiver_cells.sp"
+    path.write_text(offsetcells.receiver_variant(cells, (ROOT / "spice" / "rx_front.sp").read_text(), "r7_ppp",
+                                                 offsetcells.pair_shifts(1, 1, 1)))
+    names = offsetcells.receiver_names("r7_ppp")
+    own = Receiver(path=path, front=names["rx_front"],
+                   samplers={"even": names["rx_sampler_even"], "odd": names["rx_sampler_odd"]})
+    deck, _, _ = lane_deck("h", "n", "b", burst(), codes(), ["Vsrc src 0 0"], 0.54, 100e-12, receiver=own)
+    assert f".include {path}" in deck
+    lines = deck.splitlines()
+    assert next(line for line in lines if line.startswith("Xfront ")).split()[-1] == "rx_front_r7_ppp"
+    assert next(line for line in lines if line.startswith("Xsamp_even ")).split()[-1] == "rx_sampler_r7_ppp_even"
+    assert next(line for line in lines if line.startswith("Xsamp_odd ")).split()[-1] == "rx_sampler_r7_ppp_odd"
+    assert path.read_text().count("delvtrand=1.500000e-02") == 3
+    plain, _, _ = lane_deck("h", "n", "b", burst(), codes(), ["Vsrc src 0 0"], 0.54, 100e-12)
+    assert "rx_sampler_r7" not in plain and "receiver_cells" not in plain

@@ -47,8 +47,10 @@ def test_good_file_known_levels(reader, tmp_path):
     (lambda p: synthetic_params.write(p, "tt", change={"bias_wake": "1.0e-9x"}), "not a number"),
     (lambda p: synthetic_params.write(p, "tt", change={"odd_line": "1 2 3"}), "not 'key value bench'"),
     (lambda p: synthetic_params.write(p, "tt", file_corner="ss_hot"), "written at corner ss_hot"),
-    (lambda p: synthetic_params.write(p, "tt", drop={"drift_per_v"}), "must come together"),
-    (lambda p: synthetic_params.write(p, "tt", drop={"drift_per_c"}), "must come together"),
+    (lambda p: synthetic_params.write(p, "tt", drop={"drift_per_v_2"}), "missing key drift_per_v_2"),
+    (lambda p: synthetic_params.write(p, "tt", drop={"n_drift"}), "missing key n_drift"),
+    (lambda p: synthetic_params.write(p, "tt", change={"drift_code_0": 4}), "must start at delay code 0"),
+    (lambda p: synthetic_params.write(p, "tt", change={"drift_code_2": 64}), "must rise"),
 ])
 def test_bad_file_fails(reader, tmp_path, make, message):
     path = make(tmp_path / "p.txt")
@@ -66,23 +68,26 @@ def test_empty_file_fails(reader, tmp_path):
 
 
 def test_file_without_drift_reads(reader, tmp_path):
-    path = synthetic_params.write(tmp_path / "p.txt", "tt", drop={"drift_per_c", "drift_per_v"})
+    path = synthetic_params.write(tmp_path / "p.txt", "tt", drop=synthetic_params.DRIFT_KEYS)
     code, text = read(reader, path)
     assert code == 0, text
 
 
-def test_drift_shift_known_answer(reader, tmp_path):
-    # the synthetic file carries 0.47 ps/C, so 20 C moves the strobe by 9.4 ps
+# The synthetic table gives 0.47, 0.60 and 0.73 ps/C at codes 0, 64 and 128, so 20 C moves the
+# strobe by 9.4 ps at code 0, 10.7 ps halfway to 64, 13.3 ps at 96 and, past the table, 17.2 ps at 192.
+@pytest.mark.parametrize("code, shift_ps", [(0, 9.4), (32, 10.7), (64, 12.0), (96, 13.3), (128, 14.6),
+                                            (192, 17.2)])
+def test_drift_shift_known_answer_by_code(reader, tmp_path, code, shift_ps):
     path = synthetic_params.write(tmp_path / "p.txt", "tt")
-    result = subprocess.run([str(reader), f"+params={path}", "+corner=tt", "+temp_offset=20"],
-                            capture_output=True, text=True)
+    result = subprocess.run([str(reader), f"+params={path}", "+corner=tt", "+temp_offset=20",
+                             f"+drift_code={code}"], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert slicesim.parse_figures(result.stdout)["drift_shift_ps"] == pytest.approx(9.4, abs=1e-3)
+    assert slicesim.parse_figures(result.stdout)["drift_shift_ps"] == pytest.approx(shift_ps, abs=1e-3)
 
 
 def test_drift_without_its_keys_fails(reader, tmp_path):
-    path = synthetic_params.write(tmp_path / "p.txt", "tt", drop={"drift_per_c", "drift_per_v"})
+    path = synthetic_params.write(tmp_path / "p.txt", "tt", drop=synthetic_params.DRIFT_KEYS)
     result = subprocess.run([str(reader), f"+params={path}", "+corner=tt", "+temp_offset=20"],
                             capture_output=True, text=True)
     assert result.returncode != 0
-    assert "missing key drift_per_c" in result.stdout + result.stderr
+    assert "missing key n_drift" in result.stdout + result.stderr

@@ -7,6 +7,7 @@ import pytest
 
 from lyspod import offsetbench, offsetcells
 from lyspod.offsetcells import OffsetError
+from tests import synthetic_params
 
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("offset_bench", ROOT / "benches" / "offset.py")
@@ -271,11 +272,25 @@ def test_read_training_fails_on_flags_and_gaps():
         offsetbench.read_training(training_log().replace("vref_dq2 = 72", "vref_dq2 = x"), receivers_for_training())
 
 
-def test_corner_model_reads_the_committed_file():
-    model = offsetbench.CornerModel(ROOT / "model" / "params" / "tt.txt", "tt")
-    assert abs(model.zero) < 1e-3
-    assert model.shift(64) == pytest.approx(0.1953125e-3)
+def test_corner_model_reads_a_parameter_file(tmp_path):
+    # the synthetic transfer lowered by 20 mV crosses zero where 0.55 tanh(3.6 x / 0.55) = 0.02
+    lowered = {key: value - 0.02 for key, value in synthetic_params.items("ss_hot") if key.startswith("pre_dc_y_")}
+    path = synthetic_params.write(tmp_path / "model_params.txt", "ss_hot", change=lowered)
+    model = offsetbench.CornerModel(path, "ss_hot")
+    assert model.zero == pytest.approx(0.55 / 3.6 * math.atanh(0.02 / 0.55), abs=2e-5)
+    assert model.shift(64) == pytest.approx(0.0, abs=1e-12)
+    assert model.shift(96) == pytest.approx(1.45e-3 * 32 * 1.0075)
+    assert model.shift(32) == pytest.approx(-1.45e-3 * 32 * 1.0075)
+    assert model.taps[127] == pytest.approx(0.665)
     with pytest.raises(Exception, match="corner"):
-        offsetbench.CornerModel(ROOT / "model" / "params" / "tt.txt", "ss_hot")
+        offsetbench.CornerModel(path, "tt")
     with pytest.raises(Exception, match="no parameter file"):
-        offsetbench.CornerModel(ROOT / "model" / "params" / "absent.txt", "tt")
+        offsetbench.CornerModel(tmp_path / "absent.txt", "ss_hot")
+
+
+def test_sign_label_names_each_pair_in_order():
+    from lyspod.offsetcells import OffsetError, sign_label
+    assert sign_label((1, -1, 1)) == "pnp"
+    assert sign_label((-1, 1, 1)) == "npp"
+    with pytest.raises(OffsetError):
+        sign_label((1, 0, 1))

@@ -10,7 +10,10 @@ CASES = Path(__file__).parent / "cases"
 
 
 def complete_items():
-    items = {key: (0.5, "bench") for key in paramfile.SCALARS + paramfile.DRIFT}
+    items = {key: (0.5, "bench") for key in paramfile.SCALARS}
+    items[paramfile.DRIFT_COUNT] = (2, "drift")
+    for table in paramfile.DRIFT:
+        items.update({f"{table}_{index}": (64.0 * index, "drift") for index in range(2)})
     items["strobe_polarity"] = (1, "strobe")
     for table, count in paramfile.FIXED_TABLES.items():
         items.update({f"{table}_{index}": (1.0e-3 * index, "bench") for index in range(count)})
@@ -79,8 +82,8 @@ def test_reader_refuses_nan_and_a_missing_file(tmp_path):
 
 def test_writer_refuses_a_gap_or_a_bad_value(tmp_path):
     items = complete_items()
-    del items["drift_per_v"]
-    with pytest.raises(ParamFileError, match="drift_per_v"):
+    del items["drift_per_v_1"]
+    with pytest.raises(ParamFileError, match="drift_per_v_1"):
         paramfile.write(tmp_path / "a.txt", "tt", items)
     items = complete_items()
     items["ff_setup"] = (math.inf, "flop")
@@ -89,17 +92,28 @@ def test_writer_refuses_a_gap_or_a_bad_value(tmp_path):
     assert not (tmp_path / "a.txt").exists()
 
 
-def test_drift_pair_is_optional_but_whole(tmp_path):
+def drift_keys(items):
+    return [key for key in items if key == paramfile.DRIFT_COUNT or key.rsplit("_", 1)[0] in paramfile.DRIFT]
+
+
+def test_drift_table_is_optional_but_whole(tmp_path):
     items = complete_items()
-    for key in paramfile.DRIFT:
+    for key in drift_keys(items):
         del items[key]
     paramfile.write(tmp_path / "none.txt", "tt", items)
     values, _ = paramfile.read(tmp_path / "none.txt", "tt")
-    assert not any(key in values for key in paramfile.DRIFT)
-    for kept in paramfile.DRIFT:
+    assert not drift_keys(values)
+    for kept in drift_keys(complete_items()):
         items = complete_items()
-        for key in paramfile.DRIFT:
+        for key in drift_keys(items):
             if key != kept:
                 del items[key]
-        with pytest.raises(ParamFileError, match="drift_per"):
+        with pytest.raises(ParamFileError, match="drift"):
             paramfile.write(tmp_path / f"{kept}.txt", "tt", items)
+
+
+def test_drift_table_of_one_code_fails(tmp_path):
+    items = complete_items()
+    items[paramfile.DRIFT_COUNT] = (1, "drift")
+    with pytest.raises(ParamFileError, match="n_drift"):
+        paramfile.write(tmp_path / "one.txt", "tt", items)

@@ -144,22 +144,26 @@ and driver (vdd_tx) and 0.503 pJ the termination, preamplifier, Vref selector, s
 and clock split (vdd_rx). One eighth of the strobe path and the Vref ladder adds 0.079 pJ.
 
 The sampling margin is held at the slow corners, and the model bench prints it at every corner.
-A drift of the sampling point by t shortens the smaller side by t, so the margin falls by 2t. With
-the slopes of the strobe path against the data path from the same run's characterisation (+20 C
-and -10 mV reruns), the trained point can drift until the margin reaches 0.20 UI by:
+A drift of the sampling point by t shortens the smaller side by t, so the margin falls by 2t. The
+strobe path drifts against the data path by an amount that grows with the delay code, because the
+switched loads of the line slow down with it. The characterisation reruns the strobe path with
+whole lines at codes 0, 64 and 128 and the data path from its transmit pad, at +20 C and at
+-10 mV, and the model interpolates over code. The largest drift, that of DQ 0 with the highest
+code, then leaves 0.20 UI until (model with parameters from the schematic, from
+`signoff sim signoff/lyspodslice.toml model --corner ss_hot,ss_cold` on the cells of this change,
+before its sign-off run):
 
-| Corner | margin_ui | Shift allowed (ps) | Drift (ps/C) | Drift (ps/mV) | Temperature change alone (C) | Supply change alone (mV) |
-|---|---|---|---|---|---|---|
-| tt | 0.577 | 23.5 | 0.37 | 0.74 | 63 | 31.9 |
-| ss_hot | 0.509 | 19.3 | 0.30 | 1.12 | 65 | 17.2 |
-| ss_cold | 0.584 | 24.0 | 0.69 | 1.16 | 35 | 20.8 |
-| ff_cold | 0.601 | 25.1 | 0.37 | 0.46 | 68 | 54.7 |
+| Corner | margin_ui | Shift allowed (ps) | DQ 0 code | Drift (ps/C) | Drift (ps/mV) | Temperature change alone (C) | Supply change alone (mV) |
+|---|---|---|---|---|---|---|---|
+| ss_hot | 0.507 | 19.2 | 121 | 0.50 | 2.09 | 38 | 9.2 |
+| ss_cold | 0.563 | 22.7 | 116 | 1.21 | 2.13 | 19 | 10.7 |
 
-The slice must be retrained before 0.69 ps/C x |dT| + 1.16 ps/mV x |dV| reaches 19 ps, counted
-from the conditions of the last training, which takes the steepest slopes (ss_cold) against the
-smallest allowance (ss_hot). That is a change of 28 C at a steady supply, 16 mV at a steady
-temperature, or 14 C and 8 mV together. Row idle_exit_drift checks the first word after an idle exit
-with 20 C and 10 mV of drift and no retraining.
+The slice must be retrained before 10 C and 5 mV together, or 19 C at a steady supply, or 9 mV at
+a steady temperature, counted from the conditions of the last training. Rows margin_after_drift
+(ss_cold) and margin_after_drift_hot (ss_hot) hold the sampling margin over a PRBS stretch after an idle exit with 10 C and 5 mV moved each way
+at 0.20 UI (0.211 at ss_cold, 0.267 at ss_hot), and row idle_exit_drift checks the first word after
+an idle exit with 20 C and 10 mV of drift. Cutting the strobe path's unmatched delay would lengthen
+the interval.
 
 Training (ZQ, offsets, gate and read) takes 165.3 us of simulated time at every corner (model and
 lane benches of the same run). The serial offset search and the eight-clock passes after each
@@ -242,14 +246,14 @@ carries 0.15 fF x wirescale of wire. `vref_ladder.sp` and `vref_mux.sp` are writ
 | rx_sampler | leaf | inp inn clk trim0 .. trim6 q qb vdd vss | StrongARM with a NAND SR latch. A 7 b trim (code 64 is zero, a higher code raises the threshold) from two R-2R ladders (200 kOhm legs, 101.5 kOhm series) drives a 3-fin trim pair whose gates also take 0.71 of the input common mode |
 | vref_ladder | leaf | en tap0 .. tap127 vdd vss | string of 127 x 13.2 Ohm from tap0 = 0.40 VDD to tap127 = VDD, 1107.6 Ohm bottom leg, 512-fin enable switch |
 | vref_mux | leaf | tap0 .. tap127 code0 .. code6 vref vdd vss | seven-level binary tree of transmission gates (8, 8, 12, 16, 24, 32, 48 fins from the taps to vref) with Cdec = 2 pF on vref |
-| dqs_rx | leaf | dqsp dqsn en ck vdd vss | CML stage (8-fin pair, 2.2 kOhm loads) and a five-transistor CML-to-CMOS converter with its mirror equal to its pair, then two inverters. ck is held high while en is low |
+| dqs_rx | leaf | dqsp dqsn en ck vdd vss | CML stage (8-fin pair, 2.2 kOhm loads), two mirror-image five-transistor CML-to-CMOS converters whose inverted outputs a one-fin cross-coupled pair merges, then an output inverter with a dummy on the other side. ck is held high while en is low |
 | dqs_gate | leaf | ck gate ckg vdd vss | NAND and inverter, ckg = ck and gate |
 | spine_rep | leaf | a y vdd vss | inverter of 16 NMOS and 18 PMOS fins |
 | spine | level | a t0 .. t7 vdd vss | 440 um of M7 RC (12.5 Ohm/um, 0.15 fF/um, wire R scaled by wirescale). Each 55 um segment is a pair of spine_rep, each driving half of it, and a tap ends every segment |
 | dly_cell | leaf | a y fine coarse vdd vss | 2-fin inverter with a fine load (0.39 fF, 3-fin switch) and a coarse load (1.25 fF, 8-fin switch), NMOS switches at the bottom plates, for outputs that idle low |
 | dly_cellp | leaf | a y fine_n coarse_n vdd vss | as dly_cell with PMOS switches to vdd and active-low selects, for outputs that idle high |
 | dly_line | level | a y fine0 fine_n1 .. fine_n51 coarse0 coarse_n1 .. coarse_n51 vdd vss | 55 inverting stages. An input dly_cellp, 52 switched cells alternating dly_cell and dly_cellp, and two output stages, with no switched load on the end stages. The 8 b code is decoded into the selects by `lyspod/dlycode.py` |
-| clk_split | leaf | a clk clkb vdd vss | complementary sampler clocks. Output stages are skewed (8P/5N on clk, 5P/8N on clkb) to centre the duty |
+| clk_split | leaf | a clk clkb vdd vss | complementary sampler clocks. Output stages are skewed (8P/6N on clk, 5P/7N on clkb) to centre the duty; the complement's 2-fin pass gate matches the true phase's predriver so that clkb rises half a period after clk |
 | zq_cmp | leaf | inp inn swap clk q vdd vss (parameter dvt) | StrongARM with input-swap transmission gates, 50 fF to each rail on both inputs and a NAND SR latch. The output takes the complement while swap is high, so q = 1 when inp is above inn for either swap |
 | zq_replica | level | zqpu0 .. zqpu5 zqpd0 .. zqpd5 en phase rzq pd_node sense vref_zq vdd vss | one odt_segment on rzq (phase 0), an odt_segment copy at zqpu above a drv_segment at zqpd on pd_node (phase 1), a sense select and a 2 x 100 kOhm divider with 2 x 100 fF for vref_zq = VDD/2 |
 
@@ -561,10 +565,13 @@ faults, each a patch that the sign-off applies to a copy of the project:
 
 - fault_logic (`tests/faults/zq_average_truncated.patch`) makes the ZQ sequencer truncate its
   average, and row logic_failures must fail with it.
-- fault_circuit_model (`tests/faults/zq_divider_leg.patch`) types the top leg of the ZQ reference
-  divider in zq_replica as 115 kOhm in place of 100 kOhm. The characterised zq_vmid moves to 0.465
-  VDD, the logic calibrates the termination on the model to 69 to 71 Ohm, and row odt_impedance must
-  fail at every corner.
+- fault_circuit_model (`tests/faults/strobe_gate_pullup_one_fin.patch`) types the pull-up of the
+  output inverter of dqs_gate with 1 fin in place of 4. The strobe pulses reach the far spine tap
+  short, the characterised clkb edge of the odd sampler moves 25 to 30 ps against the even
+  sampler's clk edge, and read training leaves each sampler off its eye centre, so row
+  margin_after_drift of the model bench must fail at ss_cold (0.093 UI in a run outside the
+  sign-off, and 0.106 at ss_hot, which row margin_after_drift_hot holds). The row is split by corner
+  so that this fault reruns the model bench at one corner.
 - fault_circuit (`tests/faults/pi_shunt_coils_swapped.patch`) swaps the two shunt coils of the
   pi-peaking load. The bandwidth still passes, and row preamp_bw_ratio must fail (1.82 at ss_hot and
   1.93 at ss_cold).
@@ -577,16 +584,16 @@ faults, each a patch that the sign-off applies to a copy of the project:
 
 | Bench | Rows | What it runs | What it prints |
 |---|---|---|---|
-| lane | prbs_errors_tt, prbs_errors, prbs_bits, eye_height, eye_width, energy, energy_stretch, eye_width_wire2x, eye_height_wire2x, model_eye_height, model_eye_width, sampling_margin_wire2x | Characterises the corner, trains the logic on the model with the pair offsets at zero and takes the codes of DQ 7 (the far spine tap). Then runs the transistor lane with those codes: RTL PRBS7 words from Icarus into ser_mux8 and drv_pod, interposer3 with two PRBS aggressors, odt_pu, the Vref ladder and selector, rx_front, two samplers with kit flip-flops, and the strobe from bench POD sources through interposer1, odt_pu, dqs_rx, dqs_gate, spine, the lane's dly_line and clk_split. The seven other delay lines are their first two cells. One burst of 128 bits is compared at the trained latency. Last, the model trains again with the worst-sign pair offsets on the same parameter file and takes the sampling margin as the model bench does | trained codes and status, serialiser latency, flip-flop setup, gate lead, prbs_bits, prbs_errors, missing decisions, data latency, eye height and width at the preamplifier output, each sampler's offset from the eye centre, clock high and low times, capture slack, energy per supply and per bit (E_dq + E_strobe/8), the model's eye on the same bits and its error, the model's margin_ui with its DQ and sampler, CPU minutes |
-| model | idle_exit, sampling_margin, idle_exit_drift | Characterises the corner, builds the logic with the model in Verilator, trains, runs PRBS on all eight DQ and cycles idle three times (no drift, colder with the supply up, hotter with the supply down) | codes of every DQ, status flags, training time, prbs_bits, prbs_errors, margin_ui, eye height at the pad, capture slack, idle_exit_errors, idle_codes_kept, idle_exit_errors_drift, build and run CPU |
+| lane | prbs_errors_tt, prbs_errors, prbs_bits, eye_height, eye_width, energy, energy_stretch, eye_width_wire2x, eye_height_wire2x, model_eye_height, model_eye_width, sampling_margin_wire2x, lane_duty, placement, placement_wire2x | Characterises the corner, measures on transistors the offsets of a front end and two samplers with 15 mV of delvtrand on each input pair (ppp), trains the logic on the model with those offsets on DQ 7 (the far spine tap) and takes its codes. Then runs the transistor lane with those codes: RTL PRBS7 words from Icarus into ser_mux8 and drv_pod, interposer3 with two PRBS aggressors, odt_pu, the Vref ladder and selector, rx_front and two samplers with the same delvtrand, kit flip-flops, and the strobe from bench POD sources through interposer1, odt_pu, dqs_rx, dqs_gate, spine, the lane's dly_line and clk_split. The seven other delay lines are their first two cells. One burst of 128 bits is compared at the trained latency. Last, the model trains again with the worst-sign pair offsets on the same parameter file and takes the sampling margin as the model bench does | trained codes and status, serialiser latency, flip-flop setup, gate lead, prbs_bits, prbs_errors, missing decisions, data latency, eye height and width at the preamplifier output, each sampler's sampling instant (clock crossing plus samp_tsample) from the eye centre and placement_ps, the larger of the two, clock high and low times and duty_error_ps, capture slack, energy per supply and per bit (E_dq + E_strobe/8), the model's eye on the same bits and its error, the model's margin_ui with its DQ and sampler, CPU minutes |
+| model | idle_exit, sampling_margin, idle_exit_drift, margin_after_drift, margin_after_drift_hot | Characterises the corner, builds the logic with the model in Verilator, trains, runs PRBS on all eight DQ and cycles idle three times (no drift, 20 C colder with the supply 10 mV up, 20 C hotter with the supply 10 mV down), then twice more with 10 C and 5 mV each way, each followed by a PRBS stretch on which the sampling margin is taken | codes of every DQ, status flags, training time, prbs_bits, prbs_errors, margin_ui, eye height at the pad, capture slack, idle_exit_errors, idle_codes_kept, idle_exit_errors_drift, margin_after_drift_colder_ui, margin_after_drift_hotter_ui, margin_after_drift_ui, build and run CPU |
 | logic | logic_failures, logic_cases | 25 self-checking cases on the committed parameter files, every flop starting from a random value of a fixed seed for each case: zq at each corner, zq_open, offset, trim_rail, read_first, read_last, stuck, gate at each corner, gate with 17 ps of tap skew per DQ at each corner, gate with the strobe moved by 31, 62 and 94 ps, idle, slow_vref at the corner with the slowest Vref, read_twice and timeout | one pass or FAIL line per case with the failed checks, failures, cases, CPU |
 | reset | reset_unknowns | `tb/tb_reset.sv` with `lyspod_top` in Icarus | unknown_outputs |
 | flow | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations, flow_cells, flow_flip_flops | `flow/run.py`: the stock OpenROAD flow on `lyspod_top` from `rtl/` to a routed layout with both Liberty corners, and the derated timing on OpenRCX parasitics (see Logic layout) | cells and flip-flops of the flow's synthesis, setup and hold slack of each corner with the 5 % cell derate, route_violations, cpu_minutes, and the picture of the routed layout in the work folder |
 | zq | driver_impedance, odt_impedance | Characterises the replica tables and zq_cmp (with a 15 mV pair offset) at the corner, runs the logic's ZQ sequencer on the model's replica and comparator, then measures drv_pod and odt_pu on transistors at those codes | zq_vmid, comparator offset for each swap, zqpu, zqpd, replica resistance at the codes, driver and termination impedance with their range, CPU |
-| offset | rx_offset | The 15 mV pair offsets in every sign combination on transistors, the logic's calibration and training on the model with those offsets, the receivers at the trained codes on transistors (see Receiver offset) | offsets, codes, Vref, thresholds at the sampler and at the pad, eye centres and heights, residuals per sampler and combination, residual_mv, CPU per step and deck, cpu_minutes |
+| offset | rx_offset | Characterises the corner without the drift runs, then the 15 mV pair offsets in every sign combination on transistors, the logic's calibration and training on the model of that characterisation with those offsets, the receivers at the trained codes on transistors (see Receiver offset) | offsets, codes, Vref, thresholds at the sampler and at the pad, eye centres and heights, residuals per sampler and combination, residual_mv, CPU per step and deck, cpu_minutes |
 | offset_mc | rx_offset_mismatch | As offset, with seeded delvtrand on every receiver device for seeds 1 to 20 at tt | as offset per seed, with residual_mean_mv, residual_std_mv and worst_seed |
-| delay | delay_step, delay_range, delay_monotonic, delay_step_wire2x, delay_range_wire2x, delay_window | the lane's strobe path from the gate through the spine, dly_line, clk_split and samplers with their flip-flops, code 0 from idle and the codes that build every stage neighbourhood | step_ps, min_step_ps, range_ps, mean_step_ps, duty_error_ps, clk and clkb high time range, first_pulse_loss_ps, code 0 delays from the spine |
-| preamp_ac | preamp_bw, preamp_bw_ratio | AC of rx_front with two sampler input stand-ins against a copy with every coil shorted, from a 60 Ohm source into a 150 fF pad, then the pair alone and the gain in calibration | operating point, bw_ghz, bw_flat_ghz, bw_ratio, dc_gain, peaking_db, ctle_peaking_db, cal_gain |
+| delay | delay_step, delay_range, delay_monotonic, delay_step_wire2x, delay_range_wire2x, delay_window | the lane's strobe path from the DRAM's strobe source through the channel copies, pads, terminations at the code nearest 240 Ohm a segment, dqs_rx, the gate and the spine, then dly_line, clk_split and samplers with their flip-flops, code 0 from idle and the codes that build every stage neighbourhood | step_ps, min_step_ps, range_ps, mean_step_ps, duty_error_ps, clk and clkb high time range, phase_error_ps (clkb rise after a rising strobe edge less clk rise after a falling one, worst over the code) with its range, receiver_high_ps, tap_high_ps, termination_code, first_pulse_loss_ps, code 0 delays from the spine |
+| preamp_ac | preamp_bw, preamp_bw_ratio | AC of rx_front loaded by two rx_sampler at trim code 64, the even one deciding (clock high, latch held resolved) and the odd one in reset, against a copy with every coil shorted, from a 60 Ohm source into a 150 fF pad, then the pair alone and the gain in calibration | operating point, latch_split_v, bw_ghz, bw_flat_ghz, bw_ratio, dc_gain, peaking_db, ctle_peaking_db, cal_gain |
 | characterise | | `python3 -m lyspod.characterise` at the corner | the characterisation figures and CPU per deck, and `model_params.txt` in the run folder |
 | lane_startup | | `benches/lane.py --startup`, which powers the lane up with rough codes and runs it past the gate's opening and the first strobe edges at the samplers | Vref start and error, iref, idle pad level, output levels, sampler clock edges, CPU |
 | tb_ser_mux8 | | ser_mux8 on RTL PRBS7 into the driver pre-drivers, kit clock and data drivers | latency, wrong bits, even and odd width error, rise and fall, clock buffer skew, latch setup and hold, energy per bit |
@@ -607,18 +614,18 @@ low. The sampling margin comes from the model.
 
 Benches `offset` and `offset_mc` (`benches/offset.py`, `lyspod/offsetbench.py`, `lyspod/offsetcells.py`)
 check what is left of the receiver's pair offsets after the logic's offset calibration and Vref
-training. Both run four steps at the corner.
+training. Both characterise the corner first, in their own run folder and on the same cells, as
+the lane bench does (`lyspod/characterise.py` without the drift runs), and then run four steps.
 
 1. The bench appends renamed copies of rx_bias, rx_preamp, rx_front and rx_sampler to its own copy
    of the corner's cell netlist, each with delvtrand on the chosen devices, so that one deck holds
    several receivers. The cells in `spice/` are not changed.
-2. A DC sweep of the pad against the corner file's Vref (pre_vref) gives each preamplifier's zero
+2. A DC sweep of the pad against the characterised Vref (pre_vref) gives each preamplifier's zero
    crossing, and sampler decks at trim zero and at the front end's output common mode give each
-   sampler's threshold. Against the corner file's DC transfer and trim table these become the
+   sampler's threshold. Against the characterised DC transfer and trim table these become the
    model's knobs pre_offset_dqK_mv, samp_offset_even_dqK_mv and samp_offset_odd_dqK_mv.
 3. The logic trains on the model (mode offset). Every other item of the model comes from the
-   committed parameter file `model/params/<corner>.txt`, made by
-   `python3 -m lyspod.characterise --all-corners`, as in the logic bench. Each receiver trains on
+   bench's own characterisation of the corner. Each receiver trains on
    its own DQ, so one training serves eight receivers. The check is static, so a DQ's place on the
    spine enters only through its codes and its eye, which are both taken from that DQ. The
    receiver in which both offsets push every decision the same way (ppp) takes DQ 7, as the lane
