@@ -302,7 +302,7 @@ Figures at every corner
 -----------------------
 
 All figures in this section are from one sign-off run, ``.ci/run`` on a clean clone of commit
-520c977. The rows with wirescale 2 hold every wire load doubled. Lane and block figures are from
+cac8da6. The rows with wirescale 2 hold every wire load doubled. Lane and block figures are from
 the schematic. Model figures come from the real-number model with parameters characterised on the
 schematic at the same corner in the same run. Rows not built yet are listed in ``signoff/pending``.
 
@@ -340,27 +340,27 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
    * - eye_height
      - at least 80 mV
      -  
-     - 361.8
-     - 424.2
+     - 354.8
+     - 420.8
      -  
      - lane: schematic
    * - eye_width
      - at least 0.5 UI
      -  
-     - 0.84
-     - 0.8562
+     - 0.8805
+     - 0.8889
      -  
      - lane: schematic
    * - energy
      - at most 1.0 pJ
-     - 0.5929
+     - 0.5985
      -  
      -  
      -  
      - lane: schematic
    * - energy_stretch
      - at most 0.7 pJ
-     - 0.5929
+     - 0.5985
      -  
      -  
      -  
@@ -368,43 +368,43 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
    * - eye_width_wire2x
      - at least 0.5 UI
      -  
-     - 0.8308
-     - 0.847
+     - 0.8717
+     - 0.8797
      -  
      - lane: schematic
    * - eye_height_wire2x
      - at least 80 mV
      -  
-     - 361.9
-     - 424.8
+     - 354.6
+     - 421.4
      -  
      - lane: schematic
    * - model_eye_height
      - at most 20 %
-     - 10.55
-     - 7.204
-     - 14.8
-     - 15.35
+     - 9.328
+     - 4.904
+     - 13.38
+     - 15.32
      - lane: model against the schematic
    * - model_eye_width
      - at most 20 %
-     - 0.8674
-     - 0.8404
-     - 1.389
-     - 0.2738
+     - 0.4226
+     - 0.1459
+     - 0.8767
+     - 0.09527
      - lane: model against the schematic
    * - preamp_bw
      - at least 6.0 GHz
      -  
-     - 19.4
-     - 21.41
+     - 19.38
+     - 21.39
      -  
      - preamp_ac: schematic
    * - preamp_bw_ratio
      - at least 2.0 x
      -  
-     - 2.19
-     - 2.278
+     - 2.185
+     - 2.274
      -  
      - preamp_ac: schematic
    * - driver_impedance
@@ -423,14 +423,14 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
      - zq: schematic
    * - rx_offset
      - at most 12 mV
-     - 3.037
-     - 2.229
-     - 3.468
-     - 2.752
+     - 2.969
+     - 2.746
+     - 3.035
+     - 3.233
      - offset: schematic, codes and eye centre from the model
    * - rx_offset_mismatch
      - at most 12 mV
-     - 2.724
+     - 2.478
      -  
      -  
      -  
@@ -438,8 +438,8 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
    * - delay_step
      - at most 6 ps
      -  
-     - 4.251
-     - 3.677
+     - 4.255
+     - 3.678
      -  
      - delay: schematic
    * - delay_range
@@ -447,20 +447,20 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
      -  
      -  
      -  
-     - 279.7
+     - 279.8
      - delay: schematic
    * - delay_monotonic
      - at least 0.0 ps
-     - 1.096
-     - 1.524
-     - 1.431
-     - 0.7415
+     - 1.086
+     - 1.526
+     - 1.409
+     - 0.7555
      - delay: schematic
    * - delay_step_wire2x
      - at most 6 ps
      -  
-     - 4.803
-     - 4.26
+     - 4.782
+     - 4.28
      -  
      - delay: schematic
    * - delay_range_wire2x
@@ -468,7 +468,7 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
      -  
      -  
      -  
-     - 244.4
+     - 244.6
      - delay: schematic
    * - idle_exit
      - at most 0 bits
@@ -480,8 +480,8 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
    * - sampling_margin
      - at least 0.2 UI
      -  
-     - 0.5094
-     - 0.5844
+     - 0.5516
+     - 0.5625
      -  
      - model: model, parameters from the schematic
    * - logic_failures
@@ -543,8 +543,8 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
    * - sampling_margin_wire2x
      - at least 0.2 UI
      -  
-     - 0.5136
-     - 0.5468
+     - 0.5219
+     - 0.5559
      -  
      - lane: model, parameters from the lane's own characterisation on the schematic
    * - idle_exit_drift
@@ -573,10 +573,84 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
      -  
      -  
      -  
-     - 279.7
+     - 279.8
      - delay: schematic
+   * - lane_duty
+     - at most 6 ps
+     - 0.07308
+     - 0.2621
+     - 0.546
+     - 0.07437
+     - lane: schematic
+   * - placement
+     - at most 5 ps
+     - 2.066
+     - 3.99
+     - 1.791
+     - 1.548
+     - lane: schematic
+   * - placement_wire2x
+     - at most 5 ps
+     -  
+     - 4.543
+     - 3.286
+     -  
+     - lane: schematic
+   * - margin_after_drift
+     - at least 0.2 UI
+     -  
+     -  
+     - 0.2197
+     -  
+     - model: model, parameters from the schematic
+   * - margin_after_drift_hot
+     - at least 0.2 UI
+     -  
+     - 0.3218
+     -  
+     -  
+     - model: model, parameters from the schematic
 
-The transistor lane (DQ 7, the far spine tap) at every corner, trained by the logic on the model:
+The transistor lane (DQ 7, the far spine tap) at every corner, trained by the logic on the model.
+The front end and both samplers carry 15 mV of delvtrand on each input pair (ppp); the bench measures
+their offsets on transistors and the logic calibrates and trains on the model with them. Codes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Vref
+     - Delay
+     - Trim even, odd
+     - rx_latency
+     - Front end, even, odd sampler offset (mV)
+   * - tt
+     - 71
+     - 102
+     - 93, 93
+     - 7
+     - +15.0, -15.4, -15.4
+   * - ss_hot
+     - 71
+     - 80
+     - 90, 90
+     - 5
+     - +15.0, -14.6, -14.6
+   * - ss_cold
+     - 72
+     - 75
+     - 97, 97
+     - 6
+     - +15.0, -14.6, -14.6
+   * - ff_cold
+     - 71
+     - 69
+     - 95, 95
+     - 9
+     - +15.0, -14.6, -14.6
+
+Figures (a sampler's position is its sampling instant, the clock crossing plus the characterised
+samp_tsample, against the eye centre at the preamplifier output; negative is early):
 
 .. list-table::
    :header-rows: 1
@@ -585,49 +659,74 @@ The transistor lane (DQ 7, the far spine tap) at every corner, trained by the lo
      - Eye (mV, UI)
      - Even, odd sampler from the eye centre (ps)
      - clk high, low (ps)
+     - clkb high, low (ps)
      - Capture slack (ps)
      - Energy (pJ/bit)
      - Model eye (mV, UI)
-     - margin_ui (model)
+     - Model error height, width (%)
    * - tt
-     - 397.5, 0.856
-     - +5.2, +5.9
-     - 128.2, 121.3
-     - 91.6
-     - 0.593
-     - 439.4, 0.863
-     - 0.577
+     - 393.6, 0.889
+     - -0.7, -2.1
+     - 124.9, 124.7
+     - 124.9, 124.7
+     - 91.5
+     - 0.599
+     - 430.3, 0.893
+     - 9.3, 0.4
    * - ss_hot
-     - 361.8, 0.840
-     - +1.8, +6.3
-     - 133.2, 116.5
-     - 76.3
-     - 0.542
-     - 387.8, 0.847
-     - 0.509
+     - 354.8, 0.880
+     - -2.1, -4.0
+     - 125.1, 124.6
+     - 124.8, 124.9
+     - 79.6
+     - 0.543
+     - 372.2, 0.882
+     - 4.9, 0.1
    * - ss_cold
-     - 424.2, 0.856
-     - +2.7, +4.4
-     - 130.0, 119.9
-     - 84.5
-     - 0.534
-     - 487.0, 0.868
-     - 0.584
+     - 420.8, 0.889
+     - -0.6, -1.8
+     - 125.5, 124.4
+     - 125.2, 124.7
+     - 86.0
+     - 0.535
+     - 477.1, 0.897
+     - 13.4, 0.9
    * - ff_cold
-     - 363.1, 0.859
-     - +7.8, +7.3
-     - 126.6, 123.1
-     - 99.0
-     - 0.654
-     - 418.8, 0.861
-     - 0.601
+     - 361.7, 0.888
+     - -0.4, -1.5
+     - 125.0, 124.9
+     - 124.9, 125.0
+     - 98.8
+     - 0.657
+     - 417.1, 0.889
+     - 15.3, 0.1
+   * - ss_hot, wire loads doubled
+     - 354.6, 0.872
+     - -2.7, -4.5
+     - 125.6, 124.1
+     - 124.1, 125.7
+     - 69.5
+     - 0.549
+     - 372.1, 0.875
+     - 4.9, 0.4
+   * - ss_cold, wire loads doubled
+     - 421.4, 0.880
+     - -1.1, -3.3
+     - 124.9, 125.1
+     - 125.8, 124.2
+     - 76.4
+     - 0.542
+     - 477.2, 0.891
+     - 13.2, 1.2
 
-Energy at tt is 0.593 pJ/bit. The DQ takes 0.514 pJ (serialiser and driver 0.011, termination and
-receiver 0.503), and one eighth of the strobe path and the Vref ladder adds 0.079 pJ. The budget
-script (``make budget``) builds the same split from the blocks' currents and capacitances and
-arrives at 0.591 pJ/bit.
+Energy at tt is 0.599 pJ/bit. The DQ takes 0.519 pJ (serialiser and driver 0.011, termination and
+receiver 0.508), and one eighth of the strobe path and the Vref ladder adds 0.080 pJ. The budget
+script (``make budget``) builds the same split from the blocks' currents and capacitances; its
+figure of 0.591 pJ/bit was made for commit 520c977's cells.
 
-The model bench, eight DQ trained with the worst-sign 15 mV pair offsets:
+The model bench, eight DQ trained with the worst-sign 15 mV pair offsets; the margins after drift
+are over a PRBS stretch after an idle exit with 10 C colder and 5 mV up, then 10 C hotter and 5 mV
+down:
 
 .. list-table::
    :header-rows: 1
@@ -637,48 +736,54 @@ The model bench, eight DQ trained with the worst-sign 15 mV pair offsets:
      - PRBS errors / bits
      - idle_exit_errors
      - idle_exit_errors_drift
+     - Margin after drift, colder and hotter (UI)
      - Pad eye (mV)
      - Training (us)
    * - tt
-     - 0.577
-     - 0 / 4512
-     - 0
-     - 0
-     - 82.4
-     - 165.3
-   * - ss_hot
-     - 0.509
+     - 0.583
      - 0 / 4528
      - 0
      - 0
+     - 0.380, 0.413
+     - 82.4
+     - 165.3
+   * - ss_hot
+     - 0.552
+     - 0 / 4528
+     - 0
+     - 0
+     - 0.322, 0.353
      - 72.8
      - 165.3
    * - ss_cold
-     - 0.584
+     - 0.562
      - 0 / 4512
      - 0
      - 0
-     - 76.7
+     - 0.220, 0.289
+     - 76.6
      - 165.3
    * - ff_cold
      - 0.601
      - 0 / 4528
      - 0
      - 0
+     - 0.456, 0.449
      - 74.1
      - 165.3
 
 Drift without retraining. The strobe path drifts against the data path by more at a higher delay
 code, so the model takes the drift per C and per mV at codes 0, 64 and 128 from its
-characterisation and interpolates at each DQ's code. The slice must be retrained before 10 C and
-5 mV together, 19 C at a steady supply or 9 mV at a steady temperature (README, Results). One
-transistor lane run outside the sign-off checks the temperature step at ss_cold: the logic trained
-on the model characterised at -40 C and 0.665 V (DQ 7 code 75), and the lane ran on those codes at
--20 C (``benches/lane.py --trained-at=-40,0.665`` with the corner's header at ``.temp -20``,
-schematic). Against the lane trained and run at -40 C on the same cells, the samplers moved late by
-19.5 ps (even 0.60 to 20.06 ps, odd -2.19 to 17.12 ps from the eye centre), where the model's
-table gives 21.2 ps for 20 C at code 75. The 128 compared bits had no error, and the eye was
-414 mV high and 0.883 UI wide.
+characterisation and interpolates at each DQ's code. From the model bench of the same run, the
+slice must be retrained before 10 C and 5 mV together, 19 C at a steady supply or 10 mV at a steady
+temperature (README, Results, which gives the drift table). One transistor lane run outside the
+sign-off checks the temperature step at ss_cold: the logic trained on the model characterised at
+-40 C and 0.665 V, and the lane ran on those codes at -20 C (``benches/lane.py
+--trained-at=-40,0.665`` with the corner's header at ``.temp -20``, schematic, commit cac8da6). DQ 7 trained to code 75. Against the lane of the sign-off run, trained
+and run at -40 C on the same cells and codes, the samplers moved late by 19.4 ps (even -0.55 to
++18.89 ps, odd -1.79 to +17.55 ps from the eye centre), where the model bench's table gives 21.2 ps
+for 20 C at code 75. The 128 compared bits had no error, and the eye was 414 mV high and 0.883 UI
+wide. The run took 22.4 CPU-minutes.
 
 ZQ calibration by the logic on the model, measured on transistors at VDD/2:
 
@@ -706,7 +811,9 @@ ZQ calibration by the logic on the model, measured on transistors at VDD/2:
      - 47.9, 47.5 to 48.5
      - 60.5, 60.1 to 61.1
 
-Strobe delay line in the lane's strobe path:
+Strobe delay line in the lane's strobe path, from the DRAM's strobe source through the channel,
+pads, termination and dqs_rx (bench delay; the phase error is clkb's rise after a rising strobe
+edge less clk's rise after a falling one, over the code):
 
 .. list-table::
    :header-rows: 1
@@ -716,26 +823,49 @@ Strobe delay line in the lane's strobe path:
      - Smallest step (ps)
      - Range (ps)
      - Duty error over code (ps)
+     - Phase error over code (ps)
    * - tt
-     - 2.44
-     - 1.10
+     - 2.42
+     - 1.09
      - 497.3
-     - 2.25
+     - 0.93
+     - -1.53 to -0.18
    * - ss_hot
-     - 4.25
-     - 1.52
-     - 846.7
-     - 3.73
+     - 4.26
+     - 1.53
+     - 846.8
+     - 2.55
+     - -3.27 to +1.12
    * - ss_cold
      - 3.68
-     - 1.43
+     - 1.41
      - 757.9
-     - 2.56
+     - 1.72
+     - -1.86 to +0.11
    * - ff_cold
-     - 1.47
+     - 1.51
+     - 0.76
+     - 279.8
+     - 0.52
+     - -0.49 to +0.14
+   * - ss_hot, wire loads doubled
+     - 4.78
+     - 1.93
+     - 757.7
+     - 2.75
+     - -4.06 to +0.11
+   * - ss_cold, wire loads doubled
+     - 4.28
+     - 1.84
+     - 679.0
+     - 2.13
+     - -2.39 to -0.54
+   * - ff_cold, wire loads doubled
+     - 1.72
+     - 0.63
+     - 244.6
      - 0.74
-     - 279.7
-     - 2.54
+     - -0.37 to +0.15
 
 Residual receiver offset at the pad after offset calibration and Vref training, with the 15 mV
 pair offsets in the worst of the eight sign combinations:
@@ -746,16 +876,16 @@ pair offsets in the worst of the eight sign combinations:
    * - Corner
      - residual_mv (worst sign)
    * - tt
-     - 3.04 (npp)
+     - 2.97 (npp)
    * - ss_hot
-     - 2.23 (pnp)
-   * - ss_cold
-     - 3.47 (pnp)
-   * - ff_cold
      - 2.75 (nnp)
+   * - ss_cold
+     - 3.04 (npn)
+   * - ff_cold
+     - 3.23 (ppn)
 
-With seeded mismatch on every receiver device at tt (bench offset_mc) the residual is worst 2.72 mV, mean 1.56 mV,
-standard deviation 0.80 mV over seeds 1 to 20 (worst seed 16).
+With seeded mismatch on every receiver device at tt (bench offset_mc) the residual is worst 2.48 mV, mean 1.29 mV,
+standard deviation 0.62 mV over seeds 1 to 20 (worst seed 20).
 
 Plots
 -----
@@ -1084,3 +1214,82 @@ like the ``vdd`` parameter, which ngspice replaces beyond about the hundredth no
 line, so the line had no supply, and its floating switch plates had no DC path. The bench now
 powers the line from its own net and sets rshunt as the lane does (design notes, Strobe). No block
 stopped working at a crossing, so no crossing became a row of our own.
+
+Trained lane at the crossings
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The transistor lane with its model comparison (bench lane, which calibrates and trains the logic on
+the model of its own characterisation, then runs the transistor lane with 15 mV pair offsets on
+DQ 7) ran once at every crossing with every wire load doubled, outside the sign-off, on commit
+cac8da6 (``signoff sim signoff/lyspodslice.toml lane`` with the options above and ``--at
+wirescale=2``). At X1 the characterisation's operating point of the far pad needed source
+stepping, so X1 ran on cac8da6 with the retry of the levels deck that the next commit adds
+(design notes, Lane). Every figure is from the schematic, with the model for comparison:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - PRBS errors / bits
+     - Eye (mV, UI)
+     - Even, odd sampler from the eye centre (ps)
+     - Duty error (ps)
+     - Model error height, width (%)
+     - Model margin_ui (worst DQ)
+     - DQ 7 delay code
+   * - X1
+     - 0 / 128
+     - 456.7, 0.880
+     - -1.4, -3.7
+     - 0.54
+     - 10.3, 0.7
+     - 0.523 (DQ 2)
+     - 67
+   * - X2
+     - 0 / 128
+     - 386.8, 0.867
+     - +1.0, -2.1
+     - 0.83
+     - 5.0, 0.0
+     - 0.528 (DQ 7)
+     - 64
+   * - X3
+     - 0 / 128
+     - 325.3, 0.864
+     - +19.1, +17.7
+     - 0.54
+     - 9.2, 0.5
+     - 0.291 (DQ 7)
+     - 37
+   * - X4
+     - 0 / 128
+     - 323.6, 0.877
+     - -0.1, -1.4
+     - 1.22
+     - 9.0, 1.7
+     - 0.576 (DQ 4)
+     - 41
+   * - X5
+     - 0 / 128
+     - 322.8, 0.892
+     - -0.6, -2.1
+     - 0.56
+     - 21.4, 2.0
+     - 0.603 (DQ 5)
+     - 39
+   * - X6
+     - 0 / 128
+     - 460.2, 0.850
+     - +22.4, +20.9
+     - 0.31
+     - 10.4, 0.0
+     - 0.210 (DQ 7)
+     - 30
+
+Every crossing carries PRBS with no error. The model misses its 20 % once: at X5 its eye is 21.4 %
+taller than the lane's, because the lane's pi-peaked preamplifier output overshoots less on its
+low side than the model's linear fit (-211 against -272 mV at the 1st percentile) while the DC
+transfers agree. At X3 and X6, the fast process with a long strobe path, the far DQ's passing run
+is cut short near the bottom of the delay range, so DQ 7 samples 18 to 22 ps late and its model
+margin falls to 0.291 and 0.210 UI. Both stand in signoff/pending and are not mended yet
+(design notes, Lane).

@@ -506,6 +506,43 @@ ff_cold  ``--at rscale=1.15 --at cscale=1.15 --at lscale=1.15``  564.6      0.21
   samp_tsample later (1.1 to 4.8 ps over the corners). The model places that
   instant on its eye, so each decision is now timed at the clock crossing
   plus the characterised samp_tsample.
+- Samplers still early after the phase repair. With clk_split's complement
+  phase slowed, both samplers sit early and within 4.6 ps of the eye centre
+  at every corner (development runs of ``signoff sim ... lane`` on the
+  committed cells: -0.4 and -1.5 ps at ff_cold, -0.6 and -1.8 ps at ss_cold,
+  -0.7 and -2.1 ps at tt, -2.1 and -4.0 ps at ss_hot, -2.7 and -4.5 ps at
+  ss_hot with doubled wire loads). The common part, about 1 to 3.6 ps, is
+  the model's own: its preamplifier delay comes from the AC fit and its
+  serialiser latency from single edges rather than a PRBS, and its delay
+  tables read 0.7 to 2.3 ps short at mixed codes. The placement rows hold it
+  at 5 ps; taking those delays from the lane's own waveforms is the next
+  repair.
+- Pad levels at a crossing. At ss, -40 C and 0.735 V with doubled wire loads
+  (crossing X1) the characterisation's DC operating point of the far pad
+  settled, after gmin stepping, on -72 V. The levels deck now retries once
+  with source stepping (gminsteps=0), which gives 0.735 and 0.402 V there;
+  the locked corners pass on the first try, so their figures are unchanged.
+- Model eye taller than the lane's. At crossing X5 (ss, -40 C, 0.665 V, fast
+  passives, doubled wire loads) the model's eye height is 21.4 % above the
+  lane's. The lane's preamplifier output spans -211 to +269 mV (1st and 99th
+  percentile) against the model's -272 to +246 mV, while DC sweeps of the
+  front end at the characterised Vref, at the lane's Vref and with the
+  lane's 15 mV pair offset all saturate near -190 and +205 mV at the pad's
+  levels. The difference is in the pi-peaked overshoot, which the model's
+  linear fit makes symmetric and the transistors do not. Not mended yet
+  (signoff/pending).
+- Read window at the bottom of the range. At crossing X3 (ff, 105 C,
+  0.665 V, doubled wire loads) the strobe path is 701 ps long. DQ 7 trains
+  to code 37, where the other taps' spacing (164 down to 41 in steps of
+  about 20.5) puts it near 20, and its samplers sit 19.1 and 17.7 ps late on
+  transistors. The model sees the same: setup 58.7 ps against hold 18.2 ps at
+  DQ 7, margin 0.291 UI. At X6 (ff, -40 C, 0.735 V, slow passives, doubled
+  wire loads) DQ 6 and DQ 7 train to 33 and 30 where about 27 and 12 are
+  due, DQ 7 sits 22.4 and 20.9 ps late and its model margin is 0.210 UI. So
+  the passing run that the logic kept is cut short
+  on its early side near the bottom of the range (a run that starts at code
+  0 is dropped, one that starts just above it is not). The run itself was not
+  traced. Not mended yet (signoff/pending).
 - Lane without receiver offsets. The lane trained the model with its pair
   offsets at zero and carried no delvtrand, so its trims came out at 63 and
   64 at every corner. The lane's front end and samplers now carry 15 mV on
@@ -1092,7 +1129,12 @@ Model
   error rather than a catch. The top leg typed 115 kOhm moves zq_vmid to
   0.465 VDD, the logic calibrates on the model to a termination of 69 to 71
   Ohm with every code inside its range, and odt_impedance of the zq bench
-  catches it at every corner in about 2 CPU minutes.
+  catches it at every corner in about 2 CPU minutes. odt_impedance is a
+  transistor row, though, not one of the model's, so that slip is gone: the
+  pull-up of dqs_gate's output inverter typed with 1 fin in place of 4 moves
+  the characterised clkb edge 25 to 30 ps against clk, and row
+  margin_after_drift catches it at ss_cold (0.093 UI) with one model rerun,
+  about 11 CPU minutes.
 - Vref start value. The lane took its Vref start value from a 600 ns
   transient of the ladder and selector (65 CPU seconds at tt). The operating
   point of the same deck gives 0.5147256 V at code 71 at tt, the level the

@@ -12,6 +12,15 @@ below has the case that failed, its severity, what we changed, and the run
 that covers it. A run named here that is not built yet is on the pending
 list (signoff/pending) under the same name.
 
+The rows that cover T1 to T7 were met in the sign-off run of commit cac8da6
+(``.ci/run`` on a clean clone, SIGNOFF OPEN with flow_cells the one open
+row), and fault_circuit_model was caught there by margin_after_drift at
+0.0255 UI. The lane run at the six crossed corners with doubled wire loads,
+outside the sign-off, found two more cases that are not mended yet: the
+model's eye height 21.4 % high at X5, and DQ 7 trained 18 to 22 ps late at
+X3 and X6 (signoff/pending, crossing_x5_model_eye and
+crossing_read_window_floor).
+
 Findings
 --------
 

@@ -117,11 +117,17 @@ class Characterisation:
         self.items.put("char_zqpu", self.zqpu, "zqsearch")
 
     def levels(self):
-        self.runner.run("levels", decks.levels_deck(self.h, self.n, self.zqpd, self.zqpu, 0.77))
-        high = float(self.runner.raw("levels", "high.raw")["v(pad_rx)"][0])
-        low = float(self.runner.raw("levels", "low.raw")["v(pad_rx)"][0])
-        if not 0 < low < high <= self.corner.vdd * 1.01:
+        # A spurious operating point is retried once with source stepping in place of gmin stepping.
+        for stepping in (False, True):
+            self.runner.run("levels", decks.levels_deck(self.h, self.n, self.zqpd, self.zqpu, 0.77,
+                                                        source_stepping=stepping))
+            high = float(self.runner.raw("levels", "high.raw")["v(pad_rx)"][0])
+            low = float(self.runner.raw("levels", "low.raw")["v(pad_rx)"][0])
+            if 0 < low < high <= self.corner.vdd * 1.01:
+                break
+        else:
             raise MeasureError(f"levels: pad levels {low:.4g} and {high:.4g} V make no sense")
+        say("levels_source_stepping", int(stepping), "{:d}")
         self.pad_high, self.pad_low = high, low
         self.vref = 0.5 * (high + low)
         self.items.put("pad_high", high, "levels")

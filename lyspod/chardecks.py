@@ -242,8 +242,12 @@ def tx_deck(header, netlist, bench_cells, zqpd, zqpu, vref_fraction, victim, nei
     return "\n".join(lines) + "\n", saved
 
 
-def levels_deck(header, netlist, zqpd, zqpu, vref_fraction):
-    """Far pad levels with the victim driver released and pulling down, at DC."""
+def levels_deck(header, netlist, zqpd, zqpu, vref_fraction, source_stepping=False):
+    """Far pad levels with the victim driver released and pulling down, at DC.
+
+    With source_stepping, the operating points skip gmin stepping, which at ss_cold with the
+    supply at 0.735 V and doubled wire loads settled on pad levels of -72 V.
+    """
     blocks = Blocks(netlist)
     lines = head("lyspodslice characterisation: far pad levels", header, netlist,
                  ("drv_pod", "odt_pu", "rx_front", "interposer3", "pod_term"))
@@ -254,7 +258,10 @@ def levels_deck(header, netlist, zqpd, zqpu, vref_fraction):
     lines += channel_lines(blocks, zqpu, "vdd_rx")
     lines.append(f"Vvref vref 0 {{{vref_fraction:.6f}*vdd}}")
     lines += blocks.front("front", "pad_rx", "vref", "vdd_rx", "outp", "outn")
-    lines += [".control", "set filetype=ascii", "op", "write high.raw v(pad_rx) v(pad_tx)",
+    lines += [".control", "set filetype=ascii"]
+    if source_stepping:
+        lines.append("option gminsteps=0")
+    lines += ["op", "write high.raw v(pad_rx) v(pad_tx)",
               "alter vdata dc=0", "op", "write low.raw v(pad_rx) v(pad_tx)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

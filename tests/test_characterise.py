@@ -173,3 +173,13 @@ def test_pad_to_output_without_a_rise_fails():
         pad_to_output(t, launch, pad, -differential, 0.5e-9, 0.35, 0.7)
     with pytest.raises(MeasureError):
         pad_to_output(t, launch, pad, differential, 1.9e-9, 0.35, 0.7)
+
+
+def test_levels_deck_source_stepping_only_when_asked():
+    from lyspod import chardecks
+    plain = chardecks.levels_deck("h.spice", "n.spice", 40, 40, 0.77)
+    stepped = chardecks.levels_deck("h.spice", "n.spice", 40, 40, 0.77, source_stepping=True)
+    assert "gminsteps" not in plain
+    lines = stepped.splitlines()
+    assert lines.index("option gminsteps=0") < lines.index("op")
+    assert plain.replace("option gminsteps=0\n", "") == stepped.replace("option gminsteps=0\n", "")

@@ -63,8 +63,9 @@ LOGIC (lyspod_top: lyspod_logic and ser16to8, 500 MHz word clock and 1 GHz half-
 
 ## Results
 
-The figures below are from one sign-off run, `.ci/run` on a clean clone of commit 520c977
-(`signoff run signoff/lyspodslice.toml`). Rows marked schematic are measured on transistors with no
+The figures below are from one sign-off run, `.ci/run` on a clean clone of commit cac8da6
+(`signoff run signoff/lyspodslice.toml`), which ended SIGNOFF OPEN with 36 of 37 rows met and
+flow_cells open (`signoff/pending`), and every fault caught. Rows marked schematic are measured on transistors with no
 layout. The model rows come from the real-number model, whose parameters were characterised on
 transistors at the same corner in the same run. A cell is empty where the row is not held at that
 corner, and rows not measured yet are listed in `signoff/pending`. The rows with wirescale=2 hold
@@ -76,27 +77,27 @@ delay line, the receiver offset, the doubled wire loads and the crossed corners.
 | prbs_errors_tt: PRBS7 bit errors through pads and channel, transistors, typical corner | at most 0 bits | 0 |  |  |  | lane: schematic |
 | prbs_errors: PRBS7 bit errors through pads and channel, transistors, codes from the logic | at most 0 bits | 0 | 0 | 0 | 0 | lane: schematic |
 | prbs_bits: PRBS7 bits compared with those sent, transistors | at least 127 bits | 128 | 128 | 128 | 128 | lane: schematic |
-| eye_height: differential eye height at the preamplifier output, transistors | at least 80 mV |  | 361.8 | 424.2 |  | lane: schematic |
-| eye_width: eye width at the preamplifier output, transistors | at least 0.5 UI |  | 0.84 | 0.8562 |  | lane: schematic |
-| energy: energy per bit with termination and one eighth of the strobe path, transistors | at most 1.0 pJ | 0.5929 |  |  |  | lane: schematic |
-| energy_stretch: energy per bit, stretch, transistors | at most 0.7 pJ | 0.5929 |  |  |  | lane: schematic |
-| eye_width_wire2x: eye width with every wire load doubled, stretch, transistors | at least 0.5 UI |  | 0.8308 | 0.847 |  | lane: schematic |
-| eye_height_wire2x: eye height with every wire load doubled, transistors, reported | at least 80 mV |  | 361.9 | 424.8 |  | lane: schematic |
-| model_eye_height: model against transistors, eye height at the preamplifier output | at most 20 % | 10.55 | 7.204 | 14.8 | 15.35 | lane: model against the schematic |
-| model_eye_width: model against transistors, eye width at the preamplifier output | at most 20 % | 0.8674 | 0.8404 | 1.389 | 0.2738 | lane: model against the schematic |
-| preamp_bw: preamplifier -3 dB bandwidth with pad and sampler load, transistor AC bench | at least 6.0 GHz |  | 19.4 | 21.41 |  | preamp_ac: schematic |
-| preamp_bw_ratio: bandwidth over that of the same stage with its inductors shorted, transistor AC bench | at least 2.0 x |  | 2.19 | 2.278 |  | preamp_ac: schematic |
+| eye_height: differential eye height at the preamplifier output, transistors | at least 80 mV |  | 354.8 | 420.8 |  | lane: schematic |
+| eye_width: eye width at the preamplifier output, transistors | at least 0.5 UI |  | 0.8805 | 0.8889 |  | lane: schematic |
+| energy: energy per bit with termination and one eighth of the strobe path, transistors | at most 1.0 pJ | 0.5985 |  |  |  | lane: schematic |
+| energy_stretch: energy per bit, stretch, transistors | at most 0.7 pJ | 0.5985 |  |  |  | lane: schematic |
+| eye_width_wire2x: eye width with every wire load doubled, stretch, transistors | at least 0.5 UI |  | 0.8717 | 0.8797 |  | lane: schematic |
+| eye_height_wire2x: eye height with every wire load doubled, transistors, reported | at least 80 mV |  | 354.6 | 421.4 |  | lane: schematic |
+| model_eye_height: model against transistors, eye height at the preamplifier output | at most 20 % | 9.328 | 4.904 | 13.38 | 15.32 | lane: model against the schematic |
+| model_eye_width: model against transistors, eye width at the preamplifier output | at most 20 % | 0.4226 | 0.1459 | 0.8767 | 0.09527 | lane: model against the schematic |
+| preamp_bw: preamplifier -3 dB bandwidth with pad and sampler load, transistor AC bench | at least 6.0 GHz |  | 19.38 | 21.39 |  | preamp_ac: schematic |
+| preamp_bw_ratio: bandwidth over that of the same stage with its inductors shorted, transistor AC bench | at least 2.0 x |  | 2.185 | 2.274 |  | preamp_ac: schematic |
 | driver_impedance: pull-down driver impedance after ZQ calibration by the logic, transistors | at least 43.2 Ohm | 48.05 | 47.73 | 47.8 | 47.87 | zq: schematic |
 | odt_impedance: pull-up termination impedance after ZQ calibration by the logic, transistors | at least 54.0 Ohm | 60 | 60.24 | 59.82 | 60.5 | zq: schematic |
-| rx_offset: residual offset at the pad after Vref training, worst-sign 15 mV pair offsets, worse of the two samplers, transistors | at most 12 mV | 3.037 | 2.229 | 3.468 | 2.752 | offset: schematic, codes and eye centre from the model |
-| rx_offset_mismatch: residual offset at the pad after Vref training, worst of the seeded mismatch samples, transistors | at most 12 mV | 2.724 |  |  |  | offset_mc: schematic, codes and eye centre from the model |
-| delay_step: largest strobe delay step, transistors | at most 6 ps |  | 4.251 | 3.677 |  | delay: schematic |
-| delay_range: strobe delay range, transistors | at least 125 ps |  |  |  | 279.7 | delay: schematic |
-| delay_monotonic: smallest strobe delay step, transistors (negative is a non-monotonic code) | at least 0.0 ps | 1.096 | 1.524 | 1.431 | 0.7415 | delay: schematic |
-| delay_step_wire2x: largest strobe delay step with every wire load doubled, transistors, reported | at most 6 ps |  | 4.803 | 4.26 |  | delay: schematic |
-| delay_range_wire2x: strobe delay range with every wire load doubled, transistors, reported | at least 125 ps |  |  |  | 244.4 | delay: schematic |
+| rx_offset: residual offset at the pad after Vref training, worst-sign 15 mV pair offsets, worse of the two samplers, transistors | at most 12 mV | 2.969 | 2.746 | 3.035 | 3.233 | offset: schematic, codes and eye centre from the model |
+| rx_offset_mismatch: residual offset at the pad after Vref training, worst of the seeded mismatch samples, transistors | at most 12 mV | 2.478 |  |  |  | offset_mc: schematic, codes and eye centre from the model |
+| delay_step: largest strobe delay step, transistors | at most 6 ps |  | 4.255 | 3.678 |  | delay: schematic |
+| delay_range: strobe delay range, transistors | at least 125 ps |  |  |  | 279.8 | delay: schematic |
+| delay_monotonic: smallest strobe delay step, transistors (negative is a non-monotonic code) | at least 0.0 ps | 1.086 | 1.526 | 1.409 | 0.7555 | delay: schematic |
+| delay_step_wire2x: largest strobe delay step with every wire load doubled, transistors, reported | at most 6 ps |  | 4.782 | 4.28 |  | delay: schematic |
+| delay_range_wire2x: strobe delay range with every wire load doubled, transistors, reported | at least 125 ps |  |  |  | 244.6 | delay: schematic |
 | idle_exit: bit errors in the first word at 8 Gb/s after idle exit with no retraining, model | at most 0 bits | 0 | 0 | 0 | 0 | model: model, parameters from the schematic |
-| sampling_margin: estimated sampling margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise, worst DQ, model | at least 0.2 UI |  | 0.5094 | 0.5844 |  | model: model, parameters from the schematic |
+| sampling_margin: estimated sampling margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise, worst DQ, model | at least 0.2 UI |  | 0.5516 | 0.5625 |  | model: model, parameters from the schematic |
 | logic_failures: failed checks of the self-checking logic bench around the model | at most 0 checks | 0 |  |  |  | logic: logic on the model, committed parameter files |
 | logic_cases: cases run by the logic bench, a calibration that can't succeed among them | at least 5 cases | 25 |  |  |  | logic: logic on the model, committed parameter files |
 | reset_unknowns: output bits unknown after reset, Icarus | at most 0 bits | 0 |  |  |  | reset: RTL in Icarus |
@@ -105,43 +106,60 @@ delay line, the receiver offset, the doubled wire loads and the crossed corners.
 | flow_setup_fast: worst setup slack of the routed logic, fast corner | at least 0 ns | 0.0685 |  |  |  | flow: routed layout, OpenRCX parasitics |
 | flow_hold_fast: worst hold slack of the routed logic, fast corner | at least 0 ns | 0.0137 |  |  |  | flow: routed layout, OpenRCX parasitics |
 | flow_violations: detailed-route violations of the routed logic | at most 0 markers | 0 |  |  |  | flow: routed layout |
-| sampling_margin_wire2x: estimated sampling margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise, worst DQ, every wire load doubled, model on the lane bench's own characterisation | at least 0.2 UI |  | 0.5136 | 0.5468 |  | lane: model, parameters from the lane's own characterisation on the schematic |
+| sampling_margin_wire2x: estimated sampling margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise, worst DQ, every wire load doubled, model on the lane bench's own characterisation | at least 0.2 UI |  | 0.5219 | 0.5559 |  | lane: model, parameters from the lane's own characterisation on the schematic |
 | idle_exit_drift: bit errors in the first word after idle exit with the temperature moved by 20 C and the supply by 10 mV across idle, no retraining, model | at most 0 bits |  | 0 | 0 |  | model: model, parameters from the schematic |
 | flow_cells: standard cells of lyspod_top after synthesis, from the flow's own report, which sets the detailed router's CPU time | at most 8000 cells | 14130 |  |  |  | flow: the flow's synthesis, not met (signoff/pending) |
 | flow_flip_flops: flip-flops of lyspod_top after synthesis, from the flow's own report | at most 2400 cells | 2358 |  |  |  | flow: the flow's synthesis |
-| delay_window: strobe delay range, one UI plus the widest passing window plus the skew between DQ, so read training finds a complete window at any strobe phase, transistors | at least 194 ps |  |  |  | 279.7 | delay: schematic |
+| delay_window: strobe delay range, one UI plus the widest passing window plus the skew between DQ, so read training finds a complete window at any strobe phase, transistors | at least 194 ps |  |  |  | 279.8 | delay: schematic |
+| lane_duty: sampler clock duty error in the trained lane, half the difference of high and low time, the worse of clk and clkb, transistors | at most 6 ps | 0.07308 | 0.2621 | 0.546 | 0.07437 | lane: schematic |
+| placement: sampling instant of the worse sampler (clock crossing plus the characterised sampling delay) from the eye centre at the preamplifier output, codes from the logic on the model, transistors | at most 5 ps | 2.066 | 3.99 | 1.791 | 1.548 | lane: schematic |
+| placement_wire2x: sampling instant of the worse sampler from the eye centre at the preamplifier output, every wire load doubled, transistors | at most 5 ps |  | 4.543 | 3.286 |  | lane: schematic |
+| margin_after_drift: estimated sampling margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise, worst DQ, over a PRBS stretch after an idle exit with the temperature moved by 10 C and the supply by 5 mV across idle in either direction, no retraining, model | at least 0.2 UI |  |  | 0.2197 |  | model: model, parameters from the schematic |
+| margin_after_drift_hot: the same at the hot slow corner, model | at least 0.2 UI |  | 0.3218 |  |  | model: model, parameters from the schematic |
 
 The lane bench ran on the codes below, which the logic found on the model at each corner (DQ 7, the
-far spine tap, with the pair offsets at zero because the transistor lane has no mismatch).
+far spine tap). The lane's front end and samplers carry 15 mV of delvtrand on each input pair (ppp),
+the bench measures their offsets on transistors, and the logic calibrates and trains with those
+offsets on the model, so the trims are the calibrated ones.
 
-| Corner | zqpd | zqpu | Vref | delay | trim even | trim odd | gate_open | rx_latency | training (us) |
+| Corner | zqpd | zqpu | Vref | delay | trim even | trim odd | gate_open | rx_latency | front end, even, odd sampler offset (mV) | training (us) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 40 | 40 | 71 | 102 | 93 | 93 | 3 | 7 | +15.0, -15.4, -15.4 | 165.3 |
+| ss_hot | 49 | 50 | 71 | 80 | 90 | 90 | 3 | 5 | +15.0, -14.6, -14.6 | 165.3 |
+| ss_cold | 46 | 46 | 72 | 75 | 97 | 97 | 3 | 6 | +15.0, -14.6, -14.6 | 165.3 |
+| ff_cold | 33 | 32 | 71 | 69 | 95 | 95 | 3 | 9 | +15.0, -14.6, -14.6 | 165.3 |
+
+The lane's own figures at every corner, with the model's eye for the same bits and codes. Each
+sampler's position is its sampling instant (clock crossing plus the characterised samp_tsample)
+against the eye centre at the preamplifier output; negative is early.
+
+| Corner | Eye height (mV) | Eye width (UI) | Even, odd sampler from the eye centre (ps) | clk high, low (ps) | clkb high, low (ps) | Capture slack (ps) | Energy (pJ/bit) | Model eye height, width (mV, UI) | Model error height, width (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 40 | 40 | 71 | 39 | 63 | 63 | 3 | 8 | 165.3 |
-| ss_hot | 49 | 50 | 71 | 82 | 63 | 63 | 3 | 5 | 165.3 |
-| ss_cold | 46 | 46 | 71 | 76 | 64 | 64 | 3 | 6 | 165.3 |
-| ff_cold | 33 | 32 | 71 | 71 | 64 | 64 | 3 | 9 | 165.3 |
+| tt | 393.6 | 0.889 | -0.7, -2.1 | 124.9, 124.7 | 124.9, 124.7 | 91.5 | 0.599 | 430.3, 0.893 | 9.3, 0.4 |
+| ss_hot | 354.8 | 0.880 | -2.1, -4.0 | 125.1, 124.6 | 124.8, 124.9 | 79.6 | 0.543 | 372.2, 0.882 | 4.9, 0.1 |
+| ss_cold | 420.8 | 0.889 | -0.6, -1.8 | 125.5, 124.4 | 125.2, 124.7 | 86.0 | 0.535 | 477.1, 0.897 | 13.4, 0.9 |
+| ff_cold | 361.7 | 0.888 | -0.4, -1.5 | 125.0, 124.9 | 124.9, 125.0 | 98.8 | 0.657 | 417.1, 0.889 | 15.3, 0.1 |
+| ss_hot, wire loads doubled | 354.6 | 0.872 | -2.7, -4.5 | 125.6, 124.1 | 124.1, 125.7 | 69.5 | 0.549 | 372.1, 0.875 | 4.9, 0.4 |
+| ss_cold, wire loads doubled | 421.4 | 0.880 | -1.1, -3.3 | 124.9, 125.1 | 125.8, 124.2 | 76.4 | 0.542 | 477.2, 0.891 | 13.2, 1.2 |
 
-The lane's own figures at every corner, with the model's eye for the same bits and codes:
+The samplers sit early at every corner. The odd one trails the even one by 1.1 to 2.2 ps, the
+phase error of clk_split and the delay line at the trained code, and the common part is the
+model's ("Design notes", section Lane).
 
-| Corner | Eye height (mV) | Eye width (UI) | Even, odd sampler from the eye centre (ps) | clk high, low (ps) | Capture slack (ps) | Energy (pJ/bit) | Model eye height, width (mV, UI) |
+The model bench at every corner (eight DQ, trained with the worst-sign pair offsets of 15 mV; the
+margins after drift are over a PRBS stretch after an idle exit with 10 C colder and the supply 5 mV
+up, then 10 C hotter and 5 mV down):
+
+| Corner | margin_ui | PRBS errors / bits (8 DQ) | idle_exit_errors | idle_exit_errors_drift | Margin after drift, colder and hotter (UI) | Eye height at the pad (mV) | Capture slack (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 397.5 | 0.856 | +5.2, +5.9 | 128.2, 121.3 | 91.6 | 0.593 | 439.4, 0.863 |
-| ss_hot | 361.8 | 0.840 | +1.8, +6.3 | 133.2, 116.5 | 76.3 | 0.542 | 387.8, 0.847 |
-| ss_cold | 424.2 | 0.856 | +2.7, +4.4 | 130.0, 119.9 | 84.5 | 0.534 | 487.0, 0.868 |
-| ff_cold | 363.1 | 0.859 | +7.8, +7.3 | 126.6, 123.1 | 99.0 | 0.654 | 418.8, 0.861 |
+| tt | 0.583 | 0 / 4528 | 0 | 0 | 0.380, 0.413 | 82.4 | 92.8 |
+| ss_hot | 0.552 | 0 / 4528 | 0 | 0 | 0.322, 0.353 | 72.8 | 81.4 |
+| ss_cold | 0.562 | 0 / 4512 | 0 | 0 | 0.220, 0.289 | 76.6 | 86.5 |
+| ff_cold | 0.601 | 0 / 4528 | 0 | 0 | 0.456, 0.449 | 74.1 | 100.7 |
 
-The model bench at every corner (eight DQ, trained with the worst-sign pair offsets of 15 mV):
-
-| Corner | margin_ui | PRBS errors / bits (8 DQ) | idle_exit_errors | Eye height at the pad (mV) | Capture slack (ps) |
-|---|---|---|---|---|---|
-| tt | 0.577 | 0 / 4512 | 0 | 82.4 | 93.6 |
-| ss_hot | 0.509 | 0 / 4528 | 0 | 72.8 | 78.1 |
-| ss_cold | 0.584 | 0 / 4512 | 0 | 76.7 | 86.2 |
-| ff_cold | 0.601 | 0 / 4528 | 0 | 74.1 | 101.4 |
-
-At tt the energy per bit is 0.593 pJ. The DQ takes 0.514 pJ, of which 0.011 pJ is the serialiser
-and driver (vdd_tx) and 0.503 pJ the termination, preamplifier, Vref selector, samplers, delay line
-and clock split (vdd_rx). One eighth of the strobe path and the Vref ladder adds 0.079 pJ.
+At tt the energy per bit is 0.599 pJ. The DQ takes 0.519 pJ, of which 0.011 pJ is the serialiser
+and driver (vdd_tx) and 0.508 pJ the termination, preamplifier, Vref selector, samplers, delay line
+and clock split (vdd_rx). One eighth of the strobe path and the Vref ladder adds 0.080 pJ.
 
 The sampling margin is held at the slow corners, and the model bench prints it at every corner.
 A drift of the sampling point by t shortens the smaller side by t, so the margin falls by 2t. The
@@ -149,21 +167,25 @@ strobe path drifts against the data path by an amount that grows with the delay 
 switched loads of the line slow down with it. The characterisation reruns the strobe path with
 whole lines at codes 0, 64 and 128 and the data path from its transmit pad, at +20 C and at
 -10 mV, and the model interpolates over code. The largest drift, that of DQ 0 with the highest
-code, then leaves 0.20 UI until (model with parameters from the schematic, from
-`signoff sim signoff/lyspodslice.toml model --corner ss_hot,ss_cold` on the cells of this change,
-before its sign-off run):
+code, then leaves 0.20 UI until (model with parameters from the schematic, model bench of the
+sign-off run of commit cac8da6; DQ 0's code at tt and ff_cold lies past the table's last point, 128,
+and the drift is extrapolated from its last segment):
 
-| Corner | margin_ui | Shift allowed (ps) | DQ 0 code | Drift (ps/C) | Drift (ps/mV) | Temperature change alone (C) | Supply change alone (mV) |
-|---|---|---|---|---|---|---|---|
-| ss_hot | 0.507 | 19.2 | 121 | 0.50 | 2.09 | 38 | 9.2 |
-| ss_cold | 0.563 | 22.7 | 116 | 1.21 | 2.13 | 19 | 10.7 |
+| Corner | margin_ui | Shift allowed (ps) | DQ 0 code | Drift (ps/C) | Drift (ps/mV) | Temperature change alone (C) | Supply change alone (mV) | 10 C and 5 mV together (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.583 | 24.0 | 155 | 0.67 | 1.42 | 36 | 16.8 | 13.8 |
+| ss_hot | 0.552 | 22.0 | 122 | 0.51 | 2.10 | 43 | 10.5 | 15.6 |
+| ss_cold | 0.562 | 22.7 | 116 | 1.21 | 2.13 | 19 | 10.6 | 22.7 |
+| ff_cold | 0.601 | 25.1 | 143 | 0.60 | 0.79 | 42 | 31.6 | 9.9 |
 
-The slice must be retrained before 10 C and 5 mV together, or 19 C at a steady supply, or 9 mV at
-a steady temperature, counted from the conditions of the last training. Rows margin_after_drift
-(ss_cold) and margin_after_drift_hot (ss_hot) hold the sampling margin over a PRBS stretch after an idle exit with 10 C and 5 mV moved each way
-at 0.20 UI (0.211 at ss_cold, 0.267 at ss_hot), and row idle_exit_drift checks the first word after
-an idle exit with 20 C and 10 mV of drift. Cutting the strobe path's unmatched delay would lengthen
-the interval.
+The slice must be retrained before 10 C and 5 mV together, or 19 C at a steady supply, or 10 mV at
+a steady temperature, counted from the conditions of the last training; ss_cold sets the first two
+and ss_hot the third. Rows margin_after_drift (ss_cold) and margin_after_drift_hot (ss_hot) hold the
+sampling margin over a PRBS stretch after an idle exit with 10 C and 5 mV moved each way at 0.20 UI
+(0.220 at ss_cold, 0.322 at ss_hot), and row idle_exit_drift checks the first word after an idle
+exit with 20 C and 10 mV of drift. One transistor lane trained at -40 C and run at -20 C at
+ss_cold moved its samplers by 19.4 ps against the model's 21.2 ps, with no bit error (datasheet,
+Figures at every corner). Cutting the strobe path's unmatched delay would lengthen the interval.
 
 Training (ZQ, offsets, gate and read) takes 165.3 us of simulated time at every corner (model and
 lane benches of the same run). The serial offset search and the eight-clock passes after each
@@ -569,9 +591,10 @@ faults, each a patch that the sign-off applies to a copy of the project:
   output inverter of dqs_gate with 1 fin in place of 4. The strobe pulses reach the far spine tap
   short, the characterised clkb edge of the odd sampler moves 25 to 30 ps against the even
   sampler's clk edge, and read training leaves each sampler off its eye centre, so row
-  margin_after_drift of the model bench must fail at ss_cold (0.093 UI in a run outside the
-  sign-off, and 0.106 at ss_hot, which row margin_after_drift_hot holds). The row is split by corner
-  so that this fault reruns the model bench at one corner.
+  margin_after_drift of the model bench must fail at ss_cold (0.0255 UI in the sign-off run of
+  cac8da6; 0.106 at ss_hot in a run outside the sign-off, before the last clock-split change). The
+  row is split by corner, with margin_after_drift_hot at ss_hot, so that this fault reruns the
+  model bench at one corner.
 - fault_circuit (`tests/faults/pi_shunt_coils_swapped.patch`) swaps the two shunt coils of the
   pi-peaking load. The bandwidth still passes, and row preamp_bw_ratio must fail (1.82 at ss_hot and
   1.93 at ss_cold).
@@ -692,6 +715,20 @@ each trim towards the balance of its sampler's decisions, gave (Results):
 offset_mc at tt in the same run gave 2.72 mV at worst (seed 16), a mean of 1.56 mV and a standard
 deviation of 0.80 mV over the 20 seeds, in 8.80 CPU minutes.
 
+Since the sign-off run of commit cac8da6, both benches characterise their corner in their own run
+(without the drift runs) rather than reading the committed parameter files, which costs about 4
+CPU minutes more a corner. That run gave (Results):
+
+| Corner | ppp | ppn | pnp | pnn | npp | npn | nnp | nnn | residual_mv | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.48 | 2.34 | 0.52 | 1.29 | 2.97 | 0.37 | 1.20 | 0.91 | 2.97 | 6.24 |
+| ss_hot | 1.56 | 2.25 | 1.36 | 1.26 | 1.47 | 1.14 | 2.75 | 1.64 | 2.75 | 6.33 |
+| ss_cold | 0.52 | 2.61 | 1.91 | 1.64 | 1.52 | 3.04 | 2.91 | 0.98 | 3.04 | 7.84 |
+| ff_cold | 0.59 | 3.23 | 1.13 | 1.11 | 0.82 | 1.56 | 2.96 | 1.45 | 3.23 | 7.38 |
+
+offset_mc at tt in the same run gave 2.48 mV at worst (seed 20), a mean of 1.29 mV and a standard
+deviation of 0.62 mV over the 20 seeds, in 10.3 CPU minutes.
+
 No sign combination stands out. The trims cancel the pair offsets to within a trim step (about
 0.7 mV at the pad), so the residual is set by where each DQ's eye centre falls on the Vref grid
 (3.3 mV a code, the centre of the passing run rounded up) and by how far a sampler with a 15 mV pair
@@ -703,19 +740,23 @@ corner and sampler.
 
 These are the known gaps of the present design, each with the run that shows it.
 
-- Sign-off cost. `.ci/run` on a clean clone of commit 520c977 (the run of the results above) took
-  400 CPU-minutes (23578 s of user and 444 s of system time) and 80 minutes of wall time on 8 cores,
-  against a target of about 300 CPU-minutes and an hour. The flow bench takes 134 of them (detailed
-  routing 100), the six transistor lane runs 168 (25 to 30 each: the characterisation about 5, the
-  Verilator build of the larger top about 2, the lane transient 15 to 19, and training, the model's
-  eye and margin about 2), the four model bench runs about 37, offset and offset_mc about 20, the
-  logic bench 5.4, and the other benches, the unit tests and the fault reruns the rest. The flow
-  was listed after the lanes in that run, so it started late and set the wall time; it is listed
-  first now. On a 2-core machine the run would take about 200 minutes, beyond the 120 that CI
-  allows. The lane transient holds 1507 devices at a 1.5 ps step for 21.8 ns ("Design notes",
-  section Lane step), and the Vref selector is 522 of those devices and about 30 % of a step's cost
-  (a 4 ns stretch of the tt deck took 123 CPU seconds without it against 175). A two-level
-  selector with its decode in the logic would need about 290 devices.
+- Sign-off cost. `.ci/run` on a clean clone of commit cac8da6 (the run of the results above) took
+  351 CPU-minutes (20688 s of user and 386 s of system time) and 83 minutes of wall time on 6 cores
+  (taskset 0-5, with two lane runs outside the sign-off on the other two), against about 300
+  CPU-minutes. The run of 520c977 had taken 400 on 8 cores, where each lane run took 25 to 30
+  CPU-minutes against 18 to 22 here on decks of the same size, and its flow 134 against 114 here,
+  so part of the difference is how busy the machine was. The flow bench takes 114, the six
+  transistor lane runs 120 (the characterisation 4.5 to 6.3 of each, then the offsets on
+  transistors, training, the lane transient, and the model's eye and margin), the four model bench
+  runs about 43 (each characterisation with its
+  drift runs at three delay codes 8 to 10), offset and offset_mc 38 (each characterises its own
+  corner, about 4 of that), the logic bench 3.3 plus its build, and the other benches, the unit tests
+  and the three fault reruns (692 s of wall time, the model bench at ss_cold among them) the rest.
+  On a 2-core machine the run would take about 175 minutes, beyond the 120 that CI allows. The lane
+  transient holds 1507 devices at a 1.5 ps step for 21.8 ns ("Design notes", section Lane step), and
+  the Vref selector is 522 of those devices and about 30 % of a step's cost (a 4 ns stretch of the
+  tt deck took 123 CPU seconds without it against 175). A two-level selector with its decode in the
+  logic would need about 290 devices.
 - The logic's size and its flow's cost. The flow's synthesis maps `lyspod_top` to 14130 cells with
   2358 flip-flops (row flow_cells, at most 8000, stays in `signoff/pending`; row flow_flip_flops,
   at most 2400, is met), after six recorded size steps from 36236 cells ("Design notes", section
@@ -733,6 +774,11 @@ These are the known gaps of the present design, each with the run that shows it.
 - Release. `signoff run signoff/lyspodslice.toml --release` on commit fcb7834: SIGNOFF FAIL, with flow_cells (14130 cells against 8000) the one row open, which a release does not allow; the other 31 rows pass and all four faults are caught, fault_layout by flow_violations.
 - Kickback wander on Vref. At ff_cold the wander at code 79 under PRBS7 is 4.53 mV, against 2.6 to 3.5 mV at the other corners (tb_vref, schematic). A larger Cdec would lower it and lengthen every settling time constant.
 - Strobe preamble. The slice needs six tCK of toggling preamble from the DRAM, because no matched delay sits in the DQ path ("DRAM timing the slice requires"). A matched delay would shorten it.
+- Trained lane at the crossings. With every wire load doubled the lane carries PRBS with no error at
+  all six crossings, but the model's eye height misses its 20 % at X5 (21.4 %), and at X3 and X6
+  DQ 7 trains 18 to 22 ps late because its passing run is cut short near the bottom of the delay
+  range (model margin 0.291 and 0.210 UI). Both stand in `signoff/pending` (datasheet, Crossed
+  corners; "Design notes", section Lane).
 - Crossed corners. The passive crossings of the plain-deck benches ran with ngspice outside `signoff sim`, which refuses a passive scale that a deck's own text does not use (`signoff/pending`, crossings_passive_decks, and the datasheet, Crossed corners).
 - A lane burst of 128 bits shows that the lane works on the trained codes. The error rate is judged by the model's sampling margin.
 - The model runs in Verilator only, because its classes use queues, associative arrays and ref arguments that Icarus 13 does not support.
