@@ -745,7 +745,11 @@ These are the known gaps of the present design, each with the run that shows it.
   (taskset 0-5, with two lane runs outside the sign-off on the other two), against about 300
   CPU-minutes. The run of 520c977 had taken 400 on 8 cores, where each lane run took 25 to 30
   CPU-minutes against 18 to 22 here on decks of the same size, and its flow 134 against 114 here,
-  so part of the difference is how busy the machine was. The flow bench takes 114, the six
+  so part of the difference is how busy the machine was: `.ci/run` on a clean clone of commit
+  a16ea85 (the same code with these docs and a retry in the characterisation that the locked
+  corners never take) gave every figure the same on all 8 cores in 404 CPU-minutes (23803 s of user
+  and 424 s of system time) and 82 minutes, with the flow at 142 and each lane run at 21 to 24.
+  In the run of cac8da6 the flow bench takes 114, the six
   transistor lane runs 120 (the characterisation 4.5 to 6.3 of each, then the offsets on
   transistors, training, the lane transient, and the model's eye and margin), the four model bench
   runs about 43 (each characterisation with its
