@@ -106,22 +106,7 @@ def deck(corner, bench_cells, codes, starts, stop, data, zqpu, cells=None):
     lines += [f"V{name} {name} 0 {{vdd}}" for name in ("vdd_stb", "vdd_rx", "vdd_dum", "vdd_bench")]
 
     # STROBE FROM THE DRAM
-    true_points, comp_points = strobe_control(stop)
-    lines.append(f"Vdqst_ctl dqst_ctl 0 pwl({chardecks.pwl(true_points)})")
-    lines.append(f"Vdqsc_ctl dqsc_ctl 0 pwl({chardecks.pwl(comp_points)})")
-    code_n = [1 - bit for bit in lane.bits_of(zqpu, 6)]
-    for leg in ("dqst", "dqsc"):
-        lines.append(lane.instance(f"{leg}_src", ROOT / "benches" / "pod_source.sp", "pod_source",
-                                   {"ctl": f"{leg}_ctl", "pad": f"{leg}_tx", "vss": "0"}))
-        lines.append(lane.instance(f"{leg}_channel", ROOT / "channel" / "interposer.sp", "interposer1",
-                                   {"in": f"{leg}_tx", "out": f"{leg}_rx", "gnd": "0"}))
-        lines += [f"Cpad_{leg}_{end} {leg}_{end} 0 {{150f*cscale}}" for end in ("tx", "rx")]
-        lines.append(lane.instance(f"{leg}_odt", spice / "odt_pu.sp", "odt_pu",
-                                   {"en_n": "0", **{f"zq_n{k}": "vdd_stb" if code_n[k] else "0" for k in range(6)},
-                                    "pad": f"{leg}_rx", "vdd": "vdd_stb", "vss": "0"}))
-    lines.append(lane.instance("dqsrx", spice / "dqs_rx.sp", "dqs_rx",
-                               {"dqsp": "dqst_rx", "dqsn": "dqsc_rx", "en": "vdd_stb", "ck": "dqs_ck",
-                                "vdd": "vdd_stb", "vss": "0"}))
+    lines += lane.strobe_front(*(chardecks.pwl(points) for points in strobe_control(stop)), zqpu)
 
     # GATE
     gate = [(0.0, 0), (GATE_OPEN, 0), (GATE_OPEN + EDGE, 1)]

@@ -181,6 +181,27 @@ def instance(label, path, name, nets):
     return f"X{label} " + " ".join(nets[port] for port in ports) + f" {name}"
 
 
+def strobe_front(true_pwl, comp_pwl, zqpu):
+    """The DRAM strobe up to dqs_ck: the two pod_source legs driven by PWL control texts, their
+    interposer1 copies with pad loads, odt_pu at code zqpu on each far pad and dqs_rx, on vdd_stb."""
+    spice = ROOT / "spice"
+    lines = [f"Vdqst_ctl dqst_ctl 0 pwl({true_pwl})", f"Vdqsc_ctl dqsc_ctl 0 pwl({comp_pwl})"]
+    zqpu_n = [1 - bit for bit in bits_of(zqpu, 6)]
+    for leg in ("dqst", "dqsc"):
+        lines.append(instance(f"{leg}_src", ROOT / "benches" / "pod_source.sp", "pod_source",
+                              {"ctl": f"{leg}_ctl", "pad": f"{leg}_tx", "vss": "0"}))
+        lines.append(instance(f"{leg}_channel", ROOT / "channel" / "interposer.sp", "interposer1",
+                              {"in": f"{leg}_tx", "out": f"{leg}_rx", "gnd": "0"}))
+        lines += [f"Cpad_{leg}_{end} {leg}_{end} 0 {{150f*cscale}}" for end in ("tx", "rx")]
+        lines.append(instance(f"{leg}_odt", spice / "odt_pu.sp", "odt_pu",
+                              {"en_n": "0", **{f"zq_n{k}": "vdd_stb" if zqpu_n[k] else "0" for k in range(6)},
+                               "pad": f"{leg}_rx", "vdd": "vdd_stb", "vss": "0"}))
+    lines.append(instance("dqsrx", spice / "dqs_rx.sp", "dqs_rx",
+                          {"dqsp": "dqst_rx", "dqsn": "dqsc_rx", "en": "vdd_stb", "ck": "dqs_ck",
+                           "vdd": "vdd_stb", "vss": "0"}))
+    return lines
+
+
 def bits_of(code, width):
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < (1 << width):
         raise LaneError(f"code {code!r} does not fit {width} bits")
@@ -345,7 +366,6 @@ def lane_deck(header, netlist, bench_netlist, stimulus, codes, tx_lines, vref_st
     lines += ramped_supplies(SUPPLIES, timing.ramp)
     tie_tx = lambda bit: "vdd_tx" if bit else "0"
     tie_rx = lambda bit: "vdd_rx" if bit else "0"
-    tie_stb = lambda bit: "vdd_stb" if bit else "0"
 
     # TRANSMIT
     lines += bench_lines(tx_lines)
@@ -378,23 +398,7 @@ def lane_deck(header, netlist, bench_netlist, stimulus, codes, tx_lines, vref_st
                               {"pad": f"{name}_rx", "vterm": "vdd_agg"}))
 
     # STROBE
-    t_points, c_points = strobe_control(stimulus)
-    lines.append(f"Vdqst_ctl dqst_ctl 0 pwl({t_points})")
-    lines.append(f"Vdqsc_ctl dqsc_ctl 0 pwl({c_points})")
-    zqpu_n = [1 - bit for bit in bits_of(codes.zqpu, 6)]
-    for leg in ("dqst", "dqsc"):
-        lines.append(instance(f"{leg}_src", level["pod_source"], "pod_source",
-                              {"ctl": f"{leg}_ctl", "pad": f"{leg}_tx", "vss": "0"}))
-        lines.append(instance(f"{leg}_channel", level["interposer1"], "interposer1",
-                              {"in": f"{leg}_tx", "out": f"{leg}_rx", "gnd": "0"}))
-        lines.append(f"Cpad_{leg}_tx {leg}_tx 0 {{150f*cscale}}")
-        lines.append(f"Cpad_{leg}_rx {leg}_rx 0 {{150f*cscale}}")
-        lines.append(instance(f"{leg}_odt", level["odt_pu"], "odt_pu",
-                              {"en_n": "0", **{f"zq_n{k}": tie_stb(zqpu_n[k]) for k in range(6)},
-                               "pad": f"{leg}_rx", "vdd": "vdd_stb", "vss": "0"}))
-    lines.append(instance("dqsrx", leaf("dqs_rx"), "dqs_rx",
-                          {"dqsp": "dqst_rx", "dqsn": "dqsc_rx", "en": "vdd_stb", "ck": "dqs_ck",
-                           "vdd": "vdd_stb", "vss": "0"}))
+    lines += strobe_front(*strobe_control(stimulus), codes.zqpu)
     opening, closing = gate_times(stimulus, codes.gate_open, ser_latency)
     half = timing.edge / 2
     lines.append(f"Vgate gate 0 pwl(0 0 {opening - half:.4e} 0 {opening + half:.4e} {{vdd}} "
@@ -428,6 +432,7 @@ def lane_deck(header, netlist, bench_netlist, stimulus, codes, tx_lines, vref_st
                           {"a": "dly_out", "clk": "clk", "clkb": "clkb", "vdd": "vdd_rx", "vss": "0"}))
 
     # RECEIVE
+    zqpu_n = [1 - bit for bit in bits_of(codes.zqpu, 6)]
     lines.append(instance("odt", level["odt_pu"], "odt_pu",
                           {"en_n": "0", **{f"zq_n{k}": tie_rx(zqpu_n[k]) for k in range(6)},
                            "pad": "pad_rx", "vdd": "vdd_rx", "vss": "0"}))

@@ -203,3 +203,16 @@ def test_receiver_with_offsets_takes_the_place_of_the_plain_cells(tmp_path):
     assert path.read_text().count("delvtrand=1.500000e-02") == 3
     plain, _, _ = lane_deck("h", "n", "b", burst(), codes(), ["Vsrc src 0 0"], 0.54, 100e-12)
     assert "rx_sampler_r7" not in plain and "receiver_cells" not in plain
+
+
+def test_strobe_front_ties_the_termination_code_on_both_legs():
+    from lyspod.lane import strobe_front
+    lines = strobe_front("0 0", "0 1", 1)
+    odt = [line for line in lines if line.startswith("X") and line.endswith(" odt_pu")]
+    assert [line.split()[0] for line in odt] == ["Xdqst_odt", "Xdqsc_odt"]
+    for line in odt:
+        # ports en_n, zq_n0..zq_n5: zq_n0 low for code bit 0 set, the other five high
+        assert line.split()[1:8] == ["0", "0"] + ["vdd_stb"] * 5
+    assert lines[:2] == ["Vdqst_ctl dqst_ctl 0 pwl(0 0)", "Vdqsc_ctl dqsc_ctl 0 pwl(0 1)"]
+    with pytest.raises(LaneError):
+        strobe_front("0 0", "0 1", 64)
