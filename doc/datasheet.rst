@@ -649,7 +649,8 @@ their offsets on transistors and the logic calibrates and trains on the model wi
      - 9
      - +15.0, -14.6, -14.6
 
-Figures (a sampler's position is its sampling instant, the clock crossing plus the characterised
+Figures on the schematic, with the model for comparison (a sampler's position is its sampling
+instant, the clock crossing plus the characterised
 samp_tsample, against the eye centre at the preamplifier output; negative is early):
 
 .. list-table::

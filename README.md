@@ -117,8 +117,8 @@ delay line, the receiver offset, the doubled wire loads and the crossed corners.
 | margin_after_drift: estimated sampling margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise, worst DQ, over a PRBS stretch after an idle exit with the temperature moved by 10 C and the supply by 5 mV across idle in either direction, no retraining, model | at least 0.2 UI |  |  | 0.2197 |  | model: model, parameters from the schematic |
 | margin_after_drift_hot: the same at the hot slow corner, model | at least 0.2 UI |  | 0.3218 |  |  | model: model, parameters from the schematic |
 
-The lane bench ran on the codes below, which the logic found on the model at each corner (DQ 7, the
-far spine tap). The lane's front end and samplers carry 15 mV of delvtrand on each input pair (ppp),
+The lane bench of the sign-off run of cac8da6 ran on the codes below, which the logic found on the
+model at each corner (DQ 7, the far spine tap). The lane's front end and samplers carry 15 mV of delvtrand on each input pair (ppp),
 the bench measures their offsets on transistors, and the logic calibrates and trains with those
 offsets on the model, so the trims are the calibrated ones.
 
@@ -129,7 +129,8 @@ offsets on the model, so the trims are the calibrated ones.
 | ss_cold | 46 | 46 | 72 | 75 | 97 | 97 | 3 | 6 | +15.0, -14.6, -14.6 | 165.3 |
 | ff_cold | 33 | 32 | 71 | 69 | 95 | 95 | 3 | 9 | +15.0, -14.6, -14.6 | 165.3 |
 
-The lane's own figures at every corner, with the model's eye for the same bits and codes. Each
+The lane's own figures at every corner (schematic, same run), with the model's eye for the same
+bits and codes. Each
 sampler's position is its sampling instant (clock crossing plus the characterised samp_tsample)
 against the eye centre at the preamplifier output; negative is early.
 
@@ -146,7 +147,8 @@ The samplers sit early at every corner. The odd one trails the even one by 1.1 t
 phase error of clk_split and the delay line at the trained code, and the common part is the
 model's ("Design notes", section Lane).
 
-The model bench at every corner (eight DQ, trained with the worst-sign pair offsets of 15 mV; the
+The model bench at every corner (model with parameters from the schematic, same run; eight DQ,
+trained with the worst-sign pair offsets of 15 mV; the
 margins after drift are over a PRBS stretch after an idle exit with 10 C colder and the supply 5 mV
 up, then 10 C hotter and 5 mV down):
 
@@ -157,7 +159,7 @@ up, then 10 C hotter and 5 mV down):
 | ss_cold | 0.562 | 0 / 4512 | 0 | 0 | 0.220, 0.289 | 76.6 | 86.5 |
 | ff_cold | 0.601 | 0 / 4528 | 0 | 0 | 0.456, 0.449 | 74.1 | 100.7 |
 
-At tt the energy per bit is 0.599 pJ. The DQ takes 0.519 pJ, of which 0.011 pJ is the serialiser
+At tt the energy per bit is 0.599 pJ (lane bench, schematic, same run). The DQ takes 0.519 pJ, of which 0.011 pJ is the serialiser
 and driver (vdd_tx) and 0.508 pJ the termination, preamplifier, Vref selector, samplers, delay line
 and clock split (vdd_rx). One eighth of the strobe path and the Vref ladder adds 0.080 pJ.
 
