@@ -4,7 +4,7 @@ module lyspod_idle (
     input  logic        rst_n,
     input  logic        request,       // idle wanted
     input  logic        burst_ready,   // no burst in flight
-    input  logic        calibrating,   // entry waits for the running calibration to end
+    input  logic        calibrating,   // a calibration or training runs: entry waits for it to end
     input  logic [15:0] t_wake,        // word clocks from the enables to the first burst
     output logic        rx_en,
     output logic        odt_en,
@@ -48,7 +48,9 @@ module lyspod_idle (
                     end
                 end
 
-                AWAKE: if (request) begin
+                // A running calibration ends first, with its bursts, and no new one starts while the
+                // request stands (lyspod_sequence), so DRAIN sees none.
+                AWAKE: if (request && !calibrating) begin
                     state <= DRAIN;
                     count <= '0;
                 end

@@ -60,7 +60,7 @@ module lyspod_logic #(parameter int DQ = 8) (
     logic [DQ*8-1:0]   reg_delay;
 
     // SEQUENCERS
-    logic              start_zq, start_offset, start_gate, start_read, abort, timed_out, busy;
+    logic              start_zq, start_offset, start_gate, start_read, abort, timed_out, busy, running;
     logic              zq_done, zq_fail, zq_write, pullup_apply;
     logic [5:0]        pullup_code, zqpu_new, zqpd_new;
     logic              offset_active, offset_done, offset_go, offset_write, offset_railed;
@@ -129,11 +129,11 @@ module lyspod_logic #(parameter int DQ = 8) (
 
     // CALIBRATION AND TRAINING
     lyspod_sequence sequence_control (
-        .clk(clk_word), .rst_n, .awake, .train_timeout,
+        .clk(clk_word), .rst_n, .awake, .hold(idle_request), .train_timeout,
         .request_zq, .request_offset, .request_gate, .request_read, .request_all,
         .start_zq, .start_offset, .start_gate, .start_read,
         .done_zq(zq_done), .done_offset(offset_done), .done_gate(gate_done), .done_read(read_done),
-        .abort, .timed_out, .busy
+        .abort, .timed_out, .running, .busy
     );
 
     lyspod_zq zq (
@@ -182,7 +182,7 @@ module lyspod_logic #(parameter int DQ = 8) (
     );
 
     lyspod_idle idle (
-        .clk(clk_word), .rst_n, .request(idle_request), .burst_ready, .calibrating(busy), .t_wake,
+        .clk(clk_word), .rst_n, .request(idle_request), .burst_ready, .calibrating(running), .t_wake,
         .rx_en, .odt_en, .awake, .asleep, .woke
     );
 

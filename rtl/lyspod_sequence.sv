@@ -1,8 +1,13 @@
 // Starts the calibrations one at a time, chains the whole sequence and enforces the training time-out.
+//
+// A step starts only while the slice is awake and no idle entry is requested, so a request written while
+// idle is requested or in effect waits in pending and runs after the exit. A running sequence (one step,
+// or the whole chain from ZQ to read training) runs to its end: idle entry waits for running to fall.
 module lyspod_sequence (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        awake,
+    input  logic        hold,            // idle entry requested: start nothing new
     input  logic [15:0] train_timeout,   // units of 1024 word clocks, per training step
     // REQUESTS FROM THE REGISTER PORT
     input  logic        request_zq,
@@ -21,7 +26,8 @@ module lyspod_sequence (
     input  logic        done_read,
     output logic        abort,
     output logic        timed_out,        // pulse with abort
-    output logic        busy
+    output logic        running,          // a step runs; idle entry waits for it
+    output logic        busy              // running, or a request waits
 );
 
     typedef enum logic [2:0] {IDLE, ZQ, OFFSET, GATE, READ} state_t;
@@ -32,7 +38,8 @@ module lyspod_sequence (
     logic [25:0] elapsed;
     logic        step_done;
 
-    assign busy = state != IDLE || pending != '0;
+    assign running = state != IDLE;
+    assign busy = running || pending != '0;
     assign step_done = (state == ZQ && done_zq) || (state == OFFSET && done_offset)
                     || (state == GATE && done_gate) || (state == READ && done_read);
 
@@ -57,7 +64,7 @@ module lyspod_sequence (
             pending <= pending | {request_all, request_read, request_gate, request_offset, request_zq};
 
             case (state)
-                IDLE: if (awake) begin
+                IDLE: if (awake && !hold) begin
                     if (pending[4]) begin
                         state    <= ZQ;
                         whole    <= 1'b1;
