@@ -88,7 +88,7 @@ def model_codes(corner, folder):
     codes = lane.Codes(zqpd=trained["zqpd"], zqpu=trained["zqpu"], vref=trained["vref"][LANE_DQ],
                        delay=trained["delay"][LANE_DQ], trim_even=trained["trim_even"][LANE_DQ],
                        trim_odd=trained["trim_odd"][LANE_DQ], gate_open=trained["gate_open"],
-                       rx_latency=trained["rx_latency"])
+                       latency=trained["latency"][LANE_DQ])
     return codes, params, binary, trained, receiver, measured
 
 
@@ -118,7 +118,7 @@ def startup(corner, folder):
     vdd = corner.vdd
     zq = impedance_codes(corner, folder)
     codes = lane.Codes(zqpd=zq["zqpd"], zqpu=zq["zqpu"], vref=vref_code(vdd, vdd * 0.534, vdd), delay=0,
-                       gate_open=GATE_GUESS, rx_latency=0)
+                       gate_open=GATE_GUESS, latency=0)
     stimulus = lane.burst_stimulus(folder)
     stimulus.stop_index = STARTUP_BITS
     data = lane.simulate(corner, folder, "startup", stimulus, codes, SER_GUESS)
@@ -162,8 +162,10 @@ def main():
     say("pre_offset_mv", measured.pre_offset * 1e3)
     for sampler in offsetcells.SAMPLERS:
         say(f"samp_offset_{sampler}_mv", measured.samp_offset[sampler] * 1e3)
-    for name in ("zqpd", "zqpu", "gate_open", "rx_latency"):
+    for name in ("zqpd", "zqpu", "gate_open"):
         say(name, getattr(codes, name))
+    say("rx_latency", trained["rx_latency"])
+    say("latency_code", codes.latency)
     for name in ("vref", "delay", "trim_even", "trim_odd"):
         say(f"{name}_code", getattr(codes, name))
     for name in slicesim.STATUS:

@@ -24,6 +24,11 @@ QUICK = {"quick_training": True}
 SKEW_PS = 17
 STROBE_SHIFTS_PS = [31, 62, 94]
 
+# Every strobe tap moved against the data, and the taps' spread about the first one doubled, for the
+# read training cases at the fastest and the slowest corner.
+TAP_SHIFTS_PS = [-40, -20, 20, 40]
+PHASE_CORNERS = ["ff_cold", "ss_cold"]
+
 # Every flop starts from a random value, so that a flop that lost its clear shows up. The seed of a case is
 # fixed by its place in the list.
 FIRST_SEED = 101
@@ -53,6 +58,10 @@ def cases(params_dir):
         (f"slow_vref_{slowest}", files[slowest], {"case": "slow_vref"}),
         ("read_twice", files["tt"], {"case": "read_twice"}),
         ("timeout", files["tt"], {"case": "timeout"}),
+        *[(f"phase_{corner}_{shift}", files[corner], {"case": "phase", "tap_shift_ps": shift, **QUICK})
+          for corner in PHASE_CORNERS for shift in TAP_SHIFTS_PS],
+        *[(f"phase_{corner}_spread", files[corner], {"case": "phase", "tap_spread_scale": 2, **QUICK})
+          for corner in PHASE_CORNERS],
     ]
     return listed
 

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from lyspod import env, slicesim
 
 LIMITS = slicesim.ROOT / "signoff" / "lyspodslice.limits.toml"
-DQ_FIELDS = ("vref", "delay", "trim_even", "trim_odd")
+DQ_FIELDS = ("latency", "vref", "delay", "trim_even", "trim_odd")
 
 
 def say(name, value, fmt="{:.4g}"):
@@ -66,6 +66,9 @@ def main(argv=None):
     say("prbs_bits", figures["prbs_bits"], "{:.0f}")
     say("prbs_errors", figures["prbs_errors"], "{:.0f}")
     say("margin_ui", figures["margin_ui"])
+    for k in range(slicesim.DQ):
+        say(f"margin_dq{k}_ui", figures[f"margin_dq{k}_ui"])
+        say(f"window_dq{k}_codes", figures[f"window_dq{k}_codes"], "{:.0f}")
     say("eye_height_pad_mv", figures["eye_height_pad_mv"])
     say("capture_slack_ps", figures["capture_slack_ps"])
     say("idle_exit_errors", figures["idle_exit_errors"], "{:.0f}")

@@ -141,11 +141,11 @@ def gated_decisions(time, clk, clkb, qn_even, qn_odd, level, t_open, ui):
     return sorted(found, key=lambda decision: decision.time)
 
 
-def burst_decisions(decisions, rx_latency, count):
-    """Decisions rx_latency .. rx_latency+count-1, None where the run holds none."""
-    if isinstance(rx_latency, bool) or not isinstance(rx_latency, (int, np.integer)) or rx_latency < 0:
-        raise AlignError(f"rx_latency must be a whole number of decisions, not {rx_latency!r}")
-    picked = list(decisions[rx_latency:rx_latency + count])
+def burst_decisions(decisions, latency, count):
+    """Decisions latency .. latency+count-1, None where the run holds none."""
+    if isinstance(latency, bool) or not isinstance(latency, (int, np.integer)) or latency < 0:
+        raise AlignError(f"the latency must be a whole number of decisions, not {latency!r}")
+    picked = list(decisions[latency:latency + count])
     picked = [decision if decision is not None and decision.value is not None else None for decision in picked]
     return picked + [None] * (count - len(picked))
 

@@ -68,7 +68,7 @@ class Codes:
     vref: int
     delay: int
     gate_open: int                   # UI into the announcement word
-    rx_latency: int                  # decision that takes burst bit 0
+    latency: int                     # the DQ's bit latency, the decision that takes burst bit 0
     trim_even: int = None            # None: the sampler's zero code
     trim_odd: int = None
 
@@ -724,7 +724,7 @@ def run_lane(corner, folder, codes, ser_latency=None, setup=None, name="lane", t
     decisions = align.gated_decisions(t, data["v(clk)"], data["v(clkb)"], data["v(qn_even)"], data["v(qn_odd)"],
                                       vdd / 2, opening, UI)
     sent = stimulus.serial[stimulus.burst_start:stimulus.burst_start + stimulus.burst_bits]
-    taken = align.burst_decisions(decisions, codes.rx_latency, len(sent))
+    taken = align.burst_decisions(decisions, codes.latency, len(sent))
     received, missing = align.burst_stream(taken, sent)
     compared, errors = bits.compare(received, sent, 0, 127)
     figures.update(prbs_bits=compared, prbs_errors=errors, missing_decisions=missing)

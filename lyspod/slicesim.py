@@ -148,7 +148,7 @@ def parse_figures(text, required=()):
 def code_names():
     names = ["zqpd", "zqpu", "gate_open", "rx_latency"]
     for k in range(DQ):
-        names += [f"vref_dq{k}", f"delay_dq{k}", f"trim_even_dq{k}", f"trim_odd_dq{k}"]
+        names += [f"latency_dq{k}", f"vref_dq{k}", f"delay_dq{k}", f"trim_even_dq{k}", f"trim_odd_dq{k}"]
     return names
 
 
@@ -194,7 +194,7 @@ def run_zq(params_path, folder, binary=None, rtl_dir=None, **knobs):
 
 def _codes(figures):
     codes = {name: int(figures[name]) for name in ("zqpd", "zqpu", "gate_open", "rx_latency")}
-    for field in ("vref", "delay", "trim_even", "trim_odd"):
+    for field in ("latency", "vref", "delay", "trim_even", "trim_odd"):
         codes[field] = [int(figures[f"{field}_dq{k}"]) for k in range(DQ)]
     for name in STATUS:
         codes[name] = int(figures[name])
@@ -218,6 +218,11 @@ MARGIN_FIGURES = ["prbs_bits", "prbs_errors", "margin_ui", "margin_dq", "margin_
                   "capture_slack_ps", "eye_height_pad_mv"]
 
 
+def dq_figures():
+    """Each DQ's own sampling margin and the width of its widest delay window."""
+    return [f"margin_dq{k}_ui" for k in range(DQ)] + [f"window_dq{k}_codes" for k in range(DQ)]
+
+
 def margin_figures(params_path, folder, binary=None, rtl_dir=None, **knobs):
     """Training with the worst-sign pair offsets, PRBS on all 8 DQ and the sampling margin, without idle."""
     binary = _binary(folder, binary, rtl_dir)
@@ -229,7 +234,7 @@ def model_figures(params_path, folder, binary=None, rtl_dir=None, **knobs):
     """Training, PRBS on all 8 DQ, the sampling margin and the idle exits."""
     binary = _binary(folder, binary, rtl_dir)
     text = run(binary, params_path, folder, "model", "model.log", **knobs)
-    figures = parse_figures(text, code_names() + STATUS + MODEL_FIGURES)
+    figures = parse_figures(text, code_names() + STATUS + MODEL_FIGURES + dq_figures())
     result = dict(figures)
     result["codes"] = _codes(figures)
     return result

@@ -198,6 +198,17 @@ module slice_model
                 strobe.tap_rise[k] += k * number * 1e-12;
                 strobe.tap_fall[k] += k * number * 1e-12;
             end
+        // every tap moved by the same time, and the taps' spread about the first tap scaled
+        if ($value$plusargs("tap_spread_scale=%f", number))
+            for (int k = DQ - 1; k >= 0; k--) begin
+                strobe.tap_rise[k] = strobe.tap_rise[0] + number * (strobe.tap_rise[k] - strobe.tap_rise[0]);
+                strobe.tap_fall[k] = strobe.tap_fall[0] + number * (strobe.tap_fall[k] - strobe.tap_fall[0]);
+            end
+        if ($value$plusargs("tap_shift_ps=%f", number))
+            for (int k = 0; k < DQ; k++) begin
+                strobe.tap_rise[k] += number * 1e-12;
+                strobe.tap_fall[k] += number * 1e-12;
+            end
         if ($value$plusargs("strobe_rx_offset_mv=%f", number)) strobe.released_high = number > 0;
         if ($value$plusargs("first_pulse_idle_ps=%f", number)) strobe.long_idle = number * 1e-12;
         if ($value$plusargs("temp_offset=%f", number)) set_drift(number, strobe.vdd_offset);

@@ -15,8 +15,7 @@ module lyspod_burst (
     output logic        finished,       // pulse once the burst is checked and re-armed
     output logic        burst_counted,
     output logic [6:0]  burst_words,
-    output logic [9:0]  frame_clk,      // deserialiser's framing plan when rx_clk fires first (lyspod_frame)
-    output logic [9:0]  frame_clkb,     // the same when rx_clkb fires first
+    output logic [5:0]  burst_latency,  // latency of this burst, held for the deserialisers' framing plans
     output logic        close,          // pulse, missing words are lost from here on
     output logic        arm_n,          // deserialiser and FIFO re-arm, active low
     output logic        read_clear,
@@ -27,10 +26,6 @@ module lyspod_burst (
 );
 
     typedef enum logic [2:0] {READY, SEND, TAIL, CHECK, REARM} state_t;
-
-    logic [9:0]  plan_clk, plan_clkb;
-
-    lyspod_frame frame (.latency, .plan_clk, .plan_clkb);
 
     // Gate close in UI from the announcement word: g + 16 BL + 28 (2 tCK static, 6 tCK toggling
     // preamble, BL words, 6 tCK toggling and the middle of the 2 tCK static postamble).
@@ -128,7 +123,7 @@ module lyspod_burst (
         end
     end
 
-    // Words, gate and the burst's plan follow the state and need no reset of their own.
+    // Words, gate and the burst's latency follow the state and need no reset of their own.
     always_ff @(posedge clk) begin
         word_index <= next_index;
         gate_word  <= gate_next;
@@ -137,8 +132,7 @@ module lyspod_burst (
         if (state == READY && go) begin
             open_ui    <= gate_open;
             close_ui   <= 12'(gate_open) + 12'(CLOSE_OFFSET) + {1'b0, length, 4'd0};
-            frame_clk  <= plan_clk;
-            frame_clkb <= plan_clkb;
+            burst_latency <= latency;
         end
     end
 

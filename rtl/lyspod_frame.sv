@@ -6,8 +6,8 @@
 // its plan on the second rx_clk edge, load edges before the first word: a ring of eight positions, which
 // reaches the word edge (position 0) after (load - 1) mod 8 edges, and a thermometer of word edges to let
 // pass first (skip, floor((load - 1) / 8) ones). The ring is a four-bit Johnson counter, whose state i
-// stands for position (8 - i) mod 8. The plan depends on the burst's latency alone, so it is worked out on
-// the word clock and held in flops before the sampler clocks run.
+// stands for position (8 - i) mod 8. Each DQ has its own plan, from the latency that the burst holds and
+// the DQ's latency offset, both of which stay still while the sampler clocks run.
 module lyspod_frame (
     input  logic [5:0] latency,      // decisions dropped before the first word
     output logic [9:0] plan_clk,     // {odd_start, skip[4:0], ring[3:0]} when rx_clk fires first

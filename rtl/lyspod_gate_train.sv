@@ -1,4 +1,4 @@
-// Finds a strobe delay for every DQ, then places the strobe gate opening in the middle of the static preamble.
+// Finds a strobe delay and a bit latency for every DQ, then places the strobe gate opening in the static preamble.
 //
 // The eight DQ share one decision path, which their records in lyspod_ring pass in turn. After each burst
 // the path is applied for eight cycles, once to every DQ.
@@ -10,7 +10,7 @@ module lyspod_gate_train #(
     input  logic              rst_n,
     input  logic              start,
     input  logic              abort,
-    input  logic              latency_auto,   // also set the latency target from the placed gate
+    input  logic              latency_auto,   // also set the latency target and offsets from the placed gate
     // BURSTS OF THREE WORDS
     output logic              burst_go,
     input  logic              burst_started,
@@ -31,6 +31,8 @@ module lyspod_gate_train #(
     output logic [5:0]        gate_new,
     output logic              latency_write,
     output logic [5:0]        latency_new,
+    output logic [DQ-1:0]     offset_write,   // the DQ's latency offset against latency_new
+    output logic [1:0]        offset_new,
     output logic [DQ-1:0]     delay_write,    // the DQ's usable delay, written before the gate steps
     output logic [7:0]        delay_new,
     // RECORDS IN THE RING
@@ -47,7 +49,8 @@ module lyspod_gate_train #(
     typedef enum logic [2:0] {CLEAR, IDLE, REQUEST, RECEIVE, ALIGN, CORRELATE, NEXT, CHOOSE} state_t;
 
     typedef struct packed {
-        logic [8:0] spare;
+        logic [7:0] spare;
+        logic       chosen;            // the lowest complete run has ended, later runs are not taken
         logic [5:0] latency;           // decision index of the first burst bit in the trial's first burst
         logic       passed;
         logic       found;             // a usable delay was found
@@ -68,20 +71,20 @@ module lyspod_gate_train #(
     logic [5:0]       candidate;
     logic [PLACE:0]   found_count;
     logic [PLACE:0]   flat_count;
-    logic [5:0]       flat_latency;
+    logic [5:0]       least_latency;   // lowest latency over the flat DQ at this step
     record_t          record;          // the record at place 0
     record_t          next_record;
 
     assign burst_go = state == REQUEST;
 
     // The gate is placed at the step where at least half of the DQ that took part are flat. The step and
-    // the latency stay in trial and flat_latency, which are the results.
+    // the lowest latency of the flat DQ stay in trial and least_latency, which give the results.
     logic placed;
     assign placed = flat_count != '0 && {flat_count, 1'b0} >= {1'b0, found_count};
     assign candidate = trial;
     assign gate_trial = sweeping ? trial : '0;
     assign gate_new = trial;
-    assign latency_new = flat_latency;
+    assign latency_new = least_latency - 6'd1;
     assign searching = active && !sweeping;
     assign delay_trial = {candidate, 2'b00};
     assign record = here;
@@ -152,25 +155,34 @@ module lyspod_gate_train #(
     assign index = 6'(lag);
 
     // DECISION PATH
-    // Each DQ keeps the run of candidates with one latency whose middle is nearest the middle of the
-    // line. The first passing code can sit on the edge of the eye, where the latency moves by one from
-    // burst to burst with the pattern, so a single pass is not enough. The middle of candidates s to c
-    // is delay code 2 (s + c). In the gate steps a DQ is flat when its latency held over this and the two
-    // steps above.
+    // Each DQ keeps its lowest complete run of passing candidates: the shortest strobe delay, which drifts
+    // least. A run that starts at candidate 0 may be cut by the end of the line and is passed over, and a
+    // run still open at the top is kept only when no complete run came before it. A candidate passes when
+    // both bursts give one latency. With the gate at step 0 a delay that moves a preamble edge across the
+    // opening moves that latency by two inside one eye, so a run ends on a failing candidate or on a change
+    // by an odd number, which is the next eye. The first passing code can sit on the edge of the eye, where
+    // the latency moves by one from burst to burst with the pattern, so a single pass is not enough. The
+    // middle of candidates s to c is delay code 2 (s + c). In the gate steps a DQ is flat when its latency
+    // held over this and the two steps above. At the placed step each DQ's latency offset is its latency
+    // less the lowest of the flat DQ, plus one, so that read training can still move any DQ one UI up.
     logic       passed;
     logic       extend;
     logic [5:0] start_next;
     logic [6:0] middle;
-    logic [6:0] distance, best_distance;
     logic       flat;
+    logic [5:0] spread;
+    logic [1:0] offset;
+    logic       lower;
 
     assign passed = record.passed && hit && index == record.latency;
-    assign extend = record.in_run && record.latency == record.previous;
+    assign extend = record.in_run && record.latency[0] == record.previous[0];
     assign start_next = extend ? record.run_start : candidate;
     assign middle = 7'(start_next) + 7'(candidate);
-    assign distance = middle[6] ? {1'b0, middle[5:0]} : 7'd64 - middle;
-    assign best_distance = record.best[6] ? {1'b0, record.best[5:0]} : 7'd64 - record.best;
     assign flat = record.found && passed && record.above_ok && record.above_flat && record.latency == record.previous;
+    assign lower = record.latency < least_latency;
+    assign spread = record.latency - least_latency;
+    assign offset = lower ? 2'd0 : (spread > 6'd2) ? 2'd3 : 2'(spread) + 2'd1;
+    assign offset_new = record.found ? offset : 2'd1;
 
     always_comb begin
         next_record = record;
@@ -184,16 +196,17 @@ module lyspod_gate_train #(
                 next_record.in_run    = 1'b1;
                 next_record.run_start = start_next;
                 next_record.previous  = record.latency;
-                if (candidate - start_next >= 6'(LEAST_RUN - 1)
-                    && (!record.found || record.best_current || distance < best_distance)) begin
+                if (!record.chosen && start_next > 6'd1 && candidate - start_next >= 6'(LEAST_RUN - 1)) begin
                     next_record.found        = 1'b1;
                     next_record.best         = middle;
                     next_record.best_current = 1'b1;
                 end else if (!extend) begin
+                    next_record.chosen       = record.chosen || record.best_current;
                     next_record.best_current = 1'b0;
                 end
             end else begin
                 next_record.in_run       = 1'b0;
+                next_record.chosen       = record.chosen || record.best_current;
                 next_record.best_current = 1'b0;
             end
         end else if (state == CORRELATE) begin
@@ -207,7 +220,8 @@ module lyspod_gate_train #(
     end
 
     for (genvar k = 0; k < DQ; k++) begin : g_write
-        assign delay_write[k] = state == CHOOSE && phase == PLACE'(k) && record.found;
+        assign delay_write[k]  = state == CHOOSE && !sweeping && phase == PLACE'(k) && record.found;
+        assign offset_write[k] = state == CHOOSE && sweeping && phase == PLACE'(k) && latency_auto;
     end
     assign delay_new = {record.best, 1'b0};
 
@@ -255,12 +269,7 @@ module lyspod_gate_train #(
                     if (!sweeping) begin
                         if (candidate == 6'(CANDIDATES - 1)) state <= CHOOSE;
                     end else if (placed) begin
-                        state         <= IDLE;
-                        active        <= 1'b0;
-                        done          <= 1'b1;
-                        fail          <= 1'b0;
-                        gate_write    <= 1'b1;
-                        latency_write <= latency_auto;
+                        state <= CHOOSE;
                     end else if (trial == '0) begin
                         state  <= IDLE;
                         active <= 1'b0;
@@ -268,7 +277,15 @@ module lyspod_gate_train #(
                         fail   <= 1'b1;
                     end
                 end
-                CHOOSE: if (left == '0) begin
+                // After the search the pass writes the delays, after the placed step the offsets.
+                CHOOSE: if (left == '0 && sweeping) begin
+                    state         <= IDLE;
+                    active        <= 1'b0;
+                    done          <= 1'b1;
+                    fail          <= 1'b0;
+                    gate_write    <= 1'b1;
+                    latency_write <= latency_auto;
+                end else if (left == '0) begin
                     state <= REQUEST;
                     if (found_count == '0 && !record.found) begin
                         state  <= IDLE;
@@ -290,9 +307,9 @@ module lyspod_gate_train #(
     always_ff @(posedge clk) begin
         case (state)
             CLEAR: begin
-                sweeping   <= 1'b0;
-                trial      <= '0;
-                second     <= 1'b0;
+                sweeping      <= 1'b0;
+                trial         <= '0;
+                second        <= 1'b0;
             end
             REQUEST: begin
                 found_count <= '0;
@@ -303,7 +320,7 @@ module lyspod_gate_train #(
                 if (second && sweeping) begin
                     found_count <= found_count + (PLACE + 1)'(record.found);
                     if (flat) flat_count <= flat_count + 1'b1;
-                    if (flat && flat_count == '0) flat_latency <= record.latency;
+                    if (flat && (flat_count == '0 || lower)) least_latency <= record.latency;
                 end
             end
             NEXT: if (!sweeping) begin
@@ -311,7 +328,7 @@ module lyspod_gate_train #(
             end else if (!placed) begin
                 trial <= trial - 1'b1;
             end
-            CHOOSE: begin
+            CHOOSE: if (!sweeping) begin
                 found_count <= found_count + (PLACE + 1)'(record.found);
                 if (left == '0) begin
                     sweeping   <= 1'b1;

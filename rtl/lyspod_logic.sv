@@ -58,6 +58,7 @@ module lyspod_logic #(parameter int DQ = 8) (
     logic [5:0]        reg_zqpd, reg_zqpu, reg_gate_open, reg_latency;
     logic [DQ*7-1:0]   reg_vref, reg_trim_even, reg_trim_odd;
     logic [DQ*8-1:0]   reg_delay;
+    logic [DQ*2-1:0]   reg_offsets;
 
     // SEQUENCERS
     logic              start_zq, start_offset, start_gate, start_read, abort, timed_out, busy, running;
@@ -69,11 +70,12 @@ module lyspod_logic #(parameter int DQ = 8) (
     logic              gate_active, gate_searching, gate_done, gate_fail, gate_go, gate_write, latency_write;
     logic [5:0]        gate_trial, gate_new, latency_new;
     logic [7:0]        gate_delay_trial, gate_delay_new;
-    logic [DQ-1:0]     gate_delay_write;
+    logic [DQ-1:0]     gate_delay_write, gate_offset_write;
+    logic [1:0]        gate_offset_new, read_offset_new;
     logic              read_active, read_scanning, read_done, read_fail, read_go;
     logic [6:0]        read_vref_trial, read_vref_new, range_low;
     logic [7:0]        read_delay_trial, read_delay_new, window_start, window_width, range_width;
-    logic [DQ-1:0]     read_vref_write, read_delay_write;
+    logic [DQ-1:0]     read_vref_write, read_delay_write, read_offset_write;
     logic [2:0]        window_dq, phase;
     logic [39:0]       record, gate_updated, read_updated, shown;
 
@@ -85,7 +87,8 @@ module lyspod_logic #(parameter int DQ = 8) (
     logic              run_go, burst_go, advance, arm_n, read_clear;
     logic [6:0]        burst_words;
     logic [5:0]        gate_open_applied, latency_applied;
-    logic [9:0]        frame_clk, frame_clkb;
+    logic [5:0]        burst_latency;
+    logic [DQ*2-1:0]   offset_applied;
     logic [DQ-1:0]     received_all, checked_all, burst_clean, burst_complete;
 
     // WORD RESULTS
@@ -113,9 +116,12 @@ module lyspod_logic #(parameter int DQ = 8) (
         .burst_length, .t_wake, .zq_timeout, .train_timeout, .vref_dwell, .zq_settle, .cal_bursts,
         .grid_first, .grid_step, .grid_count,
         .zqpd(reg_zqpd), .zqpu(reg_zqpu), .gate_open(reg_gate_open), .rx_latency(reg_latency),
+        .latency_offset(reg_offsets),
         .vref(reg_vref), .delay(reg_delay), .trim_even(reg_trim_even), .trim_odd(reg_trim_odd),
         .zq_write, .zqpd_new, .zqpu_new,
         .gate_write, .gate_new, .latency_write, .latency_new,
+        .offset_write(gate_offset_write | read_offset_write),
+        .offset_new(gate_active ? gate_offset_new : read_offset_new),
         .trim_write(offset_write), .trim_sampler(offset_sampler), .trim_new(offset_result),
         .trim_railed(offset_railed),
         .vref_write(read_vref_write), .vref_new(read_vref_new),
@@ -157,6 +163,7 @@ module lyspod_logic #(parameter int DQ = 8) (
         .burst_complete, .sent_step(advance && sent_active), .third_word,
         .active(gate_active), .searching(gate_searching), .gate_trial, .delay_trial(gate_delay_trial),
         .done(gate_done), .fail(gate_fail), .gate_write, .gate_new, .latency_write, .latency_new,
+        .offset_write(gate_offset_write), .offset_new(gate_offset_new),
         .delay_write(gate_delay_write), .delay_new(gate_delay_new),
         .phase, .here(record), .updated(gate_updated)
     );
@@ -164,11 +171,12 @@ module lyspod_logic #(parameter int DQ = 8) (
     lyspod_read_train #(.DQ(DQ)) read_train (
         .clk(clk_word), .rst_n, .start(start_read), .abort, .dwell(vref_dwell),
         .grid_first, .grid_step, .grid_count,
-        .burst_go(read_go), .burst_started, .burst_finished, .burst_clean,
+        .burst_go(read_go), .burst_started, .burst_finished, .burst_clean, .latency_offset(reg_offsets),
         .active(read_active), .scanning(read_scanning), .vref_trial(read_vref_trial),
         .delay_trial(read_delay_trial),
         .done(read_done), .fail(read_fail), .vref_write(read_vref_write), .delay_write(read_delay_write),
         .vref_new(read_vref_new), .delay_new(read_delay_new),
+        .offset_write(read_offset_write), .offset_new(read_offset_new),
         .phase, .here(record), .updated(read_updated), .shown, .ring_taken(start_gate),
         .window_start, .window_width, .range_low, .range_width
     );
@@ -196,6 +204,7 @@ module lyspod_logic #(parameter int DQ = 8) (
     assign dly_code  = gate_searching ? {DQ{gate_delay_trial}} : read_scanning ? {DQ{read_delay_trial}} : reg_delay;
     assign gate_open_applied = gate_active ? gate_trial : reg_gate_open;
     assign latency_applied   = gate_active ? 6'd0 : reg_latency;
+    assign offset_applied    = gate_active ? '0 : reg_offsets;
 
     // BURSTS
     assign run_go = prbs_on && !busy;
@@ -206,7 +215,7 @@ module lyspod_logic #(parameter int DQ = 8) (
         .three_words(gate_active), .gate_open(gate_open_applied), .latency(latency_applied),
         .received_all(&received_all), .checked_all(&checked_all),
         .ready(burst_ready), .started(burst_started), .finished(burst_finished),
-        .burst_counted, .burst_words, .frame_clk, .frame_clkb, .close(burst_close), .arm_n, .read_clear,
+        .burst_counted, .burst_words, .burst_latency, .close(burst_close), .arm_n, .read_clear,
         .advance, .tx_burst, .burst_next, .gate_word
     );
 
@@ -225,6 +234,7 @@ module lyspod_logic #(parameter int DQ = 8) (
         logic [16:0] pairs;
         logic        fifo_valid, fifo_read;
         logic [15:0] fifo_data;
+        logic [9:0]  frame_clk, frame_clkb;
 
         assign received[16*k +: 16] = fifo_data;
 
@@ -237,6 +247,10 @@ module lyspod_logic #(parameter int DQ = 8) (
         end
         // The driver stays released (all ones) outside bursts.
         assign tx_word[16*k +: 16] = tx_burst ? sent : 16'hffff;
+
+        lyspod_frame frame (
+            .latency(burst_latency + 6'(offset_applied[2*k +: 2])), .plan_clk(frame_clk), .plan_clkb(frame_clkb)
+        );
 
         lyspod_deser deser (
             .rx_clk(rx_clk[k]), .rx_clkb(rx_clkb[k]), .rx_q_even(rx_q_even[k]), .rx_q_odd(rx_q_odd[k]),
@@ -268,9 +282,10 @@ module lyspod_logic #(parameter int DQ = 8) (
     );
 
 `ifndef SYNTHESIS
-    lyspod_idle_checks #(.WIDTH(24 + DQ * 29)) idle_checks (
+    lyspod_idle_checks #(.WIDTH(24 + DQ * 31)) idle_checks (
         .clk(clk_word), .rst_n, .asleep, .awake,
-        .codes({reg_zqpd, reg_zqpu, reg_gate_open, reg_latency, reg_vref, reg_delay, reg_trim_even, reg_trim_odd})
+        .codes({reg_zqpd, reg_zqpu, reg_gate_open, reg_latency, reg_offsets, reg_vref, reg_delay, reg_trim_even,
+                reg_trim_odd})
     );
 `endif
 

@@ -1,4 +1,4 @@
-// Two-dimensional read training of Vref and strobe delay for every DQ at the latency target.
+// Two-dimensional read training of Vref and strobe delay for every DQ at its own bit latency.
 //
 // The eight DQ share one update path, which their records in lyspod_ring pass in turn. After each burst
 // the update path is applied for eight cycles, once to every DQ.
@@ -18,6 +18,7 @@ module lyspod_read_train #(
     input  logic              burst_started,
     input  logic              burst_finished,
     input  logic [DQ-1:0]     burst_clean,    // no bit error and no missing word, held until the next burst
+    input  logic [DQ*2-1:0]   latency_offset, // each DQ's latency offset in force
     // CODES UNDER TEST
     output logic              active,
     output logic              scanning,       // delay_trial applies to every DQ, else the trained delays
@@ -30,6 +31,8 @@ module lyspod_read_train #(
     output logic [DQ-1:0]     delay_write,    // a complete delay window was found
     output logic [6:0]        vref_new,
     output logic [7:0]        delay_new,
+    output logic [DQ-1:0]     offset_write,   // the DQ moves to the window one UI up or down
+    output logic [1:0]        offset_new,
     // RECORDS IN THE RING
     input  logic [$clog2(DQ)-1:0] phase,      // DQ whose record is at place 0
     input  logic [39:0]       here,           // that record
@@ -51,9 +54,17 @@ module lyspod_read_train #(
         logic [7:0] run_start;         // delay code, or Vref code in the fine scan
         logic [7:0] first_code;        // widest delay window
         logic [7:0] codes;
-        logic [6:0] first_vref;        // longest Vref run
+        logic [6:0] first_vref;        // longest Vref run; in the delay scans the flags below
         logic [7:0] vref_codes;
     } record_t;
+
+    // Flags of the delay scans, kept in first_vref until the Vref scan takes it over
+    typedef struct packed {
+        logic       moved;             // the DQ moved by one UI, its scans run again
+        logic       low_cut;           // a run started at code 0
+        logic       high_cut;          // a run was still open at code 255
+        logic [3:0] spare;
+    } flags_t;
 
     (* fsm_encoding = "none" *) state_t          state;
     logic [PLACE-1:0] left;            // cycles left in a pass over the ring
@@ -66,6 +77,8 @@ module lyspod_read_train #(
     logic             last_code;
     logic             unusable;        // some DQ has no usable window so far in the FINISH pass
     logic             owned;           // the ring holds this training's records
+    logic             again;           // some DQ moved, the delay scans run once more
+    logic             second_scan;     // the delay scans run for the DQ that moved
     record_t          record;          // the record at place 0
     record_t          next_record;
     /* verilator lint_off UNUSEDSIGNAL */
@@ -75,6 +88,10 @@ module lyspod_read_train #(
     logic [7:0]       run_width;
     logic             longer;
     logic             window_found, range_found, usable;
+    flags_t           flags, next_flags;
+    logic [1:0]       offset_now;
+    logic             scanned;         // the record takes part in this delay scan
+    logic             move_up, move_down, cut;
 
     assign grid_last = (grid_count == '0) ? 4'd0 : grid_count - 1'b1;
     assign burst_go = state == REQUEST;
@@ -84,31 +101,55 @@ module lyspod_read_train #(
     assign last_code = fine ? vref == 7'd127 : delay == 8'd255;
 
     // UPDATE PATH
-    // A delay window counts only with both edges inside 0..255: a run that starts at code 0 or is still
-    // open at 255 is dropped. The widest over the Vref grid is kept. Vref is then scanned over the whole
-    // ladder with each DQ at the centre of its window, and the longest passing run is kept.
+    // A delay window counts only with both edges inside 0..255, and the widest over the Vref grid is kept.
+    // A run that starts at code 0 or is still open at 255 on any row marks the DQ's window as cut. After
+    // the delay scans a cut DQ moves its latency by one, so that its window lies one UI further from that
+    // end, and the scans run again for the DQ that moved. A DQ whose window is still cut, or that cannot
+    // move, keeps no window and fails, so it never falls back to a narrower row. Vref is then scanned over
+    // the whole ladder with each DQ at the centre of its window, and the longest passing run is kept.
     assign record = here;
     assign updated = next_record;
     assign clean = burst_clean[phase];
     assign run_width = fine ? 8'(vref) + 8'd1 - record.run_start : delay - record.run_start;
     assign longer = run_width > (fine ? record.vref_codes : record.codes);
+    assign flags = record.first_vref;
+    assign offset_now = latency_offset[2*phase +: 2];
+    assign scanned = !second_scan || flags.moved;
+    assign cut = flags.low_cut || flags.high_cut;
+    assign move_up = !flags.moved && flags.low_cut && !flags.high_cut && offset_now != 2'd0;
+    assign move_down = !flags.moved && flags.high_cut && !flags.low_cut && offset_now != 2'd3;
+    assign offset_new = move_up ? offset_now - 2'd1 : offset_now + 2'd1;
 
     always_comb begin
         next_record = record;
+        next_flags = flags;
         if (state == CLEAR) begin
             next_record = '0;
-        end else if (state == UPDATE && !fine) begin
+        end else if (state == UPDATE && !fine && scanned) begin
             if (clean && !record.in_run) begin
                 next_record.in_run    = 1'b1;
                 next_record.run_start = delay;
             end else if (!clean && record.in_run) begin
                 next_record.in_run = 1'b0;
-                if (record.run_start != '0 && longer) begin
+                if (record.run_start == '0) begin
+                    next_flags.low_cut = 1'b1;
+                end else if (longer) begin
                     next_record.first_code = record.run_start;
                     next_record.codes      = run_width;
                 end
             end
-            if (last_code) next_record.in_run = 1'b0;
+            if (last_code) begin
+                next_record.in_run = 1'b0;
+                if (clean) next_flags.high_cut = 1'b1;
+            end
+            next_record.first_vref = next_flags;
+        end else if (state == CENTRE && (move_up || move_down)) begin
+            next_record = '0;
+            next_flags = '0;
+            next_flags.moved = 1'b1;
+            next_record.first_vref = next_flags;
+        end else if (state == CENTRE && cut) begin
+            next_record.codes = '0;
         end else if (state == UPDATE && fine) begin
             if (clean && !record.in_run) begin
                 next_record.in_run    = 1'b1;
@@ -134,8 +175,9 @@ module lyspod_read_train #(
     assign vref_new     = 7'(8'(record.first_vref) + (record.vref_codes >> 1));
 
     for (genvar k = 0; k < DQ; k++) begin : g_write
-        assign delay_write[k] = state == CENTRE && phase == PLACE'(k) && window_found;
-        assign vref_write[k]  = state == FINISH && phase == PLACE'(k) && range_found;
+        assign delay_write[k]  = state == CENTRE && phase == PLACE'(k) && window_found && !cut;
+        assign offset_write[k] = state == CENTRE && phase == PLACE'(k) && (move_up || move_down);
+        assign vref_write[k]   = state == FINISH && phase == PLACE'(k) && range_found;
     end
 
     // WINDOW READ
@@ -149,7 +191,8 @@ module lyspod_read_train #(
     // The records are cleared by a pass over the ring after reset and at every start. At the end of the
     // delay scans the centre of each DQ's window is written to its delay code, where the Vref scan finds
     // it, and at the end the centre of each Vref run to its Vref code. A time-out therefore keeps the
-    // delay codes once the delay scans have ended.
+    // delay codes once the delay scans have ended. The Vref scan starts each record's run count from
+    // zero, and the flags left in first_vref are overwritten by its first passing code.
     always_ff @(posedge clk) begin
         if (!rst_n) begin
             state  <= CLEAR;
@@ -205,6 +248,7 @@ module lyspod_read_train #(
     always_ff @(posedge clk) begin
         case (state)
             CLEAR: begin
+                second_scan  <= 1'b0;
                 fine         <= 1'b0;
                 grid_index   <= '0;
                 vref         <= grid_first;
@@ -215,6 +259,7 @@ module lyspod_read_train #(
             NEXT: begin
                 settle_count <= dwell;
                 unusable     <= 1'b0;
+                again        <= 1'b0;
                 if (!fine && !last_code) begin
                     delay <= delay + 1'b1;
                 end else if (!fine && grid_index != grid_last) begin
@@ -225,9 +270,17 @@ module lyspod_read_train #(
                     vref <= vref + 1'b1;
                 end
             end
-            CENTRE: if (left == '0) begin
-                fine <= 1'b1;
-                vref <= '0;
+            CENTRE: begin
+                if (move_up || move_down) again <= 1'b1;
+                if (left == '0 && (again || move_up || move_down) && !second_scan) begin
+                    second_scan <= 1'b1;
+                    grid_index  <= '0;
+                    vref        <= grid_first;
+                    delay       <= '0;
+                end else if (left == '0) begin
+                    fine <= 1'b1;
+                    vref <= '0;
+                end
             end
             FINISH: unusable <= unusable || !usable;
             default: ;

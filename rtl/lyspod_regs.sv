@@ -35,6 +35,7 @@ module lyspod_regs #(
     output logic [5:0]        zqpu,
     output logic [5:0]        gate_open,
     output logic [5:0]        rx_latency,
+    output logic [DQ*2-1:0]   latency_offset,    // DQ k's bit latency is rx_latency plus [2k +: 2]
     output logic [DQ*7-1:0]   vref,
     output logic [DQ*8-1:0]   delay,
     output logic [DQ*7-1:0]   trim_even,
@@ -47,6 +48,8 @@ module lyspod_regs #(
     input  logic [5:0]        gate_new,
     input  logic              latency_write,
     input  logic [5:0]        latency_new,
+    input  logic [DQ-1:0]     offset_write,
+    input  logic [1:0]        offset_new,
     input  logic              trim_write,        // one sampler's search ended
     input  logic [3:0]        trim_sampler,      // 2k even sampler of DQ k, 2k+1 odd
     input  logic [6:0]        trim_new,
@@ -96,6 +99,7 @@ module lyspod_regs #(
     localparam logic [7:0] EXIT_ERRORS   = 8'h0e;
     localparam logic [7:0] BITS_LOW      = 8'h0f;
     localparam logic [7:0] BITS_HIGH     = 8'h10;
+    localparam logic [7:0] OFFSETS       = 8'h11;
     localparam logic [7:0] ERRORS        = 8'h18;   // + k
     localparam logic [7:0] CODES         = 8'h20;   // + 4k: vref, delay, trim_even, trim_odd
     localparam logic [7:0] WINDOWS       = 8'h40;   // + 2k: delay window, Vref range
@@ -106,6 +110,9 @@ module lyspod_regs #(
     localparam logic [7:0] DELAY_RESET = 8'd128;
     localparam logic [6:0] TRIM_RESET  = 7'd64;
     localparam logic [5:0] ZQ_RESET    = 6'd40;
+    // Every DQ starts one UI above rx_latency, so that read training can move a DQ either way.
+    localparam logic [5:0] LATENCY_RESET = 6'd3;
+    localparam logic [1:0] OFFSET_RESET  = 2'd1;
 
     logic        zq_failed, gate_failed, read_failed, timed_out, train_fail;
     logic [2*DQ-1:0] trim_rail;
@@ -138,7 +145,7 @@ module lyspod_regs #(
     // mux. A sequencer's results share one data path for each kind of code, and while a sequencer writes a
     // kind, port writes to that kind are dropped.
     logic        resetting;
-    logic        port_codes, port_zq, port_gate, port_latency;
+    logic        port_codes, port_zq, port_gate, port_latency, port_offsets;
     logic        vref_from_sequencer, delay_from_sequencer, trim_from_sequencer;
     logic [6:0]  vref_data, trim_data;
     logic [7:0]  delay_data;
@@ -174,6 +181,7 @@ module lyspod_regs #(
     assign port_zq      = reg_write && reg_addr == ZQ;
     assign port_gate    = reg_write && reg_addr == GATE;
     assign port_latency = reg_write && reg_addr == LATENCY;
+    assign port_offsets = reg_write && reg_addr == OFFSETS && offset_write == '0;
 
     assign vref_from_sequencer  = vref_write != '0;
     assign delay_from_sequencer = delay_write != '0;
@@ -190,7 +198,7 @@ module lyspod_regs #(
         if (resetting || gate_write || port_gate)
             gate_open <= resetting ? 6'd6 : gate_write ? gate_new : reg_wdata[5:0];
         if (resetting || latency_write || port_latency)
-            rx_latency <= resetting ? 6'd4 : latency_write ? latency_new : reg_wdata[5:0];
+            rx_latency <= resetting ? LATENCY_RESET : latency_write ? latency_new : reg_wdata[5:0];
     end
 
     for (genvar k = 0; k < DQ; k++) begin : g_dq
@@ -199,6 +207,9 @@ module lyspod_regs #(
         assign port_write = port_codes && dq_code == 3'(k);
 
         always_ff @(posedge clk) begin
+            if (resetting || offset_write[k] || port_offsets)
+                latency_offset[2*k +: 2] <= resetting ? OFFSET_RESET
+                                          : offset_write[k] ? offset_new : reg_wdata[2*k +: 2];
             if (resetting || vref_write[k] || (port_write && reg_addr[1:0] == 2'd0 && !vref_from_sequencer))
                 vref[7*k +: 7] <= vref_data;
             if (resetting || delay_write[k] || (port_write && reg_addr[1:0] == 2'd1 && !delay_from_sequencer))
@@ -270,6 +281,7 @@ module lyspod_regs #(
             EXIT_ERRORS:   reg_rdata = {8'd0, exit_errors};
             BITS_LOW:      reg_rdata = bits_low;
             BITS_HIGH:     reg_rdata = bits_high;
+            OFFSETS:       reg_rdata = 16'(latency_offset);
             default: begin
                 if (reg_addr[7:3] == ERRORS[7:3]) reg_rdata = errors[16*reg_addr[2:0] +: 16];
                 if (codes_address) begin

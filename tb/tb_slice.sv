@@ -8,7 +8,7 @@ module tb_slice;
     // REGISTERS
     localparam logic [7:0] CONTROL = 8'h00, STATUS = 8'h01, ZQ = 8'h02, GATE = 8'h03, LATENCY = 8'h04,
                            BURST = 8'h05, T_WAKE = 8'h06, TIMEOUT = 8'h08, VREF_GRID = 8'h0c, TRIM_RAIL = 8'h0d,
-                           EXIT_ERRORS = 8'h0e, BITS_LOW = 8'h0f, BITS_HIGH = 8'h10, ERRORS = 8'h18,
+                           EXIT_ERRORS = 8'h0e, BITS_LOW = 8'h0f, BITS_HIGH = 8'h10, OFFSETS = 8'h11, ERRORS = 8'h18,
                            CODES = 8'h20, WINDOWS = 8'h40;
     localparam int ZQ_START = 0, OFFSET_START = 1, GATE_START = 2, READ_START = 3, SEQUENCE_START = 4,
                    CLEAR = 5, PRBS_ON = 8, IDLE_REQUEST = 9, LATENCY_AUTO = 10;
@@ -92,6 +92,7 @@ module tb_slice;
         logic [15:0] zq;
         logic [15:0] gate;
         logic [15:0] latency;
+        logic [15:0] offsets;              // DQ k's latency offset at [2k +: 2]
         logic [15:0] vref [DQ];
         logic [15:0] delay [DQ];
         logic [15:0] even [DQ];
@@ -144,6 +145,9 @@ module tb_slice;
                 end
             end
             default: begin
+                value = '0;
+                bus(OFFSETS, 1'b0, value);
+                operation_codes.offsets = value;
                 for (int i = 0; i < 4 * DQ + 3; i++) begin
                     value = '0;
                     bus(i < 3 ? ZQ + 8'(i) : CODES + 8'(i - 3), 1'b0, value);
@@ -225,11 +229,15 @@ module tb_slice;
 
     function automatic bit same_codes(codes_t a, codes_t b);
         bit same;
-        same = a.zq == b.zq && a.gate == b.gate && a.latency == b.latency;
+        same = a.zq == b.zq && a.gate == b.gate && a.latency == b.latency && a.offsets == b.offsets;
         for (int k = 0; k < DQ; k++)
             same &= a.vref[k] == b.vref[k] && a.delay[k] == b.delay[k] && a.even[k] == b.even[k]
                     && a.odd[k] == b.odd[k];
         return same;
+    endfunction
+
+    function automatic int latency_of(codes_t codes, int k);
+        return int'(codes.latency[5:0]) + int'(codes.offsets[2*k +: 2]);
     endfunction
 
     task automatic print_codes(input codes_t codes);
@@ -238,6 +246,7 @@ module tb_slice;
         $display("gate_open = %0d", codes.gate[5:0]);
         $display("rx_latency = %0d", codes.latency[5:0]);
         for (int k = 0; k < DQ; k++) begin
+            $display("latency_dq%0d = %0d", k, latency_of(codes, k));
             $display("vref_dq%0d = %0d", k, codes.vref[k][6:0]);
             $display("delay_dq%0d = %0d", k, codes.delay[k][7:0]);
             $display("trim_even_dq%0d = %0d", k, codes.even[k][6:0]);
@@ -475,7 +484,15 @@ module tb_slice;
         $display("prbs_bits = %0d", bits_end - bits_start);
         $display("prbs_errors = %0d", errors);
         $display("margin_ui = %.4f", margin);
+        for (int k = 0; k < DQ; k++)
+            $display("margin_dq%0d_ui = %.4f", k, u_model.margin_of[k][0] < u_model.margin_of[k][1]
+                                                    ? u_model.margin_of[k][0] : u_model.margin_of[k][1]);
         $display("margin_dq = %0d", worst_dq);
+        for (int k = 0; k < DQ; k++) begin
+            logic [15:0] window;
+            read_register(WINDOWS + 8'(2 * k), window);
+            $display("window_dq%0d_codes = %0d", k, window == '0 ? 0 : int'(window[15:8]) - int'(window[7:0]) + 1);
+        end
         $display("margin_sampler_odd = %0d", worst_odd);
         $display("margin_bits_least = %0d", compared);
         $display("eye_height_pad_mv = %.2f", height * 1e3);

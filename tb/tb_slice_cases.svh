@@ -12,7 +12,7 @@ task automatic run_case();
     if (case_name == "slow_vref") u_model.set_vref_tau_scale(1e-3);
 
     trained = 0;
-    if (case_name inside {"read_first", "read_last", "stuck", "gate", "idle", "slow_vref", "read_twice"}) begin
+    if (case_name inside {"read_first", "read_last", "stuck", "gate", "idle", "slow_vref", "read_twice", "phase"}) begin
         train(took_first, ok);
         read_codes(codes);
         print_codes(codes);
@@ -31,6 +31,7 @@ task automatic run_case();
         "read_last": if (trained) case_read_edge(codes, 0);
         "stuck": case_stuck();
         "gate": if (trained) case_gate();
+        "phase": if (trained) case_phase(codes);
         "idle": if (trained) case_idle();
         "slow_vref": if (trained) case_slow_vref(codes);
         "read_twice": if (trained) case_read_twice(codes);
@@ -155,23 +156,30 @@ task automatic case_trim_rail();
 endtask
 
 // READ TRAINING
-// The strobe is moved by the bench knob so that the trained windows sit near one end of the line.
+// The strobe is moved by the bench knob so that the window of the DQ nearest one end of the line is cut
+// by that end by a few codes. That DQ must move its latency by one and train in its next whole window,
+// one UI further in, and every other DQ must stay in its own.
 task automatic case_read_edge(input codes_t codes, input bit first);
-    codes_t moved;
-    bit     ok;
-    real    took;
-    int     low;
-    int     high;
-    int     target;
-    real    shift;
+    codes_t      moved;
+    bit          ok;
+    real         took;
+    int          low;
+    int          high;
+    int          target;
+    int          edge_dq;
+    int          shift_codes;
+    int          ui_codes;
+    real         shift;
     logic [15:0] status;
-    int     half;
-    int     width;
+    int          half;
+    int          width;
     logic [15:0] window;
     low = 255;
     high = 0;
     half = 0;
+    edge_dq = 0;
     for (int k = 0; k < DQ; k++) begin
+        if (first ? codes.delay[k] < low : codes.delay[k] > high) edge_dq = k;
         if (codes.delay[k] < low) low = codes.delay[k];
         if (codes.delay[k] > high) high = codes.delay[k];
         read_register(WINDOWS + 8'(2 * k), window);
@@ -179,11 +187,12 @@ task automatic case_read_edge(input codes_t codes, input bit first);
         if (width / 2 > half) half = width / 2;
     end
 
-    // A window only counts with both edges inside the line, so the nearest centre to an end is
-    // half the widest window plus a few codes.
-    target = first ? half + 6 : 255 - half - 6;
-    $display("widest half window %0d codes, target centre %0d", half, target);
-    shift = first ? (low - target) * u_model.delay_step() : (high - target) * u_model.delay_step();
+    target = first ? half - 6 : 255 - half + 6;
+    shift_codes = first ? low - target : high - target;
+    ui_codes = int'(u_model.ui / u_model.delay_step());
+    $display("widest half window %0d codes, dq%0d centred at %0d, one UI %0d codes", half, edge_dq, target,
+             ui_codes);
+    shift = shift_codes * u_model.delay_step();
     $display("strobe moved by %.1f ps", shift * 1e12);
     u_model.set_strobe_extra(shift);
     set_control(LATENCY_AUTO, 1'b0);
@@ -193,17 +202,19 @@ task automatic case_read_edge(input codes_t codes, input bit first);
     check(ok, "read training finished");
     read_codes(moved);
     read_register(STATUS, status);
-    for (int k = 0; k < DQ; k++)
-        $display("moved strobe: dq%0d delay %0d vref %0d", k, moved.delay[k], moved.vref[k]);
     check(!status[TRAIN_FAIL], "training passed");
-    low = 255;
-    high = 0;
     for (int k = 0; k < DQ; k++) begin
-        if (moved.delay[k] < low) low = moved.delay[k];
-        if (moved.delay[k] > high) high = moved.delay[k];
+        int expected;
+        int step;
+        step = latency_of(codes, k) - latency_of(moved, k);
+        expected = codes.delay[k] - shift_codes + step * ui_codes;
+        $display("moved strobe: dq%0d latency %0d to %0d, delay %0d (expected %0d), vref %0d", k,
+                 latency_of(codes, k), latency_of(moved, k), moved.delay[k], expected, moved.vref[k]);
+        check(step == 0 || step == (first ? 1 : -1), $sformatf("dq%0d latency moved one UI at most, inwards", k));
+        check(moved.delay[k] <= expected + 8 && moved.delay[k] + 8 >= expected,
+              $sformatf("dq%0d centred in its window", k));
+        if (k == edge_dq) check(step != 0, $sformatf("dq%0d, cut by the end, moved to its next window", k));
     end
-    if (first) check(low <= target + 8, "a window centred near delay code 0");
-    else       check(high >= target - 8, "a window centred near delay code 255");
 endtask
 
 task automatic case_stuck();
@@ -320,4 +331,44 @@ task automatic case_timeout();
     for (int k = 0; k < DQ; k++)
         check(later.vref[k] == earlier.vref[k] && later.delay[k] == earlier.delay[k],
               $sformatf("dq%0d Vref and delay kept", k));
+endtask
+
+// READ TRAINING AT ANY STROBE PHASE
+// The taps are moved or spread by the model's knobs. Every DQ must keep a whole window as wide as the
+// others and sample with margin.
+task automatic case_phase(input codes_t codes);
+    bit          ok;
+    logic [15:0] window;
+    int          first [DQ];
+    int          width [DQ];
+    int          widest;
+    int          worst_dq;
+    bit          worst_odd;
+    int          compared;
+    real         height;
+    real         margin;
+    int          bits_wanted;
+    widest = 0;
+    for (int k = 0; k < DQ; k++) begin
+        read_register(WINDOWS + 8'(2 * k), window);
+        first[k] = window[7:0];
+        width[k] = window == '0 ? 0 : int'(window[15:8]) - int'(window[7:0]) + 1;
+        if (width[k] > widest) widest = width[k];
+    end
+    if (!$value$plusargs("prbs_bits=%d", bits_wanted)) bits_wanted = 1024;
+    u_model.margin_start();
+    run_bursts(bits_wanted, 200.0, ok);
+    check(ok, "PRBS bursts ran");
+    margin = u_model.margin_report(worst_dq, worst_odd, compared, height);
+    for (int k = 0; k < DQ; k++) begin
+        real own;
+        own = u_model.margin_of[k][0] < u_model.margin_of[k][1] ? u_model.margin_of[k][0] : u_model.margin_of[k][1];
+        $display("dq%0d latency %0d delay %0d window %0d..%0d margin %.4f UI", k, latency_of(codes, k),
+                 codes.delay[k][7:0], first[k], first[k] + width[k] - 1, own);
+        check(width[k] + 3 >= widest, $sformatf("dq%0d window within 3 codes of the widest", k));
+        check(width[k] > 0 && first[k] > 0 && first[k] + width[k] - 1 < 255,
+              $sformatf("dq%0d window inside the line", k));
+        check(own >= 0.50, $sformatf("dq%0d margin at least 0.50 UI", k));
+    end
+    $display("widest window %0d codes, worst margin %.4f UI on dq%0d", widest, margin, worst_dq);
 endtask

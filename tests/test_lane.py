@@ -14,7 +14,7 @@ def burst(first_aggressor_bit=1):
 
 
 def codes(**changes):
-    values = dict(zqpd=40, zqpu=40, vref=79, delay=36, gate_open=4, rx_latency=9)
+    values = dict(zqpd=40, zqpu=40, vref=79, delay=36, gate_open=4, latency=9)
     values.update(changes)
     return Codes(**values)
 

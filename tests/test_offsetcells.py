@@ -231,7 +231,7 @@ def training_log(flags=None, drop=None, steps=5):
     lines = ["zqpd = 40", "zqpu = 41", "gate_open = 3", "rx_latency = 8", "train_time_us = 135.5",
              f"scan_steps = {steps}"]
     for k in range(8):
-        lines += [f"vref_dq{k} = {70 + k}", f"delay_dq{k} = 40", f"trim_even_dq{k} = {90 + k}",
+        lines += [f"latency_dq{k} = 9", f"vref_dq{k} = {70 + k}", f"delay_dq{k} = 40", f"trim_even_dq{k} = {90 + k}",
                   f"trim_odd_dq{k} = {30 + k}"]
     for name in ("zq_fail", "train_fail", "gate_fail", "read_fail", "timed_out", "rx_lost", "trim_rail"):
         lines.append(f"{name} = {(flags or {}).get(name, 0)}")
