@@ -116,7 +116,7 @@ write to that kind in the same cycle is dropped, and every write to CONTROL also
    * -  
      - [10] latency_auto
      - 1
-     - gate training also writes rx_latency
+     - gate training also writes rx_latency and LATENCY_OFFSET
    * - 0x01 STATUS
      - [0] busy
      - 0
@@ -171,8 +171,8 @@ write to that kind in the same cycle is dropped, and every write to CONTROL also
      - gate opening in UI into the announcement word
    * - 0x04 LATENCY
      - [5:0] rx_latency
-     - 4
-     - decisions dropped before burst bit 0
+     - 3
+     - bit latency base, to which each DQ's offset adds
    * - 0x05 BURST
      - [6:0] burst_length
      - 8
@@ -229,6 +229,11 @@ write to that kind in the same cycle is dropped, and every write to CONTROL also
      - [15:0]
      - 0
      - bits compared on each DQ, high half (read only)
+   * - 0x11 LATENCY_OFFSET
+     - [2k+1:2k]
+     - 1
+     - offset of DQ k, whose bit latency (decisions dropped before burst bit 0) is rx_latency plus
+       the offset; gate and read training write it
    * - 0x18 + k
      - [15:0] errors
      - 0
@@ -267,8 +272,8 @@ DRAM timing
 
 The strobe gate is serialised like data, so it opens and closes in steps of 1 UI, and it must do
 so while the strobe is static. The DQ path carries no matched delay, so the sampler clock edges that
-take burst bit 0 come from edges of the toggling preamble, and the deserialiser drops the first
-rx_latency decisions after the gate opens. The slice therefore needs the whole toggling preamble
+take burst bit 0 come from edges of the toggling preamble, and each DQ's deserialiser drops its own
+bit latency in decisions (rx_latency plus its offset) after the gate opens. The slice therefore needs the whole toggling preamble
 from the DRAM.
 
 .. list-table::
@@ -569,7 +574,7 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
      -  
      - flow: the flow's synthesis
    * - delay_window
-     - at least 194 ps
+     - at least 243 ps
      -  
      -  
      -  

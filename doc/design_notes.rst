@@ -883,6 +883,28 @@ search truncates, and the rounding of the average recovers part of it.
   hold at the fast corner, against +20.1 and +13.7 ps on the SPEF, so the
   rows hold. Scalar clock ports per DQ would give names without brackets;
   that has not been tried (README, Open points).
+- Latency offsets from the gate search. The first cut of a bit latency for
+  each DQ took each DQ's latency from its kept run in the delay search, with
+  the gate at UI 0. At ff_cold it wrote offsets of 1 to 3 and every DQ but
+  DQ 7 was cut by an end of the line in read training, moved and was scanned
+  again (255.6 us of training against 165.3). With the gate at UI 0 a delay
+  that moves a preamble edge across the opening changes the search's index
+  by two inside one eye (DQ 7 read 11, 9, 11, 9 and 11 across codes 24 to
+  116), so the search's index is not the latency. The offsets now come from
+  the latencies at the placed gate step, where every DQ sits at its own
+  delay, and a run ends only on a failing code or an index step by an odd
+  number.
+- Code 0 in the gate search. At tt DQ 0 failed at code 0 alone and passed
+  from code 4 on at one latency, so its run counted as complete at the
+  bottom, while read training found the same eye passing at code 0 on some
+  Vref rows and moved the DQ one UI up with a second pass of the delay
+  scans. A run now counts as complete only when it starts at code 8 or
+  above. After that no DQ moves at any locked corner, and the cases with
+  the taps moved by 20 or 40 ps at ff_cold move one DQ each.
+- Icarus and a declaration after use. lyspod_gate_train assigned
+  offset_new from offset above offset's declaration. Verilator accepted
+  it and Icarus did not elaborate, which the reset bench's unit test
+  showed. The assignment now follows the declaration.
 
 Characterisation
 ----------------

@@ -6,8 +6,9 @@ requirements and the plan. They worked concrete cases by hand and with small
 calculations and ran no SPICE. A second reading of the plan added five more
 cases (S1 to S5), and a review of the first lane (its netlists, the sign-off
 run's logs and waveforms, and three short block decks) added seven (L1 to
-L7). A review of the landed slice added one on the logic (G1), and a review
-of the trained lane five on the receiver and two lesser ones (T1 to T7). Each finding
+L7). A review of the landed slice added one on the logic (G1), a review
+of the trained lane five on the receiver and two lesser ones (T1 to T7), and
+a review of the lean logic two on training (Q1 and Q2). Each finding
 below has the case that failed, its severity, what we changed, and the run
 that covers it. A run named here that is not built yet is on the pending
 list (signoff/pending) under the same name.
@@ -357,3 +358,40 @@ Findings
      - Both benches characterise the corner in their own run
        ("Design notes", section Offset).
      - Benches offset and offset_mc.
+   * - Q1
+     - Idle requested while a training runs (CONTROL 0x0410, then 0x0600
+       during read training, lyspod_logic against the stand-in in Icarus):
+       lyspod_idle left AWAKE at once and bursts need awake, so read
+       training waited for a burst that never came while idle entry waited
+       for the training to end. The time-out broke it at 561.68 us with
+       STATUS 0x0424 and every Vref still at 78. With request_all and
+       idle_request in one write the offset step hung, and a request
+       written during the wait kept busy set with no time-out acting.
+     - training hangs
+     - A running sequence, one step or the whole chain, ends with its
+       bursts before idle is entered, and the sequencer starts no step
+       while idle is requested, so a request written then runs after the
+       exit ("lyspod_logic", section Idle).
+     - Logic bench and ``make rtl-test``, cases IDLE_CASES.
+   * - Q2
+     - At ff_cold with every strobe tap 40 ps later (model, margin mode on
+       the committed parameter file), DQ 7's four central Vref rows passed
+       from code 0 and were dropped as cut, an outer row's 20..77 was
+       kept, and DQ 7 trained to code 48 with 0.339 UI of margin against
+       0.60 on DQ 0 to 5. With the taps' spread doubled read training
+       failed, and with it and the taps 20 or 40 ps earlier DQ 7 kept 0.303
+       and 0.328 UI. One UI (114 codes), the widest window (107) and the
+       skew between the first and the last tap (75) need 296 codes, more
+       than the line holds, while every DQ had to find its window at one
+       bit latency.
+     - margin lost at a legal strobe phase
+     - Each DQ has its own bit latency, rx_latency plus a 2 b offset.
+       Gate training keeps each DQ's lowest complete eye, the shortest
+       delay, and read training moves a DQ whose window is cut by an end
+       of the line by one UI and scans it again, or fails it. Row
+       delay_window is restated as one UI plus the widest window at
+       ff_cold, 243 ps ("lyspod_logic", section Calibration and training).
+     - Logic bench, cases phase_ff_cold_* and phase_ss_cold_* (taps moved
+       by -40 to +40 ps and their spread doubled, every DQ at least 0.50
+       UI) and read_first and read_last. On the same model runs as the
+       failing case the worst DQ keeps 0.592 to 0.607 UI.

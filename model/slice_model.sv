@@ -65,6 +65,7 @@ module slice_model
     real           supply;               // 1 + supply offset / VDD
     real           history [DQ][HISTORY];
     bit            last_bit [DQ];
+    real           fall_scale [DQ];      // swing scale of the line's last falling edge
     real           last_word_edge;
     real           word_period;
     longint        words;
@@ -150,6 +151,7 @@ module slice_model
         cal_before = 0;
         cal_since = 0;
         foreach (last_bit[k]) last_bit[k] = 1;
+        foreach (fall_scale[k]) fall_scale[k] = 1.0;
         foreach (rise_time[k]) begin rise_time[k] = -1; fall_time[k] = -1; end
         for (int k = 0; k < DQ; k++) u_preamp.settle(k, 0.0);
         ready = 1;
@@ -444,7 +446,12 @@ module slice_model
             for (int k = 0; k < DQ; k++) begin
                 bit b;
                 b = tx_word[16*k + slot];
-                if (b != last_bit[k]) u_channel.transition(k, b, launch0 + slot * ui, scale);
+                // A rising edge returns the line to the terminated level by exactly the step of its fall,
+                // so a driver code that changes while the line is low cannot walk the level away.
+                if (b != last_bit[k]) begin
+                    u_channel.transition(k, b, launch0 + slot * ui, b ? fall_scale[k] : scale);
+                    if (!b) fall_scale[k] = scale;
+                end
                 last_bit[k] = b;
                 sent[k][(slot_index + slot) % SLOTS] = b;
             end

@@ -110,7 +110,7 @@ delay line, the receiver offset, the doubled wire loads and the crossed corners.
 | idle_exit_drift: bit errors in the first word after idle exit with the temperature moved by 20 C and the supply by 10 mV across idle, no retraining, model | at most 0 bits |  | 0 | 0 |  | model: model, parameters from the schematic |
 | flow_cells: standard cells of lyspod_top after synthesis, from the flow's own report, which sets the detailed router's CPU time | at most 8000 cells | 14130 |  |  |  | flow: the flow's synthesis, not met (signoff/pending) |
 | flow_flip_flops: flip-flops of lyspod_top after synthesis, from the flow's own report | at most 2400 cells | 2358 |  |  |  | flow: the flow's synthesis |
-| delay_window: strobe delay range, one UI plus the widest passing window plus the skew between DQ, so read training finds a complete window at any strobe phase, transistors | at least 194 ps |  |  |  | 279.8 | delay: schematic |
+| delay_window: strobe delay range, one UI plus the widest passing window at ff_cold on the model (107 codes, 117.4 ps), so that every DQ finds a complete window at its own bit latency at any strobe phase, transistors | at least 243 ps |  |  |  | 279.8 | delay: schematic |
 | lane_duty: sampler clock duty error in the trained lane, half the difference of high and low time, the worse of clk and clkb, transistors | at most 6 ps | 0.07308 | 0.2621 | 0.546 | 0.07437 | lane: schematic |
 | placement: sampling instant of the worse sampler (clock crossing plus the characterised sampling delay) from the eye centre at the preamplifier output, codes from the logic on the model, transistors | at most 5 ps | 2.066 | 3.99 | 1.791 | 1.548 | lane: schematic |
 | placement_wire2x: sampling instant of the worse sampler from the eye centre at the preamplifier output, every wire load doubled, transistors | at most 5 ps |  | 4.543 | 3.286 |  | lane: schematic |
@@ -318,7 +318,7 @@ at 4 GHz with 10 fF per nH must be checked with a field solver once the coils ar
 
 The logic (`rtl/`, top `lyspod_logic`) runs on the 500 MHz word clock with 16 b words. It sends
 PRBS7 in bursts on all eight DQ, receives them through a deserialiser and a 3-word FIFO per DQ, and
-compares each received word with the word sent at a fixed bit latency. The same bursts drive the
+compares each received word with the word sent at that DQ's own bit latency. The same bursts drive the
 offset calibration, the gate training and the read training. Each step can be requested on its own,
 and a request of the whole sequence runs ZQ, offset, gate and read in that order. A step that fails
 keeps the codes it had, except where noted below. `lyspod_top` holds the logic and the 16:8 stage
@@ -339,20 +339,29 @@ detail.
   sampler's result is written when its own search ends.
 - Gate. Every trial is two bursts of three words, and a DQ passes when it finds the same bit latency
   in both, from the place of the burst's third word in the PRBS7 period. With the gate at UI 0, delay
-  codes 0, 4, 8 .. 252 are tried, and each DQ takes the middle of its run of passing codes with one
-  latency (at least three codes) whose middle is nearest code 128, which is written to its delay
-  code. The gate is then stepped down from 63. It is placed at the first step where at least half of
-  the DQ that took part are flat (the same latency at this step and the two above), which puts the
-  opening two to three UI into the static preamble. With latency_auto set, rx_latency becomes the
-  latency of the lowest flat DQ. No usable delay on any DQ, or no flat step down to UI 0, sets
-  gate_fail.
-- Read. At each Vref code of the coarse grid (grid_first + i x grid_step, i < grid_count), after
-  vref_dwell, the delay runs from 0 to 255 with one burst a code. A code passes when its burst is
-  clean at latency rx_latency. Only a run with both edges inside 0..255 counts, and the widest over
-  the grid is kept. The delay is placed at its centre (rounded down), and Vref is then scanned from
-  0 to 127 at that delay and placed at the centre of the longest passing run (rounded up). No
-  complete window, or a Vref run that reaches 0 or 127, sets read_fail. The centred codes are still
-  written where they exist, so a DQ with a clipped Vref range keeps working while the flag stands.
+  codes 0, 4, 8 .. 252 are tried, and each DQ takes the middle of its lowest complete run of passing
+  codes (at least three), which is written to its delay code. The lowest window has the shortest
+  strobe delay, which drifts least. A run must start at code 8 or above and end inside the line, and a
+  latency step by an odd number also ends it, because that is the next eye (with the gate at UI 0 a
+  preamble edge that crosses the opening moves the latency by two inside one eye). The gate is then
+  stepped down from 63. It is placed at the first step where at least half of the DQ that took part
+  are flat (the same latency at this step and the two above), which puts the opening two to three UI
+  into the static preamble. With latency_auto set, rx_latency becomes one less than the lowest
+  latency of the flat DQ there, and each DQ's offset in LATENCY_OFFSET becomes its own latency there
+  less rx_latency (1 to 3), so that read training can move any DQ one UI either way. No usable delay
+  on any DQ, or no flat step down to UI 0, sets gate_fail.
+- Read. Every DQ is read at its own bit latency, rx_latency plus its offset. At each Vref code of
+  the coarse grid (grid_first + i x grid_step, i < grid_count), after vref_dwell, the delay runs from
+  0 to 255 with one burst a code. A code passes when its burst is clean. Only a run with both edges
+  inside 0..255 counts, and the widest over the grid is kept. A DQ with a run that starts at code 0
+  or is still open at 255, on any row, has its window cut by the line. It moves its offset by one,
+  down for a cut at code 0 and up for one at 255, so that its window lies one UI further in, and the
+  delay scans run once more for the DQ that moved. A DQ that is still cut, or whose offset cannot
+  move, keeps no window, so it never falls back to a narrower row. The delay is placed at the
+  window's centre (rounded down), and Vref is then scanned from 0 to 127 at that delay and placed at
+  the centre of the longest passing run (rounded up). No complete window, or a Vref run that reaches
+  0 or 127, sets read_fail. The centred codes are still written where they exist, so a DQ with a
+  clipped Vref range keeps working while the flag stands.
 - Time-out. An offset, gate or read step that runs past train_timeout x 1024 word clocks is stopped,
   and the sequence ends there (timed_out). The step keeps what it has written: each finished
   sampler's trim, and the delay codes of a gate or read training past its delay search.
@@ -361,8 +370,10 @@ detail.
   received words, so the sequence runs on across bursts and idle. Errors and compared bits are
   counted with saturation. A received word of sixteen equal bits, which PRBS7 never holds, or a
   missing word, sets rx_lost, which catches a receiver stuck at 0 or 1.
-- Idle. Entry waits for a running calibration to end, stops new bursts, lets the last burst finish
-  and clears odt_en and rx_en two word clocks after it is checked. Every code stays in its register.
+- Idle. A running calibration or training, a single step or the whole sequence, runs to its end
+  with its bursts before idle is entered. Then entry stops new bursts, lets the last burst finish and
+  clears odt_en and rx_en two word clocks after it is checked. A request written while idle is
+  requested or in effect waits, busy stays set, and the request runs after the exit. Every code stays in its register.
   Exit sets both enables, waits t_wake and lets the bursts run again with the trained codes. The bit
   errors of the first word of the first PRBS burst after exit, summed over the DQ, go to
   EXIT_ERRORS. The same t_wake wait follows reset. Assertions in simulation check that every trained
@@ -376,7 +387,9 @@ written before it is read has no reset. The offset search serves the 16 samplers
 counters, and gate and read training share one decision path: each DQ's record circulates through a
 ring of eight places (`lyspod_ring`), one place a word clock, and after each burst the path is
 applied once to every DQ in eight word clocks. The whole training takes 165.3 us of simulated time
-on the model at every corner (model bench of the sign-off run named under Results).
+on the model at every corner (model bench of the sign-off run named under Results). A DQ that
+moves its latency in read training adds one more pass of the delay scans, 255.6 us in all (logic
+bench, cases read_first and read_last).
 
 Storage by module, from the RTL elaborated with read_slang and proc (flip-flop bits, of them on an
 asynchronous clear, and memory bits that synthesis maps to flip-flops). Synthesis of `lyspod_top`
@@ -384,22 +397,22 @@ gives 2358 flip-flops and 14130 cells in all (flow bench, Logic layout).
 
 | Module | Flip-flop bits | Asynchronous | Memory bits | What it keeps, and why |
 |---|---|---|---|---|
-| lyspod_regs | 382 | 0 | 0 | trained codes, settings, control and status of the register table, which the port reads back and idle keeps |
+| lyspod_regs | 398 | 0 | 0 | trained codes, settings, control and status of the register table, which the port reads back and idle keeps |
 | lyspod_deser (8) | 264 | 32 | 0 | each DQ's half-words from the two samplers and its word order; the re-arm clear acts while the sampler clocks stop |
 | lyspod_stats | 182 | 0 | 0 | error and bit counters, the lost-receiver flag and the first-word check after idle, which the port reads |
-| lyspod_checker (8) | 160 | 0 | 0 | each DQ's received word against its own PRBS7 copy at a fixed latency |
+| lyspod_checker (8) | 160 | 0 | 0 | each DQ's received word against its own PRBS7 copy |
 | lyspod_fifo (8) | 120 | 96 | 384 | three 16 b words a DQ across the sampler-to-word-clock crossing, and the Johnson pointers that the re-arm clears |
-| lyspod_burst | 82 | 0 | 0 | the state of one read burst: announcement word, data words, strobe gate, receive tail and re-arm |
+| lyspod_burst | 68 | 0 | 0 | the state of one read burst (announcement word, data words, strobe gate, receive tail and re-arm) and its latency, from which each DQ's framing plan is formed |
 | lyspod_offset | 80 | 0 | 0 | one set of search counters that serves the 16 samplers in turn |
 | prbs7 | 72 | 0 | 0 | the PRBS7 state and an active flag of the transmit source and of each of the eight checkers (8 bits each) |
 | lyspod_zq | 62 | 0 | 0 | the ZQ search state, pull-up first and then pull-down, against the replica |
 | lyspod_sync | 50 | 0 | 0 | two-flop synchronisers into the word clock |
-| lyspod_read_train | 48 | 0 | 0 | the one decision path of read training over Vref and strobe delay, applied to each DQ's record in turn |
+| lyspod_read_train | 50 | 0 | 0 | the one decision path of read training over Vref and strobe delay, applied to each DQ's record in turn |
 | lyspod_sequence | 41 | 0 | 0 | the calibration order and the training time-out |
 | lyspod_gate_train | 40 | 0 | 0 | the one decision path of gate training, applied to each DQ's record in turn |
 | lyspod_idle | 22 | 0 | 0 | the idle state and the wake-up timer |
 | lyspod_ring | 3 | 0 | 320 | eight 40 b DQ training records in a ring, one place a word clock, so one decision path serves every DQ |
-| lyspod_logic, in all | 1608 | 128 | 704 | |
+| lyspod_logic, in all | 1612 | 128 | 704 | |
 | ser16to8 | 75 | 0 | 0 | the 16:8 transmit stage, half-words on the 1 GHz clock |
 
 Row idle_exit_drift checks the first word after idle exit on the model with the temperature moved by
@@ -422,7 +435,7 @@ must carry their present values. Reset is synchronous: hold rst_n low for at lea
 | | [5] clear | 0 | write 1 to clear the failure flags, trim_rail, error and bit counters, rx_lost and EXIT_ERRORS (pulse) |
 | | [8] prbs_on | 0 | run PRBS bursts while no calibration is busy |
 | | [9] idle_request | 0 | enter idle while set, leave it when cleared |
-| | [10] latency_auto | 1 | gate training also writes rx_latency |
+| | [10] latency_auto | 1 | gate training also writes rx_latency and LATENCY_OFFSET |
 | 0x01 STATUS | [0] busy | 0 | a calibration is running or requested (the whole register is read only) |
 | | [1] zq_fail | 0 | last ZQ calibration failed |
 | | [2] train_fail | 0 | gate_fail, read_fail or timed_out |
@@ -436,7 +449,7 @@ must carry their present values. Reset is synchronous: hold rst_n low for at lea
 | 0x02 ZQ | [5:0] zqpd | 40 | driver pull-down code |
 | | [13:8] zqpu | 40 | termination pull-up code (true polarity) |
 | 0x03 GATE | [5:0] gate_open | 6 | gate opening in UI into the announcement word |
-| 0x04 LATENCY | [5:0] rx_latency | 4 | decisions dropped before burst bit 0 |
+| 0x04 LATENCY | [5:0] rx_latency | 3 | bit latency base, to which each DQ's offset adds |
 | 0x05 BURST | [6:0] burst_length | 8 | data words a burst (0 is taken as 1, gate training uses 3) |
 | 0x06 WAKE | [15:0] t_wake | 128 | word clocks from the enables to the first burst (256 ns) |
 | 0x07 ZQ_TIMEOUT | [15:0] zq_timeout | 2048 | word clocks for the whole ZQ calibration |
@@ -451,6 +464,7 @@ must carry their present values. Reset is synchronous: hold rst_n low for at lea
 | 0x0e EXIT_ERRORS | [7:0] | 0 | bit errors in the first word after the last idle exit, summed over DQ (read only) |
 | 0x0f BITS_LOW | [15:0] | 0 | bits compared on each DQ, low half, saturating (read only) |
 | 0x10 BITS_HIGH | [15:0] | 0 | bits compared on each DQ, high half (read only) |
+| 0x11 LATENCY_OFFSET | [2k+1:2k] | 1 | offset of DQ k, whose bit latency (decisions dropped before burst bit 0) is rx_latency plus the offset; gate and read training write it |
 | 0x18 + k | [15:0] errors | 0 | bit errors of DQ k, saturating (read only) |
 | 0x20 + 4k | [6:0] vref | 78 | Vref code of DQ k (78 is 0.77 VDD) |
 | 0x21 + 4k | [7:0] delay | 128 | strobe delay code of DQ k |
@@ -460,7 +474,8 @@ must carry their present values. Reset is synchronous: hold rst_n low for at lea
 | 0x41 + 2k | [6:0], [14:8] | 0 | lowest and highest passing Vref code of DQ k from read training, 0 from the start of a gate training (read only) |
 
 Writes to STATUS and to the fields marked read only are ignored, and unused bits read 0. The grid at reset is Vref codes
-30, 46, 62, 78, 94 and 110, and VREF_GRID reads 0x061e.
+30, 46, 62, 78, 94 and 110, and VREF_GRID reads 0x061e. LATENCY_OFFSET reads 0x5555 at reset, so every DQ starts
+at bit latency 4.
 
 ## Logic layout
 
@@ -506,7 +521,7 @@ The strobe gate is serialised like data, one bit a UI, so the gate moves in step
 open and close while the strobe is static. The DQ path carries no matched delay. The strobe path
 from the pads to the sampler clocks is longer than the data path, so the sampler clock edges that
 take burst bit 0 come from strobe edges of the toggling preamble. The DRAM must therefore send the
-whole toggling preamble, and the deserialiser drops the first rx_latency decisions after the gate
+whole toggling preamble, and each DQ's deserialiser drops its first rx_latency plus offset decisions after the gate
 opens, which are the decisions taken by the earlier preamble edges.
 
 | Item | Requirement |
@@ -523,7 +538,7 @@ opens, which are the decisions taken by the earlier preamble edges.
 | Gate opening | gate_open UI into the announcement word, 0 to 63 (GATE, reset 6), trained two to three UI into the static preamble, leaving at least 1 UI of the 4 UI interval on both sides |
 | Gate closing | gate_open + 16 burst_length + 28 UI, the middle of the static postamble |
 | Gate resolution | 1 UI (125 ps) |
-| First bit | no matched delay on DQ. Bit 0 is taken by strobe edges of the toggling preamble, and rx_latency decisions are dropped (LATENCY, 0 to 63, reset 4, trained by gate training). The trained values are in the codes table under Results |
+| First bit | no matched delay on DQ. Bit 0 is taken by strobe edges of the toggling preamble, and each DQ drops its own bit latency in decisions, rx_latency plus its offset (LATENCY and LATENCY_OFFSET, 4 at reset, trained by gate training and moved by read training). The trained values are in the codes table under Results |
 | Burst spacing | the next announcement no earlier than 4 words after the word in which the gate closes |
 | Lost words | a word still missing 8 words after the close word counts as 16 errors |
 | t_wake | 128 word clocks (256 ns) from setting odt_en and rx_en to the first burst (WAKE) |

@@ -1,7 +1,7 @@
 # lyspod_logic
 
 The logic runs on the 500 MHz word clock with 16 b words. It sends PRBS7 in bursts on all eight DQ, receives them through a
-deserialiser per DQ, and compares every received word with the word sent at a fixed bit latency. The same bursts drive
+deserialiser per DQ, and compares every received word with the word sent at the DQ's own bit latency. The same bursts drive
 the offset calibration, the strobe gate training and the read training. ZQ calibration runs on its own replica and
 comparator. Every trained code sits in a register (the table is in the README), where the sequencers write their results
 and the register port can read and write them.
@@ -40,9 +40,10 @@ strobe runs; the checker takes the burst's words and lets the rest pass.
 At 4 GHz a path between two flops on one sampler clock has about 100 ps for logic at the slow corner, so every such
 path is one or two gates deep. The decisions move through a 17 b shift register in (even, odd) pairs, and a word
 that starts on an odd decision is taken one place lower. The word edges come from a Johnson ring of eight states and
-a thermometer of word edges to let pass before the first word. Both depend only on the burst's latency and
-on which sampler clock fired first, so `lyspod_frame` works out the plan for either order on the word clock and
-`lyspod_burst` holds both in flops. The first `rx_clk` edge takes the order into a flop, and the plan starts on the
+a thermometer of word edges to let pass before the first word. Both depend only on the DQ's bit latency and
+on which sampler clock fired first. `lyspod_burst` holds the burst's rx_latency in flops, and each DQ's `lyspod_frame`
+works out the plan for either order from it and the DQ's offset, both of which stay still while the sampler clocks
+run. The first `rx_clk` edge takes the order into a flop, and the plan starts on the
 second edge. The word strobe is a flop set on the edge before the word edge.
 
 Words cross into the word clock through a 3-word FIFO. The strobe comes from the same source as the word clock, so
@@ -94,9 +95,13 @@ the codes it had, except where noted.
   index up to 32, so it alone gives the index: its first seven bits give its place in the PRBS7 period, the checker's
   head three words after the burst's first word gives that word's place, and the difference is the index. The word
   must also continue as PRBS7 does. With the gate at UI 0, delay codes 0, 4, 8 and so on to 252 are tried. Each DQ
-  takes the middle of its run of passing codes with one latency whose middle is nearest code 128. A DQ without such a
-  run of at least three codes is left out of the gate decision and fails read training instead. Each DQ's delay is
-  then written to its delay code.
+  takes the middle of its lowest complete run of passing codes, the shortest strobe delay, which drifts least. A run
+  that starts below code 8 may be cut by the end of the line and is passed over (code 0 can fail on its own while
+  the eye goes on below it), and a run still open at 252 is kept only when no complete run came before it. With the
+  gate at UI 0, a delay that moves a preamble edge across the opening moves the index by two inside one eye, so a run
+  ends on a failing code or on an index step by an odd number, which is the next eye. A DQ without a run of at least
+  three codes is left out of the gate decision and fails read training instead. Each DQ's delay is then written to
+  its delay code.
 
   The gate is then stepped down from 63, one trial a step, with each DQ at its own code. While the opening moves up
   the toggling preamble the latency grows by two every two UI. A gate that opens while the strobe is high still passes
@@ -106,11 +111,18 @@ the codes it had, except where noted.
   opening then lies two to three UI into the static preamble, and the close, which follows the opening, as far into
   the static postamble. When the opening of the top step falls a few ps before a falling strobe edge, that step may be
   lost and the opening lies one to two UI in. Either way at least 1 UI of the 4 UI interval is left on both sides.
-  With latency_auto set, rx_latency becomes the latency the lowest flat DQ showed there. No DQ with a usable code, or
-  no flat step down to and including UI 0, sets gate_fail.
-- Read: at each Vref code of the coarse grid (after vref_dwell) the delay runs from 0 to 255, one burst a code, and a
-  code passes when its burst is clean at latency T. Only a run of passing codes with both edges inside 0..255 counts,
-  and the widest over the grid is kept. Its centre, rounded down, is written to the DQ's delay code, and Vref is then
+  With latency_auto set, rx_latency becomes one less than the lowest latency of the flat DQ there, and a last pass
+  over the ring writes each DQ's offset, its own latency there less rx_latency, held to 0..3 (DQ without a usable
+  code get 1). Every offset is then at least 1, so read training can move any DQ one UI up. No DQ with a usable
+  code, or no flat step down to and including UI 0, sets gate_fail.
+- Read: every DQ is read at its own latency T, rx_latency plus its offset. At each Vref code of the coarse grid (after
+  vref_dwell) the delay runs from 0 to 255, one burst a code, and a code passes when its burst is clean. Only a run of
+  passing codes with both edges inside 0..255 counts, and the widest over the grid is kept. At latency T a DQ has one
+  eye on the line, and the eye at T - 1 lies one UI higher. A run that starts at code 0 or is still open at 255 on
+  any row marks the DQ's window as cut (the flags sit in the record's Vref fields until the Vref scan). After the
+  delay scans a DQ cut at code 0 lowers its offset by one and a DQ cut at 255 raises it, and the delay scans run
+  once more for the DQ that moved, so the nominal training, where no DQ moves, costs nothing more. A DQ that is cut
+  again, or whose offset is already 0 or 3, keeps no window and fails, so it never falls back to a narrower row. Its centre, rounded down, is written to the DQ's delay code, and Vref is then
   scanned from 0 to 127 at that delay, waiting vref_dwell after every step. Vref is placed at the centre of the
   longest passing run, rounded up. No complete window, or a Vref run that reaches 0 or 127, sets read_fail. The
   centred codes are still written where they exist, so a DQ with a clipped Vref range keeps working while the flag
@@ -128,8 +140,9 @@ training's records, so they read 0 from the start of a gate training until the n
 serves the samplers in turn for the same reason: per sampler the logic keeps only the trims and flags that the
 registers hold.
 
-Training of the whole slice takes 165.3 us of simulated time on the model at every corner (sign-off run of commit
-520c977), well under the 1 ms the slice is given: the serial offset search and the eight-clock passes after each burst
+Training of the whole slice takes 165.3 us of simulated time on the model at every corner (model bench of the
+sign-off run named in the README's Results), and 255.6 us when a DQ moves its latency and the delay scans run again,
+well under the 1 ms the slice is given: the serial offset search and the eight-clock passes after each burst
 add about a fifth to the 134 to 136 us of the earlier logic with one decision path per DQ.
 
 ## Lost receiver
@@ -139,9 +152,13 @@ sets rx_lost. A receiver stuck at 0 or 1 is therefore caught even where its erro
 
 ## Idle
 
-Idle entry waits for a running calibration to end, stops new bursts, lets the last burst finish (its gate closes in
+A running calibration or training, a single step or the whole sequence from ZQ to read training, runs to its end with
+its bursts before idle is entered, because a training step waits for bursts that only run while the slice is awake.
+`lyspod_idle` leaves AWAKE only when `lyspod_sequence` has no step running, and the sequencer starts no step while
+idle is requested, so a request written while idle is requested or in effect stays pending (busy stays set) and runs
+after the exit. Entry then stops new bursts, lets the last burst finish (its gate closes in
 the postamble), and clears `odt_en` and `rx_en` two word clocks after that burst is checked. Generators and checkers stand on the same word and every trained
 code stays in its register. Exit sets the enables, waits t_wake and lets the bursts run again with the gate at its
 trained time. The first word of the first PRBS burst after exit is compared bit by bit with the word sent, and the sum
 over all DQ goes to exit_errors. The same wake-up wait follows reset. Assertions in simulation check that every
-trained code leaves idle as it entered.
+trained code, each DQ's latency offset included, leaves idle as it entered.
