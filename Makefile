@@ -50,7 +50,8 @@ layout-plot:
 # LOGIC
 RTL := $(sort $(wildcard rtl/*.sv))
 SIM := build/rtl
-LOGIC_CASES := nominal defaults stuck clipped rzq_open late_strobe idle_write
+LOGIC_CASES := nominal defaults stuck clipped rzq_open late_strobe idle_write idle_in_zq idle_in_offset idle_in_gate \
+	idle_in_read idle_with_request request_asleep
 export TMPDIR := /tmp
 
 lint:

@@ -24,6 +24,11 @@ QUICK = {"quick_training": True}
 SKEW_PS = 17
 STROBE_SHIFTS_PS = [31, 62, 94]
 
+# Idle requested while the sequencer is in each step of the whole sequence, then the sequence requested
+# with idle in one write and while asleep.
+IDLE_ENTRY_CASES = ["idle_in_zq", "idle_in_offset", "idle_in_gate", "idle_in_read", "idle_with_request",
+                    "request_asleep"]
+
 # Every flop starts from a random value, so that a flop that lost its clear shows up. The seed of a case is
 # fixed by its place in the list.
 FIRST_SEED = 101
@@ -50,6 +55,7 @@ def cases(params_dir):
         *[(f"gate_shift_{shift}", files["tt"], {"case": "gate", "strobe_extra_ps": shift, **QUICK})
           for shift in STROBE_SHIFTS_PS],
         ("idle", files["tt"], {"case": "idle", **QUICK}),
+        *[(name, files["tt"], {"case": name, **QUICK}) for name in IDLE_ENTRY_CASES],
         (f"slow_vref_{slowest}", files[slowest], {"case": "slow_vref"}),
         ("read_twice", files["tt"], {"case": "read_twice"}),
         ("timeout", files["tt"], {"case": "timeout"}),

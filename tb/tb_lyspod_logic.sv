@@ -6,11 +6,13 @@ module tb_lyspod_logic;
 
     // REGISTERS
     localparam logic [7:0] CONTROL = 8'h00, STATUS = 8'h01, ZQ = 8'h02, GATE = 8'h03, LATENCY = 8'h04,
-                           BURST = 8'h05, DWELL = 8'h09, VREF_GRID = 8'h0c, TRIM_RAIL = 8'h0d,
-                           EXIT_ERRORS = 8'h0e, BITS_LOW = 8'h0f, ERRORS = 8'h18, CODES = 8'h20,
-                           WINDOWS = 8'h40;
-    localparam int BUSY = 0, ZQ_FAIL = 1, TRAIN_FAIL = 2, RX_LOST = 3, RAIL = 4, ASLEEP = 5, AWAKE = 6;
+                           BURST = 8'h05, DWELL = 8'h09, CAL_BURSTS = 8'h0b, VREF_GRID = 8'h0c,
+                           TRIM_RAIL = 8'h0d, EXIT_ERRORS = 8'h0e, BITS_LOW = 8'h0f, ERRORS = 8'h18,
+                           CODES = 8'h20, WINDOWS = 8'h40;
+    localparam int BUSY = 0, ZQ_FAIL = 1, TRAIN_FAIL = 2, RX_LOST = 3, RAIL = 4, ASLEEP = 5, AWAKE = 6,
+                   TIMED_OUT = 10;
     localparam logic [15:0] RUN = 16'h0500;  // latency_auto and prbs_on
+    localparam int SEQUENCE_IDLE = 0, SEQUENCE_ZQ = 1, SEQUENCE_OFFSET = 2, SEQUENCE_GATE = 3, SEQUENCE_READ = 4;
 
     logic              ui_clk = 1'b0;
     logic [3:0]        ui_slot = '0;
@@ -33,6 +35,9 @@ module tb_lyspod_logic;
 
     string             name;
     int                failures = 0;
+    int                zq_expected_pu = 41;
+    int                zq_expected_pd = 37;
+    int                gate_expected = 2;
 
     // CLOCKS
     always #62.5 ui_clk = ~ui_clk;
@@ -48,6 +53,22 @@ module tb_lyspod_logic;
         .zq_active, .zq_phase, .zq_code, .zq_swap, .zq_clk, .zq_q,
         .rx_clk, .rx_clkb, .rx_q_even, .rx_q_odd
     );
+
+    // IDLE ENTRY WATCH
+    int      request_state = -1;      // sequencer state when idle_request rose
+    bit      slept_running = 0;       // asleep while the sequencer ran a step
+    bit      ran_requested = 0;       // a step ran while idle was requested
+    realtime sequence_started = 0;    // last start of the whole sequence
+    realtime woke_at = 0;             // last end of a wake-up from idle
+
+    always @(posedge dut.idle_request) request_state = dut.sequence_control.state;
+
+    always @(posedge clk_word) if (rst_n) begin
+        if (dut.asleep && dut.sequence_control.state != SEQUENCE_IDLE) slept_running = 1;
+        if (dut.idle_request && dut.sequence_control.state != SEQUENCE_IDLE) ran_requested = 1;
+        if (dut.start_zq) sequence_started = $realtime;
+        if (dut.woke) woke_at = $realtime;
+    end
 
     // REGISTER PORT
     task automatic write(input logic [7:0] address, input logic [15:0] data);
@@ -89,10 +110,96 @@ module tb_lyspod_logic;
         end
     endtask
 
+    task automatic finish();
+        $display("failures = %0d", failures);
+        $display("result = %s", failures == 0 ? "pass" : "fail");
+        $finish;
+    endtask
+
+    // IDLE ENTRY AROUND TRAINING
+    function automatic int idle_step(input string case_name);
+        if (case_name == "idle_in_zq") return SEQUENCE_ZQ;
+        if (case_name == "idle_in_offset") return SEQUENCE_OFFSET;
+        if (case_name == "idle_in_gate") return SEQUENCE_GATE;
+        if (case_name == "idle_in_read") return SEQUENCE_READ;
+        return SEQUENCE_IDLE;
+    endfunction
+
+    function automatic bit idle_case(input string case_name);
+        return idle_step(case_name) != SEQUENCE_IDLE || case_name == "idle_with_request"
+            || case_name == "request_asleep";
+    endfunction
+
+    task automatic expect_trained();
+        logic [15:0] status, value;
+        read(STATUS, status);
+        $display("status = %h", status);
+        expect_equal("busy", status[BUSY], 0);
+        expect_equal("timed_out", status[TIMED_OUT], 0);
+        expect_equal("train_fail", status[TRAIN_FAIL], 0);
+        expect_equal("zq_fail", status[ZQ_FAIL], 0);
+        read(ZQ, value);
+        expect_equal("zqpu", value[13:8], zq_expected_pu);
+        expect_equal("zqpd", value[5:0], zq_expected_pd);
+        read(GATE, value);
+        expect_equal("gate_open", value, gate_expected);
+    endtask
+
+    // The whole sequence is started, and idle is requested once the sequencer is in the step. The sequence
+    // must run to its end before the slice sleeps, and the first word after the exit must be clean.
+    task automatic idle_in_step(input int step);
+        logic [15:0] value;
+        write(CONTROL, 16'h0410);
+        wait (dut.sequence_control.state == step);
+        write(CONTROL, 16'h0600);
+        wait_status(ASLEEP, 1'b1, 600);
+        $display("asleep_at_us = %0.1f", $realtime / 1e6);
+        expect_equal("sequencer state at the idle request", request_state, step);
+        expect_equal("asleep while a step ran", slept_running, 0);
+        expect_trained();
+
+        repeat (100) @(posedge clk_word);
+        write(CONTROL, 16'h0020 | RUN);
+        wait_status(AWAKE, 1'b1, 2);
+        repeat (100) @(posedge clk_word);
+        read(EXIT_ERRORS, value);
+        $display("exit_errors = %0d", value);
+        expect_equal("exit_errors", value, 0);
+        read(BITS_LOW, value);
+        if (value == 0) begin
+            $display("FAIL: no bits compared after idle");
+            failures++;
+        end
+    endtask
+
+    // The whole sequence is requested with idle, in one write or while asleep. It must wait for the exit,
+    // then run and finish.
+    task automatic request_over_idle(input bit one_write);
+        logic [15:0] status;
+        if (!one_write) begin
+            write(CONTROL, 16'h0600);
+            wait_status(ASLEEP, 1'b1, 2);
+        end
+        write(CONTROL, 16'h0610);
+        wait_status(ASLEEP, 1'b1, 2);
+        repeat (500) @(posedge clk_word);
+        read(STATUS, status);
+        $display("status asleep = %h", status);
+        expect_equal("asleep", status[ASLEEP], 1);
+        expect_equal("request pending while asleep", status[BUSY], 1);
+
+        write(CONTROL, 16'h0400);
+        wait_status(AWAKE, 1'b1, 2);
+        wait_status(BUSY, 1'b0, 600);
+        $display("trained_at_us = %0.1f", $realtime / 1e6);
+        expect_equal("a step ran while idle was requested", ran_requested, 0);
+        expect_equal("sequence started after the exit", sequence_started > woke_at && woke_at > 0, 1);
+        expect_trained();
+    endtask
+
     // SCENARIO
     initial begin
         logic [15:0] value, status;
-        int          zq_expected_pu, zq_expected_pd, gate_expected;
         real         edge_error;
         int          bits_before;
 
@@ -103,9 +210,6 @@ module tb_lyspod_logic;
             slice.offset_even[k] = 20.3 - 5.1 * k;
             slice.offset_odd[k] = -13.6 + 3.7 * k;
         end
-        zq_expected_pu = 41;
-        zq_expected_pd = 37;
-        gate_expected = 2;
         if (name == "stuck") begin
             slice.stuck_dq = 3;
         end else if (name == "clipped") begin
@@ -117,7 +221,7 @@ module tb_lyspod_logic;
             slice.strobe_delay = 650.0;
             slice.spine = 0.0;
             gate_expected = 6;
-        end else if (name != "nominal" && name != "idle_write" && name != "defaults") begin
+        end else if (name != "nominal" && name != "idle_write" && name != "defaults" && !idle_case(name)) begin
             $display("FAIL: unknown case %s", name);
             $display("result = fail");
             $finish;
@@ -135,6 +239,17 @@ module tb_lyspod_logic;
             write(DWELL, 16'd20);
             write(VREF_GRID, 16'h0200 | 16'd40);
         end
+
+        if (idle_case(name)) begin
+            // One burst per offset measurement, because these cases do not check the trims.
+            write(CAL_BURSTS, 16'd1);
+            if (idle_step(name) != SEQUENCE_IDLE) idle_in_step(idle_step(name));
+            else request_over_idle(name == "idle_with_request");
+            $display("idle_assertion_failures = %0d", dut.idle_checks.violations);
+            expect_equal("idle assertion tripped", dut.idle_checks.violations, 0);
+            finish();
+        end
+
         write(CONTROL, 16'h0410);
         wait_status(BUSY, 1'b0, 400);
         $display("trained_at_us = %0.1f", $realtime / 1e6);
@@ -242,9 +357,7 @@ module tb_lyspod_logic;
             failures++;
         end
 
-        $display("failures = %0d", failures);
-        $display("result = %s", failures == 0 ? "pass" : "fail");
-        $finish;
+        finish();
     end
 
     // GUARD

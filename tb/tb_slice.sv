@@ -316,11 +316,7 @@ module tb_slice;
                               output int exit_errors, output bit codes_kept, output bit ok);
         codes_t      earlier;
         codes_t      later;
-        logic [15:0] value;
-        longint      bits_start;
-        longint      bits_now;
         bit          step_ok;
-        real         deadline;
         ok = 0;
         read_codes(earlier);
         set_control(PRBS_ON, 1'b1);
@@ -329,6 +325,21 @@ module tb_slice;
         if (!step_ok) return;
         u_model.set_drift(temp_offset, vdd_offset);
         #(hold_us * 1e6);
+        leave_idle(exit_errors, step_ok);
+        if (!step_ok) return;
+        read_codes(later);
+        codes_kept = same_codes(earlier, later);
+        ok = 1;
+    endtask
+
+    // Idle exit with PRBS bursts on; returns the errors of the first word after exit.
+    task automatic leave_idle(output int exit_errors, output bit ok);
+        logic [15:0] value;
+        longint      bits_start;
+        longint      bits_now;
+        bit          step_ok;
+        real         deadline;
+        ok = 0;
         set_control(IDLE_REQUEST, 1'b0);
         wait_status(AWAKE, 1'b1, 5.0, step_ok);
         if (!step_ok) return;
@@ -345,8 +356,6 @@ module tb_slice;
         if (bits_now == bits_start) return;
         read_register(EXIT_ERRORS, value);
         exit_errors = value[7:0];
-        read_codes(later);
-        codes_kept = same_codes(earlier, later);
         ok = 1;
     endtask
 
@@ -423,14 +432,18 @@ module tb_slice;
         $display("zq_time_us = %.3f", took);
     endtask
 
-    task automatic train(output real took, output bit ok);
-        real limit;
-        if (!$value$plusargs("train_limit_us=%f", limit)) limit = 2000.0;
-        // four-word bursts and a coarse Vref grid of codes 70 and 78, for cases that need a training only
+    // four-word bursts and a coarse Vref grid of codes 70 and 78, for cases that need a training only
+    task automatic quick_settings();
         if ($test$plusargs("quick_training")) begin
             write_register(BURST, 16'd4);
             write_register(VREF_GRID, 16'h8246);
         end
+    endtask
+
+    task automatic train(output real took, output bit ok);
+        real limit;
+        if (!$value$plusargs("train_limit_us=%f", limit)) limit = 2000.0;
+        quick_settings();
         calibrate(SEQUENCE_START, limit, took, ok);
         if (!ok) $display("tb_slice: training did not finish within %.0f us", limit);
     endtask

@@ -35,6 +35,12 @@ task automatic run_case();
         "slow_vref": if (trained) case_slow_vref(codes);
         "read_twice": if (trained) case_read_twice(codes);
         "timeout": case_timeout();
+        "idle_in_zq": case_idle_in_step(SEQUENCE_ZQ);
+        "idle_in_offset": case_idle_in_step(SEQUENCE_OFFSET);
+        "idle_in_gate": case_idle_in_step(SEQUENCE_GATE);
+        "idle_in_read": case_idle_in_step(SEQUENCE_READ);
+        "idle_with_request": case_request_over_idle(1);
+        "request_asleep": case_request_over_idle(0);
         default: $fatal(1, "tb_slice: unknown case %s", case_name);
     endcase
     $display("case %s done", case_name);
@@ -320,4 +326,100 @@ task automatic case_timeout();
     for (int k = 0; k < DQ; k++)
         check(later.vref[k] == earlier.vref[k] && later.delay[k] == earlier.delay[k],
               $sformatf("dq%0d Vref and delay kept", k));
+endtask
+
+// IDLE ENTRY AROUND TRAINING
+localparam int SEQUENCE_IDLE = 0, SEQUENCE_ZQ = 1, SEQUENCE_OFFSET = 2, SEQUENCE_GATE = 3, SEQUENCE_READ = 4;
+
+int  request_state = -1;     // sequencer state when idle_request rose
+bit  requested = 0;
+bit  slept_running = 0;      // asleep while the sequencer ran a step
+bit  ran_requested = 0;      // a step ran while idle was requested
+real sequence_started = 0;   // last start of the whole sequence
+real woke_at = 0;            // last end of a wake-up from idle
+
+// Flops start from random values, so the watch starts with the reset's release.
+always @(posedge clk_word) if (rst_n) begin
+    if (u_logic.idle_request && !requested) request_state = u_logic.sequence_control.state;
+    requested = u_logic.idle_request;
+    if (u_logic.asleep && u_logic.sequence_control.state != SEQUENCE_IDLE) slept_running = 1;
+    if (u_logic.idle_request && u_logic.sequence_control.state != SEQUENCE_IDLE) ran_requested = 1;
+    if (u_logic.start_zq) sequence_started = $realtime;
+    if (u_logic.woke) woke_at = $realtime;
+end
+
+// A stalled sequence ends with the training time-out (256 x 1024 word clocks), so the waits below are
+// longer than that, to show the time-out in the status rather than a missing wake-up.
+localparam real IDLE_LIMIT_US = 700.0;
+
+task automatic check_trained(input logic [15:0] status);
+    $display("status = %h", status);
+    check(!status[BUSY], "busy low");
+    check(!status[TIMED_OUT], "timed_out clear");
+    check(!status[TRAIN_FAIL], "train_fail clear");
+    check(!status[GATE_FAIL] && !status[READ_FAIL], "gate_fail and read_fail clear");
+    check(!status[ZQ_FAIL], "zq_fail clear");
+endtask
+
+// Idle requested while the sequencer is in one step: the sequence runs to its end before the slice
+// sleeps, and the first word after the exit is compared.
+task automatic case_idle_in_step(input int step);
+    codes_t      entered;
+    codes_t      left;
+    bit          ok;
+    int          exit_errors;
+    logic [15:0] status;
+    quick_settings();
+    command(SEQUENCE_START);
+    for (int i = 0; i < 250000 && u_logic.sequence_control.state != step; i++) @(posedge clk_word);
+    check(u_logic.sequence_control.state == step, "sequencer reached the step");
+    set_control(IDLE_REQUEST, 1'b1);
+    wait_status(ASLEEP, 1'b1, IDLE_LIMIT_US, ok);
+    $display("asleep_at_us = %.3f", $realtime / 1e6);
+    check(ok, "asleep while idle requested");
+    check(request_state == step, "idle requested in the step");
+    check(!slept_running, "asleep only after the sequence ended");
+    read_register(STATUS, status);
+    check_trained(status);
+    if (!ok) return;
+
+    read_codes(entered);
+    set_control(PRBS_ON, 1'b1);
+    leave_idle(exit_errors, ok);
+    check(ok, "idle exit completed");
+    $display("idle_exit_errors = %0d", exit_errors);
+    check(exit_errors == 0, "first word after exit error-free");
+    read_codes(left);
+    check(same_codes(entered, left), "every code kept over idle");
+endtask
+
+// The whole sequence requested with idle, in one write or while asleep, waits for the exit and then runs.
+task automatic case_request_over_idle(input bit one_write);
+    bit          ok;
+    logic [15:0] status;
+    quick_settings();
+    if (!one_write) begin
+        set_control(IDLE_REQUEST, 1'b1);
+        wait_status(ASLEEP, 1'b1, 5.0, ok);
+        check(ok, "asleep before the request");
+    end
+    control[IDLE_REQUEST] = 1'b1;
+    command(SEQUENCE_START);
+    wait_status(ASLEEP, 1'b1, IDLE_LIMIT_US, ok);
+    check(ok, "asleep with the request held");
+    #(1e6);
+    read_register(STATUS, status);
+    $display("status asleep = %h", status);
+    check(status[ASLEEP] && status[BUSY], "request pending while asleep");
+
+    set_control(IDLE_REQUEST, 1'b0);
+    wait_status(AWAKE, 1'b1, 5.0, ok);
+    check(ok, "awake after the exit");
+    wait_status(BUSY, 1'b0, IDLE_LIMIT_US, ok);
+    $display("trained_at_us = %.3f", $realtime / 1e6);
+    check(ok, "training after the exit finished");
+    check(!ran_requested, "no step ran while idle was requested");
+    check(woke_at > 0 && sequence_started > woke_at, "sequence started after the exit");
+    read_register(STATUS, status);
+    check_trained(status);
 endtask

@@ -62,3 +62,15 @@ def test_gate_cases_with_skew_and_shift(tmp_path):
         assert listed[f"gate_skew_{corner}"]["tap_skew_ps"] == logic_bench.SKEW_PS
     shifts = sorted(knobs["strobe_extra_ps"] for name, knobs in listed.items() if name.startswith("gate_shift_"))
     assert shifts == [31, 62, 94]
+
+
+def test_idle_entry_cases_follow_idle(tmp_path):
+    for corner in logic_bench.CORNERS:
+        synthetic_params.write(tmp_path / f"{corner}.txt", corner)
+    listed = logic_bench.cases(tmp_path)
+    names = [name for name, _, _ in listed]
+    first = names.index("idle") + 1
+    assert names[first:first + 6] == logic_bench.IDLE_ENTRY_CASES
+    for name, params, knobs in listed[first:first + 6]:
+        assert params.name == "tt.txt"
+        assert knobs == {"case": name, "quick_training": True}
