@@ -231,7 +231,7 @@ from.
 
 Every target except `lint`, `rtl-test` and `clean` runs `make setup` first. `make rtl-test` runs
 `tb_lyspod_deser`, `tb_lyspod_zq` and `tb_lyspod_logic` with the cases nominal, defaults, stuck,
-clipped, rzq_open, late_strobe and idle_write.
+clipped, rzq_open, late_strobe, idle_write and the six idle entry cases of the logic bench (below).
 
 `signoff run signoff/lyspodslice.toml` runs every sign-off bench at every corner and judges each figure
 against the rows in `signoff/lyspodslice.limits.toml`. Its last line is the verdict, and only
@@ -611,7 +611,7 @@ faults, each a patch that the sign-off applies to a copy of the project:
 |---|---|---|---|
 | lane | prbs_errors_tt, prbs_errors, prbs_bits, eye_height, eye_width, energy, energy_stretch, eye_width_wire2x, eye_height_wire2x, model_eye_height, model_eye_width, sampling_margin_wire2x, lane_duty, placement, placement_wire2x | Characterises the corner, measures on transistors the offsets of a front end and two samplers with 15 mV of delvtrand on each input pair (ppp), trains the logic on the model with those offsets on DQ 7 (the far spine tap) and takes its codes. Then runs the transistor lane with those codes: RTL PRBS7 words from Icarus into ser_mux8 and drv_pod, interposer3 with two PRBS aggressors, odt_pu, the Vref ladder and selector, rx_front and two samplers with the same delvtrand, kit flip-flops, and the strobe from bench POD sources through interposer1, odt_pu, dqs_rx, dqs_gate, spine, the lane's dly_line and clk_split. The seven other delay lines are their first two cells. One burst of 128 bits is compared at the trained latency. Last, the model trains again with the worst-sign pair offsets on the same parameter file and takes the sampling margin as the model bench does | trained codes and status, serialiser latency, flip-flop setup, gate lead, prbs_bits, prbs_errors, missing decisions, data latency, eye height and width at the preamplifier output, each sampler's sampling instant (clock crossing plus samp_tsample) from the eye centre and placement_ps, the larger of the two, clock high and low times and duty_error_ps, capture slack, energy per supply and per bit (E_dq + E_strobe/8), the model's eye on the same bits and its error, the model's margin_ui with its DQ and sampler, CPU minutes |
 | model | idle_exit, sampling_margin, idle_exit_drift, margin_after_drift, margin_after_drift_hot | Characterises the corner, builds the logic with the model in Verilator, trains, runs PRBS on all eight DQ and cycles idle three times (no drift, 20 C colder with the supply 10 mV up, 20 C hotter with the supply 10 mV down), then twice more with 10 C and 5 mV each way, each followed by a PRBS stretch on which the sampling margin is taken | codes of every DQ, status flags, training time, prbs_bits, prbs_errors, margin_ui, eye height at the pad, capture slack, idle_exit_errors, idle_codes_kept, idle_exit_errors_drift, margin_after_drift_colder_ui, margin_after_drift_hotter_ui, margin_after_drift_ui, build and run CPU |
-| logic | logic_failures, logic_cases | 25 self-checking cases on the committed parameter files, every flop starting from a random value of a fixed seed for each case: zq at each corner, zq_open, offset, trim_rail, read_first, read_last, stuck, gate at each corner, gate with 17 ps of tap skew per DQ at each corner, gate with the strobe moved by 31, 62 and 94 ps, idle, slow_vref at the corner with the slowest Vref, read_twice and timeout | one pass or FAIL line per case with the failed checks, failures, cases, CPU |
+| logic | logic_failures, logic_cases | 31 self-checking cases on the committed parameter files, every flop starting from a random value of a fixed seed for each case: zq at each corner, zq_open, offset, trim_rail, read_first, read_last, stuck, gate at each corner, gate with 17 ps of tap skew per DQ at each corner, gate with the strobe moved by 31, 62 and 94 ps, idle, idle entry around training (idle_in_zq, idle_in_offset, idle_in_gate and idle_in_read request idle while the whole sequence is in that step, idle_with_request and request_asleep request the sequence with idle in one write and while asleep), slow_vref at the corner with the slowest Vref, read_twice and timeout | one pass or FAIL line per case with the failed checks, failures, cases, CPU |
 | reset | reset_unknowns | `tb/tb_reset.sv` with `lyspod_top` in Icarus | unknown_outputs |
 | flow | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations, flow_cells, flow_flip_flops | `flow/run.py`: the stock OpenROAD flow on `lyspod_top` from `rtl/` to a routed layout with both Liberty corners, and the derated timing on OpenRCX parasitics (see Logic layout) | cells and flip-flops of the flow's synthesis, setup and hold slack of each corner with the 5 % cell derate, route_violations, cpu_minutes, and the picture of the routed layout in the work folder |
 | zq | driver_impedance, odt_impedance | Characterises the replica tables and zq_cmp (with a 15 mV pair offset) at the corner, runs the logic's ZQ sequencer on the model's replica and comparator, then measures drv_pod and odt_pu on transistors at those codes | zq_vmid, comparator offset for each swap, zqpu, zqpd, replica resistance at the codes, driver and termination impedance with their range, CPU |
