@@ -29,6 +29,11 @@ STROBE_SHIFTS_PS = [31, 62, 94]
 TAP_SHIFTS_PS = [-40, -20, 20, 40]
 PHASE_CORNERS = ["ff_cold", "ss_cold"]
 
+# Idle requested while the sequencer is in each step of the whole sequence, then the sequence requested
+# with idle in one write and while asleep.
+IDLE_ENTRY_CASES = ["idle_in_zq", "idle_in_offset", "idle_in_gate", "idle_in_read", "idle_with_request",
+                    "request_asleep"]
+
 # Every flop starts from a random value, so that a flop that lost its clear shows up. The seed of a case is
 # fixed by its place in the list.
 FIRST_SEED = 101
@@ -62,6 +67,7 @@ def cases(params_dir):
           for corner in PHASE_CORNERS for shift in TAP_SHIFTS_PS],
         *[(f"phase_{corner}_spread", files[corner], {"case": "phase", "tap_spread_scale": 2, **QUICK})
           for corner in PHASE_CORNERS],
+        *[(name, files["tt"], {"case": name, **QUICK}) for name in IDLE_ENTRY_CASES],
     ]
     return listed
 

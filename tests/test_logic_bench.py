@@ -62,3 +62,33 @@ def test_gate_cases_with_skew_and_shift(tmp_path):
         assert listed[f"gate_skew_{corner}"]["tap_skew_ps"] == logic_bench.SKEW_PS
     shifts = sorted(knobs["strobe_extra_ps"] for name, knobs in listed.items() if name.startswith("gate_shift_"))
     assert shifts == [31, 62, 94]
+
+
+def test_idle_entry_cases_on_tt(tmp_path):
+    for corner in logic_bench.CORNERS:
+        synthetic_params.write(tmp_path / f"{corner}.txt", corner)
+    listed = {name: (params, knobs) for name, params, knobs in logic_bench.cases(tmp_path)}
+    for name in logic_bench.IDLE_ENTRY_CASES:
+        params, knobs = listed[name]
+        assert params.name == "tt.txt"
+        assert knobs == {"case": name, "quick_training": True}
+
+
+def test_phase_cases_at_both_corners(tmp_path):
+    for corner in logic_bench.CORNERS:
+        synthetic_params.write(tmp_path / f"{corner}.txt", corner)
+    listed = {name: (params, knobs) for name, params, knobs in logic_bench.cases(tmp_path)}
+    for corner in ("ff_cold", "ss_cold"):
+        shifts = sorted(knobs["tap_shift_ps"] for name, (params, knobs) in listed.items()
+                        if name.startswith(f"phase_{corner}_") and "tap_shift_ps" in knobs)
+        assert shifts == [-40, -20, 20, 40]
+        params, knobs = listed[f"phase_{corner}_spread"]
+        assert params.name == f"{corner}.txt"
+        assert knobs["tap_spread_scale"] == 2
+
+
+def test_existing_cases_keep_their_seeds(tmp_path):
+    for corner in logic_bench.CORNERS:
+        synthetic_params.write(tmp_path / f"{corner}.txt", corner)
+    names = [name for name, _, _ in logic_bench.cases(tmp_path)]
+    assert names.index("timeout") == 24
