@@ -779,7 +779,7 @@ down:
      - 165.3
 
 Drift without retraining. The strobe path drifts against the data path by more at a higher delay
-code, so the model takes the drift per C and per mV at codes 0, 64 and 128 from its
+code, so the model takes the drift per C and per mV at codes 0, 64, 128 and 255 from its
 characterisation and interpolates at each DQ's code. From the model bench of the same run, the
 slice must be retrained before 10 C and 5 mV together, 19 C at a steady supply or 10 mV at a steady
 temperature (README, Results, which gives the drift table). One transistor lane run outside the
@@ -1261,12 +1261,12 @@ stepping, so X1 ran on cac8da6 with the retry of the levels deck that the next c
      - 64
    * - X3
      - 0 / 128
-     - 325.3, 0.864
-     - +19.1, +17.7
-     - 0.54
-     - 9.2, 0.5
-     - 0.291 (DQ 7)
-     - 37
+     - 328.4, 0.883
+     - +0.5, -1.3
+     - 0.19
+     - 6.7, 0.3
+     - 0.585 (DQ 1)
+     - 121
    * - X4
      - 0 / 128
      - 323.6, 0.877
@@ -1285,17 +1285,24 @@ stepping, so X1 ran on cac8da6 with the retry of the levels deck that the next c
      - 39
    * - X6
      - 0 / 128
-     - 460.2, 0.850
-     - +22.4, +20.9
-     - 0.31
-     - 10.4, 0.0
-     - 0.210 (DQ 7)
-     - 30
+     - 465.3, 0.877
+     - -3.2, -4.7
+     - 0.36
+     - 7.7, 0.2
+     - 0.531 (DQ 2)
+     - 99
 
 Every crossing carries PRBS with no error. The model misses its 20 % once: at X5 its eye is 21.4 %
 taller than the lane's, because the lane's pi-peaked preamplifier output overshoots less on its
 low side than the model's linear fit (-211 against -272 mV at the 1st percentile) while the DC
-transfers agree. At X3 and X6, the fast process with a long strobe path, the far DQ's passing run
-is cut short near the bottom of the delay range, so DQ 7 samples 18 to 22 ps late and its model
-margin falls to 0.291 and 0.210 UI. Both stand in signoff/pending and are not mended yet
-(design notes, Lane).
+transfers agree. It stands in signoff/pending and is not mended yet (design notes, Lane).
+
+At X3 and X6, the fast process with a long strobe path, the logic of commit cac8da6 trained every
+DQ at one bit latency, so the far DQ kept a window cut short near the bottom of the delay range,
+sampled 18 to 22 ps late and kept 0.291 and 0.210 UI of model margin. With a bit latency for each
+DQ the lane ran once more at both, with every wire load doubled and the same options, on commit
+272fae9 (schematic, with the model for comparison). The rows X3 and X6 above are from that run.
+DQ 7 trains to code 121 at bit latency 6 at X3 and to code 99 at bit latency 7 at X6, its samplers
+sit +0.5 and -1.3 ps and -3.2 and -4.7 ps from the eye centre, within the 5 ps of row placement,
+and the worst model margin is 0.585 and 0.531 UI. The next commit changed the model only for a
+driver code that changes while a line is low, which the lane's training does not do.

@@ -901,6 +901,17 @@ search truncates, and the rounding of the average recovers part of it.
   scans. A run now counts as complete only when it starts at code 8 or
   above. After that no DQ moves at any locked corner, and the cases with
   the taps moved by 20 or 40 ps at ff_cold move one DQ each.
+- Line level after reset in the model. With every flop started from a
+  random value, tx_burst and the driver codes are random until the first
+  word clock edge in reset, and the model saw a few edges on DQ 1, 3 and 6
+  with one swing scale on the way down and another on the way up. Each edge
+  added its own settled step to the line level, so the level of those lines
+  stayed at 0.8886 V against the terminated 0.6649 V, gate training saw only
+  ones there and read training failed (logic bench, case slow_vref_ss_hot at
+  seeds 129 and 131; the bench's own seed 123 passed). A rising edge now
+  returns the line by exactly the step of its last fall, because the
+  terminated level does not depend on the driver's pull-down, and the case
+  passes at both seeds.
 - Icarus and a declaration after use. lyspod_gate_train assigned
   offset_new from offset above offset's declaration. Verilator accepted
   it and Icarus did not elaborate, which the reset bench's unit test

@@ -372,7 +372,11 @@ Findings
        bursts before idle is entered, and the sequencer starts no step
        while idle is requested, so a request written then runs after the
        exit ("lyspod_logic", section Idle).
-     - Logic bench and ``make rtl-test``, cases IDLE_CASES.
+     - Logic bench and ``make rtl-test``, cases idle_in_zq, idle_in_offset,
+       idle_in_gate, idle_in_read, idle_with_request and request_asleep. On
+       the RTL of commit 79441d8 the first five fail in both (time-out,
+       STATUS 0x0424, asleep only at 525.6 to 561.6 us), and request_asleep
+       passes, because the sequencer already waited for awake there.
    * - Q2
      - At ff_cold with every strobe tap 40 ps later (model, margin mode on
        the committed parameter file), DQ 7's four central Vref rows passed

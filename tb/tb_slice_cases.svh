@@ -377,6 +377,7 @@ task automatic case_phase(input codes_t codes);
         check(own >= 0.50, $sformatf("dq%0d margin at least 0.50 UI", k));
     end
     $display("widest window %0d codes, worst margin %.4f UI on dq%0d", widest, margin, worst_dq);
+endtask
 
 // IDLE ENTRY AROUND TRAINING
 localparam int SEQUENCE_IDLE = 0, SEQUENCE_ZQ = 1, SEQUENCE_OFFSET = 2, SEQUENCE_GATE = 3, SEQUENCE_READ = 4;

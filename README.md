@@ -167,7 +167,7 @@ The sampling margin is held at the slow corners, and the model bench prints it a
 A drift of the sampling point by t shortens the smaller side by t, so the margin falls by 2t. The
 strobe path drifts against the data path by an amount that grows with the delay code, because the
 switched loads of the line slow down with it. The characterisation reruns the strobe path with
-whole lines at codes 0, 64 and 128 and the data path from its transmit pad, at +20 C and at
+whole lines at codes 0, 64, 128 and 255 and the data path from its transmit pad, at +20 C and at
 -10 mV, and the model interpolates over code. The largest drift, that of DQ 0 with the highest
 code, then leaves 0.20 UI until (model with parameters from the schematic, model bench of the
 sign-off run of commit cac8da6; DQ 0's code at tt and ff_cold lies past the table's last point, 128,
@@ -796,10 +796,10 @@ These are the known gaps of the present design, each with the run that shows it.
 - Kickback wander on Vref. At ff_cold the wander at code 79 under PRBS7 is 4.53 mV, against 2.6 to 3.5 mV at the other corners (tb_vref, schematic). A larger Cdec would lower it and lengthen every settling time constant.
 - Strobe preamble. The slice needs six tCK of toggling preamble from the DRAM, because no matched delay sits in the DQ path ("DRAM timing the slice requires"). A matched delay would shorten it.
 - Trained lane at the crossings. With every wire load doubled the lane carries PRBS with no error at
-  all six crossings, but the model's eye height misses its 20 % at X5 (21.4 %), and at X3 and X6
-  DQ 7 trains 18 to 22 ps late because its passing run is cut short near the bottom of the delay
-  range (model margin 0.291 and 0.210 UI). Both stand in `signoff/pending` (datasheet, Crossed
-  corners; "Design notes", section Lane).
+  all six crossings, but the model's eye height misses its 20 % at X5 (21.4 %), which stands in
+  `signoff/pending` (datasheet, Crossed corners; "Design notes", section Lane). At X3 and X6 DQ 7
+  now samples within 1.3 and 4.7 ps of the eye centre with a bit latency of its own (lane runs of
+  commit 272fae9, schematic), where one latency for all DQ left it 18 to 22 ps late.
 - Crossed corners. The passive crossings of the plain-deck benches ran with ngspice outside `signoff sim`, which refuses a passive scale that a deck's own text does not use (`signoff/pending`, crossings_passive_decks, and the datasheet, Crossed corners).
 - A lane burst of 128 bits shows that the lane works on the trained codes. The error rate is judged by the model's sampling margin.
 - The model runs in Verilator only, because its classes use queues, associative arrays and ref arguments that Icarus 13 does not support.
