@@ -24,6 +24,14 @@ on each strobe phase, take the even and odd bits, and ``lyspod_deser`` rebuilds 
 strobe passes ``dqs_rx``, the gate, the spine and each DQ's 8 b delay line before ``clk_split``
 makes the two sampler clocks. The block diagram and the block table are in the README.
 
+Each DQ has its own bit latency, rx_latency plus a 2 b offset, so each DQ trains in its lowest
+complete eye on the delay line, the shortest strobe delay, whatever the strobe's phase against the
+data. Gate training finds the latencies at the placed gate step. Read training moves a DQ whose
+window is cut by an end of the line by one UI, scans it again and fails it if it is still cut, so
+no DQ keeps a narrower row. A running calibration or training ends with its bursts before idle is
+entered, and a request written while idle is requested or in effect runs after the exit. The README
+(section Logic) and ``doc/logic.md`` give the training in full.
+
 Pins
 ----
 
@@ -112,7 +120,8 @@ write to that kind in the same cycle is dropped, and every write to CONTROL also
    * -  
      - [9] idle_request
      - 0
-     - enter idle while set, leave it when cleared
+     - enter idle while set, once a running calibration has ended, and leave it when cleared;
+       requests written meanwhile run after the exit
    * -  
      - [10] latency_auto
      - 1

@@ -434,7 +434,7 @@ must carry their present values. Reset is synchronous: hold rst_n low for at lea
 | | [4] request_all | 0 | write 1 to run ZQ, offset, gate and read in order (pulse) |
 | | [5] clear | 0 | write 1 to clear the failure flags, trim_rail, error and bit counters, rx_lost and EXIT_ERRORS (pulse) |
 | | [8] prbs_on | 0 | run PRBS bursts while no calibration is busy |
-| | [9] idle_request | 0 | enter idle while set, leave it when cleared |
+| | [9] idle_request | 0 | enter idle while set, once a running calibration has ended, and leave it when cleared; requests written meanwhile run after the exit |
 | | [10] latency_auto | 1 | gate training also writes rx_latency and LATENCY_OFFSET |
 | 0x01 STATUS | [0] busy | 0 | a calibration is running or requested (the whole register is read only) |
 | | [1] zq_fail | 0 | last ZQ calibration failed |
