@@ -912,6 +912,13 @@ search truncates, and the rounding of the average recovers part of it.
   returns the line by exactly the step of its last fall, because the
   terminated level does not depend on the driver's pull-down, and the case
   passes at both seeds.
+- Drift run at code 255. With the drift table carried to code 255 on a
+  whole line at tap 4, the model bench at ss_hot stopped: its drift runs
+  end at the slowest nominal arrival plus 0.1 ns, but no later than the
+  nominal run leaves after its last steady edge (1.45 ns), and the line at
+  code 255 arrives later than that at ss_hot, so the +20 C run saw four of
+  its five edges (sign-off run of commit 8ffd101). The drift runs now end
+  at the slowest nominal arrival plus 0.1 ns.
 - Icarus and a declaration after use. lyspod_gate_train assigned
   offset_new from offset above offset's declaration. Verilator accepted
   it and Icarus did not elaborate, which the reset bench's unit test

@@ -610,12 +610,12 @@ class Characterisation:
 
 def drift_tail(arrivals):
     """Run time after the last strobe edge for a drift run: the slowest edge of the nominal run
-    at a sampler clock, with a margin, and never more than the nominal run leaves after its last
-    steady edge."""
+    at a sampler clock, with a margin. The whole line at code 255 arrives later than the nominal
+    run leaves after its last steady edge at ss_hot, so the nominal run's length is no bound."""
     arrivals = np.asarray(arrivals, dtype=float)
     if arrivals.size == 0 or not np.all(np.isfinite(arrivals)) or np.any(arrivals <= 0):
         raise MeasureError(f"strobe: edge arrivals {arrivals} make no drift tail")
-    return min(STROBE_TAIL + (STROBE_EDGES - STROBE_STEADY.stop) * UI, float(arrivals.max()) + DRIFT_TAIL_MARGIN)
+    return float(arrivals.max()) + DRIFT_TAIL_MARGIN
 
 
 def strobe_delays(found, steady, branches):

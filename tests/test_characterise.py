@@ -84,12 +84,12 @@ def test_delay_items_run_in_a_folder_of_their_own(tmp_path, monkeypatch):
 
 
 def test_drift_tail_follows_the_slowest_nominal_edge():
-    from lyspod.characterise import DRIFT_TAIL_MARGIN, STROBE_TAIL, UI, drift_tail
+    from lyspod.characterise import DRIFT_TAIL_MARGIN, drift_tail
 
     assert drift_tail([0.52e-9, 0.55e-9, 0.53e-9]) == pytest.approx(0.55e-9 + DRIFT_TAIL_MARGIN)
     assert drift_tail([0.55e-9, 0.52e-9]) == pytest.approx(0.55e-9 + DRIFT_TAIL_MARGIN)
-    # two edges of the nominal run follow its last steady edge, so the tail may run two UI longer
-    assert drift_tail([1.4e-9, 0.5e-9]) == pytest.approx(STROBE_TAIL + 2 * UI)
+    # a slow whole line at a high code sets the tail beyond the nominal run's own
+    assert drift_tail([1.4e-9, 0.5e-9]) == pytest.approx(1.4e-9 + DRIFT_TAIL_MARGIN)
 
 
 @pytest.mark.parametrize("arrivals", [[], [0.5e-9, float("nan")], [-0.1e-9, 0.5e-9]])

@@ -117,17 +117,18 @@ delay line, the receiver offset, the doubled wire loads and the crossed corners.
 | margin_after_drift: estimated sampling margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise, worst DQ, over a PRBS stretch after an idle exit with the temperature moved by 10 C and the supply by 5 mV across idle in either direction, no retraining, model | at least 0.2 UI |  |  | 0.2197 |  | model: model, parameters from the schematic |
 | margin_after_drift_hot: the same at the hot slow corner, model | at least 0.2 UI |  | 0.3218 |  |  | model: model, parameters from the schematic |
 
-The lane bench of the sign-off run of cac8da6 ran on the codes below, which the logic found on the
+The lane bench of the sign-off run of 8ffd101 ran on the codes below, which the logic found on the
 model at each corner (DQ 7, the far spine tap). The lane's front end and samplers carry 15 mV of delvtrand on each input pair (ppp),
 the bench measures their offsets on transistors, and the logic calibrates and trains with those
-offsets on the model, so the trims are the calibrated ones.
+offsets on the model, so the trims are the calibrated ones. DQ 7's bit latency is rx_latency plus
+its offset, and every DQ trains in its lowest complete eye.
 
-| Corner | zqpd | zqpu | Vref | delay | trim even | trim odd | gate_open | rx_latency | front end, even, odd sampler offset (mV) | training (us) |
+| Corner | zqpd | zqpu | Vref | delay | trim even | trim odd | gate_open | rx_latency, DQ 7 latency | front end, even, odd sampler offset (mV) | training (us) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 40 | 40 | 71 | 102 | 93 | 93 | 3 | 7 | +15.0, -15.4, -15.4 | 165.3 |
-| ss_hot | 49 | 50 | 71 | 80 | 90 | 90 | 3 | 5 | +15.0, -14.6, -14.6 | 165.3 |
-| ss_cold | 46 | 46 | 72 | 75 | 97 | 97 | 3 | 6 | +15.0, -14.6, -14.6 | 165.3 |
-| ff_cold | 33 | 32 | 71 | 69 | 95 | 95 | 3 | 9 | +15.0, -14.6, -14.6 | 165.3 |
+| tt | 40 | 40 | 71 | 37 | 93 | 93 | 3 | 7, 8 | +15.0, -15.4, -15.4 | 165.3 |
+| ss_hot | 49 | 50 | 71 | 42 | 90 | 90 | 3 | 5, 6 | +15.0, -14.6, -14.6 | 165.3 |
+| ss_cold | 46 | 46 | 72 | 32 | 97 | 97 | 3 | 6, 7 | +15.0, -14.6, -14.6 | 165.3 |
+| ff_cold | 33 | 32 | 71 | 69 | 95 | 95 | 3 | 8, 9 | +15.0, -14.6, -14.6 | 165.3 |
 
 The lane's own figures at every corner (schematic, same run), with the model's eye for the same
 bits and codes. Each
@@ -136,16 +137,17 @@ against the eye centre at the preamplifier output; negative is early.
 
 | Corner | Eye height (mV) | Eye width (UI) | Even, odd sampler from the eye centre (ps) | clk high, low (ps) | clkb high, low (ps) | Capture slack (ps) | Energy (pJ/bit) | Model eye height, width (mV, UI) | Model error height, width (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 393.6 | 0.889 | -0.7, -2.1 | 124.9, 124.7 | 124.9, 124.7 | 91.5 | 0.599 | 430.3, 0.893 | 9.3, 0.4 |
-| ss_hot | 354.8 | 0.880 | -2.1, -4.0 | 125.1, 124.6 | 124.8, 124.9 | 79.6 | 0.543 | 372.2, 0.882 | 4.9, 0.1 |
-| ss_cold | 420.8 | 0.889 | -0.6, -1.8 | 125.5, 124.4 | 125.2, 124.7 | 86.0 | 0.535 | 477.1, 0.897 | 13.4, 0.9 |
+| tt | 393.5 | 0.889 | -2.2, -3.5 | 124.9, 124.7 | 124.8, 124.7 | 91.5 | 0.594 | 430.3, 0.893 | 9.3, 0.4 |
+| ss_hot | 354.8 | 0.880 | -2.1, -3.8 | 125.4, 124.3 | 124.5, 125.2 | 79.9 | 0.540 | 372.2, 0.882 | 4.9, 0.1 |
+| ss_cold | 420.8 | 0.889 | -2.8, -4.1 | 125.5, 124.5 | 125.3, 124.7 | 85.9 | 0.533 | 477.1, 0.897 | 13.4, 0.9 |
 | ff_cold | 361.7 | 0.888 | -0.4, -1.5 | 125.0, 124.9 | 124.9, 125.0 | 98.8 | 0.657 | 417.1, 0.889 | 15.3, 0.1 |
-| ss_hot, wire loads doubled | 354.6 | 0.872 | -2.7, -4.5 | 125.6, 124.1 | 124.1, 125.7 | 69.5 | 0.549 | 372.1, 0.875 | 4.9, 0.4 |
+| ss_hot, wire loads doubled | 354.7 | 0.872 | -1.3, -3.3 | 125.5, 124.2 | 124.2, 125.5 | 69.4 | 0.547 | 372.1, 0.875 | 4.9, 0.4 |
 | ss_cold, wire loads doubled | 421.4 | 0.880 | -1.1, -3.3 | 124.9, 125.1 | 125.8, 124.2 | 76.4 | 0.542 | 477.2, 0.891 | 13.2, 1.2 |
 
-The samplers sit early at every corner. The odd one trails the even one by 1.1 to 2.2 ps, the
-phase error of clk_split and the delay line at the trained code, and the common part is the
-model's ("Design notes", section Lane).
+The samplers sit early at every corner, within 4.1 ps of the eye centre. The odd one trails the
+even one by 1.1 to 2.0 ps, the phase error of clk_split and the delay line at the trained code, and
+the common part is the model's ("Design notes", section Lane). With each DQ in its lowest complete
+eye, DQ 7 trains to codes 32 to 69 (21 and 65 with doubled wire loads).
 
 The model bench at every corner (model with parameters from the schematic, same run; eight DQ,
 trained with the worst-sign pair offsets of 15 mV; the
@@ -159,9 +161,9 @@ up, then 10 C hotter and 5 mV down):
 | ss_cold | 0.562 | 0 / 4512 | 0 | 0 | 0.220, 0.289 | 76.6 | 86.5 |
 | ff_cold | 0.601 | 0 / 4528 | 0 | 0 | 0.456, 0.449 | 74.1 | 100.7 |
 
-At tt the energy per bit is 0.599 pJ (lane bench, schematic, same run). The DQ takes 0.519 pJ, of which 0.011 pJ is the serialiser
-and driver (vdd_tx) and 0.508 pJ the termination, preamplifier, Vref selector, samplers, delay line
-and clock split (vdd_rx). One eighth of the strobe path and the Vref ladder adds 0.080 pJ.
+At tt the energy per bit is 0.594 pJ (lane bench, schematic, same run). The DQ takes 0.515 pJ, of which 0.011 pJ is the serialiser
+and driver (vdd_tx) and 0.504 pJ the termination, preamplifier, Vref selector, samplers, delay line
+and clock split (vdd_rx). One eighth of the strobe path and the Vref ladder adds 0.079 pJ.
 
 The sampling margin is held at the slow corners, and the model bench prints it at every corner.
 A drift of the sampling point by t shortens the smaller side by t, so the margin falls by 2t. The
