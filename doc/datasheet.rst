@@ -788,7 +788,7 @@ down:
      - 165.3
 
 Drift without retraining. The strobe path drifts against the data path by more at a higher delay
-code, so the model takes the drift per C and per mV at codes 0, 64, 128 and 255 from its
+code, so the model takes the drift per C and per mV at codes 0, 128 and 255 from its
 characterisation and interpolates at each DQ's code. From the model bench of the same run, the
 slice must be retrained before 10 C and 5 mV together, 19 C at a steady supply or 10 mV at a steady
 temperature (README, Results, which gives the drift table). One transistor lane run outside the

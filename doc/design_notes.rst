@@ -918,7 +918,12 @@ search truncates, and the rounding of the average recovers part of it.
   nominal run leaves after its last steady edge (1.45 ns), and the line at
   code 255 arrives later than that at ss_hot, so the +20 C run saw four of
   its five edges (sign-off run of commit 8ffd101). The drift runs now end
-  at the slowest nominal arrival plus 0.1 ns.
+  at the slowest nominal arrival plus 0.1 ns. The third whole line also
+  cost 2.8 CPU minutes more in each model bench's characterisation (tt,
+  701 against 533 CPU seconds). The drift at code 64 lay within 1 % of the
+  straight line between codes 0 and 128 at every corner (tt 0.537 against
+  0.536 ps/C, ss_cold 1.023 against 1.023), so the table now holds codes 0,
+  128 and 255 on two whole lines, as many as before.
 - Icarus and a declaration after use. lyspod_gate_train assigned
   offset_new from offset above offset's declaration. Verilator accepted
   it and Icarus did not elaborate, which the reset bench's unit test

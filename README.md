@@ -169,7 +169,7 @@ The sampling margin is held at the slow corners, and the model bench prints it a
 A drift of the sampling point by t shortens the smaller side by t, so the margin falls by 2t. The
 strobe path drifts against the data path by an amount that grows with the delay code, because the
 switched loads of the line slow down with it. The characterisation reruns the strobe path with
-whole lines at codes 0, 64, 128 and 255 and the data path from its transmit pad, at +20 C and at
+whole lines at codes 0, 128 and 255 and the data path from its transmit pad, at +20 C and at
 -10 mV, and the model interpolates over code. The largest drift, that of DQ 0 with the highest
 code, then leaves 0.20 UI until (model with parameters from the schematic, model bench of the
 sign-off run of commit cac8da6; DQ 0's code at tt and ff_cold lies past the table's last point, 128,
