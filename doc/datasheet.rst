@@ -316,7 +316,7 @@ Figures at every corner
 -----------------------
 
 All figures in this section are from one sign-off run, ``.ci/run`` on a clean clone of commit
-cac8da6. The rows with wirescale 2 hold every wire load doubled. Lane and block figures are from
+5dc2e76. The rows with wirescale 2 hold every wire load doubled. Lane and block figures are from
 the schematic. Model figures come from the real-number model with parameters characterised on the
 schematic at the same corner in the same run. Rows not built yet are listed in ``signoff/pending``.
 
@@ -636,31 +636,31 @@ their offsets on transistors and the logic calibrates and trains on the model wi
      - Vref
      - Delay
      - Trim even, odd
-     - rx_latency
+     - rx_latency, DQ 7 latency
      - Front end, even, odd sampler offset (mV)
    * - tt
      - 71
-     - 102
+     - 37
      - 93, 93
-     - 7
+     - 7, 8
      - +15.0, -15.4, -15.4
    * - ss_hot
      - 71
-     - 80
+     - 42
      - 90, 90
-     - 5
+     - 5, 6
      - +15.0, -14.6, -14.6
    * - ss_cold
      - 72
-     - 75
+     - 32
      - 97, 97
-     - 6
+     - 6, 7
      - +15.0, -14.6, -14.6
    * - ff_cold
      - 71
      - 69
      - 95, 95
-     - 9
+     - 8, 9
      - +15.0, -14.6, -14.6
 
 Figures on the schematic, with the model for comparison (a sampler's position is its sampling
@@ -680,30 +680,30 @@ samp_tsample, against the eye centre at the preamplifier output; negative is ear
      - Model eye (mV, UI)
      - Model error height, width (%)
    * - tt
-     - 393.6, 0.889
-     - -0.7, -2.1
+     - 393.5, 0.889
+     - -2.2, -3.5
      - 124.9, 124.7
-     - 124.9, 124.7
+     - 124.8, 124.7
      - 91.5
-     - 0.599
+     - 0.594
      - 430.3, 0.893
      - 9.3, 0.4
    * - ss_hot
      - 354.8, 0.880
-     - -2.1, -4.0
-     - 125.1, 124.6
-     - 124.8, 124.9
-     - 79.6
-     - 0.543
+     - -2.1, -3.8
+     - 125.4, 124.3
+     - 124.5, 125.2
+     - 79.9
+     - 0.540
      - 372.2, 0.882
      - 4.9, 0.1
    * - ss_cold
      - 420.8, 0.889
-     - -0.6, -1.8
-     - 125.5, 124.4
-     - 125.2, 124.7
-     - 86.0
-     - 0.535
+     - -2.8, -4.1
+     - 125.5, 124.5
+     - 125.3, 124.7
+     - 85.9
+     - 0.533
      - 477.1, 0.897
      - 13.4, 0.9
    * - ff_cold
@@ -716,12 +716,12 @@ samp_tsample, against the eye centre at the preamplifier output; negative is ear
      - 417.1, 0.889
      - 15.3, 0.1
    * - ss_hot, wire loads doubled
-     - 354.6, 0.872
-     - -2.7, -4.5
-     - 125.6, 124.1
-     - 124.1, 125.7
-     - 69.5
-     - 0.549
+     - 354.7, 0.872
+     - -1.3, -3.3
+     - 125.5, 124.2
+     - 124.2, 125.5
+     - 69.4
+     - 0.547
      - 372.1, 0.875
      - 4.9, 0.4
    * - ss_cold, wire loads doubled
@@ -734,8 +734,8 @@ samp_tsample, against the eye centre at the preamplifier output; negative is ear
      - 477.2, 0.891
      - 13.2, 1.2
 
-Energy at tt is 0.599 pJ/bit. The DQ takes 0.519 pJ (serialiser and driver 0.011, termination and
-receiver 0.508), and one eighth of the strobe path and the Vref ladder adds 0.080 pJ. The budget
+Energy at tt is 0.594 pJ/bit. The DQ takes 0.515 pJ (serialiser and driver 0.011, termination and
+receiver 0.504), and one eighth of the strobe path and the Vref ladder adds 0.079 pJ. The budget
 script (``make budget``) builds the same split from the blocks' currents and capacitances; its
 figure of 0.591 pJ/bit was made for commit 520c977's cells.
 
@@ -788,7 +788,7 @@ down:
      - 165.3
 
 Drift without retraining. The strobe path drifts against the data path by more at a higher delay
-code, so the model takes the drift per C and per mV at codes 0, 128 and 255 from its
+code, so the model takes the drift per C and per mV at codes 0, 128 and 192 from its
 characterisation and interpolates at each DQ's code. From the model bench of the same run, the
 slice must be retrained before 10 C and 5 mV together, 19 C at a steady supply or 10 mV at a steady
 temperature (README, Results, which gives the drift table). One transistor lane run outside the

@@ -924,6 +924,15 @@ search truncates, and the rounding of the average recovers part of it.
   straight line between codes 0 and 128 at every corner (tt 0.537 against
   0.536 ps/C, ss_cold 1.023 against 1.023), so the table now holds codes 0,
   128 and 255 on two whole lines, as many as before.
+- Code 255 at ss_hot. In the sign-off run of commit 5dc2e76 the model bench
+  at ss_hot stopped again, now in the nominal strobe run: the whole line at
+  code 255 delivers its edges 1.55 ns after their launch there (1.10 ns at
+  code 128, 3.5 ps a code), and that run ends 1.45 ns after the fifth edge,
+  so its fifth edge fell outside. Training cannot choose a code that high:
+  each DQ takes its lowest complete eye, whose centre lies at most one UI
+  plus half a window plus 8 codes up the line (about 176 at ff_cold, 91 at
+  ss_hot). The top of the table is now code 192, whose edges arrive about
+  1.33 ns after launch at ss_hot.
 - Icarus and a declaration after use. lyspod_gate_train assigned
   offset_new from offset above offset's declaration. Verilator accepted
   it and Icarus did not elaborate, which the reset bench's unit test

@@ -34,7 +34,7 @@ STROBE_EDGES = 7
 STROBE_STEADY = range(2, 5)      # edges past the first-pulse effect
 STROBE_TAIL = 1.2e-9             # time after the last edge for the path to deliver it (about 1 ns at ss_hot with doubled wire loads)
 DRIFT_TAIL_MARGIN = 0.1e-9       # beyond the slowest edge of the nominal run
-DRIFT_BRANCHES = {5: 128, 6: 255}  # tap -> code of a whole line there, for the drift table over code
+DRIFT_BRANCHES = {5: 128, 6: 192}  # tap -> code of a whole line there, for the drift table over code
 TRIM_SPAN = 0.2                  # V, threshold search bracket
 TRIM_RESOLUTION = 0.4e-3
 TIMING_SPAN = (-30e-12, 50e-12)  # input step against the clock mid-swing
@@ -610,8 +610,8 @@ class Characterisation:
 
 def drift_tail(arrivals):
     """Run time after the last strobe edge for a drift run: the slowest edge of the nominal run
-    at a sampler clock, with a margin. The whole line at code 255 arrives later than the nominal
-    run leaves after its last steady edge at ss_hot, so the nominal run's length is no bound."""
+    at a sampler clock, with a margin. A whole line at a high code can arrive later than the
+    nominal run leaves after its last steady edge, so the nominal run's length is no bound."""
     arrivals = np.asarray(arrivals, dtype=float)
     if arrivals.size == 0 or not np.all(np.isfinite(arrivals)) or np.any(arrivals <= 0):
         raise MeasureError(f"strobe: edge arrivals {arrivals} make no drift tail")

@@ -169,13 +169,13 @@ The sampling margin is held at the slow corners, and the model bench prints it a
 A drift of the sampling point by t shortens the smaller side by t, so the margin falls by 2t. The
 strobe path drifts against the data path by an amount that grows with the delay code, because the
 switched loads of the line slow down with it. The characterisation reruns the strobe path with
-whole lines at codes 0, 128 and 255 and the data path from its transmit pad, at +20 C and at
--10 mV, and the model interpolates over code. The largest drift, that of DQ 0 with the highest
+whole lines at codes 0, 128 and 192 and the data path from its transmit pad, at +20 C and at
+-10 mV, and the model interpolates over code. The largest drift, that of the DQ with the highest
 code, then leaves 0.20 UI until (model with parameters from the schematic, model bench of the
-sign-off run of commit cac8da6; DQ 0's code at tt and ff_cold lies past the table's last point, 128,
-and the drift is extrapolated from its last segment):
+sign-off run of commit 5dc2e76). With every DQ in its lowest complete eye the codes are lower than
+with one latency for all, so the drift is smaller:
 
-| Corner | margin_ui | Shift allowed (ps) | DQ 0 code | Drift (ps/C) | Drift (ps/mV) | Temperature change alone (C) | Supply change alone (mV) | 10 C and 5 mV together (ps) |
+| Corner | margin_ui | Shift allowed (ps) | Highest code | Drift (ps/C) | Drift (ps/mV) | Temperature change alone (C) | Supply change alone (mV) | 10 C and 5 mV together (ps) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 0.583 | 24.0 | 155 | 0.67 | 1.42 | 36 | 16.8 | 13.8 |
 | ss_hot | 0.552 | 22.0 | 122 | 0.51 | 2.10 | 43 | 10.5 | 15.6 |
@@ -794,7 +794,7 @@ These are the known gaps of the present design, each with the run that shows it.
   carry the bus ports' brackets (Logic layout). The placement estimate on every net keeps both
   corners met (+19.0 ps setup slow, +10.5 ps hold fast). Scalar clock ports per DQ have not been
   tried.
-- Release. `signoff run signoff/lyspodslice.toml --release` on commit fcb7834: SIGNOFF FAIL, with flow_cells (14130 cells against 8000) the one row open, which a release does not allow; the other 31 rows pass and all four faults are caught, fault_layout by flow_violations.
+- Release. `signoff run signoff/lyspodslice.toml --release` has no run on the present code: the runs started on commits 8ffd101 and e01113e were stopped when the model bench at ss_hot failed in its drift run and then when the third whole line of the drift table was found to cost 2.8 CPU-minutes a model bench, and no later run fitted in the time left; the last release run, on commit fcb7834, ended SIGNOFF FAIL with flow_cells the one row open, which now carries out_of_reach with its six recorded steps.
 - Kickback wander on Vref. At ff_cold the wander at code 79 under PRBS7 is 4.53 mV, against 2.6 to 3.5 mV at the other corners (tb_vref, schematic). A larger Cdec would lower it and lengthen every settling time constant.
 - Strobe preamble. The slice needs six tCK of toggling preamble from the DRAM, because no matched delay sits in the DQ path ("DRAM timing the slice requires"). A matched delay would shorten it.
 - Trained lane at the crossings. With every wire load doubled the lane carries PRBS with no error at
