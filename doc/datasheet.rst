@@ -741,7 +741,9 @@ figure of 0.591 pJ/bit was made for commit 520c977's cells.
 
 The model bench, eight DQ trained with the worst-sign 15 mV pair offsets; the margins after drift
 are over a PRBS stretch after an idle exit with 10 C colder and 5 mV up, then 10 C hotter and 5 mV
-down:
+down. The sign-off's model bench at ss_hot stopped in its characterisation (the drift table's line
+at code 255 outlasted the strobe run), so the ss_hot row is from the model bench of commit 3d752fe,
+whose table tops out at code 192, run alone with ``signoff sim``:
 
 .. list-table::
    :header-rows: 1
@@ -755,11 +757,11 @@ down:
      - Pad eye (mV)
      - Training (us)
    * - tt
-     - 0.583
-     - 0 / 4528
+     - 0.575
+     - 0 / 4512
      - 0
      - 0
-     - 0.380, 0.413
+     - 0.385, 0.456
      - 82.4
      - 165.3
    * - ss_hot
@@ -767,16 +769,16 @@ down:
      - 0 / 4528
      - 0
      - 0
-     - 0.322, 0.353
+     - 0.370, 0.401
      - 72.8
      - 165.3
    * - ss_cold
-     - 0.562
+     - 0.575
      - 0 / 4512
      - 0
      - 0
-     - 0.220, 0.289
-     - 76.6
+     - 0.285, 0.339
+     - 76.7
      - 165.3
    * - ff_cold
      - 0.601
@@ -790,8 +792,8 @@ down:
 Drift without retraining. The strobe path drifts against the data path by more at a higher delay
 code, so the model takes the drift per C and per mV at codes 0, 128 and 192 from its
 characterisation and interpolates at each DQ's code. From the model bench of the same run, the
-slice must be retrained before 10 C and 5 mV together, 19 C at a steady supply or 10 mV at a steady
-temperature (README, Results, which gives the drift table). One transistor lane run outside the
+slice must be retrained before 10 C and 5 mV together, 23 C at a steady supply or 13 mV at a steady
+temperature (README, Results, which gives the drift table and the runs behind it). One transistor lane run outside the
 sign-off checks the temperature step at ss_cold: the logic trained on the model characterised at
 -40 C and 0.665 V, and the lane ran on those codes at -20 C (``benches/lane.py
 --trained-at=-40,0.665`` with the corner's header at ``.temp -20``, schematic, commit cac8da6). DQ 7 trained to code 75. Against the lane of the sign-off run, trained

@@ -20,7 +20,11 @@ row), and fault_circuit_model was caught there by margin_after_drift at
 outside the sign-off, found two more cases that are not mended yet: the
 model's eye height 21.4 % high at X5, and DQ 7 trained 18 to 22 ps late at
 X3 and X6 (signoff/pending, crossing_x5_model_eye and
-crossing_read_window_floor).
+crossing_read_window_floor). The second is mended by Q2: DQ 7 now samples
+within 1.3 and 4.7 ps of the eye centre at X3 and X6 (lane runs of commit
+272fae9, datasheet, Crossed corners), and only crossing_x5_model_eye stays
+pending. The rows and cases that cover Q1 and Q2 ran in the sign-off run
+of commit 5dc2e76, where every logic case passed.
 
 Findings
 --------

@@ -149,16 +149,16 @@ even one by 1.1 to 2.0 ps, the phase error of clk_split and the delay line at th
 the common part is the model's ("Design notes", section Lane). With each DQ in its lowest complete
 eye, DQ 7 trains to codes 32 to 69 (21 and 65 with doubled wire loads).
 
-The model bench at every corner (model with parameters from the schematic, same run; eight DQ,
+The model bench at every corner (model with parameters from the schematic, same run, ss_hot from the model bench of 3d752fe run alone; eight DQ,
 trained with the worst-sign pair offsets of 15 mV; the
 margins after drift are over a PRBS stretch after an idle exit with 10 C colder and the supply 5 mV
 up, then 10 C hotter and 5 mV down):
 
 | Corner | margin_ui | PRBS errors / bits (8 DQ) | idle_exit_errors | idle_exit_errors_drift | Margin after drift, colder and hotter (UI) | Eye height at the pad (mV) | Capture slack (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.583 | 0 / 4528 | 0 | 0 | 0.380, 0.413 | 82.4 | 92.8 |
-| ss_hot | 0.552 | 0 / 4528 | 0 | 0 | 0.322, 0.353 | 72.8 | 81.4 |
-| ss_cold | 0.562 | 0 / 4512 | 0 | 0 | 0.220, 0.289 | 76.6 | 86.5 |
+| tt | 0.575 | 0 / 4512 | 0 | 0 | 0.385, 0.456 | 82.4 | 93.0 |
+| ss_hot | 0.552 | 0 / 4528 | 0 | 0 | 0.370, 0.401 | 72.8 | 81.9 |
+| ss_cold | 0.575 | 0 / 4512 | 0 | 0 | 0.285, 0.339 | 76.7 | 86.7 |
 | ff_cold | 0.601 | 0 / 4528 | 0 | 0 | 0.456, 0.449 | 74.1 | 100.7 |
 
 At tt the energy per bit is 0.594 pJ (lane bench, schematic, same run). The DQ takes 0.515 pJ, of which 0.011 pJ is the serialiser
@@ -172,21 +172,23 @@ switched loads of the line slow down with it. The characterisation reruns the st
 whole lines at codes 0, 128 and 192 and the data path from its transmit pad, at +20 C and at
 -10 mV, and the model interpolates over code. The largest drift, that of the DQ with the highest
 code, then leaves 0.20 UI until (model with parameters from the schematic, model bench of the
-sign-off run of commit 5dc2e76). With every DQ in its lowest complete eye the codes are lower than
-with one latency for all, so the drift is smaller:
+sign-off run of commit 5dc2e76, and for ss_hot the model bench of commit 3d752fe run alone with
+`signoff sim`, because the sign-off's own stopped there; the tables of 5dc2e76 hold codes 0, 128
+and 255, that of 3d752fe 0, 128 and 192, and every code below lies under 192). With every DQ in
+its lowest complete eye the codes are lower than with one latency for all, so the drift is smaller:
 
 | Corner | margin_ui | Shift allowed (ps) | Highest code | Drift (ps/C) | Drift (ps/mV) | Temperature change alone (C) | Supply change alone (mV) | 10 C and 5 mV together (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.583 | 24.0 | 155 | 0.67 | 1.42 | 36 | 16.8 | 13.8 |
-| ss_hot | 0.552 | 22.0 | 122 | 0.51 | 2.10 | 43 | 10.5 | 15.6 |
-| ss_cold | 0.562 | 22.7 | 116 | 1.21 | 2.13 | 19 | 10.6 | 22.7 |
-| ff_cold | 0.601 | 25.1 | 143 | 0.60 | 0.79 | 42 | 31.6 | 9.9 |
+| tt | 0.575 | 23.4 | 91 (DQ 0) | 0.58 | 1.18 | 41 | 19.9 | 11.7 |
+| ss_hot | 0.552 | 22.0 | 54 (DQ 5) | 0.43 | 1.63 | 51 | 13.5 | 12.5 |
+| ss_cold | 0.575 | 23.5 | 62 (DQ 2) | 1.02 | 1.73 | 23 | 13.5 | 18.8 |
+| ff_cold | 0.601 | 25.1 | 143 (DQ 0) | 0.60 | 0.80 | 42 | 31.5 | 10.0 |
 
-The slice must be retrained before 10 C and 5 mV together, or 19 C at a steady supply, or 10 mV at
+The slice must be retrained before 10 C and 5 mV together, or 23 C at a steady supply, or 13 mV at
 a steady temperature, counted from the conditions of the last training; ss_cold sets the first two
-and ss_hot the third. Rows margin_after_drift (ss_cold) and margin_after_drift_hot (ss_hot) hold the
+and ss_hot and ss_cold the third. Rows margin_after_drift (ss_cold) and margin_after_drift_hot (ss_hot) hold the
 sampling margin over a PRBS stretch after an idle exit with 10 C and 5 mV moved each way at 0.20 UI
-(0.220 at ss_cold, 0.322 at ss_hot), and row idle_exit_drift checks the first word after an idle
+(0.285 at ss_cold, 0.370 at ss_hot), and row idle_exit_drift checks the first word after an idle
 exit with 20 C and 10 mV of drift. One transistor lane trained at -40 C and run at -20 C at
 ss_cold moved its samplers by 19.4 ps against the model's 21.2 ps, with no bit error (datasheet,
 Figures at every corner). Cutting the strobe path's unmatched delay would lengthen the interval.
