@@ -63,9 +63,14 @@ LOGIC (lyspod_top: lyspod_logic and ser16to8, 500 MHz word clock and 1 GHz half-
 
 ## Results
 
-The figures below are from one sign-off run, `.ci/run` on a clean clone of commit cac8da6
-(`signoff run signoff/lyspodslice.toml`), which ended SIGNOFF OPEN with 36 of 37 rows met and
-flow_cells open (`signoff/pending`), and every fault caught. Rows marked schematic are measured on transistors with no
+The row table below is still that of the sign-off run of commit cac8da6 (SIGNOFF OPEN, flow_cells
+open), except row delay_window's restated limit. The code, lane, model and drift tables after it,
+and the flow figures under Logic layout, are from the sign-off run `.ci/run` on a clean clone of
+commit 5dc2e76 (`signoff run signoff/lyspodslice.toml`), whose verdict had not been printed when
+these notes were written. It is not signed off: its model bench at ss_hot stopped in
+the characterisation (the drift table's line at code 255 outlasted the strobe run, mended in
+3d752fe, whose model bench at ss_hot ran alone and gives that corner's model figures), and row
+flow_setup_slow missed by 20.8 ps (`signoff/pending`), besides flow_cells (out of reach). Rows marked schematic are measured on transistors with no
 layout. The model rows come from the real-number model, whose parameters were characterised on
 transistors at the same corner in the same run. A cell is empty where the row is not held at that
 corner, and rows not measured yet are listed in `signoff/pending`. The rows with wirescale=2 hold
@@ -397,7 +402,7 @@ bench, cases read_first and read_last).
 
 Storage by module, from the RTL elaborated with read_slang and proc (flip-flop bits, of them on an
 asynchronous clear, and memory bits that synthesis maps to flip-flops). Synthesis of `lyspod_top`
-gives 2358 flip-flops and 14130 cells in all (flow bench, Logic layout).
+gives 2364 flip-flops and 14363 cells in all (flow bench of the sign-off run of 5dc2e76, Logic layout).
 
 | Module | Flip-flop bits | Asynchronous | Memory bits | What it keeps, and why |
 |---|---|---|---|---|
@@ -491,12 +496,12 @@ the crossings and the port budgets.
 
 | Figure | Value | Source |
 |---|---|---|
-| cells after synthesis | 14130 (row flow_cells, at most 8000: not met, `signoff/pending`) | the flow's Yosys on the slow LVT Liberty |
-| flip-flops after synthesis | 2358 (row flow_flip_flops, at most 2400) | the same report |
-| worst setup slack, slow and fast corner, 5 % cell derate | +20.1 ps slow, +68.5 ps fast | OpenSTA in the flow on OpenRCX parasitics |
-| worst hold slack, slow and fast corner, 5 % cell derate | +31.0 ps slow, +13.7 ps fast | the same |
+| cells after synthesis | 14363 (row flow_cells, at most 8000: not met, `signoff/pending`) | the flow's Yosys on the slow LVT Liberty |
+| flip-flops after synthesis | 2364 (row flow_flip_flops, at most 2400) | the same report |
+| worst setup slack, slow and fast corner, 5 % cell derate | -20.8 ps slow, +68.5 ps fast | OpenSTA in the flow on OpenRCX parasitics |
+| worst hold slack, slow and fast corner, 5 % cell derate | +34.0 ps slow, +14.9 ps fast | the same |
 | detailed-route violations | 0 | the router's DRC report and log |
-| CPU time, wall time | 134.0 CPU-minutes, 44.6 minutes (26.6 of them detailed routing) on up to 4 threads beside the other benches | the flow's processes, user plus system; the flow's own elapsed-time log |
+| CPU time | 115.6 CPU-minutes on up to 4 threads beside the other benches (sign-off run of 5dc2e76) | the flow's processes, user plus system |
 
 The deserialiser's 125 ps paths between a DQ's two sampler clocks keep +28.5 to +29.5 ps of setup
 slack at the slow corner (OpenSTA `report_checks` on the routed result of the same run, clock-tree
@@ -761,36 +766,28 @@ corner and sampler.
 
 These are the known gaps of the present design, each with the run that shows it.
 
-- Sign-off cost. `.ci/run` on a clean clone of commit cac8da6 (the run of the results above) took
-  351 CPU-minutes (20688 s of user and 386 s of system time) and 83 minutes of wall time on 6 cores
-  (taskset 0-5, with two lane runs outside the sign-off on the other two), against about 300
-  CPU-minutes. The run of 520c977 had taken 400 on 8 cores, where each lane run took 25 to 30
-  CPU-minutes against 18 to 22 here on decks of the same size, and its flow 134 against 114 here,
-  so part of the difference is how busy the machine was: `.ci/run` on a clean clone of commit
-  a16ea85 (the same code with these docs and a retry in the characterisation that the locked
-  corners never take) gave every figure the same on all 8 cores in 404 CPU-minutes (23803 s of user
-  and 424 s of system time) and 82 minutes, with the flow at 142 and each lane run at 21 to 24.
-  In the run of cac8da6 the flow bench takes 114, the six
-  transistor lane runs 120 (the characterisation 4.5 to 6.3 of each, then the offsets on
-  transistors, training, the lane transient, and the model's eye and margin), the four model bench
-  runs about 43 (each characterisation with its
-  drift runs at three delay codes 8 to 10), offset and offset_mc 38 (each characterises its own
-  corner, about 4 of that), the logic bench 3.3 plus its build, and the other benches, the unit tests
-  and the three fault reruns (692 s of wall time, the model bench at ss_cold among them) the rest.
-  On a 2-core machine the run would take about 175 minutes, beyond the 120 that CI allows. The lane
+- Sign-off cost. `.ci/run` on a clean clone of commit 5dc2e76 (the run of the results above) took
+  more than 70 minutes of wall time on this 8-core machine, beside other runs for most of it, and
+  its total CPU time was not read before these notes were written. The clean-clone run of
+  79441d8 had taken 244.5 CPU-minutes and 50.2 minutes on a quiet 8-core machine, with the flow at
+  70.9. By bench, against a run of 79441d8 on this machine that was stopped in its flow: the six
+  lane runs 135.0 CPU-minutes against 138.6, the four model benches' characterisations 41.1
+  against 39.2 (the drift table's third whole line at code 255 cost 2.8 CPU-minutes a bench until
+  code 64 was dropped), offset and offset_mc 45.4 against 45.2, the logic bench 6.0 against 4.0
+  (41 cases against 25), and the flow 115.6 against 70.9 on the quiet machine (14363 cells
+  against 14130). CPU-minutes differ by up to 1.7 times between machines of this kind, so the
+  margin to CI's 120 minutes on two cores stays to be shown by a pinned run. The lane
   transient holds 1507 devices at a 1.5 ps step for 21.8 ns ("Design notes", section Lane step), and
   the Vref selector is 522 of those devices and about 30 % of a step's cost (a 4 ns stretch of the
   tt deck took 123 CPU seconds without it against 175). A two-level selector with its decode in the
   logic would need about 290 devices.
-- The logic's size and its flow's cost. The flow's synthesis maps `lyspod_top` to 14130 cells with
-  2358 flip-flops (row flow_cells, at most 8000, stays in `signoff/pending`; row flow_flip_flops,
-  at most 2400, is met), after six recorded size steps from 36236 cells ("Design notes", section
-  Logic). About 2400 flip-flops each need a gate in front, the eight error accumulators and
-  popcounts are built of the kit's inverting full and half adders, and ABC adds about 1000 buffers.
-  One flow run costs 134 CPU-minutes in the sign-off (117.8 and 40 minutes of wall time in a run of
-  `flow/run.py --cores 4` outside it on the same RTL, with the same figures) against a target of
-  about 70; detailed routing is 86 to 100 of that, and its
-  first pass leaves 3506 violations for four more passes.
+- The logic's size and its flow's cost. The flow's synthesis maps `lyspod_top` to 14363 cells with
+  2364 flip-flops (row flow_cells, at most 8000, stays in `signoff/pending` with out_of_reach;
+  row flow_flip_flops, at most 2400, is met), after six recorded size steps from 36236 cells to
+  14130 ("Design notes", section Logic). Each DQ's own framing plan for its bit latency added the
+  rest. About 2400 flip-flops each need a gate in front, the eight error accumulators and popcounts
+  are built of the kit's inverting full and half adders, and ABC adds about 1000 buffers. One flow
+  run costs 115.6 CPU-minutes in the sign-off run of 5dc2e76.
 - Clock-tree parasitics in the flow's timing. The flow's final OpenSTA times 96 nets of the sampler
   clock trees without wire parasitics, because it matches no SPEF record of their names, which
   carry the bus ports' brackets (Logic layout). The placement estimate on every net keeps both
