@@ -315,8 +315,10 @@ from the DRAM.
 Figures at every corner
 -----------------------
 
-All figures in this section are from one sign-off run, ``.ci/run`` on a clean clone of commit
-5dc2e76. The rows with wirescale 2 hold every wire load doubled. Lane and block figures are from
+The row table in this section is from the sign-off run of commit cac8da6 (``.ci/run`` on a clean
+clone), except row delay_window's restated limit. The lane code, lane figure and model tables after
+it are from the sign-off run of commit 5dc2e76, whose model bench at ss_hot stopped, so that row is
+from the model bench of 3d752fe run alone. The rows with wirescale 2 hold every wire load doubled. Lane and block figures are from
 the schematic. Model figures come from the real-number model with parameters characterised on the
 schematic at the same corner in the same run. Rows not built yet are listed in ``signoff/pending``.
 
