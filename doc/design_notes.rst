@@ -937,6 +937,23 @@ search truncates, and the rounding of the average recovers part of it.
   offset_new from offset above offset's declaration. Verilator accepted
   it and Icarus did not elaborate, which the reset bench's unit test
   showed. The assignment now follows the declaration.
+- Framing plan for each DQ. Once each DQ formed its own plan from the
+  burst's latency and its offset, lyspod_frame's two plans (one for each
+  sampler clock that may fire first) were combinational, and synthesis
+  folded the deserialiser's choice between them into the plans' adder: the
+  path from clkb_first into skip was six gates deep (OpenSTA on the
+  synthesised netlist, -37.8 ps at the slow corner) and -20.8 ps after
+  routing (flow_setup_slow, sign-off run of commit 5dc2e76). The two plans
+  differ only by the order: for an even latency the load is the same and the
+  word starts on the other sampler, for an odd one rx_clk first waits one
+  edge more. lyspod_frame now gives the one plan for rx_clkb first, the
+  deserialiser starts it one edge later when rx_clk fired first on an odd
+  latency (one flop, waited, per DQ), and the order sets only started and
+  odd_start. The plan is kept as a net, because synthesis otherwise folds the
+  plan's adder into the load mux from started (-15.7 ps on the synthesised
+  netlist). The synthesised netlist then leaves at least +47 ps on every
+  deserialiser path, with 14067 cells and 2372 flip-flops
+  (tb_lyspod_deser, 48 bursts over both orders and latencies 0 to 23).
 
 Characterisation
 ----------------

@@ -1,4 +1,4 @@
-// Word framing plan of the deserialiser for a burst latency, for each sampler clock that may fire first.
+// Word framing plan of the deserialiser for a burst latency.
 //
 // Decision 0 of a burst sits two places after the first (even, odd) pair's start in the deserialiser's
 // stream when rx_clk fires first and one place when rx_clkb does. The first word is then complete on the
@@ -6,12 +6,17 @@
 // its plan on the second rx_clk edge, load edges before the first word: a ring of eight positions, which
 // reaches the word edge (position 0) after (load - 1) mod 8 edges, and a thermometer of word edges to let
 // pass first (skip, floor((load - 1) / 8) ones). The ring is a four-bit Johnson counter, whose state i
-// stands for position (8 - i) mod 8. Each DQ has its own plan, from the latency that the burst holds and
-// the DQ's latency offset, both of which stay still while the sampler clocks run.
+// stands for position (8 - i) mod 8.
+//
+// The plan is worked out for rx_clkb firing first. When rx_clk fires first, the pair starts one place
+// earlier: for an even latency the load is the same and the word starts on the other sampler; for an odd
+// one the load is one edge longer, which the deserialiser makes by starting the same plan one edge later.
+// The plan is therefore the same for both orders, and the order enters only the deserialiser's start and
+// its word-order flop. Each DQ has its own plan, from the latency that the burst holds and the DQ's latency
+// offset, both of which stay still while the sampler clocks run.
 module lyspod_frame (
     input  logic [5:0] latency,      // decisions dropped before the first word
-    output logic [9:0] plan_clk,     // {odd_start, skip[4:0], ring[3:0]} when rx_clk fires first
-    output logic [9:0] plan_clkb     // the same when rx_clkb fires first
+    output logic [9:0] plan          // {latency odd, skip[4:0], ring[3:0]} when rx_clkb fires first
 );
 
     function automatic logic [3:0] johnson(input logic [2:0] position);
@@ -29,15 +34,14 @@ module lyspod_frame (
         endcase
     endfunction
 
-    function automatic logic [9:0] plan(input logic [6:0] start);
-        logic [5:0] wait_edges;   // load - 1, at least 5
-        logic [4:0] skip;
-        wait_edges = 6'((start + 7'd1) >> 1) + 6'd5;
-        for (int i = 0; i < 5; i++) skip[i] = wait_edges[5:3] > 3'(i);
-        return {start[0], skip, johnson(wait_edges[2:0])};
-    endfunction
+    logic [5:0] wait_edges;   // load - 1 when rx_clkb fires first, at least 5
+    logic [4:0] skip;
 
-    assign plan_clk  = plan({1'b0, latency} + 7'd2);
-    assign plan_clkb = plan({1'b0, latency} + 7'd1);
+    always_comb begin
+        wait_edges = 6'(({1'b0, latency} + 7'd2) >> 1) + 6'd5;
+        for (int i = 0; i < 5; i++) skip[i] = wait_edges[5:3] > 3'(i);
+    end
+
+    assign plan = {latency[0], skip, johnson(wait_edges[2:0])};
 
 endmodule

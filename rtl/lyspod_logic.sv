@@ -234,7 +234,10 @@ module lyspod_logic #(parameter int DQ = 8) (
         logic [16:0] pairs;
         logic        fifo_valid, fifo_read;
         logic [15:0] fifo_data;
-        logic [9:0]  frame_clk, frame_clkb;
+        // The plan is kept as a net, so that synthesis builds the deserialiser's load as a mux at its flops
+        // rather than folding the plan's adder into the sampler-clock paths from started, which it cannot
+        // know to be quasi-static; folded, they missed the 250 ps sampler period at the slow corner.
+        (* keep *) logic [9:0] frame;
 
         assign received[16*k +: 16] = fifo_data;
 
@@ -248,13 +251,13 @@ module lyspod_logic #(parameter int DQ = 8) (
         // The driver stays released (all ones) outside bursts.
         assign tx_word[16*k +: 16] = tx_burst ? sent : 16'hffff;
 
-        lyspod_frame frame (
-            .latency(burst_latency + 6'(offset_applied[2*k +: 2])), .plan_clk(frame_clk), .plan_clkb(frame_clkb)
+        lyspod_frame framer (
+            .latency(burst_latency + 6'(offset_applied[2*k +: 2])), .plan(frame)
         );
 
         lyspod_deser deser (
             .rx_clk(rx_clk[k]), .rx_clkb(rx_clkb[k]), .rx_q_even(rx_q_even[k]), .rx_q_odd(rx_q_odd[k]),
-            .arm_n, .frame_clk, .frame_clkb, .word_next, .pairs, .even_first(even_first[k])
+            .arm_n, .frame, .word_next, .pairs, .even_first(even_first[k])
         );
 
         lyspod_fifo #(.WIDTH(16)) fifo (

@@ -27,12 +27,12 @@ module tb_lyspod_deser;
     always #1000 clk_word = ~clk_word;
     always #500 clk_fast = ~clk_fast;
 
-    logic [9:0]  frame_clk, frame_clkb;
+    logic [9:0]  frame;
 
-    lyspod_frame frame (.latency, .plan_clk(frame_clk), .plan_clkb(frame_clkb));
+    lyspod_frame framer (.latency, .plan(frame));
 
     lyspod_deser deser (
-        .rx_clk, .rx_clkb, .rx_q_even, .rx_q_odd, .arm_n, .frame_clk, .frame_clkb, .word_next, .pairs,
+        .rx_clk, .rx_clkb, .rx_q_even, .rx_q_odd, .arm_n, .frame, .word_next, .pairs,
         .even_first
     );
 

@@ -407,7 +407,7 @@ gives 2364 flip-flops and 14363 cells in all (flow bench of the sign-off run of 
 | Module | Flip-flop bits | Asynchronous | Memory bits | What it keeps, and why |
 |---|---|---|---|---|
 | lyspod_regs | 398 | 0 | 0 | trained codes, settings, control and status of the register table, which the port reads back and idle keeps |
-| lyspod_deser (8) | 264 | 32 | 0 | each DQ's half-words from the two samplers and its word order; the re-arm clear acts while the sampler clocks stop |
+| lyspod_deser (8) | 272 | 40 | 0 | each DQ's half-words from the two samplers, its word order and its start sequence; the re-arm clear acts while the sampler clocks stop |
 | lyspod_stats | 182 | 0 | 0 | error and bit counters, the lost-receiver flag and the first-word check after idle, which the port reads |
 | lyspod_checker (8) | 160 | 0 | 0 | each DQ's received word against its own PRBS7 copy |
 | lyspod_fifo (8) | 120 | 96 | 384 | three 16 b words a DQ across the sampler-to-word-clock crossing, and the Johnson pointers that the re-arm clears |
@@ -421,7 +421,7 @@ gives 2364 flip-flops and 14363 cells in all (flow bench of the sign-off run of 
 | lyspod_gate_train | 40 | 0 | 0 | the one decision path of gate training, applied to each DQ's record in turn |
 | lyspod_idle | 22 | 0 | 0 | the idle state and the wake-up timer |
 | lyspod_ring | 3 | 0 | 320 | eight 40 b DQ training records in a ring, one place a word clock, so one decision path serves every DQ |
-| lyspod_logic, in all | 1612 | 128 | 704 | |
+| lyspod_logic, in all | 1620 | 136 | 704 | |
 | ser16to8 | 75 | 0 | 0 | the 16:8 transmit stage, half-words on the 1 GHz clock |
 
 Row idle_exit_drift checks the first word after idle exit on the model with the temperature moved by
