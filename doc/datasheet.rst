@@ -315,10 +315,9 @@ from the DRAM.
 Figures at every corner
 -----------------------
 
-The row table in this section is from the sign-off run of commit cac8da6 (``.ci/run`` on a clean
-clone), except row delay_window's restated limit. The lane code, lane figure and model tables after
-it are from the sign-off run of commit 5dc2e76, whose model bench at ss_hot stopped, so that row is
-from the model bench of 3d752fe run alone. The rows with wirescale 2 hold every wire load doubled. Lane and block figures are from
+The row table in this section and the lane code, lane figure and model tables after it are from
+the sign-off run of commit 2309f54 (``.ci/run`` on a clean clone, SIGNOFF OPEN with flow_cells the
+one row open, out of reach). The rows with wirescale 2 hold every wire load doubled. Lane and block figures are from
 the schematic. Model figures come from the real-number model with parameters characterised on the
 schematic at the same corner in the same run. Rows not built yet are listed in ``signoff/pending``.
 
@@ -364,19 +363,19 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
      - at least 0.5 UI
      -  
      - 0.8805
-     - 0.8889
+     - 0.8888
      -  
      - lane: schematic
    * - energy
      - at most 1.0 pJ
-     - 0.5985
+     - 0.5943
      -  
      -  
      -  
      - lane: schematic
    * - energy_stretch
      - at most 0.7 pJ
-     - 0.5985
+     - 0.5943
      -  
      -  
      -  
@@ -391,22 +390,22 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
    * - eye_height_wire2x
      - at least 80 mV
      -  
-     - 354.6
+     - 354.7
      - 421.4
      -  
      - lane: schematic
    * - model_eye_height
      - at most 20 %
-     - 9.328
-     - 4.904
+     - 9.35
+     - 4.882
      - 13.38
      - 15.32
      - lane: model against the schematic
    * - model_eye_width
      - at most 20 %
-     - 0.4226
-     - 0.1459
-     - 0.8767
+     - 0.423
+     - 0.1437
+     - 0.8781
      - 0.09527
      - lane: model against the schematic
    * - preamp_bw
@@ -439,14 +438,14 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
      - zq: schematic
    * - rx_offset
      - at most 12 mV
-     - 2.969
-     - 2.746
-     - 3.035
+     - 2.584
+     - 2.805
+     - 2.94
      - 3.233
      - offset: schematic, codes and eye centre from the model
    * - rx_offset_mismatch
      - at most 12 mV
-     - 2.478
+     - 4.022
      -  
      -  
      -  
@@ -496,8 +495,8 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
    * - sampling_margin
      - at least 0.2 UI
      -  
-     - 0.5516
-     - 0.5625
+     - 0.5525
+     - 0.5753
      -  
      - model: model, parameters from the schematic
    * - logic_failures
@@ -509,7 +508,7 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
      - logic: logic on the model, committed parameter files
    * - logic_cases
      - at least 5 cases
-     - 25
+     - 41
      -  
      -  
      -  
@@ -523,28 +522,28 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
      - reset: RTL in Icarus
    * - flow_setup_slow
      - at least 0 ns
-     - 0.0201
+     - 0.0191
      -  
      -  
      -  
      - flow: routed layout, OpenRCX parasitics
    * - flow_hold_slow
      - at least 0 ns
-     - 0.031
+     - 0.0302
      -  
      -  
      -  
      - flow: routed layout, OpenRCX parasitics
    * - flow_setup_fast
      - at least 0 ns
-     - 0.0685
+     - 0.0686
      -  
      -  
      -  
      - flow: routed layout, OpenRCX parasitics
    * - flow_hold_fast
      - at least 0 ns
-     - 0.0137
+     - 0.0136
      -  
      -  
      -  
@@ -559,8 +558,8 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
    * - sampling_margin_wire2x
      - at least 0.2 UI
      -  
-     - 0.5219
-     - 0.5559
+     - 0.5117
+     - 0.5435
      -  
      - lane: model, parameters from the lane's own characterisation on the schematic
    * - idle_exit_drift
@@ -572,14 +571,14 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
      - model: model, parameters from the schematic
    * - flow_cells
      - at most 8000 cells
-     - 14130
+     - 14067
      -  
      -  
      -  
      - flow: the flow's synthesis, not met (signoff/pending)
    * - flow_flip_flops
      - at most 2400 cells
-     - 2358
+     - 2372
      -  
      -  
      -  
@@ -593,22 +592,22 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
      - delay: schematic
    * - lane_duty
      - at most 6 ps
-     - 0.07308
-     - 0.2621
-     - 0.546
+     - 0.08829
+     - 0.584
+     - 0.4716
      - 0.07437
      - lane: schematic
    * - placement
      - at most 5 ps
-     - 2.066
-     - 3.99
-     - 1.791
+     - 3.507
+     - 3.752
+     - 4.126
      - 1.548
      - lane: schematic
    * - placement_wire2x
      - at most 5 ps
      -  
-     - 4.543
+     - 3.264
      - 3.286
      -  
      - lane: schematic
@@ -616,13 +615,13 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
      - at least 0.2 UI
      -  
      -  
-     - 0.2197
+     - 0.2851
      -  
      - model: model, parameters from the schematic
    * - margin_after_drift_hot
      - at least 0.2 UI
      -  
-     - 0.3218
+     - 0.3701
      -  
      -  
      - model: model, parameters from the schematic
@@ -743,9 +742,7 @@ figure of 0.591 pJ/bit was made for commit 520c977's cells.
 
 The model bench, eight DQ trained with the worst-sign 15 mV pair offsets; the margins after drift
 are over a PRBS stretch after an idle exit with 10 C colder and 5 mV up, then 10 C hotter and 5 mV
-down. The sign-off's model bench at ss_hot stopped in its characterisation (the drift table's line
-at code 255 outlasted the strobe run), so the ss_hot row is from the model bench of commit 3d752fe,
-whose table tops out at code 192, run alone with ``signoff sim``:
+down. The drift tables hold codes 0, 128 and 192:
 
 .. list-table::
    :header-rows: 1
@@ -946,7 +943,7 @@ The logic with its 16:8 transmit stage (``lyspod_top``) is the slice's only draw
 through the kit's stock OpenROAD flow (``flow/run.py``, configuration and constraints in ``flow/``)
 on the ASAP7 LVT cells, from the RTL to a routed layout, and is timed on OpenRCX parasitics at the
 slow and the fast Liberty corner with a 5 % cell derate. The sign-off runs it as bench ``flow``.
-Figures from the flow bench of the sign-off run of commit 520c977 (routed layout):
+Figures from the flow bench of the sign-off run of commit 2309f54 (routed layout):
 
 .. list-table::
    :header-rows: 1
@@ -955,31 +952,32 @@ Figures from the flow bench of the sign-off run of commit 520c977 (routed layout
      - Value
      - Source
    * - cells after synthesis
-     - 14130 (row flow_cells, at most 8000: not met, ``signoff/pending``), 2008 um2
+     - 14067 (row flow_cells, at most 8000: not met, out of reach, ``signoff/pending``), 2004 um2
      - the flow's Yosys on the slow LVT Liberty
    * - flip-flops after synthesis
-     - 2358 (row flow_flip_flops, at most 2400)
+     - 2372 (row flow_flip_flops, at most 2400)
      - the same report
    * - design area after routing
-     - 2110 um2, 42 % utilisation
+     - 2107 um2, 42 % utilisation
      - the flow's final report
    * - worst setup slack, 5 % cell derate
-     - +20.1 ps slow, +68.5 ps fast
+     - +19.1 ps slow, +68.6 ps fast
      - OpenSTA on OpenRCX parasitics
    * - worst hold slack, 5 % cell derate
-     - +31.0 ps slow, +13.7 ps fast
+     - +30.2 ps slow, +13.6 ps fast
      - the same
    * - detailed-route violations
-     - 0 (3506, 436, 252, 9, 0 after passes 1 to 5)
+     - 0 (3617, 428, 198, 4, 0 after passes 1 to 5)
      - the router's DRC report and log
    * - CPU time, wall time
-     - 134.0 CPU minutes (detailed routing 99.9), 44.6 minutes on up to 4 threads
+     - 141.6 CPU minutes (detailed routing 112.8), 44.6 minutes on up to 4 threads beside the other benches
      - the flow's processes and its elapsed-time log
 
 The final timing matches no SPEF record of 96 nets of the sampler clock trees, whose names come
 from the bus ports ``rx_clk[k]`` and ``rx_clkb[k]``, so those nets are timed without wire
-parasitics. With the flow's placement estimate on every net instead, the worst slacks are +19.0 ps
-setup at the slow corner and +10.5 ps hold at the fast corner (OpenSTA on the same routed result).
+parasitics. With the flow's placement estimate on every net instead, the worst slacks are +13.3 ps
+setup at the slow corner and +11.7 ps hold at the fast corner (OpenSTA with the 5 % derate on the
+same routed result).
 
 .. figure:: plots/logic_layout.png
 

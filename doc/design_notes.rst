@@ -953,7 +953,10 @@ search truncates, and the rounding of the average recovers part of it.
   plan's adder into the load mux from started (-15.7 ps on the synthesised
   netlist). The synthesised netlist then leaves at least +47 ps on every
   deserialiser path, with 14067 cells and 2372 flip-flops
-  (tb_lyspod_deser, 48 bursts over both orders and latencies 0 to 23).
+  (tb_lyspod_deser, 48 bursts over both orders and latencies 0 to 23), and
+  the routed logic meets flow_setup_slow at +19.1 ps, with at least +38.4
+  ps on the deserialiser's start and framing flops (sign-off run of commit
+  2309f54).
 
 Characterisation
 ----------------

@@ -63,14 +63,10 @@ LOGIC (lyspod_top: lyspod_logic and ser16to8, 500 MHz word clock and 1 GHz half-
 
 ## Results
 
-The row table below is still that of the sign-off run of commit cac8da6 (SIGNOFF OPEN, flow_cells
-open), except row delay_window's restated limit. The code, lane, model and drift tables after it,
-and the flow figures under Logic layout, are from the sign-off run `.ci/run` on a clean clone of
-commit 5dc2e76 (`signoff run signoff/lyspodslice.toml`), whose verdict had not been printed when
-these notes were written. It is not signed off: its model bench at ss_hot stopped in
-the characterisation (the drift table's line at code 255 outlasted the strobe run, mended in
-3d752fe, whose model bench at ss_hot ran alone and gives that corner's model figures), and row
-flow_setup_slow missed by 20.8 ps (`signoff/pending`), besides flow_cells (out of reach). Rows marked schematic are measured on transistors with no
+Every table in this section, and the flow figures under Logic layout, are from the sign-off run
+`.ci/run` on a clean clone of commit 2309f54 (`signoff run signoff/lyspodslice.toml`, 84.4 minutes
+on 8 cores), whose last line was SIGNOFF OPEN: every row is met but flow_cells, which is out of
+reach after six recorded steps and stays in `signoff/pending`, and the three fault reruns passed. Rows marked schematic are measured on transistors with no
 layout. The model rows come from the real-number model, whose parameters were characterised on
 transistors at the same corner in the same run. A cell is empty where the row is not held at that
 corner, and rows not measured yet are listed in `signoff/pending`. The rows with wirescale=2 hold
@@ -83,46 +79,46 @@ delay line, the receiver offset, the doubled wire loads and the crossed corners.
 | prbs_errors: PRBS7 bit errors through pads and channel, transistors, codes from the logic | at most 0 bits | 0 | 0 | 0 | 0 | lane: schematic |
 | prbs_bits: PRBS7 bits compared with those sent, transistors | at least 127 bits | 128 | 128 | 128 | 128 | lane: schematic |
 | eye_height: differential eye height at the preamplifier output, transistors | at least 80 mV |  | 354.8 | 420.8 |  | lane: schematic |
-| eye_width: eye width at the preamplifier output, transistors | at least 0.5 UI |  | 0.8805 | 0.8889 |  | lane: schematic |
-| energy: energy per bit with termination and one eighth of the strobe path, transistors | at most 1.0 pJ | 0.5985 |  |  |  | lane: schematic |
-| energy_stretch: energy per bit, stretch, transistors | at most 0.7 pJ | 0.5985 |  |  |  | lane: schematic |
+| eye_width: eye width at the preamplifier output, transistors | at least 0.5 UI |  | 0.8805 | 0.8888 |  | lane: schematic |
+| energy: energy per bit with termination and one eighth of the strobe path, transistors | at most 1.0 pJ | 0.5943 |  |  |  | lane: schematic |
+| energy_stretch: energy per bit, stretch, transistors | at most 0.7 pJ | 0.5943 |  |  |  | lane: schematic |
 | eye_width_wire2x: eye width with every wire load doubled, stretch, transistors | at least 0.5 UI |  | 0.8717 | 0.8797 |  | lane: schematic |
-| eye_height_wire2x: eye height with every wire load doubled, transistors, reported | at least 80 mV |  | 354.6 | 421.4 |  | lane: schematic |
-| model_eye_height: model against transistors, eye height at the preamplifier output | at most 20 % | 9.328 | 4.904 | 13.38 | 15.32 | lane: model against the schematic |
-| model_eye_width: model against transistors, eye width at the preamplifier output | at most 20 % | 0.4226 | 0.1459 | 0.8767 | 0.09527 | lane: model against the schematic |
+| eye_height_wire2x: eye height with every wire load doubled, transistors, reported | at least 80 mV |  | 354.7 | 421.4 |  | lane: schematic |
+| model_eye_height: model against transistors, eye height at the preamplifier output | at most 20 % | 9.35 | 4.882 | 13.38 | 15.32 | lane: model against the schematic |
+| model_eye_width: model against transistors, eye width at the preamplifier output | at most 20 % | 0.423 | 0.1437 | 0.8781 | 0.09527 | lane: model against the schematic |
 | preamp_bw: preamplifier -3 dB bandwidth with pad and sampler load, transistor AC bench | at least 6.0 GHz |  | 19.38 | 21.39 |  | preamp_ac: schematic |
 | preamp_bw_ratio: bandwidth over that of the same stage with its inductors shorted, transistor AC bench | at least 2.0 x |  | 2.185 | 2.274 |  | preamp_ac: schematic |
 | driver_impedance: pull-down driver impedance after ZQ calibration by the logic, transistors | at least 43.2 Ohm | 48.05 | 47.73 | 47.8 | 47.87 | zq: schematic |
 | odt_impedance: pull-up termination impedance after ZQ calibration by the logic, transistors | at least 54.0 Ohm | 60 | 60.24 | 59.82 | 60.5 | zq: schematic |
-| rx_offset: residual offset at the pad after Vref training, worst-sign 15 mV pair offsets, worse of the two samplers, transistors | at most 12 mV | 2.969 | 2.746 | 3.035 | 3.233 | offset: schematic, codes and eye centre from the model |
-| rx_offset_mismatch: residual offset at the pad after Vref training, worst of the seeded mismatch samples, transistors | at most 12 mV | 2.478 |  |  |  | offset_mc: schematic, codes and eye centre from the model |
+| rx_offset: residual offset at the pad after Vref training, worst-sign 15 mV pair offsets, worse of the two samplers, transistors | at most 12 mV | 2.584 | 2.805 | 2.94 | 3.233 | offset: schematic, codes and eye centre from the model |
+| rx_offset_mismatch: residual offset at the pad after Vref training, worst of the seeded mismatch samples, transistors | at most 12 mV | 4.022 |  |  |  | offset_mc: schematic, codes and eye centre from the model |
 | delay_step: largest strobe delay step, transistors | at most 6 ps |  | 4.255 | 3.678 |  | delay: schematic |
 | delay_range: strobe delay range, transistors | at least 125 ps |  |  |  | 279.8 | delay: schematic |
 | delay_monotonic: smallest strobe delay step, transistors (negative is a non-monotonic code) | at least 0.0 ps | 1.086 | 1.526 | 1.409 | 0.7555 | delay: schematic |
 | delay_step_wire2x: largest strobe delay step with every wire load doubled, transistors, reported | at most 6 ps |  | 4.782 | 4.28 |  | delay: schematic |
 | delay_range_wire2x: strobe delay range with every wire load doubled, transistors, reported | at least 125 ps |  |  |  | 244.6 | delay: schematic |
 | idle_exit: bit errors in the first word at 8 Gb/s after idle exit with no retraining, model | at most 0 bits | 0 | 0 | 0 | 0 | model: model, parameters from the schematic |
-| sampling_margin: estimated sampling margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise, worst DQ, model | at least 0.2 UI |  | 0.5516 | 0.5625 |  | model: model, parameters from the schematic |
+| sampling_margin: estimated sampling margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise, worst DQ, model | at least 0.2 UI |  | 0.5525 | 0.5753 |  | model: model, parameters from the schematic |
 | logic_failures: failed checks of the self-checking logic bench around the model | at most 0 checks | 0 |  |  |  | logic: logic on the model, committed parameter files |
-| logic_cases: cases run by the logic bench, a calibration that can't succeed among them | at least 5 cases | 25 |  |  |  | logic: logic on the model, committed parameter files |
+| logic_cases: cases run by the logic bench, a calibration that can't succeed among them | at least 5 cases | 41 |  |  |  | logic: logic on the model, committed parameter files |
 | reset_unknowns: output bits unknown after reset, Icarus | at most 0 bits | 0 |  |  |  | reset: RTL in Icarus |
-| flow_setup_slow: worst setup slack of the routed logic, slow corner | at least 0 ns | 0.0201 |  |  |  | flow: routed layout, OpenRCX parasitics |
-| flow_hold_slow: worst hold slack of the routed logic, slow corner | at least 0 ns | 0.031 |  |  |  | flow: routed layout, OpenRCX parasitics |
-| flow_setup_fast: worst setup slack of the routed logic, fast corner | at least 0 ns | 0.0685 |  |  |  | flow: routed layout, OpenRCX parasitics |
-| flow_hold_fast: worst hold slack of the routed logic, fast corner | at least 0 ns | 0.0137 |  |  |  | flow: routed layout, OpenRCX parasitics |
+| flow_setup_slow: worst setup slack of the routed logic, slow corner | at least 0 ns | 0.0191 |  |  |  | flow: routed layout, OpenRCX parasitics |
+| flow_hold_slow: worst hold slack of the routed logic, slow corner | at least 0 ns | 0.0302 |  |  |  | flow: routed layout, OpenRCX parasitics |
+| flow_setup_fast: worst setup slack of the routed logic, fast corner | at least 0 ns | 0.0686 |  |  |  | flow: routed layout, OpenRCX parasitics |
+| flow_hold_fast: worst hold slack of the routed logic, fast corner | at least 0 ns | 0.0136 |  |  |  | flow: routed layout, OpenRCX parasitics |
 | flow_violations: detailed-route violations of the routed logic | at most 0 markers | 0 |  |  |  | flow: routed layout |
-| sampling_margin_wire2x: estimated sampling margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise, worst DQ, every wire load doubled, model on the lane bench's own characterisation | at least 0.2 UI |  | 0.5219 | 0.5559 |  | lane: model, parameters from the lane's own characterisation on the schematic |
+| sampling_margin_wire2x: estimated sampling margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise, worst DQ, every wire load doubled, model on the lane bench's own characterisation | at least 0.2 UI |  | 0.5117 | 0.5435 |  | lane: model, parameters from the lane's own characterisation on the schematic |
 | idle_exit_drift: bit errors in the first word after idle exit with the temperature moved by 20 C and the supply by 10 mV across idle, no retraining, model | at most 0 bits |  | 0 | 0 |  | model: model, parameters from the schematic |
-| flow_cells: standard cells of lyspod_top after synthesis, from the flow's own report, which sets the detailed router's CPU time | at most 8000 cells | 14130 |  |  |  | flow: the flow's synthesis, not met (signoff/pending) |
-| flow_flip_flops: flip-flops of lyspod_top after synthesis, from the flow's own report | at most 2400 cells | 2358 |  |  |  | flow: the flow's synthesis |
+| flow_cells: standard cells of lyspod_top after synthesis, from the flow's own report, which sets the detailed router's CPU time | at most 8000 cells | 14067 |  |  |  | flow: the flow's synthesis, not met (signoff/pending) |
+| flow_flip_flops: flip-flops of lyspod_top after synthesis, from the flow's own report | at most 2400 cells | 2372 |  |  |  | flow: the flow's synthesis |
 | delay_window: strobe delay range, one UI plus the widest passing window at ff_cold on the model (107 codes, 117.4 ps), so that every DQ finds a complete window at its own bit latency at any strobe phase, transistors | at least 243 ps |  |  |  | 279.8 | delay: schematic |
-| lane_duty: sampler clock duty error in the trained lane, half the difference of high and low time, the worse of clk and clkb, transistors | at most 6 ps | 0.07308 | 0.2621 | 0.546 | 0.07437 | lane: schematic |
-| placement: sampling instant of the worse sampler (clock crossing plus the characterised sampling delay) from the eye centre at the preamplifier output, codes from the logic on the model, transistors | at most 5 ps | 2.066 | 3.99 | 1.791 | 1.548 | lane: schematic |
-| placement_wire2x: sampling instant of the worse sampler from the eye centre at the preamplifier output, every wire load doubled, transistors | at most 5 ps |  | 4.543 | 3.286 |  | lane: schematic |
-| margin_after_drift: estimated sampling margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise, worst DQ, over a PRBS stretch after an idle exit with the temperature moved by 10 C and the supply by 5 mV across idle in either direction, no retraining, model | at least 0.2 UI |  |  | 0.2197 |  | model: model, parameters from the schematic |
-| margin_after_drift_hot: the same at the hot slow corner, model | at least 0.2 UI |  | 0.3218 |  |  | model: model, parameters from the schematic |
+| lane_duty: sampler clock duty error in the trained lane, half the difference of high and low time, the worse of clk and clkb, transistors | at most 6 ps | 0.08829 | 0.584 | 0.4716 | 0.07437 | lane: schematic |
+| placement: sampling instant of the worse sampler (clock crossing plus the characterised sampling delay) from the eye centre at the preamplifier output, codes from the logic on the model, transistors | at most 5 ps | 3.507 | 3.752 | 4.126 | 1.548 | lane: schematic |
+| placement_wire2x: sampling instant of the worse sampler from the eye centre at the preamplifier output, every wire load doubled, transistors | at most 5 ps |  | 3.264 | 3.286 |  | lane: schematic |
+| margin_after_drift: estimated sampling margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise, worst DQ, over a PRBS stretch after an idle exit with the temperature moved by 10 C and the supply by 5 mV across idle in either direction, no retraining, model | at least 0.2 UI |  |  | 0.2851 |  | model: model, parameters from the schematic |
+| margin_after_drift_hot: the same at the hot slow corner, model | at least 0.2 UI |  | 0.3701 |  |  | model: model, parameters from the schematic |
 
-The lane bench of the sign-off run of 8ffd101 ran on the codes below, which the logic found on the
+The lane bench of the same run ran on the codes below, which the logic found on the
 model at each corner (DQ 7, the far spine tap). The lane's front end and samplers carry 15 mV of delvtrand on each input pair (ppp),
 the bench measures their offsets on transistors, and the logic calibrates and trains with those
 offsets on the model, so the trims are the calibrated ones. DQ 7's bit latency is rx_latency plus
@@ -154,7 +150,7 @@ even one by 1.1 to 2.0 ps, the phase error of clk_split and the delay line at th
 the common part is the model's ("Design notes", section Lane). With each DQ in its lowest complete
 eye, DQ 7 trains to codes 32 to 69 (21 and 65 with doubled wire loads).
 
-The model bench at every corner (model with parameters from the schematic, same run, ss_hot from the model bench of 3d752fe run alone; eight DQ,
+The model bench at every corner (model with parameters from the schematic, same run; eight DQ,
 trained with the worst-sign pair offsets of 15 mV; the
 margins after drift are over a PRBS stretch after an idle exit with 10 C colder and the supply 5 mV
 up, then 10 C hotter and 5 mV down):
@@ -177,9 +173,7 @@ switched loads of the line slow down with it. The characterisation reruns the st
 whole lines at codes 0, 128 and 192 and the data path from its transmit pad, at +20 C and at
 -10 mV, and the model interpolates over code. The largest drift, that of the DQ with the highest
 code, then leaves 0.20 UI until (model with parameters from the schematic, model bench of the
-sign-off run of commit 5dc2e76, and for ss_hot the model bench of commit 3d752fe run alone with
-`signoff sim`, because the sign-off's own stopped there; the tables of 5dc2e76 hold codes 0, 128
-and 255, that of 3d752fe 0, 128 and 192, and every code below lies under 192). With every DQ in
+same run, whose tables hold codes 0, 128 and 192; every code below lies under 192). With every DQ in
 its lowest complete eye the codes are lower than with one latency for all, so the drift is smaller:
 
 | Corner | margin_ui | Shift allowed (ps) | Highest code | Drift (ps/C) | Drift (ps/mV) | Temperature change alone (C) | Supply change alone (mV) | 10 C and 5 mV together (ps) |
@@ -402,7 +396,7 @@ bench, cases read_first and read_last).
 
 Storage by module, from the RTL elaborated with read_slang and proc (flip-flop bits, of them on an
 asynchronous clear, and memory bits that synthesis maps to flip-flops). Synthesis of `lyspod_top`
-gives 2364 flip-flops and 14363 cells in all (flow bench of the sign-off run of 5dc2e76, Logic layout).
+gives 2372 flip-flops and 14067 cells in all (flow bench of the sign-off run of 2309f54, Logic layout).
 
 | Module | Flip-flop bits | Asynchronous | Memory bits | What it keeps, and why |
 |---|---|---|---|---|
@@ -496,21 +490,20 @@ the crossings and the port budgets.
 
 | Figure | Value | Source |
 |---|---|---|
-| cells after synthesis | 14363 (row flow_cells, at most 8000: not met, `signoff/pending`) | the flow's Yosys on the slow LVT Liberty |
-| flip-flops after synthesis | 2364 (row flow_flip_flops, at most 2400) | the same report |
-| worst setup slack, slow and fast corner, 5 % cell derate | -20.8 ps slow, +68.5 ps fast | OpenSTA in the flow on OpenRCX parasitics |
-| worst hold slack, slow and fast corner, 5 % cell derate | +34.0 ps slow, +14.9 ps fast | the same |
+| cells after synthesis | 14067 (row flow_cells, at most 8000: not met, out of reach, `signoff/pending`) | the flow's Yosys on the slow LVT Liberty |
+| flip-flops after synthesis | 2372 (row flow_flip_flops, at most 2400) | the same report |
+| worst setup slack, slow and fast corner, 5 % cell derate | +19.1 ps slow, +68.6 ps fast | OpenSTA in the flow on OpenRCX parasitics |
+| worst hold slack, slow and fast corner, 5 % cell derate | +30.2 ps slow, +13.6 ps fast | the same |
 | detailed-route violations | 0 | the router's DRC report and log |
-| CPU time | 115.6 CPU-minutes on up to 4 threads beside the other benches (sign-off run of 5dc2e76) | the flow's processes, user plus system |
+| CPU time | 141.6 CPU-minutes on up to 4 threads beside the other benches (sign-off run of 2309f54) | the flow's processes, user plus system |
 
-The deserialiser's 125 ps paths between a DQ's two sampler clocks keep +28.5 to +29.5 ps of setup
-slack at the slow corner (OpenSTA `report_checks` on the routed result of the same run, clock-tree
-wires as below). Their margin is set by the capture flop on rx_clkb (77 ps from clock to output at
-the slow corner, on the rx_clkb tree two buffers deep), 13 ps of setup at the rx_clk flop, the
-10 ps of clock uncertainty, and the rx_clk tree's 3.7 ps lag behind the rx_clkb tree; with no gate
-between the two flops, nothing else is in the path. The tightest paths of the slow corner are the
-sampler clocks' full-cycle paths into the deserialiser's plan flops and the FIFO's slot flops (+20
-to +26 ps), which start at a flop and pass two or three gates.
+The deserialiser's 125 ps paths between a DQ's two sampler clocks keep +28.9 to +33.8 ps of setup
+slack at the slow corner (OpenSTA `report_checks` with the 5 % derate on the routed result and SPEF
+of the same run). Their margin is set by the capture flop on rx_clkb, 13 ps of setup at the rx_clk
+flop and the 10 ps of clock uncertainty; with no gate between the two flops, nothing else is in the
+path. The deserialiser's start and framing flops keep at least +38.4 ps. The tightest paths of the
+slow corner are the sampler clocks' full-cycle paths into the FIFO's slot flops (+19.1 to +27.0
+ps), which start at a flop and pass two or three gates.
 
 ![Routed lyspod_top](doc/plots/logic_layout.png)
 
@@ -518,11 +511,11 @@ The picture shows the routing layers M2 to M7 of the routed layout, drawn by `fl
 from the flow bench's work folder of the sign-off run named under Results (`make layout-plot` draws
 it from `build/flow`).
 
-The flow's final timing matches no SPEF record of 96 nets of the sampler clock trees (442
+The flow's final timing matches no SPEF record of 96 nets of the sampler clock trees (438
 warnings STA-1650 in its `6_report.log`), whose names come from the bus ports `rx_clk[k]` and `rx_clkb[k]`,
 so those nets are timed without wire parasitics. With the flow's placement estimate of every net's
-RC instead of the SPEF (OpenSTA on the same routed result) the worst slacks are +19.0 ps setup at
-the slow corner and +10.5 ps hold at the fast corner, so both stay met (Open points).
+RC instead of the SPEF (OpenSTA with the 5 % derate on the same routed result) the worst slacks are
++13.3 ps setup at the slow corner and +11.7 ps hold at the fast corner, so both stay met (Open points).
 
 ## DRAM timing the slice requires
 
@@ -766,32 +759,34 @@ corner and sampler.
 
 These are the known gaps of the present design, each with the run that shows it.
 
-- Sign-off cost. `.ci/run` on a clean clone of commit 5dc2e76 (the run of the results above) took
-  more than 70 minutes of wall time on this 8-core machine, beside other runs for most of it, and
-  its total CPU time was not read before these notes were written. The clean-clone run of
-  79441d8 had taken 244.5 CPU-minutes and 50.2 minutes on a quiet 8-core machine, with the flow at
-  70.9. By bench, against a run of 79441d8 on this machine that was stopped in its flow: the six
-  lane runs 135.0 CPU-minutes against 138.6, the four model benches' characterisations 41.1
-  against 39.2 (the drift table's third whole line at code 255 cost 2.8 CPU-minutes a bench until
-  code 64 was dropped), offset and offset_mc 45.4 against 45.2, the logic bench 6.0 against 4.0
-  (41 cases against 25), and the flow 115.6 against 70.9 on the quiet machine (14363 cells
-  against 14130). CPU-minutes differ by up to 1.7 times between machines of this kind, so the
-  margin to CI's 120 minutes on two cores stays to be shown by a pinned run. The lane
+- Sign-off cost. `.ci/run` on a clean clone of commit 2309f54 (the run of the results above) took
+  84.4 minutes of wall time and 422.9 CPU-minutes (24954 s user, 419 s system) on this 8-core
+  machine with nothing else running, every core busy until the flow. The clean-clone run of 79441d8
+  had taken 244.5 CPU-minutes and 50.2 minutes on a quiet 8-core machine of the same kind, with the
+  flow at 70.9. By bench, each as it prints its own CPU time, against a run of 79441d8 on this
+  machine that was stopped in its flow: the six lane runs 141.1 CPU-minutes against 138.6, the four
+  model benches' characterisations 43.3 against 39.2 (the drift table's whole line at code 192)
+  and their model runs 5.9, offset and offset_mc 44.5 against 45.2, the logic bench 7.1 against
+  4.0 (41 cases against 25), and the flow 141.6 (70.9 on the quiet machine; 14067 cells against
+  14130). The benches that can be set side by side add about 9 CPU-minutes here, about 5 at the
+  1.7 times that CPU time differs between machines of this kind, and the total here is 1.73 times
+  the quiet machine's, so the margin to CI's 120 minutes on two cores stays to be shown by a pinned
+  run. The lane
   transient holds 1507 devices at a 1.5 ps step for 21.8 ns ("Design notes", section Lane step), and
   the Vref selector is 522 of those devices and about 30 % of a step's cost (a 4 ns stretch of the
   tt deck took 123 CPU seconds without it against 175). A two-level selector with its decode in the
   logic would need about 290 devices.
-- The logic's size and its flow's cost. The flow's synthesis maps `lyspod_top` to 14363 cells with
-  2364 flip-flops (row flow_cells, at most 8000, stays in `signoff/pending` with out_of_reach;
-  row flow_flip_flops, at most 2400, is met), after six recorded size steps from 36236 cells to
-  14130 ("Design notes", section Logic). Each DQ's own framing plan for its bit latency added the
-  rest. About 2400 flip-flops each need a gate in front, the eight error accumulators and popcounts
-  are built of the kit's inverting full and half adders, and ABC adds about 1000 buffers. One flow
-  run costs 115.6 CPU-minutes in the sign-off run of 5dc2e76.
+- The logic's size and its flow's cost. The flow's synthesis maps `lyspod_top` to 14067 cells with
+  2372 flip-flops (row flow_cells, at most 8000, stays in `signoff/pending` with out_of_reach and a
+  record of each step in `doc/attempts/flow_cells/`; row flow_flip_flops, at most 2400, is met),
+  after six recorded size steps from 36236 cells to 14130 ("Design notes", section Logic). About
+  2400 flip-flops each need a gate in front, the eight error accumulators and popcounts are built of
+  the kit's inverting full and half adders, and ABC adds about 1000 buffers. One flow run costs
+  141.6 CPU-minutes in the sign-off run of 2309f54, 112.8 of them in detailed routing.
 - Clock-tree parasitics in the flow's timing. The flow's final OpenSTA times 96 nets of the sampler
   clock trees without wire parasitics, because it matches no SPEF record of their names, which
   carry the bus ports' brackets (Logic layout). The placement estimate on every net keeps both
-  corners met (+19.0 ps setup slow, +10.5 ps hold fast). Scalar clock ports per DQ have not been
+  corners met (+13.3 ps setup slow, +11.7 ps hold fast, routed result of the sign-off run of 2309f54). Scalar clock ports per DQ have not been
   tried.
 - Release. `signoff run signoff/lyspodslice.toml --release` has no run on the present code: the runs started on commits 8ffd101 and e01113e were stopped when the model bench at ss_hot failed in its drift run and then when the third whole line of the drift table was found to cost 2.8 CPU-minutes a model bench, and no later run fitted in the time left; the last release run, on commit fcb7834, ended SIGNOFF FAIL with flow_cells the one row open, which now carries out_of_reach with its six recorded steps.
 - Kickback wander on Vref. At ff_cold the wander at code 79 under PRBS7 is 4.53 mV, against 2.6 to 3.5 mV at the other corners (tb_vref, schematic). A larger Cdec would lower it and lengthen every settling time constant.

@@ -42,9 +42,12 @@ path is one or two gates deep. The decisions move through a 17 b shift register 
 that starts on an odd decision is taken one place lower. The word edges come from a Johnson ring of eight states and
 a thermometer of word edges to let pass before the first word. Both depend only on the DQ's bit latency and
 on which sampler clock fired first. `lyspod_burst` holds the burst's rx_latency in flops, and each DQ's `lyspod_frame`
-works out the plan for either order from it and the DQ's offset, both of which stay still while the sampler clocks
-run. The first `rx_clk` edge takes the order into a flop, and the plan starts on the
-second edge. The word strobe is a flop set on the edge before the word edge.
+works out one plan, for `rx_clkb` firing first, from it and the DQ's offset, both of which stay still while the
+sampler clocks run. The first `rx_clk` edge takes the order into a flop, and the plan starts on the second edge, or
+on the third when `rx_clk` fired first and the DQ's latency is odd; for an even latency the order only sets which
+sampler gives the word's first bit. So the order reaches the start and word-order flops through one gate, and the
+plan is kept as a net so that synthesis does not fold its adder into the load's mux. The word strobe is a flop set
+on the edge before the word edge.
 
 Words cross into the word clock through a 3-word FIFO. The strobe comes from the same source as the word clock, so
 words arrive exactly as fast as they are read, and the depth only has to cover the read side's lag. The FIFO writes a

@@ -130,38 +130,41 @@ derated.
 
 ## Results
 
-The flow bench of the sign-off run of commit 520c977 (`.ci/run` on a clean clone, 4 threads, with
+The flow bench of the sign-off run of commit 2309f54 (`.ci/run` on a clean clone, 4 threads, with
 the other benches on the same 8 cores), figures from the flow's own logs and reports:
 
 | Step | Wall time | CPU time | Result |
 |---|---|---|---|
-| synthesis (`1_2_yosys`) | 1 min 9 s | 1.1 min | 14130 cells, 2358 flip-flops, 2008 um2 |
-| floorplan | 1 min 24 s | 1.5 min | 40 % utilisation |
-| placement | 4 min 41 s | 6.6 min | |
-| clock tree and repair (`4_1_cts`) | 1 min 52 s | 3.0 min | |
-| global route and repair (`5_1_grt`) | 5 min 21 s | 17.0 min | pin access kept for the detailed router |
-| detailed route (`5_2_route`) | 26 min 38 s | 99.9 min | 3506, 436, 252, 9 and 0 violations after passes 1 to 5 |
-| fill, final report and derated timing | 3 min 25 s | 3.9 min | 2110 um2, 42 % utilisation |
-| whole flow with the layout picture | 44 min 37 s | 134.0 min | five flow rows met |
+| synthesis (`1_1` to `1_synth`) | 1 min 16 s | 1.2 min | 14067 cells, 2372 flip-flops, 2004 um2 |
+| floorplan | 1 min 17 s | 1.4 min | 40 % utilisation |
+| placement | 4 min 17 s | 6.1 min | |
+| clock tree and repair (`4_1_cts`) | 1 min 17 s | 2.1 min | |
+| global route and repair (`5_1_grt`) | 4 min 44 s | 14.8 min | pin access kept for the detailed router |
+| detailed route (`5_2_route`) | 29 min 37 s | 112.8 min | 3617, 428, 198, 4 and 0 violations after passes 1 to 5 |
+| fill, final report and derated timing | 2 min 6 s | 2.7 min | 2107 um2, 42 % utilisation |
+| whole flow with the layout picture | 44 min 36 s | 141.6 min | five flow rows met |
 
 | Corner | Worst setup slack | Worst hold slack |
 |---|---|---|
-| slow, 5 % cell derate | +20.1 ps | +31.0 ps |
-| fast, 5 % cell derate | +68.5 ps | +13.7 ps |
+| slow, 5 % cell derate | +19.1 ps | +30.2 ps |
+| fast, 5 % cell derate | +68.6 ps | +13.6 ps |
 
 The tightest setup paths at the slow corner are the sampler clocks' full-cycle paths into the
-deserialiser's plan flops and the FIFO's slot flops (+20 to +26 ps); the 125 ps paths from
-`rx_clkb` to `rx_clk` keep +28.5 to +29.5 ps (OpenSTA `report_checks` on the same routed result).
+FIFO's slot flops (+19.1 to +27.0 ps); the deserialiser's start and framing flops keep at least
++38.4 ps and the 125 ps paths from `rx_clkb` to `rx_clk` +28.9 to +33.8 ps (OpenSTA `report_checks`
+with the 5 % derate on the same routed result and SPEF).
 
 The final step's OpenSTA matches no SPEF record of 96 nets of the sampler clock trees
-(442 warnings STA-1650 in `6_report.log`): their names come from the bus ports `rx_clk[k]` and
+(438 warnings STA-1650 in `6_report.log`): their names come from the bus ports `rx_clk[k]` and
 `rx_clkb[k]` (`clkbuf_3_2__f_rx_clk\[5\]`), and those nets are timed without wire parasitics. With
 the flow's placement estimate of every net's RC instead of the SPEF (`estimate_parasitics
--placement` on the same result) the worst slacks are +19.0 ps setup at the slow corner and +10.5 ps
-hold at the fast corner, so both corners stay met; the SPEF figures above are the rows. Scalar
-per-DQ clock ports would give the tree nets names that the SPEF reader matches (README, Open points).
+-placement` on the same result, 5 % derate) the worst slacks are +13.3 ps setup at the slow corner
+and +11.7 ps hold at the fast corner, so both corners stay met; the SPEF figures above are the rows.
+Scalar per-DQ clock ports would give the tree nets names that the SPEF reader matches (README, Open
+points).
 
 The size follows from the logic's six recorded size steps ("Design notes", Logic): 36236 cells
-with 5991 flip-flops at the start, 14130 with 2358 now, against the 8000 of row flow_cells, which
-stays in `signoff/pending`. Detailed routing takes 99.9 of the 134.0 CPU minutes: its first pass
-leaves 3506 violations, and four more passes clear them.
+with 5991 flip-flops at the start, 14130 with 2358 after the sixth, and 14067 with 2372 now that
+each DQ frames its words at its own bit latency, against the 8000 of row flow_cells, which stays in
+`signoff/pending` as out of reach. Detailed routing takes 112.8 of the 141.6 CPU minutes: its first
+pass leaves 3617 violations, and four more passes clear them.
