@@ -620,7 +620,7 @@ faults, each a patch that the sign-off applies to a copy of the project:
 
 - fault_layout (`tests/faults/route_pass_limit.patch`) leaves a debugging limit in the detailed
   router's arguments (`-droute_end_iter 1`), so the router stops after its first optimization
-  iteration, and row flow_violations must fail (436 violations in the release run of fcb7834). It reruns the whole flow, which the sign-off cannot carry twice in its
+  iteration, and row flow_violations must fail (428 violations in the release run of 9f977af). It reruns the whole flow, which the sign-off cannot carry twice in its
   CPU budget, so it is marked `release = true` and runs only in the release run
   (`signoff run signoff/lyspodslice.toml --release`), not in CI.
 
@@ -788,7 +788,7 @@ These are the known gaps of the present design, each with the run that shows it.
   carry the bus ports' brackets (Logic layout). The placement estimate on every net keeps both
   corners met (+13.3 ps setup slow, +11.7 ps hold fast, routed result of the sign-off run of 2309f54). Scalar clock ports per DQ have not been
   tried.
-- Release. `signoff run signoff/lyspodslice.toml --release` has no run on the present code: the runs started on commits 8ffd101 and e01113e were stopped when the model bench at ss_hot failed in its drift run and then when the third whole line of the drift table was found to cost 2.8 CPU-minutes a model bench, and no later run fitted in the time left; the last release run, on commit fcb7834, ended SIGNOFF FAIL with flow_cells the one row open, which now carries out_of_reach with its six recorded steps.
+- Release. `signoff run signoff/lyspodslice.toml --release` on a clean clone of commit 9f977af (the code of 2309f54 with flow_cells' out_of_reach naming its six step records): SIGNOFF OPEN lyspodslice (not signed off), with spec open on flow_cells alone (14067 cells against 8000, out of reach and printed unmet), the four faults, fault_layout among them, caught, 118.3 minutes and 579.8 CPU-minutes on this 8-core machine.
 - Kickback wander on Vref. At ff_cold the wander at code 79 under PRBS7 is 4.53 mV, against 2.6 to 3.5 mV at the other corners (tb_vref, schematic). A larger Cdec would lower it and lengthen every settling time constant.
 - Strobe preamble. The slice needs six tCK of toggling preamble from the DRAM, because no matched delay sits in the DQ path ("DRAM timing the slice requires"). A matched delay would shorten it.
 - Trained lane at the crossings. With every wire load doubled the lane carries PRBS with no error at
