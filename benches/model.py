@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from lyspod import env, slicesim
 
 LIMITS = slicesim.ROOT / "signoff" / "lyspodslice.limits.toml"
+CONFIG = slicesim.ROOT / "signoff" / "lyspodslice.toml"
 DQ_FIELDS = ("latency", "vref", "delay", "trim_even", "trim_odd")
 
 
@@ -23,7 +24,35 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def parameters(corner, given):
+def drift_corners(config=CONFIG):
+    """Corners of the rows that judge a drift figure of this bench (a row without corners holds at
+    every corner). The drift runs of the characterisation and the drifted idle exits run only there."""
+    import tomllib
+    rows, corners, files, seen = [], [], [Path(config)], set()
+    while files:
+        path = files.pop()
+        if path in seen:
+            continue
+        seen.add(path)
+        try:
+            with open(path, "rb") as file:
+                data = tomllib.load(file)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise slicesim.SliceSimError(f"{path}: cannot read ({error})") from None
+        include = data.get("include", [])
+        files += [slicesim.ROOT / name for name in ([include] if isinstance(include, str) else include)]
+        rows += data.get("spec", [])
+        corners += [corner["name"] for corner in data.get("corner", [])]
+    if not corners:
+        raise slicesim.SliceSimError(f"{config}: no corners")
+    found = set()
+    for row in rows:
+        if row.get("figure") in {f"model.{name}" for name in slicesim.DRIFT_FIGURES}:
+            found.update(row.get("corners", corners))
+    return found
+
+
+def parameters(corner, given, drift):
     """The corner's parameter file, made by the characterisation decks unless one is given."""
     if given:
         return Path(given)
@@ -31,7 +60,7 @@ def parameters(corner, given):
         from lyspod import characterise
     except ImportError as error:
         raise slicesim.SliceSimError(f"lyspod.characterise cannot be imported ({error})") from None
-    return characterise.characterise(corner)
+    return characterise.characterise(corner, drift=drift)
 
 
 def main(argv=None):
@@ -43,7 +72,8 @@ def main(argv=None):
     corner = env.corner_from_env(os.environ, LIMITS)
     folder = Path(corner.folder)
     folder.mkdir(parents=True, exist_ok=True)
-    params = parameters(corner, args.params)
+    drift = corner.name in drift_corners()
+    params = parameters(corner, args.params, drift)
     if slicesim.params_corner(params) != corner.name:
         raise slicesim.SliceSimError(f"{params} is written at another corner than {corner.name}")
 
@@ -51,7 +81,7 @@ def main(argv=None):
     start = cpu_seconds()
     binary = slicesim.build(folder / "model", args.rtl_dir)
     built = cpu_seconds()
-    figures = slicesim.model_figures(params, folder / "model", binary=binary)
+    figures = slicesim.model_figures(params, folder / "model", binary=binary, drift=drift)
     done = cpu_seconds()
 
     codes = figures["codes"]
@@ -73,9 +103,12 @@ def main(argv=None):
     say("capture_slack_ps", figures["capture_slack_ps"])
     say("idle_exit_errors", figures["idle_exit_errors"], "{:.0f}")
     say("idle_codes_kept", figures["idle_codes_kept"], "{:.0f}")
-    say("idle_exit_errors_drift", figures["idle_exit_errors_drift"], "{:.0f}")
-    for name in ("margin_after_drift_colder_ui", "margin_after_drift_hotter_ui", "margin_after_drift_ui"):
-        say(name, figures[name])
+    if drift:
+        say("idle_exit_errors_drift", figures["idle_exit_errors_drift"], "{:.0f}")
+        for name in ("margin_after_drift_colder_ui", "margin_after_drift_hotter_ui", "margin_after_drift_ui"):
+            say(name, figures[name])
+    else:
+        print(f"drift: not run at {corner.name}, where no row judges a drift figure", flush=True)
     say("build_cpu_s", built - start)
     say("model_cpu_s", done - start)
 

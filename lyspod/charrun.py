@@ -5,7 +5,7 @@ import subprocess
 import threading
 from pathlib import Path
 
-from lyspod import channel, wave
+from lyspod import channel, simcache, wave
 from lyspod.env import write_spiceinit
 from lyspod.errors import MeasureError
 
@@ -26,12 +26,14 @@ OPTION_SETS = (".options klu gminsteps=0", ".options klu", ".options klu=0 rshun
 
 
 class Runner:
-    """Runs decks in their own folders and keeps the CPU time of every run."""
+    """Runs decks in their own folders and keeps the CPU time of every run; a deck that this
+    sign-off run has already run elsewhere is copied (simcache) and costs no CPU here."""
 
     def __init__(self, folder, timeout=900):
         self.folder = Path(folder)
         self.timeout = timeout
         self.cpu = {}
+        self.copied = set()          # runs whose output this sign-off run had already made (simcache)
         self.lock = threading.Lock()
 
     def run(self, name, text, stop=None, data="wave.txt"):
@@ -62,29 +64,37 @@ class Runner:
         deck = folder / f"{name}.sp"
         log = folder / f"{name}.log"
         deck.write_text(text)
-        with open(log, "w") as handle:
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                       stderr=subprocess.STDOUT, start_new_session=True)
-            timer = threading.Timer(self.timeout, lambda: os.killpg(process.pid, signal.SIGKILL))
-            timer.start()
-            try:
-                _, status, usage = os.wait4(process.pid, 0)
-            finally:
-                timer.cancel()
-        process.returncode = os.waitstatus_to_exitcode(status)
-        with self.lock:
-            self.cpu[name] = self.cpu.get(name, 0.0) + usage.ru_utime + usage.ru_stime
+
+        def execute():
+            with open(log, "w") as handle:
+                process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                           stderr=subprocess.STDOUT, start_new_session=True)
+                timer = threading.Timer(self.timeout, lambda: os.killpg(process.pid, signal.SIGKILL))
+                timer.start()
+                try:
+                    _, status, usage = os.wait4(process.pid, 0)
+                finally:
+                    timer.cancel()
+            with self.lock:
+                self.cpu[name] = self.cpu.get(name, 0.0) + usage.ru_utime + usage.ru_stime
+            self._check(name, log, os.waitstatus_to_exitcode(status), stop, folder / data)
+
+        if simcache.run_deck(folder, deck.name, execute):
+            with self.lock:
+                self.copied.add(name)
+        return folder
+
+    def _check(self, name, log, returncode, stop, data):
         output = log.read_text(errors="replace")
         if OP_FAILED.search(output):
             raise OperatingPointError(f"{name}: no operating point, see {log}")
-        if process.returncode != 0:
-            raise MeasureError(f"{name}: ngspice exited with {process.returncode}, see {log}")
+        if returncode != 0:
+            raise MeasureError(f"{name}: ngspice exited with {returncode}, see {log}")
         for line in output.splitlines():
             if any(pattern.search(line) for pattern in FAILURES):
                 raise MeasureError(f"{name}: ngspice reported {line.strip()!r}, see {log}")
         if stop is not None:
-            wave.check_log(log, stop, folder / data)
-        return folder
+            wave.check_log(log, stop, data)
 
     def raw(self, name, file):
         try:

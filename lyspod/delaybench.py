@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from lyspod import chardecks, delaystats, dlycode, env, kitcells, lane, wave, zqsearch
+from lyspod import chardecks, delaystats, dlycode, env, kitcells, lane, simcache, wave, zqsearch
 from lyspod.errors import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -189,12 +189,17 @@ def simulate(corner, folder, name="delay"):
     path.write_text(text)
     log = folder / f"{name}.log"
     (folder / data).unlink(missing_ok=True)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=1800)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with {result.returncode} on {path.name}; see {log}")
-    wave.check_log(log, stop, folder / data)
+
+    def execute():
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, timeout=1800)
+        if result.returncode != 0:
+            raise MeasureError(f"ngspice exited with {result.returncode} on {path.name}; see {log}")
+        wave.check_log(log, stop, folder / data)
+
+    # the characterisation runs this deck too; a run of it earlier in this sign-off run is copied
+    simcache.run_deck(folder, path.name, execute)
     return codes, starts, wave.read_wrdata(folder / data, [f"v({node})" for node in saved]), zqpu
 
 

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from lyspod import simcache
 from lyspod.errors import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -48,14 +49,23 @@ def build(folder, rtl_dir=None, cases=False):
                "-MAKEFLAGS", "OPT_SLOW=-O0"]
     if cases:
         command.append("+define+LOGIC_CASES")
-    command += [str(path) for path in sources(rtl_dir)]
-    environ = dict(os.environ, TMPDIR="/tmp")
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=environ)
-    (folder / "verilator.log").write_text(result.stdout + result.stderr)
+    files = sources(rtl_dir)
+    command += [str(path) for path in files]
     binary = work / "tb_slice"
-    if result.returncode != 0 or not binary.is_file():
-        tail = "\n".join((result.stdout + result.stderr).splitlines()[-20:])
-        raise SliceSimError(f"Verilator build failed in {work}:\n{tail}")
+
+    def execute():
+        environ = dict(os.environ, TMPDIR="/tmp")
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=environ)
+        (folder / "verilator.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or not binary.is_file():
+            tail = "\n".join((result.stdout + result.stderr).splitlines()[-20:])
+            raise SliceSimError(f"Verilator build failed in {work}:\n{tail}")
+
+    # every bench that trains builds the same testbench; a build of the same sources earlier in this
+    # sign-off run is copied (simcache)
+    key = simcache.build_key(command, work, files, [ROOT / "model", ROOT / "tb"])
+    if simcache.build(work, "tb_slice", key, execute):
+        (folder / "verilator.log").write_text((work / simcache.NOTE).read_text())
     return binary
 
 
@@ -174,12 +184,19 @@ def build_zq(folder, rtl_dir=None):
     command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                "-I" + str(ROOT / "model"), "--top-module", "tb_zq", "-Mdir", str(work), "-o", "tb_zq",
                "-MAKEFLAGS", "OPT_SLOW=-O0"] + [str(path) for path in sources]
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=dict(os.environ, TMPDIR="/tmp"))
-    (folder / "verilator_zq.log").write_text(result.stdout + result.stderr)
     binary = work / "tb_zq"
-    if result.returncode != 0 or not binary.is_file():
-        tail = "\n".join((result.stdout + result.stderr).splitlines()[-20:])
-        raise SliceSimError(f"Verilator build of tb_zq failed in {work}:\n{tail}")
+
+    def execute():
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                                env=dict(os.environ, TMPDIR="/tmp"))
+        (folder / "verilator_zq.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or not binary.is_file():
+            tail = "\n".join((result.stdout + result.stderr).splitlines()[-20:])
+            raise SliceSimError(f"Verilator build of tb_zq failed in {work}:\n{tail}")
+
+    key = simcache.build_key(command, work, sources, [ROOT / "model"])
+    if simcache.build(work, "tb_zq", key, execute):
+        (folder / "verilator_zq.log").write_text((work / simcache.NOTE).read_text())
     return binary
 
 
@@ -210,8 +227,9 @@ def train(params_path, folder, binary=None, rtl_dir=None, **knobs):
 
 
 MODEL_FIGURES = ["prbs_bits", "prbs_errors", "margin_ui", "idle_exit_errors", "idle_codes_kept",
-                 "idle_exit_errors_drift", "margin_after_drift_colder_ui", "margin_after_drift_hotter_ui",
-                 "margin_after_drift_ui", "train_time_us", "capture_slack_ps", "eye_height_pad_mv"]
+                 "train_time_us", "capture_slack_ps", "eye_height_pad_mv"]
+DRIFT_FIGURES = ["idle_exit_errors_drift", "margin_after_drift_colder_ui", "margin_after_drift_hotter_ui",
+                 "margin_after_drift_ui"]
 
 
 MARGIN_FIGURES = ["prbs_bits", "prbs_errors", "margin_ui", "margin_dq", "margin_sampler_odd", "train_time_us",
@@ -230,11 +248,15 @@ def margin_figures(params_path, folder, binary=None, rtl_dir=None, **knobs):
     return parse_figures(text, code_names() + STATUS + MARGIN_FIGURES)
 
 
-def model_figures(params_path, folder, binary=None, rtl_dir=None, **knobs):
-    """Training, PRBS on all 8 DQ, the sampling margin and the idle exits."""
+def model_figures(params_path, folder, binary=None, rtl_dir=None, drift=True, **knobs):
+    """Training, PRBS on all 8 DQ, the sampling margin and the idle exits; drift=False leaves out the
+    exits with drift, for a parameter file without the drift table."""
     binary = _binary(folder, binary, rtl_dir)
-    text = run(binary, params_path, folder, "model", "model.log", **knobs)
-    figures = parse_figures(text, code_names() + STATUS + MODEL_FIGURES + dq_figures())
+    text = run(binary, params_path, folder, "model", "model.log", no_drift=not drift, **knobs)
+    drift_figures = DRIFT_FIGURES if drift else []
+    figures = parse_figures(text, code_names() + STATUS + MODEL_FIGURES + drift_figures + dq_figures())
+    if not drift and any(name in figures for name in DRIFT_FIGURES):
+        raise SliceSimError("the model printed drift figures under +no_drift")
     result = dict(figures)
     result["codes"] = _codes(figures)
     return result

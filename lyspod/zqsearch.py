@@ -3,6 +3,7 @@ import re
 import subprocess
 from pathlib import Path
 
+from lyspod import simcache
 from lyspod.env import write_spiceinit
 
 CODES = range(64)
@@ -86,22 +87,27 @@ def run_ngspice(deck, workdir, name, timeout=600):
     deck_path = workdir / f"{name}.sp"
     log_path = workdir / f"{name}.log"
     deck_path.write_text(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
-                                capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise ZqSearchError(f"ngspice ran past {timeout} s on {deck_path}") from None
-    log = result.stdout + result.stderr
-    log_path.write_text(log)
-    tail = "\n".join(log.strip().splitlines()[-12:])
-    if result.returncode != 0:
-        raise ZqSearchError(f"ngspice exit {result.returncode} on {deck_path}:\n{tail}")
-    for line in log.splitlines():
-        lower = line.strip().lower()
-        if lower.startswith(("error", "fatal")) or "simulation interrupted" in lower \
-                or "no such vector" in lower:
-            raise ZqSearchError(f"ngspice reported a failure on {deck_path}: {line.strip()}\n{tail}")
-    return log
+
+    def execute():
+        try:
+            result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
+                                    capture_output=True, text=True, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise ZqSearchError(f"ngspice ran past {timeout} s on {deck_path}") from None
+        log = result.stdout + result.stderr
+        log_path.write_text(log)
+        tail = "\n".join(log.strip().splitlines()[-12:])
+        if result.returncode != 0:
+            raise ZqSearchError(f"ngspice exit {result.returncode} on {deck_path}:\n{tail}")
+        for line in log.splitlines():
+            lower = line.strip().lower()
+            if lower.startswith(("error", "fatal")) or "simulation interrupted" in lower \
+                    or "no such vector" in lower:
+                raise ZqSearchError(f"ngspice reported a failure on {deck_path}: {line.strip()}\n{tail}")
+
+    # a deck that this sign-off run has already run elsewhere is copied (simcache)
+    simcache.run_deck(workdir, deck_path.name, execute)
+    return log_path.read_text()
 
 
 def code_sources(prefix, node, code, inverted=False):

@@ -530,11 +530,12 @@ module tb_slice;
 
         run_margin_mode();
 
-        // idle and back, then with temperature and supply moved across idle in both directions
+        // idle and back, then with temperature and supply moved across idle in both directions;
+        // +no_drift stops after the first exit, for a parameter file without the drift table
         if (!$value$plusargs("drift_temp=%f", temp_drift)) temp_drift = 20.0;
         if (!$value$plusargs("drift_vdd_mv=%f", vdd_drift)) vdd_drift = 10.0;
         exit_worst = 0;
-        for (int cycle = 0; cycle < 3; cycle++) begin
+        for (int cycle = 0; cycle < ($test$plusargs("no_drift") ? 1 : 3); cycle++) begin
             real sign;
             sign = cycle == 0 ? 0.0 : (cycle == 1 ? -1.0 : 1.0);
             idle_cycle(1.0, sign * temp_drift, -sign * vdd_drift * 1e-3, exit_errors, kept, ok);
@@ -548,6 +549,10 @@ module tb_slice;
                 default: $display("idle_exit_errors_hotter = %0d", exit_errors);
             endcase
             if (cycle > 0 && exit_errors > exit_worst) exit_worst = exit_errors;
+        end
+        if ($test$plusargs("no_drift")) begin
+            $display("sim_time_us = %.3f", $realtime / 1e6);
+            return;
         end
         $display("idle_exit_errors_drift = %0d", exit_worst);
 

@@ -112,3 +112,31 @@ def test_run_margin_without_the_margin_fails(monkeypatch, tmp_path, params):
     fake(monkeypatch, "slicesim_margin_short.txt")
     with pytest.raises(SliceSimError, match="margin_ui"):
         slicesim.margin_figures(params, tmp_path, binary=FAKE)
+
+
+def test_run_model_without_drift(monkeypatch, tmp_path, params):
+    fake(monkeypatch, "slicesim_model_no_drift.txt")
+    figures = slicesim.model_figures(params, tmp_path, binary=FAKE, drift=False)
+    assert figures["idle_exit_errors"] == 0
+    assert figures["margin_dq7_ui"] == pytest.approx(0.62)
+    assert "margin_after_drift_ui" not in figures
+    assert "+no_drift" in (tmp_path / "model.log").read_text()
+
+
+def test_run_model_with_drift(monkeypatch, tmp_path, params):
+    fake(monkeypatch, "slicesim_model.txt")
+    figures = slicesim.model_figures(params, tmp_path, binary=FAKE)
+    assert figures["margin_after_drift_ui"] == pytest.approx(0.39)
+    assert "+no_drift" not in (tmp_path / "model.log").read_text()
+
+
+def test_run_model_drift_figures_missing_fails(monkeypatch, tmp_path, params):
+    fake(monkeypatch, "slicesim_model_no_drift.txt")
+    with pytest.raises(SliceSimError, match="idle_exit_errors_drift"):
+        slicesim.model_figures(params, tmp_path, binary=FAKE)
+
+
+def test_run_model_drift_figures_under_no_drift_fail(monkeypatch, tmp_path, params):
+    fake(monkeypatch, "slicesim_model.txt")
+    with pytest.raises(SliceSimError, match="no_drift"):
+        slicesim.model_figures(params, tmp_path, binary=FAKE, drift=False)
