@@ -29,6 +29,25 @@ def say(name, value):
         print(f"{name} = {value:.4g}", flush=True)
 
 
+def cpu_seconds():
+    """User plus system time of this process and its finished children (s)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+class Steps:
+    """CPU time of each step of the bench, printed as cpu_STEP_s."""
+
+    def __init__(self):
+        self.last = cpu_seconds()
+
+    def done(self, step):
+        now = cpu_seconds()
+        say(f"cpu_{step}_s", now - self.last)
+        self.last = now
+
+
 def vref_code(pad_high, pad_low, vdd):
     middle = 0.5 * (pad_high + pad_low) / vdd
     code = round((middle - lane.LADDER_LOW) / (lane.LADDER_HIGH - lane.LADDER_LOW) * 127)
@@ -79,12 +98,17 @@ def model_codes(corner, folder):
     the far spine tap, and none on the others. Returns the lane's codes, the parameter
     file, the model binary, the training figures and the lane's receiver.
     """
+    steps = Steps()
     params = characterise.characterise(corner, drift=False)
+    steps.done("characterise")
     receiver, measured = lane_receiver(corner, folder, params)
+    steps.done("offsets")
     work = folder / "model"
     binary = slicesim.build(work)
+    steps.done("build")
     trained = slicesim.train(params, work, binary=binary, pre_offset_mv=0, samp_offset_mv=0,
                              **offsetbench.knobs([measured]))
+    steps.done("train")
     codes = lane.Codes(zqpd=trained["zqpd"], zqpu=trained["zqpu"], vref=trained["vref"][LANE_DQ],
                        delay=trained["delay"][LANE_DQ], trim_even=trained["trim_even"][LANE_DQ],
                        trim_odd=trained["trim_odd"][LANE_DQ], gate_open=trained["gate_open"],
@@ -150,7 +174,7 @@ def main():
     env.write_spiceinit(folder)
     if args.startup:
         startup(corner, folder)
-        say("cpu_minutes", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60)
+        say("cpu_minutes", cpu_seconds() / 60)
         return
 
     # CODES FROM THE LOGIC ON THE MODEL
@@ -173,10 +197,12 @@ def main():
     say("train_time_us", trained["train_time_us"])
 
     # LANE RUN
+    steps = Steps()
     timing = bench_timing(params)
     figures, stimulus, _ = lane.run_lane(corner, folder, codes, ser_latency=slicesim.params_value(params, "ser_latency"),
                                          timing=timing, receiver=receiver,
                                          tsample=slicesim.params_value(params, "samp_tsample"))
+    steps.done("lane")
     say("samp_tsample_ps", slicesim.params_value(params, "samp_tsample") * 1e12)
     for name, value in figures.items():
         say(name, value)
@@ -187,6 +213,7 @@ def main():
     say("model_eye_width_ui", opening.width)
     say("eye_height_error_pct", lane.relative_error(opening.height, figures["eye_height_mv"] * 1e-3))
     say("eye_width_error_pct", lane.relative_error(opening.width, figures["eye_width_ui"]))
+    steps.done("model_eye")
 
     # SAMPLING MARGIN ON THE MODEL
     # As in the model bench, the eight DQ train with the worst-sign pair offsets for this estimate.
@@ -196,7 +223,8 @@ def main():
     say("margin_sampler_odd", int(margin["margin_sampler_odd"]))
     say("model_prbs_errors", int(margin["prbs_errors"]))
     say("model_eye_height_pad_mv", margin["eye_height_pad_mv"])
-    say("cpu_minutes", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60)
+    steps.done("margin")
+    say("cpu_minutes", cpu_seconds() / 60)
 
 
 if __name__ == "__main__":

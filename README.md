@@ -627,7 +627,7 @@ faults, each a patch that the sign-off applies to a copy of the project:
 | Bench | Rows | What it runs | What it prints |
 |---|---|---|---|
 | lane | prbs_errors_tt, prbs_errors, prbs_bits, eye_height, eye_width, energy, energy_stretch, eye_width_wire2x, eye_height_wire2x, model_eye_height, model_eye_width, sampling_margin_wire2x, lane_duty, placement, placement_wire2x | Characterises the corner, measures on transistors the offsets of a front end and two samplers with 15 mV of delvtrand on each input pair (ppp), trains the logic on the model with those offsets on DQ 7 (the far spine tap) and takes its codes. Then runs the transistor lane with those codes: RTL PRBS7 words from Icarus into ser_mux8 and drv_pod, interposer3 with two PRBS aggressors, odt_pu, the Vref ladder and selector, rx_front and two samplers with the same delvtrand, kit flip-flops, and the strobe from bench POD sources through interposer1, odt_pu, dqs_rx, dqs_gate, spine, the lane's dly_line and clk_split. The seven other delay lines are their first two cells. One burst of 128 bits is compared at the trained latency. Last, the model trains again with the worst-sign pair offsets on the same parameter file and takes the sampling margin as the model bench does | trained codes and status, serialiser latency, flip-flop setup, gate lead, prbs_bits, prbs_errors, missing decisions, data latency, eye height and width at the preamplifier output, each sampler's sampling instant (clock crossing plus samp_tsample) from the eye centre and placement_ps, the larger of the two, clock high and low times and duty_error_ps, capture slack, energy per supply and per bit (E_dq + E_strobe/8), the model's eye on the same bits and its error, the model's margin_ui with its DQ and sampler, CPU minutes |
-| model | idle_exit, sampling_margin, idle_exit_drift, margin_after_drift, margin_after_drift_hot | Characterises the corner, builds the logic with the model in Verilator, trains, runs PRBS on all eight DQ and cycles idle three times (no drift, 20 C colder with the supply 10 mV up, 20 C hotter with the supply 10 mV down), then twice more with 10 C and 5 mV each way, each followed by a PRBS stretch on which the sampling margin is taken | codes of every DQ, status flags, training time, prbs_bits, prbs_errors, margin_ui, eye height at the pad, capture slack, idle_exit_errors, idle_codes_kept, idle_exit_errors_drift, margin_after_drift_colder_ui, margin_after_drift_hotter_ui, margin_after_drift_ui, build and run CPU |
+| model | idle_exit, sampling_margin, idle_exit_drift, margin_after_drift, margin_after_drift_hot | Characterises the corner, builds the logic with the model in Verilator, trains, runs PRBS on all eight DQ and cycles idle once without drift. At the corners of its drift rows (ss_hot and ss_cold, read from the configuration) the characterisation adds the drift runs, and idle is cycled twice more (20 C colder with the supply 10 mV up, 20 C hotter with the supply 10 mV down), then twice more with 10 C and 5 mV each way, each followed by a PRBS stretch on which the sampling margin is taken | codes of every DQ, status flags, training time, prbs_bits, prbs_errors, margin_ui, eye height at the pad, capture slack, idle_exit_errors, idle_codes_kept, and at the drift corners idle_exit_errors_drift, margin_after_drift_colder_ui, margin_after_drift_hotter_ui, margin_after_drift_ui, build and run CPU |
 | logic | logic_failures, logic_cases | 41 self-checking cases on the committed parameter files, every flop starting from a random value of a fixed seed for each case: zq at each corner, zq_open, offset, trim_rail, read_first and read_last (a DQ whose window is cut by an end of the line moves to its next whole window), stuck, gate at each corner, gate with 17 ps of tap skew per DQ at each corner, gate with the strobe moved by 31, 62 and 94 ps, idle, slow_vref at the corner with the slowest Vref, read_twice, timeout, phase at ff_cold and ss_cold with every strobe tap moved by -40, -20, +20 and +40 ps and with the taps' spread about the first doubled (every DQ's window within 3 codes of the widest, none cut, every DQ at least 0.50 UI of margin), and idle entry around training (idle_in_zq, idle_in_offset, idle_in_gate and idle_in_read request idle while the whole sequence is in that step, idle_with_request and request_asleep request the sequence with idle in one write and while asleep) | one pass or FAIL line per case with the failed checks, failures, cases, CPU |
 | reset | reset_unknowns | `tb/tb_reset.sv` with `lyspod_top` in Icarus | unknown_outputs |
 | flow | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations, flow_cells, flow_flip_flops | `flow/run.py`: the stock OpenROAD flow on `lyspod_top` from `rtl/` to a routed layout with both Liberty corners, and the derated timing on OpenRCX parasitics (see Logic layout) | cells and flip-flops of the flow's synthesis, setup and hold slack of each corner with the 5 % cell derate, route_violations, cpu_minutes, and the picture of the routed layout in the work folder |
@@ -652,12 +652,33 @@ faults, each a patch that the sign-off applies to a copy of the project:
 A lane burst of 128 bits shows that the lane works on the trained codes, not that its error rate is
 low. The sampling margin comes from the model.
 
+### Sign-off cost
+
+The lane, model and offset benches characterise the same corner with the same decks, the delay and
+zq benches run decks of that characterisation again, and every bench that trains builds the same
+Verilator testbench. `lyspod/simcache.py` keeps each ngspice run and each Verilator build for the
+rest of one sign-off run, under a key made of everything the run reads: the deck without its title
+and comment lines, each included file by its content (so two benches' copies of the same cells
+match, and a changed device does not), the `.spiceinit` and the simulator's binary; for a build,
+its sources, its include folders, its command line and the tools. The first bench to reach a deck
+runs it; a bench that reaches the same deck later, or while it runs, waits for it and copies its
+output files (the run folder then holds `simcache.txt`, naming where it ran). A run that fails is
+not kept. The store sits in the sign-off run's own folder (`build/signoff/lyspodslice/simcache`),
+which the sign-off empties when it starts, so every sign-off run, and every fault rerun in its own
+folder, simulates all that it judges at least once; outside a sign-off run nothing is kept. A
+bench's printed CPU time is its own: a copied deck costs it nothing, and the bench that ran the deck
+first carries its cost. The delay and zq benches list the lane's cells, so that their decks read the
+same netlist as the characterisation's. The model bench runs the drift decks of the
+characterisation and the drifted idle exits only at the corners of its drift rows (ss_hot and
+ss_cold, read from the configuration).
+
 ### Receiver offset
 
 Benches `offset` and `offset_mc` (`benches/offset.py`, `lyspod/offsetbench.py`, `lyspod/offsetcells.py`)
 check what is left of the receiver's pair offsets after the logic's offset calibration and Vref
-training. Both characterise the corner first, in their own run folder and on the same cells, as
-the lane bench does (`lyspod/characterise.py` without the drift runs), and then run four steps.
+training. Both characterise the corner first, on the same cells as the lane bench does
+(`lyspod/characterise.py` without the drift runs; within one sign-off run the decks are shared, see
+"Sign-off cost"), and then run four steps.
 
 1. The bench appends renamed copies of rx_bias, rx_preamp, rx_front and rx_sampler to its own copy
    of the corner's cell netlist, each with delvtrand on the chosen devices, so that one deck holds
