@@ -44,6 +44,7 @@ def main():
     print(f"termination_code = {figures['termination_code']:d}", flush=True)
     for (clock, sense), value in sorted(figures["code0_from_spine"].items()):
         say(f"code0_{clock}_{'rise' if sense > 0 else 'fall'}_ps", value * 1e12)
+    say("cpu_minutes", env.cpu_seconds() / 60)
 
 
 if __name__ == "__main__":

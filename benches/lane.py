@@ -2,7 +2,6 @@
 import argparse
 import dataclasses
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -29,21 +28,14 @@ def say(name, value):
         print(f"{name} = {value:.4g}", flush=True)
 
 
-def cpu_seconds():
-    """User plus system time of this process and its finished children (s)."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 class Steps:
     """CPU time of each step of the bench, printed as cpu_STEP_s."""
 
     def __init__(self):
-        self.last = cpu_seconds()
+        self.last = env.cpu_seconds()
 
     def done(self, step):
-        now = cpu_seconds()
+        now = env.cpu_seconds()
         say(f"cpu_{step}_s", now - self.last)
         self.last = now
 
@@ -174,7 +166,7 @@ def main():
     env.write_spiceinit(folder)
     if args.startup:
         startup(corner, folder)
-        say("cpu_minutes", cpu_seconds() / 60)
+        say("cpu_minutes", env.cpu_seconds() / 60)
         return
 
     # CODES FROM THE LOGIC ON THE MODEL
@@ -224,7 +216,7 @@ def main():
     say("model_prbs_errors", int(margin["prbs_errors"]))
     say("model_eye_height_pad_mv", margin["eye_height_pad_mv"])
     steps.done("margin")
-    say("cpu_minutes", cpu_seconds() / 60)
+    say("cpu_minutes", env.cpu_seconds() / 60)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -16,12 +15,6 @@ DQ_FIELDS = ("latency", "vref", "delay", "trim_even", "trim_odd")
 
 def say(name, value, fmt="{:.4g}"):
     print(f"{name} = {fmt.format(value)}", flush=True)
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def drift_corners(config=CONFIG):
@@ -78,11 +71,11 @@ def main(argv=None):
         raise slicesim.SliceSimError(f"{params} is written at another corner than {corner.name}")
 
     # MODEL AND LOGIC
-    start = cpu_seconds()
+    start = env.cpu_seconds()
     binary = slicesim.build(folder / "model", args.rtl_dir)
-    built = cpu_seconds()
+    built = env.cpu_seconds()
     figures = slicesim.model_figures(params, folder / "model", binary=binary, drift=drift)
-    done = cpu_seconds()
+    done = env.cpu_seconds()
 
     codes = figures["codes"]
     for name in ("zqpd", "zqpu", "gate_open", "rx_latency"):
@@ -111,6 +104,7 @@ def main(argv=None):
         print(f"drift: not run at {corner.name}, where no row judges a drift figure", flush=True)
     say("build_cpu_s", built - start)
     say("model_cpu_s", done - start)
+    say("cpu_minutes", env.cpu_seconds() / 60)
 
 
 if __name__ == "__main__":

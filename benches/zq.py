@@ -76,6 +76,7 @@ def main():
     for name in ("driver_ohm", "driver_ohm_min", "driver_ohm_max", "odt_ohm", "odt_ohm_min", "odt_ohm_max"):
         show(name, impedance[name])
     show("impedance_cpu_s", child_cpu() - before)
+    show("cpu_minutes", env.cpu_seconds() / 60)
 
 
 if __name__ == "__main__":

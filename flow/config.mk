@@ -35,6 +35,11 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 # At 40 % utilisation the logic routes without the placer's routability passes, which cost minutes.
 export GPL_ROUTABILITY_DRIVEN = 0
+# One site of padding on each side of every cell. With abutted cells the pin access of global routing
+# took 11.5 CPU minutes, because each cell's access points are worked out against its neighbours' pins;
+# padded, 0.8 minutes, and detailed routing about 5 minutes less.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Before placement the reset net (rst_n) is one unbuffered net on every register, and the floorplan's
 # setup repair spent minutes on its recovery paths without moving them. The buffers come from

@@ -1,5 +1,6 @@
 import math
 import os
+import resource
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -85,3 +86,10 @@ def write_spiceinit(folder, environ=None):
         "set num_threads=1\n"
         f"osdi {pdk_root}/asap7/models/osdi/bsimcmg.osdi\n")
     return path
+
+
+def cpu_seconds():
+    """User plus system time of this process and its finished children (s)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

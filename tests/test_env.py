@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from lyspod import env
 from lyspod.env import corner_from_env, write_spiceinit
 from lyspod.errors import MeasureError
 
@@ -95,3 +96,13 @@ def test_spiceinit_from_pdk_root(tmp_path):
 def test_spiceinit_default_root(tmp_path):
     path = write_spiceinit(tmp_path, {})
     assert "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi" in path.read_text().splitlines()
+
+
+def test_cpu_seconds_counts_finished_children():
+    import subprocess
+    import sys
+    before = env.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
+    after = env.cpu_seconds()
+    assert after - before > 0.01
+    assert after - before < 30
