@@ -316,7 +316,7 @@ Figures at every corner
 -----------------------
 
 The row table in this section and the lane code, lane figure and model tables after it are from
-the sign-off run of commit 2309f54 (``.ci/run`` on a clean clone, SIGNOFF OPEN with flow_cells the
+the sign-off run of commit 849b297 (``.ci/run`` on a clean clone, SIGNOFF OPEN with flow_cells the
 one row open, out of reach). The rows with wirescale 2 hold every wire load doubled. Lane and block figures are from
 the schematic. Model figures come from the real-number model with parameters characterised on the
 schematic at the same corner in the same run. Rows not built yet are listed in ``signoff/pending``.
@@ -522,21 +522,21 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
      - reset: RTL in Icarus
    * - flow_setup_slow
      - at least 0 ns
-     - 0.0191
+     - 0.02
      -  
      -  
      -  
      - flow: routed layout, OpenRCX parasitics
    * - flow_hold_slow
      - at least 0 ns
-     - 0.0302
+     - 0.0337
      -  
      -  
      -  
      - flow: routed layout, OpenRCX parasitics
    * - flow_setup_fast
      - at least 0 ns
-     - 0.0686
+     - 0.0683
      -  
      -  
      -  
@@ -742,7 +742,8 @@ figure of 0.591 pJ/bit was made for commit 520c977's cells.
 
 The model bench, eight DQ trained with the worst-sign 15 mV pair offsets; the margins after drift
 are over a PRBS stretch after an idle exit with 10 C colder and 5 mV up, then 10 C hotter and 5 mV
-down. The drift tables hold codes 0, 128 and 192:
+down. The drift tables hold codes 0, 128 and 192, and the drift runs and drifted exits run only at
+the slow corners, where the drift rows are held:
 
 .. list-table::
    :header-rows: 1
@@ -759,8 +760,8 @@ down. The drift tables hold codes 0, 128 and 192:
      - 0.575
      - 0 / 4512
      - 0
-     - 0
-     - 0.385, 0.456
+     - not run
+     - not run
      - 82.4
      - 165.3
    * - ss_hot
@@ -783,8 +784,8 @@ down. The drift tables hold codes 0, 128 and 192:
      - 0.601
      - 0 / 4528
      - 0
-     - 0
-     - 0.456, 0.449
+     - not run
+     - not run
      - 74.1
      - 165.3
 
@@ -943,7 +944,7 @@ The logic with its 16:8 transmit stage (``lyspod_top``) is the slice's only draw
 through the kit's stock OpenROAD flow (``flow/run.py``, configuration and constraints in ``flow/``)
 on the ASAP7 LVT cells, from the RTL to a routed layout, and is timed on OpenRCX parasitics at the
 slow and the fast Liberty corner with a 5 % cell derate. The sign-off runs it as bench ``flow``.
-Figures from the flow bench of the sign-off run of commit 2309f54 (routed layout):
+Figures from the flow bench of the sign-off run of commit 849b297 (routed layout):
 
 .. list-table::
    :header-rows: 1
@@ -958,25 +959,25 @@ Figures from the flow bench of the sign-off run of commit 2309f54 (routed layout
      - 2372 (row flow_flip_flops, at most 2400)
      - the same report
    * - design area after routing
-     - 2107 um2, 42 % utilisation
+     - 2110 um2, 42 % utilisation
      - the flow's final report
    * - worst setup slack, 5 % cell derate
-     - +19.1 ps slow, +68.6 ps fast
+     - +20.0 ps slow, +68.3 ps fast
      - OpenSTA on OpenRCX parasitics
    * - worst hold slack, 5 % cell derate
-     - +30.2 ps slow, +13.6 ps fast
+     - +33.7 ps slow, +13.6 ps fast
      - the same
    * - detailed-route violations
-     - 0 (3617, 428, 198, 4, 0 after passes 1 to 5)
+     - 0 (3498, 381, 227, 3, 0 after passes 1 to 5)
      - the router's DRC report and log
    * - CPU time, wall time
-     - 141.6 CPU minutes (detailed routing 112.8), 44.6 minutes on up to 4 threads beside the other benches
+     - 120.8 CPU minutes (detailed routing 102.3), 39.6 minutes on up to 4 threads beside the other benches
      - the flow's processes and its elapsed-time log
 
 The final timing matches no SPEF record of 96 nets of the sampler clock trees, whose names come
 from the bus ports ``rx_clk[k]`` and ``rx_clkb[k]``, so those nets are timed without wire
-parasitics. With the flow's placement estimate on every net instead, the worst slacks are +13.3 ps
-setup at the slow corner and +11.7 ps hold at the fast corner (OpenSTA with the 5 % derate on the
+parasitics. With the flow's placement estimate on every net instead, the worst slacks are +13.4 ps
+setup at the slow corner and +10.2 ps hold at the fast corner (OpenSTA with the 5 % derate on the
 same routed result).
 
 .. figure:: plots/logic_layout.png

@@ -1230,3 +1230,36 @@ Model
   imaginary part of the double real pole at ss_hot (1.8e5 rad/s before,
   0.03 rad/s now). That part also differs between two runs of the same
   corner (ss_cold: 1.1e5 and 1.8e6 rad/s) and has no effect on the model.
+
+Sign-off cost
+-------------
+
+- Repeated characterisations. The lane, model and offset benches each
+  characterised their corner with the same decks, the offset_mc bench did so
+  again at tt, the delay bench reran the characterisation's strobe delay deck
+  at each corner, the zq bench its replica and comparator decks, and every
+  bench that trains built the same Verilator testbench. The sign-off run of
+  2309f54 took 422.9 CPU-minutes on this 8-core machine. Each ngspice run and
+  each build is now kept for the rest of the sign-off run under a key of all
+  that it reads (``lyspod/simcache.py``), and the delay and zq benches list
+  the lane's cells so that their decks read the same netlist. The model bench
+  runs the drift decks and the drifted idle exits only at ss_hot and
+  ss_cold, where its drift rows are held. In the run of 849b297 the model
+  benches took 17.6 CPU-minutes against 49.2, offset and offset_mc 15.1
+  against 44.5, and the delay bench 2.0. Every figure of the lane, offset,
+  zq, delay, logic and model benches at ss_hot and ss_cold came out as in
+  the run of 2309f54. At tt and ff_cold the model's characterisation no
+  longer carries the drift lines on the spine, and the margins moved by at
+  most 0.0001 UI.
+- Pin access of abutted cells. Global routing spent 11.5 CPU-minutes
+  working out pin access, because each cell's access points are checked
+  against its neighbours' pins. One site of padding on each side of every
+  cell took that to 0.65 minutes and detailed routing from 112.8 to 102.3,
+  with the slack still met (+20.0 ps setup at the slow corner, +13.6 ps hold
+  at the fast one). Detailed routing itself changed little: its first pass
+  still leaves about 3500 violations, nearly all of them M2 end-of-line
+  keep-outs at the cells' pins.
+- What is left. The whole ``.ci/run`` took 330.3 CPU-minutes, against about
+  200 that two cores can carry within CI's 120 minutes on a machine of this
+  speed. The lane's transistor decks take 98.1, its characterisations 34.1
+  and the flow 120.8 (README, Open points).

@@ -64,7 +64,7 @@ LOGIC (lyspod_top: lyspod_logic and ser16to8, 500 MHz word clock and 1 GHz half-
 ## Results
 
 Every table in this section, and the flow figures under Logic layout, are from the sign-off run
-`.ci/run` on a clean clone of commit 2309f54 (`signoff run signoff/lyspodslice.toml`, 84.4 minutes
+`.ci/run` on a clean clone of commit 849b297 (`signoff run signoff/lyspodslice.toml`, 77.8 minutes
 on 8 cores), whose last line was SIGNOFF OPEN: every row is met but flow_cells, which is out of
 reach after six recorded steps and stays in `signoff/pending`, and the three fault reruns passed. Rows marked schematic are measured on transistors with no
 layout. The model rows come from the real-number model, whose parameters were characterised on
@@ -102,9 +102,9 @@ delay line, the receiver offset, the doubled wire loads and the crossed corners.
 | logic_failures: failed checks of the self-checking logic bench around the model | at most 0 checks | 0 |  |  |  | logic: logic on the model, committed parameter files |
 | logic_cases: cases run by the logic bench, a calibration that can't succeed among them | at least 5 cases | 41 |  |  |  | logic: logic on the model, committed parameter files |
 | reset_unknowns: output bits unknown after reset, Icarus | at most 0 bits | 0 |  |  |  | reset: RTL in Icarus |
-| flow_setup_slow: worst setup slack of the routed logic, slow corner | at least 0 ns | 0.0191 |  |  |  | flow: routed layout, OpenRCX parasitics |
-| flow_hold_slow: worst hold slack of the routed logic, slow corner | at least 0 ns | 0.0302 |  |  |  | flow: routed layout, OpenRCX parasitics |
-| flow_setup_fast: worst setup slack of the routed logic, fast corner | at least 0 ns | 0.0686 |  |  |  | flow: routed layout, OpenRCX parasitics |
+| flow_setup_slow: worst setup slack of the routed logic, slow corner | at least 0 ns | 0.02 |  |  |  | flow: routed layout, OpenRCX parasitics |
+| flow_hold_slow: worst hold slack of the routed logic, slow corner | at least 0 ns | 0.0337 |  |  |  | flow: routed layout, OpenRCX parasitics |
+| flow_setup_fast: worst setup slack of the routed logic, fast corner | at least 0 ns | 0.0683 |  |  |  | flow: routed layout, OpenRCX parasitics |
 | flow_hold_fast: worst hold slack of the routed logic, fast corner | at least 0 ns | 0.0136 |  |  |  | flow: routed layout, OpenRCX parasitics |
 | flow_violations: detailed-route violations of the routed logic | at most 0 markers | 0 |  |  |  | flow: routed layout |
 | sampling_margin_wire2x: estimated sampling margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise, worst DQ, every wire load doubled, model on the lane bench's own characterisation | at least 0.2 UI |  | 0.5117 | 0.5435 |  | lane: model, parameters from the lane's own characterisation on the schematic |
@@ -153,14 +153,15 @@ eye, DQ 7 trains to codes 32 to 69 (21 and 65 with doubled wire loads).
 The model bench at every corner (model with parameters from the schematic, same run; eight DQ,
 trained with the worst-sign pair offsets of 15 mV; the
 margins after drift are over a PRBS stretch after an idle exit with 10 C colder and the supply 5 mV
-up, then 10 C hotter and 5 mV down):
+up, then 10 C hotter and 5 mV down). The drift runs and the drifted idle exits run only at the slow
+corners, where the drift rows are held:
 
 | Corner | margin_ui | PRBS errors / bits (8 DQ) | idle_exit_errors | idle_exit_errors_drift | Margin after drift, colder and hotter (UI) | Eye height at the pad (mV) | Capture slack (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.575 | 0 / 4512 | 0 | 0 | 0.385, 0.456 | 82.4 | 93.0 |
+| tt | 0.575 | 0 / 4512 | 0 | not run | not run | 82.4 | 93.0 |
 | ss_hot | 0.552 | 0 / 4528 | 0 | 0 | 0.370, 0.401 | 72.8 | 81.9 |
 | ss_cold | 0.575 | 0 / 4512 | 0 | 0 | 0.285, 0.339 | 76.7 | 86.7 |
-| ff_cold | 0.601 | 0 / 4528 | 0 | 0 | 0.456, 0.449 | 74.1 | 100.7 |
+| ff_cold | 0.601 | 0 / 4528 | 0 | not run | not run | 74.1 | 100.7 |
 
 At tt the energy per bit is 0.594 pJ (lane bench, schematic, same run). The DQ takes 0.515 pJ, of which 0.011 pJ is the serialiser
 and driver (vdd_tx) and 0.504 pJ the termination, preamplifier, Vref selector, samplers, delay line
@@ -174,7 +175,9 @@ whole lines at codes 0, 128 and 192 and the data path from its transmit pad, at 
 -10 mV, and the model interpolates over code. The largest drift, that of the DQ with the highest
 code, then leaves 0.20 UI until (model with parameters from the schematic, model bench of the
 same run, whose tables hold codes 0, 128 and 192; every code below lies under 192). With every DQ in
-its lowest complete eye the codes are lower than with one latency for all, so the drift is smaller:
+its lowest complete eye the codes are lower than with one latency for all, so the drift is smaller.
+The sign-off runs the drift decks at the slow corners only, where the drift rows are held; the tt
+and ff_cold lines are from the sign-off run of 2309f54, whose cells and logic are those of this run:
 
 | Corner | margin_ui | Shift allowed (ps) | Highest code | Drift (ps/C) | Drift (ps/mV) | Temperature change alone (C) | Supply change alone (mV) | 10 C and 5 mV together (ps) |
 |---|---|---|---|---|---|---|---|---|
@@ -396,7 +399,7 @@ bench, cases read_first and read_last).
 
 Storage by module, from the RTL elaborated with read_slang and proc (flip-flop bits, of them on an
 asynchronous clear, and memory bits that synthesis maps to flip-flops). Synthesis of `lyspod_top`
-gives 2372 flip-flops and 14067 cells in all (flow bench of the sign-off run of 2309f54, Logic layout).
+gives 2372 flip-flops and 14067 cells in all (flow bench of the sign-off run of 849b297, Logic layout).
 
 | Module | Flip-flop bits | Asynchronous | Memory bits | What it keeps, and why |
 |---|---|---|---|---|
@@ -492,18 +495,18 @@ the crossings and the port budgets.
 |---|---|---|
 | cells after synthesis | 14067 (row flow_cells, at most 8000: not met, out of reach, `signoff/pending`) | the flow's Yosys on the slow LVT Liberty |
 | flip-flops after synthesis | 2372 (row flow_flip_flops, at most 2400) | the same report |
-| worst setup slack, slow and fast corner, 5 % cell derate | +19.1 ps slow, +68.6 ps fast | OpenSTA in the flow on OpenRCX parasitics |
-| worst hold slack, slow and fast corner, 5 % cell derate | +30.2 ps slow, +13.6 ps fast | the same |
+| worst setup slack, slow and fast corner, 5 % cell derate | +20.0 ps slow, +68.3 ps fast | OpenSTA in the flow on OpenRCX parasitics |
+| worst hold slack, slow and fast corner, 5 % cell derate | +33.7 ps slow, +13.6 ps fast | the same |
 | detailed-route violations | 0 | the router's DRC report and log |
-| CPU time | 141.6 CPU-minutes on up to 4 threads beside the other benches (sign-off run of 2309f54) | the flow's processes, user plus system |
+| CPU time | 120.8 CPU-minutes on up to 4 threads beside the other benches (sign-off run of 849b297) | the flow's processes, user plus system |
 
-The deserialiser's 125 ps paths between a DQ's two sampler clocks keep +28.9 to +33.8 ps of setup
+The deserialiser's 125 ps paths between a DQ's two sampler clocks keep +28.6 to +33.6 ps of setup
 slack at the slow corner (OpenSTA `report_checks` with the 5 % derate on the routed result and SPEF
 of the same run). Their margin is set by the capture flop on rx_clkb, 13 ps of setup at the rx_clk
 flop and the 10 ps of clock uncertainty; with no gate between the two flops, nothing else is in the
-path. The deserialiser's start and framing flops keep at least +38.4 ps. The tightest paths of the
-slow corner are the sampler clocks' full-cycle paths into the FIFO's slot flops (+19.1 to +27.0
-ps), which start at a flop and pass two or three gates.
+path. The deserialiser's start and framing flops keep at least +39.0 ps. The tightest paths of the
+slow corner are the sampler clocks' full-cycle paths into the FIFO's slot flops (from
++20.0 ps), which start at a flop and pass two or three gates.
 
 ![Routed lyspod_top](doc/plots/logic_layout.png)
 
@@ -511,11 +514,11 @@ The picture shows the routing layers M2 to M7 of the routed layout, drawn by `fl
 from the flow bench's work folder of the sign-off run named under Results (`make layout-plot` draws
 it from `build/flow`).
 
-The flow's final timing matches no SPEF record of 96 nets of the sampler clock trees (438
+The flow's final timing matches no SPEF record of 96 nets of the sampler clock trees (460
 warnings STA-1650 in its `6_report.log`), whose names come from the bus ports `rx_clk[k]` and `rx_clkb[k]`,
 so those nets are timed without wire parasitics. With the flow's placement estimate of every net's
 RC instead of the SPEF (OpenSTA with the 5 % derate on the same routed result) the worst slacks are
-+13.3 ps setup at the slow corner and +11.7 ps hold at the fast corner, so both stay met (Open points).
++13.4 ps setup at the slow corner and +10.2 ps hold at the fast corner, so both stay met (Open points).
 
 ## DRAM timing the slice requires
 
@@ -672,6 +675,40 @@ same netlist as the characterisation's. The model bench runs the drift decks of 
 characterisation and the drifted idle exits only at the corners of its drift rows (ss_hot and
 ss_cold, read from the configuration).
 
+CPU time by bench in the sign-off run of 849b297 (`.ci/run` on a clean clone, 8 cores, user plus
+system as each bench prints it; the whole `.ci/run` took 330.3 CPU-minutes and 77.8 minutes),
+beside the same benches in the run of 2309f54 before the shared runs and the flow's padding:
+
+| Bench | Runs | CPU-minutes | 2309f54 |
+|---|---|---|---|
+| lane | 6 | 141.1 | 141.1 |
+| flow | 1 | 120.8 | 141.6 |
+| model | 4 | 17.6 (tt 0.3, ss_hot 6.8, ss_cold 9.1, ff_cold 1.4) | 49.2 |
+| offset | 4 | 9.2 | 31.8 |
+| offset_mc | 1 | 5.9 | 12.6 |
+| logic | 1 | 7.5 | 7.1 |
+| delay | 7 | 2.0 (1.8 of it at ff_cold with doubled wire loads, where no lane runs) | not printed |
+| zq | 4 | 2.0 | 1.4 (characterisation and impedance decks) |
+| fault_circuit_model (model at ss_cold on the changed cells) | 1 | 14.8 | not printed |
+| fault_logic (logic) | 1 | 7.3 | not printed |
+| unit tests, reset, preamp_ac, fault_circuit and the sign-off itself | | about 2 | |
+
+A deck that two benches share is paid by the one that reaches it first, which at most corners is
+the lane. The lane's steps (CPU-minutes, same run):
+
+| Corner | Characterisation | Offsets | Build | Training | Lane decks | Other decks of the lane step | Model eye and margin | Whole bench |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.03 | 0.08 | 1.38 | 0.38 | 16.46 | 0.51 | 0.34 | 22.19 |
+| ss_hot | 5.03 | 0.09 | 0 | 0.29 | 15.46 | 0.47 | 0.34 | 21.70 |
+| ss_cold | 7.01 | 0.25 | 0 | 0.30 | 16.78 | 0.50 | 0.22 | 25.09 |
+| ff_cold | 6.08 | 0.09 | 0 | 0.29 | 17.85 | 0.47 | 0.29 | 25.09 |
+| ss_hot, wire loads doubled | 5.61 | 0.10 | 0 | 0.29 | 15.52 | 0.49 | 0.33 | 22.36 |
+| ss_cold, wire loads doubled | 7.36 | 0.23 | 0 | 0.32 | 16.07 | 0.41 | 0.28 | 24.70 |
+
+The lane decks are the main transient with its Vref start deck; the other decks of the lane step
+are the serialiser latency and flip-flop setup decks. At tt the offset bench had run part of the
+characterisation first, and the lane built the testbench that every other bench then copied.
+
 ### Receiver offset
 
 Benches `offset` and `offset_mc` (`benches/offset.py`, `lyspod/offsetbench.py`, `lyspod/offsetcells.py`)
@@ -780,34 +817,35 @@ corner and sampler.
 
 These are the known gaps of the present design, each with the run that shows it.
 
-- Sign-off cost. `.ci/run` on a clean clone of commit 2309f54 (the run of the results above) took
-  84.4 minutes of wall time and 422.9 CPU-minutes (24954 s user, 419 s system) on this 8-core
-  machine with nothing else running, every core busy until the flow. The clean-clone run of 79441d8
-  had taken 244.5 CPU-minutes and 50.2 minutes on a quiet 8-core machine of the same kind, with the
-  flow at 70.9. By bench, each as it prints its own CPU time, against a run of 79441d8 on this
-  machine that was stopped in its flow: the six lane runs 141.1 CPU-minutes against 138.6, the four
-  model benches' characterisations 43.3 against 39.2 (the drift table's whole line at code 192)
-  and their model runs 5.9, offset and offset_mc 44.5 against 45.2, the logic bench 7.1 against
-  4.0 (41 cases against 25), and the flow 141.6 (70.9 on the quiet machine; 14067 cells against
-  14130). The benches that can be set side by side add about 9 CPU-minutes here, about 5 at the
-  1.7 times that CPU time differs between machines of this kind, and the total here is 1.73 times
-  the quiet machine's, so the margin to CI's 120 minutes on two cores stays to be shown by a pinned
-  run. The lane
-  transient holds 1507 devices at a 1.5 ps step for 21.8 ns ("Design notes", section Lane step), and
-  the Vref selector is 522 of those devices and about 30 % of a step's cost (a 4 ns stretch of the
-  tt deck took 123 CPU seconds without it against 175). A two-level selector with its decode in the
-  logic would need about 290 devices.
+- Sign-off cost. `.ci/run` on a clean clone of commit 849b297 (the run of the results above) took
+  77.8 minutes of wall time and 330.3 CPU-minutes (19509 s user, 307 s system) on this 8-core
+  machine with nothing else running, against 422.9 for 2309f54 on the same machine. That is still
+  over the 200 CPU-minutes that two cores can carry within CI's 120 minutes on a machine of this
+  speed (the clean-clone run of 79441d8 took 1.7 times the CPU time here that it took on a quiet
+  machine of the same kind). The decks, characterisations and builds that benches repeated now run
+  once a sign-off run, and the flow's cells carry padding (Sign-off cost, under Benches, gives the
+  cost by bench and lane step). What is left is mostly the lane's transistor decks, 15.5 to 17.9
+  CPU-minutes at each of six corners (98.1 in all), its six characterisations (34.1), and the flow
+  (120.8, of which detailed routing 102.3). The lane transient holds 1507 devices for 21.8 ns
+  ("Design notes", section Lane step), and the Vref selector is 522 of those devices and about
+  30 % of a step's cost (a 4 ns stretch of the tt deck took 123 CPU seconds without it against
+  175). A two-level selector with its decode in the logic would need about 290 devices. The idle
+  word before the strobe's preamble, 2 ns of the 21.8, lets the delay lines settle from 0 V
+  ("Design notes", section Lane); starting them from their idle levels would let it go.
+  The flow's cost follows its cell count (next point).
 - The logic's size and its flow's cost. The flow's synthesis maps `lyspod_top` to 14067 cells with
   2372 flip-flops (row flow_cells, at most 8000, stays in `signoff/pending` with out_of_reach and a
   record of each step in `doc/attempts/flow_cells/`; row flow_flip_flops, at most 2400, is met),
   after six recorded size steps from 36236 cells to 14130 ("Design notes", section Logic). About
   2400 flip-flops each need a gate in front, the eight error accumulators and popcounts are built of
   the kit's inverting full and half adders, and ABC adds about 1000 buffers. One flow run costs
-  141.6 CPU-minutes in the sign-off run of 2309f54, 112.8 of them in detailed routing.
+  120.8 CPU-minutes in the sign-off run of 849b297, 102.3 of them in detailed routing, whose first
+  pass costs about 0.13 CPU-seconds a cell and leaves some 3500 violations of ASAP7's pin access on
+  M2 for three more passes to clear.
 - Clock-tree parasitics in the flow's timing. The flow's final OpenSTA times 96 nets of the sampler
   clock trees without wire parasitics, because it matches no SPEF record of their names, which
   carry the bus ports' brackets (Logic layout). The placement estimate on every net keeps both
-  corners met (+13.3 ps setup slow, +11.7 ps hold fast, routed result of the sign-off run of 2309f54). Scalar clock ports per DQ have not been
+  corners met (+13.4 ps setup slow, +10.2 ps hold fast, routed result of the sign-off run of 849b297). Scalar clock ports per DQ have not been
   tried.
 - Release. `signoff run signoff/lyspodslice.toml --release` on a clean clone of commit 9f977af (the code of 2309f54 with flow_cells' out_of_reach naming its six step records): SIGNOFF OPEN lyspodslice (not signed off), with spec open on flow_cells alone (14067 cells against 8000, out of reach and printed unmet), the four faults, fault_layout among them, caught, 118.3 minutes and 579.8 CPU-minutes on this 8-core machine.
 - Kickback wander on Vref. At ff_cold the wander at code 79 under PRBS7 is 4.53 mV, against 2.6 to 3.5 mV at the other corners (tb_vref, schematic). A larger Cdec would lower it and lengthen every settling time constant.

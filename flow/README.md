@@ -66,7 +66,14 @@ ORFS unsets `SDC_FILE` in that step, so the path is passed as `LYSPOD_SDC`.
 ABC buffers the synthesised netlist for its own load model (about 1000 BUFx2). We set
 `REMOVE_ABC_BUFFERS = 1`, which takes them out at the floorplan and skips the floorplan's setup
 repair; repair_design buffers the nets that need it during placement. At 40 % utilisation the
-placer runs without its routability passes (`GPL_ROUTABILITY_DRIVEN = 0`).
+placer runs without its routability passes (`GPL_ROUTABILITY_DRIVEN = 0`). Every cell is placed with
+one site of padding on each side (`CELL_PAD_IN_SITES_GLOBAL_PLACEMENT` and
+`CELL_PAD_IN_SITES_DETAIL_PLACEMENT`). Pin access works out each cell's access points against its
+neighbours' pins, and with abutted cells it took 11.5 CPU minutes of global routing in the sign-off
+run of 2309f54; padded, it took 0.8 minutes, and detailed routing about 5 minutes less, with both
+corners still met (flow runs of 2309f54's logic outside the sign-off, with one and with two sites:
+through routing 122.6 and 121.0 CPU minutes against about 138, setup slack at slow +20.0 and +18.7 ps,
+hold at fast +13.6 and +12.0 ps).
 
 Global routing computes the pin access points and keeps them in the database. The detailed router
 would compute them again (24 CPU minutes in one routed run). `DETAILED_ROUTE_ARGS` replaces the
@@ -130,41 +137,41 @@ derated.
 
 ## Results
 
-The flow bench of the sign-off run of commit 2309f54 (`.ci/run` on a clean clone, 4 threads, with
+The flow bench of the sign-off run of commit 849b297 (`.ci/run` on a clean clone, 4 threads, with
 the other benches on the same 8 cores), figures from the flow's own logs and reports:
 
 | Step | Wall time | CPU time | Result |
 |---|---|---|---|
-| synthesis (`1_1` to `1_synth`) | 1 min 16 s | 1.2 min | 14067 cells, 2372 flip-flops, 2004 um2 |
-| floorplan | 1 min 17 s | 1.4 min | 40 % utilisation |
-| placement | 4 min 17 s | 6.1 min | |
-| clock tree and repair (`4_1_cts`) | 1 min 17 s | 2.1 min | |
-| global route and repair (`5_1_grt`) | 4 min 44 s | 14.8 min | pin access kept for the detailed router |
-| detailed route (`5_2_route`) | 29 min 37 s | 112.8 min | 3617, 428, 198, 4 and 0 violations after passes 1 to 5 |
-| fill, final report and derated timing | 2 min 6 s | 2.7 min | 2107 um2, 42 % utilisation |
-| whole flow with the layout picture | 44 min 36 s | 141.6 min | five flow rows met |
+| synthesis (`1_1` to `1_synth`) | 1 min 6 s | 1.1 min | 14067 cells, 2372 flip-flops, 2004 um2 |
+| floorplan | 1 min 1 s | 1.1 min | 40 % utilisation |
+| placement | 4 min 21 s | 6.1 min | |
+| clock tree and repair (`4_1_cts`) | 1 min 42 s | 2.7 min | |
+| global route and repair (`5_1_grt`) | 1 min 53 s | 3.7 min | pin access kept for the detailed router |
+| detailed route (`5_2_route`) | 26 min 53 s | 102.3 min | 3498, 381, 227, 3 and 0 violations after passes 1 to 5 |
+| fill, final report and derated timing | 2 min 36 s | 3.2 min | 2110 um2, 42 % utilisation |
+| whole flow with the layout picture | 39 min 36 s | 120.8 min | five flow rows met |
 
 | Corner | Worst setup slack | Worst hold slack |
 |---|---|---|
-| slow, 5 % cell derate | +19.1 ps | +30.2 ps |
-| fast, 5 % cell derate | +68.6 ps | +13.6 ps |
+| slow, 5 % cell derate | +20.0 ps | +33.7 ps |
+| fast, 5 % cell derate | +68.3 ps | +13.6 ps |
 
 The tightest setup paths at the slow corner are the sampler clocks' full-cycle paths into the
-FIFO's slot flops (+19.1 to +27.0 ps); the deserialiser's start and framing flops keep at least
-+38.4 ps and the 125 ps paths from `rx_clkb` to `rx_clk` +28.9 to +33.8 ps (OpenSTA `report_checks`
+FIFO's slot flops (from +20.0 ps); the deserialiser's start and framing flops keep at least
++39.0 ps and the 125 ps paths from `rx_clkb` to `rx_clk` +28.6 to +33.6 ps (OpenSTA `report_checks`
 with the 5 % derate on the same routed result and SPEF).
 
 The final step's OpenSTA matches no SPEF record of 96 nets of the sampler clock trees
-(438 warnings STA-1650 in `6_report.log`): their names come from the bus ports `rx_clk[k]` and
+(460 warnings STA-1650 in `6_report.log`): their names come from the bus ports `rx_clk[k]` and
 `rx_clkb[k]` (`clkbuf_3_2__f_rx_clk\[5\]`), and those nets are timed without wire parasitics. With
 the flow's placement estimate of every net's RC instead of the SPEF (`estimate_parasitics
--placement` on the same result, 5 % derate) the worst slacks are +13.3 ps setup at the slow corner
-and +11.7 ps hold at the fast corner, so both corners stay met; the SPEF figures above are the rows.
+-placement` on the same result, 5 % derate) the worst slacks are +13.4 ps setup at the slow corner
+and +10.2 ps hold at the fast corner, so both corners stay met; the SPEF figures above are the rows.
 Scalar per-DQ clock ports would give the tree nets names that the SPEF reader matches (README, Open
 points).
 
 The size follows from the logic's six recorded size steps ("Design notes", Logic): 36236 cells
 with 5991 flip-flops at the start, 14130 with 2358 after the sixth, and 14067 with 2372 now that
 each DQ frames its words at its own bit latency, against the 8000 of row flow_cells, which stays in
-`signoff/pending` as out of reach. Detailed routing takes 112.8 of the 141.6 CPU minutes: its first
-pass leaves 3617 violations, and four more passes clear them.
+`signoff/pending` as out of reach. Detailed routing takes 102.3 of the 120.8 CPU minutes: its first
+pass leaves 3498 violations, and four more passes clear them.
