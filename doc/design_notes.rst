@@ -1109,8 +1109,10 @@ Offset
 
 - Offset benches on committed parameters. The model trained on the
   committed parameter file of the corner, which need not come from the cells
-  of the run. Both offset benches now characterise the corner in their own
-  run, without the drift runs, at about 5.5 CPU-minutes more a corner.
+  of the run. Both offset benches now characterise the corner in the same
+  sign-off run, without the drift runs. That cost about 5.5 CPU-minutes more
+  a corner until the decks were shared with the lane's (section Sign-off
+  cost).
 
 Model
 -----

@@ -359,8 +359,9 @@ Findings
      - The offset benches trained on the committed parameter files for every
        item but the pair offsets.
      - model parameters from another run
-     - Both benches characterise the corner in their own run
-       ("Design notes", section Offset).
+     - Both benches characterise the corner in the same sign-off run, whose
+       decks they share with the lane's ("Design notes", sections Offset and
+       Sign-off cost).
      - Benches offset and offset_mc.
    * - Q1
      - Idle requested while a training runs (CONTROL 0x0410, then 0x0600
