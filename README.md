@@ -707,7 +707,8 @@ the lane. The lane's steps (CPU-minutes, same run):
 
 The lane decks are the main transient with its Vref start deck; the other decks of the lane step
 are the serialiser latency and flip-flop setup decks. At tt the offset bench had run part of the
-characterisation first, and the lane built the testbench that every other bench then copied.
+characterisation first, and the lane built tb_slice, which the other lane, model, offset and
+offset_mc runs then copied (the logic bench builds its own, with its cases).
 
 ### Receiver offset
 
