@@ -33,7 +33,6 @@ class Runner:
         self.folder = Path(folder)
         self.timeout = timeout
         self.cpu = {}
-        self.copied = set()          # runs whose output this sign-off run had already made (simcache)
         self.lock = threading.Lock()
 
     def run(self, name, text, stop=None, data="wave.txt"):
@@ -79,9 +78,7 @@ class Runner:
                 self.cpu[name] = self.cpu.get(name, 0.0) + usage.ru_utime + usage.ru_stime
             self._check(name, log, os.waitstatus_to_exitcode(status), stop, folder / data)
 
-        if simcache.run_deck(folder, deck.name, execute):
-            with self.lock:
-                self.copied.add(name)
+        simcache.run_deck(folder, deck.name, execute)
         return folder
 
     def _check(self, name, log, returncode, stop, data):

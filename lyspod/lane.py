@@ -1,13 +1,12 @@
 import math
 import re
-import resource
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from lyspod import align, bits, dlycode, energy, eye, kitcells, txstim, txvectors, wave
+from lyspod import align, bits, dlycode, energy, env, eye, kitcells, txstim, txvectors, wave
 from lyspod.env import write_spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -710,14 +709,12 @@ def run_lane(corner, folder, codes, ser_latency=None, setup=None, name="lane", t
         setup = flop_setup(corner, folder)
     stimulus = burst_stimulus(folder, timing=timing)
     stimulus.stop_index = stimulus.burst_start + stimulus.burst_bits + READ_BITS
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    before = children.ru_utime + children.ru_stime
+    before = env.cpu_seconds()
     data = simulate(corner, folder, name, stimulus, codes, ser_latency, receiver=receiver)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     t = data["time"]
     figures = {"ser_latency_ps": ser_latency * 1e12, "flop_setup_ps": setup * 1e12,
                "vref_start_mv": data["vref_start"] * 1e3,
-               "cpu_lane_decks_s": children.ru_utime + children.ru_stime - before}
+               "cpu_lane_decks_s": env.cpu_seconds() - before}
 
     # DECISIONS AT A FIXED LATENCY FROM THE GATE
     opening, _ = gate_times(stimulus, codes.gate_open, ser_latency)

@@ -25,7 +25,6 @@ import shutil
 import time
 from pathlib import Path
 
-INCLUDE = (".include", ".inc", ".lib")
 ENVIRONMENT = "SIGNOFF_DIR"
 NOTE = "simcache.txt"
 
@@ -74,19 +73,11 @@ def _path_token(token, base):
 
 def _line(line, base):
     """One line of SPICE text with each file it names replaced by that file's key."""
-    fields = line.split()
     out = []
-    for index, field in enumerate(fields):
-        key = None
-        if "=" in field:
-            name, _, value = field.partition("=")
-            key = _path_token(value, base)
-            if key is not None:
-                out.append(f"{name}=<{key}>")
-                continue
-        else:
-            key = _path_token(field, base)
-        out.append(f"<{key}>" if key is not None else field)
+    for field in line.split():
+        name, equals, value = field.rpartition("=")
+        key = _path_token(value, base)
+        out.append(field if key is None else f"{name}{equals}<{key}>")
     return " ".join(out)
 
 
@@ -179,15 +170,14 @@ def _restore(entry, folder, keep):
     return True
 
 
-def _store(entry, folder, before):
-    after = _snapshot(folder)
-    made = sorted(name for name, stamp in after.items() if before.get(name) != stamp and name != NOTE)
+def _store(entry, folder, names):
+    """Keep folder's files of those names as the entry, written whole before it appears."""
     tmp = entry.with_name(entry.name + f".tmp{os.getpid()}")
     shutil.rmtree(tmp, ignore_errors=True)
     tmp.mkdir(parents=True)
-    for name in made:
+    for name in names:
         shutil.copy2(Path(folder) / name, tmp / name)
-    (tmp / "done.json").write_text(json.dumps({"folder": str(folder), "files": made, "time": time.time()}))
+    (tmp / "done.json").write_text(json.dumps({"folder": str(folder), "files": list(names), "time": time.time()}))
     shutil.rmtree(entry, ignore_errors=True)
     tmp.rename(entry)
 
@@ -206,7 +196,8 @@ def run_deck(folder, deck_name, execute, root=None):
             return True
         before = _snapshot(folder)
         execute()
-        _store(entry, folder, before)
+        made = sorted(name for name, stamp in _snapshot(folder).items() if before.get(name) != stamp and name != NOTE)
+        _store(entry, folder, made)
         return False
 
 
@@ -227,11 +218,5 @@ def build(work, product, key, execute, root=None):
             (work / NOTE).write_text(f"{product} copied from {entry}, built in {record['folder']}\n")
             return True
         execute()
-        tmp = entry.with_name(entry.name + f".tmp{os.getpid()}")
-        shutil.rmtree(tmp, ignore_errors=True)
-        tmp.mkdir(parents=True)
-        shutil.copy2(work / product, tmp / product)
-        (tmp / "done.json").write_text(json.dumps({"folder": str(work), "files": [product], "time": time.time()}))
-        shutil.rmtree(entry, ignore_errors=True)
-        tmp.rename(entry)
+        _store(entry, work, [product])
         return False
