@@ -108,8 +108,8 @@ xodt en_n zqn0 zqn1 zqn2 zqn3 zqn4 zqn5 pad vddt 0 odt_pu
 cpad pad 0 {{{PAD_CAP}*cscale}}
 
 .tran 1p {STOP:.4g}
-.meas tran gate_rise trig v(xdrv.xseg0.g) val={{0.1*vdd}} rise=1 targ v(xdrv.xseg0.g) val={{0.9*vdd}} rise=1
-.meas tran gate_fall trig v(xdrv.xseg0.g) val={{0.9*vdd}} fall=1 targ v(xdrv.xseg0.g) val={{0.1*vdd}} fall=1
+.meas tran gate_rise trig v(xdrv.xseg.g) val={{0.1*vdd}} rise=1 targ v(xdrv.xseg.g) val={{0.9*vdd}} rise=1
+.meas tran gate_fall trig v(xdrv.xseg.g) val={{0.9*vdd}} fall=1 targ v(xdrv.xseg.g) val={{0.1*vdd}} fall=1
 .meas tran pad_fall trig v(pad) val={upper:.6g} fall=1 targ v(pad) val={lower:.6g} fall=1
 .meas tran pad_rise trig v(pad) val={lower:.6g} rise=1 targ v(pad) val={upper:.6g} rise=1
 .meas tran delay_fall trig v(in) val={{0.5*vdd}} rise=1 targ v(pad) val={middle:.6g} fall=1
