@@ -63,7 +63,8 @@ $(SIM):
 $(SIM)/%.vvp: tb/%.sv $(RTL) tb/lyspod_standin.sv | $(SIM)
 	iverilog -g2012 -s $* -o $@ $< tb/lyspod_standin.sv $(RTL)
 
-rtl-test: $(SIM)/tb_lyspod_deser.vvp $(SIM)/tb_lyspod_zq.vvp $(SIM)/tb_lyspod_logic.vvp
+rtl-test: $(SIM)/tb_lyspod_deser.vvp $(SIM)/tb_lyspod_zq.vvp $(SIM)/tb_lyspod_logic.vvp $(SIM)/tb_lyspod_vref_select.vvp
+	vvp -n $(SIM)/tb_lyspod_vref_select.vvp > $(SIM)/vref_select.log; grep -q '^result = pass' $(SIM)/vref_select.log
 	vvp -n $(SIM)/tb_lyspod_deser.vvp > $(SIM)/deser.log; grep -q '^result = pass' $(SIM)/deser.log
 	vvp -n $(SIM)/tb_lyspod_zq.vvp > $(SIM)/zq.log; grep -q '^result = pass' $(SIM)/zq.log
 	for name in $(LOGIC_CASES); do \

@@ -48,8 +48,8 @@ Xmux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 t
 + tap76 tap77 tap78 tap79 tap80 tap81 tap82 tap83 tap84 tap85 tap86 tap87 tap88 tap89 tap90
 + tap91 tap92 tap93 tap94 tap95 tap96 tap97 tap98 tap99 tap100 tap101 tap102 tap103 tap104
 + tap105 tap106 tap107 tap108 tap109 tap110 tap111 tap112 tap113 tap114 tap115 tap116 tap117
-+ tap118 tap119 tap120 tap121 tap122 tap123 tap124 tap125 tap126 tap127 0 vddv vddv vddv 0 0
-+ vddv vref vddv 0 vref_mux
++ tap118 tap119 tap120 tap121 tap122 tap123 tap124 tap125 tap126 tap127 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 vddv 0 0 0 0 0 vddv 0 0 0 vref vddv 0 vref_mux
 
 * POD PAD
 * The 48 Ohm pull-down is a conductance that ramps in 20 ps. Line and both pads are

@@ -1,6 +1,7 @@
 tb_vref: Vref ladder and one selector loaded by the receiver front end
 
 .include $ROOT/spice/rx_front.sp
+.include $ROOT/benches/vref_decode.sp
 
 * SAMPLER STAND-IN
 * Input side of one StrongARM held in reset (clock low), as in tb_preamp_tran.
@@ -104,6 +105,9 @@ Xladder en tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 t
 
 
 * SELECTOR AND FRONT END
+Xdecode code0 code1 code2 code3 code4 code5 code6 fine0 fine1 fine2 fine3 fine4 fine5 fine6
++ fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 coarse0 coarse1 coarse2 coarse3
++ coarse4 coarse5 coarse6 coarse7 vss vref_decode
 Xmux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 + tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30
 + tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45
@@ -112,8 +116,9 @@ Xmux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 t
 + tap76 tap77 tap78 tap79 tap80 tap81 tap82 tap83 tap84 tap85 tap86 tap87 tap88 tap89 tap90
 + tap91 tap92 tap93 tap94 tap95 tap96 tap97 tap98 tap99 tap100 tap101 tap102 tap103 tap104
 + tap105 tap106 tap107 tap108 tap109 tap110 tap111 tap112 tap113 tap114 tap115 tap116 tap117
-+ tap118 tap119 tap120 tap121 tap122 tap123 tap124 tap125 tap126 tap127 code0 code1 code2 code3
-+ code4 code5 code6 vref vdds vss vref_mux
++ tap118 tap119 tap120 tap121 tap122 tap123 tap124 tap125 tap126 tap127 fine0 fine1 fine2 fine3
++ fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 coarse0 coarse1
++ coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 vref vdds vss vref_mux
 Rterm vddf pad 60
 Cline pad 0 0.88p
 Bdriver pad 0 I = v(pad)*v(pulldown)/48
@@ -122,7 +127,10 @@ Xfront pad vref cal enable iref outp outn vddf vss rx_front
 Xsampler1 outp outn vddf vss sampler_standin
 Xsampler2 outp outn vddf vss sampler_standin
 
-.options klu rshunt=1e12
+* Gear integration, because with trapezoidal steps the pad edges that the front end couples
+* into vref rang on the ladder's taps, which are 13.2 Ohm and a few fF apart, and the run
+* stopped at tt (timestep too small).
+.options klu rshunt=1e12 method=gear
 
 .control
 let vh = @vfront[dc]

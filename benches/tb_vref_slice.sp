@@ -1,6 +1,7 @@
 tb_vref_slice: eight Vref selectors on one ladder, waking and stepping together
 
 .include $ROOT/spice/rx_front.sp
+.include $ROOT/benches/vref_decode.sp
 
 * SAMPLER STAND-IN
 * Input side of one StrongARM held in reset with its clock low, as in tb_preamp_tran.
@@ -62,6 +63,9 @@ Xladder en tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 t
 + vref_ladder
 
 * DQ0
+Xdecode code0 code1 code2 code3 code4 code5 code6 fine0 fine1 fine2 fine3 fine4 fine5 fine6
++ fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 coarse0 coarse1 coarse2 coarse3
++ coarse4 coarse5 coarse6 coarse7 vss vref_decode
 Xmux0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 + tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30
 + tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45
@@ -70,8 +74,9 @@ Xmux0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 
 + tap76 tap77 tap78 tap79 tap80 tap81 tap82 tap83 tap84 tap85 tap86 tap87 tap88 tap89 tap90
 + tap91 tap92 tap93 tap94 tap95 tap96 tap97 tap98 tap99 tap100 tap101 tap102 tap103 tap104
 + tap105 tap106 tap107 tap108 tap109 tap110 tap111 tap112 tap113 tap114 tap115 tap116 tap117
-+ tap118 tap119 tap120 tap121 tap122 tap123 tap124 tap125 tap126 tap127 code0 code1 code2 code3
-+ code4 code5 code6 vref0 vdds vss vref_mux
++ tap118 tap119 tap120 tap121 tap122 tap123 tap124 tap125 tap126 tap127 fine0 fine1 fine2 fine3
++ fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 coarse0 coarse1
++ coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 vref0 vdds vss vref_mux
 Rterm0 vddf pad0 60
 Cline0 pad0 0 0.88p
 Iref0 vddf iref0 50u
@@ -88,8 +93,9 @@ Xmux1 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 
 + tap76 tap77 tap78 tap79 tap80 tap81 tap82 tap83 tap84 tap85 tap86 tap87 tap88 tap89 tap90
 + tap91 tap92 tap93 tap94 tap95 tap96 tap97 tap98 tap99 tap100 tap101 tap102 tap103 tap104
 + tap105 tap106 tap107 tap108 tap109 tap110 tap111 tap112 tap113 tap114 tap115 tap116 tap117
-+ tap118 tap119 tap120 tap121 tap122 tap123 tap124 tap125 tap126 tap127 code0 code1 code2 code3
-+ code4 code5 code6 vref1 vdds vss vref_mux
++ tap118 tap119 tap120 tap121 tap122 tap123 tap124 tap125 tap126 tap127 fine0 fine1 fine2 fine3
++ fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 coarse0 coarse1
++ coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 vref1 vdds vss vref_mux
 Rterm1 vddf pad1 60
 Cline1 pad1 0 0.88p
 Iref1 vddf iref1 50u
@@ -106,8 +112,9 @@ Xmux2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 
 + tap76 tap77 tap78 tap79 tap80 tap81 tap82 tap83 tap84 tap85 tap86 tap87 tap88 tap89 tap90
 + tap91 tap92 tap93 tap94 tap95 tap96 tap97 tap98 tap99 tap100 tap101 tap102 tap103 tap104
 + tap105 tap106 tap107 tap108 tap109 tap110 tap111 tap112 tap113 tap114 tap115 tap116 tap117
-+ tap118 tap119 tap120 tap121 tap122 tap123 tap124 tap125 tap126 tap127 code0 code1 code2 code3
-+ code4 code5 code6 vref2 vdds vss vref_mux
++ tap118 tap119 tap120 tap121 tap122 tap123 tap124 tap125 tap126 tap127 fine0 fine1 fine2 fine3
++ fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 coarse0 coarse1
++ coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 vref2 vdds vss vref_mux
 Rterm2 vddf pad2 60
 Cline2 pad2 0 0.88p
 Iref2 vddf iref2 50u
@@ -124,8 +131,9 @@ Xmux3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 
 + tap76 tap77 tap78 tap79 tap80 tap81 tap82 tap83 tap84 tap85 tap86 tap87 tap88 tap89 tap90
 + tap91 tap92 tap93 tap94 tap95 tap96 tap97 tap98 tap99 tap100 tap101 tap102 tap103 tap104
 + tap105 tap106 tap107 tap108 tap109 tap110 tap111 tap112 tap113 tap114 tap115 tap116 tap117
-+ tap118 tap119 tap120 tap121 tap122 tap123 tap124 tap125 tap126 tap127 code0 code1 code2 code3
-+ code4 code5 code6 vref3 vdds vss vref_mux
++ tap118 tap119 tap120 tap121 tap122 tap123 tap124 tap125 tap126 tap127 fine0 fine1 fine2 fine3
++ fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 coarse0 coarse1
++ coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 vref3 vdds vss vref_mux
 Rterm3 vddf pad3 60
 Cline3 pad3 0 0.88p
 Iref3 vddf iref3 50u
@@ -142,8 +150,9 @@ Xmux4 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 
 + tap76 tap77 tap78 tap79 tap80 tap81 tap82 tap83 tap84 tap85 tap86 tap87 tap88 tap89 tap90
 + tap91 tap92 tap93 tap94 tap95 tap96 tap97 tap98 tap99 tap100 tap101 tap102 tap103 tap104
 + tap105 tap106 tap107 tap108 tap109 tap110 tap111 tap112 tap113 tap114 tap115 tap116 tap117
-+ tap118 tap119 tap120 tap121 tap122 tap123 tap124 tap125 tap126 tap127 code0 code1 code2 code3
-+ code4 code5 code6 vref4 vdds vss vref_mux
++ tap118 tap119 tap120 tap121 tap122 tap123 tap124 tap125 tap126 tap127 fine0 fine1 fine2 fine3
++ fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 coarse0 coarse1
++ coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 vref4 vdds vss vref_mux
 Rterm4 vddf pad4 60
 Cline4 pad4 0 0.88p
 Iref4 vddf iref4 50u
@@ -160,8 +169,9 @@ Xmux5 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 
 + tap76 tap77 tap78 tap79 tap80 tap81 tap82 tap83 tap84 tap85 tap86 tap87 tap88 tap89 tap90
 + tap91 tap92 tap93 tap94 tap95 tap96 tap97 tap98 tap99 tap100 tap101 tap102 tap103 tap104
 + tap105 tap106 tap107 tap108 tap109 tap110 tap111 tap112 tap113 tap114 tap115 tap116 tap117
-+ tap118 tap119 tap120 tap121 tap122 tap123 tap124 tap125 tap126 tap127 code0 code1 code2 code3
-+ code4 code5 code6 vref5 vdds vss vref_mux
++ tap118 tap119 tap120 tap121 tap122 tap123 tap124 tap125 tap126 tap127 fine0 fine1 fine2 fine3
++ fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 coarse0 coarse1
++ coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 vref5 vdds vss vref_mux
 Rterm5 vddf pad5 60
 Cline5 pad5 0 0.88p
 Iref5 vddf iref5 50u
@@ -178,8 +188,9 @@ Xmux6 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 
 + tap76 tap77 tap78 tap79 tap80 tap81 tap82 tap83 tap84 tap85 tap86 tap87 tap88 tap89 tap90
 + tap91 tap92 tap93 tap94 tap95 tap96 tap97 tap98 tap99 tap100 tap101 tap102 tap103 tap104
 + tap105 tap106 tap107 tap108 tap109 tap110 tap111 tap112 tap113 tap114 tap115 tap116 tap117
-+ tap118 tap119 tap120 tap121 tap122 tap123 tap124 tap125 tap126 tap127 code0 code1 code2 code3
-+ code4 code5 code6 vref6 vdds vss vref_mux
++ tap118 tap119 tap120 tap121 tap122 tap123 tap124 tap125 tap126 tap127 fine0 fine1 fine2 fine3
++ fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 coarse0 coarse1
++ coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 vref6 vdds vss vref_mux
 Rterm6 vddf pad6 60
 Cline6 pad6 0 0.88p
 Iref6 vddf iref6 50u
@@ -196,8 +207,9 @@ Xmux7 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 
 + tap76 tap77 tap78 tap79 tap80 tap81 tap82 tap83 tap84 tap85 tap86 tap87 tap88 tap89 tap90
 + tap91 tap92 tap93 tap94 tap95 tap96 tap97 tap98 tap99 tap100 tap101 tap102 tap103 tap104
 + tap105 tap106 tap107 tap108 tap109 tap110 tap111 tap112 tap113 tap114 tap115 tap116 tap117
-+ tap118 tap119 tap120 tap121 tap122 tap123 tap124 tap125 tap126 tap127 code0 code1 code2 code3
-+ code4 code5 code6 vref7 vdds vss vref_mux
++ tap118 tap119 tap120 tap121 tap122 tap123 tap124 tap125 tap126 tap127 fine0 fine1 fine2 fine3
++ fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 coarse0 coarse1
++ coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 vref7 vdds vss vref_mux
 Rterm7 vddf pad7 60
 Cline7 pad7 0 0.88p
 Iref7 vddf iref7 50u

@@ -77,9 +77,10 @@ set_output_delay {*}$outside -max 400 [get_ports {reg_rdata[*]}]
 set_output_delay {*}$outside -min 0 [get_ports {reg_rdata[*]}]
 
 # ANALOG CONTROL
-# Codes, enables, the ZQ controls and zq_clk are registered on the word clock and reach analog blocks that
-# settle over many word clocks. They are timed with the same fifth of the period.
-set analog_outputs [get_ports {rx_en odt_en cal vref_code[*] dly_code[*] trim_even[*] trim_odd[*] zqpd[*] zqpu[*]
+# Codes (the Vref selects decoded from theirs), enables, the ZQ controls and zq_clk come from registers on
+# the word clock and reach analog blocks that settle over many word clocks. They are timed with the same
+# fifth of the period.
+set analog_outputs [get_ports {rx_en odt_en cal vref_fine[*] vref_coarse[*] dly_code[*] trim_even[*] trim_odd[*] zqpd[*] zqpu[*]
     zq_active zq_phase zq_code[*] zq_swap zq_clk}]
 set_output_delay {*}$outside -max 400 $analog_outputs
 set_output_delay {*}$outside -min 0 $analog_outputs

@@ -26,6 +26,7 @@ LEVEL_FILES = {
     "rx_front": ROOT / "spice" / "rx_front.sp",
     "spine": ROOT / "spice" / "spine.sp",
     "dly_line": ROOT / "spice" / "dly_line.sp",
+    "vref_decode": ROOT / "benches" / "vref_decode.sp",
     "interposer3": ROOT / "channel" / "interposer.sp",
     "interposer1": ROOT / "channel" / "interposer.sp",
     "pod_source": ROOT / "benches" / "pod_source.sp",
@@ -357,7 +358,7 @@ def vref_dc_deck(header, netlist, codes, vdd):
     input is a gate, so it is left out of these DC points.
     """
     blocks = Blocks(netlist)
-    lines = head("lyspodslice characterisation: vref levels", header, netlist)
+    lines = head("lyspodslice characterisation: vref levels", header, netlist, ("vref_decode",))
     lines.append("Vvdd_rx vdd_rx 0 {vdd}")
     lines += [f"Vcode{k} code{k} 0 0" for k in range(7)]
     lines += vref_blocks(blocks, "vdd_rx", "code")
@@ -373,10 +374,14 @@ def vref_dc_deck(header, netlist, codes, vdd):
 
 
 def vref_blocks(blocks, supply, code_prefix, load_vref=None, enable=None):
+    # the code bits reach the selector through the bench's stand-in for the decode in lyspod_top
+    selects = [*(f"fine{k}" for k in range(16)), *(f"coarse{k}" for k in range(8))]
     lines = [blocks.x("ladder", "vref_ladder", {"en": enable or supply, **{f"tap{k}": f"vtap{k}" for k in range(128)},
                                                 "vdd": supply, "vss": "0"}),
+             blocks.x("decode", "vref_decode", {**{f"code{k}": f"{code_prefix}{k}" for k in range(7)},
+                                                **{name: f"sel_{name}" for name in selects}, "vss": "0"}),
              blocks.x("vmux", "vref_mux", {**{f"tap{k}": f"vtap{k}" for k in range(128)},
-                                           **{f"code{k}": f"{code_prefix}{k}" for k in range(7)},
+                                           **{name: f"sel_{name}" for name in selects},
                                            "vref": "vref", "vdd": supply, "vss": "0"})]
     if load_vref is not None:
         # the preamplifier's vref input is the load, with its pad at the Vref it is trained to
@@ -388,7 +393,7 @@ def vref_blocks(blocks, supply, code_prefix, load_vref=None, enable=None):
 def vref_tran_deck(header, netlist, code, step_code, load_vref, enable_at, step_at, stop):
     """Ladder enabled at enable_at with the selector at code, then a code step at step_at."""
     blocks = Blocks(netlist)
-    lines = head("lyspodslice characterisation: vref wake and settling", header, netlist, ("rx_front",))
+    lines = head("lyspodslice characterisation: vref wake and settling", header, netlist, ("rx_front", "vref_decode"))
     lines.append("Vvdd_rx vdd_rx 0 {vdd}")
     # The enable reaches the ladder through 1 kOhm into 100 fF, because a 20 ps ramp on its
     # 512-fin switch stopped the ss_cold run at tap127 (timestep too small).

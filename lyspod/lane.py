@@ -208,6 +208,14 @@ def bits_of(code, width):
     return [(int(code) >> k) & 1 for k in range(width)]
 
 
+def vref_selects(code):
+    """The one-hot selects of vref_mux that lyspod_top decodes from a 7 b Vref code."""
+    bits_of(code, 7)
+    fine, coarse = int(code) & 15, int(code) >> 4
+    return {**{f"fine{k}": int(k == fine) for k in range(16)},
+            **{f"coarse{k}": int(k == coarse) for k in range(8)}}
+
+
 def trim_width(path=None):
     """Width of the sampler trim, from the trim ports of rx_sampler."""
     ports = subckt_ports(path or ROOT / "spice" / "rx_sampler.sp", "rx_sampler")
@@ -439,10 +447,9 @@ def lane_deck(header, netlist, bench_netlist, stimulus, codes, tx_lines, vref_st
     lines.append(instance("ladder", leaf("vref_ladder"), "vref_ladder",
                           {"en": "vdd_ref", **{f"tap{k}": f"vtap{k}" for k in range(128)},
                            "vdd": "vdd_ref", "vss": "0"}))
-    vref_bits = bits_of(codes.vref, 7)
     lines.append(instance("vmux", leaf("vref_mux"), "vref_mux",
                           {**{f"tap{k}": f"vtap{k}" for k in range(128)},
-                           **{f"code{k}": tie_rx(vref_bits[k]) for k in range(7)},
+                           **{port: tie_rx(bit) for port, bit in vref_selects(codes.vref).items()},
                            "vref": "vref", "vdd": "vdd_rx", "vss": "0"}))
     lines.append(f"Iref vdd_rx iref pwl(0 0 {timing.ramp:.4e} {timing.iref:.4e})")
     # Vref's decoupling charges in over 100 ns, and the supply ramp pulled it
@@ -492,7 +499,6 @@ VREF_SETTLE = 600e-9
 def vref_deck(header, netlist, code, ramp=None):
     """Ladder and selector alone: the operating point, or with a ramp, powered up and left to settle."""
     spice = ROOT / "spice"
-    code_bits = bits_of(code, 7)
     lines = ["lyspodslice Vref start value", f".include {header}", f".include {netlist}"]
     lines += ramped_supplies(["vdd_rx"], ramp) if ramp else ["Vvdd_rx vdd_rx 0 {vdd}"]
     lines.append(instance("ladder", spice / "vref_ladder.sp", "vref_ladder",
@@ -500,7 +506,7 @@ def vref_deck(header, netlist, code, ramp=None):
                            "vdd": "vdd_rx", "vss": "0"}))
     lines.append(instance("vmux", spice / "vref_mux.sp", "vref_mux",
                           {**{f"tap{k}": f"vtap{k}" for k in range(128)},
-                           **{f"code{k}": "vdd_rx" if code_bits[k] else "0" for k in range(7)},
+                           **{port: "vdd_rx" if bit else "0" for port, bit in vref_selects(code).items()},
                            "vref": "vref", "vdd": "vdd_rx", "vss": "0"}))
     if not ramp:
         lines += [".options klu", ".control", "op", "print v(vref)", ".endc", ".end"]

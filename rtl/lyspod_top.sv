@@ -18,7 +18,8 @@ module lyspod_top #(parameter int DQ = 8) (
     output logic              rx_en,
     output logic              odt_en,
     output logic              cal,
-    output logic [DQ*7-1:0]   vref_code,
+    output logic [DQ*16-1:0]  vref_fine,     // one-hot Vref select of DQ k at [16k +: 16], code bits 3:0
+    output logic [DQ*8-1:0]   vref_coarse,   // the same at [8k +: 8], code bits 6:4
     output logic [DQ*8-1:0]   dly_code,
     output logic [DQ*7-1:0]   trim_even,
     output logic [DQ*7-1:0]   trim_odd,
@@ -40,8 +41,16 @@ module lyspod_top #(parameter int DQ = 8) (
 
     logic [DQ*16-1:0] tx_word;
     logic [15:0]      gate_word;
+    logic [DQ*7-1:0]  vref_code;
 
     lyspod_logic #(.DQ(DQ)) core (.*);
+
+    // VREF SELECTS
+    for (genvar k = 0; k < DQ; k++) begin : g_vref
+        lyspod_vref_select select (
+            .code(vref_code[7*k +: 7]), .fine(vref_fine[16*k +: 16]), .coarse(vref_coarse[8*k +: 8])
+        );
+    end
 
     ser16to8 #(.LANES(DQ + 1)) split (
         .clk_word, .clk_fast, .rst_n, .word({gate_word, tx_word}), .d({gate_half, tx_half}), .first_half

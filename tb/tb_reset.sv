@@ -21,22 +21,24 @@ module tb_reset;
     logic [7:0]        gate_half;
     logic              first_half, tx_burst, burst_next;
     logic              rx_en, odt_en, cal;
-    logic [DQ*7-1:0]   vref_code, trim_even, trim_odd;
+    logic [DQ*16-1:0]  vref_fine;
+    logic [DQ*8-1:0]   vref_coarse;
+    logic [DQ*7-1:0]   trim_even, trim_odd;
     logic [DQ*8-1:0]   dly_code;
     logic [5:0]        zqpd, zqpu, zq_code;
     logic              zq_active, zq_phase, zq_swap, zq_clk;
 
     // every output port, reg_rdata last
-    localparam int WIDTH = DQ * 8 + 8 + 3 + 3 + DQ * 29 + 18 + 4 + 16;
+    localparam int WIDTH = DQ * 8 + 8 + 3 + 3 + DQ * 46 + 18 + 4 + 16;
     logic [WIDTH-1:0]  outputs;
     logic [WIDTH-1:0]  unknown = '0;
     int                count;
 
     lyspod_top #(.DQ(DQ)) dut (.*);
 
-    assign outputs = {tx_half, gate_half, first_half, tx_burst, burst_next, rx_en, odt_en, cal, vref_code,
-                      dly_code, trim_even, trim_odd, zqpd, zqpu, zq_code, zq_active, zq_phase, zq_swap,
-                      zq_clk, reg_rdata};
+    assign outputs = {tx_half, gate_half, first_half, tx_burst, burst_next, rx_en, odt_en, cal, vref_fine,
+                      vref_coarse, dly_code, trim_even, trim_odd, zqpd, zqpu, zq_code, zq_active, zq_phase,
+                      zq_swap, zq_clk, reg_rdata};
 
     always #1000 clk_word = ~clk_word;
     always #500 clk_fast = ~clk_fast;

@@ -19,18 +19,25 @@ def devices(text):
     found = []
     for line in text.splitlines():
         words = line.split()
-        if words and re.fullmatch(r"N[np]\d_\d+", words[0]):
+        if words and re.fullmatch(r"N[np][go]\d+", words[0]):
             found.append((words[1], words[2], words[3], words[5]))
     return found
 
 
+def select_levels(code):
+    """Gate levels of the selector at a code, with the one-hot decode of lyspod_top."""
+    level = {f"fine{k}": int(k == code % 16) for k in range(16)}
+    level.update({f"coarse{k}": int(k == code // 16) for k in range(8)})
+    level.update({f"{name}_n": 1 - value for name, value in list(level.items())})
+    return level
+
+
 def selected_tap(text, code):
     """Follows the conducting gates from vref down to a tap."""
-    level = {f"code{k}": (code >> k) & 1 for k in range(7)}
-    level.update({f"cbar{k}": 1 - ((code >> k) & 1) for k in range(7)})
+    level = select_levels(code)
     passes = devices(text)
     node = "vref"
-    for _ in range(7):
+    for _ in range(2):
         conducting = {drain for drain, gate, source, kind in passes
                       if source == node and level[gate] == (1 if kind == "nmos_lvt" else 0)}
         assert len(conducting) == 1, f"code {code}: {node} has {len(conducting)} paths"
@@ -48,7 +55,14 @@ def test_both_devices_of_a_gate_conduct_together():
     passes = devices(generator().mux())
     nmos = {(d, s) for d, g, s, kind in passes if kind == "nmos_lvt"}
     pmos = {(d, s) for d, g, s, kind in passes if kind == "pmos_lvt"}
-    assert nmos == pmos and len(nmos) == 254
+    assert nmos == pmos and len(nmos) == 136
+
+
+def test_every_select_has_its_complement():
+    text = generator().mux()
+    for name in [f"fine{k}" for k in range(16)] + [f"coarse{k}" for k in range(8)]:
+        assert re.search(rf"^Nninv_{name} {name}_n {name} vss vss nmos_lvt", text, re.M)
+        assert re.search(rf"^Npinv_{name} {name}_n {name} vdd vdd pmos_lvt", text, re.M)
 
 
 def test_ladder_taps_match_the_code_range():
@@ -66,7 +80,7 @@ def test_no_resistor_above_200_kohm():
 
 
 def test_a_swapped_gate_is_caught():
-    text = generator().mux().replace("Nn0_0 tap0 cbar0", "Nn0_0 tap0 code0", 1)
+    text = generator().mux().replace("Nng17 tap17 fine1 ", "Nng17 tap17 fine2 ", 1)
     with pytest.raises(AssertionError):
         for code in range(128):
             selected_tap(text, code)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from lyspod.lane import (ROOT, Codes, LaneError, Stimulus, check_rails, driven_nets, gate_times, lane_deck, relative_error,
-                         strobe_control, subckt_ports, trim_width)
+                         strobe_control, subckt_ports, trim_width, vref_selects)
 
 CASES = ROOT / "tests" / "cases"
 
@@ -216,3 +216,18 @@ def test_strobe_front_ties_the_termination_code_on_both_legs():
     assert lines[:2] == ["Vdqst_ctl dqst_ctl 0 pwl(0 0)", "Vdqsc_ctl dqsc_ctl 0 pwl(0 1)"]
     with pytest.raises(LaneError):
         strobe_front("0 0", "0 1", 64)
+
+
+def test_vref_selects_are_one_hot_from_the_code():
+    selects = vref_selects(78)
+    assert [name for name, bit in selects.items() if bit] == ["fine14", "coarse4"]
+    assert len(selects) == 24
+    for code in (0, 15, 16, 127):
+        chosen = [name for name, bit in vref_selects(code).items() if bit]
+        assert chosen == [f"fine{code % 16}", f"coarse{code // 16}"]
+
+
+@pytest.mark.parametrize("code", [-1, 128, 7.0, None])
+def test_vref_selects_refuse_a_code_out_of_range(code):
+    with pytest.raises(LaneError):
+        vref_selects(code)

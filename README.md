@@ -26,7 +26,7 @@ TRANSMIT (DRAM side of the loopback)
 RECEIVE (one DQ)                                                                        pad_rx 150 fF
   odt_pu (4 x odt_segment, 60 Ohm, zqpu) ---------------------------------------------->   |
                                                                                             v
-  vref_ladder (128 taps, 0.40 to 1.0 VDD) --> vref_mux (7 b tree, 2 pF) --> vref -----> rx_front
+  vref_ladder (128 taps, 0.40 to 1.0 VDD) -> vref_mux (16 x 8 one-hot, 2 pF) -> vref -> rx_front
                                                                               rx_bias, rx_preamp (Rdeg, Cdeg),
                                                                               2 x rx_pipeak (pi-peaking load),
                                                                               Rcm, dummy gates
@@ -52,12 +52,12 @@ STROBE (shared)
 ZQ
   zq_replica (odt_segment on RZQ, odt_segment over drv_segment) -- sense, vref_zq --> zq_cmp --> lyspod_zq
 
-LOGIC (lyspod_top: lyspod_logic and ser16to8, 500 MHz word clock and 1 GHz half-word clock,
+LOGIC (lyspod_top: lyspod_logic, ser16to8 and the Vref decode, 500 MHz word and 1 GHz half-word clocks,
        deserialisers on each DQ's 4 GHz sampler clocks)
   lyspod_regs, lyspod_sequence, lyspod_zq, lyspod_offset, lyspod_gate_train, lyspod_read_train with
   lyspod_ring, lyspod_burst with lyspod_frame, lyspod_deser, lyspod_fifo, lyspod_checker, lyspod_stats,
   lyspod_idle, prbs7 and prbs7_view
-  codes out: zqpd, zqpu, vref_code, dly_code, trim_even, trim_odd, gate_word, cal, rx_en, odt_en
+  codes out: zqpd, zqpu, vref_fine/coarse, dly_code, trim_even, trim_odd, gate_word, cal, rx_en, odt_en
   taken through the stock OpenROAD flow on ASAP7 LVT cells by the sign-off's bench flow (flow/)
 ```
 
@@ -236,8 +236,9 @@ from.
 | `make clean` | removes `build/` |
 
 Every target except `lint`, `rtl-test` and `clean` runs `make setup` first. `make rtl-test` runs
-`tb_lyspod_deser`, `tb_lyspod_zq` and `tb_lyspod_logic` with the cases nominal, defaults, stuck,
-clipped, rzq_open, late_strobe, idle_write and the six idle entry cases of the logic bench (below).
+`tb_lyspod_vref_select` (every Vref code to its one fine and one coarse select), `tb_lyspod_deser`,
+`tb_lyspod_zq` and `tb_lyspod_logic` with the cases nominal, defaults, stuck, clipped, rzq_open,
+late_strobe, idle_write and the six idle entry cases of the logic bench (below).
 
 `signoff run signoff/lyspodslice.toml` runs every sign-off bench at every corner and judges each figure
 against the rows in `signoff/lyspodslice.limits.toml`. Its last line is the verdict, and only
@@ -265,17 +266,17 @@ carries 0.15 fF x wirescale of wire. `vref_ladder.sp` and `vref_mux.sp` are writ
 | ser_mux2 | leaf | a b ck ckb q vdd vss | transmission-gate mux, passes a while ck is high and b while it is low, 2-fin and 4-fin output buffer |
 | ser_clkbuf | leaf | ck ckp ckn vdd vss | complementary clock phases, each two stage delays from ck (an always-on pass gate stands in for the first inverter of ckn) |
 | ser_mux8 | level | d0 .. d7 ck1 ck2 ck4 q vdd vss | 8:1 tree at 1, 2 and 4 GHz, d0 sent first, 13 ser_latch, 7 ser_mux2, 4 ser_clkbuf. Stages 1 and 2 run on clocks shifted by a quarter period (qc1, qc2) |
-| drv_segment | leaf | d oe zq0 .. zq5 pad vdd vss | 240 Ohm pull-down segment with six binary legs (7054 to 220.4 Ohm), a data switch above each static code switch and a NAND pre-driver. The pad is pulled low when d = 0 and oe = 1 |
-| drv_pod | level | as drv_segment | five drv_segment in parallel, 48 Ohm |
-| odt_segment | leaf | en_n zq_n0 .. zq_n5 pad vdd vss | 240 Ohm PMOS pull-up segment with six binary legs (7070 to 220.9 Ohm), enable and code active low |
-| odt_pu | level | as odt_segment | four odt_segment in parallel, 60 Ohm |
+| drv_segment | leaf | d oe zq0 .. zq5 pad vdd vss (parameter segs) | 240 Ohm pull-down segment with six binary legs (7054 to 220.4 Ohm), a data switch above each static code switch and a NAND pre-driver. The pad is pulled low when d = 0 and oe = 1. segs equal segments in parallel are one instance whose every element carries m = segs |
+| drv_pod | level | as drv_segment | five drv_segment in parallel (segs = 5), 48 Ohm |
+| odt_segment | leaf | en_n zq_n0 .. zq_n5 pad vdd vss (parameter segs) | 240 Ohm PMOS pull-up segment with six binary legs (7070 to 220.9 Ohm), enable and code active low, segs as in drv_segment |
+| odt_pu | level | as odt_segment | four odt_segment in parallel (segs = 4), 60 Ohm |
 | rx_bias | leaf | iref en ibias vdd vss | 12-fin reference diode (50 uA), passes the tail gate line while en is high and holds ibias at vss in idle |
 | rx_preamp | leaf | pad vref cal en ibias outp outn vdd vss | NMOS pair of 1750 fins a side on 300-fin tails (1:25 mirror, 1.25 mA a side), Rdeg = 25 Ohm with Cdeg = 1.061 pF (zero at 6.0 GHz). Pad switch of 270 PMOS and 10 NMOS fins, 8-fin ties that put vref on the pad-side gate while cal is high. The pad side drives outn |
 | rx_pipeak | leaf | drain out vdd | one side of the pi-peaking load (see Preamplifier load). The vdd port is the load supply |
 | rx_front | level | pad vref cal en iref outp outn vdd vss | rx_bias, rx_preamp, two rx_pipeak, a shared Rcm = 21.6 Ohm to the load supply and two 1196-fin dummy gates on the outputs |
 | rx_sampler | leaf | inp inn clk trim0 .. trim6 q qb vdd vss | StrongARM with a NAND SR latch. A 7 b trim (code 64 is zero, a higher code raises the threshold) from two R-2R ladders (200 kOhm legs, 101.5 kOhm series) drives a 3-fin trim pair whose gates also take 0.71 of the input common mode |
 | vref_ladder | leaf | en tap0 .. tap127 vdd vss | string of 127 x 13.2 Ohm from tap0 = 0.40 VDD to tap127 = VDD, 1107.6 Ohm bottom leg, 512-fin enable switch |
-| vref_mux | leaf | tap0 .. tap127 code0 .. code6 vref vdd vss | seven-level binary tree of transmission gates (8, 8, 12, 16, 24, 32, 48 fins from the taps to vref) with Cdec = 2 pF on vref |
+| vref_mux | leaf | tap0 .. tap127 fine0 .. fine15 coarse0 .. coarse7 vref vdd vss | two levels of transmission gates with one-hot selects: tap 16g + f reaches group g through an 8-fin gate on fine f, and group g reaches vref through a 16-fin gate on coarse g. 2-fin inverters make the complements, Cdec = 2 pF on vref |
 | dqs_rx | leaf | dqsp dqsn en ck vdd vss | CML stage (8-fin pair, 2.2 kOhm loads), two mirror-image five-transistor CML-to-CMOS converters whose inverted outputs a one-fin cross-coupled pair merges, then an output inverter with a dummy on the other side. ck is held high while en is low |
 | dqs_gate | leaf | ck gate ckg vdd vss | NAND and inverter, ckg = ck and gate |
 | spine_rep | leaf | a y vdd vss | inverter of 16 NMOS and 18 PMOS fins |
@@ -287,8 +288,10 @@ carries 0.15 fF x wirescale of wire. `vref_ladder.sp` and `vref_mux.sp` are writ
 | zq_cmp | leaf | inp inn swap clk q vdd vss (parameter dvt) | StrongARM with input-swap transmission gates, 50 fF to each rail on both inputs and a NAND SR latch. The output takes the complement while swap is high, so q = 1 when inp is above inn for either swap |
 | zq_replica | level | zqpu0 .. zqpu5 zqpd0 .. zqpd5 en phase rzq pd_node sense vref_zq vdd vss | one odt_segment on rzq (phase 0), an odt_segment copy at zqpu above a drv_segment at zqpd on pd_node (phase 1), a sense select and a 2 x 100 kOhm divider with 2 x 100 fF for vref_zq = VDD/2 |
 
-The codes leave the logic in binary and true polarity. The benches apply the dly_line select decode
-and the complement of the termination code (zq_n, en_n) when they tie the ports.
+The codes leave the logic in binary and true polarity, except the Vref code, which lyspod_top
+decodes into the one-hot selects of vref_mux (vref_fine, vref_coarse). The benches apply the
+dly_line select decode and the complement of the termination code (zq_n, en_n) when they tie the
+ports, and the plain decks that step a Vref code take the one-hot selects from `benches/vref_decode.sp`.
 
 Instances of vref_ladder and vref_mux must connect their supplies to nets that are not named like a
 `.param` (the lane uses vdd_rx and vdd_ref). Beyond about the hundredth node of an instance line,
@@ -328,8 +331,9 @@ compares each received word with the word sent at that DQ's own bit latency. The
 offset calibration, the gate training and the read training. Each step can be requested on its own,
 and a request of the whole sequence runs ZQ, offset, gate and read in that order. A step that fails
 keeps the codes it had, except where noted below. `lyspod_top` holds the logic and the 16:8 stage
-(`ser16to8`) that hands 8 b half-words to the serialisers on the 1 GHz clock, and it is the block
-that the flow lays out. `doc/logic.md` has the receive path, its timing exceptions and the training in
+(`ser16to8`) that hands 8 b half-words to the serialisers on the 1 GHz clock, and it decodes each DQ's
+Vref code into the one-hot selects of its vref_mux (`lyspod_vref_select`). It is the block that the
+flow lays out. `doc/logic.md` has the receive path, its timing exceptions and the training in
 detail.
 
 - ZQ. The pull-up code is found by a 6 b successive approximation on zq_replica and zq_cmp against
