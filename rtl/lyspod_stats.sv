@@ -29,13 +29,26 @@ module lyspod_stats #(
     logic [7:0]    exit_sum;
 
     // FIRST WORD AFTER IDLE
+    // The first words' errors are summed by a tree of adders, each as wide as its sum.
+    logic [4:0] first_errors [DQ];
+    logic [5:0] pair_sum [DQ/2];
+    logic [6:0] quad_sum [DQ/4];
+
+    for (genvar k = 0; k < DQ; k++) begin : g_first
+        assign first_word[k] = exit_burst && !burst_start && !clear && event_valid[k]
+                               && event_first[k] && !exit_seen[k];
+        assign first_errors[k] = first_word[k] ? event_errors[5*k +: 5] : 5'd0;
+    end
+    for (genvar i = 0; i < DQ / 2; i++) begin : g_pair
+        assign pair_sum[i] = 6'(first_errors[2*i]) + 6'(first_errors[2*i + 1]);
+    end
+    for (genvar i = 0; i < DQ / 4; i++) begin : g_quad
+        assign quad_sum[i] = 7'(pair_sum[2*i]) + 7'(pair_sum[2*i + 1]);
+    end
+
     always_comb begin
         exit_sum = '0;
-        for (int k = 0; k < DQ; k++) begin
-            first_word[k] = exit_burst && !burst_start && !clear && event_valid[k]
-                            && event_first[k] && !exit_seen[k];
-            if (first_word[k]) exit_sum = exit_sum + 8'(event_errors[5*k +: 5]);
-        end
+        for (int i = 0; i < DQ / 4; i++) exit_sum = exit_sum + 8'(quad_sum[i]);
     end
 
     always_ff @(posedge clk) begin
