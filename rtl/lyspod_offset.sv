@@ -53,12 +53,14 @@ module lyspod_offset #(
     assign odd = sampler[0];
     assign word = words[16*dq +: 16];
 
+    logic [1:0] pairs [4];
+    logic [2:0] quads [2];
+
     always_comb begin
-        ones_now = '0;
-        for (int i = 0; i < 8; i++) begin
-            decisions[i] = (odd == even_first[dq]) ? word[2*i + 1] : word[2*i];
-            ones_now = ones_now + 4'(decisions[i]);
-        end
+        for (int i = 0; i < 8; i++) decisions[i] = (odd == even_first[dq]) ? word[2*i + 1] : word[2*i];
+        for (int i = 0; i < 4; i++) pairs[i] = 2'(decisions[2*i]) + 2'(decisions[2*i + 1]);
+        for (int i = 0; i < 2; i++) quads[i] = 3'(pairs[2*i]) + 3'(pairs[2*i + 1]);
+        ones_now = 4'(quads[0]) + 4'(quads[1]);
     end
 
     // The word comes straight from the FIFO's memory, so its count is held in a flop first.
@@ -70,7 +72,7 @@ module lyspod_offset #(
 
     always_ff @(posedge clk) begin
         if (state == MEASURE)                     balance <= '0;
-        else if (taken && state == WAIT_FINISH)   balance <= balance + 19'({1'b0, word_ones, 1'b0}) - 19'sd8;
+        else if (taken && state == WAIT_FINISH)   balance <= balance + 19'(signed'({word_ones - 4'd4, 1'b0}));
     end
 
     assign more_ones = balance > 0;
