@@ -38,7 +38,7 @@ module lyspod_frame (
     logic [4:0] skip;
 
     always_comb begin
-        wait_edges = 6'(({1'b0, latency} + 7'd2) >> 1) + 6'd5;
+        wait_edges = 6'(({1'b0, latency} + 7'd12) >> 1);
         for (int i = 0; i < 5; i++) skip[i] = wait_edges[5:3] > 3'(i);
     end
 
