@@ -1261,6 +1261,48 @@ Sign-off cost
   at the fast one). Detailed routing itself changed little: its first pass
   still leaves about 3500 violations, nearly all of them M2 end-of-line
   keep-outs at the cells' pins.
+- Parallel segments. drv_pod held five and each odt_pu four copies of
+  their segment, all on the same nets, so the lane deck evaluated 188
+  devices that repeat others exactly. A segment now takes ``segs`` and puts
+  ``m={segs}`` on every element, because ngspice passes an instance's ``m``
+  to resistors and capacitors but not to OSDI devices (a subcircuit called
+  with m=5 gave a third of the driver's current). tb_drv and tb_odt printed
+  the same figures at tt, and the tt lane's figures moved by at most one unit
+  of the last printed digit.
+- Vref selector. The seven-level tree had 522 devices, a third of the lane
+  deck, all static while the lane runs. The selector is now two levels of
+  transmission gates on one-hot selects: tap 16g + f reaches group g through
+  an 8-fin gate on fine f, and group g reaches vref through a 16-fin gate on
+  coarse g, 320 devices with the select complements. lyspod_top decodes the
+  code (``lyspod_vref_select``, 343 more cells in synthesis). Two gates in
+  series settle faster than seven: tb_vref gives 5.0, 7.9, 8.2 and 3.0 ns
+  at tt, ss_hot, ss_cold and ff_cold (11.1 and 18.1 ns at tt and ss_hot for
+  the tree), the largest tap error at ss_hot fell from 1.26 to 0.75 mV and
+  the smallest step there rose from 2.35 to 3.02 mV (the new selector with
+  Gear integration, see the next note, which alone moves the tt tap error
+  from 0.20 to 0.15 mV). The kickback wander is
+  unchanged (3.49 mV at tt, 4.55 mV at ff_cold). Eight selectors on one
+  ladder settle with 14.2 ns at tt against 20.2 (tb_vref_slice).
+- Select edges in the benches. The benches that step a code take the
+  selects from ``benches/vref_decode.sp``. With ideal select edges, three
+  selects switching together stopped tb_vref at tt (timestep too small), so
+  each select reaches its port through 1 kOhm into 20 fF. tb_vref then still
+  stopped during the PRBS stretch, where the pad edges that the front end
+  couples into vref rang on the ladder's taps (13.2 Ohm and a few fF apart),
+  which two gates no longer hold off. It runs with Gear integration, which
+  gave the tree's wander at tt again (3.49 against 3.50 mV).
+- Lane deck cost. With both changes the lane deck holds 1133 devices against
+  1523. Its first 3 ns took 95.2 s against 121.6 s for the deck of 849b297,
+  both run side by side on this machine beside six other busy processes.
+  The same old deck took 86.5 s with the machine nearly idle, so the CPU time
+  of one run rises by about 40 % when every core is busy, which is how a
+  sign-off run loads it.
+- Router threads. The detailed routing of 849b297's global route, rerun
+  with two threads beside other work, took 83.4 CPU-minutes (27.2, 32.9,
+  16.1 and 7.2 in its four passes) against 100.9 with four threads in the
+  sign-off run, with the same violations after every pass. A two-core
+  machine runs the flow with two threads, so it pays less than the
+  sign-off's figure here.
 - What is left. The whole ``.ci/run`` took 330.3 CPU-minutes, against about
   200 that two cores can carry within CI's 120 minutes on a machine of this
   speed. The lane's transistor decks take 98.1, its characterisations 34.1
