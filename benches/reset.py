@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lyspod.errors import MeasureError  # noqa: E402
-from lyspod.resetlog import FIGURE, unknown_outputs  # noqa: E402
+from lyspod.resetlog import FIGURE, SELECT_FIGURE, unknown_outputs, vref_select_errors  # noqa: E402
 
 TIMEOUT = 300  # s, the run takes about one
 
@@ -42,9 +42,11 @@ def main():
     log = run(["vvp", "-n", str(image)], folder, "run.log")
     try:
         count = unknown_outputs(log)
+        errors = vref_select_errors(log)
     except MeasureError as error:
         fail(str(error))
     print(f"{FIGURE} = {count}")
+    print(f"{SELECT_FIGURE} = {errors}")
 
 
 if __name__ == "__main__":

@@ -1073,7 +1073,9 @@ The locked corners pair slow transistors with slow passives at the low supply, a
 with fast passives at the high supply. We ran each block's short bench once, outside the sign-off,
 at the crossings that the specification's ranges allow. The runs used the development tree between
 commits 30c1b5e and b0ada95, whose circuits are those of the sign-off run above, and every figure
-is from the schematic.
+is from the schematic. The three rows of benches that hold the Vref selector (tb_vref,
+tb_preamp_tran and lane_startup) were run again on the circuits of 0f14204, which has the two-level
+selector, in the same way.
 
 .. list-table::
    :header-rows: 1
@@ -1181,12 +1183,12 @@ exactly (19.4035 GHz, ratio 2.18962).
      - 299, 90
      - 285, 76
    * - tb_preamp_tran: eye (mV, UI), Vref wander (mV)
-     - 458, 0.952, 3.46
-     - 399, 0.976, 2.98
-     - 323, 0.968, 4.17
-     - 326, 0.976, 3.67
-     - 362, 0.896, 4.06
-     - 452, 0.960, 3.72
+     - 457, 0.952, 3.73
+     - 399, 0.976, 3.22
+     - 322, 0.968, 4.64
+     - 326, 0.976, 4.02
+     - 361, 0.888, 4.44
+     - 452, 0.960, 4.03
    * - tb_sampler: decision errors, smallest input (mV)
      - 0, 0.5
      - 0, 0.5
@@ -1202,19 +1204,19 @@ exactly (19.4035 GHz, ratio 2.18962).
      - 205, 1.1
      - 138, 3.1
    * - tb_vref: settling tau up, down (ns)
-     - 14.2, 14.1
-     - 15.7, 15.7
-     - 8.3, 8.3
-     - 13.2, 13.4
-     - 13.5, 13.6
-     - 9.2, 9.3
+     - 6.48, 6.57
+     - 6.90, 7.01
+     - 3.64, 3.74
+     - 5.59, 5.65
+     - 5.74, 5.78
+     - 4.53, 4.72
    * - lane_startup, wirescale 2: sampler edges, Vref error (mV)
-     - 4, 2.49
-     - 3, 2.33
-     - 5, 2.76
-     - 3, 2.75
-     - 4, 2.67
-     - 6, 2.48
+     - 4, 2.02
+     - 3, 1.95
+     - 5, 1.97
+     - 3, 2.19
+     - 4, 2.03
+     - 6, 1.90
 
 Every row figure meets its row's limit at every crossing, although the rows are locked to other
 corners. The closest are the preamplifier's bandwidth ratio at X6 (2.07 against 2.0), where fast
@@ -1222,10 +1224,10 @@ transistors meet slow coils and capacitors, and the termination's code range at 
 the top of the range against 66). Outside the rows, the fast process at 105 C and 0.665 V (X3)
 shows the largest leakage of the released driver (2.48 uA) and termination (6.10 uA), the lowest
 DC gain of the preamplifier (1.83) with almost no peaking, and the smallest transient eye at the
-preamplifier output (323 mV). At X6 the sampler needs 1 mV of input at a 600 mV common mode,
+preamplifier output (322 mV). At X6 the sampler needs 1 mV of input at a 600 mV common mode,
 against 0.5 mV everywhere else, which is above the lane's common mode of 0.47 to 0.59 V.
 lane_startup with doubled wire loads started at every crossing, with 3 to 6 sampler clock edges
-after the strobe starts toggling and Vref within 2.3 to 2.8 mV of its start value.
+after the strobe starts toggling and Vref within 1.9 to 2.2 mV of its start value.
 
 tb_delay failed at every corner, crossing or not. Its bare delay line was powered from a net named
 like the ``vdd`` parameter, which ngspice replaces beyond about the hundredth node of an instance

@@ -8,7 +8,8 @@ cases (S1 to S5), and a review of the first lane (its netlists, the sign-off
 run's logs and waveforms, and three short block decks) added seven (L1 to
 L7). A review of the landed slice added one on the logic (G1), a review
 of the trained lane five on the receiver and two lesser ones (T1 to T7), and
-a review of the lean logic two on training (Q1 and Q2). Each finding
+a review of the lean logic two on training (Q1 and Q2), and a review of the
+two-level Vref selector with its decode in lyspod_top three (V1 to V3). Each finding
 below has the case that failed, its severity, what we changed, and the run
 that covers it. A run named here that is not built yet is on the pending
 list (signoff/pending) under the same name.
@@ -404,3 +405,33 @@ Findings
        by -40 to +40 ps and their spread doubled, every DQ at least 0.50
        UI) and read_first and read_last. On the same model runs as the
        failing case the worst DQ keeps 0.592 to 0.607 UI.
+   * - V1
+     - The model's Vref settling comes from one selector on a ladder of its
+       own (characterisation vref decks), 5.0 ns at tt, while read training
+       steps all eight selectors of a slice together on the shared ladder,
+       14.2 ns at tt (tb_vref_slice), so the model settles 2.8 times too
+       fast (1.8 times for the seven-level tree).
+     - model optimistic
+     - None yet. vref_dwell (200 ns) and t_wake (256 ns) both exceed five
+       time constants of the eight selectors at every corner, about 100 ns
+       at ss_cold, so no row depends on the difference.
+     - tb_vref_slice at tt; logic case slow_vref.
+   * - V2
+     - The committed model parameter files, which the logic bench and the
+       plots read, were characterised before the change and still carry
+       the tree's Vref time constants (5.9 to 16.6 ns) and taps.
+     - model parameters from another design
+     - None yet. The files are a fixed stimulus of the logic, and the tree's
+       slower Vref is the harder case for its dwell. They are regenerated
+       with ``make params`` at the next change of the characterisation.
+     - Logic bench (41 cases).
+   * - V3
+     - Nothing checked how lyspod_top splits the select buses by DQ. A slip
+       such as ``vref_coarse[8*(DQ - 1 - k) +: 8]`` passed rtl-test, the
+       reset test and the logic bench, because the lane ties its selects
+       from the code in Python and the logic bench runs lyspod_logic.
+     - selector of the wrong DQ
+     - tb_reset checks every DQ's selects at the reset code and at a code
+       of its own written through the port (row reset_vref_selects).
+     - Bench reset; tests/test_resetlog.py plants the reversed order, which
+       gives 8 errors.

@@ -1,4 +1,4 @@
-// Counts the output bits of lyspod_top that are unknown after reset.
+// Counts the output bits of lyspod_top that are unknown after reset, and checks each DQ's Vref selects.
 `timescale 1ps / 1ps
 module tb_reset;
 
@@ -33,6 +33,7 @@ module tb_reset;
     logic [WIDTH-1:0]  outputs;
     logic [WIDTH-1:0]  unknown = '0;
     int                count;
+    int                select_errors = 0;
 
     lyspod_top #(.DQ(DQ)) dut (.*);
 
@@ -42,6 +43,10 @@ module tb_reset;
 
     always #1000 clk_word = ~clk_word;
     always #500 clk_fast = ~clk_fast;
+
+    function automatic logic selects_match(input int dq, input logic [6:0] code);
+        return vref_fine[16*dq +: 16] === 16'd1 << code[3:0] && vref_coarse[8*dq +: 8] === 8'd1 << code[6:4];
+    endfunction
 
     function automatic logic [WIDTH-1:0] unknown_bits(input logic [WIDTH-1:0] value);
         logic [WIDTH-1:0] flags;
@@ -65,6 +70,21 @@ module tb_reset;
         for (int i = 0; i < WIDTH; i++) count += int'(unknown[i]);
         $display("output_bits = %0d", WIDTH);
         $display("unknown_outputs = %0d", count);
+
+        // VREF SELECTS
+        // Every DQ at the reset code, then each at a code of its own, written through the port
+        for (int k = 0; k < DQ; k++) select_errors += int'(!selects_match(k, 7'd78));
+        for (int k = 0; k < DQ; k++) begin
+            @(negedge clk_word);
+            reg_addr  = 8'h20 + 8'(4 * k);
+            reg_wdata = 16'(17 * k + 8);
+            reg_write = 1'b1;
+            @(negedge clk_word);
+            reg_write = 1'b0;
+        end
+        repeat (2) @(negedge clk_word);
+        for (int k = 0; k < DQ; k++) select_errors += int'(!selects_match(k, 7'(17 * k + 8)));
+        $display("vref_select_errors = %0d", select_errors);
         $finish;
     end
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from lyspod.errors import MeasureError
-from lyspod.resetlog import unknown_outputs
+from lyspod.resetlog import unknown_outputs, vref_select_errors
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -36,6 +36,20 @@ def test_bad_value_fails(text):
         unknown_outputs(text)
 
 
+def test_select_errors_are_read_apart_from_unknowns():
+    log = "output_bits = 484\nunknown_outputs = 0\nvref_select_errors = 5\n"
+    assert vref_select_errors(log) == 5
+    assert unknown_outputs(log) == 0
+    assert vref_select_errors((CASES / "reset_clean.log").read_text()) == 0
+
+
+@pytest.mark.parametrize("text", ["unknown_outputs = 0\n", "vref_select_errors = x\n",
+                                  "vref_select_errors = 1\nvref_select_errors = 0\n"])
+def test_bad_select_count_fails(text):
+    with pytest.raises(MeasureError):
+        vref_select_errors(text)
+
+
 # BENCH
 
 needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
@@ -62,6 +76,28 @@ def test_flop_without_reset_is_counted(tmp_path):
     registers.write_text(text.replace(enable, "if (gate_write || port_gate)"))
     # six bits of reg_rdata at the gate address
     assert unknown_outputs(simulate(rtl, tmp_path)) == 6
+
+
+@needs_icarus
+def test_select_buses_in_the_wrong_dq_order_are_caught(tmp_path):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    top = rtl / "lyspod_top.sv"
+    text = top.read_text()
+    split = ".coarse(vref_coarse[8*k +: 8])"
+    assert text.count(split) == 1
+    top.write_text(text.replace(split, ".coarse(vref_coarse[8*(DQ - 1 - k) +: 8])"))
+    log = simulate(rtl, tmp_path)
+    # the reset code is the same on every DQ, so only the eight codes of their own show it
+    assert vref_select_errors(log) == 8
+    assert unknown_outputs(log) == 0
+
+
+@needs_icarus
+def test_clean_rtl_has_no_select_errors(tmp_path):
+    log = simulate(ROOT / "rtl", tmp_path)
+    assert vref_select_errors(log) == 0
+    assert unknown_outputs(log) == 0
 
 
 @needs_icarus

@@ -102,6 +102,7 @@ delay line, the receiver offset, the doubled wire loads and the crossed corners.
 | logic_failures: failed checks of the self-checking logic bench around the model | at most 0 checks | 0 |  |  |  | logic: logic on the model, committed parameter files |
 | logic_cases: cases run by the logic bench, a calibration that can't succeed among them | at least 5 cases | 41 |  |  |  | logic: logic on the model, committed parameter files |
 | reset_unknowns: output bits unknown after reset, Icarus | at most 0 bits | 0 |  |  |  | reset: RTL in Icarus |
+| reset_vref_selects: Vref selects of lyspod_top that do not match their DQ's code, at the reset code and at a code of each DQ's own written through the port, Icarus | at most 0 checks | 0 |  |  |  | reset: RTL in Icarus |
 | flow_setup_slow: worst setup slack of the routed logic, slow corner | at least 0 ns | 0.02 |  |  |  | flow: routed layout, OpenRCX parasitics |
 | flow_hold_slow: worst hold slack of the routed logic, slow corner | at least 0 ns | 0.0337 |  |  |  | flow: routed layout, OpenRCX parasitics |
 | flow_setup_fast: worst setup slack of the routed logic, fast corner | at least 0 ns | 0.0683 |  |  |  | flow: routed layout, OpenRCX parasitics |
@@ -636,7 +637,7 @@ faults, each a patch that the sign-off applies to a copy of the project:
 | lane | prbs_errors_tt, prbs_errors, prbs_bits, eye_height, eye_width, energy, energy_stretch, eye_width_wire2x, eye_height_wire2x, model_eye_height, model_eye_width, sampling_margin_wire2x, lane_duty, placement, placement_wire2x | Characterises the corner, measures on transistors the offsets of a front end and two samplers with 15 mV of delvtrand on each input pair (ppp), trains the logic on the model with those offsets on DQ 7 (the far spine tap) and takes its codes. Then runs the transistor lane with those codes: RTL PRBS7 words from Icarus into ser_mux8 and drv_pod, interposer3 with two PRBS aggressors, odt_pu, the Vref ladder and selector, rx_front and two samplers with the same delvtrand, kit flip-flops, and the strobe from bench POD sources through interposer1, odt_pu, dqs_rx, dqs_gate, spine, the lane's dly_line and clk_split. The seven other delay lines are their first two cells. One burst of 128 bits is compared at the trained latency. Last, the model trains again with the worst-sign pair offsets on the same parameter file and takes the sampling margin as the model bench does | trained codes and status, serialiser latency, flip-flop setup, gate lead, prbs_bits, prbs_errors, missing decisions, data latency, eye height and width at the preamplifier output, each sampler's sampling instant (clock crossing plus samp_tsample) from the eye centre and placement_ps, the larger of the two, clock high and low times and duty_error_ps, capture slack, energy per supply and per bit (E_dq + E_strobe/8), the model's eye on the same bits and its error, the model's margin_ui with its DQ and sampler, CPU minutes |
 | model | idle_exit, sampling_margin, idle_exit_drift, margin_after_drift, margin_after_drift_hot | Characterises the corner, builds the logic with the model in Verilator, trains, runs PRBS on all eight DQ and cycles idle once without drift. At the corners of its drift rows (ss_hot and ss_cold, read from the configuration) the characterisation adds the drift runs, and idle is cycled twice more (20 C colder with the supply 10 mV up, 20 C hotter with the supply 10 mV down), then twice more with 10 C and 5 mV each way, each followed by a PRBS stretch on which the sampling margin is taken | codes of every DQ, status flags, training time, prbs_bits, prbs_errors, margin_ui, eye height at the pad, capture slack, idle_exit_errors, idle_codes_kept, and at the drift corners idle_exit_errors_drift, margin_after_drift_colder_ui, margin_after_drift_hotter_ui, margin_after_drift_ui, build and run CPU |
 | logic | logic_failures, logic_cases | 41 self-checking cases on the committed parameter files, every flop starting from a random value of a fixed seed for each case: zq at each corner, zq_open, offset, trim_rail, read_first and read_last (a DQ whose window is cut by an end of the line moves to its next whole window), stuck, gate at each corner, gate with 17 ps of tap skew per DQ at each corner, gate with the strobe moved by 31, 62 and 94 ps, idle, slow_vref at the corner with the slowest Vref, read_twice, timeout, phase at ff_cold and ss_cold with every strobe tap moved by -40, -20, +20 and +40 ps and with the taps' spread about the first doubled (every DQ's window within 3 codes of the widest, none cut, every DQ at least 0.50 UI of margin), and idle entry around training (idle_in_zq, idle_in_offset, idle_in_gate and idle_in_read request idle while the whole sequence is in that step, idle_with_request and request_asleep request the sequence with idle in one write and while asleep) | one pass or FAIL line per case with the failed checks, failures, cases, CPU |
-| reset | reset_unknowns | `tb/tb_reset.sv` with `lyspod_top` in Icarus | unknown_outputs |
+| reset | reset_unknowns, reset_vref_selects | `tb/tb_reset.sv` with `lyspod_top` in Icarus: every output after reset, then each DQ's Vref selects at the reset code and at a code of its own | unknown_outputs, vref_select_errors |
 | flow | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations, flow_cells, flow_flip_flops | `flow/run.py`: the stock OpenROAD flow on `lyspod_top` from `rtl/` to a routed layout with both Liberty corners, and the derated timing on OpenRCX parasitics (see Logic layout) | cells and flip-flops of the flow's synthesis, setup and hold slack of each corner with the 5 % cell derate, route_violations, cpu_minutes, and the picture of the routed layout in the work folder |
 | zq | driver_impedance, odt_impedance | Characterises the replica tables and zq_cmp (with a 15 mV pair offset) at the corner, runs the logic's ZQ sequencer on the model's replica and comparator, then measures drv_pod and odt_pu on transistors at those codes | zq_vmid, comparator offset for each swap, zqpu, zqpd, replica resistance at the codes, driver and termination impedance with their range, CPU |
 | offset | rx_offset | Characterises the corner without the drift runs, then the 15 mV pair offsets in every sign combination on transistors, the logic's calibration and training on the model of that characterisation with those offsets, the receivers at the trained codes on transistors (see Receiver offset) | offsets, codes, Vref, thresholds at the sampler and at the pad, eye centres and heights, residuals per sampler and combination, residual_mv, CPU per step and deck, cpu_minutes |
@@ -853,7 +854,7 @@ These are the known gaps of the present design, each with the run that shows it.
   corners met (+13.4 ps setup slow, +10.2 ps hold fast, routed result of the sign-off run of 849b297). Scalar clock ports per DQ have not been
   tried.
 - Release. `signoff run signoff/lyspodslice.toml --release` on a clean clone of commit 9f977af (the code of 2309f54 with flow_cells' out_of_reach naming its six step records): SIGNOFF OPEN lyspodslice (not signed off), with spec open on flow_cells alone (14067 cells against 8000, out of reach and printed unmet), the four faults, fault_layout among them, caught, 118.3 minutes and 579.8 CPU-minutes on this 8-core machine.
-- Kickback wander on Vref. At ff_cold the wander at code 79 under PRBS7 is 4.53 mV, against 2.6 to 3.5 mV at the other corners (tb_vref, schematic). A larger Cdec would lower it and lengthen every settling time constant.
+- Kickback wander on Vref. At ff_cold the wander at code 79 under PRBS7 is 4.55 mV, against 2.6 to 3.5 mV at the other corners (tb_vref on the two-level selector of dfca56d, schematic). A larger Cdec would lower it and lengthen every settling time constant, which the two-level selector has shortened to 3.0 to 8.2 ns.
 - Strobe preamble. The slice needs six tCK of toggling preamble from the DRAM, because no matched delay sits in the DQ path ("DRAM timing the slice requires"). A matched delay would shorten it.
 - Trained lane at the crossings. With every wire load doubled the lane carries PRBS with no error at
   all six crossings, but the model's eye height misses its 20 % at X5 (21.4 %), which stands in
