@@ -316,7 +316,7 @@ Figures at every corner
 -----------------------
 
 The row table in this section and the lane code, lane figure and model tables after it are from
-the sign-off run of commit 849b297 (``.ci/run`` on a clean clone, SIGNOFF OPEN with flow_cells the
+the sign-off run of commit b8ef0cd (``.ci/run`` on a clean clone, SIGNOFF OPEN with flow_cells the
 one row open, out of reach). The rows with wirescale 2 hold every wire load doubled. Lane and block figures are from
 the schematic. Model figures come from the real-number model with parameters characterised on the
 schematic at the same corner in the same run. Rows not built yet are listed in ``signoff/pending``.
@@ -355,15 +355,15 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
    * - eye_height
      - at least 80 mV
      -  
-     - 354.8
-     - 420.8
+     - 354.7
+     - 420.7
      -  
      - lane: schematic
    * - eye_width
      - at least 0.5 UI
      -  
-     - 0.8805
-     - 0.8888
+     - 0.8815
+     - 0.8899
      -  
      - lane: schematic
    * - energy
@@ -383,30 +383,30 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
    * - eye_width_wire2x
      - at least 0.5 UI
      -  
-     - 0.8717
-     - 0.8797
+     - 0.8727
+     - 0.8806
      -  
      - lane: schematic
    * - eye_height_wire2x
      - at least 80 mV
      -  
-     - 354.7
-     - 421.4
+     - 354.5
+     - 421.2
      -  
      - lane: schematic
    * - model_eye_height
      - at most 20 %
-     - 9.35
-     - 4.882
-     - 13.38
-     - 15.32
+     - 9.461
+     - 4.912
+     - 13.42
+     - 15.47
      - lane: model against the schematic
    * - model_eye_width
      - at most 20 %
-     - 0.423
-     - 0.1437
-     - 0.8781
-     - 0.09527
+     - 0.3473
+     - 0.0464
+     - 0.76
+     - 0.1246
      - lane: model against the schematic
    * - preamp_bw
      - at least 6.0 GHz
@@ -438,14 +438,14 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
      - zq: schematic
    * - rx_offset
      - at most 12 mV
-     - 2.584
-     - 2.805
-     - 2.94
-     - 3.233
+     - 2.586
+     - 2.824
+     - 2.924
+     - 3.247
      - offset: schematic, codes and eye centre from the model
    * - rx_offset_mismatch
      - at most 12 mV
-     - 4.022
+     - 4.024
      -  
      -  
      -  
@@ -475,7 +475,7 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
      - at most 6 ps
      -  
      - 4.782
-     - 4.28
+     - 4.279
      -  
      - delay: schematic
    * - delay_range_wire2x
@@ -495,7 +495,7 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
    * - sampling_margin
      - at least 0.2 UI
      -  
-     - 0.5525
+     - 0.5526
      - 0.5753
      -  
      - model: model, parameters from the schematic
@@ -522,28 +522,28 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
      - reset: RTL in Icarus
    * - flow_setup_slow
      - at least 0 ns
-     - 0.02
+     - 0.0168
      -  
      -  
      -  
      - flow: routed layout, OpenRCX parasitics
    * - flow_hold_slow
      - at least 0 ns
-     - 0.0337
+     - 0.0301
      -  
      -  
      -  
      - flow: routed layout, OpenRCX parasitics
    * - flow_setup_fast
      - at least 0 ns
-     - 0.0683
+     - 0.0685
      -  
      -  
      -  
      - flow: routed layout, OpenRCX parasitics
    * - flow_hold_fast
      - at least 0 ns
-     - 0.0136
+     - 0.0138
      -  
      -  
      -  
@@ -559,7 +559,7 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
      - at least 0.2 UI
      -  
      - 0.5117
-     - 0.5435
+     - 0.5436
      -  
      - lane: model, parameters from the lane's own characterisation on the schematic
    * - idle_exit_drift
@@ -571,7 +571,7 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
      - model: model, parameters from the schematic
    * - flow_cells
      - at most 8000 cells
-     - 14067
+     - 14345
      -  
      -  
      -  
@@ -592,36 +592,36 @@ schematic at the same corner in the same run. Rows not built yet are listed in `
      - delay: schematic
    * - lane_duty
      - at most 6 ps
-     - 0.08829
+     - 0.08845
      - 0.584
      - 0.4716
-     - 0.07437
+     - 0.07419
      - lane: schematic
    * - placement
      - at most 5 ps
-     - 3.507
-     - 3.752
-     - 4.126
-     - 1.548
+     - 3.487
+     - 3.731
+     - 4.09
+     - 1.551
      - lane: schematic
    * - placement_wire2x
      - at most 5 ps
      -  
-     - 3.264
-     - 3.286
+     - 3.243
+     - 3.245
      -  
      - lane: schematic
    * - margin_after_drift
      - at least 0.2 UI
      -  
      -  
-     - 0.2851
+     - 0.2852
      -  
      - model: model, parameters from the schematic
    * - margin_after_drift_hot
      - at least 0.2 UI
      -  
-     - 0.3701
+     - 0.3702
      -  
      -  
      - model: model, parameters from the schematic
@@ -681,59 +681,59 @@ samp_tsample, against the eye centre at the preamplifier output; negative is ear
      - Model eye (mV, UI)
      - Model error height, width (%)
    * - tt
-     - 393.5, 0.889
+     - 393.1, 0.890
      - -2.2, -3.5
      - 124.9, 124.7
      - 124.8, 124.7
      - 91.5
      - 0.594
      - 430.3, 0.893
-     - 9.3, 0.4
+     - 9.5, 0.3
    * - ss_hot
-     - 354.8, 0.880
-     - -2.1, -3.8
+     - 354.7, 0.881
+     - -2.1, -3.7
      - 125.4, 124.3
      - 124.5, 125.2
      - 79.9
      - 0.540
-     - 372.2, 0.882
-     - 4.9, 0.1
+     - 372.1, 0.882
+     - 4.9, 0.0
    * - ss_cold
-     - 420.8, 0.889
+     - 420.7, 0.890
      - -2.8, -4.1
      - 125.5, 124.5
      - 125.3, 124.7
      - 85.9
      - 0.533
      - 477.1, 0.897
-     - 13.4, 0.9
+     - 13.4, 0.8
    * - ff_cold
-     - 361.7, 0.888
-     - -0.4, -1.5
+     - 361.2, 0.888
+     - -0.4, -1.6
      - 125.0, 124.9
      - 124.9, 125.0
      - 98.8
      - 0.657
      - 417.1, 0.889
-     - 15.3, 0.1
+     - 15.5, 0.1
    * - ss_hot, wire loads doubled
-     - 354.7, 0.872
-     - -1.3, -3.3
+     - 354.5, 0.873
+     - -1.3, -3.2
      - 125.5, 124.2
      - 124.2, 125.5
      - 69.4
      - 0.547
-     - 372.1, 0.875
-     - 4.9, 0.4
+     - 372.0, 0.875
+     - 4.9, 0.3
    * - ss_cold, wire loads doubled
-     - 421.4, 0.880
-     - -1.1, -3.3
+     - 421.2, 0.881
+     - -1.1, -3.2
      - 124.9, 125.1
      - 125.8, 124.2
      - 76.4
      - 0.542
      - 477.2, 0.891
-     - 13.2, 1.2
+     - 13.3, 1.1
 
 Energy at tt is 0.594 pJ/bit. The DQ takes 0.515 pJ (serialiser and driver 0.011, termination and
 receiver 0.504), and one eighth of the strobe path and the Vref ladder adds 0.079 pJ. The budget
@@ -778,7 +778,7 @@ the slow corners, where the drift rows are held:
      - 0
      - 0
      - 0.285, 0.339
-     - 76.7
+     - 76.6
      - 165.3
    * - ff_cold
      - 0.601
@@ -893,16 +893,16 @@ pair offsets in the worst of the eight sign combinations:
    * - Corner
      - residual_mv (worst sign)
    * - tt
-     - 2.97 (npp)
+     - 2.59 (npp)
    * - ss_hot
-     - 2.75 (nnp)
+     - 2.82 (nnp)
    * - ss_cold
-     - 3.04 (npn)
+     - 2.92 (npn)
    * - ff_cold
-     - 3.23 (ppn)
+     - 3.25 (ppn)
 
-With seeded mismatch on every receiver device at tt (bench offset_mc) the residual is worst 2.48 mV, mean 1.29 mV,
-standard deviation 0.62 mV over seeds 1 to 20 (worst seed 20).
+With seeded mismatch on every receiver device at tt (bench offset_mc) the residual is worst 4.02 mV, mean 1.67 mV,
+standard deviation 0.90 mV over seeds 1 to 20 (worst seed 17).
 
 Plots
 -----
@@ -944,7 +944,7 @@ The logic with its 16:8 transmit stage (``lyspod_top``) is the slice's only draw
 through the kit's stock OpenROAD flow (``flow/run.py``, configuration and constraints in ``flow/``)
 on the ASAP7 LVT cells, from the RTL to a routed layout, and is timed on OpenRCX parasitics at the
 slow and the fast Liberty corner with a 5 % cell derate. The sign-off runs it as bench ``flow``.
-Figures from the flow bench of the sign-off run of commit 849b297 (routed layout):
+Figures from the flow bench of the sign-off run of commit b8ef0cd (routed layout):
 
 .. list-table::
    :header-rows: 1
@@ -953,32 +953,32 @@ Figures from the flow bench of the sign-off run of commit 849b297 (routed layout
      - Value
      - Source
    * - cells after synthesis
-     - 14067 (row flow_cells, at most 8000: not met, out of reach, ``signoff/pending``), 2004 um2
+     - 14345 (row flow_cells, at most 8000: not met, out of reach, ``signoff/pending``), 2026 um2
      - the flow's Yosys on the slow LVT Liberty
    * - flip-flops after synthesis
      - 2372 (row flow_flip_flops, at most 2400)
      - the same report
    * - design area after routing
-     - 2110 um2, 42 % utilisation
+     - 2144 um2, 42 % utilisation
      - the flow's final report
    * - worst setup slack, 5 % cell derate
-     - +20.0 ps slow, +68.3 ps fast
+     - +16.8 ps slow, +68.5 ps fast
      - OpenSTA on OpenRCX parasitics
    * - worst hold slack, 5 % cell derate
-     - +33.7 ps slow, +13.6 ps fast
+     - +30.1 ps slow, +13.8 ps fast
      - the same
    * - detailed-route violations
-     - 0 (3498, 381, 227, 3, 0 after passes 1 to 5)
+     - 0 (3282, 281, 144, 1, 0 after passes 1 to 5)
      - the router's DRC report and log
    * - CPU time, wall time
-     - 120.8 CPU minutes (detailed routing 102.3), 39.6 minutes on up to 4 threads beside the other benches
+     - 97.2 CPU minutes (detailed routing 80.5), 32.5 minutes in the flow's steps on up to 4 threads beside the other benches
      - the flow's processes and its elapsed-time log
 
 The final timing matches no SPEF record of 96 nets of the sampler clock trees, whose names come
 from the bus ports ``rx_clk[k]`` and ``rx_clkb[k]``, so those nets are timed without wire
-parasitics. With the flow's placement estimate on every net instead, the worst slacks are +13.4 ps
-setup at the slow corner and +10.2 ps hold at the fast corner (OpenSTA with the 5 % derate on the
-same routed result).
+parasitics. With the flow's placement estimate on every net instead, the worst slacks were +13.4 ps
+setup at the slow corner and +10.2 ps hold at the fast corner on the routed result of 849b297
+(OpenSTA with the 5 % derate), which was not made again on b8ef0cd.
 
 .. figure:: plots/logic_layout.png
 

@@ -1300,10 +1300,13 @@ Sign-off cost
 - Router threads. The detailed routing of 849b297's global route, rerun
   with two threads beside other work, took 83.4 CPU-minutes (27.2, 32.9,
   16.1 and 7.2 in its four passes) against 100.9 with four threads in the
-  sign-off run, with the same violations after every pass. A two-core
-  machine runs the flow with two threads, so it pays less than the
-  sign-off's figure here.
-- What is left. The whole ``.ci/run`` took 330.3 CPU-minutes, against about
-  200 that two cores can carry within CI's 120 minutes on a machine of this
-  speed. The lane's transistor decks take 98.1, its characterisations 34.1
-  and the flow 120.8 (README, Open points).
+  sign-off run, with the same violations after every pass. In the sign-off
+  run of b8ef0cd, whose lane benches had ended before it routed, four
+  threads took 80.5 for 278 more cells, so the load beside the router
+  weighs at least as much as its thread count.
+- What is left. The whole ``.ci/run`` of b8ef0cd took 263.0 CPU-minutes and
+  63.9 minutes, against 330.3 for 849b297, and about 200 is what two cores
+  can carry within CI's 120 minutes on a machine of this speed. The lane's
+  transistor decks take 71.9 (98.1 before), its characterisations 25.3
+  (34.1) and the flow 97.2 (120.8), its detailed routing 80.5 with 3282,
+  281, 144, 1 and 0 violations after its passes (README, Open points).

@@ -64,9 +64,11 @@ LOGIC (lyspod_top: lyspod_logic, ser16to8 and the Vref decode, 500 MHz word and 
 ## Results
 
 Every table in this section, and the flow figures under Logic layout, are from the sign-off run
-`.ci/run` on a clean clone of commit 849b297 (`signoff run signoff/lyspodslice.toml`, 77.8 minutes
+`.ci/run` on a clean clone of commit b8ef0cd (`signoff run signoff/lyspodslice.toml`, 63.9 minutes
 on 8 cores), whose last line was SIGNOFF OPEN: every row is met but flow_cells, which is out of
-reach after six recorded steps and stays in `signoff/pending`, and the three fault reruns passed. Rows marked schematic are measured on transistors with no
+reach after six recorded steps and stays in `signoff/pending`, and the three fault reruns passed.
+Row reset_vref_selects came with the next commit, 8673cf5, and its figure is from `signoff sim
+signoff/lyspodslice.toml reset` on that commit. Rows marked schematic are measured on transistors with no
 layout. The model rows come from the real-number model, whose parameters were characterised on
 transistors at the same corner in the same run. A cell is empty where the row is not held at that
 corner, and rows not measured yet are listed in `signoff/pending`. The rows with wirescale=2 hold
@@ -78,46 +80,46 @@ delay line, the receiver offset, the doubled wire loads and the crossed corners.
 | prbs_errors_tt: PRBS7 bit errors through pads and channel, transistors, typical corner | at most 0 bits | 0 |  |  |  | lane: schematic |
 | prbs_errors: PRBS7 bit errors through pads and channel, transistors, codes from the logic | at most 0 bits | 0 | 0 | 0 | 0 | lane: schematic |
 | prbs_bits: PRBS7 bits compared with those sent, transistors | at least 127 bits | 128 | 128 | 128 | 128 | lane: schematic |
-| eye_height: differential eye height at the preamplifier output, transistors | at least 80 mV |  | 354.8 | 420.8 |  | lane: schematic |
-| eye_width: eye width at the preamplifier output, transistors | at least 0.5 UI |  | 0.8805 | 0.8888 |  | lane: schematic |
+| eye_height: differential eye height at the preamplifier output, transistors | at least 80 mV |  | 354.7 | 420.7 |  | lane: schematic |
+| eye_width: eye width at the preamplifier output, transistors | at least 0.5 UI |  | 0.8815 | 0.8899 |  | lane: schematic |
 | energy: energy per bit with termination and one eighth of the strobe path, transistors | at most 1.0 pJ | 0.5943 |  |  |  | lane: schematic |
 | energy_stretch: energy per bit, stretch, transistors | at most 0.7 pJ | 0.5943 |  |  |  | lane: schematic |
-| eye_width_wire2x: eye width with every wire load doubled, stretch, transistors | at least 0.5 UI |  | 0.8717 | 0.8797 |  | lane: schematic |
-| eye_height_wire2x: eye height with every wire load doubled, transistors, reported | at least 80 mV |  | 354.7 | 421.4 |  | lane: schematic |
-| model_eye_height: model against transistors, eye height at the preamplifier output | at most 20 % | 9.35 | 4.882 | 13.38 | 15.32 | lane: model against the schematic |
-| model_eye_width: model against transistors, eye width at the preamplifier output | at most 20 % | 0.423 | 0.1437 | 0.8781 | 0.09527 | lane: model against the schematic |
+| eye_width_wire2x: eye width with every wire load doubled, stretch, transistors | at least 0.5 UI |  | 0.8727 | 0.8806 |  | lane: schematic |
+| eye_height_wire2x: eye height with every wire load doubled, transistors, reported | at least 80 mV |  | 354.5 | 421.2 |  | lane: schematic |
+| model_eye_height: model against transistors, eye height at the preamplifier output | at most 20 % | 9.461 | 4.912 | 13.42 | 15.47 | lane: model against the schematic |
+| model_eye_width: model against transistors, eye width at the preamplifier output | at most 20 % | 0.3473 | 0.0464 | 0.76 | 0.1246 | lane: model against the schematic |
 | preamp_bw: preamplifier -3 dB bandwidth with pad and sampler load, transistor AC bench | at least 6.0 GHz |  | 19.38 | 21.39 |  | preamp_ac: schematic |
 | preamp_bw_ratio: bandwidth over that of the same stage with its inductors shorted, transistor AC bench | at least 2.0 x |  | 2.185 | 2.274 |  | preamp_ac: schematic |
 | driver_impedance: pull-down driver impedance after ZQ calibration by the logic, transistors | at least 43.2 Ohm | 48.05 | 47.73 | 47.8 | 47.87 | zq: schematic |
 | odt_impedance: pull-up termination impedance after ZQ calibration by the logic, transistors | at least 54.0 Ohm | 60 | 60.24 | 59.82 | 60.5 | zq: schematic |
-| rx_offset: residual offset at the pad after Vref training, worst-sign 15 mV pair offsets, worse of the two samplers, transistors | at most 12 mV | 2.584 | 2.805 | 2.94 | 3.233 | offset: schematic, codes and eye centre from the model |
-| rx_offset_mismatch: residual offset at the pad after Vref training, worst of the seeded mismatch samples, transistors | at most 12 mV | 4.022 |  |  |  | offset_mc: schematic, codes and eye centre from the model |
+| rx_offset: residual offset at the pad after Vref training, worst-sign 15 mV pair offsets, worse of the two samplers, transistors | at most 12 mV | 2.586 | 2.824 | 2.924 | 3.247 | offset: schematic, codes and eye centre from the model |
+| rx_offset_mismatch: residual offset at the pad after Vref training, worst of the seeded mismatch samples, transistors | at most 12 mV | 4.024 |  |  |  | offset_mc: schematic, codes and eye centre from the model |
 | delay_step: largest strobe delay step, transistors | at most 6 ps |  | 4.255 | 3.678 |  | delay: schematic |
 | delay_range: strobe delay range, transistors | at least 125 ps |  |  |  | 279.8 | delay: schematic |
 | delay_monotonic: smallest strobe delay step, transistors (negative is a non-monotonic code) | at least 0.0 ps | 1.086 | 1.526 | 1.409 | 0.7555 | delay: schematic |
-| delay_step_wire2x: largest strobe delay step with every wire load doubled, transistors, reported | at most 6 ps |  | 4.782 | 4.28 |  | delay: schematic |
+| delay_step_wire2x: largest strobe delay step with every wire load doubled, transistors, reported | at most 6 ps |  | 4.782 | 4.279 |  | delay: schematic |
 | delay_range_wire2x: strobe delay range with every wire load doubled, transistors, reported | at least 125 ps |  |  |  | 244.6 | delay: schematic |
 | idle_exit: bit errors in the first word at 8 Gb/s after idle exit with no retraining, model | at most 0 bits | 0 | 0 | 0 | 0 | model: model, parameters from the schematic |
-| sampling_margin: estimated sampling margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise, worst DQ, model | at least 0.2 UI |  | 0.5525 | 0.5753 |  | model: model, parameters from the schematic |
+| sampling_margin: estimated sampling margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise, worst DQ, model | at least 0.2 UI |  | 0.5526 | 0.5753 |  | model: model, parameters from the schematic |
 | logic_failures: failed checks of the self-checking logic bench around the model | at most 0 checks | 0 |  |  |  | logic: logic on the model, committed parameter files |
 | logic_cases: cases run by the logic bench, a calibration that can't succeed among them | at least 5 cases | 41 |  |  |  | logic: logic on the model, committed parameter files |
 | reset_unknowns: output bits unknown after reset, Icarus | at most 0 bits | 0 |  |  |  | reset: RTL in Icarus |
 | reset_vref_selects: Vref selects of lyspod_top that do not match their DQ's code, at the reset code and at a code of each DQ's own written through the port, Icarus | at most 0 checks | 0 |  |  |  | reset: RTL in Icarus |
-| flow_setup_slow: worst setup slack of the routed logic, slow corner | at least 0 ns | 0.02 |  |  |  | flow: routed layout, OpenRCX parasitics |
-| flow_hold_slow: worst hold slack of the routed logic, slow corner | at least 0 ns | 0.0337 |  |  |  | flow: routed layout, OpenRCX parasitics |
-| flow_setup_fast: worst setup slack of the routed logic, fast corner | at least 0 ns | 0.0683 |  |  |  | flow: routed layout, OpenRCX parasitics |
-| flow_hold_fast: worst hold slack of the routed logic, fast corner | at least 0 ns | 0.0136 |  |  |  | flow: routed layout, OpenRCX parasitics |
+| flow_setup_slow: worst setup slack of the routed logic, slow corner | at least 0 ns | 0.0168 |  |  |  | flow: routed layout, OpenRCX parasitics |
+| flow_hold_slow: worst hold slack of the routed logic, slow corner | at least 0 ns | 0.0301 |  |  |  | flow: routed layout, OpenRCX parasitics |
+| flow_setup_fast: worst setup slack of the routed logic, fast corner | at least 0 ns | 0.0685 |  |  |  | flow: routed layout, OpenRCX parasitics |
+| flow_hold_fast: worst hold slack of the routed logic, fast corner | at least 0 ns | 0.0138 |  |  |  | flow: routed layout, OpenRCX parasitics |
 | flow_violations: detailed-route violations of the routed logic | at most 0 markers | 0 |  |  |  | flow: routed layout |
-| sampling_margin_wire2x: estimated sampling margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise, worst DQ, every wire load doubled, model on the lane bench's own characterisation | at least 0.2 UI |  | 0.5117 | 0.5435 |  | lane: model, parameters from the lane's own characterisation on the schematic |
+| sampling_margin_wire2x: estimated sampling margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise, worst DQ, every wire load doubled, model on the lane bench's own characterisation | at least 0.2 UI |  | 0.5117 | 0.5436 |  | lane: model, parameters from the lane's own characterisation on the schematic |
 | idle_exit_drift: bit errors in the first word after idle exit with the temperature moved by 20 C and the supply by 10 mV across idle, no retraining, model | at most 0 bits |  | 0 | 0 |  | model: model, parameters from the schematic |
-| flow_cells: standard cells of lyspod_top after synthesis, from the flow's own report, which sets the detailed router's CPU time | at most 8000 cells | 14067 |  |  |  | flow: the flow's synthesis, not met (signoff/pending) |
+| flow_cells: standard cells of lyspod_top after synthesis, from the flow's own report, which sets the detailed router's CPU time | at most 8000 cells | 14345 |  |  |  | flow: the flow's synthesis, not met (signoff/pending) |
 | flow_flip_flops: flip-flops of lyspod_top after synthesis, from the flow's own report | at most 2400 cells | 2372 |  |  |  | flow: the flow's synthesis |
 | delay_window: strobe delay range, one UI plus the widest passing window at ff_cold on the model (107 codes, 117.4 ps), so that every DQ finds a complete window at its own bit latency at any strobe phase, transistors | at least 243 ps |  |  |  | 279.8 | delay: schematic |
-| lane_duty: sampler clock duty error in the trained lane, half the difference of high and low time, the worse of clk and clkb, transistors | at most 6 ps | 0.08829 | 0.584 | 0.4716 | 0.07437 | lane: schematic |
-| placement: sampling instant of the worse sampler (clock crossing plus the characterised sampling delay) from the eye centre at the preamplifier output, codes from the logic on the model, transistors | at most 5 ps | 3.507 | 3.752 | 4.126 | 1.548 | lane: schematic |
-| placement_wire2x: sampling instant of the worse sampler from the eye centre at the preamplifier output, every wire load doubled, transistors | at most 5 ps |  | 3.264 | 3.286 |  | lane: schematic |
-| margin_after_drift: estimated sampling margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise, worst DQ, over a PRBS stretch after an idle exit with the temperature moved by 10 C and the supply by 5 mV across idle in either direction, no retraining, model | at least 0.2 UI |  |  | 0.2851 |  | model: model, parameters from the schematic |
-| margin_after_drift_hot: the same at the hot slow corner, model | at least 0.2 UI |  | 0.3701 |  |  | model: model, parameters from the schematic |
+| lane_duty: sampler clock duty error in the trained lane, half the difference of high and low time, the worse of clk and clkb, transistors | at most 6 ps | 0.08845 | 0.584 | 0.4716 | 0.07419 | lane: schematic |
+| placement: sampling instant of the worse sampler (clock crossing plus the characterised sampling delay) from the eye centre at the preamplifier output, codes from the logic on the model, transistors | at most 5 ps | 3.487 | 3.731 | 4.09 | 1.551 | lane: schematic |
+| placement_wire2x: sampling instant of the worse sampler from the eye centre at the preamplifier output, every wire load doubled, transistors | at most 5 ps |  | 3.243 | 3.245 |  | lane: schematic |
+| margin_after_drift: estimated sampling margin at 1e-12 with 2 ps rms jitter and 1 mV rms noise, worst DQ, over a PRBS stretch after an idle exit with the temperature moved by 10 C and the supply by 5 mV across idle in either direction, no retraining, model | at least 0.2 UI |  |  | 0.2852 |  | model: model, parameters from the schematic |
+| margin_after_drift_hot: the same at the hot slow corner, model | at least 0.2 UI |  | 0.3702 |  |  | model: model, parameters from the schematic |
 
 The lane bench of the same run ran on the codes below, which the logic found on the
 model at each corner (DQ 7, the far spine tap). The lane's front end and samplers carry 15 mV of delvtrand on each input pair (ppp),
@@ -404,7 +406,7 @@ bench, cases read_first and read_last).
 
 Storage by module, from the RTL elaborated with read_slang and proc (flip-flop bits, of them on an
 asynchronous clear, and memory bits that synthesis maps to flip-flops). Synthesis of `lyspod_top`
-gives 2372 flip-flops and 14067 cells in all (flow bench of the sign-off run of 849b297, Logic layout).
+gives 2372 flip-flops and 14345 cells in all (flow bench of the sign-off run named under Results, Logic layout).
 
 | Module | Flip-flop bits | Asynchronous | Memory bits | What it keeps, and why |
 |---|---|---|---|---|
@@ -498,20 +500,20 @@ the crossings and the port budgets.
 
 | Figure | Value | Source |
 |---|---|---|
-| cells after synthesis | 14067 (row flow_cells, at most 8000: not met, out of reach, `signoff/pending`) | the flow's Yosys on the slow LVT Liberty |
+| cells after synthesis | 14345 (row flow_cells, at most 8000: not met, out of reach, `signoff/pending`) | the flow's Yosys on the slow LVT Liberty |
 | flip-flops after synthesis | 2372 (row flow_flip_flops, at most 2400) | the same report |
-| worst setup slack, slow and fast corner, 5 % cell derate | +20.0 ps slow, +68.3 ps fast | OpenSTA in the flow on OpenRCX parasitics |
-| worst hold slack, slow and fast corner, 5 % cell derate | +33.7 ps slow, +13.6 ps fast | the same |
+| worst setup slack, slow and fast corner, 5 % cell derate | +16.8 ps slow, +68.5 ps fast | OpenSTA in the flow on OpenRCX parasitics |
+| worst hold slack, slow and fast corner, 5 % cell derate | +30.1 ps slow, +13.8 ps fast | the same |
 | detailed-route violations | 0 | the router's DRC report and log |
-| CPU time | 120.8 CPU-minutes on up to 4 threads beside the other benches (sign-off run of 849b297) | the flow's processes, user plus system |
+| CPU time | 97.2 CPU-minutes on up to 4 threads beside the other benches, 80.5 of them in detailed routing | the flow's processes, user plus system |
 
-The deserialiser's 125 ps paths between a DQ's two sampler clocks keep +28.6 to +33.6 ps of setup
-slack at the slow corner (OpenSTA `report_checks` with the 5 % derate on the routed result and SPEF
-of the same run). Their margin is set by the capture flop on rx_clkb, 13 ps of setup at the rx_clk
-flop and the 10 ps of clock uncertainty; with no gate between the two flops, nothing else is in the
-path. The deserialiser's start and framing flops keep at least +39.0 ps. The tightest paths of the
-slow corner are the sampler clocks' full-cycle paths into the FIFO's slot flops (from
-+20.0 ps), which start at a flop and pass two or three gates.
+The deserialiser's 125 ps paths between a DQ's two sampler clocks kept +28.6 to +33.6 ps of setup
+slack at the slow corner in the routed result of 849b297 (OpenSTA `report_checks` with the 5 % derate
+and its SPEF), and in the run named under Results every setup path keeps at least +16.8 ps. Their
+margin is set by the capture flop on rx_clkb, 13 ps of setup at the rx_clk flop and the 10 ps of
+clock uncertainty; with no gate between the two flops, nothing else is in the path. The tightest
+paths of the slow corner are the sampler clocks' full-cycle paths into the FIFO's slot flops (from
++16.8 ps, DQ 6), which start at a flop and pass two or three gates.
 
 ![Routed lyspod_top](doc/plots/logic_layout.png)
 
@@ -680,40 +682,43 @@ same netlist as the characterisation's. The model bench runs the drift decks of 
 characterisation and the drifted idle exits only at the corners of its drift rows (ss_hot and
 ss_cold, read from the configuration).
 
-CPU time by bench in the sign-off run of 849b297 (`.ci/run` on a clean clone, 8 cores, user plus
-system as each bench prints it; the whole `.ci/run` took 330.3 CPU-minutes and 77.8 minutes),
-beside the same benches in the run of 2309f54 before the shared runs and the flow's padding:
+CPU time by bench in the sign-off run of b8ef0cd (`.ci/run` on a clean clone, 8 cores, user plus
+system as each bench prints it; the whole `.ci/run` took 263.0 CPU-minutes and 63.9 minutes),
+beside the same benches in the run of 849b297, before the parallel segments, the two-level Vref
+selector and the three lean RTL steps:
 
-| Bench | Runs | CPU-minutes | 2309f54 |
+| Bench | Runs | CPU-minutes | 849b297 |
 |---|---|---|---|
-| lane | 6 | 141.1 | 141.1 |
-| flow | 1 | 120.8 | 141.6 |
-| model | 4 | 17.6 (tt 0.3, ss_hot 6.8, ss_cold 9.1, ff_cold 1.4) | 49.2 |
-| offset | 4 | 9.2 | 31.8 |
-| offset_mc | 1 | 5.9 | 12.6 |
-| logic | 1 | 7.5 | 7.1 |
-| delay | 7 | 2.0 (1.8 of it at ff_cold with doubled wire loads, where no lane runs) | not printed |
-| zq | 4 | 2.0 | 1.4 (characterisation and impedance decks) |
-| fault_circuit_model (model at ss_cold on the changed cells) | 1 | 14.8 | not printed |
-| fault_logic (logic) | 1 | 7.3 | not printed |
-| unit tests, reset, preamp_ac, fault_circuit and the sign-off itself | | about 2 | |
+| lane | 6 | 105.0 | 141.1 |
+| flow | 1 | 97.2 | 120.8 |
+| model | 4 | 15.8 (tt 0.5, ss_hot 6.3, ss_cold 7.4, ff_cold 1.6) | 17.6 |
+| offset | 4 | 7.5 | 9.2 |
+| offset_mc | 1 | 5.9 | 5.9 |
+| logic | 1 | 6.1 | 7.5 |
+| delay | 7 | 1.7 (1.5 of it at ff_cold with doubled wire loads, where no lane runs) | 2.0 |
+| zq | 4 | 1.4 | 2.0 |
+| fault_circuit_model (model at ss_cold on the changed cells) | 1 | 13.5 | 14.8 |
+| fault_logic (logic) | 1 | 7.0 | 7.3 |
+| unit tests, reset, preamp_ac, fault_circuit and the sign-off itself | | about 2 | about 2 |
 
 A deck that two benches share is paid by the one that reaches it first, which at most corners is
 the lane. The lane's steps (CPU-minutes, same run):
 
 | Corner | Characterisation | Offsets | Build | Training | Lane decks | Other decks of the lane step | Model eye and margin | Whole bench |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.03 | 0.08 | 1.38 | 0.38 | 16.46 | 0.51 | 0.34 | 22.19 |
-| ss_hot | 5.03 | 0.09 | 0 | 0.29 | 15.46 | 0.47 | 0.34 | 21.70 |
-| ss_cold | 7.01 | 0.25 | 0 | 0.30 | 16.78 | 0.50 | 0.22 | 25.09 |
-| ff_cold | 6.08 | 0.09 | 0 | 0.29 | 17.85 | 0.47 | 0.29 | 25.09 |
-| ss_hot, wire loads doubled | 5.61 | 0.10 | 0 | 0.29 | 15.52 | 0.49 | 0.33 | 22.36 |
-| ss_cold, wire loads doubled | 7.36 | 0.23 | 0 | 0.32 | 16.07 | 0.41 | 0.28 | 24.70 |
+| tt | 2.25 | 0.08 | 0 | 0.28 | 12.37 | 0.34 | 0.24 | 15.58 |
+| ss_hot | 3.55 | 0.11 | 1.42 | 0.27 | 11.33 | 0.35 | 0.35 | 17.39 |
+| ss_cold | 4.88 | 0.24 | 0 | 0.23 | 12.13 | 0.33 | 0.32 | 18.14 |
+| ff_cold | 4.85 | 0.09 | 0 | 0.36 | 13.11 | 0.33 | 0.26 | 19.03 |
+| ss_hot, wire loads doubled | 3.88 | 0.07 | 0 | 0.26 | 11.29 | 0.35 | 0.36 | 16.22 |
+| ss_cold, wire loads doubled | 5.95 | 0.18 | 0 | 0.22 | 11.69 | 0.33 | 0.26 | 18.65 |
 
 The lane decks are the main transient with its Vref start deck; the other decks of the lane step
 are the serialiser latency and flip-flop setup decks. At tt the offset bench had run part of the
-characterisation first, and the lane built tb_slice, which the other lane, model, offset and
-offset_mc runs then copied (the logic bench builds its own, with its cases).
+characterisation first, and the lane at ss_hot built tb_slice, which the other lane, model, offset
+and offset_mc runs then copied (the logic bench builds its own, with its cases). The lane deck holds
+1133 devices (1523 in 849b297). The CPU time of one run rises by about 40 % when every core of this
+machine is busy, as in a sign-off run ("Design notes", section Sign-off cost).
 
 ### Receiver offset
 
@@ -823,35 +828,41 @@ corner and sampler.
 
 These are the known gaps of the present design, each with the run that shows it.
 
-- Sign-off cost. `.ci/run` on a clean clone of commit 849b297 (the run of the results above) took
-  77.8 minutes of wall time and 330.3 CPU-minutes (19509 s user, 307 s system) on this 8-core
-  machine with nothing else running, against 422.9 for 2309f54 on the same machine. That is still
-  over the 200 CPU-minutes that two cores can carry within CI's 120 minutes on a machine of this
-  speed (the clean-clone run of 79441d8 took 1.7 times the CPU time here that it took on a quiet
-  machine of the same kind). The decks, characterisations and builds that benches repeated now run
-  once a sign-off run, and the flow's cells carry padding (Sign-off cost, under Benches, gives the
-  cost by bench and lane step). What is left is mostly the lane's transistor decks, 15.5 to 17.9
-  CPU-minutes at each of six corners (98.1 in all), its six characterisations (34.1), and the flow
-  (120.8, of which detailed routing 102.3). The lane transient holds 1507 devices for 21.8 ns
-  ("Design notes", section Lane step), and the Vref selector is 522 of those devices and about
-  30 % of a step's cost (a 4 ns stretch of the tt deck took 123 CPU seconds without it against
-  175). A two-level selector with its decode in the logic would need about 290 devices. The idle
-  word before the strobe's preamble, 2 ns of the 21.8, lets the delay lines settle from 0 V
-  ("Design notes", section Lane); starting them from their idle levels would let it go.
-  The flow's cost follows its cell count (next point).
-- The logic's size and its flow's cost. The flow's synthesis maps `lyspod_top` to 14067 cells with
+- Sign-off cost. `.ci/run` on a clean clone of commit b8ef0cd (the run of the results above) took
+  63.9 minutes of wall time and 263.0 CPU-minutes (15507 s user, 275 s system) on this 8-core
+  machine with nothing else running, against 330.3 for 849b297, 344.8 for e58ddbf (the same
+  code) and 422.9 for 2309f54 on the same machine. That is still over the 200 CPU-minutes that two cores can carry within
+  CI's 120 minutes on a machine of this speed (the clean-clone run of 79441d8 took 1.7 times the CPU
+  time here that it took on a quiet machine of the same kind). What is left is mostly the flow
+  (97.2, of which detailed routing 80.5), the lane's transistor decks, 11.3 to 13.1 CPU-minutes at
+  each of six corners (71.9 in all), and its six characterisations (25.3). The lane transient holds
+  1133 devices for 21.8 ns ("Design notes", sections Lane and Sign-off cost). The idle word before
+  the strobe's preamble, 2 ns of the 21.8, lets the delay lines settle from 0 V ("Design notes",
+  section Lane); starting them from their idle levels would let it go. The flow's cost follows its
+  cell count (next point). On two cores the flow's router runs with two threads, which cost 83.4
+  CPU-minutes against 100.9 with four on the same global route of 849b297, and a run's CPU time here
+  rises by about 40 % when every core is busy, so a two-core run may cost less than the figure here.
+  No two-core run of this commit has been made.
+- The logic's size and its flow's cost. The flow's synthesis maps `lyspod_top` to 14345 cells with
   2372 flip-flops (row flow_cells, at most 8000, stays in `signoff/pending` with out_of_reach and a
   record of each step in `doc/attempts/flow_cells/`; row flow_flip_flops, at most 2400, is met),
-  after six recorded size steps from 36236 cells to 14130 ("Design notes", section Logic). About
-  2400 flip-flops each need a gate in front, the eight error accumulators and popcounts are built of
-  the kit's inverting full and half adders, and ABC adds about 1000 buffers. One flow run costs
-  120.8 CPU-minutes in the sign-off run of 849b297, 102.3 of them in detailed routing, whose first
-  pass costs about 0.13 CPU-seconds a cell and leaves some 3500 violations of ASAP7's pin access on
-  M2 for three more passes to clear.
+  after six recorded size steps from 36236 cells to 14130 ("Design notes", section Logic). The Vref
+  decode of lyspod_top added 343 cells, and three proven-equivalent adder rewrites in lyspod_stats,
+  lyspod_offset and lyspod_frame took about 100 off again. About 2400 flip-flops each need a gate in
+  front, the eight error accumulators and popcounts are built of the kit's inverting full and half
+  adders, and ABC adds about 1000 buffers. One flow run costs 97.2 CPU-minutes in the sign-off run of
+  b8ef0cd, 80.5 of them in detailed routing, whose first pass leaves some 3300 violations of ASAP7's
+  pin access on M2 for three more passes to clear.
+- Model parameter files. The committed files in `model/params/`, which the logic bench and the plots
+  read, were characterised before the two-level Vref selector and still carry the tree's Vref time
+  constants (5.9 to 16.6 ns against 3.0 to 8.2 ns now) and taps (design review V2). The model's own
+  Vref settling comes from one selector on its ladder, 2.8 times faster than eight selectors on one
+  ladder (V1). Neither moves a row, because the dwell and the wake time exceed five time constants of
+  the eight selectors at every corner.
 - Clock-tree parasitics in the flow's timing. The flow's final OpenSTA times 96 nets of the sampler
   clock trees without wire parasitics, because it matches no SPEF record of their names, which
   carry the bus ports' brackets (Logic layout). The placement estimate on every net keeps both
-  corners met (+13.4 ps setup slow, +10.2 ps hold fast, routed result of the sign-off run of 849b297). Scalar clock ports per DQ have not been
+  corners met (+13.4 ps setup slow, +10.2 ps hold fast, routed result of the sign-off run of 849b297, not made again on b8ef0cd). Scalar clock ports per DQ have not been
   tried.
 - Release. `signoff run signoff/lyspodslice.toml --release` on a clean clone of commit 9f977af (the code of 2309f54 with flow_cells' out_of_reach naming its six step records): SIGNOFF OPEN lyspodslice (not signed off), with spec open on flow_cells alone (14067 cells against 8000, out of reach and printed unmet), the four faults, fault_layout among them, caught, 118.3 minutes and 579.8 CPU-minutes on this 8-core machine.
 - Kickback wander on Vref. At ff_cold the wander at code 79 under PRBS7 is 4.55 mV, against 2.6 to 3.5 mV at the other corners (tb_vref on the two-level selector of dfca56d, schematic). A larger Cdec would lower it and lengthen every settling time constant, which the two-level selector has shortened to 3.0 to 8.2 ns.

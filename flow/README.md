@@ -137,41 +137,45 @@ derated.
 
 ## Results
 
-The flow bench of the sign-off run of commit 849b297 (`.ci/run` on a clean clone, 4 threads, with
+The flow bench of the sign-off run of commit b8ef0cd (`.ci/run` on a clean clone, 4 threads, with
 the other benches on the same 8 cores), figures from the flow's own logs and reports:
 
 | Step | Wall time | CPU time | Result |
 |---|---|---|---|
-| synthesis (`1_1` to `1_synth`) | 1 min 6 s | 1.1 min | 14067 cells, 2372 flip-flops, 2004 um2 |
-| floorplan | 1 min 1 s | 1.1 min | 40 % utilisation |
-| placement | 4 min 21 s | 6.1 min | |
-| clock tree and repair (`4_1_cts`) | 1 min 42 s | 2.7 min | |
-| global route and repair (`5_1_grt`) | 1 min 53 s | 3.7 min | pin access kept for the detailed router |
-| detailed route (`5_2_route`) | 26 min 53 s | 102.3 min | 3498, 381, 227, 3 and 0 violations after passes 1 to 5 |
-| fill, final report and derated timing | 2 min 36 s | 3.2 min | 2110 um2, 42 % utilisation |
-| whole flow with the layout picture | 39 min 36 s | 120.8 min | five flow rows met |
+| synthesis (`1_1` to `1_synth`) | 1 min 7 s | 1.1 min | 14345 cells, 2372 flip-flops, 2026 um2 |
+| floorplan | 1 min 8 s | 1.2 min | 40 % utilisation |
+| placement | 3 min 10 s | 4.7 min | |
+| clock tree and repair (`4_1_cts`) | 1 min 31 s | 2.5 min | |
+| global route and repair (`5_1_grt`) | 1 min 48 s | 3.6 min | pin access kept for the detailed router |
+| detailed route (`5_2_route`) | 21 min 20 s | 80.5 min | 3282, 281, 144, 1 and 0 violations after passes 1 to 5 |
+| fill, final report and derated timing | 2 min 22 s | 3.0 min | 2144 um2, 42 % utilisation |
+| whole flow with the layout picture | 32 min 30 s in its steps | 97.2 min | five flow rows met |
 
 | Corner | Worst setup slack | Worst hold slack |
 |---|---|---|
-| slow, 5 % cell derate | +20.0 ps | +33.7 ps |
-| fast, 5 % cell derate | +68.3 ps | +13.6 ps |
+| slow, 5 % cell derate | +16.8 ps | +30.1 ps |
+| fast, 5 % cell derate | +68.5 ps | +13.8 ps |
 
-The tightest setup paths at the slow corner are the sampler clocks' full-cycle paths into the
-FIFO's slot flops (from +20.0 ps); the deserialiser's start and framing flops keep at least
-+39.0 ps and the 125 ps paths from `rx_clkb` to `rx_clk` +28.6 to +33.6 ps (OpenSTA `report_checks`
-with the 5 % derate on the same routed result and SPEF).
+In the routed result of 849b297 (14067 cells, before lyspod_top took the Vref decode) the tightest
+setup paths at the slow corner were the sampler clocks' full-cycle paths into the FIFO's slot flops
+(from +20.0 ps), the deserialiser's start and framing flops kept at least +39.0 ps and the 125 ps
+paths from `rx_clkb` to `rx_clk` +28.6 to +33.6 ps (OpenSTA `report_checks` with the 5 % derate on
+that result and its SPEF). These path reports were not made again on b8ef0cd, whose worst slow
+setup paths are again on a FIFO's write side (DQ 6 `write_pointer` into `slot_high`, +16.8 ps).
 
 The final step's OpenSTA matches no SPEF record of 96 nets of the sampler clock trees
 (460 warnings STA-1650 in `6_report.log`): their names come from the bus ports `rx_clk[k]` and
 `rx_clkb[k]` (`clkbuf_3_2__f_rx_clk\[5\]`), and those nets are timed without wire parasitics. With
 the flow's placement estimate of every net's RC instead of the SPEF (`estimate_parasitics
--placement` on the same result, 5 % derate) the worst slacks are +13.4 ps setup at the slow corner
-and +10.2 ps hold at the fast corner, so both corners stay met; the SPEF figures above are the rows.
+-placement` on the routed result of 849b297, 5 % derate) the worst slacks were +13.4 ps setup at the
+slow corner and +10.2 ps hold at the fast corner, so both corners stayed met; the SPEF figures above
+are the rows. This estimate was not made again on b8ef0cd.
 Scalar per-DQ clock ports would give the tree nets names that the SPEF reader matches (README, Open
 points).
 
 The size follows from the logic's six recorded size steps ("Design notes", Logic): 36236 cells
-with 5991 flip-flops at the start, 14130 with 2358 after the sixth, and 14067 with 2372 now that
-each DQ frames its words at its own bit latency, against the 8000 of row flow_cells, which stays in
-`signoff/pending` as out of reach. Detailed routing takes 102.3 of the 120.8 CPU minutes: its first
-pass leaves 3498 violations, and four more passes clear them.
+with 5991 flip-flops at the start, 14130 with 2358 after the sixth, 14067 with 2372 once each DQ
+framed its words at its own bit latency, and 14345 now that lyspod_top decodes the Vref selects,
+against the 8000 of row flow_cells, which stays in `signoff/pending` as out of reach. Detailed
+routing takes 80.5 of the 97.2 CPU minutes: its first pass leaves 3282 violations, and four more
+passes clear them.
