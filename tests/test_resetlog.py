@@ -65,28 +65,29 @@ def simulate(rtl, folder):
     return result.stdout
 
 
+def changed_rtl(folder, name, old, new):
+    """A copy of rtl/ with one text of one file replaced; the text must occur once."""
+    rtl = folder / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    path = rtl / name
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    return rtl
+
+
 @needs_icarus
 def test_flop_without_reset_is_counted(tmp_path):
-    rtl = tmp_path / "rtl"
-    shutil.copytree(ROOT / "rtl", rtl)
-    registers = rtl / "lyspod_regs.sv"
-    text = registers.read_text()
-    enable = "if (resetting || gate_write || port_gate)"
-    assert text.count(enable) == 1
-    registers.write_text(text.replace(enable, "if (gate_write || port_gate)"))
+    rtl = changed_rtl(tmp_path, "lyspod_regs.sv", "if (resetting || gate_write || port_gate)",
+                      "if (gate_write || port_gate)")
     # six bits of reg_rdata at the gate address
     assert unknown_outputs(simulate(rtl, tmp_path)) == 6
 
 
 @needs_icarus
 def test_select_buses_in_the_wrong_dq_order_are_caught(tmp_path):
-    rtl = tmp_path / "rtl"
-    shutil.copytree(ROOT / "rtl", rtl)
-    top = rtl / "lyspod_top.sv"
-    text = top.read_text()
-    split = ".coarse(vref_coarse[8*k +: 8])"
-    assert text.count(split) == 1
-    top.write_text(text.replace(split, ".coarse(vref_coarse[8*(DQ - 1 - k) +: 8])"))
+    rtl = changed_rtl(tmp_path, "lyspod_top.sv", ".coarse(vref_coarse[8*k +: 8])",
+                      ".coarse(vref_coarse[8*(DQ - 1 - k) +: 8])")
     log = simulate(rtl, tmp_path)
     # the reset code is the same on every DQ, so only the eight codes of their own show it
     assert vref_select_errors(log) == 8
