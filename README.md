@@ -830,7 +830,7 @@ These are the known gaps of the present design, each with the run that shows it.
 
 - Sign-off cost. `.ci/run` on a clean clone of commit b8ef0cd (the run of the results above) took
   63.9 minutes of wall time and 263.0 CPU-minutes (15507 s user, 275 s system) on this 8-core
-  machine with nothing else running, against 330.3 for 849b297, 344.8 for e58ddbf (the same
+  machine with no other simulation running, against 330.3 for 849b297, 344.8 for e58ddbf (the same
   code) and 422.9 for 2309f54 on the same machine. That is still over the 200 CPU-minutes that two cores can carry within
   CI's 120 minutes on a machine of this speed (the clean-clone run of 79441d8 took 1.7 times the CPU
   time here that it took on a quiet machine of the same kind). What is left is mostly the flow
